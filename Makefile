@@ -83,3 +83,4 @@ test: setup all
 
 clean:
 	rm -rf build
+-include layout/layout.mk
