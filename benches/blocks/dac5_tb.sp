@@ -12,7 +12,7 @@ DEVRA dac5 block bench: iout at all 32 codes, with and without half, into a 1.0 
 * every iout-switch gate sw4..sw0, swh is below 10 % of vddh with its bit at 1 and
 * above 90 % with its bit at 0, at every code); code_2p5ma (the code, as a real
 * number, that gives 2.5 mA here: 2.5 mA / (i_code16 / 39.25) - 23.25, the DAC's
-* own share of the untrimmed code spread); i_ref_ma (gate reference);
+* own share of the untrimmed code spread); i_ref_ma (gate reference, the ideal sink here);
 * compl_pct (code-31 current at iout 0.9 V minus at 1.15 V, in % of the 1.0 V
 * value); i_vddh_ma (vddh current, code 16); t_settle_ns (code 15 -> 16 step:
 * time from the code edge until iout stays within 0.1 LSB of its final value;
@@ -38,7 +38,10 @@ Bc3 code3 0 V = {vdd} * (floor((v(ncode)+0.01)/8) - 2*floor((v(ncode)+0.01)/16))
 Bc4 code4 0 V = {vdd} * (floor((v(ncode)+0.01)/16) - 2*floor((v(ncode)+0.01)/32))
 Bh half 0 V = {vdd} * (floor((v(ncode)+0.01)/32) - 2*floor((v(ncode)+0.01)/64))
 Vout iout 0 1.0
-Xdac vddh vdd 0 code4 code3 code2 code1 code0 half iout dac5
+* the gate reference: an ideal sink of dacref's tt current (279.6 uA, dacref_tb);
+* the DAC with dacref itself is benches/blocks/dacref_tb.sp
+Iref vg 0 279.6u
+Xdac vddh vdd 0 code4 code3 code2 code1 code0 half iout vg dac5
 
 .control
 set num_threads=1
