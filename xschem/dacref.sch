@@ -13,7 +13,9 @@ CTAT: QC1..QC4 run at I_p (MP3); the follower MF holds their Vbe across R2, so M
 (MNB1..12 sink 6 I_p from node e) out of iref: one output device whose drain alone sees vg, inside a local loop.
 Rail: MC holds QB's collector at Vbe (c - Vgs), so no device of the core sees VDDH but the PMOS sources;
 I_ref moves 0.05 % from 3.0 to 3.6 V (dacref_tb). Power: 4 I_p + start-up = 87 uA from vddh at tt.
-Every matched device is a unit instance (never m=): m copies share one mismatch draw (R25).} -700 -520 0 0 0.3 0.3 {}
+Every matched device is a unit instance (never m=): m copies share one mismatch draw (R25).
+HBTs here run at 0.7..5 uA (at most 4 uW, 0.05 K with rth 11 kK/W of Nx = 1): selft = 0 on them. With self-heating
+on, the whole circuit's operating point failed for 3 of 8 mismatch seeds (docs/design-notes.md).} -700 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1200 -200 0 0 {name=p1 lab=vddh}
 C {devices/iopin.sym} -1200 -160 0 0 {name=p2 lab=iref}
 C {devices/iopin.sym} -1200 -120 0 0 {name=p3 lab=vss}
@@ -79,6 +81,8 @@ C {sg13g2_pr/npn13G2.sym} -700 240 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 210 0 1 {name=l17 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -720 240 0 0 {name=l18 sig_type=std_logic lab=a}
@@ -88,6 +92,8 @@ C {sg13g2_pr/npn13G2.sym} -500 240 0 0 {name=QA2
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 210 0 1 {name=l21 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -520 240 0 0 {name=l22 sig_type=std_logic lab=a}
@@ -97,6 +103,8 @@ C {sg13g2_pr/npn13G2.sym} -300 240 0 0 {name=QA3
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 210 0 1 {name=l25 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -320 240 0 0 {name=l26 sig_type=std_logic lab=a}
@@ -106,6 +114,8 @@ C {sg13g2_pr/npn13G2.sym} -100 240 0 0 {name=QA4
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 210 0 1 {name=l29 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -120 240 0 0 {name=l30 sig_type=std_logic lab=a}
@@ -117,6 +127,8 @@ C {sg13g2_pr/npn13G2.sym} -700 440 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 410 0 1 {name=l33 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 440 0 0 {name=l34 sig_type=std_logic lab=a}
@@ -126,6 +138,8 @@ C {sg13g2_pr/npn13G2.sym} -500 440 0 0 {name=QB2
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 410 0 1 {name=l37 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 440 0 0 {name=l38 sig_type=std_logic lab=a}
@@ -135,6 +149,8 @@ C {sg13g2_pr/npn13G2.sym} -300 440 0 0 {name=QB3
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 410 0 1 {name=l41 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 440 0 0 {name=l42 sig_type=std_logic lab=a}
@@ -144,6 +160,8 @@ C {sg13g2_pr/npn13G2.sym} -100 440 0 0 {name=QB4
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 410 0 1 {name=l45 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 440 0 0 {name=l46 sig_type=std_logic lab=a}
@@ -153,6 +171,8 @@ C {sg13g2_pr/npn13G2.sym} 100 440 0 0 {name=QB5
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 410 0 1 {name=l49 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 440 0 0 {name=l50 sig_type=std_logic lab=a}
@@ -162,6 +182,8 @@ C {sg13g2_pr/npn13G2.sym} 300 440 0 0 {name=QB6
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 410 0 1 {name=l53 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l54 sig_type=std_logic lab=a}
@@ -171,6 +193,8 @@ C {sg13g2_pr/npn13G2.sym} 500 440 0 0 {name=QB7
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 410 0 1 {name=l57 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 440 0 0 {name=l58 sig_type=std_logic lab=a}
@@ -180,6 +204,8 @@ C {sg13g2_pr/npn13G2.sym} 700 440 0 0 {name=QB8
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 410 0 1 {name=l61 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l62 sig_type=std_logic lab=a}
@@ -189,6 +215,8 @@ C {sg13g2_pr/npn13G2.sym} -700 580 0 0 {name=QB9
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 550 0 1 {name=l65 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 580 0 0 {name=l66 sig_type=std_logic lab=a}
@@ -198,6 +226,8 @@ C {sg13g2_pr/npn13G2.sym} -500 580 0 0 {name=QB10
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 550 0 1 {name=l69 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 580 0 0 {name=l70 sig_type=std_logic lab=a}
@@ -207,6 +237,8 @@ C {sg13g2_pr/npn13G2.sym} -300 580 0 0 {name=QB11
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 550 0 1 {name=l73 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 580 0 0 {name=l74 sig_type=std_logic lab=a}
@@ -216,6 +248,8 @@ C {sg13g2_pr/npn13G2.sym} -100 580 0 0 {name=QB12
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 550 0 1 {name=l77 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 580 0 0 {name=l78 sig_type=std_logic lab=a}
@@ -225,6 +259,8 @@ C {sg13g2_pr/npn13G2.sym} 100 580 0 0 {name=QB13
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 550 0 1 {name=l81 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 580 0 0 {name=l82 sig_type=std_logic lab=a}
@@ -234,6 +270,8 @@ C {sg13g2_pr/npn13G2.sym} 300 580 0 0 {name=QB14
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 550 0 1 {name=l85 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 580 0 0 {name=l86 sig_type=std_logic lab=a}
@@ -243,6 +281,8 @@ C {sg13g2_pr/npn13G2.sym} 500 580 0 0 {name=QB15
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 550 0 1 {name=l89 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l90 sig_type=std_logic lab=a}
@@ -252,6 +292,8 @@ C {sg13g2_pr/npn13G2.sym} 700 580 0 0 {name=QB16
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 550 0 1 {name=l93 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l94 sig_type=std_logic lab=a}
@@ -261,6 +303,8 @@ C {sg13g2_pr/npn13G2.sym} -700 720 0 0 {name=QB17
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 690 0 1 {name=l97 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 720 0 0 {name=l98 sig_type=std_logic lab=a}
@@ -270,6 +314,8 @@ C {sg13g2_pr/npn13G2.sym} -500 720 0 0 {name=QB18
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 690 0 1 {name=l101 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 720 0 0 {name=l102 sig_type=std_logic lab=a}
@@ -279,6 +325,8 @@ C {sg13g2_pr/npn13G2.sym} -300 720 0 0 {name=QB19
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 690 0 1 {name=l105 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 720 0 0 {name=l106 sig_type=std_logic lab=a}
@@ -288,6 +336,8 @@ C {sg13g2_pr/npn13G2.sym} -100 720 0 0 {name=QB20
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 690 0 1 {name=l109 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 720 0 0 {name=l110 sig_type=std_logic lab=a}
@@ -297,6 +347,8 @@ C {sg13g2_pr/npn13G2.sym} 100 720 0 0 {name=QB21
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 690 0 1 {name=l113 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 720 0 0 {name=l114 sig_type=std_logic lab=a}
@@ -306,6 +358,8 @@ C {sg13g2_pr/npn13G2.sym} 300 720 0 0 {name=QB22
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 690 0 1 {name=l117 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l118 sig_type=std_logic lab=a}
@@ -315,6 +369,8 @@ C {sg13g2_pr/npn13G2.sym} 500 720 0 0 {name=QB23
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 690 0 1 {name=l121 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l122 sig_type=std_logic lab=a}
@@ -324,6 +380,8 @@ C {sg13g2_pr/npn13G2.sym} 700 720 0 0 {name=QB24
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 690 0 1 {name=l125 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 720 0 0 {name=l126 sig_type=std_logic lab=a}
@@ -333,6 +391,8 @@ C {sg13g2_pr/npn13G2.sym} -700 860 0 0 {name=QB25
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 830 0 1 {name=l129 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 860 0 0 {name=l130 sig_type=std_logic lab=a}
@@ -342,6 +402,8 @@ C {sg13g2_pr/npn13G2.sym} -500 860 0 0 {name=QB26
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 830 0 1 {name=l133 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 860 0 0 {name=l134 sig_type=std_logic lab=a}
@@ -351,6 +413,8 @@ C {sg13g2_pr/npn13G2.sym} -300 860 0 0 {name=QB27
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 830 0 1 {name=l137 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 860 0 0 {name=l138 sig_type=std_logic lab=a}
@@ -360,6 +424,8 @@ C {sg13g2_pr/npn13G2.sym} -100 860 0 0 {name=QB28
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 830 0 1 {name=l141 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 860 0 0 {name=l142 sig_type=std_logic lab=a}
@@ -369,6 +435,8 @@ C {sg13g2_pr/npn13G2.sym} 100 860 0 0 {name=QB29
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 830 0 1 {name=l145 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 860 0 0 {name=l146 sig_type=std_logic lab=a}
@@ -378,6 +446,8 @@ C {sg13g2_pr/npn13G2.sym} 300 860 0 0 {name=QB30
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 830 0 1 {name=l149 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 860 0 0 {name=l150 sig_type=std_logic lab=a}
@@ -387,6 +457,8 @@ C {sg13g2_pr/npn13G2.sym} 500 860 0 0 {name=QB31
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 830 0 1 {name=l153 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 860 0 0 {name=l154 sig_type=std_logic lab=a}
@@ -396,6 +468,8 @@ C {sg13g2_pr/npn13G2.sym} 700 860 0 0 {name=QB32
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 830 0 1 {name=l157 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 860 0 0 {name=l158 sig_type=std_logic lab=a}
@@ -608,6 +682,8 @@ C {sg13g2_pr/npn13G2.sym} -700 1980 0 0 {name=QC1
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 1950 0 1 {name=l223 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -720 1980 0 0 {name=l224 sig_type=std_logic lab=e}
@@ -617,6 +693,8 @@ C {sg13g2_pr/npn13G2.sym} -500 1980 0 0 {name=QC2
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 1950 0 1 {name=l227 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -520 1980 0 0 {name=l228 sig_type=std_logic lab=e}
@@ -626,6 +704,8 @@ C {sg13g2_pr/npn13G2.sym} -300 1980 0 0 {name=QC3
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 1950 0 1 {name=l231 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -320 1980 0 0 {name=l232 sig_type=std_logic lab=e}
@@ -635,6 +715,8 @@ C {sg13g2_pr/npn13G2.sym} -100 1980 0 0 {name=QC4
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 1950 0 1 {name=l235 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -120 1980 0 0 {name=l236 sig_type=std_logic lab=e}

@@ -44,7 +44,7 @@ blk_run() { \
 }
 endef
 
-LSHV_FIGS := delay_ns lshv_ok ramp_ok ratio_np i_pd_ua i_pu_ua i_vddh_na
+LSHV_FIGS := delay_ns lshv_ok ramp_ok ratio_np i_pd_ua i_pu_ua i_vddh_na keep_ratio i_keep_na vccoff_ok
 DAC5_FIGS := i_code16_ma i_code0_ma i_code31_ma step_min_pct step_max_pct dnl_max_lsb range_lo_pct \
   range_hi_pct half_min_lsb half_max_lsb gates_ok code_2p5ma i_ref_ma i_vddh_ma compl_pct t_settle_ns settle_ok
 CMP_FIGS := cmp_ok cmp_cm_ok t_resolve_ns t_resolve_max_ns i_idle_na i_avg_ua
@@ -56,14 +56,16 @@ blk-prep:
 	@cp $(BLK_SPICEINIT) $(BLK)/.spiceinit
 
 # R10 set: mos_sf and mos_fs (HV and LV libraries), -40/85 C, both rails.
-# lshv_ok, ramp_ok and ratio_np >= 2 must hold in every run.
+# lshv_ok, ramp_ok, vccoff_ok (R26), ratio_np >= 2 and keep_ratio >= 10 must hold in every run.
 lshv-corners: blk-prep build/netlist/lshv.spice
 	@$(BLK_RUN); out=$(BLK)/lshv_corners.txt; : > $$out; n=0; \
 	for mos in mos_sf mos_fs; do for t in -40 85; do for v in 1.08 1.32; do for vh in 3.0 3.6; do \
 	  tag=lshv_$${mos#mos_}_t$${t}_v$${v}_vh$${vh}; \
-	  l=$$(blk_run benches/blocks/lshv_tb.sp $$tag $$mos $$t $$v $$vh res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok"); \
+	  l=$$(blk_run benches/blocks/lshv_tb.sp $$tag $$mos $$t $$v $$vh res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok vccoff_ok"); \
 	  r=$$(echo "$$l" | sed -n 's/.* ratio_np=\([-+0-9.eE]*\).*/\1/p'); \
+	  k=$$(echo "$$l" | sed -n 's/.* keep_ratio=\([-+0-9.eE]*\).*/\1/p'); \
 	  case "$$l" in *PASS) awk "BEGIN{exit !($$r >= 2)}" || l="$${l% PASS} FAIL ( ratio_np < 2; )";; esac; \
+	  case "$$l" in *PASS) awk "BEGIN{exit !($$k >= 10)}" || l="$${l% PASS} FAIL ( keep_ratio < 10; )";; esac; \
 	  echo "$$l" | tee -a $$out; \
 	done; done; done; done; \
 	echo "runs: $$(grep -c . $$out), failed: $$(grep -c FAIL $$out)" | tee -a $$out; \
@@ -93,7 +95,7 @@ comparator-corners: blk-prep build/netlist/comparator.spice
 
 blocks: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build/netlist/comparator.spice
 	@$(BLK_RUN); out=$(BLK)/blocks_tt.txt; : > $$out; \
-	blk_run benches/blocks/lshv_tb.sp lshv_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok" | tee -a $$out; \
+	blk_run benches/blocks/lshv_tb.sp lshv_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok vccoff_ok" | tee -a $$out; \
 	blk_run benches/blocks/dac5_tb.sp dac5_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(DAC5_FIGS)" "gates_ok settle_ok" | tee -a $$out; \
 	blk_run benches/blocks/comparator_tb.sp cmp_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(CMP_FIGS)" "cmp_ok cmp_cm_ok" | tee -a $$out; \
 	! grep -q FAIL $$out

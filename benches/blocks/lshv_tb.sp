@@ -7,7 +7,13 @@ DEVRA lshv block bench: toggling delay, levels, power-up and the R10 pull-down/p
 * ramp_ok (1 when both states come up right while vddh ramps from 0 in 1 us),
 * ratio_np (pull-down current with vdd on its gate / fully-on pull-up current, at
 * outb = vddh/2; R10 wants >= 2), i_pd_ua and i_pu_ua (those two currents),
-* i_vddh_na (static vddh current, worse of the two states).
+* i_vddh_na (static vddh current, worse of the two states: MK's with outb low),
+* ratio_np's pull-up counts MP1 and the keeper MK together (both pull outb up);
+* keep_ratio (MN1's pull-down / MK's pull-up alone, at outb = vddh/2: >= 10 wanted),
+* i_keep_na (MK's current there),
+* vccoff_ok (1 when, with VCC an unpowered rail, vddh ramping 0 -> vddh in 1 us
+* leaves outb above 95 % of vddh (iout switch off) and out below 20 % (dump
+* switch on): the dump state, R26).
 .param vdd=1.2 vddh=3.3
 .temp 27
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -46,9 +52,25 @@ X3 0 o3 ob3 vdd vddc 0 lshv
 Vo3 o3 0 0
 Vob3 ob3 0 {vddh/2}
 
+* R26 keeper MK alone: in = 0 (MN1 off), out held at vddh (MP1 off), outb at
+* vddh/2: i(Vob8) = I_MK.
+X8 0 o8 ob8 vdd vddc 0 lshv
+Vo8 o8 0 {vddh}
+Vob8 ob8 0 {vddh/2}
+
+* R26: VCC unpowered. X9's vdd is a floating rail (the core's decoupling, 100 pF,
+* and a 1 Mohm leak), its input a logic output on that rail (1 Mohm to it);
+* vddh ramps from 0 as for X4/X5.
+Cvf vccf 0 100p
+Rvf vccf 0 1meg
+Rin9 in9 vccf 1meg
+X9 in9 o9 ob9 vccf vddr 0 lshv
+Cl9 o9 0 0.15p
+Cl10 ob9 0 0.15p
+
 .control
 set num_threads=1
-save in out outb o4 ob4 o5 ob5 vddh vdd i(vob2) i(vob3) i(vddh)
+save in out outb o4 ob4 o5 ob5 o9 ob9 vddh vdd i(vob2) i(vob3) i(vddh) i(vob8)
 tran 0.5n 1.2u
 * sentinels: a measure that fails leaves them and fails the checks below
 let tr1 = -1
@@ -149,6 +171,21 @@ let i_vddh_na = -1e9 * is1
 if -1e9 * is0 > i_vddh_na
   let i_vddh_na = -1e9 * is0
 end
+meas tran r9 find v(o9) at=1.15u
+meas tran rb9 find v(ob9) at=1.15u
+* out floats once MP2 is off (MN2 has no gate drive without VCC): it is read
+* against 20 % of vddh, low enough to keep the dump switch on
+let vccoff_ok = 1
+if r9 > 0.2 * vh
+  let vccoff_ok = 0
+end
+if rb9 < hi
+  let vccoff_ok = 0
+end
+meas tran ik8 find i(vob8) at=119n
+let i_keep = ik8
+let keep_ratio = (ib3 - ib2) / i_keep
+let i_keep_na = 1e9 * i_keep
 let i_pu = ib3
 let i_pd = ib3 - ib2
 let ratio_np = i_pd / i_pu
@@ -161,5 +198,8 @@ print ratio_np
 print i_pd_ua
 print i_pu_ua
 print i_vddh_na
+print keep_ratio
+print i_keep_na
+print vccoff_ok
 .endc
 .end
