@@ -1,8 +1,10 @@
-# DEVRA block benches (lshv, dac5, comparator). Included by the top Makefile.
+# DEVRA block benches (lshv, dac5, dacref, comparator). Included by the top Makefile.
 #   make blocks          the three block benches at tt  -> build/blocks/blocks_tt.txt
 #   make lshv-corners    lshv over the R10 set           -> build/blocks/lshv_corners.txt
 #   make dac5-corners    dac5 at the project corners     -> build/blocks/dac5_corners.txt
 #   make comparator-corners  comparator at the project corners -> build/blocks/comparator_corners.txt
+#   make dacref-corners  dacref alone and with dac5 at the project corners and rails,
+#                        its loop gains (R12)        -> build/blocks/dacref_corners.txt
 # Every run is a copy of the bench deck with its corner written in (models,
 # temperature, vdd, vddh), run in build/blocks/ with the kit's .spiceinit. A run
 # fails when ngspice exits non-zero, prints an error, misses a figure, or a
@@ -29,7 +31,7 @@ blk_run() { \
   deck=$$1; tag=$$2; mos=$$3; temp=$$4; vdd=$$5; vddh=$$6; res=$$7; cap=$$8; figs="$$9"; flags="$${10}"; \
   sed -e "s/^\.param vdd=.*/.param vdd=$$vdd vddh=$$vddh/" -e "s/^\.temp .*/.temp $$temp/" \
       -e "s/\(cornerMOS[lh]v\.lib\) mos_tt/\1 $$mos/" -e "s/\(cornerRES\.lib\) res_typ/\1 $$res/" \
-      -e "s/\(cornerCAP\.lib\) cap_typ/\1 $$cap/" $$deck > $(BLK)/$$tag.sp; \
+      -e "s/\(cornerCAP\.lib\) cap_typ/\1 $$cap/" -e "s/\(cornerHBT\.lib\) hbt_typ/\1 hbt_$${res#res_}/" $$deck > $(BLK)/$$tag.sp; \
   ( cd $(BLK) && timeout 300 ngspice -b $$tag.sp > $$tag.log 2>&1 ); rc=$$?; \
   line="$$tag: $$mos T=$$temp vdd=$$vdd vddh=$$vddh $$res $$cap:"; why=""; \
   [ $$rc -eq 0 ] || why="$$why ngspice rc=$$rc;"; \
@@ -49,7 +51,10 @@ DAC5_FIGS := i_code16_ma i_code0_ma i_code31_ma step_min_pct step_max_pct dnl_ma
   range_hi_pct half_min_lsb half_max_lsb gates_ok code_2p5ma i_ref_ma i_vddh_ma compl_pct t_settle_ns settle_ok
 CMP_FIGS := cmp_ok cmp_cm_ok t_resolve_ns t_resolve_max_ns i_idle_na i_avg_ua
 
-.PHONY: blocks lshv-corners dac5-corners comparator-corners blk-prep
+DACREF_FIGS := iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct startup_us startup_err_pct overshoot_pct
+DACREF_LG_FIGS := pm_deg fc_mhz t0_db ptat_lg_max
+
+.PHONY: blocks lshv-corners dac5-corners comparator-corners dacref-corners blk-prep
 
 blk-prep:
 	@mkdir -p $(BLK)
@@ -98,4 +103,39 @@ blocks: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build/netlist
 	blk_run benches/blocks/lshv_tb.sp lshv_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok vccoff_ok" | tee -a $$out; \
 	blk_run benches/blocks/dac5_tb.sp dac5_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(DAC5_FIGS)" "gates_ok settle_ok" | tee -a $$out; \
 	blk_run benches/blocks/comparator_tb.sp cmp_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(CMP_FIGS)" "cmp_ok cmp_cm_ok" | tee -a $$out; \
+	! grep -q FAIL $$out
+
+# dacref: the four project corners (HBT corner with the resistors') at 3.0, 3.3
+# and 3.6 V; the loop gains at both rail ends. The loop-gain deck takes a copy
+# of dacref's netlist with its two loops opened at ports (see dacref_lg.sp).
+# Checks: rail_pct <= 2, startup_err_pct <= 1, pm_deg >= 45, ptat_lg_max < 1.
+DACREF_CORNERS := tt:mos_tt:27:1.2:res_typ:cap_typ ss_hot:mos_ss:85:1.08:res_wcs:cap_wcs \
+  ss_cold:mos_ss:-40:1.08:res_wcs:cap_wcs ff_cold:mos_ff:-40:1.32:res_bcs:cap_bcs
+
+$(BLK)/dacref_lg.spice: build/netlist/dacref.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt dacref vddh iref vss$$/.subckt dacref_lg vddh iref vss e eb g gb/' \
+	    -e '/^XQC/s/ c e vss vss / c eb vss vss /' -e 's/^XMP1 a g /XMP1 a gb /' $< > $@
+	@test $$(grep -c '^XQC[0-9]* c eb vss vss ' $@) -ge 1 -a $$(grep -c '^XMP1 a gb ' $@) -eq 1 \
+	  -a $$(grep -c '^\.subckt dacref_lg ' $@) -eq 1 || { echo "$@: loops not opened"; rm -f $@; exit 1; }
+
+dacref-corners: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build/netlist/dacref.spice $(BLK)/dacref_lg.spice
+	@$(BLK_RUN); out=$(BLK)/dacref_corners.txt; : > $$out; \
+	for c in $(DACREF_CORNERS); do IFS=: read n m t v r cp <<< "$$c"; \
+	  for vh in 3.0 3.3 3.6; do \
+	    l=$$(blk_run benches/blocks/dacref_tb.sp dacref_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_FIGS)" ""); \
+	    rp=$$(echo "$$l" | sed -n 's/.* rail_pct=\([-+0-9.eE]*\).*/\1/p'); \
+	    se=$$(echo "$$l" | sed -n 's/.* startup_err_pct=\([-+0-9.eE]*\).*/\1/p'); \
+	    case "$$l" in *PASS) awk "BEGIN{exit !($$rp <= 2 && $$se <= 1)}" || l="$${l% PASS} FAIL ( rail_pct > 2 or startup_err_pct > 1; )";; esac; \
+	    echo "$$l" | tee -a $$out; \
+	  done; \
+	  for vh in 3.0 3.6; do \
+	    l=$$(blk_run benches/blocks/dacref_lg.sp dacref_lg_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_LG_FIGS)" ""); \
+	    pm=$$(echo "$$l" | sed -n 's/.* pm_deg=\([-+0-9.eE]*\).*/\1/p'); \
+	    lp=$$(echo "$$l" | sed -n 's/.* ptat_lg_max=\([-+0-9.eE]*\).*/\1/p'); \
+	    case "$$l" in *PASS) awk "BEGIN{exit !($$pm >= 45 && $$lp < 1)}" || l="$${l% PASS} FAIL ( pm_deg < 45 or ptat_lg_max >= 1; )";; esac; \
+	    echo "$$l" | tee -a $$out; \
+	  done; \
+	done; \
+	echo "runs: $$(grep -c . $$out), failed: $$(grep -c FAIL $$out)" | tee -a $$out; \
 	! grep -q FAIL $$out

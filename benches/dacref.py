@@ -1,0 +1,65 @@
+"""DEVRA dacref bench (command): the DAC's reference at one corner (R12).
+
+Runs the two block decks of benches/blocks/ with signoff's header and cells in
+place of their own setup block:
+  dacref_tb.sp  the reference alone and with dac5 at code 16: operating point,
+                rail sweep 3.0..3.6 V, start-up from VDDH = 0 (1 us ramp), step
+  dacref_lg.sp  the QC-MF loop's gain and phase margin and the PTAT loop's gain,
+                on a copy of dacref's subcircuit with its loops opened at ports
+                (made here from $SIGNOFF_NETLIST as blocks.mk makes it from
+                build/netlist/dacref.spice)
+Figures: rail_pct (dac5's code-16 current from VDDH 3.0 to 3.6 V, in % of its
+3.3 V value), pm_deg, ptat_lg_max, startup_us, startup_err_pct, and the rest
+of both decks' figures. Exits non-zero if a run fails or a figure is missing.
+"""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runner  # noqa: E402
+from runner import BenchError  # noqa: E402
+
+BLOCKS = runner.ROOT / "benches" / "blocks"
+SETUP = re.compile(r"^\* --- setup.*?^\* --- end of setup ---\n", re.S | re.M)
+
+
+def opened_loops(netlist_text):
+    """dacref's subcircuit with QC's bases on port eb and MP1's gate on port gb."""
+    m = re.search(r"^\.subckt dacref vddh iref vss\s*\n.*?^\.ends", netlist_text, re.S | re.M | re.I)
+    if not m:
+        raise BenchError("no .subckt dacref in the netlist")
+    text = m.group(0)
+    text, n0 = re.subn(r"^\.subckt dacref vddh iref vss", ".subckt dacref_lg vddh iref vss e eb g gb",
+                       text, flags=re.M | re.I)
+    text, n1 = re.subn(r"^(XQC\d+ c) e (vss vss )", r"\1 eb \2", text, flags=re.M | re.I)
+    text, n2 = re.subn(r"^(XMP1 a) g ", r"\1 gb ", text, flags=re.M | re.I)
+    if n0 != 1 or n1 < 1 or n2 != 1:
+        raise BenchError(f"dacref: loops not opened ({n0}, {n1}, {n2})")
+    return text + "\n"
+
+
+def deck(name, extra=""):
+    src = (BLOCKS / name).read_text()
+    body, n = SETUP.subn("", src)
+    if n != 1:
+        raise BenchError(f"{name}: no setup block")
+    lines = body.splitlines()
+    return "\n".join([lines[0], f".include {runner.env('SIGNOFF_HEADER')}",
+                      f".include {runner.env('SIGNOFF_NETLIST')}", extra] + lines[1:]) + "\n"
+
+
+def body():
+    tb = runner.run_deck("dacref_tb", deck("dacref_tb.sp"))
+    runner.need(tb, "iref_ua", "i_dac16_ma", "rail_pct", "startup_us", "startup_err_pct",
+                "overshoot_pct", where="dacref_tb")
+    netlist = Path(runner.env("SIGNOFF_NETLIST")).read_text()
+    lg = runner.run_deck("dacref_lg", deck("dacref_lg.sp", opened_loops(netlist)))
+    runner.need(lg, "pm_deg", "ptat_lg_max", where="dacref_lg")
+    out = dict(tb)
+    out.update(lg)
+    return out
+
+
+if __name__ == "__main__":
+    runner.main(body)
