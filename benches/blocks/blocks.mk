@@ -139,3 +139,12 @@ dacref-corners: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build
 	done; \
 	echo "runs: $$(grep -c . $$out), failed: $$(grep -c FAIL $$out)" | tee -a $$out; \
 	! grep -q FAIL $$out
+
+# Untrimmed mismatch sigma by block (outside CI, R20/R25): 24 seeds at
+# ss_cold, VDDH 3.0 V, code 16, operating point -> build/sigma/sigma_ss_cold_3.0.txt
+SIGMA_CORNER ?= ss_cold
+SIGMA_VDDH ?= 3.0
+SIGMA_SEEDS ?= 24
+.PHONY: sigma
+sigma: netlists
+	python3 benches/sigma.py --corner $(SIGMA_CORNER) --vddh $(SIGMA_VDDH) --seeds $(SIGMA_SEEDS)

@@ -1,0 +1,104 @@
+"""DEVRA untrimmed mismatch sigma, broken down by block (R20, R25).
+
+Outside CI: `make sigma` (CORNER=ss_cold VDDH=3.0 SEEDS=24 by default).
+The cells' current at code 16 in normal operation, an operating point of the
+whole analog top on the bias view (benches/live_op.sp's circuit), with the
+kit's mismatch libraries of the corner and `.option seed=N`, as signoff's
+header sets them for a sample. The breakdown switches the mismatch on for one
+block at a time: every device of the other blocks gets the kit's instance
+parameter mm_ok=0 in a copy of its netlist. One ngspice at a time.
+Writes build/sigma/sigma_<corner>_<vddh>.txt: for each case the mean, the
+sigma in % of the mean, and every seed's current.
+"""
+import argparse
+import os
+import re
+import statistics
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+BLOCKS = ["gaincell", "replica", "dac5", "lshv", "dacref", "sense", "comparator"]
+CORNERS = {  # process, temp, vdd, res/cap/hbt
+    "tt": ("tt", 27, 1.2, "typ"), "ss_hot": ("ss", 85, 1.08, "wcs"),
+    "ss_cold": ("ss", -40, 1.08, "wcs"), "ff_cold": ("ff", -40, 1.32, "bcs")}
+DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_[lh]v_[np]mos|npn13G2|rppd|rsil)\b.*)$", re.I)
+
+
+def header(corner, vddh, seed):
+    p, t, vdd, rc = CORNERS[corner]
+    return "\n".join([
+        f"* {corner} vddh={vddh} seed={seed}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}_mismatch",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}_mismatch",
+        f".lib {MODELS}/cornerRES.lib res_{rc}_mismatch",
+        f".lib {MODELS}/cornerCAP.lib cap_{rc}_mismatch",
+        f".lib {MODELS}/cornerHBT.lib hbt_{rc}_mismatch",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".option seed={seed} method=gear reltol=1e-4 rshunt=1e10",
+        f".temp {t}", f".param vdd={vdd}", f".param vddh={vddh}"]) + "\n"
+
+
+def netlist(workdir, on):
+    """All leaf cells in one file; devices of blocks not in `on` get mm_ok=0."""
+    out = []
+    for b in BLOCKS:
+        text = (ROOT / "build" / "netlist" / f"{b}.spice").read_text()
+        if b not in on:
+            text = "\n".join(l + " mm_ok=0" if DEVICE.match(l) else l for l in text.splitlines())
+        out.append(text)
+    path = workdir / ("cells_" + "_".join(sorted(on)) + ".spice")
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def deck(cells, corner, vddh, seed):
+    body = (ROOT / "benches" / "live_op.sp").read_text().splitlines()
+    lines = [body[0], header(corner, vddh, seed), f".include {cells}"]
+    for l in body[1:]:
+        m = re.match(r"^\.include\s+(\S+)", l)
+        lines.append(f".include {(ROOT / 'benches' / m.group(1)).resolve()}" if m else l)
+    return "\n".join(lines) + "\n"
+
+
+def run(workdir, text):
+    (workdir / "s.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    r = subprocess.run(["ngspice", "-b", "s.sp"], cwd=workdir, capture_output=True, text=True,
+                       timeout=600, env=env)
+    m = re.search(r"^i_live_ma = ([-+0-9.eE]+)", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        raise RuntimeError(f"run failed: {r.stdout[-2000:]}{r.stderr[-2000:]}")
+    return float(m.group(1))
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="ss_cold")
+    ap.add_argument("--vddh", default="3.0")
+    ap.add_argument("--seeds", type=int, default=24)
+    a = ap.parse_args()
+    wd = ROOT / "build" / "sigma"
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text((PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    cases = [("all", set(BLOCKS))] + [(b, {b}) for b in BLOCKS]
+    res = wd / f"sigma_{a.corner}_{a.vddh}.txt"
+    lines = [f"# benches/sigma.py --corner {a.corner} --vddh {a.vddh} --seeds {a.seeds}: "
+             "cells' current at code 16, operating point, mismatch on for the named block(s)"]
+    for name, on in cases:
+        cells = netlist(wd, on)
+        vals = [run(wd, deck(cells, a.corner, a.vddh, s)) for s in range(1, a.seeds + 1)]
+        mu = statistics.mean(vals)
+        sg = statistics.stdev(vals) / mu * 100
+        lines.append(f"{name}: mean {mu:.4f} mA sigma {sg:.2f} % min {min(vals):.4f} max {max(vals):.4f} "
+                     "seeds " + " ".join(f"{v:.4f}" for v in vals))
+        print(lines[-1].split(" seeds ")[0], flush=True)
+    res.write_text("\n".join(lines) + "\n")
+    print(f"written {res}")
+
+
+if __name__ == "__main__":
+    main()

@@ -27,6 +27,7 @@ VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (teste
                                         +-- low clamp, upper clamp (trim only)
                                [STRONGARM: SENSE vs VREF] --> cmp
 VDDH 3.3 V --[DAC5 59..138 %, 6 level shifters]------------------+
+              ^ vg: [DACREF, PTAT + CTAT sink, 280 uA, rail-independent]
                   ^ code[4:0], half
           [TRIM SAR (rtl/devra_trim.sv)] <-- cmp
      TRIM_CLK TRIM_START RST_N FUSE[4:0] FUSE_EN in; CODE[4:0] TRIM_DONE TRIM_ERR out
@@ -96,6 +97,8 @@ Other targets:
 | `make trim-r4` | R4: the trim at tt again with four times SETTLE_CYCLES; same code or fail |
 | `make lshv-corners` | the level shifter over mos_sf/mos_fs, -40/85 C, both rails (R10) |
 | `make blocks` | the block benches of lshv, dac5 and comparator at tt |
+| `make dacref-corners` | the DAC's reference alone and with dac5 at four corners and three rails, its loop gains and start-up (R12) |
+| `make sigma` | untrimmed mismatch sigma of the cells' current by block, 24 seeds at ss_cold, VDDH 3.0 V (outside CI) |
 | `make datasheet` | not built yet (signoff/pending) |
 
 ## Layout of the repository
