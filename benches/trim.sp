@@ -1,6 +1,9 @@
 DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 * Sequence (10 MHz TRIM_CLK):
-*   0 .. 0.3 us   RST_N low; rails up from the operating point; code 16
+*   0 .. 0.3 us   RST_N low; VCC up from the operating point, VDDH ramped 0 -> full
+*                 (with VDDH up at the operating point, dacref's self-biased loop
+*                 made the whole circuit's operating point fail for some samples:
+*                 docs/design-notes.md); code 16
 *   1.0 .. 1.5 us untrimmed bias read in normal operation (header on, IREF off)
 *   1.5 us        the tester's IREF (10 mA, compliance 1.8 V) switched on
 *   2.0 us        TRIM_START rises; the SAR runs; IREF is switched off by TRIM_DONE
@@ -22,7 +25,7 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .csparam vddhc={vddh}
 
 vcc  vcc  0 {vdd}
-vddh vddh 0 {vddh}
+vddh vddh 0 pwl(0 0 0.3u {vddh})
 * clock, reset, fuses, RF loads and the circuit; TRIM_START rises at 2 us
 .include tester.inc
 vstart start 0 pwl(0 0 2u 0 2.001u {vdd})
