@@ -47,6 +47,8 @@ def netlist(workdir, on):
     out = []
     for b in BLOCKS:
         text = (ROOT / "build" / "netlist" / f"{b}.spice").read_text()
+        # dac5's netlist carries a copy of lshv; lshv is its own block here
+        text = re.sub(r"^\.subckt lshv .*?^\.ends\s*$", "", text, flags=re.S | re.M) if b != "lshv" else text
         if b not in on:
             text = "\n".join(l + " mm_ok=0" if DEVICE.match(l) else l for l in text.splitlines())
         out.append(text)

@@ -51,7 +51,8 @@ DAC5_FIGS := i_code16_ma i_code0_ma i_code31_ma step_min_pct step_max_pct dnl_ma
   range_hi_pct half_min_lsb half_max_lsb gates_ok code_2p5ma i_ref_ma i_vddh_ma compl_pct t_settle_ns settle_ok
 CMP_FIGS := cmp_ok cmp_cm_ok t_resolve_ns t_resolve_max_ns i_idle_na i_avg_ua
 
-DACREF_FIGS := iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct startup_us startup_err_pct overshoot_pct
+DACREF_FIGS := iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct overshoot_pct
+DACREF_SU_FIGS := startup_us t_on_us startup_err_pct i_live_ma
 DACREF_LG_FIGS := pm_deg fc_mhz t0_db ptat_lg_max
 
 .PHONY: blocks lshv-corners dac5-corners comparator-corners dacref-corners blk-prep
@@ -125,8 +126,11 @@ dacref-corners: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build
 	  for vh in 3.0 3.3 3.6; do \
 	    l=$$(blk_run benches/blocks/dacref_tb.sp dacref_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_FIGS)" ""); \
 	    rp=$$(echo "$$l" | sed -n 's/.* rail_pct=\([-+0-9.eE]*\).*/\1/p'); \
+	    case "$$l" in *PASS) awk "BEGIN{exit !($$rp <= 2)}" || l="$${l% PASS} FAIL ( rail_pct > 2; )";; esac; \
+	    echo "$$l" | tee -a $$out; \
+	    l=$$(blk_run benches/blocks/dacref_su.sp dacref_su_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_SU_FIGS)" ""); \
 	    se=$$(echo "$$l" | sed -n 's/.* startup_err_pct=\([-+0-9.eE]*\).*/\1/p'); \
-	    case "$$l" in *PASS) awk "BEGIN{exit !($$rp <= 2 && $$se <= 1)}" || l="$${l% PASS} FAIL ( rail_pct > 2 or startup_err_pct > 1; )";; esac; \
+	    case "$$l" in *PASS) awk "BEGIN{exit !($$se <= 1)}" || l="$${l% PASS} FAIL ( startup_err_pct > 1; )";; esac; \
 	    echo "$$l" | tee -a $$out; \
 	  done; \
 	  for vh in 3.0 3.6; do \

@@ -1,0 +1,57 @@
+DEVRA dacref start-up: VDDH from 0 to full in 1 us, dacref with dac5 at code 16
+* Run by `make dacref-corners` (a copy with the corner written in, in build/blocks/)
+* or by benches/dacref.py under signoff, which drops the setup block below.
+* The transient starts from zero with no operating point (uic): an unpowered
+* dacref at an operating point needed source stepping. The rail's DC value is
+* {vddh}, so the operating point taken after the transient is the live state
+* that the start-up must reach.
+* Prints: startup_us (after the ramp's end at 1.5 us, until dac5's current stays
+* within 1 % of its final value, read 5.0 .. 5.9 us), startup_err_pct (that
+* final value against the operating point), i_live_ma (the operating point),
+* t_on_us (the same settling time counted from the ramp's start at 0.5 us).
+* --- setup (block bench only) ---
+.param vdd=1.2 vddh=3.3
+.temp 27
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../../build/netlist/lshv.spice
+.include ../../build/netlist/dac5.spice
+.include ../../build/netlist/dacref.spice
+* --- end of setup ---
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vc4 code4 0 {vdd}
+Vc0 c0 0 0
+Vddr vddr 0 DC {vddh} PWL(0 0 0.5u 0 1.5u {vddh})
+Vout iout 0 1.0
+XD vddr vdd 0 code4 c0 c0 c0 c0 c0 iout vg dac5
+XR vddr vg 0 dacref
+
+.control
+set num_threads=1
+save i(vout)
+tran 5n 6u uic
+meas tran ifin avg i(vout) from=5u to=5.9u
+let dev = abs(i(vout) - ifin) - 0.01 * ifin
+let tlast = -1
+meas tran tlast when dev=0 cross=last
+let startup_us = 1e6 * (tlast - 1.5u)
+if startup_us < 0
+  let startup_us = 0
+end
+set ifin = "$&ifin"
+set su = "$&startup_us"
+let t_on_us = 1e6 * (tlast - 0.5u)
+set ton = "$&t_on_us"
+op
+let i_live_ma = 1e3 * i(vout)
+let startup_err_pct = 100 * abs($ifin - i(vout)) / i(vout)
+echo "startup_us = $su"
+echo "t_on_us = $ton"
+print startup_err_pct i_live_ma
+.endc
+.end
