@@ -1,19 +1,28 @@
 DEVRA bias rail: the cells' current at code 16 from VDDH 3.0 to 3.6 V (R12), bias view
-* Normal operation at code 16 as DC sources (benches/at_code.inc: header on,
-* half cell off, no IREF), as benches/live_op.sp; the bias rail swept.
+* Normal operation at code 16 as DC sources (the sources of benches/at_code.inc:
+* header on, half cell off, no IREF), the circuit of benches/live_op.sp.
+* The rail is stepped in a transient, not swept in .dc: the operating point is
+* taken with VDDH = 0 (dacref off), then VDDH ramps to 3.0 V and steps to 3.3 and
+* 3.6 V, each held 2.5 us. With VDDH up at the operating point, the whole
+* circuit's operating point failed at some corners (docs/design-notes.md).
 * Prints: rail_pct = |I(3.6 V) - I(3.0 V)| / I(3.3 V) in %, the four gain cells'
-* collector current; i_30_ma, i_33_ma, i_36_ma (that current at each rail).
+* collector current, each read over the last 0.5 us of its hold; i_30_ma,
+* i_33_ma, i_36_ma (that current at each rail). {vddh} of the corner is not used:
+* the row is over the rail's whole range at every corner.
 .include ../spice/lines_bias.sp
 .include ../spice/core.sp
 .include ../spice/devra_analog.sp
 
-.param c4=1
-.param c3=0
-.param c2=0
-.param c1=0
-.param c0=0
-
-.include at_code.inc
+vcc  vcc  0 {vdd}
+vddh vddh 0 PWL(0 0 0.5u 3.0 3u 3.0 3.1u 3.3 5.5u 3.3 5.6u 3.6 8u 3.6)
+vb4 code4 0 {vdd}
+vb3 code3 0 0
+vb2 code2 0 0
+vb1 code1 0 0
+vb0 code0 0 0
+vhf half 0 0
+vten trim_en 0 0
+vck cmp_clk 0 0
 rin rfin 0 50
 rout rfout 0 50
 xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
@@ -21,12 +30,16 @@ xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-dc vddh 3.0 3.6 0.3
+save i(v.xan.vic1) i(v.xan.vic2) i(v.xan.vic3) i(v.xan.vic4) v(vddh)
+tran 5n 8u
 let ic = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
-let rail_pct = 100 * abs((ic[2] - ic[0]) / ic[1])
-let i_30_ma = 1000 * ic[0]
-let i_33_ma = 1000 * ic[1]
-let i_36_ma = 1000 * ic[2]
+meas tran i30 avg ic from=2.5u to=3u
+meas tran i33 avg ic from=5u to=5.5u
+meas tran i36 avg ic from=7.5u to=8u
+let rail_pct = 100 * abs((i36 - i30) / i33)
+let i_30_ma = 1000 * i30
+let i_33_ma = 1000 * i33
+let i_36_ma = 1000 * i36
 print rail_pct i_30_ma i_33_ma i_36_ma
 .endc
 .end

@@ -731,11 +731,26 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1950 0 0 {name=l239 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 320 1950 0 0 {name=l239 sig_type=std_logic lab=mfd}
 C {devices/lab_pin.sym} 280 1980 0 1 {name=l240 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 320 2010 0 0 {name=l241 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 320 1980 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {MF: sg13_hv_nmos 40/1 um ng=4, 280 uA; the only device whose drain sees vg (1.8..2.5 V).
+C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RD
+w=2e-6
+l=7.7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l243 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l244 sig_type=std_logic lab=mfd}
+T {RD: rppd 2 x 7.7 um, about 1 kohm, between iref and MF's drain: it bounds what MF can pull out of vg
+(dac5's gate) while the circuit's operating point is being solved; without it the whole circuit's
+operating point failed at ss_hot (docs/design-notes.md). It drops 0.28 V: MF keeps 0.24 V above its
+saturation voltage at ss_cold, 3.0 V. MF's loop holds its current whatever RD's value.} 340 1760 0 0 0.2 0.2 {}
+T {MF: sg13_hv_nmos 40/1 um ng=4, 280 uA; the only device whose drain (through RD) sees vg (1.8..2.5 V).
 Wide for a low Vgs: c stays 1.0 V below vddh at ss_cold, 3.0 V (MP3 in saturation).} 340 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1980 0 0 {name=R2
 w=2e-6
@@ -746,8 +761,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 700 1950 0 0 {name=l243 sig_type=std_logic lab=e}
-C {devices/lab_pin.sym} 700 2010 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 1950 0 0 {name=l245 sig_type=std_logic lab=e}
+C {devices/lab_pin.sym} 700 2010 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {R2: rppd 2 x 35.3 um, 4.6 kohm: Vbe/R2 = 154 uA at tt. Length set in simulation for the
 45 % PTAT share that balances ss_hot against ss_cold (the cells' own -6 % at ss_hot included).} 740 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1980 0 0 {name=CC
@@ -756,8 +771,8 @@ w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1950 0 0 {name=l245 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 1000 2010 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1950 0 0 {name=l247 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1000 2010 0 0 {name=l248 sig_type=std_logic lab=vss}
 T {CC: cap_cmim 26 x 26 um, about 1.0 pF on c: the dominant pole of the QC-MF loop;
 phase margin 89 deg at every corner (crossover 70..95 MHz, dacref_tb loop).} 1040 1960 0 0 0.2 0.2 {}
 T {Start-up (off in operation)} -700 2160 0 0 0.3 0.3 {}
@@ -769,10 +784,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -680 2310 0 0 {name=l247 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} -720 2280 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -680 2250 0 0 {name=l249 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} -680 2280 0 0 {name=l250 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} -680 2310 0 0 {name=l249 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} -720 2280 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -680 2250 0 0 {name=l251 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} -680 2280 0 0 {name=l252 sig_type=std_logic lab=vddh}
 T {MS1: sg13_hv_pmos 0.5/20 um, always-on weak pull-up of s (about 2 uA).} -660 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 2280 0 0 {name=MS2
 l=1u
@@ -782,10 +797,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 2250 0 0 {name=l251 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} -320 2280 0 1 {name=l252 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} -280 2310 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 2280 0 0 {name=l254 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 2250 0 0 {name=l253 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} -320 2280 0 1 {name=l254 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} -280 2310 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 2280 0 0 {name=l256 sig_type=std_logic lab=vss}
 T {MS2: sg13_hv_nmos 4/1 um on d: once the PTAT mirror runs it sinks far more than MS1
 gives, and holds s near 0 (9 mV at tt).} -260 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2280 0 0 {name=MS3
@@ -796,9 +811,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2250 0 0 {name=l255 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 80 2280 0 1 {name=l256 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 120 2310 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 2280 0 0 {name=l258 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 2250 0 0 {name=l257 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 80 2280 0 1 {name=l258 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 120 2310 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 2280 0 0 {name=l260 sig_type=std_logic lab=vss}
 T {MS3: sg13_hv_nmos 1/1 um: while d is low (no current), s is high and MS3 pulls the
 mirror gate g down, which starts the core; then it is off (Vgs = V(s)).} 140 2220 0 0 0.2 0.2 {}
