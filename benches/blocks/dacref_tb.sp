@@ -5,14 +5,17 @@ DEVRA dacref block bench: the reference alone and with dac5 at code 16; rail and
 * Instances:
 *   XA   dacref alone, iref into a fixed 2.15 V (dac5's vg at tt, 3.3 V), own rail
 *   XB   dacref + dac5 at code 16, iout into the replica's 1.0 V, rail vddh (swept 3.0..3.6 V)
-* (the start-up from VDDH = 0 is benches/blocks/dacref_su.sp: with an unpowered
-* third instance here the operating point needed source stepping)
+* One transient from zero (uic, no operating point: with VDDH up, a new
+* analysis of this deck failed gmin and source stepping at some corners): the
+* rail ramps to {vddh} in 1 us, holds, steps to 3.0 V, to 3.6 V, back to {vddh};
+* each value read over the last 0.5 us of its 2 us hold. The start-up against
+* the operating point is benches/blocks/dacref_su.sp.
 * Prints: iref_ua (XA at {vddh}), iref_dac_ua and i_dac16_ma (XB at {vddh}),
 * vg_v (dac5's gate reference node), i_core_ua (XB's dacref current from vddh),
 * rail_pct = |I_dac(3.6 V) - I_dac(3.0 V)| / I_dac(3.3 V) in % (code 16, XB),
 * iref_rail_pct (the same for XA's iref alone),
 * overshoot_pct (XB's iref after a 2 uA step of
-* current into dacref's node e at 2 us: peak excess over the final change, in
+* current into dacref's node e at 8 us: peak excess over the final change, in
 * % of that change; 0 when it settles without overshoot).
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
@@ -33,47 +36,47 @@ Vdd vdd 0 {vdd}
 Vc4 code4 0 {vdd}
 Vc0 c0 0 0
 
+* the rail of both instances
+Vddh vddh 0 PWL(0 0 1u {vddh} 3u {vddh} 3.1u 3.0 5u 3.0 5.1u 3.6 7u 3.6 7.1u {vddh} 10u {vddh})
+
 * A: the reference alone
-Vddha vddha 0 {vddh}
 Vva va 0 2.15
-XA vddha va 0 dacref
+XA vddh va 0 dacref
 
 * B: with dac5
-Vddh vddh 0 {vddh}
 Vib vddh vddhb 0
 Voutb ioutb 0 1.0
 Vmb vgb vgbi 0
 XDB vddh vdd 0 code4 c0 c0 c0 c0 c0 ioutb vgb dac5
 XB vddhb vgbi 0 dacref
-* a 2 uA current step into XB's node e at 2 us (the QC-MF loop's closed-loop step)
-Istep 0 xb.e PWL(0 0 2u 0 2.01u 2u)
-
+* a 2 uA current step into XB's node e at 8 us (the QC-MF loop's closed-loop step)
+Istep 0 xb.e PWL(0 0 8u 0 8.01u 2u)
 
 .control
 set num_threads=1
-op
-let iref_ua = -1e6 * i(vva)
-let iref_dac_ua = 1e6 * i(vmb)
-let i_dac16_ma = 1e3 * i(voutb)
-let vg_v = v(vgb)
-let i_core_ua = 1e6 * i(vib)
-print iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua
-* rail: vddh (XB), then vddha (XA), swept 3.0 .. 3.6 V
-dc vddh 3.0 3.6 0.3
-let ib = i(voutb)
-let rail_pct = 100 * abs((ib[2] - ib[0]) / ib[1])
-print rail_pct
-dc vddha 3.0 3.6 0.3
-let ia = i(vva)
-let iref_rail_pct = 100 * abs((ia[2] - ia[0]) / ia[1])
-print iref_rail_pct
-* step
-save i(vmb)
-tran 5n 4u
-meas tran ir0 avg i(vmb) from=1.5u to=1.99u
-meas tran ir1 avg i(vmb) from=3.5u to=4u
-meas tran irpk max i(vmb) from=2u to=4u
-meas tran irmn min i(vmb) from=2u to=4u
+save i(vva) i(vmb) i(voutb) i(vib) v(vgb)
+tran 5n 10u uic
+meas tran ia0 avg i(vva) from=2.5u to=3u
+meas tran ib0 avg i(voutb) from=2.5u to=3u
+meas tran ir0x avg i(vmb) from=2.5u to=3u
+meas tran ic0 avg i(vib) from=2.5u to=3u
+meas tran vg0 avg v(vgb) from=2.5u to=3u
+meas tran ia30 avg i(vva) from=4.5u to=5u
+meas tran ib30 avg i(voutb) from=4.5u to=5u
+meas tran ia36 avg i(vva) from=6.5u to=7u
+meas tran ib36 avg i(voutb) from=6.5u to=7u
+let iref_ua = -1e6 * ia0
+let iref_dac_ua = 1e6 * ir0x
+let i_dac16_ma = 1e3 * ib0
+let vg_v = vg0
+let i_core_ua = 1e6 * ic0
+let rail_pct = 100 * abs((ib36 - ib30) / ib0)
+let iref_rail_pct = 100 * abs((ia36 - ia30) / ia0)
+print iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct
+meas tran ir0 avg i(vmb) from=7.5u to=7.99u
+meas tran ir1 avg i(vmb) from=9.5u to=10u
+meas tran irpk max i(vmb) from=8u to=10u
+meas tran irmn min i(vmb) from=8u to=10u
 let dstep = ir1 - ir0
 let over = irpk - ir1
 if dstep < 0
