@@ -94,6 +94,83 @@ at 1/16; with the four-device replica (2.5 mA) and current steering (every
 cell always on) the bias rail takes 3.74 mA at tt (block bench B1).
 Effect: total power 24.4 mW at tt (run W1), inside the 35 mW limit.
 
+## The DAC's reference (R12, R25, R26)
+
+Run names D0..D9 are in docs/runs.md.
+
+### The DAC's reference followed the bias rail (R12)
+Seen: the first cut's I_ref = (VDDH - Vsg)/RREF moved -12.5/+12.6 % over
+3.0..3.6 V, and with process, temperature and mismatch the need outgrew the
+code range (the trim-range note above). RREF carried 0.2533 mA at tt, 3.3 V
+(run D0).
+Cause: a resistor from the PMOS diode to vss has the whole rail across it.
+Fix: dacref (xschem/dacref.sch), a sink into dac5's vg that no device with
+the rail across it sets: a Delta-Vbe core (QA1..4 against QB1..32, R1) with a
+PMOS mirror, Vbe/R2 held by a follower MF, the PTAT copy summed at MF's source.
+dac5 keeps every device but RREF; vg is its new port. The cells' current at
+code 16 moves 0.4 % from VDDH 3.0 to 3.6 V (run D6).
+
+### The PTAT part still followed the rail by 2 %
+Seen: the first scratch core (QB's collectors on the PMOS diode, at VDDH -
+Vsg) moved its PTAT current 2.1 % from 3.0 to 3.6 V; doubling the PMOS
+length (4 to 8 um) changed nothing (run D1).
+Cause: QB's Early effect: its Vce took the rail's whole change, and the
+Delta-Vbe loop passes 1/ln 8 of the current error through.
+Fix: a cascode MC on QB's collectors with its gate on MF's gate node c, at
+MF's current density, so QB's collectors sit at Vbe like QA's: 0.05 % over the
+rail for I_ref alone (run D1, and dacref_tb's iref_rail_pct in run D5).
+
+### One mismatch draw for 36 HBTs
+Seen: the scratch core written with m = 4 and m = 32 gave 8.1 % sigma on the
+PTAT current over 24 seeds at ss_cold (run D1), three times the estimate.
+Cause: the known trap: m copies share one agauss draw, so the pair had the
+mismatch of two single devices. (The kit's MOS mismatch scales with m, its HBT
+area mismatch does not.)
+Fix: every unit one by one in the schematic: 2.7 % on the PTAT part, 0.98 % on
+I_ref (24 seeds, ss_cold, run D1).
+
+### The corners spread the need by 1.30 whatever the PTAT share
+Seen: with an ideal 253.3 uA into vg the cells gave 9.84 / 9.25 / 9.68 /
+10.34 mA at tt / ss_hot / ss_cold / ff_cold (run D1): the mirror chain itself
+is 6 % low at ss_hot. Any rppd reference adds -9 % at wcs and +11 % at bcs.
+ff_cold against ss_cold (both -40 C) is then a ratio of 1.30 that no
+temperature coefficient can change.
+Fix: the PTAT share (45 % at tt) is set so that ss_hot and ss_cold need about
+the same code, and the nominal (280 uA at tt, not 253 uA) so that the corners'
+needs sit in the middle of codes 2..29 on a ratio scale: code about 13 at tt,
+18 at ss_hot and ss_cold, 9 at ff_cold. "Code 16 everywhere" is not reachable
+with rppd's +-10 %.
+
+### The whole circuit's operating point failed with dacref in it
+Seen: with dacref in the core, `signoff sim ... trim` lost samples to
+"Transient op failed, timestep too small", always in a gain cell's HBT
+(xg1.xq1): 3 of 8 samples at tt (run D3); the old RREF netlist on the same
+sample converged. Taking self-heating off dacref's HBTs cured those; 1 Tohm
+rshunt cured two more (ss_cold nominal, ss_hot sample 6) but not sample 5,
+10 Gohm cured sample 5 but not sample 1; nodesets helped only near each
+case's own solution. With an ideal sink in place of dacref every case
+converged.
+Cause: a self-biased loop with a strong follower can pull vg low during the
+iterations; the DAC then drives the cells' Nx = 1 HBTs (11 kK/W) far out and
+their self-heating model gives NaN. RREF had bounded that path.
+Fix: dacref's HBTs have selft = 0 (at 0.7..5 uA they heat by 0.05 K at most);
+signoff's [spice] options carry rshunt = 1e10 (0.36 nA at 3.6 V); the trim
+bench ramps VDDH from 0 under reset (0.3 us), as the start-up bench does, so
+its operating point has the reference off. Ss_hot sample 1 then trims to code
+18, 0.23 % (run D3).
+
+### A pull-down on the level shifter's out set the wrong state (R26)
+Seen: MK as a 0.5/30 um sg13_hv NMOS from out to vss with its gate on vddh:
+5.0 uA at tt, the high level of out fell to 3.13 V (lshv_ok = 0), and with
+VCC an unpowered rail the latch came up with out high (3.11 V), the iout
+switch on (run D2).
+Cause: its 15 um2 gate couples the rail's ramp into out before any device
+conducts, so out leads; its on-current across the weak MP2 costs 0.17 V.
+Fix: MK as a weak PMOS pull-up on outb (0.5/10 um, gate on vss): outb leads
+at the ramp, MP2 stays off, the cell dumps. It adds to MP1 in the R10
+contest: worst pull-down/pull-up ratio 3.03 (was 3.48), 16 of 16 runs of the
+R10 set pass with the dump state without VCC (run D2).
+
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,
   so an absolute path with capitals is not found; spice/trim_cosim.sp takes a
