@@ -1,17 +1,20 @@
 """DEVRA start-up bench (command): the bias rail comes up with the search idle.
 
-1. benches/live_op.sp: operating point with the rails up and code 16 as DC
-   sources: the live cell current, the circuit's working state.
-2. benches/startup.sp: the whole circuit with the logic (d_cosim) on the bias
-   view, VDDH ramped 0 to full in 1 us, search idle; it writes startup.dat
-   (columns: time, icells, v(vddh), v(vcc), code4..code0, half, sw4..sw0, swh).
-Figures:
-  settle_us   time after the ramp's end until the cell current stays within 1 %
-              of its final value; FAIL_US if the final value is not the live
-              current within 1 %, or if a switch input disagrees with the code
-              at the end (second review, case 2)
-  code_moves  changes of the six DAC switch inputs (level-shifter outputs) once
-              VDDH has passed STATE_FROM_V
+Four cases, each a transient of benches/startup.sp against the live current of
+its code (benches/live_op.sp: operating point with the rails up and the code as
+DC sources, the circuit's working state):
+  idle   VCC up, VDDH ramped 0 to full in 1 us, idle code 16 (the locked rows)
+  f0     the same with FUSE_EN high and FUSE = 0 (R18)
+  f31    the same with FUSE = 31 (R18)
+  vf     VDDH first with VCC an unpowered rail, then VCC, idle code 16 (R18, R26)
+Figures (idle case without a suffix, the others with _f0, _f31, _vf):
+  settle_us   time after the last rail's ramp until the cell current stays
+              within 1 % of its final value; FAIL_US if the final value is not
+              the live current of the code within 1 %, or if a switch input
+              disagrees with the code at the end (second review, case 2)
+  code_moves  changes of the six DAC switch inputs (level-shifter outputs)
+              once the rails are good: VDDH past STATE_FROM_V with VCC up, or
+              VCC past VCC_GOOD of its final value in the vf case
 Exits non-zero if a run fails or a file or figure is missing.
 """
 import sys
@@ -23,33 +26,47 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import runner  # noqa: E402
 from runner import BenchError  # noqa: E402
 
-RAMP_END = 1.5e-6      # the deck's VDDH ramp ends here
-STATE_FROM_V = 1.2     # switch states count once VDDH has passed this
-FAIL_US = 999.0        # settle_us printed when the bias settled at a wrong value
-IDLE_CODE = 16         # RST_N, FUSE_EN low: the logic holds code 16
+VDDH_RAMP_END = 1.5e-6  # the deck's VDDH ramp ends here
+VCC_RAMP_END = 4.0e-6   # and VCC's, in the vf case
+STATE_FROM_V = 1.2      # switch states count once VDDH has passed this (VCC up)
+VCC_GOOD = 0.95         # in the vf case, once VCC has passed this share of its final value
+FAIL_US = 999.0         # settle_us printed when the bias settled at a wrong value
+IDLE_CODE = 16          # RST_N, FUSE_EN low: the logic holds code 16
+
+# case: suffix, deck parameters, the code it must end at
+CASES = [
+    ("", {"vf": 0, "fen": 0}, IDLE_CODE),
+    ("_f0", {"vf": 0, "fen": 1}, 0),
+    ("_f31", {"vf": 0, "fen": 1}, 31),
+    ("_vf", {"vf": 1, "fen": 0}, IDLE_CODE),
+]
 
 
-def figures(dat, i_live):
+def figures(dat, i_live, code_want=IDLE_CODE, vcc_first=True):
     d = np.loadtxt(dat, skiprows=1)
     if d.ndim != 2 or d.shape[1] != 16 or len(d) < 100:
         raise BenchError(f"{dat}: shape {d.shape}, expected 16 columns")
     t, icells, vddh, vcc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     bits, sw = d[:, 4:10], d[:, 10:16]
+    ramp_end = VDDH_RAMP_END if vcc_first else VCC_RAMP_END
     tail = t >= t[-1] - 0.5e-6
     final = icells[tail].mean()
     off = np.abs(icells - final) > 0.01 * abs(final)
-    after = t >= RAMP_END
-    last = t[after & off].max() if np.any(after & off) else RAMP_END
-    settle_us = max(0.0, last - RAMP_END) * 1e6
+    after = t >= ramp_end
+    last = t[after & off].max() if np.any(after & off) else ramp_end
+    settle_us = max(0.0, last - ramp_end) * 1e6
     live_err_pct = abs(final - i_live) / abs(i_live) * 100
     # switch input k is low (on) when its bit is 1; the bits are the logic's outputs
     want_on = bits[-1] > vcc[-1] / 2
     is_on = sw[-1] < vddh[-1] / 2
     code_end = int(sum(int(b) << k for k, b in zip((4, 3, 2, 1, 0), want_on[:5])))
-    ls_faults = int(np.sum(want_on != is_on)) + (code_end != IDLE_CODE) + bool(want_on[5])
-    up = vddh >= STATE_FROM_V
+    ls_faults = int(np.sum(want_on != is_on)) + (code_end != code_want) + bool(want_on[5])
+    if vcc_first:
+        up = vddh >= STATE_FROM_V
+    else:
+        up = vcc >= VCC_GOOD * vcc[-1]
     if up.sum() < 10:
-        raise BenchError(f"VDDH never passed {STATE_FROM_V} V")
+        raise BenchError("the rails never came up")
     state = sw[up] > (vddh[up] / 2)[:, None]
     code_moves = int(np.abs(np.diff(state.astype(int), axis=0)).sum())
     if live_err_pct > 1.0 or ls_faults:
@@ -59,15 +76,33 @@ def figures(dat, i_live):
             "switch_faults_final": ls_faults, "code_end": code_end}
 
 
+def case_name(key, suffix):
+    """settle_us, _f0 -> settle_f0_us; code_moves, _f0 -> code_moves_f0."""
+    stem, _, unit = key.rpartition("_")
+    if unit in ("us", "ma", "pct"):
+        return f"{stem}{suffix}_{unit}"
+    return key + suffix
+
+
 def body():
-    bits = {f"c{k}": (IDLE_CODE >> k) & 1 for k in range(5)}
-    (i_live_ma,) = runner.need(runner.run_deck("live_op", runner.deck_text("live_op.sp", bits)),
-                               "i_live_ma", where="live_op")
-    runner.run_deck("startup", runner.deck_text("startup.sp"))
-    dat = runner.workdir() / "startup.dat"
-    if not dat.exists():
-        raise BenchError("startup.sp wrote no startup.dat")
-    return figures(dat, i_live_ma * 1e-3)
+    out = {}
+    live = {}
+    for suffix, params, code in CASES:
+        if code not in live:
+            bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
+            (i_ma,) = runner.need(runner.run_deck(f"live_op_{code}", runner.deck_text("live_op.sp", bits)),
+                                  "i_live_ma", where=f"live_op at code {code}")
+            live[code] = i_ma * 1e-3
+        fuse = {f"f{k}": (code >> k) & 1 if params["fen"] else 0 for k in range(5)}
+        name = "startup" + suffix
+        runner.run_deck(name, runner.deck_text("startup.sp", {**params, **fuse}))
+        dat = runner.workdir() / "startup.dat"
+        if not dat.exists():
+            raise BenchError(f"{name}: startup.sp wrote no startup.dat")
+        dat = dat.rename(runner.workdir() / f"{name}.dat")
+        fig = figures(dat, live[code], code, vcc_first=not params["vf"])
+        out.update({case_name(k, suffix): v for k, v in fig.items()})
+    return out
 
 
 if __name__ == "__main__":

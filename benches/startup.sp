@@ -1,27 +1,50 @@
-DEVRA start-up bench: bias rail 0 to full in 1 us with the search idle, bias view
-* Core rail and logic up from the start (RST_N released at 0.3 us, TRIM_START low,
-* FUSE_EN low: code 16 held). VDDH ramps from 0 at 0.5 us to {vddh} at 1.5 us.
-* Run by benches/startup.py, which first takes the live cell current at code 16
-* from benches/live_op.sp (rails up, code as DC sources), then runs this
-* transient from VDDH = 0. The deck writes startup.dat; benches/startup.py prints
-*   settle_us  : time after the ramp's end until the cell current stays within
-*                1 % of its final value; 999 if the final value is not the live
-*                current within 1 % or a switch input disagrees with the code
-*                (second review, case 2)
-*   code_moves : changes of the six DAC switch inputs (level-shifter outputs)
-*                once VDDH has passed 1.2 V.
+DEVRA start-up bench: the bias rail comes up with the search idle, bias view
+* One case a run, chosen by the .params below (benches/startup.py sets them):
+*   vf = 0: core rail and logic up from the start; VDDH ramps from 0 at 0.5 us to
+*           {vddh} at 1.5 us (the locked rows at idle code 16, and R18's fused
+*           cases with fen = 1 and the code in f4..f0)
+*   vf = 1: VDDH first (R18, R26): VDDH ramps as above while VCC is an
+*           unpowered rail (its source disconnected; the rail keeps 100 pF and a
+*           10 kohm load of the rest of the chip's core domain), then VCC is
+*           connected at 3 us and ramps to {vdd} by 4 us; RST_N and TRIM_CLK
+*           start 0.3 us after VCC is up.
+* FUSE_EN high holds code = FUSE (also through reset); TRIM_START stays low.
+* Writes startup.dat (time, icells, v(vddh), v(vcc), code4..code0, half, the six
+* DAC switch inputs); benches/startup.py judges it against the live current of
+* the same code (benches/live_op.sp).
 .include ../spice/lines_bias.sp
 .include ../spice/core.sp
 .include ../spice/devra_analog.sp
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
 
-vcc  vcc  0 {vdd}
+.param vf=0
+.param fen=0
+.param f4=0
+.param f3=0
+.param f2=0
+.param f1=0
+.param f0=0
+
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})
-* clock, reset, fuses, RF loads and the circuit; TRIM_START held low (search
-* idle), the IREF pin left to the circuit (no tester source)
+* the core rail: a source behind a switch that closes at 0 (vf = 0) or 3 us (vf = 1)
+vccs vccs 0 pwl(0 {(1-vf)*vdd} {vf*3u+1n} {(1-vf)*vdd} {vf*4u+2n} {vdd})
+vcon vcon 0 pwl(0 {1-vf} {vf*3u+1n} {1-vf} {vf*3u+2n} 1)
+svcc vccs vcc vcon 0 railsw
+.model railsw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+cvcc vcc 0 100p
+rvcc vcc 0 10k
+* RF loads and the circuit; the tester's pins
 .include tester.inc
+vclk clk 0 pulse(0 {vdd} {vf*4.3u+50n} 1n 1n 49n 100n)
+vrst rst_n 0 pwl(0 0 {vf*4u+300n} 0 {vf*4u+301n} {vdd})
 vstart start 0 0
+vfen fuse_en 0 {fen*vdd}
+vf4 fuse4 0 {f4*vdd}
+vf3 fuse3 0 {f3*vdd}
+vf2 fuse2 0 {f2*vdd}
+vf1 fuse1 0 {f1*vdd}
+vf0 fuse0 0 {f0*vdd}
 
 .option method=gear reltol=1e-4
 .control
@@ -32,7 +55,7 @@ save v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.xcore.xdac.sw4) v(xdut.xan.xcore.xdac.sw3) v(xdut.xan.xcore.xdac.sw2)
 + v(xdut.xan.xcore.xdac.sw1) v(xdut.xan.xcore.xdac.sw0) v(xdut.xan.xcore.xdac.swh)
-tran 2n 12u 0 10n
+tran 2n 14u 0 10n
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 set wr_singlescale
 set wr_vecnames

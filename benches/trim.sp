@@ -2,13 +2,14 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 * Sequence (10 MHz TRIM_CLK):
 *   0 .. 0.3 us   RST_N low; rails up from the operating point; code 16
 *   1.0 .. 1.5 us untrimmed bias read in normal operation (header on, IREF off)
-*   1.5 us        the tester's IREF (10 mA, compliance 1.8 V) switched on
+*   1.5 us        the tester's IREF (10 mA, compliance VCC + 0.15 V) switched on
 *   2.0 us        TRIM_START rises; the SAR runs; IREF is switched off by TRIM_DONE
 *   done+1.0 .. done+1.5 us  trimmed bias and power read in normal operation (R2)
 * power_mw is the supply power of the transistor-level circuit: the logic runs
 * in d_cosim and draws no supply current here (signoff/pending, logic_power).
 * Prints: bias_err_pct bias_err_untrimmed_pct code power_mw sense_last_v
-*         sense_peak_v sense_over_vcc_v vc_min_v vcb_min_v switch_faults trim_done_us
+*         sense_peak_v sense_over_vcc_v sense_over_vref_v (peaks during the
+*         search, R13) vc_min_v vcb_min_v switch_faults trim_done_us
 * The cell current is the sum of the four collector ammeters in devra_analog.
 .include ../spice/lines_bias.sp
 .include ../spice/core.sp
@@ -23,15 +24,26 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 
 vcc  vcc  0 {vdd}
 vddh vddh 0 {vddh}
-* clock, reset, fuses, RF loads and the circuit; TRIM_START rises at 2 us
+* RF loads and the circuit; a 10 MHz TRIM_CLK, RST_N low for the first 300 ns,
+* the fuses unused (FUSE_EN and FUSE low); TRIM_START rises at 2 us
 .include tester.inc
+vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
+vfz fuse_en 0 0
+vf4 fuse4 0 0
+vf3 fuse3 0 0
+vf2 fuse2 0 0
+vf1 fuse1 0 0
+vf0 fuse0 0 0
 vstart start 0 pwl(0 0 2u 0 2.001u {vdd})
-* IREF: 10 mA from the tester into the IREF pin (= SENSE). The tester's source
-* has compliance to 1.8 V, above the upper clamp (second review, case 1); it is
-* on from 1.5 us until it sees TRIM_DONE.
-vtst tst 0 1.8
+* IREF: 10 mA from the tester into the IREF pin (= SENSE), with compliance at
+* VCC + 0.15 V as the trim procedure states (R13, R21): the source gives its
+* full current up to about 30 mV below the compliance (knee 5 mV) and none at
+* it, so SENSE stops there when a tried code is too low. On from 1.5 us until
+* the tester sees TRIM_DONE.
+vtst tst 0 {vdd+0.15}
 vien ien 0 pwl(0 0 1.5u 0 1.501u 1)
-biref tst iref i = 10m * v(ien) * (1 - v(done)/{vdd}) * (1 - exp(-max(v(tst)-v(iref), 0)/0.02))
+biref tst iref i = 10m * v(ien) * (1 - v(done)/{vdd}) * (1 - exp(-max(v(tst)-v(iref), 0)/0.005))
 
 .option method=gear reltol=1e-4
 .control
@@ -70,6 +82,7 @@ let code = 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt v
 meas tran t_last when cc=0.5 rise=6
 meas tran sense_last find v(iref) at=$&t_last
 meas tran sense_peak max v(iref) from=2u to=$&t_done
+meas tran vref_last find v(xdut.xan.vref) at=$&t_last
 * collectors after trim, normal operation (R3, R8)
 meas tran vc1 avg v(xdut.xan.c1x) from=$&t1 to=$&t2
 meas tran vc2 avg v(xdut.xan.c2x) from=$&t1 to=$&t2
@@ -137,6 +150,8 @@ echo "sense_last_v = $&sense_last"
 echo "sense_peak_v = $&sense_peak"
 let sense_over_vcc = sense_peak - vddc
 echo "sense_over_vcc_v = $&sense_over_vcc"
+let sense_over_vref = sense_peak - vref_last
+echo "sense_over_vref_v = $&sense_over_vref"
 echo "vc_min_v = $&vcmin"
 echo "vcb_min_v = $&vcb_min_v"
 echo "switch_faults = $&nbad"

@@ -386,3 +386,118 @@ C {devices/lab_pin.sym} 3120 -30 0 0 {name=l105 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 3080 0 0 1 {name=l106 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3120 30 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3120 0 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {CW_*: estimated wire capacitance (R16), by the rule of docs/wire-loads.md: 1 fF for each
+device terminal on the net, plus 10 fF on a port net for its route to the next block;
+supply nets none. Removed when this block is drawn and extracted.} -400 580 0 0 0.25 0.25 {}
+C {devices/capa.sym} -400 700 0 0 {name=CW_inp
+m=1
+value=11f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -400 670 0 1 {name=lw_inpa sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -400 730 0 1 {name=lw_inpb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -310 700 0 0 {name=CW_inn
+m=1
+value=11f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -310 670 0 1 {name=lw_inna sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -310 730 0 1 {name=lw_innb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -220 700 0 0 {name=CW_clk
+m=1
+value=15f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -220 670 0 1 {name=lw_clka sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -220 730 0 1 {name=lw_clkb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -130 700 0 0 {name=CW_outp
+m=1
+value=15f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -130 670 0 1 {name=lw_outpa sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -130 730 0 1 {name=lw_outpb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -40 700 0 0 {name=CW_outn
+m=1
+value=15f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -40 670 0 1 {name=lw_outna sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -40 730 0 1 {name=lw_outnb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 50 700 0 0 {name=CW_ap
+m=1
+value=7f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 50 670 0 1 {name=lw_apa sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 50 730 0 1 {name=lw_apb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 140 700 0 0 {name=CW_an
+m=1
+value=7f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 140 670 0 1 {name=lw_ana sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 140 730 0 1 {name=lw_anb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 230 700 0 0 {name=CW_xp
+m=1
+value=3f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 230 670 0 1 {name=lw_xpa sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 230 730 0 1 {name=lw_xpb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 320 700 0 0 {name=CW_xn
+m=1
+value=3f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 320 670 0 1 {name=lw_xna sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 320 730 0 1 {name=lw_xnb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 410 700 0 0 {name=CW_tail
+m=1
+value=3f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 410 670 0 1 {name=lw_taila sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 410 730 0 1 {name=lw_tailb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 500 700 0 0 {name=CW_apb
+m=1
+value=4f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 500 670 0 1 {name=lw_apba sig_type=std_logic lab=apb}
+C {devices/lab_pin.sym} 500 730 0 1 {name=lw_apbb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 590 700 0 0 {name=CW_apd
+m=1
+value=4f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 590 670 0 1 {name=lw_apda sig_type=std_logic lab=apd}
+C {devices/lab_pin.sym} 590 730 0 1 {name=lw_apdb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 680 700 0 0 {name=CW_anb
+m=1
+value=4f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 680 670 0 1 {name=lw_anba sig_type=std_logic lab=anb}
+C {devices/lab_pin.sym} 680 730 0 1 {name=lw_anbb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 770 700 0 0 {name=CW_and
+m=1
+value=4f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 770 670 0 1 {name=lw_anda sig_type=std_logic lab=and}
+C {devices/lab_pin.sym} 770 730 0 1 {name=lw_andb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 860 700 0 0 {name=CW_sp
+m=1
+value=2f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 860 670 0 1 {name=lw_spa sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 860 730 0 1 {name=lw_spb sig_type=std_logic lab=vss}
+C {devices/capa.sym} 950 700 0 0 {name=CW_sn
+m=1
+value=2f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 950 670 0 1 {name=lw_sna sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 950 730 0 1 {name=lw_snb sig_type=std_logic lab=vss}

@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA sense: the header that opens in trim, the two clamps that hold SENSE (= top,
-the choke top) near VREF during the search, and the VREF divider.
+T {DEVRA sense: the header that opens in trim, the low clamp, and the VREF divider.
 Ports: vcc (1.2 V core rail), top (choke top = SENSE), trim_en (1.2 V logic, high in
 trim), vref (to the comparator), vss.
 Normal operation: trim_en low, header on, top = vcc - 10 mA x 0.68 ohm.
 Trim: header off; the tester's IREF (10 mA) feeds top; if the cells sink more, top
-falls to the low clamp, if less, it rises to the upper clamp; the comparator reads
-the sign of top - vref.} -420 -460 0 0 0.3 0.3 {}
+falls to the low clamp; if less, it rises to the tester's compliance, VCC + 0.15 V
+(stated in the trim procedure, R13, R21); the comparator reads the sign of top - vref.
+No upper clamp: a clamp within 0.15 V above VREF would carry at least 0.43 % of IREF
+at VREF (R21); the first cut's carried 20 uA (0.2 %).} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=top}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=trim_en}
@@ -48,41 +49,10 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=vcc}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=vcc}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=top}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {MUC upper clamp (second review, case 1): a PMOS from top, gate at the divider tap
-vuc (0.92 V), body on its own source so top may pass vcc. It sinks IREF's excess
-when a tried code is too low: 20 uA at VREF, 0.7 mA at VREF + 0.15 V,
-4 mA at VREF + 0.3 V (tt), so SENSE stays under about 1.5 V instead of
-climbing until the off header conducts backwards. MUS disconnects it
-outside trim.} 360 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MUC
-l=0.13u
-w=200u
-ng=20
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=top}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vuc}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=ucx}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=top}
-T {MUS: 50 um, on only in trim; 4 mA at 0.05 V drop.} 560 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MUS
-l=0.13u
-w=50u
-ng=5
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=ucx}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=trim_en}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
 T {VREF divider, rppd, 0.1 mA: VREF = vcc x (1 - 68/12000) = vcc - 6.8 mV at 1.2 V,
 the normal top voltage (header drop at 10 mA) within 10 mV at every rail (R3).
 R1: 7 + 260 x 2.347/10.006 = 68 ohm; R2: 70 + 260 x 10.29/1.006 = 2.73 k;
-R3: 70 + 260 x 35.33/1.006 = 9.20 k (vuc = 0.92 V at 1.2 V).
+R3: 70 + 260 x 35.33/1.006 = 9.20 k.
 CR: 1 pF MIM holds VREF against the comparator's kickback.} 760 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1
 w=10e-6
@@ -105,7 +75,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l19 lab=vref}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l20 lab=vuc}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l20 lab=vdiv}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R3
 w=1e-6
 l=35.33e-6
@@ -115,7 +85,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l21 lab=vuc}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l21 lab=vdiv}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CR
 model=cap_cmim
@@ -126,3 +96,34 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l23 lab=vref}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l24 lab=vss}
+T {CW_*: estimated wire capacitance (R16), by the rule of docs/wire-loads.md: 1 fF for each
+device terminal on the net, plus 10 fF on a port net for its route to the next block;
+supply nets none. Removed when this block is drawn and extracted.} -400 280 0 0 0.25 0.25 {}
+C {devices/capa.sym} -400 400 0 0 {name=CW_top
+m=1
+value=12f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -400 370 0 1 {name=lw_topa sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -400 430 0 1 {name=lw_topb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -310 400 0 0 {name=CW_trim_en
+m=1
+value=11f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -310 370 0 1 {name=lw_trim_ena sig_type=std_logic lab=trim_en}
+C {devices/lab_pin.sym} -310 430 0 1 {name=lw_trim_enb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -220 400 0 0 {name=CW_vref
+m=1
+value=13f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -220 370 0 1 {name=lw_vrefa sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -220 430 0 1 {name=lw_vrefb sig_type=std_logic lab=vss}
+C {devices/capa.sym} -130 400 0 0 {name=CW_vdiv
+m=1
+value=2f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} -130 370 0 1 {name=lw_vdiva sig_type=std_logic lab=vdiv}
+C {devices/lab_pin.sym} -130 430 0 1 {name=lw_vdivb sig_type=std_logic lab=vss}
