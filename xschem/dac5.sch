@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.
-Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout. iout feeds the replica (about 1.0 V, 0.9..1.15 V).
+Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout vg. iout feeds the replica (about 1.0 V, 0.9..1.15 V).
 LSB = 2.5 mA / 39.25 = 63.7 uA at tt 27 C. iout = (23.25 + code + 0.5 half) LSB: code 16 = 2.5 mA (100 %),
 code 0 = 59 %, code 31 = 138 %, step 2.55 %. Cells: fixed 23.25 LSB always on; binary 1, 2, 4, 8, 16 LSB on code0..code4;
 half LSB on half. Unit source = one 16u/1u ng=4 device a LSB, one by one (never m=).
 Each switched cell steers its current to iout (gate swK = lshv outb, low when the bit is 1) or to vss
 (gate dpK = lshv out), so its sources never turn off. Switch bulks sit on their cell node ckK (own n-well),
 so the switch has no body effect with its source near 1.1 V. Six lshv, one a switched cell (R5).
-Gate reference: diode-connected 4 units fed by RREF to vss (not self-biased, always starts): I_ref about 4 LSB.
-Known weakness: I_ref = (vddh - Vsg)/RREF, so the LSB follows vddh by about +-13 % over 3.0..3.6 V;
-the trim at each rail takes it out. Reliability note: sg13_hv is rated 3.3 V, vddh reaches 3.6 V.
+Gate reference: diode-connected 4 units; port vg is sunk by dacref's iref (about 4 LSB), which does not
+follow vddh (the former RREF to vss made the LSB follow vddh by about +-13 %).
+Reliability note: sg13_hv is rated 3.3 V, vddh reaches 3.6 V.
 Power: every cell always draws, steered or dumped: vddh current = (4 + 54.75) LSB = 3.74 mA at tt (12.3 mW).} -700 -400 0 0 0.3 0.3 {}
 T {Gate reference} -700 -120 0 0 0.3 0.3 {}
 T {MR1..MR4: gate reference, four units diode-connected, so each unit copies I_ref/4 = 1 LSB.
@@ -25,10 +25,8 @@ sigma(I)/I about 0.5 %: 0.03 LSB sigma at the 15 -> 16 carry.} -655 -30 0 0 0.2 
 T {reference unit, same as MR1.} -455 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -255 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -55 -30 0 0 0.2 0.2 {}
-T {RREF: rppd 1 x 32.75 um, about 8.6 kohm: I_ref = (vddh - Vsg) / RREF = 0.253 mA at tt
-(4 LSB; length set in simulation for 2.50 mA at code 16, tt, 27 C, 3.3 V). Not self-biased: it always starts.
-Known weakness: code 16 gives 2.19 / 2.50 / 2.82 mA at vddh 3.0 / 3.3 / 3.6 V (-12.5 / +12.6 %);
-the trim at each rail takes it out.} -640 170 0 0 0.2 0.2 {}
+T {vg: the reference current (about 0.253 mA = 4 LSB at tt) is sunk from vg by dacref (port iref);
+the former RREF (rppd 1 x 32.75 um to vss) is gone, with its +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
 T {CREF: cap_cmim 45 x 45 um, about 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
 and the switches kick vg through their Cgd less.} -240 170 0 0 0.2 0.2 {}
 T {Fixed cell: 23.25 LSB, always on} -700 480 0 0 0.3 0.3 {}
@@ -130,6 +128,7 @@ C {devices/iopin.sym} -1200 40 0 0 {name=p7 lab=code1}
 C {devices/iopin.sym} -1200 80 0 0 {name=p8 lab=code0}
 C {devices/iopin.sym} -1200 120 0 0 {name=p9 lab=half}
 C {devices/iopin.sym} -1200 160 0 0 {name=p10 lab=iout}
+C {devices/iopin.sym} -1200 200 0 0 {name=p11 lab=vg}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 0 0 0 {name=MR1
 l=1u
 w=16u
@@ -161,15 +160,6 @@ ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-}
-C {sg13g2_pr/rppd.sym} -700 200 0 0 {name=RREF
-w=1e-6
-l=32.75e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
 }
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CREF
 model=cap_cmim
@@ -751,8 +741,6 @@ C {devices/lab_pin.sym} -80 30 0 0 {name=l13 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -120 0 0 1 {name=l14 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l15 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l16 sig_type=std_logic lab=vddh}
-C {devices/lab_pin.sym} -700 170 0 0 {name=l17 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} -700 230 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l19 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l20 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -680 630 0 0 {name=l21 sig_type=std_logic lab=ckf}

@@ -1,0 +1,29 @@
+# DEVRA drawn core (included by the top Makefile).
+#   make layout      build/layout/core.gds from layout/core.tcl (Magic, batch)
+#   make core-netlist build/netlist/core.spice (hierarchical, from xschem/core.sch)
+# The core schematic places its children through symbols made from their
+# schematics by xschem's own make_sym.awk (pins in port order), as blocks.mk
+# does for lshv.sym.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CHILDREN := gaincell replica dac5
+
+build/xschem/%.sym: xschem/%.sch
+	@mkdir -p $(@D)
+	cp $< build/xschem/$*.sch
+	awk -f $(XSCHEM_SHAREDIR)/make_sym.awk build/xschem/$*.sch >/dev/null
+	@grep -q 'name=vss' $@ || { echo "$@ not made"; exit 1; }
+
+build/xschem/dac5.sym: build/xschem/lshv.sym
+build/netlist/core.spice: $(CORE_CHILDREN:%=build/xschem/%.sym) build/xschem/lshv.sym
+
+.PHONY: layout core-netlist
+netlists: build/netlist/core.spice
+core-netlist: build/netlist/core.spice
+
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > core.log 2>&1 \
+	  || { tail -20 core.log; exit 1; }
+	@grep -q '^core.tcl: done' $(@D)/core.log || { tail -20 $(@D)/core.log; echo "core.tcl did not finish"; exit 1; }
+	@test -s $@

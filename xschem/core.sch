@@ -1,0 +1,45 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {DEVRA core: the drawn part of the amplifier (layout/core.tcl), as the layout holds it.
+Four gain cells at the lines' tap pitch and the replica that mirrors into them (R23).
+Ports: b1..b4 (base-line taps), c1..c4 (collector-line taps), vbias (base-line termination
+node, through the replica's RS), idac (replica input, fed by the DAC), vss.} -400 -500 0 0 0.3 0.3 {}
+T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (10 mA = IREF); drawn 100 um apart,
+b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
+T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); drawn as one
+device beside each cell, R C | C R | R C | C R, so its centroid is the cells' (R23).} 400 -330 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
+C {devices/iopin.sym} -700 -270 0 0 {name=p2 lab=b2}
+C {devices/iopin.sym} -700 -240 0 0 {name=p3 lab=b3}
+C {devices/iopin.sym} -700 -210 0 0 {name=p4 lab=b4}
+C {devices/iopin.sym} -700 -180 0 0 {name=p5 lab=c1}
+C {devices/iopin.sym} -700 -150 0 0 {name=p6 lab=c2}
+C {devices/iopin.sym} -700 -120 0 0 {name=p7 lab=c3}
+C {devices/iopin.sym} -700 -90 0 0 {name=p8 lab=c4}
+C {devices/iopin.sym} -700 -60 0 0 {name=p9 lab=vbias}
+C {devices/iopin.sym} -700 -30 0 0 {name=p10 lab=idac}
+C {devices/iopin.sym} -700 0 0 0 {name=p11 lab=vss}
+C {build/xschem/gaincell.sym} -400 -200 0 0 {name=XG1}
+C {devices/lab_pin.sym} -250 -220 0 1 {name=l1 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} -250 -200 0 1 {name=l2 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} -250 -180 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {build/xschem/gaincell.sym} -400 -50 0 0 {name=XG2}
+C {devices/lab_pin.sym} -250 -70 0 1 {name=l4 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} -250 -50 0 1 {name=l5 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} -250 -30 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {build/xschem/gaincell.sym} -400 100 0 0 {name=XG3}
+C {devices/lab_pin.sym} -250 80 0 1 {name=l7 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} -250 100 0 1 {name=l8 sig_type=std_logic lab=c3}
+C {devices/lab_pin.sym} -250 120 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {build/xschem/gaincell.sym} -400 250 0 0 {name=XG4}
+C {devices/lab_pin.sym} -250 230 0 1 {name=l10 sig_type=std_logic lab=b4}
+C {devices/lab_pin.sym} -250 250 0 1 {name=l11 sig_type=std_logic lab=c4}
+C {devices/lab_pin.sym} -250 270 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
+C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
+C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
