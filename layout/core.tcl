@@ -26,20 +26,30 @@ proc R {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
-# a via of n x n cuts centred at x y, with both metals around it
+# a via of n x n cuts centred at x y, both metals around it: 0.03 um past the
+# cut area sideways and 0.08 um (end cap) above and below. Metal painted over a
+# contact breaks it in Magic, so the cut areas are painted last (flushvias).
 array set VBOT {via1 m1 via2 m2 via3 m3 via4 m4}
 array set VTOP {via1 m2 via2 m3 via3 m4 via4 m5}
+set ::VIAS {}
 proc V {via x y {n 1}} {
     set h [expr {0.10 + 0.21 * ($n - 1)}]
-    R $::VBOT($via) [expr {$x-$h-0.06}] [expr {$y-$h-0.06}] [expr {$x+$h+0.06}] [expr {$y+$h+0.06}]
-    R $::VTOP($via) [expr {$x-$h-0.06}] [expr {$y-$h-0.06}] [expr {$x+$h+0.06}] [expr {$y+$h+0.06}]
-    R $via [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    foreach m [list $::VBOT($via) $::VTOP($via)] {
+        R $m [expr {$x-$h-0.03}] [expr {$y-$h-0.08}] [expr {$x+$h+0.03}] [expr {$y+$h+0.08}]
+    }
+    lappend ::VIAS [list $via [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]]
 }
-# stacked vias from m1 (via1) up to the metal above `top` (via2 -> m3 ...)
+proc flushvias {} {
+    foreach v {via1 via2 via3 via4 via5} {
+        foreach c $::VIAS { if {[lindex $c 0] eq $v} { R {*}$c } }
+    }
+}
+# stacked vias from metal `from` up to metal `to`+1 at x y; the metals between
+# get a pad of minimum area (0.3 x 0.5 um)
 proc VS {from to x y {n 1}} {
-    foreach v {via1 via2 via3 via4} {
-        set k [string index $v 3]
-        if {$k >= $from && $k <= $to} { V $v $x $y $n }
+    for {set k $from} {$k <= $to} {incr k} {
+        V via$k $x $y $n
+        if {$k > $from} { R m$k [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}] }
     }
 }
 # place cell `c` with its origin at x y (orientation o), named `name`
@@ -49,7 +59,27 @@ proc place {c name x y {o 0}} {
     identify $name
 }
 # a kit device from Magic's generator; returns the cell name
-proc dev {type args} { return [magic::gencell_makecell sg13g2::$type {*}$args] }
+proc dev {type args} {
+    set key "$type $args"
+    if {![info exists ::DEV($key)]} {
+        set c [magic::gencell_makecell sg13g2::$type {*}$args]
+        set ::DEV($key) $c
+        # read its outline and terminal labels now, in its own coordinates
+        load $c -silent
+        units microns
+        select top cell
+        set ::BB($c) [box values]
+        foreach name {D S G B D0 S1 D2 C1 C2 R1 R2} {
+            box values -999 -999 -999 -999
+            findlabel $name
+            set b [box values]
+            if {[lindex $b 0] != -999} { set ::LAB($c,$name) [lrange $b 0 1] }
+        }
+        load core -silent
+        units microns
+    }
+    return $::DEV($key)
+}
 # label a port on metal in the top cell
 set ::portn 0
 proc pin {name layer x1 y1 x2 y2} {
@@ -58,10 +88,56 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.5 0 0 0 c $layer
     port make [incr ::portn]
 }
-# a p+ substrate ring (Activ, pSD, contacts, M1) on the box edges
-proc pring {x1 y1 x2 y2} {
+# a tap ring (contacts, diffusion, M1) on the box edges: ctype/dtype psc/psd
+# (p+ in the substrate), hvpsc/hvpsd, nsc/nsd or hvnsc/hvnsd (n+ in a well)
+proc ring {ctype dtype x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
-    sg13g2::subconn_guard_draw
+    tech unlock *
+    sg13g2::guard_ring_draw $ctype $dtype
+    tech revert
+}
+proc pring {x1 y1 x2 y2} { ring psc psd $x1 $y1 $x2 $y2 }
+# a straight tap bar from x1 to x2 at y, drawn as guard_ring_draw draws a side
+proc tapbar {ctype dtype x1 x2 y} {
+    tech unlock *
+    R m1 $x1 [expr {$y-0.08}] $x2 [expr {$y+0.08}]
+    R $ctype [expr {$x1+0.3}] [expr {$y-0.08}] [expr {$x2-0.3}] [expr {$y+0.08}]
+    R $dtype [expr {$x1-0.07}] [expr {$y-0.15}] [expr {$x2+0.07}] [expr {$y+0.15}]
+    tech revert
+}
+# a cell's bounding box and its labels, in its own coordinates (um), as dev read them
+proc bb {c} { return $::BB($c) }
+proc lab {c name} { return $::LAB($c,$name) }
+proc hw {c} { set b [bb $c]; return [expr {([lindex $b 2]-[lindex $b 0])/2.0}] }
+# M3 verticals are recorded, so that a drop can step aside from another net's
+proc m3v {x y1 y2 {w 0.4}} {
+    R m3 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}]
+    lappend ::M3SEG [list $x [expr {min($y1,$y2)-0.2}] [expr {max($y1,$y2)+0.2}]]
+}
+proc freex {x y1 y2 {step 0.5} {tries 12}} {
+    set lo [expr {min($y1,$y2)}]; set hi [expr {max($y1,$y2)}]
+    for {set t 0} {$t < $tries} {incr t} {
+        set ok 1
+        foreach sg $::M3SEG {
+            lassign $sg sx sl sh
+            if {abs($sx-$x) < 0.85 && $sl < $hi && $sh > $lo} { set ok 0; break }
+        }
+        if {$ok} { return $x }
+        set x [expr {$x + $step}]
+    }
+    error "no free M3 track near $x ($y1..$y2)"
+}
+set ::M3SEG {}
+# a device terminal at (x, y) taken down or up on M3 to the M2 line at yl
+proc drop {x y yl} {
+    VS 1 2 $x $y
+    m3v $x $y $yl 0.26
+    V via2 $x $yl
+}
+# a gate at (x, gy): M1 up 0.35 um off the stripes, then via1 + via2
+proc gate {x gy yl} {
+    R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}]
+    drop $x [expr {$gy+0.35}] $yl
 }
 
 # Magic writes rppd without its EXTBlock (111/0) and has no such layer: a
@@ -101,7 +177,7 @@ load core
 set PITCH 100.0        ;# the lines' tap pitch (R23)
 set X0    50.0         ;# site 1 centre
 set YQ    25.0         ;# HBT emitter centres
-set HTOP  45.0         ;# top edge of the row (c pins); the DAC sets the core's
+set HTOP  91.5         ;# top edge (c pins), set by the DAC beside the row
 set VSSB  {3.0 9.0}    ;# vss bus (M3)
 set IDB   {35.0 37.0}  ;# idac bus (M3)
 set QP    8.0          ;# HBT pitch in a site
@@ -171,18 +247,361 @@ R m2 [expr {$xs-2.4}] 18.7 [expr {$xs+2.4}] 19.0
 R m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 19.0
 pin vbias m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 1.5
 
-# buses along the row
-set xend [expr {$X0 + 3*$PITCH + 45.0}]
-R m3 [expr {$X0-27}] [lindex $VSSB 0] $xend [lindex $VSSB 1]
+# buses along the row, into the DAC: vss (M3) down to the DAC's vss rail and
+# up to its vss bus; idac (M3) down to the DAC's iout bus (M4)
+set XD 400.0           ;# the DAC's left edge
+R m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$XD-1.0}] [lindex $VSSB 1]
 pin vss m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$X0-25}] [lindex $VSSB 1]
-R m3 [expr {$X0-23}] [lindex $IDB 0] $xend [lindex $IDB 1]
-pin idac m3 [expr {$xend-2}] [lindex $IDB 0] $xend [lindex $IDB 1]
+R m3 [expr {$X0-23}] [lindex $IDB 0] [expr {$XD-3.1}] [lindex $IDB 1]
+
+# ---------------------------------------------------------------- DAC
+# dac5 beside the row (x >= XD). Bottom to top: supply rails (M2), the six
+# level shifters, the iout and vss buses (M4), the switch row, the eight
+# cell-node buses (M4), the unit array with CREF beside it, the vddh line (M4).
+# Columns, left to right: the fixed cell's switch MSF, then cells 4 3 2 1 0 h,
+# each its switch pair over its lshv.
+set YR_VDDH {1.0 2.0}  ;  set YR_VDD {2.4 3.4}  ;  set YR_VSS {3.8 4.8}
+set YL_LOW  {inb 5.6 outb 6.3 out 7.0}          ;# lshv drain tracks (M2)
+set YL_HIGH {in 14.95 inb 15.65 out 16.35 outb 17.05}  ;# lshv gate tracks (M2)
+set YLSH 11.0          ;# lshv device centres
+set YB_VSS 18.6  ;  set YB_IOUT 20.0            ;# M4 buses under the switches
+set YSW 26.5           ;# switch centres
+set YBUS {ckf 31.5 ck4 32.5 ck3 33.5 ck2 34.5 ck1 35.5 ck0 36.5 ckh 37.5 vg 38.5}
+set YVDDH 90.3         ;# vddh line (M4) over the array and CREF
+set COLS {F 3 4 30 3 70 2 104 1 138 0 172 h 206}   ;# column name, left edge - XD
+set XDR [expr {$XD + 240.0}]                   ;# the DAC's right edge
+
+proc hline {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+
+# rails under the lshv row, from the row's end to the DAC's right edge
+foreach r [list $YR_VDDH $YR_VDD $YR_VSS] { R m2 [expr {$XD-2.5}] [lindex $r 0] $XDR [lindex $r 1] }
+hline m4 $YB_VSS [expr {$XD-2.0}] $XDR 0.8
+hline m4 $YB_IOUT [expr {$XD-4.0}] $XDR 0.8
+dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
+# the row's vss into the DAC's vss rail and vss bus; idac into iout
+V via2 [expr {$XD-1.5}] [expr {([lindex $YR_VSS 0]+[lindex $YR_VSS 1])/2}] 2
+m3v [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8
+V via3 [expr {$XD-1.5}] $YB_VSS 2
+m3v [expr {$XD-3.5}] $YB_IOUT [lindex $IDB 1] 0.8
+V via3 [expr {$XD-3.5}] $YB_IOUT 2
+
+# --- unit array: 16u/1u ng=4 sg13_hv_pmos units one by one (MR, MF, MU),
+# the quarter (MFQ, one finger) and the half (MH, two fingers) in the same
+# slots; 10 x 6 active slots in a ring of dummies (gate, source, drain on vddh),
+# every cell placed in point-symmetric pairs about the array's centre.
+set UNIT  [dev sg13_hv_pmos w 4 l 1 nf 4 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+set UNITQ [dev sg13_hv_pmos w 4 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set UNITH [dev sg13_hv_pmos w 4 l 1 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+set PX 6.6  ;  set PY 5.6  ;  set NXA 12  ;  set NYA 8
+set XA [expr {$XD + 40.0}]   ;# slot (0, *) centre
+set YA 44.0                  ;# slot (*, 0) centre
+# drain net of each group, and the M3 track offset of each net in a slot
+array set GNET {MR vg MF ckf MFQ ckf MU0 ck0 MU1 ck1 MU2 ck2 MU3 ck3 MU4 ck4 MH ckh}
+array set TRK {vg -2.07 ckf -2.8 ck0 -1.2 ck1 -0.4 ck2 0.4 ck3 1.2 ck4 2.0 ckh 2.8}
+# pairs of slots, nearest the centre first; groups spread over the radii
+set pairs {}
+for {set j 1} {$j <= 3} {incr j} { for {set i 1} {$i <= 10} {incr i} {
+    set d [expr {hypot(($i-5.5)*$PX, ($j-3.5)*$PY)}]
+    lappend pairs [list $d $i $j [expr {11-$i}] [expr {7-$j}]]
+} }
+set pairs [lsort -real -index 0 $pairs]
+# (group of the first slot, group of the mirror slot, pairs wanted)
+set want {{MU4 MU4 8} {MU3 MU3 4} {MU2 MU2 2} {MU1 MU1 1} {MR MR 2} {MF MF 11} {MU0 MF 1} {MH MFQ 1}}
+set order {}
+foreach g $want {
+    lassign $g a b n
+    for {set k 0} {$k < $n} {incr k} { lappend order [list [expr {($k+0.5)/$n}] $a $b] }
+}
+set order [lsort -real -index 0 $order]
+foreach p $pairs o $order {
+    lassign $p d i j i2 j2
+    set SLOT($i,$j) [lindex $o 1]
+    set SLOT($i2,$j2) [lindex $o 2]
+}
+proc sx {i} { return [expr {$::XA + $i*$::PX}] }
+proc sy {j} { return [expr {$::YA + $j*$::PY + ($j >= 4 ? 1.6 : 0.0)}] }
+# stripes of an nf-finger device of length l: k = 0..nf, even = drain
+proc stripe {nf l k} { set p [expr {$l+0.38}]; return [expr {($k - $nf/2.0)*$p}] }
+set gcount [dict create]
+set tracks [dict create]     ;# net -> list of {x ytop}
+for {set j 0} {$j < $NYA} {incr j} {
+    set y [sx 0]; set y [sy $j]
+    # the row's source strap (M2, vddh), continuous over the row
+    R m2 [expr {[sx 0]-5.2}] [expr {$y+0.5}] [expr {[sx [expr {$NXA-1}]]+5.2}] [expr {$y+1.5}]
+    for {set i 0} {$i < $NXA} {incr i} {
+        set x [sx $i]
+        set dummy [expr {$i == 0 || $j == 0 || $i == $NXA-1 || $j == $NYA-1}]
+        set g [expr {$dummy ? "D" : $SLOT($i,$j)}]
+        set nf [expr {$g eq "MFQ" ? 1 : ($g eq "MH" ? 2 : 4)}]
+        set c [expr {$nf == 1 ? $UNITQ : ($nf == 2 ? $UNITH : $UNIT)}]
+        dict incr gcount $g
+        place $c u${i}_$j $x $y
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + [stripe $nf 1.0 $k]}]
+            if {$k % 2 || $dummy} { V via1 $xs [expr {$y+1.0}] } else { V via1 $xs [expr {$y-1.0}] }
+        }
+        if {$dummy} {
+            # gate to a source stripe on M1
+            set xs [expr {$x + [stripe $nf 1.0 1]}]
+            R m1 [expr {$xs-0.15}] [expr {$y+1.7}] [expr {$xs+0.15}] [expr {$y+2.3}]
+            continue
+        }
+        # drain strap over the whole slot, down to the net's track
+        set n $GNET($g)
+        R m2 [expr {$x-3.05}] [expr {$y-1.2}] [expr {$x+3.05}] [expr {$y-0.8}]
+        set xt [expr {$x + $TRK($n)}]
+        V via2 $xt [expr {$y-1.0}]
+        dict lappend tracks $n [list $xt [expr {$y-1.0}]]
+        # gate: the row's gate line is joined to the vg track in every slot
+        gate [expr {$x + $TRK(vg)}] [expr {$y+2.22}] [expr {$y+2.57}]
+        V via2 [expr {$x + $TRK(vg)}] [expr {$y+2.57}]
+        dict lappend tracks vg [list [expr {$x + $TRK(vg)}] [expr {$y+2.57}]]
+    }
+    # the row's gate line (M1) over the active slots
+    if {$j > 0 && $j < $NYA-1} {
+        R m1 [expr {[sx 1]-2.9}] [expr {$y+2.115}] [expr {[sx 10]+2.9}] [expr {$y+2.325}]
+    }
+}
+puts "array: [dict get $gcount]"
+# tracks (M3) from each unit down to its net's bus
+dict for {n pts} $tracks {
+    set top [dict create]
+    foreach pt $pts { lassign $pt xt yt; if {![dict exists $top $xt] || [dict get $top $xt] < $yt} { dict set top $xt $yt } }
+    dict for {xt yt} $top {
+        m3v $xt [dict get $YBUS $n] [expr {$yt+0.2}]
+        V via3 $xt [dict get $YBUS $n]
+    }
+}
+# the array's n-well, its n+ ring and the vddh rails (M2) on both sides
+set ax1 [expr {[sx 0]-3.53-0.8}]  ; set ax2 [expr {[sx 11]+3.53+0.8}]
+set ay1 [expr {[sy 0]-2.62-0.8}]  ; set ay2 [expr {[sy 7]+2.62+0.8}]
+R nwell [expr {$ax1-0.8}] [expr {$ay1-0.8}] [expr {$ax2+0.8}] [expr {$ay2+0.8}]
+ring hvnsc hvnsd $ax1 $ay1 $ax2 $ay2
+set ymid [expr {([sy 3]+[sy 4])/2.0}]
+tapbar hvnsc hvnsd $ax1 $ax2 $ymid
+foreach xr [list $ax1 $ax2] {
+    R m2 [expr {$xr-0.6}] $ay1 [expr {$xr+0.6}] $YVDDH
+    for {set j 0} {$j < $NYA} {incr j} { V via1 $xr [expr {[sy $j]+1.0}] }
+    V via1 $xr $ymid
+    VS 2 3 $xr $YVDDH 2
+}
+
+# --- CREF: cap_cmim 45 x 45 um from vg (Metal5 plate) to vddh (top plate)
+set CREF [dev cap_cmim w 45 l 45]
+set XC [expr {$XD + 150.0}]  ;  set YC 64.0
+place $CREF cref $XC $YC
+# bottom plate's tab (Metal5) down to the vg bus on M4
+V via4 [expr {$XC+22.6}] $YC 2
+R m4 [expr {$XC+22.2}] [dict get $YBUS vg] [expr {$XC+23.0}] $YC
+V via3 [expr {$XC+22.6}] [dict get $YBUS vg] 2
+# top plate (TopMetal1) up past the plate, TopVia1 to Metal5, Via4 to the vddh line
+R m6 [expr {$XC-1.0}] [expr {$YC+20.0}] [expr {$XC+1.0}] [expr {$YVDDH+0.63}]
+lappend ::VIAS [list via5 [expr {$XC-0.31}] [expr {$YVDDH-0.31}] [expr {$XC+0.31}] [expr {$YVDDH+0.31}]]
+R m5 [expr {$XC-0.41}] [expr {$YVDDH-0.41}] [expr {$XC+0.41}] [expr {$YVDDH+0.41}]
+V via4 $XC $YVDDH
+hline m4 $YVDDH [expr {$XD+0.4}] [expr {$XC+1.0}] 1.0
+# vddh from the line down to the lshv rail, on M3 at the DAC's left edge; pin
+m3v [expr {$XD+1.0}] 0.0 $YVDDH 0.6
+V via3 [expr {$XD+1.0}] $YVDDH
+V via2 [expr {$XD+1.0}] [expr {([lindex $YR_VDDH 0]+[lindex $YR_VDDH 1])/2}]
+pin vddh m3 [expr {$XD+0.7}] 0.0 [expr {$XD+1.3}] 1.0
+m3v [expr {$XD+2.2}] 0.0 [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}] 0.6
+V via2 [expr {$XD+2.2}] [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}]
+pin vdd m3 [expr {$XD+1.9}] 0.0 [expr {$XD+2.5}] 1.0
+# vg: a port of the core until dacref sinks it inside
+pin vg m4 [expr {$XDR-2.0}] [expr {[dict get $YBUS vg]-0.25}] $XDR [expr {[dict get $YBUS vg]+0.25}]
+
+# --- switch pairs: MS (cell node to iout) and MD (cell node to vss) in an
+# n-well of their own on the cell node ck, with an n+ tap bar under them.
+# Straps: source (ck) M2 at +1, drain M2 at -1, gate via 0.35 um over the
+# gate strap and M2 to its line; lines on M3: drain drops left of each device,
+# gate lines right of it, the ck line from its bus in the gap.
+proc swdev {nf w} {
+    if {$nf == 1} { return [dev sg13_hv_pmos w $w l 0.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0] }
+    return [dev sg13_hv_pmos w $w l 0.5 nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+}
+# one switch: device at x, drain to the M4 bus at yd, gate to the M2 line at yg
+# (lshv track; gate line at xg), returns nothing
+proc swone {name c nf w x yd yg} {
+    global YSW
+    place $c $name $x $YSW
+    set h [hw $c]
+    set sy [expr {$w/4.0}]    ;# straps at +-w/4 (+-1 um for 4 um fingers)
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + [stripe $nf 0.5 $k]}]
+        if {$k % 2} { V via1 $xs [expr {$YSW+$sy}] } else { V via1 $xs [expr {$YSW-$sy}] }
+    }
+    # drain strap, extended left to its drop
+    set xdd [expr {$x-$h-0.6}]
+    R m2 [expr {$xdd-0.2}] [expr {$YSW-$sy-0.15}] [expr {$x+[stripe $nf 0.5 $nf]+0.15}] [expr {$YSW-$sy+0.15}]
+    V via2 $xdd [expr {$YSW-$sy}]
+    m3v $xdd [expr {$YSW-$sy}] $yd
+    V via3 $xdd $yd
+    # gate: first finger, M2 right to the gate line
+    set gy [expr {$YSW + [lindex [lab $c G] 1]}]
+    set xf [expr {$x + [stripe $nf 0.5 0] + 0.44}]
+    set xg [expr {$x+$h+0.6}]
+    R m1 [expr {$xf-0.13}] [expr {$gy-0.1}] [expr {$xf+0.13}] [expr {$gy+0.53}]
+    V via1 $xf [expr {$gy+0.35}]
+    R m2 [expr {$xf-0.13}] [expr {$gy+0.2}] [expr {$xg+0.2}] [expr {$gy+0.5}]
+    V via2 $xg [expr {$gy+0.35}]
+    m3v $xg [expr {$gy+0.35}] $yg
+    if {$yg == $::YB_VSS} { V via3 $xg $yg } else { V via2 $xg $yg }
+    return [list [expr {$x-$h}] [expr {$x+$h}] [expr {$YSW+$sy}]]
+}
+# a pair (or MSF alone) in column x0: ck is the cell node, devs a list of
+# {name nf w yd yg}; returns the column's gate line positions
+proc swpair {x0 ck devs} {
+    global YSW YBUS
+    set x [expr {$x0 + 1.6}]
+    set spans {}
+    foreach d $devs {
+        lassign $d name nf w yd yg
+        set c [swdev $nf $w]
+        set h [hw $c]
+        set x [expr {$x + $h}]
+        lappend spans [swone $name $c $nf $w $x $yd $yg]
+        set x [expr {$x + $h + 3.0}]
+    }
+    set xl [expr {[lindex $spans 0 0]}]
+    set xr [expr {[lindex $spans end 1]}]
+    set ys [lindex $spans 0 2]
+    # source strap over the pair, tap bar under it, n-well around both
+    set ytap [expr {$YSW - 2.62 - 0.6}]
+    set xt [expr {$xl - 1.4}]
+    tapbar hvnsc hvnsd [expr {$xl-1.8}] $xr $ytap
+    R nwell [expr {$xl-2.6}] [expr {$ytap-0.8}] [expr {$xr+0.8}] [expr {$YSW+2.62}]
+    V via1 $xt $ytap
+    R m2 [expr {$xt-0.2}] $ytap [expr {$xt+0.2}] $ys
+    # the cell node from its bus, in the first gap
+    set yb [dict get $YBUS $ck]
+    set xk [freex [expr {[lindex $spans 0 1]+1.5}] $ys $yb]
+    R m2 [expr {$xt-0.2}] [expr {$ys-0.15}] [expr {max($xr, $xk+0.2)}] [expr {$ys+0.15}]
+    m3v $xk $ys $yb
+    V via2 $xk $ys
+    V via3 $xk $yb
+}
+
+# --- lshv: 1.2 V to vddh level shifter (xschem/lshv.sch), one a column.
+# Devices in a row at YLSH: MI1 (lv pmos, own n-well, n+ ring on vdd),
+# MI2 (lv nmos, p+ ring), the hv nmos pull-downs in one hv p+ ring, the hv
+# pmos loads in one n-well with an hv n+ ring on vddh. Gates go up (M3) to the
+# gate tracks, drains and sources down to the drain tracks and rails; the three
+# drain tracks join their gate tracks at the block's right end.
+# LSHV_NMOS lists the pull-downs: {name x drain gate}; one more device (a weak
+# pull-down) is one more entry (and a cell for it, like MNC below).
+# (gate contacts on top only: each source is tied down to its ring on M1)
+set MI1C [dev sg13_lv_pmos w 1 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MI2C [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MNC  [dev sg13_hv_nmos w 2 l 0.45 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+set MPC  [dev sg13_hv_pmos w 0.5 l 1.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set LSHV_NMOS [list [list MN1 $MNC 2 12.0 outb in] [list MN2 $MNC 2 15.0 out inb]]
+set LSHV_PMOS [list [list MP1 $MPC 1 22.5 outb out] [list MP2 $MPC 1 25.92 out outb]]
+proc ylow {n} { return [dict get $::YL_LOW $n] }
+proc yhigh {n} { return [dict get $::YL_HIGH $n] }
+proc rmid {r} { return [expr {([lindex $r 0]+[lindex $r 1])/2.0}] }
+# a one- or two-finger device at x: drains down to the drain track d, the
+# source tied on M1 to the ring bottom at yrb and down to the rail at ys, the
+# gate up to the gate track g
+proc lsdev {name c nf x d ys yrb g} {
+    global YLSH
+    place $c $name $x $YLSH
+    if {$nf == 1} {
+        set xs [expr {$x + [lindex [lab $c S] 0]}]
+        set xds [list [expr {$x + [lindex [lab $c D] 0]}]]
+    } else {
+        set xs [expr {$x + [lindex [lab $c S1] 0]}]
+        set xd0 [expr {$x + [lindex [lab $c D0] 0]}]
+        set xds [list $xd0 [expr {2*$x - $xd0}]]
+    }
+    set yt [expr {$YLSH-0.1}]
+    R m1 [expr {$xs-0.08}] $yrb [expr {$xs+0.08}] $YLSH
+    drop $xs $yt $ys
+    foreach xd $xds { drop $xd $yt [ylow $d] }
+    set gp [lab $c G]
+    gate [expr {$x + [lindex $gp 0]}] [expr {$YLSH + [lindex $gp 1]}] [yhigh $g]
+}
+proc lshv {k x0 in} {
+    global YLSH YR_VDD YR_VSS YR_VDDH MI1C MI2C LSHV_NMOS LSHV_PMOS
+    # MI1: lv pmos, inb from in, on vdd
+    set x [expr {$x0+3.0}]
+    set h [hw $MI1C]; set hy [expr {[lindex [bb $MI1C] 3]}]
+    R nwell [expr {$x-$h-1.2}] [expr {$YLSH-$hy-1.2}] [expr {$x+$h+1.2}] [expr {$YLSH+$hy+1.2}]
+    ring nsc nsd [expr {$x-$h-0.7}] [expr {$YLSH-$hy-0.7}] [expr {$x+$h+0.7}] [expr {$YLSH+$hy+0.7}]
+    lsdev l${k}_mi1 $MI1C 1 $x inb [rmid $YR_VDD] [expr {$YLSH-$hy-0.7}] in
+    # MI2: lv nmos
+    set x [expr {$x0+7.0}]
+    set h [hw $MI2C]; set hy [expr {[lindex [bb $MI2C] 3]}]
+    pring [expr {$x-$h-0.7}] [expr {$YLSH-$hy-0.7}] [expr {$x+$h+0.7}] [expr {$YLSH+$hy+0.7}]
+    lsdev l${k}_mi2 $MI2C 1 $x inb [rmid $YR_VSS] [expr {$YLSH-$hy-0.7}] in
+    # hv nmos pull-downs in one hv p+ ring
+    set xl 1e9; set xr -1e9; set hy 0
+    foreach d $LSHV_NMOS {
+        lassign $d n c nf dx dr g
+        set h [hw $c]; set hy [expr {max($hy, [lindex [bb $c] 3])}]
+        set xl [expr {min($xl, $x0+$dx-$h)}]; set xr [expr {max($xr, $x0+$dx+$h)}]
+    }
+    set yrb [expr {$YLSH-$hy-0.7}]
+    ring hvpsc hvpsd [expr {$xl-0.7}] $yrb [expr {$xr+0.7}] [expr {$YLSH+$hy+0.7}]
+    foreach d $LSHV_NMOS {
+        lassign $d n c nf dx dr g
+        lsdev l${k}_[string tolower $n] $c $nf [expr {$x0+$dx}] $dr [rmid $YR_VSS] $yrb $g
+    }
+    # hv pmos loads in one n-well, hv n+ ring
+    set xl 1e9; set xr -1e9; set hy 0
+    foreach d $LSHV_PMOS {
+        lassign $d n c nf dx dr g
+        set h [hw $c]; set hy [expr {max($hy, [lindex [bb $c] 3])}]
+        set xl [expr {min($xl, $x0+$dx-$h)}]; set xr [expr {max($xr, $x0+$dx+$h)}]
+    }
+    set yrb [expr {$YLSH-$hy-0.7}]
+    R nwell [expr {$xl-1.5}] [expr {$yrb-0.8}] [expr {$xr+1.5}] [expr {$YLSH+$hy+1.5}]
+    ring hvnsc hvnsd [expr {$xl-0.7}] $yrb [expr {$xr+0.7}] [expr {$YLSH+$hy+0.7}]
+    foreach d $LSHV_PMOS {
+        lassign $d n c nf dx dr g
+        lsdev l${k}_[string tolower $n] $c $nf [expr {$x0+$dx}] $dr [rmid $YR_VDDH] $yrb $g
+    }
+    # joins of the drain tracks to the gate tracks, and the input from its pin
+    foreach n {inb outb out} dx {30.5 31.3 32.1} {
+        set xj [expr {$x0+$dx}]
+        m3v $xj [ylow $n] [yhigh $n]
+        V via2 $xj [ylow $n]; V via2 $xj [yhigh $n]
+    }
+    m3v [expr {$x0+0.6}] 0.0 [yhigh in]
+    V via2 [expr {$x0+0.6}] [yhigh in]
+    pin $in m3 [expr {$x0+0.4}] 0.0 [expr {$x0+0.8}] 1.0
+}
+
+# --- the columns
+set xg_ext [dict create]
+foreach {col dx} $COLS {
+    set x0 [expr {$XD + $dx}]
+    if {$col eq "F"} {
+        # MSF: 23 fingers of 4.045 um (93 um), gate on vss, drain to iout
+        swpair $x0 ckf [list [list msf 23 4.045 $YB_IOUT $YB_VSS]]
+        continue
+    }
+    set ck [expr {$col eq "h" ? "ckh" : "ck$col"}]
+    set nf [dict get {0 1 1 2 2 4 3 8 4 16 h 1} $col]
+    set w  [expr {$col eq "h" ? 2.0 : 4.0}]
+    set in [expr {$col eq "h" ? "half" : "code$col"}]
+    # the lshv's gate tracks (M2) span the block and reach the switch gate
+    # lines (right of each switch, 3 um apart, from x0 + 1.6)
+    set hs [hw [swdev $nf $w]]
+    set xe [expr {max($x0+33.0, $x0+1.6+4*$hs+3.0+0.8)}]
+    foreach n {in inb} { hline m2 [yhigh $n] [expr {$x0+0.3}] [expr {$x0+33.0}] }
+    foreach n {out outb} { hline m2 [yhigh $n] [expr {$x0+0.3}] $xe }
+    foreach n {inb outb out} { hline m2 [ylow $n] [expr {$x0+0.3}] [expr {$x0+33.0}] }
+    lshv $col $x0 $in
+    swpair $x0 $ck [list [list ms$col $nf $w $YB_IOUT [yhigh outb]] [list md$col $nf $w $YB_VSS [yhigh out]]]
+}
+# (MS/MD gate lines beyond the block reach it on the extended tracks)
 
 # ---------------------------------------------------------------- out
+flushvias
+units microns
 select top cell
 puts "core bbox (um): [box values]"
-drc catchup
-puts "magic drc count: [drc list count total]"
 gds write core.gds
 puts "core.tcl: done"
 quit -noprompt

@@ -7,7 +7,8 @@ E {}
 T {DEVRA core: the drawn part of the amplifier (layout/core.tcl), as the layout holds it.
 Four gain cells at the lines' tap pitch and the replica that mirrors into them (R23).
 Ports: b1..b4 (base-line taps), c1..c4 (collector-line taps), vbias (base-line termination
-node, through the replica's RS), idac (replica input, fed by the DAC), vss.} -400 -500 0 0 0.3 0.3 {}
+node, through the replica's RS), vddh (bias rail), vdd (1.2 V), vss, code4..code0 half (trim code),
+vg (the DAC's gate reference: a port only until dacref, drawn with dac5, sinks it inside).} -400 -500 0 0 0.3 0.3 {}
 T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (10 mA = IREF); drawn 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
 T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); drawn as one
@@ -21,8 +22,16 @@ C {devices/iopin.sym} -700 -150 0 0 {name=p6 lab=c2}
 C {devices/iopin.sym} -700 -120 0 0 {name=p7 lab=c3}
 C {devices/iopin.sym} -700 -90 0 0 {name=p8 lab=c4}
 C {devices/iopin.sym} -700 -60 0 0 {name=p9 lab=vbias}
-C {devices/iopin.sym} -700 -30 0 0 {name=p10 lab=idac}
-C {devices/iopin.sym} -700 0 0 0 {name=p11 lab=vss}
+C {devices/iopin.sym} -700 -30 0 0 {name=p10 lab=vddh}
+C {devices/iopin.sym} -700 0 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -700 30 0 0 {name=p12 lab=vss}
+C {devices/iopin.sym} -700 60 0 0 {name=p13 lab=code4}
+C {devices/iopin.sym} -700 90 0 0 {name=p14 lab=code3}
+C {devices/iopin.sym} -700 120 0 0 {name=p15 lab=code2}
+C {devices/iopin.sym} -700 150 0 0 {name=p16 lab=code1}
+C {devices/iopin.sym} -700 180 0 0 {name=p17 lab=code0}
+C {devices/iopin.sym} -700 210 0 0 {name=p18 lab=half}
+C {devices/iopin.sym} -700 240 0 0 {name=p19 lab=vg}
 C {build/xschem/gaincell.sym} -400 -200 0 0 {name=XG1}
 C {devices/lab_pin.sym} -250 -220 0 1 {name=l1 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} -250 -200 0 1 {name=l2 sig_type=std_logic lab=c1}
@@ -43,3 +52,17 @@ C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
 C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {XDAC: 5-bit sg13_hv PMOS DAC, 2.5 mA into the replica at code 16; drawn beside the row with its
+unit PMOS in a common-centroid array with dummies, its switches and six lshv.} 400 -30 0 0 0.2 0.2 {}
+C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
+C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 550 20 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 550 40 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 550 60 0 1 {name=l19 sig_type=std_logic lab=code4}
+C {devices/lab_pin.sym} 550 80 0 1 {name=l20 sig_type=std_logic lab=code3}
+C {devices/lab_pin.sym} 550 100 0 1 {name=l21 sig_type=std_logic lab=code2}
+C {devices/lab_pin.sym} 550 120 0 1 {name=l22 sig_type=std_logic lab=code1}
+C {devices/lab_pin.sym} 550 140 0 1 {name=l23 sig_type=std_logic lab=code0}
+C {devices/lab_pin.sym} 550 160 0 1 {name=l24 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=idac}
+C {devices/lab_pin.sym} 550 200 0 1 {name=l26 sig_type=std_logic lab=vg}
