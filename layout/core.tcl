@@ -109,35 +109,43 @@ proc tapbar {ctype dtype x1 x2 y} {
 proc bb {c} { return $::BB($c) }
 proc lab {c name} { return $::LAB($c,$name) }
 proc hw {c} { set b [bb $c]; return [expr {([lindex $b 2]-[lindex $b 0])/2.0}] }
-# M3 verticals are recorded, so that a drop can step aside from another net's
-proc m3v {x y1 y2 {w 0.4}} {
+# M3 verticals are recorded with their net (where known), so that a line can
+# step aside from another net's, or lie on its own net's
+proc m3v {x y1 y2 {w 0.4} {net ""}} {
     R m3 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}]
-    lappend ::M3SEG [list $x [expr {min($y1,$y2)-0.2}] [expr {max($y1,$y2)+0.2}]]
+    lappend ::M3SEG [list $x [expr {min($y1,$y2)-0.2}] [expr {max($y1,$y2)+0.2}] $net]
 }
-proc freex {x y1 y2 {step 0.5} {tries 12}} {
+proc freex {x y1 y2 {step 0.5} {tries 12} {net ""}} {
     set lo [expr {min($y1,$y2)}]; set hi [expr {max($y1,$y2)}]
-    for {set t 0} {$t < $tries} {incr t} {
-        set ok 1
+    set hit {}
+    for {set t 0} {$t < 2*$tries} {incr t} {
+        set hit {}; set snap {}
         foreach sg $::M3SEG {
-            lassign $sg sx sl sh
-            if {abs($sx-$x) < 0.85 && $sl < $hi && $sh > $lo} { set ok 0; break }
+            lassign $sg sx sl sh sn
+            if {abs($sx-$x) < 0.85 && $sl < $hi && $sh > $lo} {
+                if {$net ne "" && $sn eq $net} { set snap $sx } else { set hit $sg; break }
+            }
         }
-        if {$ok} { return $x }
+        if {$hit eq {}} {
+            if {$snap eq {} || $snap == $x} { return $x }
+            set x $snap
+            continue
+        }
         set x [expr {$x + $step}]
     }
-    error "no free M3 track near $x ($y1..$y2)"
+    error "no free M3 track near $x ($y1..$y2): $hit"
 }
 set ::M3SEG {}
 # a device terminal at (x, y) taken down or up on M3 to the M2 line at yl
-proc drop {x y yl} {
+proc drop {x y yl {net ""}} {
     VS 1 2 $x $y
-    m3v $x $y $yl 0.26
+    m3v $x $y $yl 0.26 $net
     V via2 $x $yl
 }
 # a gate at (x, gy): M1 up 0.35 um off the stripes, then via1 + via2
-proc gate {x gy yl} {
+proc gate {x gy yl {net ""}} {
     R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}]
-    drop $x [expr {$gy+0.35}] $yl
+    drop $x [expr {$gy+0.35}] $yl $net
 }
 
 # Magic writes rppd without its EXTBlock (111/0) and has no such layer: a
@@ -268,16 +276,10 @@ set YB_VSS 18.6  ;  set YB_IOUT 20.0            ;# M4 buses under the switches
 set YSW 26.5           ;# switch centres
 set YBUS {ckf 31.5 ck4 32.5 ck3 33.5 ck2 34.5 ck1 35.5 ck0 36.5 ckh 37.5 vg 38.5}
 set YVDDH 90.3         ;# vddh line (M4) over the array and CREF
-set COLS {F 3 4 30 3 70 2 104 1 138 0 172 h 206}   ;# column name, left edge - XD
-set XDR [expr {$XD + 240.0}]                   ;# the DAC's right edge
+set COLS {F 4 3 2 1 0 h}   ;# columns left to right, each as wide as it needs
 
 proc hline {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 
-# rails under the lshv row, from the row's end to the DAC's right edge
-foreach r [list $YR_VDDH $YR_VDD $YR_VSS] { R m2 [expr {$XD-2.5}] [lindex $r 0] $XDR [lindex $r 1] }
-hline m4 $YB_VSS [expr {$XD-2.0}] $XDR 0.8
-hline m4 $YB_IOUT [expr {$XD-4.0}] $XDR 0.8
-dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
 # the row's vss into the DAC's vss rail and vss bus; idac into iout
 V via2 [expr {$XD-1.5}] [expr {([lindex $YR_VSS 0]+[lindex $YR_VSS 1])/2}] 2
 m3v [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8
@@ -408,8 +410,6 @@ pin vddh m3 [expr {$XD+0.7}] 0.0 [expr {$XD+1.3}] 1.0
 m3v [expr {$XD+2.2}] 0.0 [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}] 0.6
 V via2 [expr {$XD+2.2}] [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}]
 pin vdd m3 [expr {$XD+1.9}] 0.0 [expr {$XD+2.5}] 1.0
-# vg: a port of the core until dacref sinks it inside
-pin vg m4 [expr {$XDR-2.0}] [expr {[dict get $YBUS vg]-0.25}] $XDR [expr {[dict get $YBUS vg]+0.25}]
 
 # --- switch pairs: MS (cell node to iout) and MD (cell node to vss) in an
 # n-well of their own on the cell node ck, with an n+ tap bar under them.
@@ -422,7 +422,7 @@ proc swdev {nf w} {
 }
 # one switch: device at x, drain to the M4 bus at yd, gate to the M2 line at yg
 # (lshv track; gate line at xg), returns nothing
-proc swone {name c nf w x yd yg} {
+proc swone {name c nf w x yd yg {gnet ""}} {
     global YSW
     place $c $name $x $YSW
     set h [hw $c]
@@ -440,14 +440,14 @@ proc swone {name c nf w x yd yg} {
     # gate: first finger, M2 right to the gate line
     set gy [expr {$YSW + [lindex [lab $c G] 1]}]
     set xf [expr {$x + [stripe $nf 0.5 0] + 0.44}]
-    set xg [expr {$x+$h+0.6}]
+    set xg [freex [expr {$x+$h+0.6}] [expr {$gy+0.35}] $yg 0.4 6 $gnet]
     R m1 [expr {$xf-0.13}] [expr {$gy-0.1}] [expr {$xf+0.13}] [expr {$gy+0.53}]
     V via1 $xf [expr {$gy+0.35}]
     R m2 [expr {$xf-0.13}] [expr {$gy+0.2}] [expr {$xg+0.2}] [expr {$gy+0.5}]
     V via2 $xg [expr {$gy+0.35}]
-    m3v $xg [expr {$gy+0.35}] $yg
+    m3v $xg [expr {$gy+0.35}] $yg 0.4 $gnet
     if {$yg == $::YB_VSS} { V via3 $xg $yg } else { V via2 $xg $yg }
-    return [list [expr {$x-$h}] [expr {$x+$h}] [expr {$YSW+$sy}]]
+    return [list [expr {$x-$h}] [expr {$x+$h}] [expr {$YSW+$sy}] $xg]
 }
 # a pair (or MSF alone) in column x0: ck is the cell node, devs a list of
 # {name nf w yd yg}; returns the column's gate line positions
@@ -456,11 +456,11 @@ proc swpair {x0 ck devs} {
     set x [expr {$x0 + 1.6}]
     set spans {}
     foreach d $devs {
-        lassign $d name nf w yd yg
+        lassign $d name nf w yd yg gnet
         set c [swdev $nf $w]
         set h [hw $c]
         set x [expr {$x + $h}]
-        lappend spans [swone $name $c $nf $w $x $yd $yg]
+        lappend spans [swone $name $c $nf $w $x $yd $yg $gnet]
         set x [expr {$x + $h + 3.0}]
     }
     set xl [expr {[lindex $spans 0 0]}]
@@ -480,26 +480,42 @@ proc swpair {x0 ck devs} {
     m3v $xk $ys $yb
     V via2 $xk $ys
     V via3 $xk $yb
+    # right edge of the pair's well and of its gate lines
+    set xgm 0
+    foreach sp $spans { set xgm [expr {max($xgm, [lindex $sp 3])}] }
+    return [list [expr {$xr+0.8}] [expr {$xgm+0.3}]]
 }
 
 # --- lshv: 1.2 V to vddh level shifter (xschem/lshv.sch), one a column.
-# Devices in a row at YLSH: MI1 (lv pmos, own n-well, n+ ring on vdd),
-# MI2 (lv nmos, p+ ring), the hv nmos pull-downs in one hv p+ ring, the hv
-# pmos loads in one n-well with an hv n+ ring on vddh. Gates go up (M3) to the
-# gate tracks, drains and sources down to the drain tracks and rails; the three
-# drain tracks join their gate tracks at the block's right end.
-# LSHV_NMOS lists the pull-downs: {name x drain gate}; one more device (a weak
-# pull-down) is one more entry (and a cell for it, like MNC below).
+# Its devices stand in a row at YLSH in four groups, placed left to right:
+# MI1 (lv pmos, own n-well, n+ ring on vdd), MI2 (lv nmos, p+ ring), the hv
+# nmos pull-downs in one hv p+ ring, the hv pmos loads in one n-well with an
+# hv n+ ring on vddh (abutting: one thick-oxide region). Gates go up on M3 to
+# the gate tracks, drains and sources down to the drain tracks and rails; each
+# source is tied on M1 to its ring. The drain tracks join their gate tracks at
+# the block's right end; the input comes up from its pin at the left end.
+# Adding a device (such as dacref's weak pull-down) is one entry in a group
+# (or a group of its own, if it is much shorter than the group's devices):
+# {name cell fingers gap-after drain-track gate-track}; the block, its column
+# and the DAC grow to fit. A new track net goes into YL_LOW / YL_HIGH and, if it
+# is on both, into LSHV_JOINS; a gate on a supply: the supply into YL_HIGH
+# and LSHV_JOINS (its join comes up from the rail).
 # (gate contacts on top only: each source is tied down to its ring on M1)
 set MI1C [dev sg13_lv_pmos w 1 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MI2C [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MNC  [dev sg13_hv_nmos w 2 l 0.45 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
 set MPC  [dev sg13_hv_pmos w 0.5 l 1.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set LSHV_NMOS [list [list MN1 $MNC 2 12.0 outb in] [list MN2 $MNC 2 15.0 out inb]]
-set LSHV_PMOS [list [list MP1 $MPC 1 22.5 outb out] [list MP2 $MPC 1 25.92 out outb]]
-proc ylow {n} { return [dict get $::YL_LOW $n] }
+# group: {ring-contact ring-diffusion well-margin(0 = no well of its own) rail devices}
+set LSHV_GROUPS [list \
+    [list nsc nsd 0.5 vdd [list [list mi1 $MI1C 1 0 inb in]]] \
+    [list psc psd 0 vss [list [list mi2 $MI2C 1 0 inb in]]] \
+    [list hvpsc hvpsd 0 vss [list [list mn1 $MNC 2 1.04 outb in] [list mn2 $MNC 2 0 out inb]]] \
+    [list hvnsc hvnsd 0.8 vddh [list [list mp1 $MPC 1 0 outb out] [list mp2 $MPC 1 0 out outb]]]]
+set LSHV_JOINS {inb outb out}
+proc ylow {n} { return [expr {[dict exists $::YL_LOW $n] ? [dict get $::YL_LOW $n] : [yrail $n]}] }
 proc yhigh {n} { return [dict get $::YL_HIGH $n] }
 proc rmid {r} { return [expr {([lindex $r 0]+[lindex $r 1])/2.0}] }
+proc yrail {n} { return [rmid [set ::YR_[string toupper $n]]] }
 # a one- or two-finger device at x: drains down to the drain track d, the
 # source tied on M1 to the ring bottom at yrb and down to the rail at ys, the
 # gate up to the gate track g
@@ -517,85 +533,98 @@ proc lsdev {name c nf x d ys yrb g} {
     set yt [expr {$YLSH-0.1}]
     R m1 [expr {$xs-0.08}] $yrb [expr {$xs+0.08}] $YLSH
     drop $xs $yt $ys
-    foreach xd $xds { drop $xd $yt [ylow $d] }
+    foreach xd $xds { drop $xd $yt [ylow $d] $::LPFX$d }
     set gp [lab $c G]
-    gate [expr {$x + [lindex $gp 0]}] [expr {$YLSH + [lindex $gp 1]}] [yhigh $g]
+    gate [expr {$x + [lindex $gp 0]}] [expr {$YLSH + [lindex $gp 1]}] [yhigh $g] $::LPFX$g
 }
+# one shifter with its left edge at x0; returns its right edge
 proc lshv {k x0 in} {
-    global YLSH YR_VDD YR_VSS YR_VDDH MI1C MI2C LSHV_NMOS LSHV_PMOS
-    # MI1: lv pmos, inb from in, on vdd
-    set x [expr {$x0+3.0}]
-    set h [hw $MI1C]; set hy [expr {[lindex [bb $MI1C] 3]}]
-    R nwell [expr {$x-$h-1.2}] [expr {$YLSH-$hy-1.2}] [expr {$x+$h+1.2}] [expr {$YLSH+$hy+1.2}]
-    ring nsc nsd [expr {$x-$h-0.7}] [expr {$YLSH-$hy-0.7}] [expr {$x+$h+0.7}] [expr {$YLSH+$hy+0.7}]
-    lsdev l${k}_mi1 $MI1C 1 $x inb [rmid $YR_VDD] [expr {$YLSH-$hy-0.7}] in
-    # MI2: lv nmos
-    set x [expr {$x0+7.0}]
-    set h [hw $MI2C]; set hy [expr {[lindex [bb $MI2C] 3]}]
-    pring [expr {$x-$h-0.7}] [expr {$YLSH-$hy-0.7}] [expr {$x+$h+0.7}] [expr {$YLSH+$hy+0.7}]
-    lsdev l${k}_mi2 $MI2C 1 $x inb [rmid $YR_VSS] [expr {$YLSH-$hy-0.7}] in
-    # hv nmos pull-downs in one hv p+ ring
-    set xl 1e9; set xr -1e9; set hy 0
-    foreach d $LSHV_NMOS {
-        lassign $d n c nf dx dr g
-        set h [hw $c]; set hy [expr {max($hy, [lindex [bb $c] 3])}]
-        set xl [expr {min($xl, $x0+$dx-$h)}]; set xr [expr {max($xr, $x0+$dx+$h)}]
-    }
-    set yrb [expr {$YLSH-$hy-0.7}]
-    ring hvpsc hvpsd [expr {$xl-0.7}] $yrb [expr {$xr+0.7}] [expr {$YLSH+$hy+0.7}]
-    foreach d $LSHV_NMOS {
-        lassign $d n c nf dx dr g
-        lsdev l${k}_[string tolower $n] $c $nf [expr {$x0+$dx}] $dr [rmid $YR_VSS] $yrb $g
-    }
-    # hv pmos loads in one n-well, hv n+ ring
-    set xl 1e9; set xr -1e9; set hy 0
-    foreach d $LSHV_PMOS {
-        lassign $d n c nf dx dr g
-        set h [hw $c]; set hy [expr {max($hy, [lindex [bb $c] 3])}]
-        set xl [expr {min($xl, $x0+$dx-$h)}]; set xr [expr {max($xr, $x0+$dx+$h)}]
-    }
-    set yrb [expr {$YLSH-$hy-0.7}]
-    R nwell [expr {$xl-1.5}] [expr {$yrb-0.8}] [expr {$xr+1.5}] [expr {$YLSH+$hy+1.5}]
-    ring hvnsc hvnsd [expr {$xl-0.7}] $yrb [expr {$xr+0.7}] [expr {$YLSH+$hy+0.7}]
-    foreach d $LSHV_PMOS {
-        lassign $d n c nf dx dr g
-        lsdev l${k}_[string tolower $n] $c $nf [expr {$x0+$dx}] $dr [rmid $YR_VDDH] $yrb $g
+    global YLSH LSHV_GROUPS LSHV_JOINS
+    set ringm 0.7
+    set ::LPFX l${k}_
+    set x [expr {$x0 + 1.0}]
+    foreach grp $LSHV_GROUPS {
+        lassign $grp ct dt wellm rail devs
+        set edge [expr {$wellm > 0 ? $wellm : 0.15}]
+        set left [expr {$x + $edge + $ringm}]
+        set hy 0
+        set xl $left
+        set places {}
+        foreach d $devs {
+            lassign $d n c nf gap dr g
+            set h [hw $c]
+            lappend places [expr {$left + $h}]
+            set left [expr {$left + 2*$h + $gap}]
+            set hy [expr {max($hy, [lindex [bb $c] 3])}]
+        }
+        set xr [expr {$left - [lindex $devs end 3]}]
+        # (a device much shorter than the group's tallest leaves a hole in the
+        # thick oxide and a strip under 0.86 um by the ring, TGO.f: give it a group)
+        set y1 [expr {$YLSH-$hy-$ringm}]; set y2 [expr {$YLSH+$hy+$ringm}]
+        if {$wellm > 0} {
+            R nwell [expr {$xl-$ringm-$wellm}] [expr {$y1-$wellm}] [expr {$xr+$ringm+$wellm}] [expr {$y2+$wellm}]
+        }
+        ring $ct $dt [expr {$xl-$ringm}] $y1 [expr {$xr+$ringm}] $y2
+        foreach d $devs xd $places {
+            lassign $d n c nf gap dr g
+            lsdev l${k}_$n $c $nf $xd $dr [yrail $rail] $y1 $g
+        }
+        set x [expr {$xr + $ringm + $edge + 2.0}]
     }
     # joins of the drain tracks to the gate tracks, and the input from its pin
-    foreach n {inb outb out} dx {30.5 31.3 32.1} {
-        set xj [expr {$x0+$dx}]
-        m3v $xj [ylow $n] [yhigh $n]
+    set xj [expr {$x - 1.4}]
+    foreach n $LSHV_JOINS {
+        m3v $xj [ylow $n] [yhigh $n] 0.4 l${k}_$n
         V via2 $xj [ylow $n]; V via2 $xj [yhigh $n]
+        set xj [expr {$xj + 0.8}]
     }
     m3v [expr {$x0+0.6}] 0.0 [yhigh in]
     V via2 [expr {$x0+0.6}] [yhigh in]
     pin $in m3 [expr {$x0+0.4}] 0.0 [expr {$x0+0.8}] 1.0
+    return [expr {$xj - 0.2}]
 }
 
-# --- the columns
-set xg_ext [dict create]
-foreach {col dx} $COLS {
-    set x0 [expr {$XD + $dx}]
+# --- the columns, left to right from XD + 3
+set x0 [expr {$XD + 3.0}]
+foreach col $COLS {
     if {$col eq "F"} {
         # MSF: 23 fingers of 4.045 um (93 um), gate on vss, drain to iout
-        swpair $x0 ckf [list [list msf 23 4.045 $YB_IOUT $YB_VSS]]
+        lassign [swpair $x0 ckf [list [list msf 23 4.045 $YB_IOUT $YB_VSS]]] rw rg
+        set x0 [expr {$rw + 2.4}]
         continue
     }
     set ck [expr {$col eq "h" ? "ckh" : "ck$col"}]
     set nf [dict get {0 1 1 2 2 4 3 8 4 16 h 1} $col]
     set w  [expr {$col eq "h" ? 2.0 : 4.0}]
     set in [expr {$col eq "h" ? "half" : "code$col"}]
-    # the lshv's gate tracks (M2) span the block and reach the switch gate
-    # lines (right of each switch, 3 um apart, from x0 + 1.6)
-    set hs [hw [swdev $nf $w]]
-    set xe [expr {max($x0+33.0, $x0+1.6+4*$hs+3.0+0.8)}]
-    foreach n {in inb} { hline m2 [yhigh $n] [expr {$x0+0.3}] [expr {$x0+33.0}] }
-    foreach n {out outb} { hline m2 [yhigh $n] [expr {$x0+0.3}] $xe }
-    foreach n {inb outb out} { hline m2 [ylow $n] [expr {$x0+0.3}] [expr {$x0+33.0}] }
-    lshv $col $x0 $in
-    swpair $x0 $ck [list [list ms$col $nf $w $YB_IOUT [yhigh outb]] [list md$col $nf $w $YB_VSS [yhigh out]]]
+    set rl [lshv $col $x0 $in]
+    puts "column $col: x0 [format %.2f $x0], lshv right [format %.2f $rl]"
+    lassign [swpair $x0 $ck [list [list ms$col $nf $w $YB_IOUT [yhigh outb] l${col}_outb] [list md$col $nf $w $YB_VSS [yhigh out] l${col}_out]]] rw rg
+    # the lshv's tracks (M2) span the block, the gate tracks also the switch gate lines
+    foreach n [dict keys $YL_HIGH] { hline m2 [yhigh $n] [expr {$x0+0.3}] [expr {max($rl, $rg)}] }
+    foreach n [dict keys $YL_LOW] { hline m2 [ylow $n] [expr {$x0+0.3}] $rl }
+    set x0 [expr {max($rl, $rw) + 2.4}]
 }
-# (MS/MD gate lines beyond the block reach it on the extended tracks)
+set XDR [expr {$x0 + 2.0}]   ;# the DAC's right edge
+
+# rails under the lshv row and the M4 buses, from the row's end to the DAC's right edge
+foreach r [list $YR_VDDH $YR_VDD $YR_VSS] { R m2 [expr {$XD-2.5}] [lindex $r 0] $XDR [lindex $r 1] }
+hline m4 $YB_VSS [expr {$XD-2.0}] $XDR 0.8
+hline m4 $YB_IOUT [expr {$XD-4.0}] $XDR 0.8
+dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
+# vg: a port of the core until dacref sinks it inside
+pin vg m4 [expr {$XDR-2.0}] [expr {[dict get $YBUS vg]-0.25}] $XDR [expr {[dict get $YBUS vg]+0.25}]
+
+# --- room for dacref (vddh iref vss), drawn with dac5: right of CREF, over
+# the buses. Its supplies are here already: the vddh line (M4) runs on to the
+# DAC's right edge and a vss riser (M3) comes up from the vss bus at the right
+# edge. iref is the vg bus (M4) under it. Add its devices inside DREF, take
+# iref down to the vg bus with via3, and drop the vg pin above (and the vg
+# port of xschem/core.sch).
+set DREF [list [expr {$XC + 25.0}] 41.0 [expr {$XDR - 2.0}] [expr {$YVDDH - 1.5}]]
+hline m4 $YVDDH [expr {$XC+1.0}] [expr {$XDR-0.5}] 1.0
+m3v [expr {$XDR-1.0}] $YB_VSS [expr {$YVDDH-1.5}] 0.8
+V via3 [expr {$XDR-1.0}] $YB_VSS 2
 
 # ---------------------------------------------------------------- out
 flushvias

@@ -27,3 +27,11 @@ build/layout/core.gds: layout/core.tcl
 	  || { tail -20 core.log; exit 1; }
 	@grep -q '^core.tcl: done' $(@D)/core.log || { tail -20 $(@D)/core.log; echo "core.tcl did not finish"; exit 1; }
 	@test -s $@
+
+# The layout plots committed in docs/ (KLayout's Python, the kit's colours):
+# the whole core and the DAC beside the row.
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py $< docs/core_layout.png 1800 290
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1100 430 396,-1,641,93
