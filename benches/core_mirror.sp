@@ -29,6 +29,9 @@ rin rfin 0 50
 rout rfout 0 50
 xl rfin rfout b1 b2 b3 b4 c1 c2 c3 c4 vbias top 0 lines
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vdd 0 code4 code3 code2 code1 code0 half vg core
+* starting guesses: without them the HBTs' self-heating sends the operating
+* point to NaN at ss_hot and gmin and source stepping fail (design notes)
+.nodeset v(vbias)=0.9 v(b1)=0.9 v(b2)=0.9 v(b3)=0.9 v(b4)=0.9 v(vg)={vddh-1.2}
 
 .control
 set num_threads=1

@@ -12,5 +12,9 @@ xg4 b4 c4 vss gaincell
 * its 100 ohm series resistor; vbias reaches the bases through the base line's RTB
 xrep idac vbias vss replica
 * 5-bit DAC, 2.5 mA into the replica at code 16, 59..138 % over the code range
-xdac vddh vdd vss code4 code3 code2 code1 code0 half idac dac5
+xdac vddh vdd vss code4 code3 code2 code1 code0 half idac vg dac5
+* stand-in for dacref until it lands: the resistor dac5 drew its reference
+* through (rppd 1 x 32.75 um from vg to vss, about 0.253 mA at tt), moved out
+* of dac5 unchanged
+xrref vg vss vss rppd w=1e-6 l=32.75e-6 m=1 b=0
 .ends core

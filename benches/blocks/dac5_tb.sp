@@ -38,7 +38,9 @@ Bc3 code3 0 V = {vdd} * (floor((v(ncode)+0.01)/8) - 2*floor((v(ncode)+0.01)/16))
 Bc4 code4 0 V = {vdd} * (floor((v(ncode)+0.01)/16) - 2*floor((v(ncode)+0.01)/32))
 Bh half 0 V = {vdd} * (floor((v(ncode)+0.01)/32) - 2*floor((v(ncode)+0.01)/64))
 Vout iout 0 1.0
-Xdac vddh vdd 0 code4 code3 code2 code1 code0 half iout dac5
+Xdac vddh vdd 0 code4 code3 code2 code1 code0 half iout vg dac5
+* the reference until dacref lands: the resistor dac5 held before (moved out)
+XRREF vg 0 0 rppd w=1e-6 l=32.75e-6 m=1 b=0
 
 .control
 set num_threads=1
