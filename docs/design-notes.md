@@ -109,3 +109,69 @@ Effect: total power 24.4 mW at tt (run W1), inside the 35 mW limit.
   dac5 netlist depends on build/xschem/lshv.sym, made from xschem/lshv.sch by
   xschem's make_sym.awk (benches/blocks/blocks.mk), and a dac5 netlist without
   its six lshv would show in the trim bench's switch check.
+
+## Issues 10 and 11: the drawn core (layout/core.tcl)
+
+### Magic's rppd was no device to LVS
+Seen: `signoff extract signoff/core.toml core`: "the resistor at (385,20) has
+no EXTBlock (111/0), so it is no device"; rppd 0 in the layout, 1 in the
+schematic.
+Cause: Magic's IHP tech has no EXTBlock layer and writes rppd without it.
+Fix: a marker cell holding EXTBlock over the kit rppd's outline (pSD 0.18 um
+and SalBlock 0.2 um past the body), written by KLayout's Python from
+core.tcl and read `gds readonly` like the npn13G2. Its first cut put the
+edges at l/2 = 0.828 um, off the 5 nm grid (extblock_drw_Offgrid) and
+0.002 um short of the poly's 0.18 um enclosure (Rppd.d): the half length is
+now rounded to Magic's 5 nm grid, as Magic draws the body.
+
+### MOS straps shorted source and drain; Via1 cuts of odd sizes
+Seen: the first DAC draw gave 659 V1.a and 928 V1.b errors (cuts 0.19 x 0.37
+um, touching cuts) and 1581 M2.b errors in the unit array.
+Cause: Magic's MOS generator draws by default (viasrc, viadrn 100) a Via1 and
+a Metal2 stripe over every source and drain contact, so the horizontal Metal2
+straps drawn across a device joined its sources to its drains, and the straps'
+own Via1s fell on the generator's.
+Fix: `viasrc 0 viadrn 0 viagate 0` on every MOS; core.tcl draws its own vias.
+
+### Metal painted over a contact breaks it
+Seen: after the above, Via1 and Via2 cuts still broke where a Via2 or a wire
+was drawn over a Via1 (a stacked terminal, a strap drawn after its vias).
+Cause: in Magic, painting a metal over a contact area replaces the contact on
+that plane.
+Fix: V records each cut area and paints nothing but its metal pads;
+`flushvias` paints all cuts last, Via1 first (the tech's contacts are
+stackable, so a Via2 over a Via1 becomes a stacked contact).
+
+### Label positions read in the wrong units
+Seen: gates of the lshv drawn near x = 1355 um, the core 1534 um wide.
+Cause: the generators switch Magic to internal units and a later `load` of a
+device cell ("the box is not in the same coordinate system as the window")
+left `box values` in the wrong cell.
+Fix: `dev` reads each new device's outline and terminal labels once, in
+microns, right after generating it; nothing is read from a placed cell.
+
+### Latch-up, well and thick-oxide rules in the DAC
+Seen: LU.a (a p+ in an n-well over 20 um from a well tie: the middle of the
+45 um tall unit array), NW.e1 (the switch wells' n+ tie bars 0.23 um inside
+the well, 0.62 needed), TGO.f (0.84 um wide thick oxide between the two hv
+PMOS loads of each lshv and their ring), NW.b (the 16 LSB pair's well 0.36 um
+from the 8 LSB pair's), M1.b between a terminal's via pad and the gate contact
+of the small lv devices.
+Fix: an n+ tie bar across the middle of the array (rows 4 to 7 moved up 1.6
+um; the array stays point-symmetric about its centre, so every cell's
+centroid stays there); well margins 0.8 um past hv ties; the hv PMOS loads
+abut (one thick-oxide region); columns as wide as their contents with 2.4 um
+between wells; terminal vias 0.1 um below the stripe centre. A device much
+shorter than the rest of its ring's group leaves a hole in the thick oxide
+with a strip under 0.86 um beside the ring (TGO.f, met while trying an extra
+lshv pull-down): such a device gets a ring of its own.
+
+### The core bench's operating point at ss_hot
+Seen: after a redraw that did not change the circuit, the core_mirror run at
+ss_hot did not finish in 10 minutes: "The temperature limiting function
+received NaN", gmin and source stepping failed, and ngspice went on to a
+transient operating point.
+Cause: the HBTs' self-heating from a zero start (known trap); the first draw
+had converged by chance.
+Fix: .nodeset starting guesses (bases and vbias 0.9 V, vg 1.2 V under vddh);
+the bench is limited to 3 minutes so that a lost operating point fails fast.
