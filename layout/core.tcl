@@ -183,7 +183,7 @@ load core
 
 # ---------------------------------------------------------------- row
 set PITCH 100.0        ;# the lines' tap pitch (R23)
-set X0    50.0         ;# site 1 centre
+set X0    27.0         ;# site 1 centre (its guard ring and the vss pin reach x = 0)
 set YQ    25.0         ;# HBT emitter centres
 set HTOP  91.5         ;# top edge (c pins), set by the DAC beside the row
 set VSSB  {3.0 9.0}    ;# vss bus (M3)
@@ -257,7 +257,7 @@ pin vbias m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 1.5
 
 # buses along the row, into the DAC: vss (M3) down to the DAC's vss rail and
 # up to its vss bus; idac (M3) down to the DAC's iout bus (M4)
-set XD 400.0           ;# the DAC's left edge
+set XD [expr {$X0 + 3*$PITCH + 50.0}]   ;# the DAC's left edge, past RS
 R m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$XD-1.0}] [lindex $VSSB 1]
 pin vss m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$X0-25}] [lindex $VSSB 1]
 R m3 [expr {$X0-23}] [lindex $IDB 0] [expr {$XD-3.1}] [lindex $IDB 1]
