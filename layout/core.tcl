@@ -1,6 +1,6 @@
-# DEVRA core layout: Magic, batch.
+# DEVRA core layout: Magic, batch, from the project's root (or `make layout`):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# run in build/layout (make layout) -> core.gds. Devices come from the kit:
+# writes build/layout/core.gds (and its marker cells). Devices come from the kit:
 # MOS, rsil, rppd and cap_cmim from Magic's sg13g2 generators, npn13G2 from
 # sg13g2_pr.gds read with 'gds readonly true' (the deck refuses Magic's npn).
 # All coordinates in um; the origin is the core's lower-left corner.
@@ -10,7 +10,12 @@
 # the cell's four HBTs and one replica HBT in one row, each over its own 40 ohm
 # emitter unit, replica left of the cell in sites 1 and 3 and right of it in 2
 # and 4 (R C | C R | R C | C R), so the replica's centroid is the cells'.
-# Layers: M1 inside devices, M2 vertical, M3 horizontal buses, M4 long verticals.
+# Layers: M1 inside devices, M2 straps and short verticals, M3 verticals and
+# the row's buses, M4 the DAC's buses, M5/TopMetal1 CREF.
+
+set OUT [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
+file mkdir $OUT
+cd $OUT
 
 set PDK $::env(PDK_ROOT)/ihp-sg13g2
 gds readonly true

@@ -23,8 +23,8 @@ core-netlist: build/netlist/core.spice
 layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > core.log 2>&1 \
-	  || { tail -20 core.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(@D)/core.log 2>&1 \
+	  || { tail -20 $(@D)/core.log; exit 1; }
 	@grep -q '^core.tcl: done' $(@D)/core.log || { tail -20 $(@D)/core.log; echo "core.tcl did not finish"; exit 1; }
 	@test -s $@
 
