@@ -5,7 +5,11 @@
 * Two copies of the cell, each biased at Ic = 2.5 mA and Vce = 1.19 V (VCC
 * 1.2 V less about 10 mV of header and choke drop) by a DC servo:
 *   cell A: collector AC-shorted, 1 V AC on the base: C_be = Im(Y11)/w
-*   cell B: base AC-shorted, 1 V AC on the collector: C_ce = Im(Y22)/w
+*   cell B: base AC-shorted, 1 V AC on the collector: C_ce = Im(Y22)/w,
+*           and the feedback C_bc = -Im(Y12)/w from the base's AC current
+*   cell A also gives the transconductance gm = |Y21|
+* make synth adds the Miller part of C_bc to the base's C: on the lines the
+* collector swings N gm K/2 times the base at low frequency.
 * The servo senses Ic and drives the base DC through a VCVS whose control node
 * is shorted to ground for AC by 1 F, so the base sees an AC ground (cell B)
 * or only the AC source (cell A). Loop gain 1e9 V/A: Ic error about 1 nA.
@@ -38,7 +42,8 @@ VsnsB cdB cB dc 0
 GsrvB 0 xB cur='1e3*(i(VsnsB)-ic0)'
 RsrvB xB 0 1e6
 CsrvB xB 0 1
-EbB   bB 0 xB 0 1
+EbB   bdB 0 xB 0 1
+VbB   bdB bB dc 0
 XB    bB cB 0 gaincell
 
 .control
@@ -62,6 +67,9 @@ ac dec 10 1e8 2e10
 * current into the driven port = -i(source)
 let cbe = imag(-i(VacA))/(2*pi*frequency)
 let cce = imag(-i(VccB))/(2*pi*frequency)
+* C_bc drives current out of the base into VbB: i(VbB) = -jw C_bc
+let cbc = -imag(i(VbB))/(2*pi*frequency)
+let gmv = mag(i(VsnsA))
 * read at 5 GHz: C_ce still carries the self-heating tail below 2 GHz
 * (+1.1 fF at 1 GHz); from 2.5 to 10 GHz C_be moves 0.1 %, C_ce 3 % (substrate network)
 let cbe_f = 0
@@ -70,14 +78,18 @@ let cbe_a = 0
 let cbe_b = 0
 let cce_a = 0
 let cce_b = 0
+let cbc_f = 0
+let gm_s = 0
 meas ac cbe_f find cbe at=5e9
 meas ac cce_f find cce at=5e9
 meas ac cbe_a find cbe at=2.5e9
 meas ac cbe_b find cbe at=10e9
 meas ac cce_a find cce at=2.5e9
 meas ac cce_b find cce at=10e9
+meas ac cbc_f find cbc at=5e9
+meas ac gm_s find gmv at=5e9
 * a failed measure keeps its old value (0 here): refuse it
-if ( cbe_f <= 0 | cce_f <= 0 | cbe_a <= 0 | cbe_b <= 0 | cce_a <= 0 | cce_b <= 0 )
+if ( cbe_f <= 0 | cce_f <= 0 | cbe_a <= 0 | cbe_b <= 0 | cce_a <= 0 | cce_b <= 0 | cbc_f <= 0 | gm_s <= 0 )
   echo "cellcaps: error: a measure failed"
   quit 1
 end
@@ -87,6 +99,8 @@ if ( abs(cbe_a/cbe_b - 1) > 0.05 | abs(cce_a/cce_b - 1) > 0.05 )
 end
 echo "cbe_f = $&cbe_f" > cellcaps.tmp
 echo "cce_f = $&cce_f" >> cellcaps.tmp
+echo "cbc_f = $&cbc_f" >> cellcaps.tmp
+echo "gm_s = $&gm_s" >> cellcaps.tmp
 echo "* tt 27 C, Ic = $icA_s A, Vce = 1.19 V, Vbe = $vbe_s V, read at 5 GHz" >> cellcaps.tmp
 echo "* cbe at 2.5 / 10 GHz = $&cbe_a $&cbe_b F" >> cellcaps.tmp
 echo "* cce at 2.5 / 10 GHz = $&cce_a $&cce_b F" >> cellcaps.tmp

@@ -1,12 +1,18 @@
 # DEVRA line synthesis (included by the top Makefile).
-#   make synth N=4 K=50 [FCG=45e9]  cell bench, synth.py, then copy the two
-#                                    views to spice/ (the committed copies)
+#   make synth N=4 K=50 [FCG=46e9] [Q=1.2]
+#                                    cell bench, synth.py, then copy the two
+#                                    views to spice/ (the committed copies).
+#                                    Q=eq9 takes q from Zolomy's eq. 9 (1.55
+#                                    for N = 4), the start of the design.
 #   make synth-views                 build/synth/lines_{rf,bias}.sp only (CI)
 #   make synth-check                 synth-views, then compare with spice/
 #   make synth-test                  pytest tests/test_synth.py
 SYNTH_N   := $(if $(N),$(N),4)
 SYNTH_K   := $(if $(K),$(K),50)
-SYNTH_FCG := $(if $(FCG),$(FCG),45e9)
+# The chosen design (docs/design-notes.md, "Flatness at ss_hot"): f_cG and q
+# re-centred on the cells' measured roll-off at ss_hot, from eq. 9's 1.55.
+SYNTH_FCG := $(if $(FCG),$(FCG),46e9)
+SYNTH_Q   := $(if $(Q),$(Q),1.2)
 SYNTH_DIR := build/synth
 SYNTH_VIEWS := $(SYNTH_DIR)/lines_rf.sp $(SYNTH_DIR)/lines_bias.sp
 
@@ -28,7 +34,7 @@ $(SYNTH_DIR)/cellcaps.txt: synth/cellcaps.sp build/netlist/gaincell.spice
 # synth.py always runs (it takes N, K, FCG from the command line and is fast).
 synth-views: $(SYNTH_DIR)/cellcaps.txt
 	python3 synth/synth.py --caps $< --n $(SYNTH_N) --k $(SYNTH_K) \
-	  --fcg $(SYNTH_FCG) --rf $(SYNTH_DIR)/lines_rf.sp \
+	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --rf $(SYNTH_DIR)/lines_rf.sp \
 	  --bias $(SYNTH_DIR)/lines_bias.sp
 
 synth: synth-views

@@ -57,11 +57,43 @@ R_HDR = 0.5           # header PMOS in normal operation (sense block), budget
 IC_CELL = 2.5e-3      # collector current a cell
 VDROP_MAX = 20e-3     # collector DC path budget at 10 mA (R8); for N other
                       # than 4 the same 2 ohm effective series resistance
-C_CPL = 30e-12        # Cin, Cout, Cac: 5.3 ohm at 1 GHz against 50 ohm
-ESR_CPL = 0.1         # their ESR (Q 530 at 1 GHz)
-C_DEC = 64e-12        # Cdec: 2.5 ohm at 1 GHz against RTB = 50 ohm; the low
-                      # end of 64..150 pF for the shortest VBIAS settling (R4)
-ESR_DEC = 0.1         # its ESR
+# Kit capacitors outside the core (R15, R24): cap_rfcmim, the kit's RF MIM
+# with its own series L (plate, feed, skin) and substrate network, in parallel
+# arrays of square plates. Each plate resonates near 10 GHz whatever its size
+# (C grows as w^2, L as w), and so does a parallel array; above that an array
+# is an inductance L_plate/n, a few ohm up to 60 GHz in a 50 ohm path
+# (stated in the header): harmless. Large plates have the least substrate C
+# per pF (the kit's Csub has a 50 fF floor a plate).
+RF_W_MAX = 75e-6      # cap_rfcmim w, l range 7..75 um (rfcmim_minLW/maxLW)
+RF_W_MIN = 7e-6
+RF_WFEED = 3e-6       # plate feed width (the kit PCell's default 3 um)
+CPL_PLATE = 71e-6     # Cac: 4 plates of 71 um = 30.3 pF, 5.3 ohm at 1 GHz
+CPL_N = 4             #   in series with RTC
+CIO_PLATE = 60e-6     # Cin, Cout: 2 plates of 60 um = 10.8 pF, 14.7 ohm at
+CIO_N = 2             #   1 GHz in a 100 ohm loop (-0.09 dB, |S11| -17 dB
+                      #   alone); 4 plates of 71 um (30 pF) put 124 fF of
+                      #   lossy substrate C on each port and cost 0.4 dB
+                      #   at 18 GHz, ss_hot (design notes)
+DEC_PLATE = 75e-6     # Cdec: 9 plates of 75 um = 76 pF, 68 pF at cap_bcs
+DEC_N = 9             #   (>= 64 pF for 2.5 ohm at 1 GHz; tau <= 25 ns, R4)
+CDEC_MIN, CDEC_MAX = 64e-12, 150e-12
+CPL_MATCH = True      # Cin and Cout: the substrate side of each array faces
+                      # the line, and a series L on each side makes its
+                      # substrate C the shunt arm of a constant-k T section
+                      # (L = C_sub K^2/2 less the array's own L)
+# Tap feeds (R23): each core pin b1..b4, c1..c4 reaches its line node through
+# FEED_LEN of FEED_METAL, FEED_W wide, over the substrate; L' and C' from the
+# kit's stack (libs.tech/parasitics/itf/sg13g2_typ.itf) by the microstrip
+# estimate in microstrip(). RF view: pi (C/2, L + R, C/2); bias view: C and R.
+FEED_METAL = "TopMetal1"
+FEED_LEN = 50e-6
+FEED_W = 5e-6
+# Choke (R24): 40 nH off the die, a conical broadband inductor from a bond pad
+# on the collector line to the SENSE/IREF pad; on chip no 40 nH resonates
+# above 60 GHz. Its shunt C (pad and the inductor's end) sits at the line's
+# middle node cm and is absorbed there: the two half sections beside cm are
+# shortened by C_CH/C' between them and their L put back as two lumped L.
+C_CH = 40e-15
 R_TERM = 50.0         # RTB, RTC: rppd terminations
 W_TERM = 10e-6        # rppd width: wide, so the contacts are a small part
 GRID = 5e-9           # layout grid for cap_cmim and rppd sizes
@@ -253,6 +285,113 @@ def kit_rppd(pdk_root):
     return rsh, float(rz.group(1)), float(dw.group(1))
 
 
+def kit_stack(pdk_root, metal):
+    """Thickness t, height h above the silicon, sheet resistance and the
+    permittivity around a metal, from the kit's ITF stack
+    (libs.tech/parasitics/itf/sg13g2_typ.itf): h is the sum of the
+    dielectrics listed below the metal down to the field oxide, above the
+    active layer (ITF: conductors sit in the dielectric above them, so only
+    dielectrics add height); er is that of the dielectric below the metal."""
+    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "parasitics",
+                        "itf", "sg13g2_typ.itf")
+    text = _read(path)
+    layers = re.findall(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}",
+                        text, re.M)
+    if not layers:
+        raise SynthError("no layers found in %s" % path)
+
+    def field(body, key):
+        m = re.search(r"\b%s\s*=\s*([0-9.eE+-]+)" % key, body)
+        return float(m.group(1)) if m else None
+    idx = [i for i, (kind, name, _) in enumerate(layers)
+           if kind == "CONDUCTOR" and name == metal]
+    if not idx:
+        raise SynthError("metal %s not found in %s" % (metal, path))
+    i = idx[0]
+    t, rpsq = field(layers[i][2], "THICKNESS"), field(layers[i][2], "RPSQ")
+    h, er = 0.0, None
+    for kind, name, body in layers[i + 1:]:
+        if kind == "CONDUCTOR" and "DIFFUSION" in body:
+            break
+        if kind == "DIELECTRIC":
+            h += field(body, "THICKNESS")
+            if er is None:
+                er = field(body, "ER")
+    if t is None or rpsq is None or er is None or not h > 0:
+        raise SynthError("incomplete stack data for %s in %s" % (metal, path))
+    return {"t": t * 1e-6, "h": h * 1e-6, "er": er, "rpsq": rpsq}
+
+
+def microstrip(w, t, h, er):
+    """Microstrip estimate of a strip w wide, t thick, h above the ground
+    (here the silicon surface), embedded in oxide of er: Hammerstad and
+    Jensen's air impedance with Wheeler's thickness correction,
+      w_e = w + (t/pi)(1 + ln(2h/t)),  u = w_e/h,
+      u <= 1: Z_air = 60 ln(8/u + u/4)
+      u >  1: Z_air = 120 pi/(u + 1.393 + 0.667 ln(u + 1.444)),
+    then L' = Z_air/c0 and, the strip being covered by the back-end oxide,
+    C' = er/(c0 Z_air) (e_eff = er). Returns Z_air, L' (H/m), C' (F/m)."""
+    we = w + (t / math.pi) * (1 + math.log(2 * h / t)) if t > 0 else w
+    u = we / h
+    if u <= 1:
+        z_air = 60.0 * math.log(8.0 / u + u / 4.0)
+    else:
+        z_air = 120 * math.pi / (u + 1.393 + 0.667 * math.log(u + 1.444))
+    return z_air, z_air / C0, er / (C0 * z_air)
+
+
+def kit_rfcmim(pdk_root, w, l, wfeed=RF_WFEED):
+    """The elements of one cap_rfcmim plate at cap_typ, evaluated from the
+    kit's own expressions in capacitors_mod.lib (lplate, lfeed, lskin, cox,
+    csub, rsub, rmim, rskin) and its C = CJ w l + CJSW 2 (w + l)."""
+    if not (RF_W_MIN <= w <= RF_W_MAX and RF_W_MIN <= l <= RF_W_MAX):
+        raise SynthError("cap_rfcmim w, l = %s, %s m outside %s..%s m"
+                         % (fmt(w), fmt(l), fmt(RF_W_MIN), fmt(RF_W_MAX)))
+    models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice",
+                          "models")
+    mod = _read(os.path.join(models, "capacitors_mod.lib"))
+    m = re.search(r"^\.subckt\s+cap_rfcmim\b(.*?)^\.ends", mod,
+                  re.I | re.M | re.S)
+    if not m:
+        raise SynthError("cap_rfcmim not found in capacitors_mod.lib")
+    env = {"w": w, "l": l, "wfeed": wfeed, "sf": 1e-6, "log": math.log,
+           "sqrt": math.sqrt}
+    out = {}
+    for name, expr in re.findall(r"^\.param\s+(\w+)_val\s*=\s*\{(.*)\}\s*$",
+                                 m.group(1), re.M):
+        if not re.match(r"^[\w\s.+\-*/()]*$", expr):
+            raise SynthError("unexpected cap_rfcmim expression %r" % expr)
+        out[name] = eval(expr, {"__builtins__": {}}, env)
+    need = ("lplate", "lfeed", "lskin", "cox", "csub", "rsub")
+    if any(k not in out for k in need):
+        raise SynthError("cap_rfcmim parameters %s not all found" % (need,))
+    ca, cp = kit_cmim(pdk_root)
+    out["c"] = ca * w * l + cp * 2 * (w + l)
+    out.update(w=w, l=l, wfeed=wfeed)
+    return out
+
+
+def cap_array(pdk_root, side, n, f=F_Q):
+    """n cap_rfcmim plates of side x side in parallel: C, series L (plus
+    side: plate and feed; minus side: the feed again, as the kit's model
+    has it), the self-resonance, the reactance left at 18 and 60 GHz, and
+    the substrate network's effective C and G at f (on the minus side)."""
+    p = kit_rfcmim(pdk_root, side, side)
+    a = {"side": side, "n": n, "plate": p, "c": n * p["c"],
+         "area": n * side * side}
+    a["l_plus"] = (p["lplate"] + p["lfeed"]) / n
+    a["l_minus"] = p["lfeed"] / n
+    ls = a["l_plus"] + a["l_minus"]
+    a["l_ser"] = ls
+    a["srf"] = 1.0 / (2 * math.pi * math.sqrt(ls * a["c"]))
+    a["x18"] = 2 * math.pi * 18e9 * ls - 1 / (2 * math.pi * 18e9 * a["c"])
+    a["x60"] = 2 * math.pi * 60e9 * ls - 1 / (2 * math.pi * 60e9 * a["c"])
+    w = 2 * math.pi * f
+    y = n / (1 / (1j * w * p["cox"]) + 1 / (1 / p["rsub"] + 1j * w * p["csub"]))
+    a["csub_eff"], a["gsub_eff"] = y.imag / w, y.real
+    return a
+
+
 def grid(x):
     return round(x / GRID) * GRID
 
@@ -263,11 +402,15 @@ def grid(x):
 NUM_RE = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 LINE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 CAP_KEYS = ("cbe_f", "cce_f")
+OPT_KEYS = ("cbc_f", "gm_s")          # both or neither: the Miller term
+GM_MIN, GM_MAX = 1e-4, 1.0            # plausible range of gm (S)
 
 
-def read_caps(path):
-    """key = value lines; '*' or '#' starts a comment line. Exactly cbe_f and
-    cce_f, each a positive plain number (farad) within CAP_MIN..CAP_MAX."""
+def read_cell(path):
+    """key = value lines; '*' or '#' starts a comment line. cbe_f and cce_f,
+    each a positive plain number (farad) within CAP_MIN..CAP_MAX; optionally
+    cbc_f (farad, same range) and gm_s (siemens, GM_MIN..GM_MAX), together.
+    Returns a dict of the keys given."""
     try:
         with open(path, "rb") as fh:
             raw = fh.read()
@@ -287,9 +430,9 @@ def read_caps(path):
             raise SynthError("%s:%d: garbled line, expected 'key = value': %r"
                              % (path, no, line[:60]))
         key, val = m.group(1), m.group(2)
-        if key not in CAP_KEYS:
+        if key not in CAP_KEYS + OPT_KEYS:
             raise SynthError("%s:%d: unknown key %r (expected %s)"
-                             % (path, no, key, ", ".join(CAP_KEYS)))
+                             % (path, no, key, ", ".join(CAP_KEYS + OPT_KEYS)))
         if key in vals:
             raise SynthError("%s:%d: %s given twice" % (path, no, key))
         if not NUM_RE.match(val):
@@ -299,14 +442,30 @@ def read_caps(path):
         if not x > 0:
             raise SynthError("%s:%d: %s = %s must be positive"
                              % (path, no, key, val))
-        if not CAP_MIN <= x <= CAP_MAX:
-            raise SynthError("%s:%d: %s = %s F is outside %s..%s F"
-                             % (path, no, key, val, fmt(CAP_MIN), fmt(CAP_MAX)))
+        lo, hi = (GM_MIN, GM_MAX) if key == "gm_s" else (CAP_MIN, CAP_MAX)
+        if not lo <= x <= hi:
+            raise SynthError("%s:%d: %s = %s is outside %s..%s"
+                             % (path, no, key, val, fmt(lo), fmt(hi)))
         vals[key] = sig(x, CAP_DIGITS)
     missing = [k for k in CAP_KEYS if k not in vals]
     if missing:
         raise SynthError("%s: missing %s" % (path, ", ".join(missing)))
-    return vals["cbe_f"], vals["cce_f"]
+    if len([k for k in OPT_KEYS if k in vals]) == 1:
+        raise SynthError("%s: cbc_f and gm_s come together" % path)
+    return vals
+
+
+def read_caps(path):
+    """C_be and C_ce of a cellcaps file (read_cell)."""
+    v = read_cell(path)
+    return v["cbe_f"], v["cce_f"]
+
+
+def miller(cbc, gm, n, k):
+    """The base's share of C_bc on the lines: at low frequency every
+    collector swings N gm K/2 against its base (all N cells drive the
+    collector line, K/2 each way), so C_bc counts (1 + N gm K/2) times."""
+    return cbc * (1.0 + n * gm * k / 2.0)
 
 
 def positive(name, text, lo, hi):
@@ -322,44 +481,84 @@ def positive(name, text, lo, hi):
 # ---------------------------------------------------------------------------
 # Design
 # ---------------------------------------------------------------------------
-def design(n, k, fcg_target, cbe, cce, pdk_root):
-    d = {"n": n, "k": k, "fcg_target": fcg_target, "cbe": cbe, "cce": cce}
-    # base pad: C_be + C_pad = C_G = 1/(pi K f_cG), square cap_cmim on grid
+def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
+    """The line elements. q = None takes q from Zolomy eq. 9 (q_design);
+    cbc, gm (0: none) add the Miller part of C_bc to the base's C."""
+    d = {"n": n, "k": k, "fcg_target": fcg_target, "cbe": cbe, "cce": cce,
+         "cbc": cbc, "gm": gm, "cmil": miller(cbc, gm, n, k)}
+    # tap feeds: L, C and DC R of FEED_LEN of FEED_METAL (R23)
+    st = kit_stack(pdk_root, FEED_METAL)
+    z_air, lpf, cpf = microstrip(FEED_W, st["t"], st["h"], st["er"])
+    d["stack"] = st
+    d.update(feed_zair=z_air, feed_lp=lpf, feed_cp=cpf,
+             lf=lpf * FEED_LEN, cf=cpf * FEED_LEN,
+             rf=st["rpsq"] * FEED_LEN / FEED_W)
+    # base pad: C_be + C_Miller + C_feed + C_pad = C_G = 1/(pi K f_cG)
     cg_target = 1.0 / (math.pi * k * fcg_target)
-    cpad = cg_target - cbe
+    cpad = cg_target - cbe - d["cmil"] - d["cf"]
     ca, cp = kit_cmim(pdk_root)
     wmin = 1.14e-6                   # kit cmim_minLW
     cmin = ca * wmin * wmin + cp * 4 * wmin
     if cpad < cmin:
-        raise SynthError("C_be = %s F leaves no room for a cap_cmim pad "
-                         "(C_G = %s F, smallest pad %s F): lower f_cG"
-                         % (fmt(cbe), fmt(cg_target), fmt(cmin)))
+        raise SynthError("C_be + C_Miller + C_feed = %s F leaves no room for "
+                         "a cap_cmim pad (C_G = %s F, smallest pad %s F): "
+                         "lower f_cG" % (fmt(cbe + d["cmil"] + d["cf"]),
+                                         fmt(cg_target), fmt(cmin)))
     side = (-4 * cp + math.sqrt(16 * cp * cp + 4 * ca * cpad)) / (2 * ca)
     side = grid(side)
     d.update(ca=ca, cp=cp, pad_w=side, pad_l=side,
              cpad=ca * side * side + cp * 4 * side)
-    d["cg"] = cbe + d["cpad"]
+    d["cg"] = cbe + d["cmil"] + d["cf"] + d["cpad"]
     d["lg"], d["fcg"] = constant_k(k, d["cg"])
     d["rlg2"] = 2 * math.pi * F_Q * d["lg"] / 2 / Q_L
-    # collector line
-    d["q"] = q_design(n)
+    # collector line: the tap is C_ce + C_feed behind L_C + L_feed
+    d["q_eq9"] = q_design(n)
+    d["q"] = d["q_eq9"] if q is None else q
+    d["ctap"] = cce + d["cf"]
+    d["lb"] = L_C + d["lf"]
     d["fcd"] = d["q"] * d["fcg"]
-    d["tl_len"] = tl_length_for_fc(d["fcd"], k, cce, L_C)
-    d["z0"] = z0_const_k(k, d["tl_len"], cce)
+    d["tl_len"] = tl_length_for_fc(d["fcd"], k, d["ctap"], d["lb"])
+    d["z0"] = z0_const_k(k, d["tl_len"], d["ctap"])
     d["lp"] = d["z0"] / V_TL                       # H/m
     d["cpl"] = 1.0 / (d["z0"] * V_TL)              # F/m
     d["rpl"] = 2 * math.pi * F_Q * d["lp"] / Q_TL  # ohm/m
     d["rlc"] = 2 * math.pi * F_Q * L_C / Q_LC
     d["rch_p"] = Q_CH * 2 * math.pi * F_QCH * LCH
+    # choke C absorbed at cm: TL taken out beside cm, its L put back lumped
+    d["ch_dl"] = C_CH / d["cpl"]
+    d["ch_l"] = d["lp"] * d["ch_dl"] / 2           # each of the two lumped L
+    d["ch_rl"] = 2 * math.pi * F_Q * d["ch_l"] / Q_L
     # terminations
     rsh, rz, dw = kit_rppd(pdk_root)
     lt = grid((R_TERM - 2 * rz / W_TERM) * (W_TERM + dw) / rsh)
     d.update(rt_w=W_TERM, rt_l=lt, rt=rsh * lt / (W_TERM + dw) + 2 * rz / W_TERM)
+    # kit capacitors
+    d["cpl_arr"] = cap_array(pdk_root, CPL_PLATE, CPL_N)
+    d["cio_arr"] = cap_array(pdk_root, CIO_PLATE, CIO_N)
+    d["dec_arr"] = cap_array(pdk_root, DEC_PLATE, DEC_N)
+    dec_bcs = 0.9 * d["dec_arr"]["c"]              # cap_bcs: 0.9 cap_carea
+    if not (CDEC_MIN <= dec_bcs and 1.1 * d["dec_arr"]["c"] <= CDEC_MAX):
+        raise SynthError("Cdec %s F (x0.9..1.1 over the corners) leaves "
+                         "%s..%s F (R4)" % (fmt(d["dec_arr"]["c"]),
+                                           fmt(CDEC_MIN), fmt(CDEC_MAX)))
+    cs = d["cio_arr"]["csub_eff"]
+    d["lcmp"] = cs * k * k / 2 if CPL_MATCH else 0.0
+    d["lcmp_plus"] = d["lcmp"] - d["cio_arr"]["l_plus"] if CPL_MATCH else 0.0
+    d["lcmp_minus"] = d["lcmp"] - d["cio_arr"]["l_minus"] if CPL_MATCH else 0.0
+    if CPL_MATCH and min(d["lcmp_plus"], d["lcmp_minus"]) <= 0:
+        raise SynthError("coupling array's own L exceeds its match L")
     # collector line topology: half sections at both ends, full sections
     # between taps; the choke feeds the middle (the middle section split in
     # two halves for even N, the middle tap for odd N), so no cell is more
     # than half the line from the choke.
     d["sections"] = collector_sections(n)
+    cn = choke_node(n)
+    for a, b, frac in d["sections"]:
+        if cn in (a, b) and frac * d["tl_len"] <= d["ch_dl"] / 2:
+            raise SynthError("choke C %s F needs %s m of line beside the "
+                             "choke node; the section is %s m"
+                             % (fmt(C_CH), fmt(d["ch_dl"] / 2),
+                                fmt(frac * d["tl_len"])))
     d["drops"] = dc_drops(d)
     d["vdrop"] = max(d["drops"])
     budget = VDROP_MAX * n * IC_CELL / 10e-3
@@ -389,17 +588,28 @@ def choke_node(n):
     return "cm" if n % 2 == 0 else "cl%d" % ((n + 1) // 2)
 
 
+def section_parts(d, a, b, frac):
+    """A section as its TL length and, beside the choke node, the lumped L
+    that replaces the line taken out there: (tl_len, lumped_at) with
+    lumped_at the choke node or None."""
+    cn = choke_node(d["n"])
+    if cn in (a, b):
+        return frac * d["tl_len"] - d["ch_dl"] / 2, cn
+    return frac * d["tl_len"], None
+
+
 def dc_drops(d):
-    """DC drop from VCC to each collector at IC_CELL a cell: header, choke,
-    line sections (R' x length) and the connection inductor's R."""
+    """DC drop from VCC to each collector pin at IC_CELL a cell: header,
+    choke, line sections (R' x length, and the lumped L beside the choke),
+    the connection inductor's R and the feed's DC R."""
     n = d["n"]
     itot = n * IC_CELL
-    rsec = d["rpl"] * d["tl_len"]
-    # tree walk from the choke node along the line
     adj = {}
     for a, b, frac in d["sections"]:
-        adj.setdefault(a, []).append((b, frac * rsec))
-        adj.setdefault(b, []).append((a, frac * rsec))
+        length, lump = section_parts(d, a, b, frac)
+        r = d["rpl"] * length + (d["ch_rl"] if lump else 0.0)
+        adj.setdefault(a, []).append((b, r))
+        adj.setdefault(b, []).append((a, r))
     taps = {"cl%d" % i for i in range(1, n + 1)}
 
     def load(node, parent):            # DC current drawn beyond node
@@ -414,7 +624,8 @@ def dc_drops(d):
             if c != parent:
                 walk(c, node, v + r * load(c, node))
     walk(choke_node(n), None, (R_HDR + R_CH_DC) * itot)
-    return [volt["cl%d" % i] + d["rlc"] * IC_CELL for i in range(1, n + 1)]
+    return [volt["cl%d" % i] + (d["rlc"] + d["rf"]) * IC_CELL
+            for i in range(1, n + 1)]
 
 
 # ---------------------------------------------------------------------------
@@ -425,47 +636,106 @@ def ports(n):
             + " ".join("c%d" % i for i in range(1, n + 1)) + " vbias top vss")
 
 
+def cap_lines(tag, a, use):
+    p = a["plate"]
+    return [
+        "*   %s: %d x cap_rfcmim %s x %s m (wfeed %s m) = %s F, %s m^2; %s"
+        % (tag, a["n"], fmt(a["side"]), fmt(a["side"]), fmt(p["wfeed"]),
+           fmt(a["c"]), fmt(a["area"]), use),
+        "*     series L %s H (plate side %s, substrate side %s): resonance "
+        "%s Hz," % (fmt(a["l_ser"]), fmt(a["l_plus"]), fmt(a["l_minus"]),
+                    fmt(a["srf"])),
+        "*     then an L: X = %s ohm at 18 GHz, %s ohm at 60 GHz; substrate "
+        "C %s F," % (fmt(a["x18"]), fmt(a["x60"]), fmt(a["csub_eff"])),
+        "*     G %s S at %s Hz (kit's Cox, Csub, Rsub a plate)"
+        % (fmt(a["gsub_eff"]), fmt(F_Q)),
+    ]
+
+
 def header(d, view):
     n = d["n"]
     rsec = d["rpl"] * d["tl_len"]
+    st = d["stack"]
+    ca, da, io = d["cpl_arr"], d["dec_arr"], d["cio_arr"]
+    area = ca["area"] + da["area"] + 2 * io["area"]
     lines = [
         "* Generated by `make synth` from synth/synth.py: do not edit (change",
         "* synth/synth.py or its inputs and rerun `make synth`).",
         "* DEVRA lines, %s view: N = %d, K = %s ohm." % (view, n, fmt(d["k"])),
         "*",
         "* cell (synth/cellcaps.sp, tt 27 C, Ic 2.5 mA, Vce 1.19 V):",
-        "*   C_be = %s F, C_ce = %s F" % (fmt(d["cbe"]), fmt(d["cce"])),
-        "* base line (V-shape): C_G = 1/(pi K f_cG) = C_be + C_pad",
+        "*   C_be = %s F, C_ce = %s F, C_bc = %s F, gm = %s S"
+        % (fmt(d["cbe"]), fmt(d["cce"]), fmt(d["cbc"]), fmt(d["gm"])),
+        "*   Miller part of C_bc at the base: C_bc (1 + N gm K/2) = %s F"
+        % fmt(d["cmil"]),
+        "* tap feeds (R23): %s m of %s, %s m wide, over the substrate, from"
+        % (fmt(FEED_LEN), FEED_METAL, fmt(FEED_W)),
+        "*   each core pin to its line node; microstrip estimate (synth.py"
+        " microstrip())",
+        "*   on the kit's stack (parasitics/itf/sg13g2_typ.itf): t = %s m, h = %s m,"
+        % (fmt(st["t"]), fmt(st["h"])),
+        "*   er = %s, %s ohm/sq: Z_air = %s ohm, L' = %s H/m, C' = %s F/m;"
+        % (fmt(st["er"]), fmt(st["rpsq"]), fmt(d["feed_zair"]),
+           fmt(d["feed_lp"]), fmt(d["feed_cp"])),
+        "*   a feed: L = %s H, C = %s F (C/2 at each end), DC R = %s ohm"
+        % (fmt(d["lf"]), fmt(d["cf"]), fmt(d["rf"])),
+        "* base line (V-shape): C_G = 1/(pi K f_cG) = C_be + C_Miller + C_feed + C_pad",
         "*   target f_cG = %s Hz; pad cap_cmim w = l = %s m: %s F/m^2 area,"
         % (fmt(d["fcg_target"]), fmt(d["pad_w"]), fmt(d["ca"])),
         "*   %s F/m perimeter (capacitors_mod.lib, cap_typ): C_pad = %s F"
         % (fmt(d["cp"]), fmt(d["cpad"])),
         "*   C_G = %s F, f_cG = %s Hz, L_G = K^2 C_G = %s H as two L_G/2"
         % (fmt(d["cg"]), fmt(d["fcg"]), fmt(d["lg"])),
-        "* collector line (normal connection): q = %s (Zolomy eq. 9, N = %d),"
+        "* collector line (normal connection): q = %s (Zolomy eq. 9, N = %d,"
         % (fmt(d["q"]), n),
-        "*   f_cD = q f_cG = %s Hz; connection L_C = %s H; TL sections"
-        % (fmt(d["fcd"]), fmt(L_C)),
-        "*   (eq. 2 and 3): Z0 = %s ohm, length %s m at v = %s m/s,"
-        % (fmt(d["z0"]), fmt(d["tl_len"]), fmt(V_TL)),
-        "*   R' = %s ohm/m (Q %s at %s Hz); half sections at both ends,"
-        % (fmt(d["rpl"]), fmt(Q_TL), fmt(F_Q)),
-        "*   the choke feeds the middle of the line",
+        "*   gives %s%s)," % (fmt(d["q_eq9"]), "" if d["q"] == d["q_eq9"]
+                              else ": the start; q set by make synth Q="),
+        "*   f_cD = q f_cG = %s Hz; tap C = C_ce + C_feed = %s F behind"
+        % (fmt(d["fcd"]), fmt(d["ctap"])),
+        "*   L_C + L_feed = %s + %s H; TL sections (eq. 2 and 3): Z0 = %s ohm,"
+        % (fmt(L_C), fmt(d["lf"]), fmt(d["z0"])),
+        "*   length %s m at v = %s m/s, R' = %s ohm/m (Q %s at %s Hz);"
+        % (fmt(d["tl_len"]), fmt(V_TL), fmt(d["rpl"]), fmt(Q_TL), fmt(F_Q)),
+        "*   half sections at both ends, the choke feeds the middle node cm",
+        "* choke (R24): %s H off the die (conical broadband inductor between a"
+        % fmt(LCH),
+        "*   bond pad on cm and the SENSE/IREF pad); its shunt C (pad and the",
+        "*   inductor's end) taken as %s F at cm, absorbed in the line: %s m"
+        % (fmt(C_CH), fmt(d["ch_dl"])),
+        "*   of TL beside cm (C' x length = C_ch) replaced by two lumped L of %s H"
+        % fmt(d["ch_l"]),
         "* Q: line inductors %s, L_C %s at %s Hz (series R = wL/Q); choke %s at"
         % (fmt(Q_L), fmt(Q_LC), fmt(F_Q), fmt(Q_CH)),
-        "*   %s Hz as a parallel R_p = Q w L = %s ohm (R8)"
-        % (fmt(F_QCH), fmt(d["rch_p"])),
+        "*   %s Hz as a parallel R_p = Q w L = %s ohm (R8), DC R %s ohm"
+        % (fmt(F_QCH), fmt(d["rch_p"]), fmt(R_CH_DC)),
         "* collector DC path, DC R of each series element: header %s ohm (sense"
         % fmt(R_HDR),
-        "*   block), choke %s ohm, TL section %s ohm (half %s ohm), L_C %s ohm;"
-        % (fmt(R_CH_DC), fmt(rsec), fmt(rsec / 2), fmt(d["rlc"])),
-        "*   drop at %s A to c1..c%d = %s V (budget %s V, R8)"
-        % (fmt(n * IC_CELL), n, " ".join(fmt(x) for x in d["drops"]),
+        "*   block), choke %s ohm, TL section %s ohm (half %s ohm), lumped L"
+        % (fmt(R_CH_DC), fmt(rsec), fmt(rsec / 2)),
+        "*   beside cm %s ohm, L_C %s ohm, feed %s ohm; drop at %s A to c1..c%d ="
+        % (fmt(d["ch_rl"]), fmt(d["rlc"]), fmt(d["rf"]), fmt(n * IC_CELL), n),
+        "*   %s V (budget %s V at 10 mA, R8)"
+        % (" ".join(fmt(x) for x in d["drops"]),
            fmt(VDROP_MAX * n * IC_CELL / 10e-3)),
         "* terminations RTB, RTC: rppd w %s l %s m = %s ohm (res_typ)"
         % (fmt(d["rt_w"]), fmt(d["rt_l"]), fmt(d["rt"])),
-        "* Cin, Cout, Cac %s F, ESR %s ohm; Cdec %s F, ESR %s ohm (ideal, off-core)"
-        % (fmt(C_CPL), fmt(ESR_CPL), fmt(C_DEC), fmt(ESR_DEC)),
+        "* kit capacitors (R15, R24), parallel plates, outside the core:",
+    ]
+    lines += cap_lines("Cin, Cout", io, "substrate side to the line")
+    if CPL_MATCH:
+        lines += [
+            "*     Cin and Cout each between two lumped L (%s H in all a side,"
+            % fmt(d["lcmp"]),
+            "*     less the array's own): a constant-k T whose shunt arm is the",
+            "*     substrate C (cut-off %s Hz)"
+            % fmt(1 / (math.pi * d["k"] * io["csub_eff"])),
+        ]
+    lines += cap_lines("Cac", ca, "behind RTC, substrate side to vss")
+    lines += cap_lines("Cdec", da, "on vbias, substrate side to vss")
+    lines += [
+        "*     Cdec at cap_bcs / cap_wcs: %s / %s F (64..150 pF, R4)"
+        % (fmt(0.9 * da["c"]), fmt(1.1 * da["c"])),
+        "*   plate area in all: %s m^2 (Cin, Cout, Cac, Cdec)" % fmt(area),
     ]
     return lines
 
@@ -476,62 +746,119 @@ def inductor(name, a, b, l, r):
             "R%s %s_r %s %s" % (name, name.lower(), b, fmt(r))]
 
 
+def rl(l):
+    """Series loss R of a lumped line inductor (Q_L at F_Q)."""
+    return 2 * math.pi * F_Q * l / Q_L
+
+
+def array(name, plus, minus, a):
+    """n cap_rfcmim plates in parallel, one instance a plate; the kit's
+    substrate terminal bn on vss."""
+    return ["X%s%d %s %s vss cap_rfcmim w=%s l=%s wfeed=%s"
+            % (name, i, plus, minus, fmt(a["side"]), fmt(a["side"]),
+               fmt(a["plate"]["wfeed"])) for i in range(1, a["n"] + 1)]
+
+
+def feed(name, line, pin, d, view):
+    """A tap feed: C/2 at each end, L + DC R between (RF); C and R (bias)."""
+    out = ["CF%sa %s vss %s" % (name, line, fmt(d["cf"] / 2)),
+           "CF%sb %s vss %s" % (name, pin, fmt(d["cf"] / 2))]
+    if view == "RF":
+        out += ["LF%s %s f%s_r %s" % (name, line, name.lower(), fmt(d["lf"])),
+                "RF%s f%s_r %s %s" % (name, name.lower(), pin, fmt(d["rf"]))]
+    else:
+        out += ["RF%s %s %s %s" % (name, line, pin, fmt(d["rf"]))]
+    return out
+
+
 def netlist(d, view):
     n = d["n"]
     out = header(d, view)
     out += ["", ".subckt lines " + ports(n)]
+    ca, io = d["cpl_arr"], d["cio_arr"]
     # ---- base line
-    out.append("* base line: Cin, L_G/2 to b1, two L_G/2 between taps, "
+    out.append("* base line: Cin, L_G/2 to bn1, two L_G/2 between taps, "
                "L_G/2 to RTB, RTB to vbias")
-    out += ["RCIN rfin cin_e %s" % fmt(ESR_CPL),
-            "CIN cin_e bl0 %s" % fmt(C_CPL)]
+    if CPL_MATCH:
+        out += inductor("IN1", "rfin", "cin_p", d["lcmp_plus"],
+                        rl(d["lcmp_plus"]))
+        out += array("CIN", "cin_p", "cin_m", io)
+        out += inductor("IN2", "cin_m", "bl0", d["lcmp_minus"],
+                        rl(d["lcmp_minus"]))
+    else:
+        out += array("CIN", "rfin", "bl0", io)
     lg2, rlg2 = d["lg"] / 2, d["rlg2"]
-    out += inductor("G0", "bl0", "b1", lg2, rlg2)
+    out += inductor("G0", "bl0", "bn1", lg2, rlg2)
     for i in range(1, n):
-        out += inductor("G%da" % i, "b%d" % i, "bm%d" % i, lg2, rlg2)
-        out += inductor("G%db" % i, "bm%d" % i, "b%d" % (i + 1), lg2, rlg2)
-    out += inductor("G%d" % n, "b%d" % n, "blt", lg2, rlg2)
+        out += inductor("G%da" % i, "bn%d" % i, "bm%d" % i, lg2, rlg2)
+        out += inductor("G%db" % i, "bm%d" % i, "bn%d" % (i + 1), lg2, rlg2)
+    out += inductor("G%d" % n, "bn%d" % n, "blt", lg2, rlg2)
     out.append("XRTB blt vbias vss rppd w=%s l=%s b=0 m=1"
                % (fmt(d["rt_w"]), fmt(d["rt_l"])))
-    out += ["CDEC vbias dec_e %s" % fmt(C_DEC),
-            "RDEC dec_e vss %s" % fmt(ESR_DEC)]
-    out.append("* base pads: C_be + C_pad = C_G")
+    out += array("CDEC", "vbias", "vss", d["dec_arr"])
+    out.append("* base pads at the line nodes: C_be + C_Miller + C_feed + C_pad = C_G")
     for i in range(1, n + 1):
-        out.append("XCP%d b%d vss cap_cmim w=%s l=%s m=1"
+        out.append("XCP%d bn%d vss cap_cmim w=%s l=%s m=1"
                    % (i, i, fmt(d["pad_w"]), fmt(d["pad_l"])))
+    out.append("* base feeds: line node bn to core pin b")
+    for i in range(1, n + 1):
+        out += feed("B%d" % i, "bn%d" % i, "b%d" % i, d, view)
     # ---- collector line
-    out.append("* collector line: RTC-Cac at the input end, taps through L_C, "
-               "Cout at the output end")
+    out.append("* collector line: RTC-Cac at the input end, taps through L_C "
+               "and the feeds, Cout at the output end")
     out.append("XRTC ct0 rtc_m vss rppd w=%s l=%s b=0 m=1"
                % (fmt(d["rt_w"]), fmt(d["rt_l"])))
-    out += ["CAC rtc_m cac_e %s" % fmt(C_CPL),
-            "RCAC cac_e vss %s" % fmt(ESR_CPL)]
+    out += array("CAC", "rtc_m", "vss", ca)
     for i in range(1, n + 1):
-        out += inductor("C%d" % i, "cl%d" % i, "c%d" % i, L_C, d["rlc"])
-    length = d["tl_len"]
+        out += inductor("C%d" % i, "cl%d" % i, "cf%d" % i, L_C, d["rlc"])
+    out.append("* collector feeds: line side cf to core pin c")
+    for i in range(1, n + 1):
+        out += feed("C%d" % i, "cf%d" % i, "c%d" % i, d, view)
+    # sections, with the lumped L beside the choke node
+    secs = []
+    for j, (a, b, frac) in enumerate(d["sections"]):
+        length, lump = section_parts(d, a, b, frac)
+        if lump == a:
+            out += inductor("CH%da" % j, a, "s%d" % j, d["ch_l"], d["ch_rl"])
+            secs.append((j, "s%d" % j, b, length))
+        elif lump == b:
+            out += inductor("CH%db" % j, "s%d" % j, b, d["ch_l"], d["ch_rl"])
+            secs.append((j, a, "s%d" % j, length))
+        else:
+            secs.append((j, a, b, length))
     if view == "RF":
         out.append("* line sections: LTRA, R' L' C' per metre")
-        for tag, frac in (("full", 1.0), ("half", 0.5)):
-            out.append(".model tl_%s ltra r=%s l=%s g=0 c=%s len=%s"
-                       % (tag, fmt(d["rpl"]), fmt(d["lp"]), fmt(d["cpl"]),
-                          fmt(frac * length)))
-        for j, (a, b, frac) in enumerate(d["sections"]):
-            out.append("OT%d %s vss %s vss tl_%s"
-                       % (j, a, b, "full" if frac == 1.0 else "half"))
+        models = {}
+        for j, a, b, length in secs:
+            key = fmt(length)
+            if key not in models:
+                models[key] = "tl%d" % len(models)
+                out.append(".model %s ltra r=%s l=%s g=0 c=%s len=%s"
+                           % (models[key], fmt(d["rpl"]), fmt(d["lp"]),
+                              fmt(d["cpl"]), key))
+            out.append("OT%d %s vss %s vss %s" % (j, a, b, models[key]))
     else:
         out.append("* line sections: DC series R, total C half at each end "
                    "(no delay element, R7)")
-        for j, (a, b, frac) in enumerate(d["sections"]):
-            r = d["rpl"] * frac * length
-            c = d["cpl"] * frac * length
+        for j, a, b, length in secs:
+            r = d["rpl"] * length
+            c = d["cpl"] * length
             out += ["RT%d %s %s %s" % (j, a, b, fmt(r)),
                     "CT%da %s vss %s" % (j, a, fmt(c / 2)),
                     "CT%db %s vss %s" % (j, b, fmt(c / 2))]
-    out += ["RCOUT ct%d cout_e %s" % (n, fmt(ESR_CPL)),
-            "COUT cout_e rfout %s" % fmt(C_CPL)]
-    out.append("* choke to top: L with parallel loss R_p, series DC R")
+    if CPL_MATCH:
+        out += inductor("OUT1", "ct%d" % n, "cout_m", d["lcmp_minus"],
+                        rl(d["lcmp_minus"]))
+        out += array("COUT", "cout_p", "cout_m", io)
+        out += inductor("OUT2", "cout_p", "rfout", d["lcmp_plus"],
+                        rl(d["lcmp_plus"]))
+    else:
+        out += array("COUT", "rfout", "ct%d" % n, io)
+    out.append("* choke: its shunt C at cm (absorbed, see header); L with "
+               "parallel loss R_p, series DC R to top")
     cn = choke_node(n)
-    out += ["LCH %s lch_m %s" % (cn, fmt(LCH)),
+    out += ["CCH %s vss %s" % (cn, fmt(C_CH)),
+            "LCH %s lch_m %s" % (cn, fmt(LCH)),
             "RCHP %s lch_m %s" % (cn, fmt(d["rch_p"])),
             "RCHDC lch_m top %s" % fmt(R_CH_DC)]
     out += [".ends lines", ""]
@@ -540,11 +867,17 @@ def netlist(d, view):
 
 def report(d):
     p = [("C_be", d["cbe"], "F"), ("C_ce", d["cce"], "F"),
+         ("C_bc", d["cbc"], "F"), ("gm", d["gm"], "S"),
+         ("C_Miller", d["cmil"], "F"),
+         ("L_feed", d["lf"], "H"), ("C_feed", d["cf"], "F"),
          ("C_pad", d["cpad"], "F"), ("C_G", d["cg"], "F"),
          ("f_cG", d["fcg"], "Hz"), ("f_cD", d["fcd"], "Hz"),
-         ("q", d["q"], ""), ("L_G", d["lg"], "H"), ("Z0", d["z0"], "ohm"),
+         ("q", d["q"], ""), ("q eq. 9", d["q_eq9"], ""),
+         ("L_G", d["lg"], "H"), ("Z0", d["z0"], "ohm"),
          ("TL length", d["tl_len"], "m"), ("R'", d["rpl"], "ohm/m"),
          ("L_C", L_C, "H"), ("RT", d["rt"], "ohm"),
+         ("Cin, Cout", d["cio_arr"]["c"], "F"), ("Cac", d["cpl_arr"]["c"], "F"),
+         ("Cdec", d["dec_arr"]["c"], "F"),
          ("DC drop max", d["vdrop"], "V")]
     lines = ["synth: N = %d, K = %s ohm, target f_cG = %s Hz"
              % (d["n"], fmt(d["k"]), fmt(d["fcg_target"]))]
@@ -559,7 +892,11 @@ def main(argv=None):
     ap.add_argument("--n", default="4", help="number of stages (default 4)")
     ap.add_argument("--k", default="50", help="line impedance, ohm (default 50)")
     ap.add_argument("--fcg", default="45e9",
-                    help="target base cut-off, Hz (default 45e9)")
+                    help="target base cut-off, Hz (default 45e9; make synth "
+                    "passes its own default)")
+    ap.add_argument("--q", default="eq9",
+                    help="f_cD/f_cG: a number, or eq9 for Zolomy's eq. 9 "
+                    "(default eq9)")
     ap.add_argument("--rf", required=True, help="RF view output file")
     ap.add_argument("--bias", required=True, help="bias view output file")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -573,8 +910,10 @@ def main(argv=None):
             raise SynthError("N = %d is outside 2..16" % n)
         k = positive("K", a.k, 10.0, 200.0)
         fcg = positive("FCG", a.fcg, 1e9, 500e9)
-        cbe, cce = read_caps(a.caps)
-        d = design(n, k, fcg, cbe, cce, a.pdk_root)
+        q = None if a.q.strip() == "eq9" else positive("Q", a.q, 1.0, 3.0)
+        cell = read_cell(a.caps)
+        d = design(n, k, fcg, cell["cbe_f"], cell["cce_f"], a.pdk_root, q,
+                   cell.get("cbc_f", 0.0), cell.get("gm_s", 0.0))
         texts = [(a.rf, netlist(d, "RF")), (a.bias, netlist(d, "bias"))]
         for path, text in texts:
             tmp = path + ".tmp"

@@ -76,7 +76,9 @@ def test_tl_length_sets_fcd():
 
 # ---------------------------------------------------------------- bad input
 @pytest.mark.parametrize("case", ["synth_garbled.txt", "synth_negative.txt",
-                                  "synth_missing.txt", "synth_nonnumeric.txt"])
+                                  "synth_missing.txt", "synth_nonnumeric.txt",
+                                  "synth_miller_half.txt",
+                                  "synth_gm_range.txt"])
 def test_bad_caps_file_rejected(tmp_path, case):
     p, rf, bias = run_synth(tmp_path, os.path.join(CASES, case))
     assert p.returncode != 0
@@ -96,7 +98,8 @@ def test_bad_caps_leaves_old_views_alone(tmp_path):
 
 @pytest.mark.parametrize("args", [["--k", "abc"], ["--k", "-50"],
                                   ["--n", "four"], ["--fcg=-45e9"],
-                                  ["--n", "1"]])
+                                  ["--n", "1"], ["--q", "abc"],
+                                  ["--q", "0.5"]])
 def test_bad_arguments_rejected(tmp_path, args):
     p, rf, bias = run_synth(tmp_path, os.path.join(CASES, "synth_good.txt"),
                             *args)
@@ -141,11 +144,28 @@ def test_good_case_views(tmp_path):
     assert not [e for e in elements(bias_t) if e[0].upper() in "TO"]
     assert "ltra" not in bias_t.lower()
     assert [e for e in elements(rf_t) if e[0].upper() == "O"]
-    # same R and C elements (names) apart from the line sections
+    # same R, C, L and X elements (names) apart from the line sections and
+    # the feeds' L, which the bias view leaves out (C and DC R only)
     def rc(t):
         return sorted(e.split()[0] for e in elements(t)
-                      if e[0].upper() in "RCLX" and not re.match(r"[RC]T\d", e))
+                      if e[0].upper() in "RCLX" and not re.match(r"[RC]T\d", e)
+                      and not re.match(r"LF[BC]\d", e))
     assert rc(rf_t) == rc(bias_t)
+    assert len(re.findall(r"^LF[BC]\d ", rf_t, re.M)) == 8
+    assert not re.findall(r"^LF[BC]\d ", bias_t, re.M)
+    for t in (rf_t, bias_t):
+        # a feed at each of the eight pins: C/2 at both ends and its DC R
+        for pin in ("b1", "b2", "b3", "b4", "c1", "c2", "c3", "c4"):
+            assert re.search(r"^CF%sb %s vss " % (pin.upper(), pin), t, re.M)
+            assert re.search(r"^RF%s .* %s " % (pin.upper(), pin), t, re.M)
+        # kit capacitors only: Cin 2, Cout 2, Cac 4, Cdec 9 cap_rfcmim plates
+        for name, count in (("CIN", 2), ("COUT", 2), ("CAC", 4),
+                            ("CDEC", 9)):
+            assert len(re.findall(r"^X%s\d+ .* cap_rfcmim " % name, t,
+                                  re.M)) == count, name
+        assert not re.findall(r"^C(IN|OUT|AC|DEC) ", t, re.M)
+        # the choke's shunt C at the line's middle node
+        assert re.search(r"^CCH cm vss ", t, re.M)
     # four base pads and two rppd terminations
     assert len(re.findall(r"^XCP\d .* cap_cmim ", rf_t, re.M)) == 4
     assert len(re.findall(r"^XRT[BC] .* rppd ", rf_t, re.M)) == 2
@@ -162,7 +182,104 @@ def test_good_case_design_numbers():
     assert d["rt"] == pytest.approx(50.0, abs=0.1)
     assert d["vdrop"] <= 20e-3                       # R8
     assert synth.LCH >= 40e-9 and synth.R_CH_DC <= 1.0
-    assert 64e-12 <= synth.C_DEC <= 150e-12
+    # Cdec 64..150 pF over cap_bcs (0.9) and cap_wcs (1.1) (R4)
+    assert 0.9 * d["dec_arr"]["c"] >= 64e-12
+    assert 1.1 * d["dec_arr"]["c"] <= 150e-12
+    assert 30e-15 <= synth.C_CH <= 100e-15             # R24
+
+
+# ---------------------------------------------------------------- new parts
+def test_microstrip_known_answer():
+    # Hammerstad: w/h = 1, t = 0 in air: Z = 60 ln(8 + 1/4) = 126.6 ohm
+    z, lp, cp = synth.microstrip(1.0, 0.0, 1.0, 1.0)
+    assert z == pytest.approx(60 * math.log(8.25), rel=1e-9)
+    assert z == pytest.approx(126.6, abs=0.05)
+    # the wide-strip branch meets it at u = 1 within 0.5 %
+    zw = 120 * math.pi / (1 + 1.393 + 0.667 * math.log(1 + 1.444))
+    assert zw == pytest.approx(z, rel=5e-3)
+    # in oxide of er: sqrt(L'/C') = Z_air/sqrt(er), L' C' = er/c0^2
+    z, lp, cp = synth.microstrip(5e-6, 2e-6, 6.43e-6, 4.1)
+    assert math.sqrt(lp / cp) == pytest.approx(z / math.sqrt(4.1))
+    assert lp * cp == pytest.approx(4.1 / synth.C0 ** 2)
+    # a wider strip has a lower impedance
+    assert synth.microstrip(10e-6, 2e-6, 6.43e-6, 4.1)[0] < z
+
+
+def test_feed_from_kit_stack():
+    # sg13g2_typ.itf: TopMetal1 2.0 um, 0.018 ohm/sq, over ox5 (er 4.1);
+    # dielectrics below it to the field oxide: 1.34 + 3 x 1.03 + 0.92 + 0.64
+    # + 0.04 + 0.4 = 6.43 um
+    st = synth.kit_stack(os.environ.get("PDK_ROOT", "/opt/pdk"), "TopMetal1")
+    assert st["t"] == pytest.approx(2e-6)
+    assert st["h"] == pytest.approx(6.43e-6)
+    assert st["er"] == pytest.approx(4.1) and st["rpsq"] == pytest.approx(0.018)
+    z, lp, cp = synth.microstrip(5e-6, st["t"], st["h"], st["er"])
+    # about 0.41 pH/um and 0.11 fF/um (the review's R23 estimate: 0.4 nH and
+    # 110 fF a mm): 50 um is about 20.5 pH and 5.6 fF
+    assert lp * 50e-6 == pytest.approx(20.5e-12, rel=0.01)
+    assert cp * 50e-6 == pytest.approx(5.56e-15, rel=0.01)
+
+
+def test_rfcmim_from_kit():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    p = synth.kit_rfcmim(pdk, 75e-6, 75e-6)
+    # capacitors_mod.lib: lplate = 0.353158 l + 0.485684 l/w (pH, um)
+    assert p["lplate"] == pytest.approx((0.353158 * 75 + 0.485684) * 1e-12)
+    # C = 1.5 fF/um^2 x 75^2 + 40 aF/um x 300 = 8.4495 pF
+    assert p["c"] == pytest.approx(8.4495e-12, rel=1e-6)
+    a = synth.cap_array(pdk, 75e-6, 4)
+    assert a["c"] == pytest.approx(4 * p["c"])
+    assert a["l_ser"] == pytest.approx((p["lplate"] + 2 * p["lfeed"]) / 4)
+    assert a["srf"] == pytest.approx(
+        1 / (2 * math.pi * math.sqrt(a["l_ser"] * a["c"])))
+    # the substrate network at very high f: Cox in series with Csub
+    hi = synth.cap_array(pdk, 75e-6, 4, f=1e14)
+    cs = p["cox"] * p["csub"] / (p["cox"] + p["csub"])
+    assert hi["csub_eff"] == pytest.approx(4 * cs, rel=1e-3)
+    with pytest.raises(synth.SynthError):
+        synth.kit_rfcmim(pdk, 80e-6, 80e-6)           # above 75 um
+
+
+def test_miller_known_answer():
+    # C_bc 8 fF, gm 26.6 mS, N = 4, K = 50: 8 fF (1 + 4 x 0.0266 x 25)
+    assert synth.miller(8e-15, 26.6e-3, 4, 50.0) == pytest.approx(29.28e-15)
+    assert synth.miller(0.0, 0.0, 4, 50.0) == 0.0
+
+
+def test_miller_case_design():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    c = synth.read_cell(os.path.join(CASES, "synth_good_miller.txt"))
+    d = synth.design(4, 50.0, 46e9, c["cbe_f"], c["cce_f"], pdk, 1.2,
+                     c["cbc_f"], c["gm_s"])
+    # C_G = C_be + C_Miller + C_feed + C_pad, on target within the pad grid
+    assert d["cg"] == pytest.approx(d["cbe"] + d["cmil"] + d["cf"] + d["cpad"])
+    assert d["fcg"] == pytest.approx(46e9, rel=2e-3)
+    assert d["q"] == 1.2 and d["q_eq9"] == pytest.approx(1.55, abs=0.005)
+    # the collector taps carry the feed: C_ce + C_feed behind L_C + L_feed
+    assert d["ctap"] == pytest.approx(d["cce"] + d["cf"])
+    assert d["lb"] == pytest.approx(synth.L_C + d["lf"])
+    assert synth.cosh_theta(d["fcd"], d["tl_len"], 50.0, d["ctap"],
+                            d["lb"]) == pytest.approx(-1, abs=1e-9)
+    # the choke's C is absorbed: the TL taken out beside cm holds C_CH
+    assert d["cpl"] * d["ch_dl"] == pytest.approx(synth.C_CH)
+    assert 2 * d["ch_l"] == pytest.approx(d["lp"] * d["ch_dl"])
+    assert d["vdrop"] <= 20e-3                                     # R8
+
+
+def test_q_option_and_header(tmp_path):
+    p, rf, bias = run_synth(tmp_path, os.path.join(CASES,
+                                                   "synth_good_miller.txt"),
+                            "--q", "1.2", "--fcg", "46e9")
+    assert p.returncode == 0, p.stderr
+    t = rf.read_text()
+    assert "q = 1.2 (Zolomy eq. 9, N = 4" in t and "gives 1.5513" in t
+    assert "budget 0.02 V at 10 mA, R8" in t
+    assert "plate area in all:" in t
+    p, rf, bias = run_synth(tmp_path, os.path.join(CASES,
+                                                   "synth_good_miller.txt"),
+                            "--q", "eq9")
+    assert p.returncode == 0, p.stderr
+    assert re.search(r"^\s*q\s*= 1\.551", p.stdout, re.M)
 
 
 def test_rerun_byte_identical(tmp_path):
