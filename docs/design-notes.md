@@ -94,6 +94,77 @@ at 1/16; with the four-device replica (2.5 mA) and current steering (every
 cell always on) the bias rail takes 3.74 mA at tt (block bench B1).
 Effect: total power 24.4 mW at tt (run W1), inside the 35 mW limit.
 
+## Lines for the Nx=1 cell: flatness, kit capacitors, feeds, choke (R14, R15, R22 to R24)
+
+Runs RF0 to RF5 (docs/runs.md). The sp figures are from
+`signoff sim signoff/devra.toml sp --corner X`; the sweeps are the sp
+bench's own .sp deck at the trimmed code of each corner, rerun by hand with
+variant lines from synth.design() (scratch, not kept).
+
+### Flatness at ss_hot: the base's C_bc was missing from the synthesis
+Seen: with the lines resynthesised from the Nx=1 cell (run RF0), ss_hot gave
++-1.24 dB: S21 8.89 dB at 1 GHz, 7.65 at 6, 6.65 at 10, 6.41 at 18 GHz.
+Re-centring f_cG (35..55 GHz) and q (1.15..1.55) alone left the fall from 1
+to 6 GHz where it was and reached +-1.07 at best (run RF1).
+Cause: not the cell's transconductance: |Y21| of the cell at ss_hot falls only
+0.47 dB from 1.5 to 18 GHz (26.6 to 25.2 mS). An ideal-gm core with the same
+C_be and C_ce fell 1.0 dB to 10 GHz; adding 8 fF from each base to its
+collector (the cell's C_bc at ss_hot, from Y12) made it 2.0 dB (run RF1). On
+the lines every collector swings N gm K/2 (3.3 at tt) times its base, so each
+base carries C_bc (1 + N gm K/2) = 31 fF more than the C_be that
+synth/cellcaps.sp reads with the collector AC-shorted: the base line was
+under-padded, and the feedback's loss grows with frequency.
+Fix: synth/cellcaps.sp also reads C_bc (from Y12) and gm (|Y21|), and
+`make synth` adds the Miller part to the base's C (synth.py miller()).
+With it and the kit capacitors below, f_cG and q were re-centred on the ss_hot
+run: f_cG 46 GHz, q 1.25 (`make synth` defaults FCG=46e9 Q=1.25; Q=eq9 gives
+Zolomy's 1.55, the start). Run RF5: +-0.88 dB at ss_hot, +-0.95 to 20 GHz.
+
+### q from eq. 9 is for lumped lines
+Seen: q = 1.55 left the collector line's phase per section well below the
+base line's in the band: at 10 GHz 0.349 against 0.448 rad (synth.py
+cosh_theta() for the Nx=1 cell, f_cG 45 GHz), with q = 1.2 0.502.
+Cause: eq. 9 takes theta = 2 arcsin(f/f_c) of constant-k sections; a line of
+TL sections reaches its cut-off with a more linear phase, so the same f_cD
+gives it less phase at low frequency.
+Fix: q is a make synth option (Q=); the design takes 1.25, chosen on the
+measured ss_hot response (run RF1, RF4); the header prints eq. 9's value.
+
+### 30 pF of cap_rfcmim on each port cost match and flatness
+Seen: Cin and Cout as 4 plates of 71 um (30.3 pF) with the plates' bottom
+(substrate) side to the line: S11 -9.0 dB and flatness +-1.99 dB at ss_hot
+(run RF2).
+Cause: the kit's substrate network (Cox, Csub, Rsub a plate, a 50 fF floor of
+Csub a plate) puts 124 fF with 0.9 mS of loss at 10 GHz on each port.
+Fix: each coupling array between two lumped L (C_sub K^2/2 less the array's
+own L), a constant-k T whose shunt arm is the substrate C: S11 -17.0 dB; and
+Cin, Cout cut to 2 plates of 60 um (10.8 pF, 14.7 ohm at 1 GHz, -0.09 dB):
+half the substrate C and loss, +-0.81 against +-0.99 dB (run RF2, f_cG 40,
+q 1.3). Every plate self-resonates near 8 to 10 GHz whatever its size (C as
+w^2, L as w); above that each array is a few pH: at most 4.2 ohm at 60 GHz in
+series with 50 ohm (Cac), 1.9 ohm for Cdec behind RTB: harmless (stated in the
+lines' header). Cac and Cdec face the substrate with vss.
+
+### A low f_cG or a peaking L brings the ff_cold instability back
+Seen: f_cG 40 GHz gave mu 0.60 at 40 GHz at ff_cold; 44 GHz with q 1.2, 0.91
+at 42 GHz (run RF3). A series L of 50, 100, 150 pH added to each base feed
+(peaking) flattened ss_hot to +-0.81, 0.78, 0.74 dB but left ff_cold mu at
+0.71, 0.34, -0.01 near 42 GHz (run RF4).
+Cause: the cell's negative input resistance near the base line's cut-off
+(first note of issue 2): anything that lowers the cut-off or peaks the base
+voltage there feeds it.
+Fix: no peaking element; f_cG kept at 46 GHz, where mu above 5 GHz at ff_cold
+is 1.14 (q 1.25) against 1.08 with q 1.2; the lowest mu, 1.07, is at 0.1 GHz
+(the smaller Cin, Cout).
+
+### The choke's 60 fF did not fit the middle section
+Seen: `make synth` stopped: "choke C 6e-14 F needs 0.00029879 m of line
+beside the choke node; the section is 0.00024651 m" (q 1.55 with the feeds).
+Cause: absorbing the choke's shunt C at cm takes C_ch/C' of line out beside
+cm (its L put back as two lumped L); at q 1.55 the sections are 0.49 mm.
+Fix: C_ch taken as 40 fF (bond pad and the off-die inductor's end); the
+check stays in synth.py for other q.
+
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,
   so an absolute path with capitals is not found; spice/trim_cosim.sp takes a
