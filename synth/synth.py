@@ -510,6 +510,7 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
              cpad=ca * side * side + cp * 4 * side)
     d["cg"] = cbe + d["cmil"] + d["cf"] + d["cpad"]
     d["lg"], d["fcg"] = constant_k(k, d["cg"])
+    d["fres_b"] = 1.0 / (2 * math.pi * math.sqrt(d["lf"] * (cbe + d["cmil"])))
     d["rlg2"] = 2 * math.pi * F_Q * d["lg"] / 2 / Q_L
     # collector line: the tap is C_ce + C_feed behind L_C + L_feed
     d["q_eq9"] = q_design(n)
@@ -677,8 +678,12 @@ def header(d, view):
         "*   er = %s, %s ohm/sq: Z_air = %s ohm, L' = %s H/m, C' = %s F/m;"
         % (fmt(st["er"]), fmt(st["rpsq"]), fmt(d["feed_zair"]),
            fmt(d["feed_lp"]), fmt(d["feed_cp"])),
-        "*   a feed: L = %s H, C = %s F (C/2 at each end), DC R = %s ohm"
+        "*   a feed: L = %s H, C = %s F (C/2 at each end), DC R = %s ohm (also"
         % (fmt(d["lf"]), fmt(d["cf"]), fmt(d["rf"])),
+        "*   the RF view's R); at a base the feed L resonates with C_be + C_Miller"
+        " at",
+        "*   %s Hz, %s f_cG, so the base line is synthesised without it"
+        % (fmt(d["fres_b"]), fmt(d["fres_b"] / d["fcg"])),
         "* base line (V-shape): C_G = 1/(pi K f_cG) = C_be + C_Miller + C_feed + C_pad",
         "*   target f_cG = %s Hz; pad cap_cmim w = l = %s m: %s F/m^2 area,"
         % (fmt(d["fcg_target"]), fmt(d["pad_w"]), fmt(d["ca"])),
