@@ -1,5 +1,5 @@
 # DEVRA line synthesis (included by the top Makefile).
-#   make synth N=4 K=50 [FCG=46e9] [Q=1.25]
+#   make synth N=4 K=50 [FCG=48e9] [Q=1.2]
 #                                    cell bench, synth.py, then copy the two
 #                                    views to spice/ (the committed copies).
 #                                    Q=eq9 takes q from Zolomy's eq. 9 (1.55
@@ -11,8 +11,8 @@ SYNTH_N   := $(if $(N),$(N),4)
 SYNTH_K   := $(if $(K),$(K),50)
 # The chosen design (docs/design-notes.md, "Flatness at ss_hot"): f_cG and q
 # re-centred on the cells' measured roll-off at ss_hot, from eq. 9's 1.55.
-SYNTH_FCG := $(if $(FCG),$(FCG),46e9)
-SYNTH_Q   := $(if $(Q),$(Q),1.25)
+SYNTH_FCG := $(if $(FCG),$(FCG),48e9)
+SYNTH_Q   := $(if $(Q),$(Q),1.2)
 SYNTH_DIR := build/synth
 SYNTH_VIEWS := $(SYNTH_DIR)/lines_rf.sp $(SYNTH_DIR)/lines_bias.sp
 

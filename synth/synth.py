@@ -94,6 +94,12 @@ FEED_W = 5e-6
 # middle node cm and is absorbed there: the two half sections beside cm are
 # shortened by C_CH/C' between them and their L put back as two lumped L.
 C_CH = 40e-15
+L_TB = 200e-12        # base-line termination: a lumped L (Q_L) between the
+                      # line's end and RTB. Its reflection of the forward
+                      # wave lifts the last bases from 6 to 18 GHz: +0.5 dB
+                      # at 10 GHz at ss_hot, where the cells' C_bc feedback
+                      # takes it; more than 200 pH lowers ff_cold's mu near
+                      # the base cut-off (design notes, runs RF7, RF8)
 R_TERM = 50.0         # RTB, RTC: rppd terminations
 W_TERM = 10e-6        # rppd width: wide, so the contacts are a small part
 GRID = 5e-9           # layout grid for cap_cmim and rppd sizes
@@ -722,8 +728,11 @@ def header(d, view):
         "*   %s V (budget %s V at 10 mA, R8)"
         % (" ".join(fmt(x) for x in d["drops"]),
            fmt(VDROP_MAX * n * IC_CELL / 10e-3)),
-        "* terminations RTB, RTC: rppd w %s l %s m = %s ohm (res_typ)"
+        "* terminations RTB, RTC: rppd w %s l %s m = %s ohm (res_typ); RTB"
         % (fmt(d["rt_w"]), fmt(d["rt_l"]), fmt(d["rt"])),
+        "*   behind a lumped L_TB = %s H (Q %s): it peaks the last bases from 6 to"
+        % (fmt(L_TB), fmt(Q_L)),
+        "*   18 GHz against the cells' C_bc loss (design notes)",
         "* kit capacitors (R15, R24), parallel plates, outside the core:",
     ]
     lines += cap_lines("Cin, Cout", io, "substrate side to the line")
@@ -798,8 +807,10 @@ def netlist(d, view):
         out += inductor("G%da" % i, "bn%d" % i, "bm%d" % i, lg2, rlg2)
         out += inductor("G%db" % i, "bm%d" % i, "bn%d" % (i + 1), lg2, rlg2)
     out += inductor("G%d" % n, "bn%d" % n, "blt", lg2, rlg2)
-    out.append("XRTB blt vbias vss rppd w=%s l=%s b=0 m=1"
-               % (fmt(d["rt_w"]), fmt(d["rt_l"])))
+    if L_TB > 0:
+        out += inductor("BT", "blt", "btm", L_TB, rl(L_TB))
+    out.append("XRTB %s vbias vss rppd w=%s l=%s b=0 m=1"
+               % ("btm" if L_TB > 0 else "blt", fmt(d["rt_w"]), fmt(d["rt_l"])))
     out += array("CDEC", "vbias", "vss", d["dec_arr"])
     out.append("* base pads at the line nodes: C_be + C_Miller + C_feed + C_pad = C_G")
     for i in range(1, n + 1):

@@ -166,6 +166,9 @@ def test_good_case_views(tmp_path):
         assert not re.findall(r"^C(IN|OUT|AC|DEC) ", t, re.M)
         # the choke's shunt C at the line's middle node
         assert re.search(r"^CCH cm vss ", t, re.M)
+        # the base line ends in L_TB, then RTB
+        assert re.search(r"^LBT blt bt_r %s$" % synth.fmt(synth.L_TB), t, re.M)
+        assert re.search(r"^XRTB btm vbias vss rppd ", t, re.M)
     # four base pads and two rppd terminations
     assert len(re.findall(r"^XCP\d .* cap_cmim ", rf_t, re.M)) == 4
     assert len(re.findall(r"^XRT[BC] .* rppd ", rf_t, re.M)) == 2

@@ -14,12 +14,12 @@ and the sign-off configuration (signoff/).
 ## Block diagram
 
 ```
-                 base line (V-shape, K = 50 ohm, f_cG = 46 GHz, cap_cmim pad per base)
-RFIN -Cin-+-LG/2-+-LG/2-LG/2-+-LG/2- ... -+- RTB 50 -+- VBIAS (Cdec 76 pF)
+                 base line (V-shape, K = 50 ohm, f_cG = 48 GHz, cap_cmim pad per base)
+RFIN -Cin-+-LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF)
                b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]              |
                  c1-LC        c2-LC                       RS 100 ohm
 RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- Cout -- RFOUT   |
-                 collector line (TLc sets f_cD = 1.25 f_cG)      |
+                 collector line (TLc sets f_cD = 1.2 f_cG)       |
                                 |                  [REPLICA: 4 x npn13G2 Nx=1]
                     choke 40 nH off-die (R_p = Q w L, 0.5 ohm DC) ^ IDAC (2.5 mA at code 16)
                                 |                                 |
@@ -44,12 +44,12 @@ signoff/devra.limits.toml; what is not met or not built is in signoff/pending.
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | state | run |
 |---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 9.98 | 8.68 | 11.03 | 11.57 | met, schematic | RF5 |
-| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.30 | 0.88 | 0.78 | 0.41 | met, schematic | RF5 |
-| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -15.5 | -15.2 | -14.9 | -15.4 | met, schematic | RF5 |
-| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -18.5 | -18.4 | -17.5 | -17.2 | met, schematic | RF5 |
-| mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.09 | 1.11 | 1.11 | 1.07 | met, schematic | RF5 |
-| trimmed code used by sp (sp.code_used) | = trim's code | 17 | 31 | 29 | 6 | R6 check passes | RF5 |
+| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.05 | 8.75 | 11.10 | 11.66 | met, schematic | RF8 |
+| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.22 | 0.83 | 0.68 | 0.50 | met, schematic | RF8 |
+| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -16.0 | -15.5 | -15.2 | -15.9 | met, schematic | RF8 |
+| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -18.5 | -18.4 | -17.2 | -17.2 | met, schematic | RF8 |
+| mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.09 | 1.11 | 1.11 | 1.07 | met, schematic | RF8 |
+| trimmed code used by sp (sp.code_used) | = trim's code | 17 | 31 | 29 | 6 | R6 check passes | RF8 |
 | bias after trim, VDDH 3.0 / 3.6 V (trim.bias_err_pct) | <= 4 % | 0.61 / 0.89 | 0.31 / 0.52 | 0.03 / 0.49 | 0.46 / 0.59 | met, schematic | W1 |
 | bias after trim, 8 mismatch samples (trim.bias_err_pct) | <= 4 % | max 1.07 | max 9.14 (2 of 8 over) | met | met | **missed at ss_hot** (pending) | W1 |
 | bias before trim, VDDH 3.0 / 3.6 V (trim.bias_err_untrimmed_pct) | printed only | 12.5 / 12.1 | 26.4 / 6.3 | 23.0 / 0.5 | 4.9 / 35.0 | printed | W1 |
@@ -58,10 +58,10 @@ signoff/devra.limits.toml; what is not met or not built is in signoff/pending.
 | switch changes in start-up (startup.code_moves) | 0 | 0 | 0 | 0 | 0 | met, schematic | W1 |
 | Verilog-A model vs transistors (model.s21_10g_err_db) | <= 0.7 dB | | | | | not built (pending) | |
 | logic bench, reset test, flow rows | | | | | | not built (pending) | |
-| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 6.41 | | | | stretch, missed | W1 |
-| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.30 | 0.95 | 0.78 | 0.46 | stretch, met on the schematic | RF5 |
+| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.87 | | | | stretch, met on the schematic | RF9 |
+| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.22 | 0.86 | 0.68 | 0.50 | stretch, met on the schematic | RF8 |
 
-Also measured at tt (run RF5): S21 at 10 GHz 9.45 dB. At tt (run W1): trimmed code 16 at VDDH
+Also measured at tt (run RF8): S21 at 10 GHz 9.98 dB. At tt (run W1): trimmed code 16 at VDDH
 3.3 V with 0.23 % error; SENSE at most 1.50 V during a search (ff_cold, VDDH
 3.0 V); Vcb of the cells after trim at least 0.12 V (ss_cold). R4 (run R4):
 the same code with four times SETTLE_CYCLES. The last `signoff run` verdict
@@ -90,7 +90,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make` | netlists (xschem), Icarus images of the trim logic, the lines, compared with the committed copies |
-| `make synth N=4 K=50 [FCG=46e9] [Q=1.25]` | C_be, C_ce, C_bc, gm from synth/cellcaps.sp at tt, then spice/lines_rf.sp and spice/lines_bias.sp (kit cap_rfcmim arrays, tap feeds, the choke's shunt C; Q=eq9 takes Zolomy's eq. 9) |
+| `make synth N=4 K=50 [FCG=48e9] [Q=1.2]` | C_be, C_ce, C_bc, gm from synth/cellcaps.sp at tt, then spice/lines_rf.sp and spice/lines_bias.sp (kit cap_rfcmim arrays, tap feeds, the choke's shunt C; Q=eq9 takes Zolomy's eq. 9) |
 | `make sp CORNER=ss TEMP=85` | trim, then S-parameters at that corner; Touchstone in build/ |
 | `make trim CORNER=tt` | the production trim at a corner; prints the code to fuse |
 | `make trim-r4` | R4: the trim at tt again with four times SETTLE_CYCLES; same code or fail |

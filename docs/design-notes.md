@@ -96,7 +96,7 @@ Effect: total power 24.4 mW at tt (run W1), inside the 35 mW limit.
 
 ## Lines for the Nx=1 cell: flatness, kit capacitors, feeds, choke (R14, R15, R22 to R24)
 
-Runs RF0 to RF5 (docs/runs.md). The sp figures are from
+Runs RF0 to RF8 (docs/runs.md). The sp figures are from
 `signoff sim signoff/devra.toml sp --corner X`; the sweeps are the sp
 bench's own .sp deck at the trimmed code of each corner, rerun by hand with
 variant lines from synth.design() (scratch, not kept).
@@ -117,8 +117,10 @@ under-padded, and the feedback's loss grows with frequency.
 Fix: synth/cellcaps.sp also reads C_bc (from Y12) and gm (|Y21|), and
 `make synth` adds the Miller part to the base's C (synth.py miller()).
 With it and the kit capacitors below, f_cG and q were re-centred on the ss_hot
-run: f_cG 46 GHz, q 1.25 (`make synth` defaults FCG=46e9 Q=1.25; Q=eq9 gives
-Zolomy's 1.55, the start). Run RF5: +-0.88 dB at ss_hot, +-0.95 to 20 GHz.
+run: f_cG 46 GHz, q 1.25 (Q=eq9 gives Zolomy's 1.55, the start). Run RF5:
++-0.88 dB at ss_hot, +-0.95 to 20 GHz: inside the budget by 0.02 dB only, so
+the base line's termination got a peaking L (next notes but one); with it
+f_cG 48 GHz, q 1.2 (`make synth` defaults FCG=48e9 Q=1.2), run RF8.
 
 ### q from eq. 9 is for lumped lines
 Seen: q = 1.55 left the collector line's phase per section well below the
@@ -153,9 +155,25 @@ at 42 GHz (run RF3). A series L of 50, 100, 150 pH added to each base feed
 Cause: the cell's negative input resistance near the base line's cut-off
 (first note of issue 2): anything that lowers the cut-off or peaks the base
 voltage there feeds it.
-Fix: no peaking element; f_cG kept at 46 GHz, where mu above 5 GHz at ff_cold
-is 1.14 (q 1.25) against 1.08 with q 1.2; the lowest mu, 1.07, is at 0.1 GHz
-(the smaller Cin, Cout).
+Fix: no peaking at the bases; f_cG kept at 46 GHz or above, where mu above
+5 GHz at ff_cold is 1.14 (q 1.25) against 1.08 with q 1.2; the lowest mu,
+1.07, is at 0.1 GHz (the smaller Cin, Cout).
+
+### The flatness margin at ss_hot: a peaking L at the base-line termination
+Seen: run RF5 left 0.02 dB of the +-0.9 dB budget at ss_hot; the response is
+highest at 1 to 2 GHz (8.69 dB) and flat at 6.97 to 6.99 dB from 12 to
+17 GHz, and the last two bases carry the least voltage above 10 GHz (0.84 to
+0.91 against 0.96 to 1.13 at the first base, ss_hot, probe in run RF7).
+Cause: the cells' C_bc loss grows along the line (first note above).
+Fix: a lumped L_TB between the base line's end and RTB: its reflection lifts
+the last bases from 6 to 18 GHz. 100/250/500 pH at f_cG 46, q 1.25 gave
++-0.83/0.77/0.74 dB at ss_hot and mu 1.07/0.94/0.86 at ff_cold near 45 GHz;
+the same L at RTC did as much for flatness but took S22 to -11.8 dB at 250 pH
+(run RF7). Raising f_cG gives the mu back (the second note above): over f_cG
+47..50 GHz, q 1.15..1.3, L_TB 100..300 pH the pick is 48 GHz, q 1.2, 200 pH:
++-0.81 dB at ss_hot, mu above 5 GHz 1.14 at ff_cold (run RF7), the larger of
+the two smaller margins. Checked at every corner in run RF8.
+
 
 ### The choke's 60 fF did not fit the middle section
 Seen: `make synth` stopped: "choke C 6e-14 F needs 0.00029879 m of line

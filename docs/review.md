@@ -37,8 +37,8 @@ here.
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| R14 flatness at ss_hot over budget | cellcaps.sp reads C_bc and gm; `make synth` adds the base's Miller C, C_bc (1 + N gm K/2); f_cG 46 GHz, q 1.25 re-centred on the ss_hot response (defaults FCG=46e9, Q=1.25) | sp.flat_pm_db (run RF5) | +-0.88 dB at ss_hot on the schematic (budget +-0.9); +-0.95 dB to 20 GHz; resynthesis from the extracted cell open (core being drawn) |
+| R14 flatness at ss_hot over budget | cellcaps.sp reads C_bc and gm; `make synth` adds the base's Miller C, C_bc (1 + N gm K/2); f_cG 48 GHz, q 1.2 re-centred on the ss_hot response (defaults FCG=48e9, Q=1.2); a 200 pH L_TB before RTB | sp.flat_pm_db (run RF8) | +-0.83 dB at ss_hot on the schematic (budget +-0.9); +-0.86 dB to 20 GHz; resynthesis from the extracted cell open (core being drawn) |
 | R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um (10.8 pF), Cac 4 x 71 um (30.3 pF), Cdec 9 x 75 um (76 pF, 68 pF at cap_bcs): 0.085 mm2 of plates, stated in the lines' header; same instances in both views | tests/test_synth.py (test_good_case_views, test_rfcmim_from_kit); sp rows (run RF5) | done on the schematic |
-| R22 no capacitor across RE; peaking checked at ff_cold | no element added to the cell; a base-feed peaking L (50 to 150 pH) was tried and rejected on ff_cold mu (0.71 to -0.01) | run RF4; sp.mu_min at ff_cold (run RF5) | mu 1.07 at ff_cold (at 0.1 GHz; 1.14 above 5 GHz) |
+| R22 no capacitor across RE; peaking checked at ff_cold | no element added to the cell; a base-feed peaking L (50 to 150 pH) was rejected on ff_cold mu (0.71 to -0.01); the peaking L_TB at the base line's termination kept at 200 pH with f_cG raised to 48 GHz for mu | runs RF4, RF7; sp.mu_min at ff_cold (run RF8) | mu 1.07 at ff_cold (at 0.1 GHz; 1.14 above 5 GHz, at 38 GHz) |
 | R23 tap feeds | 50 um of TopMetal1, 5 um wide: 0.41 pH/um, 0.111 fF/um (microstrip estimate on the kit's ITF stack), 20.5 pH, 5.56 fF, 0.18 ohm each; pi in the RF view, C and R in the bias view; the feed C takes from the base pad and the collector TL's C, the feed L adds to L_C | tests/test_synth.py (test_feed_from_kit_stack, test_miller_case_design); sp rows (run RF5) | done on the schematic; the drawn length to be checked against layout/ |
 | R24 capacitor parasitics and the choke | cap_rfcmim's series L and substrate network in both views; Cin and Cout each in a constant-k T with their substrate C; the choke off the die, 40 fF at cm absorbed in the middle section (TL shortened, its L lumped), DC R 0.5 ohm, drop 16.1 mV at 10 mA (budget 20 mV) | sp rows (run RF5); the lines' header | done on the schematic |

@@ -30,6 +30,9 @@ build/ are not committed (they are remade by the command given).
 | RF4 | 2026-12-21 22:58 | 658091a | scratch as RF1: an extra 50/100/150 pH in each base feed | ss_hot flatness +-0.81/0.78/0.74 dB; ff_cold mu 0.71/0.34/-0.01 near 42 GHz: rejected |
 | RF5 | 2026-12-21 22:58 to 23:03 | 658091a with FCG=46e9, Q=1.25 (the synth.mk defaults of the next commit) | `make synth`, then `signoff sim signoff/devra.toml sp --corner X`, X = ss_hot ff_cold tt ss_cold | codes 31/6/17/29; S21 at 1 GHz 8.68/11.57/9.98/11.03 dB; flatness +-0.88/0.41/0.30/0.78; to 20 GHz +-0.95/0.46/0.30/0.78; S11 -15.2/-15.4/-15.5/-14.9; S22 -18.4/-17.2/-18.5/-17.5; mu 1.11/1.07/1.09/1.11 |
 | RF6 | 2026-12-21 23:01 | as RF5 | `signoff sim signoff/devra.toml startup --corner tt` | bias view with the cap_rfcmim arrays (Cdec 76 pF): settle 0.011/0.008 us at VDDH 3.0/3.6 V, no code move, live error < 0.001 % |
+| RF7 | 2026-12-21 23:04 to 23:07 | cb4ada8 | scratch as RF1: an L between the base line's end and RTB (or RTC), over f_cG, q; a probe of the base voltages at ss_hot (cb4ada8's lines, ac with a 50 ohm source) | at f_cG 46, q 1.25: L at RTB 100/250/500 pH: ss_hot +-0.83/0.77/0.74 dB, ff_cold mu 1.07/0.94/0.86; at RTC 250 pH: +-0.77, S22 -11.8 dB at ff_cold; f_cG 48, q 1.2, 200 pH (ideal L): +-0.81, mu above 5 GHz 1.14 at ff_cold; bases 3 and 4 at 0.84 to 0.91 against 0.96 to 1.13 at base 1 above 10 GHz |
+| RF8 | 2026-12-21 23:07 to 23:11 | e5e989d with L_TB 200 pH, FCG=48e9, Q=1.2 (the next commit) | `make synth`, then `signoff sim signoff/devra.toml sp --corner X`, X = ss_hot ff_cold tt ss_cold | codes 31/6/17/29; S21 at 1 GHz 8.75/11.66/10.05/11.10 dB; flatness +-0.83/0.50/0.22/0.68; to 20 GHz +-0.86/0.50/0.22/0.68; S11 -15.5/-15.9/-16.0/-15.2; S22 -18.4/-17.2/-18.5/-17.2; mu 1.11/1.07/1.09/1.11 (ff_cold above 5 GHz 1.14 at 38 GHz, scratch as RF1 on the same lines) |
+| RF9 | 2026-12-21 23:13 | as RF8 | `signoff sim signoff/devra.toml noise --corner tt`; `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at vddh=3.0` (on RF5's lines) | NF at 10 GHz 5.87 dB (6.26 with RF5's lines, 6.41 in W1); trim at ss_cold, VDDH 3.0 V: 0.64 % after trim, collectors 1.060 V, bases 0.940 V (Vcb 0.12 V, R8) |
 
 ## Bench times at tt (run T1)
 
