@@ -3,7 +3,9 @@
 #                                    cell bench, synth.py, then copy the two
 #                                    views to spice/ (the committed copies).
 #                                    Q=eq9 takes q from Zolomy's eq. 9 (1.55
-#                                    for N = 4), the start of the design.
+#                                    for N = 4), the start of the design (with
+#                                    FCG=45e9: at 48 GHz its sections are too
+#                                    short to absorb the choke's C).
 #   make synth-views                 build/synth/lines_{rf,bias}.sp only (CI)
 #   make synth-check                 synth-views, then compare with spice/
 #   make synth-test                  pytest tests/test_synth.py

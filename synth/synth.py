@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""DEVRA line synthesis (`make synth N=4 K=50 [FCG=45e9]`).
+"""DEVRA line synthesis (`make synth N=4 K=50 [FCG=48e9] [Q=1.2]`).
 
-Reads C_be and C_ce of one gain cell (build/synth/cellcaps.txt, written by
-synth/cellcaps.sp) and writes the base and collector artificial lines of the
-hybrid-line distributed amplifier as SPICE, in two views with the same subckt
-name and ports:
+Reads C_be, C_ce, C_bc and gm of one gain cell (build/synth/cellcaps.txt,
+written by synth/cellcaps.sp) and writes the base and collector artificial
+lines of the hybrid-line distributed amplifier as SPICE, in two views with the
+same subckt name and ports:
 
   RF view   (lines_rf.sp):   lossy LTRA line sections, for .sp and .noise;
   bias view (lines_bias.sp): each line section as its DC series R with its
@@ -14,13 +14,20 @@ name and ports:
 Method: Zolomy, "Synthesis method for distributed amplifiers" (the hybrid
 line). The base line is V-shape connected: each base sits on the line between
 two L_G/2, a constant-k ladder with L_G = K^2 C_G and f_cG = 1/(pi K C_G); each
-base is padded to C_G with a kit cap_cmim (design review R9). The collector
-line is connected normally: each collector reaches its line tap through the
-connection inductance L_C; the line sections between taps are transmission
-lines whose length sets f_cD = q f_cG (propagation factor, eq. 2, with Y
-replaced by Y^B = jwC/(1 - w^2 C L_C)) and whose Z0 comes from the image-
-impedance equation for constant line impedance K (eq. 3). q comes from the
-design equation for N stages (eq. 9, see q_design()).
+base is padded to C_G with a kit cap_cmim (design review R9), counting C_be,
+the Miller part of C_bc (miller()) and the tap feed's C. The collector line is
+connected normally: each collector reaches its line tap through the
+connection inductance L_C and the tap feed; the line sections between taps
+are transmission lines whose length sets f_cD = q f_cG (propagation factor,
+eq. 2, with Y replaced by Y^B = jwC/(1 - w^2 C L_B), C = C_ce + C_feed,
+L_B = L_C + L_feed) and whose Z0 comes from the image-impedance equation for
+constant line impedance K (eq. 3). q is given (make synth Q=) or comes from
+the design equation for N stages (eq. 9, see q_design()).
+
+Around the lines (design review R15, R23, R24): the tap feeds from the core's
+pins (microstrip() on the kit's ITF stack), Cin, Cout, Cac and Cdec as arrays
+of the kit's cap_rfcmim with its series L and substrate network, the choke's
+shunt C absorbed in the middle section, and a peaking L before RTB (L_TB).
 
 numpy only. On bad input it exits non-zero with a message and writes nothing.
 """
@@ -907,12 +914,11 @@ def main(argv=None):
     ap.add_argument("--caps", required=True, help="cellcaps file (key = value)")
     ap.add_argument("--n", default="4", help="number of stages (default 4)")
     ap.add_argument("--k", default="50", help="line impedance, ohm (default 50)")
-    ap.add_argument("--fcg", default="45e9",
-                    help="target base cut-off, Hz (default 45e9; make synth "
-                    "passes its own default)")
-    ap.add_argument("--q", default="eq9",
-                    help="f_cD/f_cG: a number, or eq9 for Zolomy's eq. 9 "
-                    "(default eq9)")
+    ap.add_argument("--fcg", default="48e9",
+                    help="target base cut-off, Hz (default 48e9, the design)")
+    ap.add_argument("--q", default="1.2",
+                    help="f_cD/f_cG: a number (default 1.2, the design), or "
+                    "eq9 for Zolomy's eq. 9")
     ap.add_argument("--rf", required=True, help="RF view output file")
     ap.add_argument("--bias", required=True, help="bias view output file")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -280,9 +280,14 @@ def test_q_option_and_header(tmp_path):
     assert "plate area in all:" in t
     p, rf, bias = run_synth(tmp_path, os.path.join(CASES,
                                                    "synth_good_miller.txt"),
-                            "--q", "eq9")
+                            "--q", "eq9", "--fcg", "45e9")
     assert p.returncode == 0, p.stderr
     assert re.search(r"^\s*q\s*= 1\.551", p.stdout, re.M)
+    # at 48 GHz eq. 9's q makes the sections too short to absorb the choke's
+    # C beside cm: refused with a message, nothing written
+    p, rf2, bias2 = run_synth(tmp_path / "x", os.path.join(
+        CASES, "synth_good_miller.txt"), "--q", "eq9", "--fcg", "48e9")
+    assert p.returncode != 0 and "choke C" in p.stderr
 
 
 def test_rerun_byte_identical(tmp_path):

@@ -181,7 +181,8 @@ beside the choke node; the section is 0.00024651 m" (q 1.55 with the feeds).
 Cause: absorbing the choke's shunt C at cm takes C_ch/C' of line out beside
 cm (its L put back as two lumped L); at q 1.55 the sections are 0.49 mm.
 Fix: C_ch taken as 40 fF (bond pad and the off-die inductor's end); the
-check stays in synth.py for other q.
+check stays in synth.py: `make synth Q=eq9` works with FCG=45e9 and stops with
+this message at the design's 48 GHz (tests/test_synth.py).
 
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,
