@@ -129,8 +129,9 @@ cosh_theta() for the Nx=1 cell, f_cG 45 GHz), with q = 1.2 0.502.
 Cause: eq. 9 takes theta = 2 arcsin(f/f_c) of constant-k sections; a line of
 TL sections reaches its cut-off with a more linear phase, so the same f_cD
 gives it less phase at low frequency.
-Fix: q is a make synth option (Q=); the design takes 1.25, chosen on the
-measured ss_hot response (run RF1, RF4); the header prints eq. 9's value.
+Fix: q is a make synth option (Q=); the design takes 1.2 (1.25 before L_TB,
+below), chosen on the measured ss_hot and ff_cold responses (runs RF3, RF7);
+the header prints eq. 9's value.
 
 ### 30 pF of cap_rfcmim on each port cost match and flatness
 Seen: Cin and Cout as 4 plates of 71 um (30.3 pF) with the plates' bottom
@@ -141,8 +142,9 @@ Csub a plate) puts 124 fF with 0.9 mS of loss at 10 GHz on each port.
 Fix: each coupling array between two lumped L (C_sub K^2/2 less the array's
 own L), a constant-k T whose shunt arm is the substrate C: S11 -17.0 dB; and
 Cin, Cout cut to 2 plates of 60 um (10.8 pF, 14.7 ohm at 1 GHz, -0.09 dB):
-half the substrate C and loss, +-0.81 against +-0.99 dB (run RF2, f_cG 40,
-q 1.3). Every plate self-resonates near 8 to 10 GHz whatever its size (C as
+less than half the substrate C and loss. At f_cG 40, q 1.3 with a hand
+estimate of the base's C (65 fF): +-0.78 against +-0.99 dB for 4 x 71 um;
+with the synthesised Miller C: +-0.81 (run RF2). Every plate self-resonates near 8 to 10 GHz whatever its size (C as
 w^2, L as w); above that each array is a few pH: at most 4.2 ohm at 60 GHz in
 series with 50 ohm (Cac), 1.9 ohm for Cdec behind RTB: harmless (stated in the
 lines' header). Cac and Cdec face the substrate with vss.
@@ -171,9 +173,9 @@ the last bases from 6 to 18 GHz. 100/250/500 pH at f_cG 46, q 1.25 gave
 the same L at RTC did as much for flatness but took S22 to -11.8 dB at 250 pH
 (run RF7). Raising f_cG gives the mu back (the second note above): over f_cG
 47..50 GHz, q 1.15..1.3, L_TB 100..300 pH the pick is 48 GHz, q 1.2, 200 pH:
-+-0.81 dB at ss_hot, mu above 5 GHz 1.14 at ff_cold (run RF7), the larger of
-the two smaller margins. Checked at every corner in run RF8.
-
++-0.81 dB at ss_hot, mu above 5 GHz 1.14 at ff_cold (run RF7, ideal L), the
+larger of the two smaller margins. With L_TB's Q of 20: +-0.83 dB at ss_hot,
+every corner met (run RF8).
 
 ### The choke's 60 fF did not fit the middle section
 Seen: `make synth` stopped: "choke C 6e-14 F needs 0.00029879 m of line

@@ -25,7 +25,7 @@ build/ are not committed (they are remade by the command given).
 | CI3 | 2026-12-21 19:51 | 7ff036f | `.ci/run` on a clean clone, empty HOME, CI=true, after the review mends | exit 0; 30 passed (pytest); `signoff run`: SIGNOFF OPEN, every failed item on signoff/pending; every figure equal to run W1's; CI wall time 325 s |
 | RF0 | 2026-12-21 22:41 to 22:45 | 9a858ef (lines resynthesised from the Nx=1 cell) | `signoff sim signoff/devra.toml sp --corner X`, X = ss_hot tt ss_cold ff_cold | ss_hot: S21 8.89 dB at 1 GHz, 6.65 at 10, flatness +-1.24 (to 20 GHz +-1.38), mu 1.54; tt +-0.62; ss_cold +-1.15; ff_cold +-0.11, mu 1.58 |
 | RF1 | 2026-12-21 22:45 to 22:50 | 9a858ef | scratch (not kept): the sp bench's .sp deck of run RF0 at its trimmed code, rerun by hand with variant lines from synth.design(); the gain cell alone at ss_hot (Ic 2.5 mA, Vce 1.07 V) for its Y-parameters; the lines with an ideal-gm core | cell at ss_hot: Y21 26.6 to 25.2 mS from 1.5 to 18 GHz, C_bc 8.0 fF (Y12), Re Y11 0.44 mS at 10 GHz; ideal-gm core: S21 falls 1.0 dB to 10 GHz, 2.0 dB with 8 fF C_bc; f_cG 35..55 GHz x q 1.15..1.55 alone: best +-1.07 dB at ss_hot |
-| RF2 | 2026-12-21 22:50 to 22:57 | after 9a858ef (working tree) | scratch as RF1, ss_hot, with the kit capacitors and feeds | Cin, Cout 4 x 71 um with the substrate side to the line: S11 -9.0 dB, flatness +-1.99 dB; with the T match: S11 -17.0, +-1.67 (q 1.55); Miller C in C_G (f_cG 40, q 1.3): 4 x 71 um +-0.99, 2 x 60 um +-0.81, 1 x 75 um +-0.78 |
+| RF2 | 2026-12-21 22:50 to 22:57 | after 9a858ef (working tree) | scratch as RF1, ss_hot, with the kit capacitors and feeds | Cin, Cout 4 x 71 um with the substrate side to the line: S11 -9.0 dB, flatness +-1.99 dB; with the T match: S11 -17.0, +-1.67 (q 1.55); f_cG 40, q 1.3 with C_be taken as 65 fF by hand: 4 x 71 um +-0.99, 2 x 60 um +-0.78; with the synthesised Miller C: 2 x 60 um +-0.81, 1 x 75 um +-0.78 |
 | RF3 | 2026-12-21 22:57 to 23:00 | after 9a858ef (working tree) | scratch as RF1, ff_cold and ss_hot | mu at ff_cold: f_cG 40 GHz 0.60 at 40 GHz; 44 GHz, q 1.2: 0.91; 46, q 1.2: 1.08 above 5 GHz; 46, q 1.25: 1.14; 47, q 1.2: 1.17; without the Miller C (46, q 1.2): 0.86 at 42 GHz |
 | RF4 | 2026-12-21 22:58 | 658091a | scratch as RF1: an extra 50/100/150 pH in each base feed | ss_hot flatness +-0.81/0.78/0.74 dB; ff_cold mu 0.71/0.34/-0.01 near 42 GHz: rejected |
 | RF5 | 2026-12-21 22:58 to 23:03 | 658091a with FCG=46e9, Q=1.25 (the synth.mk defaults of the next commit) | `make synth`, then `signoff sim signoff/devra.toml sp --corner X`, X = ss_hot ff_cold tt ss_cold | codes 31/6/17/29; S21 at 1 GHz 8.68/11.57/9.98/11.03 dB; flatness +-0.88/0.41/0.30/0.78; to 20 GHz +-0.95/0.46/0.30/0.78; S11 -15.2/-15.4/-15.5/-14.9; S22 -18.4/-17.2/-18.5/-17.5; mu 1.11/1.07/1.09/1.11 |
