@@ -3,8 +3,9 @@
 DEVRA is a broadband distributed amplifier hard macro for the front of a 10 to
 25 Gb/s optical receiver: four common-emitter npn13G2 gain cells between a
 V-shape base line and a normally connected collector line (Zolomy's hybrid
-line, q = 1.55), 50 ohm in and out, 1 to 18 GHz, with a bias that a
-successive-approximation search trims against a tester's 10 mA reference.
+line, q = 1.2, re-centred from the design equation's 1.55), 50 ohm in and
+out, 1 to 18 GHz, with a bias that a successive-approximation search trims
+against a tester's 10 mA reference.
 
 What it is built from: xschem leaf schematics (xschem/), SPICE levels above
 them (spice/), lines written by `make synth` (synth/), the trim logic in

@@ -12,7 +12,7 @@ what was run; "open" means not yet shown.
 | R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1) | met at every corner on both rails; with mismatch met at tt, ss_cold, ff_cold, missed at ss_hot (2 of 8 samples, range ran out: second review case 3) |
 | R2 bias moved at TRIM_DONE | no copy to switch; bias read 1.0 to 1.5 us after TRIM_DONE in normal operation, IREF off (the tester's source follows TRIM_DONE) | benches/trim.sp, figure bias_err_pct (run W1) | met: 0.03 to 0.89 % at the four corners, both rails |
 | R3 self-heating sets the Vce tolerance | VREF = vcc x (1 - 68/12000), the header drop at 10 mA, within 10 mV; bench prints SENSE at the last compare and the collectors after trim | trim.sense_last_v, trim.vc_min_v (run W1) | printed at every run; collectors 1.18 V at tt after trim |
-| R4 settle tied to tau | Cdec 64 pF, series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 50 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (run R4) | met at tt: code 16 both ways |
+| R4 settle tied to tau | Cdec 76 pF (9 cap_rfcmim plates, 68..84 pF over the cap corners), series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 to 10 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 40 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (runs R4, RF11) | met at tt: code 16 both ways (R4, 64 pF); code 17 both ways with the 76 pF array (RF11) |
 | R5 half-LSB cell without shifter | six lshv in xschem/dac5.sch, one for the half cell | trim.switch_faults: every switch input against its bit at each of the six compares and after done; the sp and noise benches fail on any (run W1) | 0 faults in every run |
 | R6 S-parameters at the trimmed code | sp and noise are command benches: the trim, then .sp/.noise with the code as DC sources; code_used read back from the deck's sources; exits non-zero on a difference, or when the .sp operating point's current is not the trimmed one within 2 % | benches/sp.py, benches/noise.py (run W1) | met: codes 16, 31, 28, 6 at tt, ss_hot, ss_cold, ff_cold |
 | R7 delay elements in transients | `make synth` writes lines_rf.sp (LTRA) and lines_bias.sp (no delay element, same nodes); transients use the bias view | bench times (run T1); whole run W1 253 s | recorded: trim 36.6 s a run at tt |

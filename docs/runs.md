@@ -34,6 +34,7 @@ build/ are not committed (they are remade by the command given).
 | RF8 | 2026-12-21 23:07 to 23:11 | e5e989d with L_TB 200 pH, FCG=48e9, Q=1.2 (the next commit) | `make synth`, then `signoff sim signoff/devra.toml sp --corner X`, X = ss_hot ff_cold tt ss_cold | codes 31/6/17/29; S21 at 1 GHz 8.75/11.66/10.05/11.10 dB; flatness +-0.83/0.50/0.22/0.68; to 20 GHz +-0.86/0.50/0.22/0.68; S11 -15.5/-15.9/-16.0/-15.2; S22 -18.4/-17.2/-18.5/-17.2; mu 1.11/1.07/1.09/1.11 (ff_cold above 5 GHz 1.14 at 38 GHz, scratch as RF1 on the same lines) |
 | RF9 | 2026-12-21 23:13 | as RF8 | `signoff sim signoff/devra.toml noise --corner tt`; `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at vddh=3.0` (on RF5's lines) | NF at 10 GHz 5.87 dB (6.26 with RF5's lines, 6.41 in W1); trim at ss_cold, VDDH 3.0 V: 0.64 % after trim, collectors 1.060 V, bases 0.940 V (Vcb 0.12 V, R8) |
 | RF10 | 2026-12-21 23:11 to 23:34 | 93703a6 (views equal to c4dc52c's) | `signoff run signoff/devra.toml -j 2` | SIGNOFF OPEN: every failed item on signoff/pending (bias_trim_mismatch 5.54 % at ss_hot sample 5, 2 of 32 samples outside; model, logic and flow benches not built); every sp row met with run RF8's figures; stretch rows met: NF 5.87 dB at tt, flatness to 20 GHz +-0.86 dB at ss_hot |
+| RF11 | 2026-12-21 23:38 | 30c9932 | `make trim-r4` | tt, VDDH 3.3 V, Cdec 76 pF of cap_rfcmim: code 17 with SETTLE_CYCLES = 4 (done at 5.25 us) and 17 with SETTLE_CYCLES = 16 (done at 12.45 us): PASS |
 
 ## Bench times at tt (run T1)
 
