@@ -12,7 +12,7 @@ what was run; "open" means not yet shown.
 | R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1) | met at every corner on both rails; with mismatch met at tt, ss_cold, ff_cold, missed at ss_hot (2 of 8 samples, range ran out: second review case 3) |
 | R2 bias moved at TRIM_DONE | no copy to switch; bias read 1.0 to 1.5 us after TRIM_DONE in normal operation, IREF off (the tester's source follows TRIM_DONE) | benches/trim.sp, figure bias_err_pct (run W1) | met: 0.03 to 0.89 % at the four corners, both rails |
 | R3 self-heating sets the Vce tolerance | VREF = vcc x (1 - 68/12000), the header drop at 10 mA, within 10 mV; bench prints SENSE at the last compare and the collectors after trim | trim.sense_last_v, trim.vc_min_v (run W1) | printed at every run; collectors 1.18 V at tt after trim |
-| R4 settle tied to tau | Cdec 64 pF, series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 50 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (run R4) | met at tt: code 16 both ways |
+| R4 settle tied to tau | Cdec 76 pF (9 cap_rfcmim plates, 68..84 pF over the cap corners), series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 to 10 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 40 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (runs R4, RF11) | met at tt: code 16 both ways (R4, 64 pF); code 17 both ways with the 76 pF array (RF11) |
 | R5 half-LSB cell without shifter | six lshv in xschem/dac5.sch, one for the half cell | trim.switch_faults: every switch input against its bit at each of the six compares and after done; the sp and noise benches fail on any (run W1) | 0 faults in every run |
 | R6 S-parameters at the trimmed code | sp and noise are command benches: the trim, then .sp/.noise with the code as DC sources; code_used read back from the deck's sources; exits non-zero on a difference, or when the .sp operating point's current is not the trimmed one within 2 % | benches/sp.py, benches/noise.py (run W1) | met: codes 16, 31, 28, 6 at tt, ss_hot, ss_cold, ff_cold |
 | R7 delay elements in transients | `make synth` writes lines_rf.sp (LTRA) and lines_bias.sp (no delay element, same nodes); transients use the bias view | bench times (run T1); whole run W1 253 s | recorded: trim 36.6 s a run at tt |
@@ -32,3 +32,13 @@ what was run; "open" means not yet shown.
 The second review asked for its cases in a doc/design_review.rst; this
 project keeps its review in this file (docs/review.md), so they are entered
 here.
+
+## Reviews of the first whole circuit and of the revision: the lines (R14, R15, R22 to R24)
+
+| finding | what was done | test or run | state |
+|---|---|---|---|
+| R14 flatness at ss_hot over budget | cellcaps.sp reads C_bc and gm; `make synth` adds the base's Miller C, C_bc (1 + N gm K/2); f_cG 48 GHz, q 1.2 re-centred on the ss_hot response (defaults FCG=48e9, Q=1.2); a 200 pH L_TB before RTB | sp.flat_pm_db (run RF8) | +-0.83 dB at ss_hot on the schematic (budget +-0.9); +-0.86 dB to 20 GHz; resynthesis from the extracted cell open (core being drawn) |
+| R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um (10.8 pF), Cac 4 x 71 um (30.3 pF), Cdec 9 x 75 um (76 pF, 68 pF at cap_bcs): 0.085 mm2 of plates, stated in the lines' header; same instances in both views | tests/test_synth.py (test_good_case_views, test_rfcmim_from_kit); sp rows (run RF5) | done on the schematic |
+| R22 no capacitor across RE; peaking checked at ff_cold | no element added to the cell; a base-feed peaking L (50 to 150 pH) was rejected on ff_cold mu (0.71 to -0.01); the peaking L_TB at the base line's termination kept at 200 pH with f_cG raised to 48 GHz for mu | runs RF4, RF7; sp.mu_min at ff_cold (run RF8) | mu 1.07 at ff_cold (at 0.1 GHz; 1.14 above 5 GHz, at 38 GHz) |
+| R23 tap feeds | 50 um of TopMetal1, 5 um wide: 0.41 pH/um, 0.111 fF/um (microstrip estimate on the kit's ITF stack), 20.5 pH, 5.56 fF, 0.18 ohm each; pi in the RF view, C and R in the bias view; the feed C takes from the base pad and the collector TL's C, the feed L adds to L_C | tests/test_synth.py (test_feed_from_kit_stack, test_miller_case_design); sp rows (run RF5) | done on the schematic; the drawn length to be checked against layout/ |
+| R24 capacitor parasitics and the choke | cap_rfcmim's series L and substrate network in both views; Cin and Cout each in a constant-k T with their substrate C; the choke off the die, 40 fF at cm absorbed in the middle section (TL shortened, its L lumped), DC R 0.5 ohm, drop 16.1 mV at 10 mA (budget 20 mV) | sp rows (run RF5); the lines' header | done on the schematic |
