@@ -5,16 +5,15 @@ V {}
 S {}
 E {}
 T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.
-Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout vg. iout feeds the replica (about 1.0 V, 0.9..1.15 V);
-vg is the gate reference, into which dacref sinks I_ref (R12).
+Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout vg. iout feeds the replica (about 1.0 V, 0.9..1.15 V).
 LSB = 2.5 mA / 39.25 = 63.7 uA at tt 27 C. iout = (23.25 + code + 0.5 half) LSB: code 16 = 2.5 mA (100 %),
 code 0 = 59 %, code 31 = 138 %, step 2.55 %. Cells: fixed 23.25 LSB always on; binary 1, 2, 4, 8, 16 LSB on code0..code4;
 half LSB on half. Unit source = one 16u/1u ng=4 device a LSB, one by one (never m=).
 Each switched cell steers its current to iout (gate swK = lshv outb, low when the bit is 1) or to vss
 (gate dpK = lshv out), so its sources never turn off. Switch bulks sit on their cell node ckK (own n-well),
 so the switch has no body effect with its source near 1.1 V. Six lshv, one a switched cell (R5).
-Gate reference: diode-connected 4 units at vg, fed by dacref's current sink (port vg): I_ref = 4 LSB.
-The first cut's resistor to vss made the LSB follow vddh by +-12.5 %; it is gone (R12).
+Gate reference: diode-connected 4 units; port vg is sunk by dacref's iref (about 4 LSB), which does not
+follow vddh (the former RREF to vss made the LSB follow vddh by about +-13 %).
 Reliability note: sg13_hv is rated 3.3 V, vddh reaches 3.6 V.
 Power: every cell always draws, steered or dumped: vddh current = (4 + 54.75) LSB = 3.74 mA at tt (12.3 mW).} -700 -400 0 0 0.3 0.3 {}
 T {Gate reference} -700 -120 0 0 0.3 0.3 {}
@@ -26,9 +25,8 @@ sigma(I)/I about 0.5 %: 0.03 LSB sigma at the 15 -> 16 carry.} -655 -30 0 0 0.2 
 T {reference unit, same as MR1.} -455 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -255 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -55 -30 0 0 0.2 0.2 {}
-T {vg: the gate reference node, a port (R12). dacref (xschem/dacref.sch) sinks I_ref = 0.253 mA
-from it at tt (the 4 LSB that the old resistor reference carried at tt, 27 C, 3.3 V), a current that
-does not follow vddh; spice/core.sp joins the two. MR1..MR4 stay the diode that sets Vsg.} -640 170 0 0 0.2 0.2 {}
+T {vg: the reference current (0.280 mA at tt, 27 C: 4.4 LSB, see dacref.sch) is sunk from vg by dacref (port iref);
+the former RREF (rppd 1 x 32.75 um to vss) is gone, with its +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
 T {CREF: cap_cmim 45 x 45 um, about 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
 and the switches kick vg through their Cgd less.} -240 170 0 0 0.2 0.2 {}
 T {Fixed cell: 23.25 LSB, always on} -700 480 0 0 0.3 0.3 {}

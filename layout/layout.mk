@@ -1,0 +1,37 @@
+# DEVRA drawn core (included by the top Makefile).
+#   make layout      build/layout/core.gds from layout/core.tcl (Magic, batch)
+#   make core-netlist build/netlist/core.spice (hierarchical, from xschem/core.sch)
+# The core schematic places its children through symbols made from their
+# schematics by xschem's own make_sym.awk (pins in port order), as blocks.mk
+# does for lshv.sym.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CHILDREN := gaincell replica dac5
+
+build/xschem/%.sym: xschem/%.sch
+	@mkdir -p $(@D)
+	cp $< build/xschem/$*.sch
+	awk -f $(XSCHEM_SHAREDIR)/make_sym.awk build/xschem/$*.sch >/dev/null
+	@grep -q 'name=vss' $@ || { echo "$@ not made"; exit 1; }
+
+build/xschem/dac5.sym: build/xschem/lshv.sym
+build/netlist/core.spice: $(CORE_CHILDREN:%=build/xschem/%.sym) build/xschem/lshv.sym
+
+.PHONY: layout core-netlist
+netlists: build/netlist/core.spice
+core-netlist: build/netlist/core.spice
+
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(@D)/core.log 2>&1 \
+	  || { tail -20 $(@D)/core.log; exit 1; }
+	@grep -q '^core.tcl: done' $(@D)/core.log || { tail -20 $(@D)/core.log; echo "core.tcl did not finish"; exit 1; }
+	@test -s $@
+
+# The layout plots committed in docs/ (KLayout's Python, the kit's colours):
+# the whole core and the DAC beside the row.
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py $< docs/core_layout.png 1800 290
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1100 430 396,-1,641,93

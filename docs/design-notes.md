@@ -94,6 +94,98 @@ at 1/16; with the four-device replica (2.5 mA) and current steering (every
 cell always on) the bias rail takes 3.74 mA at tt (block bench B1).
 Effect: total power 24.4 mW at tt (run W1), inside the 35 mW limit.
 
+## Lines for the Nx=1 cell: flatness, kit capacitors, feeds, choke (R14, R15, R22 to R24)
+
+Runs RF0 to RF8 (docs/runs.md). The sp figures are from
+`signoff sim signoff/devra.toml sp --corner X`; the sweeps are the sp
+bench's own .sp deck at the trimmed code of each corner, rerun by hand with
+variant lines from synth.design() (scratch, not kept).
+
+### Flatness at ss_hot: the base's C_bc was missing from the synthesis
+Seen: with the lines resynthesised from the Nx=1 cell (run RF0), ss_hot gave
++-1.24 dB: S21 8.89 dB at 1 GHz, 7.65 at 6, 6.65 at 10, 6.41 at 18 GHz.
+Re-centring f_cG (35..55 GHz) and q (1.15..1.55) alone left the fall from 1
+to 6 GHz where it was and reached +-1.07 at best (run RF1).
+Cause: not the cell's transconductance: |Y21| of the cell at ss_hot falls only
+0.47 dB from 1.5 to 18 GHz (26.6 to 25.2 mS). An ideal-gm core with the same
+C_be and C_ce fell 1.0 dB to 10 GHz; adding 8 fF from each base to its
+collector (the cell's C_bc at ss_hot, from Y12) made it 2.0 dB (run RF1). On
+the lines every collector swings N gm K/2 (3.3 at tt) times its base, so each
+base carries C_bc (1 + N gm K/2) = 31 fF more than the C_be that
+synth/cellcaps.sp reads with the collector AC-shorted: the base line was
+under-padded, and the feedback's loss grows with frequency.
+Fix: synth/cellcaps.sp also reads C_bc (from Y12) and gm (|Y21|), and
+`make synth` adds the Miller part to the base's C (synth.py miller()).
+With it and the kit capacitors below, f_cG and q were re-centred on the ss_hot
+run: f_cG 46 GHz, q 1.25 (Q=eq9 gives Zolomy's 1.55, the start). Run RF5:
++-0.88 dB at ss_hot, +-0.95 to 20 GHz: inside the budget by 0.02 dB only, so
+the base line's termination got a peaking L (next notes but one); with it
+f_cG 48 GHz, q 1.2 (`make synth` defaults FCG=48e9 Q=1.2), run RF8.
+
+### q from eq. 9 is for lumped lines
+Seen: q = 1.55 left the collector line's phase per section well below the
+base line's in the band: at 10 GHz 0.349 against 0.448 rad (synth.py
+cosh_theta() for the Nx=1 cell, f_cG 45 GHz), with q = 1.2 0.502.
+Cause: eq. 9 takes theta = 2 arcsin(f/f_c) of constant-k sections; a line of
+TL sections reaches its cut-off with a more linear phase, so the same f_cD
+gives it less phase at low frequency.
+Fix: q is a make synth option (Q=); the design takes 1.2 (1.25 before L_TB,
+below), chosen on the measured ss_hot and ff_cold responses (runs RF3, RF7);
+the header prints eq. 9's value.
+
+### 30 pF of cap_rfcmim on each port cost match and flatness
+Seen: Cin and Cout as 4 plates of 71 um (30.3 pF) with the plates' bottom
+(substrate) side to the line: S11 -9.0 dB and flatness +-1.99 dB at ss_hot
+(run RF2).
+Cause: the kit's substrate network (Cox, Csub, Rsub a plate, a 50 fF floor of
+Csub a plate) puts 124 fF with 0.9 mS of loss at 10 GHz on each port.
+Fix: each coupling array between two lumped L (C_sub K^2/2 less the array's
+own L), a constant-k T whose shunt arm is the substrate C: S11 -17.0 dB; and
+Cin, Cout cut to 2 plates of 60 um (10.8 pF, 14.7 ohm at 1 GHz, -0.09 dB):
+less than half the substrate C and loss. At f_cG 40, q 1.3 with a hand
+estimate of the base's C (65 fF): +-0.78 against +-0.99 dB for 4 x 71 um;
+with the synthesised Miller C: +-0.81 (run RF2). Every plate self-resonates near 8 to 10 GHz whatever its size (C as
+w^2, L as w); above that each array is a few pH: at most 4.2 ohm at 60 GHz in
+series with 50 ohm (Cac), 1.9 ohm for Cdec behind RTB: harmless (stated in the
+lines' header). Cac and Cdec face the substrate with vss.
+
+### A low f_cG or a peaking L brings the ff_cold instability back
+Seen: f_cG 40 GHz gave mu 0.60 at 40 GHz at ff_cold; 44 GHz with q 1.2, 0.91
+at 42 GHz (run RF3). A series L of 50, 100, 150 pH added to each base feed
+(peaking) flattened ss_hot to +-0.81, 0.78, 0.74 dB but left ff_cold mu at
+0.71, 0.34, -0.01 near 42 GHz (run RF4).
+Cause: the cell's negative input resistance near the base line's cut-off
+(first note of issue 2): anything that lowers the cut-off or peaks the base
+voltage there feeds it.
+Fix: no peaking at the bases; f_cG kept at 46 GHz or above, where mu above
+5 GHz at ff_cold is 1.14 (q 1.25) against 1.08 with q 1.2; the lowest mu,
+1.07, is at 0.1 GHz (the smaller Cin, Cout).
+
+### The flatness margin at ss_hot: a peaking L at the base-line termination
+Seen: run RF5 left 0.02 dB of the +-0.9 dB budget at ss_hot; the response is
+highest at 1 to 2 GHz (8.69 dB) and flat at 6.97 to 6.99 dB from 12 to
+17 GHz, and the last two bases carry the least voltage above 10 GHz (0.84 to
+0.91 against 0.96 to 1.13 at the first base, ss_hot, probe in run RF7).
+Cause: the cells' C_bc loss grows along the line (first note above).
+Fix: a lumped L_TB between the base line's end and RTB: its reflection lifts
+the last bases from 6 to 18 GHz. 100/250/500 pH at f_cG 46, q 1.25 gave
++-0.83/0.77/0.74 dB at ss_hot and mu 1.07/0.94/0.86 at ff_cold near 45 GHz;
+the same L at RTC did as much for flatness but took S22 to -11.8 dB at 250 pH
+(run RF7). Raising f_cG gives the mu back (the second note above): over f_cG
+47..50 GHz, q 1.15..1.3, L_TB 100..300 pH the pick is 48 GHz, q 1.2, 200 pH:
++-0.81 dB at ss_hot, mu above 5 GHz 1.14 at ff_cold (run RF7, ideal L), the
+larger of the two smaller margins. With L_TB's Q of 20: +-0.83 dB at ss_hot,
+every corner met (run RF8).
+
+### The choke's 60 fF did not fit the middle section
+Seen: `make synth` stopped: "choke C 6e-14 F needs 0.00029879 m of line
+beside the choke node; the section is 0.00024651 m" (q 1.55 with the feeds).
+Cause: absorbing the choke's shunt C at cm takes C_ch/C' of line out beside
+cm (its L put back as two lumped L); at q 1.55 the sections are 0.49 mm.
+Fix: C_ch taken as 40 fF (bond pad and the off-die inductor's end); the
+check stays in synth.py: `make synth Q=eq9` works with FCG=45e9 and stops with
+this message at the design's 48 GHz (tests/test_synth.py).
+
 ## The DAC's reference (R12, R25, R26)
 
 Run names D0..D9 are in docs/runs.md.
@@ -186,3 +278,69 @@ R10 set pass with the dump state without VCC (run D2).
   dac5 netlist depends on build/xschem/lshv.sym, made from xschem/lshv.sch by
   xschem's make_sym.awk (benches/blocks/blocks.mk), and a dac5 netlist without
   its six lshv would show in the trim bench's switch check.
+
+## Issues 10 and 11: the drawn core (layout/core.tcl)
+
+### Magic's rppd was no device to LVS
+Seen: `signoff extract signoff/core.toml core`: "the resistor at (385,20) has
+no EXTBlock (111/0), so it is no device"; rppd 0 in the layout, 1 in the
+schematic.
+Cause: Magic's IHP tech has no EXTBlock layer and writes rppd without it.
+Fix: a marker cell holding EXTBlock over the kit rppd's outline (pSD 0.18 um
+and SalBlock 0.2 um past the body), written by KLayout's Python from
+core.tcl and read `gds readonly` like the npn13G2. Its first cut put the
+edges at l/2 = 0.828 um, off the 5 nm grid (extblock_drw_Offgrid) and
+0.002 um short of the poly's 0.18 um enclosure (Rppd.d): the half length is
+now rounded to Magic's 5 nm grid, as Magic draws the body.
+
+### MOS straps shorted source and drain; Via1 cuts of odd sizes
+Seen: the first DAC draw gave 659 V1.a and 928 V1.b errors (cuts 0.19 x 0.37
+um, touching cuts) and 1581 M2.b errors in the unit array.
+Cause: Magic's MOS generator draws by default (viasrc, viadrn 100) a Via1 and
+a Metal2 stripe over every source and drain contact, so the horizontal Metal2
+straps drawn across a device joined its sources to its drains, and the straps'
+own Via1s fell on the generator's.
+Fix: `viasrc 0 viadrn 0 viagate 0` on every MOS; core.tcl draws its own vias.
+
+### Metal painted over a contact breaks it
+Seen: after the above, Via1 and Via2 cuts still broke where a Via2 or a wire
+was drawn over a Via1 (a stacked terminal, a strap drawn after its vias).
+Cause: in Magic, painting a metal over a contact area replaces the contact on
+that plane.
+Fix: V records each cut area and paints nothing but its metal pads;
+`flushvias` paints all cuts last, Via1 first (the tech's contacts are
+stackable, so a Via2 over a Via1 becomes a stacked contact).
+
+### Label positions read in the wrong units
+Seen: gates of the lshv drawn near x = 1355 um, the core 1534 um wide.
+Cause: the generators switch Magic to internal units and a later `load` of a
+device cell ("the box is not in the same coordinate system as the window")
+left `box values` in the wrong cell.
+Fix: `dev` reads each new device's outline and terminal labels once, in
+microns, right after generating it; nothing is read from a placed cell.
+
+### Latch-up, well and thick-oxide rules in the DAC
+Seen: LU.a (a p+ in an n-well over 20 um from a well tie: the middle of the
+45 um tall unit array), NW.e1 (the switch wells' n+ tie bars 0.23 um inside
+the well, 0.62 needed), TGO.f (0.84 um wide thick oxide between the two hv
+PMOS loads of each lshv and their ring), NW.b (the 16 LSB pair's well 0.36 um
+from the 8 LSB pair's), M1.b between a terminal's via pad and the gate contact
+of the small lv devices.
+Fix: an n+ tie bar across the middle of the array (rows 4 to 7 moved up 1.6
+um; the array stays point-symmetric about its centre, so every cell's
+centroid stays there); well margins 0.8 um past hv ties; the hv PMOS loads
+abut (one thick-oxide region); columns as wide as their contents with 2.4 um
+between wells; terminal vias 0.1 um below the stripe centre. A device much
+shorter than the rest of its ring's group leaves a hole in the thick oxide
+with a strip under 0.86 um beside the ring (TGO.f, met while trying an extra
+lshv pull-down): such a device gets a ring of its own.
+
+### The core bench's operating point at ss_hot
+Seen: after a redraw that did not change the circuit, the core_mirror run at
+ss_hot did not finish in 10 minutes: "The temperature limiting function
+received NaN", gmin and source stepping failed, and ngspice went on to a
+transient operating point.
+Cause: the HBTs' self-heating from a zero start (known trap); the first draw
+had converged by chance.
+Fix: .nodeset starting guesses (bases and vbias 0.9 V, vg 1.2 V under vddh);
+the bench is limited to 3 minutes so that a lost operating point fails fast.
