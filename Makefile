@@ -84,3 +84,4 @@ test: setup all
 clean:
 	rm -rf build
 -include layout/layout.mk
+-include benches/crossings/crossings.mk
