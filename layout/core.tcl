@@ -93,6 +93,11 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.5 0 0 0 c $layer
     port make [incr ::portn]
 }
+# label an inner net on metal in the top cell, for probes: a label, not a port
+proc netlabel {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
 # a tap ring (contacts, diffusion, M1) on the box edges: ctype/dtype psc/psd
 # (p+ in the substrate), hvpsc/hvpsd, nsc/nsd or hvnsc/hvnsd (n+ in a well)
 proc ring {ctype dtype x1 y1 x2 y2} {
@@ -266,6 +271,7 @@ set XD [expr {$X0 + 3*$PITCH + 50.0}]   ;# the DAC's left edge, past RS
 R m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$XD-1.0}] [lindex $VSSB 1]
 pin vss m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$X0-25}] [lindex $VSSB 1]
 R m3 [expr {$X0-23}] [lindex $IDB 0] [expr {$XD-3.1}] [lindex $IDB 1]
+netlabel idac m3 [expr {$X0-22}] [lindex $IDB 0] [expr {$X0-21}] [lindex $IDB 1]
 
 # ---------------------------------------------------------------- DAC
 # dac5 beside the row (x >= XD). Bottom to top: supply rails (M2), the six
@@ -275,7 +281,7 @@ R m3 [expr {$X0-23}] [lindex $IDB 0] [expr {$XD-3.1}] [lindex $IDB 1]
 # each its switch pair over its lshv.
 set YR_VDDH {1.0 2.0}  ;  set YR_VDD {2.4 3.4}  ;  set YR_VSS {3.8 4.8}
 set YL_LOW  {inb 5.6 outb 6.3 out 7.0}          ;# lshv drain tracks (M2)
-set YL_HIGH {in 14.95 inb 15.65 out 16.35 outb 17.05}  ;# lshv gate tracks (M2)
+set YL_HIGH {in 14.95 inb 15.65 out 16.35 outb 17.05 vss 17.75}  ;# lshv gate tracks (M2); vss: MK's gate
 set YLSH 11.0          ;# lshv device centres
 set YB_VSS 18.6  ;  set YB_IOUT 20.0            ;# M4 buses under the switches
 set YSW 26.5           ;# switch centres
@@ -510,13 +516,15 @@ set MI1C [dev sg13_lv_pmos w 1 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate
 set MI2C [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MNC  [dev sg13_hv_nmos w 2 l 0.45 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
 set MPC  [dev sg13_hv_pmos w 0.5 l 1.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+# MK (R26): the weak always-on pull-up of outb, gate on vss; as tall as MP1/MP2, so in their group
+set MKC  [dev sg13_hv_pmos w 0.5 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 # group: {ring-contact ring-diffusion well-margin(0 = no well of its own) rail devices}
 set LSHV_GROUPS [list \
     [list nsc nsd 0.5 vdd [list [list mi1 $MI1C 1 0 inb in]]] \
     [list psc psd 0 vss [list [list mi2 $MI2C 1 0 inb in]]] \
     [list hvpsc hvpsd 0 vss [list [list mn1 $MNC 2 1.04 outb in] [list mn2 $MNC 2 0 out inb]]] \
-    [list hvnsc hvnsd 0.8 vddh [list [list mp1 $MPC 1 0 outb out] [list mp2 $MPC 1 0 out outb]]]]
-set LSHV_JOINS {inb outb out}
+    [list hvnsc hvnsd 0.8 vddh [list [list mp1 $MPC 1 0 outb out] [list mp2 $MPC 1 0 out outb] [list mk $MKC 1 0 outb vss]]]]
+set LSHV_JOINS {inb outb out vss}
 proc ylow {n} { return [expr {[dict exists $::YL_LOW $n] ? [dict get $::YL_LOW $n] : [yrail $n]}] }
 proc yhigh {n} { return [dict get $::YL_HIGH $n] }
 proc rmid {r} { return [expr {([lindex $r 0]+[lindex $r 1])/2.0}] }
@@ -608,6 +616,8 @@ foreach col $COLS {
     # the lshv's tracks (M2) span the block, the gate tracks also the switch gate lines
     foreach n [dict keys $YL_HIGH] { hline m2 [yhigh $n] [expr {$x0+0.3}] [expr {max($rl, $rg)}] }
     foreach n [dict keys $YL_LOW] { hline m2 [ylow $n] [expr {$x0+0.3}] $rl }
+    # the iout switch's gate (lshv outb, xdac's sw$col) labelled for probes: a net name, not a port
+    netlabel sw$col m2 [expr {$x0+0.4}] [expr {[yhigh outb]-0.15}] [expr {$x0+1.0}] [expr {[yhigh outb]+0.15}]
     set x0 [expr {max($rl, $rw) + 2.4}]
 }
 set XDR [expr {$x0 + 2.0}]   ;# the DAC's right edge

@@ -5,7 +5,7 @@
 # schematics by xschem's own make_sym.awk (pins in port order), as blocks.mk
 # does for lshv.sym.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CHILDREN := gaincell replica dac5
+CORE_CHILDREN := gaincell replica dac5 dacref
 
 build/xschem/%.sym: xschem/%.sch
 	@mkdir -p $(@D)

@@ -7,8 +7,8 @@ E {}
 T {DEVRA core: the drawn part of the amplifier (layout/core.tcl), as the layout holds it.
 Four gain cells at the lines' tap pitch and the replica that mirrors into them (R23).
 Ports: b1..b4 (base-line taps), c1..c4 (collector-line taps), vbias (base-line termination
-node, through the replica's RS), vddh (bias rail), vdd (1.2 V), vss, code4..code0 half (trim code),
-vg (the DAC's gate reference: a port only until dacref, drawn with dac5, sinks it inside).} -400 -500 0 0 0.3 0.3 {}
+node, through the replica's RS), vddh (bias rail), vdd (1.2 V), vss, code4..code0 half (trim code).
+vg, the DAC's gate reference, is inside: dacref sinks it (drawn beside the DAC).} -400 -500 0 0 0.3 0.3 {}
 T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (10 mA = IREF); drawn 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
 T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); drawn as one
@@ -31,7 +31,6 @@ C {devices/iopin.sym} -700 120 0 0 {name=p15 lab=code2}
 C {devices/iopin.sym} -700 150 0 0 {name=p16 lab=code1}
 C {devices/iopin.sym} -700 180 0 0 {name=p17 lab=code0}
 C {devices/iopin.sym} -700 210 0 0 {name=p18 lab=half}
-C {devices/iopin.sym} -700 240 0 0 {name=p19 lab=vg}
 C {build/xschem/gaincell.sym} -400 -200 0 0 {name=XG1}
 C {devices/lab_pin.sym} -250 -220 0 1 {name=l1 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} -250 -200 0 1 {name=l2 sig_type=std_logic lab=c1}
@@ -66,3 +65,9 @@ C {devices/lab_pin.sym} 550 140 0 1 {name=l23 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 550 160 0 1 {name=l24 sig_type=std_logic lab=half}
 C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l26 sig_type=std_logic lab=vg}
+T {XREF: the DAC's reference (R12), 280 uA at tt out of vg, independent of vddh (PTAT + CTAT);
+drawn right of the DAC: the 4 : 32 Delta-Vbe pair in a common-centroid array with dummies.} 400 260 0 0 0.2 0.2 {}
+C {build/xschem/dacref.sym} 400 350 0 0 {name=XREF}
+C {devices/lab_pin.sym} 550 330 0 1 {name=l27 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 550 350 0 1 {name=l28 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 550 370 0 1 {name=l29 sig_type=std_logic lab=vss}
