@@ -627,19 +627,308 @@ foreach r [list $YR_VDDH $YR_VDD $YR_VSS] { R m2 [expr {$XD-2.5}] [lindex $r 0] 
 hline m4 $YB_VSS [expr {$XD-2.0}] $XDR 0.8
 hline m4 $YB_IOUT [expr {$XD-4.0}] $XDR 0.8
 dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
-# vg: a port of the core until dacref sinks it inside
-pin vg m4 [expr {$XDR-2.0}] [expr {[dict get $YBUS vg]-0.25}] $XDR [expr {[dict get $YBUS vg]+0.25}]
+# ---------------------------------------------------------------- dacref
+# xschem/dacref.sch (vddh iref vss), drawn with dac5. The Delta-Vbe array
+# (QA1..4 against QB1..32, in a ring of dummies) and QC1..4 stand over the
+# buses right of CREF (the room the DAC left); the MOS, the rppd resistors and
+# CC stand in an extension right of the DAC's right edge (XE). Nets between the
+# parts run on a channel of M4 lines (y 41.4 to 48.6) from the HBTs to the
+# extension's right end; the extension's upper devices use a short second
+# channel (y 50.2 to 54.2) joined to the first at its left end, so that no M3
+# line from above meets one from below. Each terminal comes to its line on M3
+# with a via3. iref is the vg bus carried on; vddh the vddh line (M4) carried
+# on; vss the riser at the DAC's right edge, joined to the channel's vss line.
+set XRS [expr {$XDR-1.0}]   ;# the vss riser (M3), up from the vss bus
+m3v $XRS $YB_VSS [expr {$YVDDH-1.5}] 0.8 vss
+V via3 $XRS $YB_VSS 2
+set XE   [expr {$XDR + 1.5}]   ;# the extension's left edge
+set XEND [expr {$XE + 118.0}]  ;# the core's right edge
+set CH  [dict create a 41.4 f 42.2 e2 43.0 g 43.8 c 44.6 d 45.4 e 46.2 mfd 47.0 s 47.8 vss 48.6]
+set CHU [dict create a 50.2 g 51.0 c 51.8 d 52.6 s 53.4 vss 54.2]
+dict for {n y} $CH { hline m4 $y [expr {$XC+26.0}] $XEND 0.4 }
+dict for {n y} $CHU { hline m4 $y [expr {$XE-0.2}] [expr {$XE+80.0}] 0.4 }
+set i 0
+dict for {n y} $CHU {
+    set xj [expr {$XE + 0.5 + $i}]
+    m3v $xj [dict get $CH $n] $y 0.26 $n
+    V via3 $xj [dict get $CH $n]; V via3 $xj $y
+    incr i
+}
+V via3 $XRS [dict get $CH vss]
+hline m4 $YVDDH [expr {$XC+1.0}] $XEND 1.0
+hline m4 [dict get $YBUS vg] $XDR [expr {$XE + 86.0}] 0.5
+# a terminal on M2 at x y to its line on M3 (upper channel if up = 1)
+proc tochan {x y n {up 0}} {
+    set yl [expr {$up ? [dict get $::CHU $n] : [dict get $::CH $n]}]
+    V via2 $x $y
+    m3v $x $y $yl 0.26 $n
+    V via3 $x $yl
+}
+# a terminal on M1
+proc tochan1 {x y n {up 0}} {
+    set yl [expr {$up ? [dict get $::CHU $n] : [dict get $::CH $n]}]
+    VS 1 2 $x $y
+    m3v $x $y $yl 0.26 $n
+    V via3 $x $yl
+}
+# a gate contact at x gy (the cell's G label) to its line
+proc gatechan {x gy n {up 0}} {
+    R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}]
+    tochan1 $x [expr {$gy+0.35}] $n $up
+}
+# a ring 0.7 um round cell c placed at x y; returns its box
+proc ringround {c x y ct dt {wellm 0}} {
+    lassign [bb $c] bx1 by1 bx2 by2
+    set r [list [expr {$x+$bx1-0.7}] [expr {$y+$by1-0.7}] [expr {$x+$bx2+0.7}] [expr {$y+$by2+0.7}]]
+    lassign $r x1 y1 x2 y2
+    if {$wellm > 0} { R nwell [expr {$x1-$wellm}] [expr {$y1-$wellm}] [expr {$x2+$wellm}] [expr {$y2+$wellm}] }
+    ring $ct $dt $x1 $y1 $x2 $y2
+    return $r
+}
 
-# --- room for dacref (vddh iref vss), drawn with dac5: right of CREF, over
-# the buses. Its supplies are here already: the vddh line (M4) runs on to the
-# DAC's right edge and a vss riser (M3) comes up from the vss bus at the right
-# edge. iref is the vg bus (M4) under it. Add its devices inside DREF, take
-# iref down to the vg bus with via3, and drop the vg pin above (and the vg
-# port of xschem/core.sch).
-set DREF [list [expr {$XC + 25.0}] 41.0 [expr {$XDR - 2.0}] [expr {$YVDDH - 1.5}]]
-hline m4 $YVDDH [expr {$XC+1.0}] [expr {$XDR-0.5}] 1.0
-m3v [expr {$XDR-1.0}] $YB_VSS [expr {$YVDDH-1.5}] 0.8
-V via3 [expr {$XDR-1.0}] $YB_VSS 2
+# --- the Delta-Vbe array: 4 rows of 11 npn13G2, 8 um apart, rows 8.5 um apart.
+# The outer columns are dummies (C, B and E shorted on M1); of the 4 x 9 inside,
+# QA1..4 are at rows 1, 2 and columns 4, 6, so their centroid is the array's
+# centre and QB1..32's. Each row: the base line (M1, a) through its units, the
+# f line (M2) above on QB's collectors, the e2 line (M2) below on QB's
+# emitters; QA's collector joins its base on M1 (diode), its emitter goes up
+# to a vss line (M4) along its row. The row lines reach the connectors (M3)
+# right of the ring and go down to the channel.
+set XQA [expr {$XC + 33.0}]
+set YQA 54.0
+proc qx {i} { return [expr {$::XQA + 8.0*$i}] }
+proc qy {j} { return [expr {$::YQA + 8.5*$j}] }
+set qr [list [expr {[qx 0]-5.0}] [expr {[qy 0]-5.0}] [expr {[qx 10]+5.0}] [expr {[qy 3]+5.4}]]
+pring {*}$qr
+set XCA [expr {[qx 10]+6.0}]  ;  set XCF [expr {$XCA+1.0}]  ;  set XCE [expr {$XCA+2.0}]
+for {set j 0} {$j < 4} {incr j} {
+    set y [qy $j]
+    for {set i 0} {$i <= 10} {incr i} {
+        set x [qx $i]
+        if {$i == 0 || $i == 10} {
+            set kind D
+        } elseif {($i == 4 || $i == 6) && ($j == 1 || $j == 2)} {
+            set kind A
+        } else { set kind B }
+        place $NPN dq${i}_$j $x $y
+        switch $kind {
+            D { R m1 [expr {$x-0.2}] [expr {$y-1.26}] [expr {$x+0.2}] [expr {$y+1.25}] }
+            A {
+                R m1 [expr {$x-0.3}] [expr {$y+1.01}] [expr {$x+2.3}] [expr {$y+1.25}]
+                R m1 [expr {$x+1.7}] [expr {$y-1.26}] [expr {$x+2.3}] [expr {$y+1.25}]
+                VS 2 3 $x $y
+            }
+            B {
+                R m1 [expr {$x-0.925}] [expr {$y+1.01}] [expr {$x+0.925}] [expr {$y+2.2}]
+                V via1 $x [expr {$y+1.7}]
+                R m2 [expr {$x-0.3}] [expr {$y+1.5}] [expr {$x+0.3}] [expr {$y+3.2}]
+                R m2 [expr {$x-0.43}] [expr {$y-2.8}] [expr {$x+0.43}] [expr {$y-0.6}]
+            }
+        }
+    }
+    R m1 [expr {[qx 1]-0.975}] [expr {$y-1.26}] [expr {[qx 9]+2.6}] [expr {$y-1.02}]
+    V via1 [expr {[qx 9]+2.3}] [expr {$y-1.3}]
+    hline m2 [expr {$y-1.5}] [expr {[qx 9]+2.15}] [expr {$XCA+0.2}] 0.3
+    hline m2 [expr {$y+3.0}] [expr {[qx 1]-0.5}] [expr {$XCF+0.2}] 0.4
+    hline m2 [expr {$y-2.6}] [expr {[qx 1]-0.5}] [expr {$XCE+0.2}] 0.4
+    V via2 $XCA [expr {$y-1.5}]; V via2 $XCF [expr {$y+3.0}]; V via2 $XCE [expr {$y-2.6}]
+    if {$j == 1 || $j == 2} {
+        hline m4 $y [lindex $qr 0] [expr {$XRS+0.3}] 0.4
+        VS 1 3 [lindex $qr 0] $y
+        V via3 $XRS $y
+    }
+}
+foreach xc [list $XCA $XCF $XCE] n {a f e2} {
+    m3v $xc [dict get $CH $n] [expr {[qy 3]+3.0}] 0.26 $n
+    V via3 $xc [dict get $CH $n]
+}
+
+# --- QC1..QC4 in a row in a ring of their own: base line (M1, e) and
+# collector line (M1, c) through all four, taken down to the channel between
+# QC2 and QC3; emitters up to a vss line (M4)
+set XQC [expr {$XCE + 9.0}]  ;  set YQC 58.0
+set cr [list [expr {$XQC-5.0}] [expr {$YQC-5.0}] [expr {$XQC+29.0}] [expr {$YQC+6.0}]]
+pring {*}$cr
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {$XQC + 8.0*$i}]
+    place $NPN dqc$i $x $YQC
+    VS 2 3 $x $YQC
+}
+R m1 [expr {$XQC-0.975}] [expr {$YQC-1.26}] [expr {$XQC+24.975}] [expr {$YQC-1.02}]
+R m1 [expr {$XQC-0.925}] [expr {$YQC+1.01}] [expr {$XQC+24.925}] [expr {$YQC+2.2}]
+tochan1 [expr {$XQC+11.6}] [expr {$YQC-1.14}] e
+tochan1 [expr {$XQC+12.4}] [expr {$YQC+1.7}] c
+hline m4 $YQC [lindex $cr 0] [expr {$XRS+0.3}] 0.4
+VS 1 3 [lindex $cr 0] $YQC
+V via3 $XRS $YQC
+
+# --- the extension, lower part: the NMOS mirror (MNA1, MNA2, MNB1..12: 4/4 um
+# units) in two rows of nine, D B B B A B B B D, the A's in the middle of both
+# rows (common centroid), dummies at the ends (gate, source, drain on vss);
+# gate line d (M2) over each row, drain line e (M2) under it; sources tied on
+# M1 to the ring (down from row 0, up from row 1).
+set MNU [dev sg13_hv_nmos w 4 l 4 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set YM0 8.0  ;  set YM1 14.5
+proc mnx {k} { return [expr {$::XE + 9.5 + 5.8*$k}] }
+set mr [list [expr {[mnx 0]-3.04}] [expr {$YM0-2.975}] [expr {[mnx 8]+3.04}] [expr {$YM1+2.975}]]
+ring hvpsc hvpsd {*}$mr
+set XMD [expr {[lindex $mr 2]+1.1}]  ;  set XME [expr {$XMD+1.0}]
+foreach row {0 1} yr [list $YM0 $YM1] {
+    set yring [expr {$row == 0 ? [lindex $mr 1] : [lindex $mr 3]}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [mnx $k]
+        place $MNU dmn${row}_$k $x $yr
+        # (the gate's contact bar spans the 4 um gate: ties on the stripes'
+        # outer halves keep 0.18 um from its ends)
+        set xd [expr {$x-2.19}]  ;  set xs [expr {$x+2.19}]
+        set xtd [expr {$x-2.28}] ;  set xts [expr {$x+2.28}]
+        if {$k == 0 || $k == 8} {
+            R m1 [expr {$xtd-0.08}] [expr {min($yr,$yring)}] [expr {$xtd+0.08}] [expr {max($yr,$yring)}]
+            R m1 [expr {$xts-0.08}] [expr {min($yr,$yring)}] [expr {$xts+0.08}] [expr {max($yr+2.205,$yring)}]
+            R m1 [expr {$x+1.9}] [expr {$yr+2.045}] [expr {$x+2.36}] [expr {$yr+2.205}]
+            continue
+        }
+        R m1 [expr {$xts-0.08}] [expr {min($yr,$yring)}] [expr {$xts+0.08}] [expr {max($yr,$yring)}]
+        R m1 [expr {$x-0.13}] [expr {$yr+2.025}] [expr {$x+0.13}] [expr {$yr+2.655}]
+        V via1 $x [expr {$yr+2.475}]
+        if {$k == 4} {
+            V via1 $xd [expr {$yr+1.0}]
+            R m2 [expr {$xd-0.15}] [expr {$yr+1.0}] [expr {$xd+0.15}] [expr {$yr+2.475}]
+        } else {
+            V via1 $xd [expr {$yr-1.0}]
+        }
+    }
+    hline m2 [expr {$yr+2.475}] [expr {[mnx 1]-2.6}] [expr {$XMD+0.2}] 0.3
+    hline m2 [expr {$yr-1.0}] [expr {[mnx 1]-2.6}] [expr {$XME+0.2}] 0.3
+    V via2 $XMD [expr {$yr+2.475}]; V via2 $XME [expr {$yr-1.0}]
+}
+m3v $XMD [expr {$YM0+2.475}] [dict get $CH d] 0.26 d;  V via3 $XMD [dict get $CH d]
+m3v $XME [expr {$YM0-1.0}] [dict get $CH e] 0.26 e;    V via3 $XME [dict get $CH e]
+VS 1 2 [lindex $mr 2] $YM1
+m3v [lindex $mr 2] $YM1 [dict get $CH vss] 0.26 vss;  V via3 [lindex $mr 2] [dict get $CH vss]
+
+# MF (40/1 um, ng 4), MC (3/1), MS2 (4/1), MS3 (1/1): one ring each (thick
+# oxide of one height in a ring), over the mirror; each ring tied up to vss
+set YMS 30.0
+set MFC  [dev sg13_hv_nmos w 10 l 1 nf 4 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+set MCC  [dev sg13_hv_nmos w 3 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MS2C [dev sg13_hv_nmos w 4 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MS3C [dev sg13_hv_nmos w 1 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+proc nring {c x y} {
+    set r [ringround $c $x $y hvpsc hvpsd]
+    VS 1 2 [lindex $r 0] $y
+    m3v [lindex $r 0] $y [dict get $::CH vss] 0.26 vss
+    V via3 [lindex $r 0] [dict get $::CH vss]
+    return $r
+}
+# MF: drains (mfd) on a strap at -2.5, sources (e) on a strap at +2.5, gate c
+set x [expr {$XE + 11.0}]
+place $MFC dmf $x $YMS
+nring $MFC $x $YMS
+foreach k {0 2 4} { V via1 [expr {$x + [stripe 4 1.0 $k]}] [expr {$YMS-2.5}] }
+foreach k {1 3}   { V via1 [expr {$x + [stripe 4 1.0 $k]}] [expr {$YMS+2.5}] }
+hline m2 [expr {$YMS-2.5}] [expr {$x-2.91}] [expr {$x+2.91}] 0.3
+hline m2 [expr {$YMS+2.5}] [expr {$x-1.53}] [expr {$x+1.53}] 0.3
+tochan [expr {$x+2.07}] [expr {$YMS-2.5}] mfd
+tochan [expr {$x+0.69}] [expr {$YMS+2.5}] e
+gatechan [expr {$x + [lindex [lab $MFC G] 0]}] [expr {$YMS + [lindex [lab $MFC G] 1]}] c
+# MC: drain g, source f, gate c
+set x [expr {$XE + 18.5}]
+place $MCC dmc $x $YMS
+nring $MCC $x $YMS
+tochan1 [expr {$x-0.69}] [expr {$YMS-0.6}] g
+tochan1 [expr {$x+0.69}] [expr {$YMS+0.6}] f
+gatechan $x [expr {$YMS + [lindex [lab $MCC G] 1]}] c
+# MS2: drain s, gate d, source vss (tied to the ring)
+set x [expr {$XE + 24.0}]
+place $MS2C dms2 $x $YMS
+set r [nring $MS2C $x $YMS]
+R m1 [expr {$x+0.61}] [lindex $r 1] [expr {$x+0.77}] $YMS
+tochan1 [expr {$x-0.69}] [expr {$YMS-1.0}] s
+gatechan $x [expr {$YMS + [lindex [lab $MS2C G] 1]}] d
+# MS3: drain g, gate s, source vss
+set x [expr {$XE + 29.5}]
+place $MS3C dms3 $x $YMS
+set r [nring $MS3C $x $YMS]
+R m1 [expr {$x+0.61}] [lindex $r 1] [expr {$x+0.77}] $YMS
+tochan1 [expr {$x-0.69}] $YMS g
+gatechan $x [expr {$YMS + [lindex [lab $MS3C G] 1]}] s
+
+# R2 (e to vss), R1 (e2 to vss), RD (iref to mfd): rppd 2 um wide, upright, in
+# one p+ ring; top heads up on M3 (RD's to the vg bus), bottom heads stepped
+# 1.9 um aside on M2 first
+set XR2 [expr {$XE + 68.0}]  ;  set XR1 [expr {$XR2+5.0}]  ;  set XRD [expr {$XR2+10.0}]
+set rr [list [expr {$XR2-9.0}] 1.2 [expr {$XRD+4.5}] 40.0]
+pring {*}$rr
+VS 1 2 [lindex $rr 2] 20.0
+m3v [lindex $rr 2] 20.0 [dict get $CH vss] 0.26 vss;  V via3 [lindex $rr 2] [dict get $CH vss]
+foreach {nm x yc l top bot} [list R2 $XR2 20.5 35.3 e vss R1 $XR1 28.0 20.0 e2 vss RD $XRD 12.0 7.7 iref mfd] {
+    set c [dev rppd w 2 l $l m 1 nx 1 guard 0 bar 0]
+    place $c d$nm $x $yc
+    place [extblock 2 $l] d${nm}_x $x $yc
+    set yt [expr {$yc + [lindex [lab $c R1] 1]}]
+    set yb [expr {$yc + [lindex [lab $c R2] 1]}]
+    if {$yt < $yb} { lassign [list $yb $yt] yt yb }
+    if {$top eq "iref"} {
+        V via2 $x $yt
+        m3v $x $yt [dict get $YBUS vg] 0.26 iref
+        V via3 $x [dict get $YBUS vg]
+    } else { tochan $x $yt $top }
+    R m2 [expr {$x-0.3}] [expr {$yb-0.15}] [expr {$x+1.9}] [expr {$yb+0.15}]
+    tochan [expr {$x+1.9}] $yb $bot
+}
+
+# --- the extension, upper part: MP1..MP4 (16/8 um, ng 2) abutting in one
+# n-well with an hv n+ ring on vddh, sources tied on M1 to the ring; drains on
+# a strap at -2 um; then MS1 (0.5/20 um) in a well of its own under them
+set MPU [dev sg13_hv_pmos w 8 l 8 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+set YMP 82.0
+set hpx [expr {2*[hw $MPU]}]
+set pr [list [expr {$XE+16.15-[hw $MPU]-0.7}] [expr {$YMP+[lindex [bb $MPU] 1]-0.7}] \
+             [expr {$XE+16.15+3*$hpx+[hw $MPU]+0.7}] [expr {$YMP+[lindex [bb $MPU] 3]+0.7}]]
+R nwell [expr {[lindex $pr 0]-0.8}] [expr {[lindex $pr 1]-0.8}] [expr {[lindex $pr 2]+0.8}] [expr {[lindex $pr 3]+0.8}]
+ring hvnsc hvnsd {*}$pr
+V via1 [expr {$XE+40.0}] [lindex $pr 3]
+R m2 [expr {$XE+39.8}] [lindex $pr 3] [expr {$XE+40.2}] $YVDDH
+VS 2 3 [expr {$XE+40.0}] $YVDDH
+foreach i {0 1 2 3} dn {a g c d} {
+    set x [expr {$XE + 16.15 + $i*$hpx}]
+    place $MPU dmp$i $x $YMP
+    foreach k {0 2} { V via1 [expr {$x + [stripe 2 8.0 $k]}] [expr {$YMP-2.0}] }
+    hline m2 [expr {$YMP-2.0}] [expr {$x-8.53}] [expr {$x+8.53}] 0.3
+    R m1 [expr {$x-0.08}] [lindex $pr 1] [expr {$x+0.08}] $YMP
+    tochan [expr {$x+4.19}] [expr {$YMP-2.0}] $dn 1
+    gatechan [expr {$x + [lindex [lab $MPU G] 0]}] [expr {$YMP + [lindex [lab $MPU G] 1]}] g 1
+}
+set MS1C [dev sg13_hv_pmos w 0.5 l 20 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set x [expr {$XE + 51.0}]  ;  set y 62.0
+place $MS1C dms1 $x $y
+set r [ringround $MS1C $x $y hvnsc hvnsd 0.8]
+R m1 [expr {$x+10.11}] [lindex $r 1] [expr {$x+10.27}] $y
+tochan1 [expr {$x-10.19}] [expr {$y-0.1}] s 1
+gatechan $x [expr {$y + [lindex [lab $MS1C G] 1]}] vss 1
+VS 1 2 [lindex $r 2] $y
+m3v [lindex $r 2] $y $YVDDH 0.26 vddh
+V via3 [lindex $r 2] $YVDDH
+
+# CC: cap_cmim 26 x 26 um, top plate c (TopMetal1, TopVia1 to Metal5, down to
+# M4 and aside past the plate), bottom plate vss (its Metal5 tab down to M3)
+set CCC [dev cap_cmim w 26 l 26]
+set XCC [expr {$XE + 98.0}]  ;  set YCC 66.0
+place $CCC dcc $XCC $YCC
+R m6 [expr {$XCC-1.0}] [expr {$YCC+11.0}] [expr {$XCC+1.0}] [expr {$YCC+16.8}]
+lappend ::VIAS [list via5 [expr {$XCC-0.31}] [expr {$YCC+15.69}] [expr {$XCC+0.31}] [expr {$YCC+16.31}]]
+R m5 [expr {$XCC-0.41}] [expr {$YCC+15.59}] [expr {$XCC+0.41}] [expr {$YCC+16.41}]
+V via4 $XCC [expr {$YCC+16.0}]
+hline m4 [expr {$YCC+16.0}] [expr {$XCC-0.3}] [expr {$XCC+16.3}] 0.4
+V via3 [expr {$XCC+16.0}] [expr {$YCC+16.0}]
+m3v [expr {$XCC+16.0}] [expr {$YCC+16.0}] [dict get $CH c] 0.26 c
+V via3 [expr {$XCC+16.0}] [dict get $CH c]
+set xt [expr {$XCC + [lindex [lab $CCC C2] 0]}]
+V via4 $xt $YCC 2
+V via3 $xt $YCC
+m3v $xt $YCC [dict get $CH vss] 0.26 vss
+V via3 $xt [dict get $CH vss]
 
 # ---------------------------------------------------------------- out
 flushvias
