@@ -617,7 +617,7 @@ foreach col $COLS {
     foreach n [dict keys $YL_HIGH] { hline m2 [yhigh $n] [expr {$x0+0.3}] [expr {max($rl, $rg)}] }
     foreach n [dict keys $YL_LOW] { hline m2 [ylow $n] [expr {$x0+0.3}] $rl }
     # the iout switch's gate (lshv outb, xdac's sw$col) labelled for probes: a net name, not a port
-    netlabel sw$col m2 [expr {$x0+0.4}] [expr {[yhigh outb]-0.15}] [expr {$x0+1.0}] [expr {[yhigh outb]+0.15}]
+    netlabel xdac_sw$col m2 [expr {$x0+0.4}] [expr {[yhigh outb]-0.15}] [expr {$x0+1.0}] [expr {[yhigh outb]+0.15}]
     set x0 [expr {max($rl, $rw) + 2.4}]
 }
 set XDR [expr {$x0 + 2.0}]   ;# the DAC's right edge

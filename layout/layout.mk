@@ -29,9 +29,11 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@
 
 # The layout plots committed in docs/ (KLayout's Python, the kit's colours):
-# the whole core and the DAC beside the row.
+# the whole core, the DAC beside the row, and dacref (its HBT array over the
+# DAC's buses and the extension at the right end).
 PYTHON_EXE ?= python3
 .PHONY: layout-png
 layout-png: build/layout/core.gds
-	$(PYTHON_EXE) layout/plot.py $< docs/core_layout.png 1800 290
-	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1100 430 396,-1,641,93
+	$(PYTHON_EXE) layout/plot.py $< docs/core_layout.png 1800 220
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1200 380 396,-1,697,93
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dacref.png 1100 390 550,-1,816,93

@@ -344,3 +344,48 @@ Cause: the HBTs' self-heating from a zero start (known trap); the first draw
 had converged by chance.
 Fix: .nodeset starting guesses (bases and vbias 0.9 V, vg 1.2 V under vddh);
 the bench is limited to 3 minutes so that a lost operating point fails fast.
+
+## The drawn core with dacref and the lshv keeper (R12, R26)
+
+### Stacked vias under the minimum metal area
+Seen: the first draw of dacref gave M2.d and M3.d (area under 0.144 um2) at
+every gate and terminal taken from Metal1 straight up to Metal3, and at the
+HBT emitters taken from Metal2 to the vss lines on Metal4.
+Cause: a via1 and a via2 at one point leave only their two end-capped pads
+(0.09 um2) on the metal between.
+Fix: such stacks use VS, which puts a 0.3 x 0.5 um pad on the middle metal.
+
+### Metal1 ties beside the gate contact bar of a 4 um gate
+Seen: M1.b (0.13 um) at every unit of dacref's NMOS mirror (4/4 um).
+Cause: on a long gate, Magic's generator draws the gate contact as a bar
+along the whole gate, ending 0.13 um from a tie drawn on the stripe's centre.
+Fix: the ties stand on the stripes' outer halves (0.18 um from the bar's
+ends); a dummy's gate is joined to its source by a bridge from the bar's end.
+
+### TopMetal1 short of TopVia1
+Seen: TV1.d at CC's top-plate connection.
+Fix: the TopMetal1 strap runs 0.42 um past the cut, as CREF's does.
+
+### iout no longer follows from I(vddh)
+Seen: with dacref inside the core, the bench's iout (I(vddh) less the fixed
+vg sink, scaled by the steered share) would hold dacref's own supply and the
+lshv keepers' current (about 3 % of it); probing the replica HBTs by name
+works on the schematic but not on the extracted netlist, which numbers them.
+Fix: iout is measured at the core's vbias pin with the replica off (the pin
+pulled to 0 and -0.2 V): every microampere of iout leaves there; a straight
+line through the two points gives it at the working V(idac). It equals the
+replica's emitter currents plus RS's to 0.03 % on the schematic.
+
+### A second point where the replica still conducted
+Seen: with the second point at +0.25 V (idac at 0.53 to 0.61 V),
+ratio_full at ss_hot came out 1 % above the direct figure.
+Cause: at 85 C the four replica HBTs take tens of microamperes at 0.6 V.
+Fix: the second point at -0.2 V (idac near 0.08 V).
+
+### A normal operating point after a replica-off one failed at ss_hot
+Seen: the code 31 operating point at ss_hot failed (NaN in the temperature
+limiting, then gmin, source stepping and the transient op) when it came after
+the replica-off points, and also after only a 1 Tohm pull resistor was added.
+Cause: self-heating from a poor start (known trap); the run is near the edge.
+Fix: both normal operating points first, the replica-off ones last; the
+pull resistor 1 Gohm while open (1 nA at most, 4e-7 of iout).
