@@ -1,37 +1,47 @@
 # DEVRA core: the drawn block
 
-The core is the project's one drawn cell: the four gain cells, the replica
-and dac5 with its six level shifters (dacref joins it later). Source:
-`layout/core.tcl` (Magic, batch), schematic `xschem/core.sch`, sign-off
-`signoff/core.toml` (kind analog). `make layout` writes
-`build/layout/core.gds` in about 4 s; `make layout-png` draws the two plots
-below from it.
+The core is the project's one drawn cell: the four gain cells, the replica,
+dac5 with its six level shifters, and dacref, the DAC's reference. Source:
+`layout/core.tcl` (Magic, batch), schematic `xschem/core.sch` (the single
+source of the core; `build/netlist/core.spice`), sign-off `signoff/core.toml`
+(kind analog). `make layout` writes `build/layout/core.gds` in about 6 s;
+`make layout-png` draws the three plots below from it.
 
 ![core](core_layout.png)
 
 The DAC beside the row (unit array with CREF above, the cell-node buses, the
-switch pairs, the level shifters at the bottom):
+switch pairs, the level shifters at the bottom; dacref's HBT array at the
+right, over the buses):
 
 ![DAC](core_dac.png)
+
+dacref: the Delta-Vbe array and QC1..4 over the DAC's buses (left), the M4
+channel that carries its nets, and the extension past the DAC's right edge
+(MP1..MP4 and MS1 above the channel, CC at the right; the NMOS mirror, MF, MC,
+MS2, MS3 and the three rppd below):
+
+![dacref](core_dacref.png)
 
 ## Figures
 
 | figure | value | made by |
 |---|---|---|
-| outline | 622.8 x 91.5 um, 56,988 um2 (`core.area_um2`) | `signoff run signoff/core.toml` |
-| DRC (kit's KLayout deck) | 0 errors | `signoff run signoff/core.toml --only drc` |
-| LVS (Magic, netgen) | match; 560 extracted devices (fingers one by one; the 36 dummies are dropped by the comparison) | `signoff run signoff/core.toml --only lvs` |
-| wiring capacitance | 1348 fF in all (`core.wiring_fF`); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 397 fF, idac 106 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
-| `core_mirror.ratio`, code 16 | 3.937 tt, 3.702 ss_hot, 3.876 ss_cold, 4.131 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
-| ratio at code 31 with half | 3.905 tt, 3.642 ss_hot, 3.843 ss_cold, 4.122 ff_cold | same runs (`ratio_full`) |
-| DAC output at code 16, vg sunk by 0.253 mA | 2.498 mA tt, 2.490 ss_hot, 2.490 ss_cold, 2.506 ff_cold | same runs (`iout_ma`) |
-| time | `make layout` 4 s; `signoff run signoff/core.toml` 27 s | `/usr/bin/time` |
+| outline | 814.6 x 91.5 um, 74,540 um2 (`core.area_um2`) | `signoff run signoff/core.toml` |
+| DRC (kit's KLayout deck) | 0 errors | `signoff run signoff/core.toml` |
+| LVS (Magic, netgen) | match: 228 devices and 18 ports (after parallel units are merged; the DAC's 36 MOS dummies, the mirror's 4 MOS dummies and the array's 8 HBT dummies, all shorted, are dropped) | `signoff run signoff/core.toml` |
+| wiring capacitance | 2289 fF in all (`core.wiring_fF`); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 416 fF, idac 116 fF, xref_g 176 fF, xref_c 122 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
+| `core_mirror.ratio`, code 16 | 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.126 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
+| ratio at code 31 with half | 3.891 tt, 3.633 ss_hot, 3.845 ss_cold, 4.112 ff_cold | same runs (`ratio_full`) |
+| DAC output at code 16 (dacref inside) | 2.759 mA tt, 2.574 ss_hot, 2.423 ss_cold, 2.959 ff_cold | same runs (`iout_ma`) |
+| time | `make layout` 6 s; `signoff run signoff/core.toml` 41 s | `/usr/bin/time`, `time` |
 
-The extracted core and its schematic give the same ratio to 0.01 % (`signoff
-sim signoff/core.toml core_mirror --schematic`): with capacitance alone
-extracted, the layout moves no DC figure. The ratio's low end at ss_hot is
-the schematic's: low beta makes the sixteen cells' base current a larger
-share of what the replica carries, and it drops on RS and RTB.
+The schematic gives 3.928 tt, 3.696 ss_hot, 3.878 ss_cold, 4.126 ff_cold with
+the same bench (`signoff sim signoff/core.toml core_mirror --corner X
+--schematic`): with capacitance alone extracted, the layout moves no DC
+figure. The spread is the one the band was set from with the former fixed vg
+sink (3.70 to 4.13), so the band stays. The ratio's low end at ss_hot is the
+schematic's: low beta makes the sixteen cells' base current a larger share of
+what the replica carries, and it drops on RS and RTB.
 
 ## Pins (labels on metal in the top cell; um from the lower-left corner)
 
@@ -42,8 +52,21 @@ share of what the replica carries, and it drops on RS and RTB.
 | vbias | Metal2 | bottom edge, x = 362 (RS beside site 4) |
 | vss | Metal3 | left edge, the vss bus (y 3 to 9) |
 | vddh, vdd | Metal3 | bottom edge, x = 378.0, 379.2 |
-| code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 407.2, 446.2, 481.3, 516.3, 551.3, 586.4 |
-| vg | Metal4 | right edge, y = 38.5 (a port only until dacref sinks it inside) |
+| code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 407.2, 454.9, 502.7, 550.5, 598.2, 646.0 |
+
+vg is no port any more: dacref sinks it inside.
+
+## Inner nets labelled for probes (labels, not ports)
+
+| net | metal | place | name in build/extracted/core.spice |
+|---|---|---|---|
+| the iout switches' gates (lshv outb) | Metal2 | y = 17.05, x = 407.3, 455.0, 502.8, 550.6, 598.3, 646.1 | xdac_sw4 xdac_sw3 xdac_sw2 xdac_sw1 xdac_sw0 xdac_swh |
+| the replica node (the DAC's iout) | Metal3 | the idac bus, x = 5.5, y = 36 | idac |
+
+A bench probes them as v(xcore.xdac_sw4) and v(xcore.idac). The extracted
+netlist names every inner net from the schematic (x1/n becomes x1_n) whether
+or not it is labelled; the labels are text only, and the core's ports are the
+18 above.
 
 ## Floorplan (R23)
 
@@ -64,21 +87,51 @@ share of what the replica carries, and it drops on RS and RTB.
   bar across the middle. Each slot's drain goes up to its cell's track
   (Metal3) and down to the cell-node buses (Metal4); CREF (45 x 45 um
   cap_cmim) beside the array; the switch pairs in wells of their own on their
-  cell node; the six lshv under them, each under its pair.
-- Room for dacref: right of CREF, over the buses (x 552 to 621, y 41 to 89),
-  with vddh (Metal4) and vss (a Metal3 riser from the vss bus) already there
-  and iref = the vg bus under it.
+  cell node; the six lshv under them, each under its pair. Each lshv now has
+  seven devices: MK (0.5/10 um, gate on vss) stands in the hv PMOS group
+  beside MP1 and MP2 (one n-well, one thick-oxide region), its gate on a vss
+  gate track (Metal2, y = 17.75) joined up from the vss rail; each lshv is
+  9 um wider than before, the DAC 54 um.
+- dacref, right of CREF over the buses (x 552 to 693) and in an extension
+  past the DAC's right edge (x 697 to 815):
+  - the Delta-Vbe pair in a 4 x 11 array of npn13G2, 8 um by 8.5 um: the
+    outer columns are 8 dummies (C, B, E shorted), the 4 x 9 inside hold
+    QA1..QA4 in rows 2 and 3 of the four and columns 4 and 6 of the nine, so
+    the QA's centroid is the array's centre, and so is QB1..QB32's.
+    Each row has its base line (Metal1, a), f line (Metal2, QB collectors) and
+    e2 line (Metal2, QB emitters); QA's collector joins its base on Metal1 and
+    its emitter goes up to a vss line (Metal4) on its row. One p+ ring.
+  - QC1..QC4 in a row in a p+ ring of their own, beside the array.
+  - a channel of ten Metal4 lines (a f e2 g c d e mfd s vss, y 41.4 to 48.6)
+    under the HBTs, from x 553 to the right edge; each terminal comes down or
+    up to its line on Metal3. The extension's upper devices use a second,
+    short channel (y 50.2 to 54.2) joined to the first at x 697 to 702, so
+    that no Metal3 line from above meets one from below.
+  - the NMOS mirror: MNA1, MNA2 and MNB1..MNB12 (4/4 um units) in two rows of
+    nine, D B B B A B B B D, the A's in the middle of both rows (common
+    centroid, 6 B's on each side), in one hv p+ ring; MF, MC, MS2, MS3 each in
+    a ring of its own above it; R2, R1, RD (rppd, 2 um wide) upright in one
+    p+ ring; MP1..MP4 (16/8 um, ng = 2) abutting in one n-well with an hv n+
+    ring, MS1 (0.5/20 um) in a well of its own under them; CC (26 x 26 um
+    cap_cmim) at the right end.
+  - supplies: vddh is the vddh line (Metal4, y = 90.3) carried on to the right
+    edge; vss is the riser (Metal3) at the DAC's right edge, from the vss bus
+    to the channel's vss line; iref is the vg bus (Metal4, y = 38.5) carried
+    on to RD.
 
 ## Not covered
 
 - Thermal coupling between devices is not simulated: the inner cell HBTs
   have two neighbours 8 um away, the replica one (the end of its row), so the
   cells run warmer than the schematic says. Dummy HBTs at the row ends would
-  even this out.
+  even this out. dacref's HBTs run at 0.7 to 5 uA (selft = 0 in its
+  schematic).
 - Wire resistance is not extracted (parasitics = "c"): the vddh rails of the
-  unit array (1 um Metal2, fed from both sides) and the vss bus are not in
-  any figure.
+  unit array (1 um Metal2, fed from both sides), the vss bus and dacref's
+  0.4 um channel lines are not in any figure.
 - Antenna rules and density are not checked (`signoff help drawn`).
 - The lines' tap feeds (b about 31 um: 18 um along the bottom edge and 13 um
-  up to RB; c 65 um; 1 um Metal2) are in the
-  extracted C above but not yet in the RF view (`make synth`, R23).
+  up to RB; c 65 um; 1 um Metal2) are in the extracted C above but not yet in
+  the RF view (`make synth`, R23).
+- dacref's mismatch on the drawn core (its common centroid) is not simulated:
+  the core bench runs without mismatch.

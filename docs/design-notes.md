@@ -368,8 +368,8 @@ Fix: the TopMetal1 strap runs 0.42 um past the cut, as CREF's does.
 
 ### iout no longer follows from I(vddh)
 Seen: with dacref inside the core, the bench's iout (I(vddh) less the fixed
-vg sink, scaled by the steered share) would hold dacref's own supply and the
-lshv keepers' current (about 3 % of it); probing the replica HBTs by name
+vg sink, scaled by the steered share) would hold dacref's own supply (87 uA
+at tt by xschem/dacref.sch, 2 % of the units') and the lshv keepers'; probing the replica HBTs by name
 works on the schematic but not on the extracted netlist, which numbers them.
 Fix: iout is measured at the core's vbias pin with the replica off (the pin
 pulled to 0 and -0.2 V): every microampere of iout leaves there; a straight
