@@ -200,7 +200,9 @@ Fix: dacref (xschem/dacref.sch), a sink into dac5's vg that no device with
 the rail across it sets: a Delta-Vbe core (QA1..4 against QB1..32, R1) with a
 PMOS mirror, Vbe/R2 held by a follower MF, the PTAT copy summed at MF's source.
 dac5 keeps every device but RREF; vg is its new port. The cells' current at
-code 16 moves 0.4 % from VDDH 3.0 to 3.6 V (run D6).
+code 16 moves 0.42 % from VDDH 3.0 to 3.6 V at every corner (bias_rail,
+run D5); the DAC with dacref 0.45 % at most (dacref_rail); a part trimmed at
+3.3 V keeps its code at both rail ends (run D4).
 
 ### The PTAT part still followed the rail by 2 %
 Seen: the first scratch core (QB's collectors on the PMOS diode, at VDDH -
@@ -210,7 +212,7 @@ Cause: QB's Early effect: its Vce took the rail's whole change, and the
 Delta-Vbe loop passes 1/ln 8 of the current error through.
 Fix: a cascode MC on QB's collectors with its gate on MF's gate node c, at
 MF's current density, so QB's collectors sit at Vbe like QA's: 0.05 % over the
-rail for I_ref alone (run D1, and dacref_tb's iref_rail_pct in run D5).
+rail for I_ref alone (run D1; dacref_tb's iref_rail_pct 0.04 to 0.07 %, run D5).
 
 ### One mismatch draw for 36 HBTs
 Seen: the scratch core written with m = 4 and m = 32 gave 8.1 % sigma on the
@@ -230,26 +232,34 @@ temperature coefficient can change.
 Fix: the PTAT share (45 % at tt) is set so that ss_hot and ss_cold need about
 the same code, and the nominal (280 uA at tt, not 253 uA) so that the corners'
 needs sit in the middle of codes 2..29 on a ratio scale: code about 13 at tt,
-18 at ss_hot and ss_cold, 9 at ff_cold. "Code 16 everywhere" is not reachable
-with rppd's +-10 %.
+18 at ss_hot, 19 at ss_cold, 9 at ff_cold (run D4, nominal samples).
+"Code 16 everywhere" is not reachable with rppd's +-10 %.
 
 ### The whole circuit's operating point failed with dacref in it
-Seen: with dacref in the core, `signoff sim ... trim` lost samples to
-"Transient op failed, timestep too small", always in a gain cell's HBT
-(xg1.xq1): 3 of 8 samples at tt (run D3); the old RREF netlist on the same
-sample converged. Taking self-heating off dacref's HBTs cured those; 1 Tohm
-rshunt cured two more (ss_cold nominal, ss_hot sample 6) but not sample 5,
-10 Gohm cured sample 5 but not sample 1; nodesets helped only near each
-case's own solution. With an ideal sink in place of dacref every case
-converged.
-Cause: a self-biased loop with a strong follower can pull vg low during the
-iterations; the DAC then drives the cells' Nx = 1 HBTs (11 kK/W) far out and
-their self-heating model gives NaN. RREF had bounded that path.
-Fix: dacref's HBTs have selft = 0 (at 0.7..5 uA they heat by 0.05 K at most);
-signoff's [spice] options carry rshunt = 1e10 (0.36 nA at 3.6 V); the trim
-bench ramps VDDH from 0 under reset (0.3 us), as the start-up bench does, so
-its operating point has the reference off. Ss_hot sample 1 then trims to code
-18, 0.23 % (run D3).
+Seen: with dacref in the core, `signoff sim ... trim` lost runs to "Transient
+op failed, timestep too small", always in a gain cell's HBT (xg1.xq1): 3 of 8
+samples at tt; the old RREF netlist converged on the same sample (run D3).
+Taking self-heating off dacref's HBTs cured those; then ss_cold nominal and
+ss_hot samples 1, 5 and 6 failed in turn: rshunt 1 Tohm and 10 Gohm, nodesets
+and a 1 kohm resistor in MF's drain (RD) each cured some and not others. With
+an ideal sink for dacref every case converged; so did every case with VDDH at
+0 V at the operating point (run D3). The block bench of dacref with two
+instances powered also failed gmin and source stepping at tt after RD went in.
+Cause: a self-biased loop with a start-up makes the operating point a
+continuation problem with a fold: gmin and source stepping can pass through
+states where MF pulls vg low, the DAC drives the cells' Nx = 1 HBTs
+(11 kK/W) far out and their self-heating model gives NaN. RREF had bounded
+vg. Which case fails moves with every change: no option or nodeset is a fix.
+Fix: no bench takes an operating point with a self-biased reference powered
+and VDDH's value fresh: the trim bench ramps VDDH from 0 under reset (0.3 us),
+as the start-up bench does; the rail bench steps VDDH in a transient from 0;
+dacref's block benches run from zero with uic (the loop-gain deck, a single
+instance, keeps its operating point and converges at every corner). dacref's
+HBTs keep selft = 0 (at 0.7..5 uA they heat by 0.05 K at most), RD stays (it
+bounds a start-up's pull on vg), rshunt = 1e10 stays in [spice] (0.36 nA at
+3.6 V). Every trim run at every corner and sample then converges (run D4).
+Still exposed: the sp and noise benches take their operating point at a code
+with VDDH up (R6); they were not rerun here.
 
 ### A pull-down on the level shifter's out set the wrong state (R26)
 Seen: MK as a 0.5/30 um sg13_hv NMOS from out to vss with its gate on vddh:

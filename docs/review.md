@@ -42,3 +42,11 @@ here.
 | R22 no capacitor across RE; peaking checked at ff_cold | no element added to the cell; a base-feed peaking L (50 to 150 pH) was rejected on ff_cold mu (0.71 to -0.01); the peaking L_TB at the base line's termination kept at 200 pH with f_cG raised to 48 GHz for mu | runs RF4, RF7; sp.mu_min at ff_cold (run RF8) | mu 1.07 at ff_cold (at 0.1 GHz; 1.14 above 5 GHz, at 38 GHz) |
 | R23 tap feeds | 50 um of TopMetal1, 5 um wide: 0.41 pH/um, 0.111 fF/um (microstrip estimate on the kit's ITF stack), 20.5 pH, 5.56 fF, 0.18 ohm each; pi in the RF view, C and R in the bias view; the feed C takes from the base pad and the collector TL's C, the feed L adds to L_C | tests/test_synth.py (test_feed_from_kit_stack, test_miller_case_design); sp rows (run RF5) | done on the schematic; the drawn length to be checked against layout/ |
 | R24 capacitor parasitics and the choke | cap_rfcmim's series L and substrate network in both views; Cin and Cout each in a constant-k T with their substrate C; the choke off the die, 40 fF at cm absorbed in the middle section (TL shortened, its L lumped), DC R 0.5 ohm, drop 16.1 mV at 10 mA (budget 20 mV) | sp rows (run RF5); the lines' header | done on the schematic |
+
+## Review of the first whole circuit and of the revision: the DAC's reference (R12, R25, R26)
+
+| finding | what was done | test or run | state |
+|---|---|---|---|
+| R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, PTAT copy summed at MF's source; MC holds QB's collectors at Vbe; start-up MS1..MS3, off in operation; 280 uA at tt, 87 uA of its own from vddh; dac5 without RREF, vg a port | rows dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup, bias_rail (runs D5); `make dacref-corners`; bias_trim_mismatch (run D4) | bias_rail 0.42 % at every corner (budget 2 %); phase margin 89 deg; bias_trim_mismatch met at every corner (worst 1.04 %); codes 8..21 over corners and samples |
+| R25 the reference's own mismatch | the pair from 36 unit instances (never m=); the breakdown by block over 24 seeds (`make sigma`) | run D6 (docs/design-notes.md) | see run D6 |
+| R26 level shifters without VCC | MK, a weak always-on sg13_hv PMOS pull-up (0.5/10 um) of each shifter's outb: with VCC an unpowered rail the cell dumps | lshv_tb's vccoff_ok over the R10 set, `make lshv-corners` (run D2) | 16 of 16 runs pass; worst pull-down/pull-up ratio 3.03 (>= 2); no whole-circuit start-up row with VCC unpowered yet |

@@ -35,6 +35,12 @@ build/ are not committed (they are remade by the command given).
 | RF9 | 2026-12-21 23:13 | as RF8 | `signoff sim signoff/devra.toml noise --corner tt`; `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at vddh=3.0` (on RF5's lines) | NF at 10 GHz 5.87 dB (6.26 with RF5's lines, 6.41 in W1); trim at ss_cold, VDDH 3.0 V: 0.64 % after trim, collectors 1.060 V, bases 0.940 V (Vcb 0.12 V, R8) |
 | RF10 | 2026-12-21 23:11 to 23:34 | 93703a6 (views equal to c4dc52c's) | `signoff run signoff/devra.toml -j 2` | SIGNOFF OPEN: every failed item on signoff/pending (bias_trim_mismatch 5.54 % at ss_hot sample 5, 2 of 32 samples outside; model, logic and flow benches not built); every sp row met with run RF8's figures; stretch rows met: NF 5.87 dB at tt, flatness to 20 GHz +-0.86 dB at ss_hot |
 | RF11 | 2026-12-21 23:38 | 30c9932 | `make trim-r4` | tt, VDDH 3.3 V, Cdec 76 pF of cap_rfcmim: code 17 with SETTLE_CYCLES = 4 (done at 5.25 us) and 17 with SETTLE_CYCLES = 16 (done at 12.45 us): PASS |
+| D0 | 2026-12-21 22:45 | b25b2b7 | benches/blocks/dac5_tb.sp at tt by hand (as `make blocks` runs it) | the resistor reference RREF carried i_ref_ma = 0.2533 at tt, 3.3 V; code 16 gave 2.5006 mA |
+| D1 | 2026-12-21 22:50 to 23:10 | before eb1c23f | scratch decks (not kept), build/scratch/: the whole analog top at code 16 with an ideal 253.34 uA into vg; dacref variants with dac5 at code 16 (4 corners x 3.0/3.3/3.6 V); 24 seeds at ss_cold, 3.0 V with the mismatch libraries | cells 9.84 / 9.25 / 9.68 / 10.34 mA at tt / ss_hot / ss_cold / ff_cold with the ideal sink (0.37 % over the rail); PTAT part 2.1 % over the rail with QB's collectors on the PMOS diode, 2.1 % with 8 um PMOS, 0.05 % with MC; PTAT sigma 8.1 % with m = 4 / 32, 2.7 % with unit instances, I_ref sigma 0.98 %; QC-MF loop phase margin 89 deg with CC 1 pF |
+| D2 | 2026-12-21 22:53 and 22:55 | d016ea4 | benches/blocks/lshv_tb.sp by hand with MK as an NMOS pull-down (0.5/30 um, gate on vddh); then `make lshv-corners` with MK as the PMOS pull-up | NMOS: lshv_ok 0 (out high 3.133 V), vccoff_ok 0 (out 3.11 V), 4.97 uA; PMOS: 16 of 16 runs pass, vccoff_ok 1 in every run, worst ratio_np 3.03 (mos_sf, -40 C, 1.08 / 3.6 V), keeper 3.0 to 6.9 uA |
+| D3 | 2026-12-21 22:47 to 23:25 | eb1c23f to 6b039fd | `signoff sim signoff/devra.toml trim --corner X`, then the failing runs' own decks (operating point only) by hand with one change each | self-heating on in dacref: 3 of 8 tt samples without an operating point; selft = 0: ss_cold nominal and ss_hot samples still fail; rshunt 1e12 / 1e10 cure some, not all; an ideal sink for dacref, or nodesets at each case's solution, converge; VDDH ramped from 0 under reset: every run converges |
+| D4 | 2026-12-22 00:00 to 00:08 | 2c65637 (main merged) | `signoff sim signoff/devra.toml trim --corner X`, X = tt, ss_hot, ss_cold, ff_cold, one after another; table by build/runs/extract.sh | bias_trim and bias_trim_mismatch met at every corner: worst 1.04 % (ff_cold sample 6); codes tt 12..15, ss_hot 17..21, ss_cold 17..21, ff_cold 8..11; power 26.1 mW at tt; sense_rise met |
+| D5 | 2026-12-22 00:00 | 2c65637 | `signoff sim signoff/devra.toml rail`; `signoff sim signoff/devra.toml dacref` (on e01bb39, dacref unchanged by the merge) | bias_rail 0.418 to 0.427 %; dacref_rail 0.423 to 0.451 %; pm_deg 89.3; ptat_lg_max 0.424; startup_err_pct <= 0.00015 %; I_ref 279.7 / 261.7 / 246.3 / 299.2 uA at tt / ss_hot / ss_cold / ff_cold; 86.5 uA from vddh at tt |
 
 ## Bench times at tt (run T1)
 
