@@ -4,8 +4,9 @@ Runs the two block decks of benches/blocks/ with signoff's header and cells in
 place of their own setup block:
   dacref_tb.sp  the reference alone and with dac5 at code 16: operating point,
                 rail sweep 3.0..3.6 V, a current step into its node e
-  dacref_su.sp  dacref with dac5, VDDH ramped from 0 in 1 us, against the
-                operating point (the live current)
+  dacref_su.sp  dacref with dac5, VDDH ramped from 0 in 1 us; its final
+                current against the operating point of dacref_lg.sp (the live
+                current), as startup_err_pct
   dacref_lg.sp  the QC-MF loop's gain and phase margin and the PTAT loop's gain,
                 on a copy of dacref's subcircuit with its loops opened at ports
                 (made here from $SIGNOFF_NETLIST as blocks.mk makes it from
@@ -79,10 +80,11 @@ def body():
     tb = run_deck("dacref_tb", deck("dacref_tb.sp"))
     runner.need(tb, "iref_ua", "i_dac16_ma", "rail_pct", "overshoot_pct", where="dacref_tb")
     su = run_deck("dacref_su", deck("dacref_su.sp"))
-    runner.need(su, "startup_us", "startup_err_pct", "t_on_us", where="dacref_su")
+    runner.need(su, "startup_us", "t_on_us", "i_final_ma", where="dacref_su")
     netlist = Path(runner.env("SIGNOFF_NETLIST")).read_text()
     lg = run_deck("dacref_lg", deck("dacref_lg.sp", opened_loops(netlist)))
-    runner.need(lg, "pm_deg", "ptat_lg_max", where="dacref_lg")
+    runner.need(lg, "pm_deg", "ptat_lg_max", "i_live_ma", where="dacref_lg")
+    su["startup_err_pct"] = abs(su["i_final_ma"] - lg["i_live_ma"]) / lg["i_live_ma"] * 100
     out = dict(tb)
     out.update(su)
     out.update(lg)

@@ -52,8 +52,8 @@ DAC5_FIGS := i_code16_ma i_code0_ma i_code31_ma step_min_pct step_max_pct dnl_ma
 CMP_FIGS := cmp_ok cmp_cm_ok t_resolve_ns t_resolve_max_ns i_idle_na i_avg_ua
 
 DACREF_FIGS := iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct overshoot_pct
-DACREF_SU_FIGS := startup_us t_on_us startup_err_pct i_live_ma
-DACREF_LG_FIGS := pm_deg fc_mhz t0_db ptat_lg_max
+DACREF_SU_FIGS := startup_us t_on_us i_final_ma
+DACREF_LG_FIGS := pm_deg fc_mhz t0_db ptat_lg_max i_live_ma
 
 .PHONY: blocks lshv-corners dac5-corners comparator-corners dacref-corners blk-prep
 
@@ -107,9 +107,10 @@ blocks: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build/netlist
 	! grep -q FAIL $$out
 
 # dacref: the four project corners (HBT corner with the resistors') at 3.0, 3.3
-# and 3.6 V; the loop gains at both rail ends. The loop-gain deck takes a copy
+# and 3.6 V, each with its loop gains and start-up. The loop-gain deck takes a copy
 # of dacref's netlist with its two loops opened at ports (see dacref_lg.sp).
-# Checks: rail_pct <= 2, startup_err_pct <= 1, pm_deg >= 45, ptat_lg_max < 1.
+# Checks: rail_pct <= 2, pm_deg >= 45, ptat_lg_max < 1, and startup_err_pct <= 1:
+# dacref_su's final current against dacref_lg's operating point (i_live_ma).
 DACREF_CORNERS := tt:mos_tt:27:1.2:res_typ:cap_typ ss_hot:mos_ss:85:1.08:res_wcs:cap_wcs \
   ss_cold:mos_ss:-40:1.08:res_wcs:cap_wcs ff_cold:mos_ff:-40:1.32:res_bcs:cap_bcs
 
@@ -128,16 +129,17 @@ dacref-corners: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build
 	    rp=$$(echo "$$l" | sed -n 's/.* rail_pct=\([-+0-9.eE]*\).*/\1/p'); \
 	    case "$$l" in *PASS) awk "BEGIN{exit !($$rp <= 2)}" || l="$${l% PASS} FAIL ( rail_pct > 2; )";; esac; \
 	    echo "$$l" | tee -a $$out; \
-	    l=$$(blk_run benches/blocks/dacref_su.sp dacref_su_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_SU_FIGS)" ""); \
-	    se=$$(echo "$$l" | sed -n 's/.* startup_err_pct=\([-+0-9.eE]*\).*/\1/p'); \
-	    case "$$l" in *PASS) awk "BEGIN{exit !($$se <= 1)}" || l="$${l% PASS} FAIL ( startup_err_pct > 1; )";; esac; \
-	    echo "$$l" | tee -a $$out; \
-	  done; \
-	  for vh in 3.0 3.6; do \
 	    l=$$(blk_run benches/blocks/dacref_lg.sp dacref_lg_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_LG_FIGS)" ""); \
 	    pm=$$(echo "$$l" | sed -n 's/.* pm_deg=\([-+0-9.eE]*\).*/\1/p'); \
 	    lp=$$(echo "$$l" | sed -n 's/.* ptat_lg_max=\([-+0-9.eE]*\).*/\1/p'); \
+	    il=$$(echo "$$l" | sed -n 's/.* i_live_ma=\([-+0-9.eE]*\).*/\1/p'); \
 	    case "$$l" in *PASS) awk "BEGIN{exit !($$pm >= 45 && $$lp < 1)}" || l="$${l% PASS} FAIL ( pm_deg < 45 or ptat_lg_max >= 1; )";; esac; \
+	    echo "$$l" | tee -a $$out; \
+	    l=$$(blk_run benches/blocks/dacref_su.sp dacref_su_$${n}_vh$$vh $$m $$t $$v $$vh $$r $$cp "$(DACREF_SU_FIGS)" ""); \
+	    fi=$$(echo "$$l" | sed -n 's/.* i_final_ma=\([-+0-9.eE]*\).*/\1/p'); \
+	    se=$$(awk "BEGIN{d = ($$fi) - ($$il); if (d < 0) d = -d; print 100 * d / ($$il)}" 2>/dev/null); \
+	    case "$$l" in *PASS) l="$${l% PASS} startup_err_pct=$$se PASS";; *) l="$$l startup_err_pct=$$se";; esac; \
+	    case "$$l" in *PASS) awk "BEGIN{exit !($$se <= 1)}" || l="$${l% PASS} FAIL ( startup_err_pct > 1; )";; esac; \
 	    echo "$$l" | tee -a $$out; \
 	  done; \
 	done; \

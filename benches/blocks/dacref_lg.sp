@@ -11,7 +11,9 @@ DEVRA dacref loop gains: the QC-MF loop (phase margin) and the PTAT core loop
 * Prints: pm_deg (QC-MF loop, T = -v(e)/v(eb): 180 + phase at |T| = 1),
 * fc_mhz (its crossover), t0_db (its gain at 1 kHz),
 * ptat_lg_max (largest |v(g)/v(gb)| of the positive PTAT loop from 1 kHz to
-* 10 GHz: below 1, it cannot oscillate), dacref inside dac5's vg at code 16.
+* 10 GHz: below 1, it cannot oscillate), i_live_ma (dac5's code-16 current at
+* the operating point: the live current that dacref_su.sp's start-up must
+* reach), dacref inside dac5's vg at code 16.
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
 .temp 27
@@ -38,6 +40,9 @@ Vinj2 gb g DC 0 AC 0
 
 .control
 set num_threads=1
+op
+let i_live_ma = 1e3 * i(vout)
+print i_live_ma
 ac dec 40 1k 10g
 let t1 = -v(e) / v(eb)
 let mag = abs(t1)

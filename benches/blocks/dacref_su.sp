@@ -2,13 +2,14 @@ DEVRA dacref start-up: VDDH from 0 to full in 1 us, dacref with dac5 at code 16
 * Run by `make dacref-corners` (a copy with the corner written in, in build/blocks/)
 * or by benches/dacref.py under signoff, which drops the setup block below.
 * The transient starts from zero with no operating point (uic): an unpowered
-* dacref at an operating point needed source stepping. The rail's DC value is
-* {vddh}, so the operating point taken after the transient is the live state
-* that the start-up must reach.
+* dacref at an operating point needed source stepping, and an operating point
+* taken here after the transient once came out wrong (docs/design-notes.md).
+* The live current it must reach is the operating point of the same circuit in
+* benches/blocks/dacref_lg.sp (i_live_ma there); benches/dacref.py and
+* `make dacref-corners` compare the two (startup_err_pct).
 * Prints: startup_us (after the ramp's end at 1.5 us, until dac5's current stays
-* within 1 % of its final value, read 5.0 .. 5.9 us), startup_err_pct (that
-* final value against the operating point), i_live_ma (the operating point),
-* t_on_us (the same settling time counted from the ramp's start at 0.5 us).
+* within 1 % of its final value), i_final_ma (that final value, read 5.0 ..
+* 5.9 us), t_on_us (the settling time counted from the ramp's start at 0.5 us).
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
 .temp 27
@@ -26,7 +27,7 @@ DEVRA dacref start-up: VDDH from 0 to full in 1 us, dacref with dac5 at code 16
 Vdd vdd 0 {vdd}
 Vc4 code4 0 {vdd}
 Vc0 c0 0 0
-Vddr vddr 0 DC {vddh} PWL(0 0 0.5u 0 1.5u {vddh})
+Vddr vddr 0 PWL(0 0 0.5u 0 1.5u {vddh})
 Vout iout 0 1.0
 XD vddr vdd 0 code4 c0 c0 c0 c0 c0 iout vg dac5
 XR vddr vg 0 dacref
@@ -43,15 +44,8 @@ let startup_us = 1e6 * (tlast - 1.5u)
 if startup_us < 0
   let startup_us = 0
 end
-set ifin = "$&ifin"
-set su = "$&startup_us"
 let t_on_us = 1e6 * (tlast - 0.5u)
-set ton = "$&t_on_us"
-op
-let i_live_ma = 1e3 * i(vout)
-let startup_err_pct = 100 * abs($ifin - i(vout)) / i(vout)
-echo "startup_us = $su"
-echo "t_on_us = $ton"
-print startup_err_pct i_live_ma
+let i_final_ma = 1e3 * ifin
+print startup_us t_on_us i_final_ma
 .endc
 .end
