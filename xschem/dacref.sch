@@ -804,8 +804,8 @@ C {devices/lab_pin.sym} -280 2280 0 0 {name=l256 sig_type=std_logic lab=vss}
 T {MS2: sg13_hv_nmos 4/1 um on d: once the PTAT mirror runs it sinks far more than MS1
 gives, and holds s near 0 (9 mV at tt).} -260 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2280 0 0 {name=MS3
-l=1u
-w=1u
+l=8u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -815,5 +815,7 @@ C {devices/lab_pin.sym} 120 2250 0 0 {name=l257 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 80 2280 0 1 {name=l258 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 120 2310 0 0 {name=l259 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2280 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {MS3: sg13_hv_nmos 1/1 um: while d is low (no current), s is high and MS3 pulls the
-mirror gate g down, which starts the core; then it is off (Vgs = V(s)).} 140 2220 0 0 0.2 0.2 {}
+T {MS3: sg13_hv_nmos 0.5/8 um: while d is low (no current), s is high and MS3 pulls the
+mirror gate g down, which starts the core; then it is off (Vgs = V(s)). Weak on purpose:
+with 1/1 um the whole circuit's operating point failed at several corners and samples
+(Newton through the start-up's gain); 0.5/8 um still starts the core in 0.65..0.97 us.} 140 2220 0 0 0.2 0.2 {}
