@@ -4,7 +4,6 @@ DEVRA live operating point at a given code, bias view, rails up (run by benches/
 * start-up transient must reach (second review, case 2). No logic here: one
 * d_cosim image serves one analysis only.
 .include ../spice/lines_bias.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 
 .param c4=1

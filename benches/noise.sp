@@ -3,7 +3,6 @@ DEVRA noise figure at a given code, RF view (run by benches/noise.py after the t
 * is the output noise referred to vin, the source resistor's own noise included;
 * benches/noise.py turns it into NF at 10 GHz (T0 = 290 K).
 .include ../spice/lines_rf.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 
 .param c4=1

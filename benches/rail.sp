@@ -10,7 +10,6 @@ DEVRA bias rail: the cells' current at code 16 from VDDH 3.0 to 3.6 V (R12), bia
 * i_33_ma, i_36_ma (that current at each rail). {vddh} of the corner is not used:
 * the row is over the rail's whole range at every corner.
 .include ../spice/lines_bias.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 
 vcc  vcc  0 {vdd}

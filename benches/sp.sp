@@ -5,7 +5,6 @@ DEVRA S-parameters at a given code, RF view (run by benches/sp.py after the trim
 * 0.1 GHz steps. Writes sp.dat (frequency, then S11 S21 S12 S22 as real,
 * imaginary pairs); benches/sp.py turns it into devra.s2p (Touchstone).
 .include ../spice/lines_rf.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 
 .param c4=1

@@ -13,7 +13,6 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 * DAC switch inputs); benches/startup.py judges it against the live current of
 * the same code (benches/live_op.sp).
 .include ../spice/lines_bias.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
@@ -25,6 +24,8 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 .param f2=0
 .param f1=0
 .param f0=0
+* run to 5 us (7.5 us with VDDH first): the last rail is up 3.5 us before the end
+.csparam tstop={5u+vf*2.5u}
 
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})
 * the core rail: a source behind a switch that closes at 0 (vf = 0) or 3 us (vf = 1)
@@ -53,14 +54,14 @@ set num_threads=1
 shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
 save v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
-+ v(xdut.xan.xcore.xdac.sw4) v(xdut.xan.xcore.xdac.sw3) v(xdut.xan.xcore.xdac.sw2)
-+ v(xdut.xan.xcore.xdac.sw1) v(xdut.xan.xcore.xdac.sw0) v(xdut.xan.xcore.xdac.swh)
-tran 2n 14u 0 10n
++ v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
++ v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
+tran 2n $&tstop 0 10n
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat icells v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
-+ v(xdut.xan.xcore.xdac.sw4) v(xdut.xan.xcore.xdac.sw3) v(xdut.xan.xcore.xdac.sw2)
-+ v(xdut.xan.xcore.xdac.sw1) v(xdut.xan.xcore.xdac.sw0) v(xdut.xan.xcore.xdac.swh)
++ v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
++ v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
 .endc
 .end

@@ -15,12 +15,11 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 *         search, R13) vc_min_v vcb_min_v switch_faults trim_done_us
 * The cell current is the sum of the four collector ammeters in devra_analog.
 .include ../spice/lines_bias.sp
-.include ../spice/core.sp
 .include ../spice/devra_analog.sp
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
 
-.param tstop=9u
+.param tstop=7u
 .csparam tstop={tstop}
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
@@ -58,8 +57,8 @@ save v(vcc) v(vddh) v(iref) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.c1x) v(xdut.xan.c2x) v(xdut.xan.c3x) v(xdut.xan.c4x)
 + v(xdut.xan.b1) v(xdut.xan.b2) v(xdut.xan.b3) v(xdut.xan.b4)
-+ v(xdut.xan.xcore.xdac.sw4) v(xdut.xan.xcore.xdac.sw3) v(xdut.xan.xcore.xdac.sw2)
-+ v(xdut.xan.xcore.xdac.sw1) v(xdut.xan.xcore.xdac.sw0) v(xdut.xan.xcore.xdac.swh)
++ v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
++ v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
 tran 2n $&tstop 0 10n
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 let ptot = -(i(vcc)*v(vcc) + i(vddh)*v(vddh))
@@ -123,12 +122,12 @@ while k le 7
   meas tran q1 find v(code1) at=$&ts
   meas tran q0 find v(code0) at=$&ts
   meas tran qh find v(xdut.half) at=$&ts
-  meas tran s4 find v(xdut.xan.xcore.xdac.sw4) at=$&ts
-  meas tran s3 find v(xdut.xan.xcore.xdac.sw3) at=$&ts
-  meas tran s2 find v(xdut.xan.xcore.xdac.sw2) at=$&ts
-  meas tran s1 find v(xdut.xan.xcore.xdac.sw1) at=$&ts
-  meas tran s0 find v(xdut.xan.xcore.xdac.sw0) at=$&ts
-  meas tran sh find v(xdut.xan.xcore.xdac.swh) at=$&ts
+  meas tran s4 find v(xdut.xan.xcore.xdac_sw4) at=$&ts
+  meas tran s3 find v(xdut.xan.xcore.xdac_sw3) at=$&ts
+  meas tran s2 find v(xdut.xan.xcore.xdac_sw2) at=$&ts
+  meas tran s1 find v(xdut.xan.xcore.xdac_sw1) at=$&ts
+  meas tran s0 find v(xdut.xan.xcore.xdac_sw0) at=$&ts
+  meas tran sh find v(xdut.xan.xcore.xdac_swh) at=$&ts
   let hh = vddhc/2
   let nbad = nbad + ((q4 gt vh) eq (s4 gt hh)) + ((q3 gt vh) eq (s3 gt hh))
   let nbad = nbad + ((q2 gt vh) eq (s2 gt hh)) + ((q1 gt vh) eq (s1 gt hh))

@@ -807,13 +807,13 @@ m3v $XME [expr {$YM0-1.0}] [dict get $CH e] 0.26 e;    V via3 $XME [dict get $CH
 VS 1 2 [lindex $mr 2] $YM1
 m3v [lindex $mr 2] $YM1 [dict get $CH vss] 0.26 vss;  V via3 [lindex $mr 2] [dict get $CH vss]
 
-# MF (40/1 um, ng 4), MC (3/1), MS2 (4/1), MS3 (1/1): one ring each (thick
+# MF (40/1 um, ng 4), MC (3/1), MS2 (4/1), MS3 (0.5/8): one ring each (thick
 # oxide of one height in a ring), over the mirror; each ring tied up to vss
 set YMS 30.0
 set MFC  [dev sg13_hv_nmos w 10 l 1 nf 4 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
 set MCC  [dev sg13_hv_nmos w 3 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MS2C [dev sg13_hv_nmos w 4 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set MS3C [dev sg13_hv_nmos w 1 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MS3C [dev sg13_hv_nmos w 0.5 l 8 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 proc nring {c x y} {
     set r [ringround $c $x $y hvpsc hvpsd]
     VS 1 2 [lindex $r 0] $y
@@ -846,12 +846,16 @@ set r [nring $MS2C $x $YMS]
 R m1 [expr {$x+0.61}] [lindex $r 1] [expr {$x+0.77}] $YMS
 tochan1 [expr {$x-0.69}] [expr {$YMS-1.0}] s
 gatechan $x [expr {$YMS + [lindex [lab $MS2C G] 1]}] d
-# MS3: drain g, gate s, source vss
-set x [expr {$XE + 29.5}]
+# MS3: drain g, gate s, source vss; its diffusions sit L/2 + 0.19 um either
+# side of the gate's centre
+set x [expr {$XE + 33.0}]
 place $MS3C dms3 $x $YMS
 set r [nring $MS3C $x $YMS]
-R m1 [expr {$x+0.61}] [lindex $r 1] [expr {$x+0.77}] $YMS
-tochan1 [expr {$x-0.69}] $YMS g
+R m1 [expr {$x+4.11}] [lindex $r 1] [expr {$x+4.27}] $YMS
+# at W = 0.5 um the gate's contact row lies 0.2 um above the diffusion: the
+# drain's via stack steps 0.7 um down on its own Metal1
+R m1 [expr {$x-4.32}] [expr {$YMS-0.9}] [expr {$x-4.06}] $YMS
+tochan1 [expr {$x-4.19}] [expr {$YMS-0.7}] g
 gatechan $x [expr {$YMS + [lindex [lab $MS3C G] 1]}] s
 
 # R2 (e to vss), R1 (e2 to vss), RD (iref to mfd): rppd 2 um wide, upright, in
