@@ -18,11 +18,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 # ngspice's words for a run that did not do its job. A "singular matrix"
-# warning alone is not one: ngspice then steps gmin, and a failed stepping
-# prints one of these.
+# warning alone is not one: ngspice then steps gmin. A failed dynamic or true
+# gmin stepping is not one either when ngspice goes on and completes the next
+# stepping (a self-biased reference in the circuit often needs it); a failed
+# source stepping, ngspice's last, is.
 ERRORS = re.compile(r"^(Error|ERROR)|\berror:|Fatal error|simulation\(s\) aborted|"
                     r"could not find|no such vector|timestep too small|iteration limit|"
-                    r"stepping failed|no convergence|Unable to open|mismatched XSPICE",
+                    r"source stepping failed|no convergence|Unable to open|mismatched XSPICE",
                     re.IGNORECASE)
 
 

@@ -261,6 +261,31 @@ bounds a start-up's pull on vg), rshunt = 1e10 stays in [spice] (0.36 nA at
 Still exposed: the sp and noise benches take their operating point at a code
 with VDDH up (R6); they were not rerun here.
 
+### The mismatch budget, measured by block (R20, R25)
+Run D6 (`make sigma`: benches/sigma.py, ss_cold, VDDH 3.0 V, code 16, the
+whole analog top's operating point, 24 seeds, mismatch on for one block at a
+time by the kit's mm_ok): all blocks 4.50 % sigma of the cells' current (8.64
+to 10.29 mA); replica 3.96 %, gain cells 1.87 %, dacref 1.03 %, dac5 0.30 %,
+lshv, sense, comparator 0.00 %. The squares add up (4.51 %). dacref's 1.03 %
+is the pair of 4 : 32 units (2.7 % on the PTAT part, 45 % of I_ref); one pair of
+single devices would have been 2.7 % (R25).
+Need, with three sigma (13.5 %) round the nominal untrimmed current of each
+corner and rail (run D4): tt 8.6..18.7, ss_hot 12.9..24.4, ss_cold 13.4..25.0,
+ff_cold 5.1..14.1: inside codes 2..29 everywhere, 4 codes from the top at
+ss_cold, 3 from the bottom at ff_cold. The replica's four HBTs are now the
+largest term.
+
+### A strong start-up device stalled the whole circuit's operating point
+Seen: after the merge with main, the start-up bench's live operating points
+(codes 0, 16, 31 with VDDH up) and the trim's reset state failed gmin and
+source stepping at several corners with MS3 at 1/1 um; with MS3 at 0.5/8 um
+every one of the formerly failing decks converged with no failed stepping at
+all (runs D3, D7).
+Cause: the start-up inverter (MS1, MS2) and MS3 on the mirror gate make a
+high-gain switch inside a positive loop: Newton's steps jump across it.
+Fix: MS3 0.5/8 um; it still starts the core in 0.65..0.97 us from the ramp's
+start at every corner and rail (`make dacref-corners`, run D6).
+
 ### A pull-down on the level shifter's out set the wrong state (R26)
 Seen: MK as a 0.5/30 um sg13_hv NMOS from out to vss with its gate on vddh:
 5.0 uA at tt, the high level of out fell to 3.13 V (lshv_ok = 0), and with
