@@ -286,6 +286,17 @@ high-gain switch inside a positive loop: Newton's steps jump across it.
 Fix: MS3 0.5/8 um; it still starts the core in 0.65..0.97 us from the ramp's
 start at every corner and rail (`make dacref-corners`, run D6).
 
+### The start-up bench's VDDH-first case does not finish
+Seen: `signoff sim signoff/devra.toml startup` (bench from main, with the
+VDDH-first case, VCC an unpowered rail): the idle, fused-0 and fused-31
+transients finish in about 30 s each at tt, the VDDH-first transient runs past
+the bench's 10 minutes at every corner, so startup_settle and startup_idle
+give no value (run D7). By hand it stays unfinished after 150 to 240 s with
+dacref and MK, without MK, and with main's RREF stand-in for dacref.
+Cause: not found. It does not come from dacref or MK alone (the stand-in
+run is as slow).
+Fix: none yet; open.
+
 ### A pull-down on the level shifter's out set the wrong state (R26)
 Seen: MK as a 0.5/30 um sg13_hv NMOS from out to vss with its gate on vddh:
 5.0 uA at tt, the high level of out fell to 3.13 V (lshv_ok = 0), and with

@@ -42,7 +42,7 @@ build/ are not committed (they are remade by the command given).
 | D4 | 2026-12-22 00:00 to 00:08 | 2c65637 (main merged) | `signoff sim signoff/devra.toml trim --corner X`, X = tt, ss_hot, ss_cold, ff_cold, one after another; table by build/runs/extract.sh | bias_trim and bias_trim_mismatch met at every corner: worst 1.04 % (ff_cold sample 6); codes tt 12..15, ss_hot 17..21, ss_cold 17..21, ff_cold 8..11; power 26.1 mW at tt; sense_rise met |
 | D5 | 2026-12-22 00:00 | 2c65637 | `signoff sim signoff/devra.toml rail`; `signoff sim signoff/devra.toml dacref` (on e01bb39, dacref unchanged by the merge) | bias_rail 0.418 to 0.427 %; dacref_rail 0.423 to 0.451 %; pm_deg 89.3; ptat_lg_max 0.424; startup_err_pct <= 0.00015 %; I_ref 279.7 / 261.7 / 246.3 / 299.2 uA at tt / ss_hot / ss_cold / ff_cold; 86.5 uA from vddh at tt |
 | D6 | 2026-12-22 00:08 to 00:20 | e24e9ed..c0 (MS3 1/1 um; dacref's normal operation as now) | `make sigma`; `make dacref-corners` (rerun on the MS3 0.5/8 um commit) | sigma of the cells' current 4.50 % (all), replica 3.96, gain cells 1.87, dacref 1.03, dac5 0.30, lshv, sense, comparator 0.00 %; dacref-corners 36 of 36 runs pass: rail_pct 0.42..0.45 %, iref_rail_pct 0.04..0.07 %, pm_deg 89.3..89.4, ptat_lg_max 0.42, start-up 0.65..0.97 us from the ramp's start, final current on the operating point |
-| D7 | 2026-12-22 00:25 to 00:45 | MS3 0.5/8 um | the failing operating-point decks of run D3 with MS3 0.5/8 um (build/scratch/vtest.py); `signoff sim signoff/devra.toml startup` (all corners, then tt) | every deck converges with no failed stepping; startup: the idle, fused-0 and fused-31 transients finish (about 30 s each at tt), the VDDH-first case with VCC unpowered does not finish in 10 minutes: startup_settle and startup_idle not measured |
+| D7 | 2026-12-22 00:25 to 00:45 | MS3 0.5/8 um | the failing operating-point decks of run D3 with MS3 0.5/8 um (build/scratch/vtest.py); `signoff sim signoff/devra.toml startup` (all corners, then tt) | every deck converges with no failed stepping; startup: the idle, fused-0 and fused-31 transients finish (about 30 s each at tt), the VDDH-first case with VCC unpowered does not finish in 10 minutes: startup_settle and startup_idle not measured. Its deck by hand with a 150 to 240 s limit: unfinished with dacref and MK, with dacref without MK, and with the RREF stand-in of main in place of dacref (build/scratch/vf/a, b, c) |
 
 ## Bench times at tt (run T1)
 
