@@ -1,6 +1,11 @@
 * DEVRA synth/cellcaps.sp: small-signal capacitances of one gain cell at tt
 * (27 C), for `make synth`. Run in build/synth (beside a copy of the kit's
-* .spiceinit); reads ../netlist/gaincell.spice, writes cellcaps.txt.
+* .spiceinit); reads cell.spice, written there by synth/synth.mk: the subckt
+* tapcell (b c vss), the first tap of the extracted core (Magic's capacitance
+* extraction of layout/core.tcl, `signoff extract signoff/core.toml core`)
+* with the other taps, the replica and the DAC unpowered, so C_be and C_ce
+* hold the cell's drawn wiring up to the core's b1 and c1 pins (R9, R14, R23);
+* writes cellcaps.txt.
 *
 * Two copies of the cell, each biased at Ic = 2.5 mA and Vce = 1.19 V (VCC
 * 1.2 V less about 10 mV of header and choke drop) by a DC servo:
@@ -22,7 +27,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../netlist/gaincell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.include cell.spice
 .temp 27
 .param ic0=2.5m vce0=1.19
 
@@ -34,7 +40,7 @@ RsrvA xA 0 1e6
 CsrvA xA 0 1
 EbA   bdA 0 xA 0 1
 VacA  bA bdA dc 0 ac 1
-XA    bA cA 0 gaincell
+XA    bA cA 0 tapcell
 
 * ---- cell B: Y22 with the base AC-shorted
 VccB  cdB 0 dc {vce0} ac 1
@@ -44,7 +50,7 @@ RsrvB xB 0 1e6
 CsrvB xB 0 1
 EbB   bdB 0 xB 0 1
 VbB   bdB bB dc 0
-XB    bB cB 0 gaincell
+XB    bB cB 0 tapcell
 
 .control
 set num_threads=1

@@ -20,9 +20,25 @@ SYNTH_VIEWS := $(SYNTH_DIR)/lines_rf.sp $(SYNTH_DIR)/lines_bias.sp
 
 .PHONY: synth synth-views synth-check synth-test
 
-# Small-signal bench of one gain cell at tt: C_be and C_ce (key = value).
+# Small-signal bench of one gain cell of the extracted core at tt: C_be, C_ce,
+# C_bc and gm (key = value).
 # A failed bench leaves no cellcaps.txt behind.
-$(SYNTH_DIR)/cellcaps.txt: synth/cellcaps.sp build/netlist/gaincell.spice
+# The cell as drawn: the extracted core's first tap (b1, c1) as the subckt
+# tapcell; the other taps' bases and collectors on vss (off, AC-grounded),
+# vbias open, the bias rails and logic at 0 V.
+build/extracted/core.spice: build/layout/core.gds build/netlist/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+	@test -s $@
+
+$(SYNTH_DIR)/cell.spice: build/extracted/core.spice
+	@mkdir -p $(@D)
+	{ echo "* written by synth/synth.mk from build/extracted/core.spice: do not edit"; \
+	  echo ".include ../extracted/core.spice"; \
+	  echo ".subckt tapcell b c vss"; \
+	  echo "xcore b vss vss vss c vss vss vss vbias vss vss vss vss vss vss vss vss vss core"; \
+	  echo ".ends tapcell"; } > $@
+
+$(SYNTH_DIR)/cellcaps.txt: synth/cellcaps.sp $(SYNTH_DIR)/cell.spice
 	@mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
 	rm -f $@
