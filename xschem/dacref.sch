@@ -747,8 +747,8 @@ m=1
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l243 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l244 sig_type=std_logic lab=mfd}
 T {RD: rppd 2 x 7.7 um, about 1 kohm, between iref and MF's drain: it bounds what MF can pull out of vg
-(dac5's gate) while the circuit's operating point is being solved; without it the whole circuit's
-operating point failed at ss_hot (docs/design-notes.md). It drops 0.28 V: MF keeps 0.24 V above its
+(dac5's gate) while the circuit's operating point is being solved; one of the operating-point
+fixes (docs/design-notes.md), kept as a bound on vg at start-up. It drops 0.28 V: MF keeps 0.24 V above its
 saturation voltage at ss_cold, 3.0 V. MF's loop holds its current whatever RD's value.} 340 1760 0 0 0.2 0.2 {}
 T {MF: sg13_hv_nmos 40/1 um ng=4, 280 uA; the only device whose drain (through RD) sees vg (1.8..2.5 V).
 Wide for a low Vgs: c stays 1.0 V below vddh at ss_cold, 3.0 V (MP3 in saturation).} 340 1940 0 0 0.2 0.2 {}
