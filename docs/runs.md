@@ -39,7 +39,7 @@ build/ are not committed (they are remade by the command given).
 | D1 | 2026-12-21 22:50 to 23:10 | before eb1c23f | scratch decks (not kept), build/scratch/: the whole analog top at code 16 with an ideal 253.34 uA into vg; dacref variants with dac5 at code 16 (4 corners x 3.0/3.3/3.6 V); 24 seeds at ss_cold, 3.0 V with the mismatch libraries | cells 9.84 / 9.25 / 9.68 / 10.34 mA at tt / ss_hot / ss_cold / ff_cold with the ideal sink (0.37 % over the rail); PTAT part 2.1 % over the rail with QB's collectors on the PMOS diode, 2.1 % with 8 um PMOS, 0.05 % with MC; PTAT sigma 8.1 % with m = 4 / 32, 2.7 % with unit instances, I_ref sigma 0.98 %; QC-MF loop phase margin 89 deg with CC 1 pF |
 | D2 | 2026-12-21 22:53 and 22:55 | d016ea4 | benches/blocks/lshv_tb.sp by hand with MK as an NMOS pull-down (0.5/30 um, gate on vddh); then `make lshv-corners` with MK as the PMOS pull-up | NMOS: lshv_ok 0 (out high 3.133 V), vccoff_ok 0 (out 3.11 V), 4.97 uA; PMOS: 16 of 16 runs pass, vccoff_ok 1 in every run, worst ratio_np 3.03 (mos_sf, -40 C, 1.08 / 3.6 V), keeper 3.0 to 6.9 uA |
 | D3 | 2026-12-21 22:47 to 23:25 | eb1c23f to 6b039fd | `signoff sim signoff/devra.toml trim --corner X`, then the failing runs' own decks (operating point only) by hand with one change each | self-heating on in dacref: 3 of 8 tt samples without an operating point; selft = 0: ss_cold nominal and ss_hot samples still fail; rshunt 1e12 / 1e10 cure some, not all; an ideal sink for dacref, or nodesets at each case's solution, converge; VDDH ramped from 0 under reset: every run converges |
-| D4 | 2026-12-22 00:00 to 00:08 | 2c65637 (main merged) | `signoff sim signoff/devra.toml trim --corner X`, X = tt, ss_hot, ss_cold, ff_cold, one after another; table by build/runs/extract.sh | bias_trim and bias_trim_mismatch met at every corner: worst 1.04 % (ff_cold sample 6); codes tt 12..15, ss_hot 17..21, ss_cold 17..21, ff_cold 8..11; power 26.1 mW at tt; sense_rise met. Rerun 00:48 to 01:00 on 2bc8073 (MS3 0.5/8 um, runner change): every code and error the same |
+| D4 | 2026-12-22 00:00 to 00:08 | 2c65637 (main merged) | `signoff sim signoff/devra.toml trim --corner X`, X = tt, ss_hot, ss_cold, ff_cold, one after another; table by build/runs/extract.sh | bias_trim and bias_trim_mismatch met at every corner: worst 1.04 % (ff_cold sample 6); codes tt 12..15, ss_hot 17..21, ss_cold 17..21, ff_cold 8..11; power 26.1 mW at tt; sense_rise met. Rerun 00:48 to 01:00 on 2bc8073 (MS3 0.5/8 um, runner change): every code and trimmed error the same, untrimmed currents within 0.04 % |
 | D5 | 2026-12-22 00:00 | 2c65637 | `signoff sim signoff/devra.toml rail`; `signoff sim signoff/devra.toml dacref` (on e01bb39, dacref unchanged by the merge) | bias_rail 0.418 to 0.427 %; dacref_rail 0.423 to 0.451 %; pm_deg 89.3; ptat_lg_max 0.424; startup_err_pct <= 0.00015 %; I_ref 279.7 / 261.7 / 246.3 / 299.2 uA at tt / ss_hot / ss_cold / ff_cold; 86.5 uA from vddh at tt |
 | D6 | 2026-12-22 00:08 to 00:20 | e24e9ed..c0 (MS3 1/1 um; dacref's normal operation as now) | `make sigma`; `make dacref-corners` (rerun on the MS3 0.5/8 um commit) | sigma of the cells' current 4.50 % (all), replica 3.96, gain cells 1.87, dacref 1.03, dac5 0.30, lshv, sense, comparator 0.00 %; dacref-corners 36 of 36 runs pass: rail_pct 0.42..0.45 %, iref_rail_pct 0.04..0.07 %, pm_deg 89.3..89.4, ptat_lg_max 0.42, start-up 0.65..0.97 us from the ramp's start, final current on the operating point |
 | D7 | 2026-12-22 00:25 to 00:45 | MS3 0.5/8 um | the failing operating-point decks of run D3 with MS3 0.5/8 um (build/scratch/vtest.py); `signoff sim signoff/devra.toml startup` (all corners, then tt) | every deck converges with no failed stepping; startup: the idle, fused-0 and fused-31 transients finish (about 30 s each at tt), the VDDH-first case with VCC unpowered does not finish in 10 minutes: startup_settle and startup_idle not measured. Its deck by hand with a 150 to 240 s limit: unfinished with dacref and MK, with dacref without MK, and with the RREF stand-in of main in place of dacref (build/scratch/vf/a, b, c) |
