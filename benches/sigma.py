@@ -52,6 +52,12 @@ def netlist(workdir, on):
         if b not in on:
             text = "\n".join(l + " mm_ok=0" if DEVICE.match(l) else l for l in text.splitlines())
         out.append(text)
+    # the core's own level (xschem/core.sch), without its children's copies
+    core = (ROOT / "build" / "netlist" / "core.spice").read_text()
+    m = re.search(r"^\.subckt core .*?^\.ends\s*$", core, flags=re.S | re.M)
+    if not m:
+        raise RuntimeError("build/netlist/core.spice has no .subckt core")
+    out.append(m.group(0))
     path = workdir / ("cells_" + "_".join(sorted(on)) + ".spice")
     path.write_text("\n".join(out) + "\n")
     return path
