@@ -325,7 +325,7 @@ R10 set pass with the dump state without VCC (run D2).
   xschem's make_sym.awk (benches/blocks/blocks.mk), and a dac5 netlist without
   its six lshv would show in the trim bench's switch check.
 
-## Issues 10 and 11: the drawn core (layout/core.tcl)
+## The drawn core (layout/core.tcl; issue 6, items 10 and 11)
 
 ### Magic's rppd was no device to LVS
 Seen: `signoff extract signoff/core.toml core`: "the resistor at (385,20) has
@@ -435,3 +435,69 @@ the replica-off points, and also after only a 1 Tohm pull resistor was added.
 Cause: self-heating from a poor start (known trap); the run is near the edge.
 Fix: both normal operating points first, the replica-off ones last; the
 pull resistor 1 Gohm while open (1 nA at most, 4e-7 of iout).
+
+## Issue 6: the lead's integration notes
+
+Run names (X1, I1, ...) are in docs/runs.md.
+
+### The cells-to-replica spread came from one HBT instance per cell (R20)
+Seen: the kit draws the npn13G2 area once per instance (agauss 10 % sigma,
+whatever Nx). With the first cut's cells of one Nx = 4 each, the HBTs alone
+gave 3.93 % sigma of the four cells' current at ss_cold (24 seeds, an ideal
+2.5 mA into the replica, operating point; run X1).
+Fix: each cell as four npn13G2 Nx = 1 with their own 40 ohm rsil emitter unit
+(the same emitter area, current density and RE*Ic), the replica on the same
+unit: 3.23 % in the same run. The replica's four instances now dominate (3.96
+% of the whole 4.50 % at ss_cold, run D6); more replica instances at the
+cells' density would need twice the DAC current (about 37 mW in all, over the
+35 mW limit), and at half the density the mirror ratio follows temperature by
+about 9 % from 27 to -40 C, so the replica keeps four instances, one beside
+each cell (R23), and the range budget takes the measured 4.50 % (need plus
+three sigma inside codes 5..25, run D6 and docs/runs.md).
+
+### An upper clamp that leaks at VREF (R13, R21)
+Seen: the first cut's upper clamp carried 20 uA at SENSE = VREF (0.2 % of
+IREF), and a sharper one within 0.15 V of VREF would carry more (R21).
+Fix: no upper clamp; the tester's IREF has compliance at VCC + 0.15 V, stated
+in the trim procedure and modelled in benches/trim.sp (a 5 mV knee). SENSE
+then peaks 0.14 V above VCC; the sense block draws 0.0066 uA at SENSE = VREF
+(run I1, rows sense_rise and sense_clamp).
+
+### The VDDH-first start-up stalled: the DAC's fixed cell drove the cells (R26)
+Seen: the start-up case with VCC an unpowered rail stopped advancing near the
+end of VDDH's ramp (time steps of 1e-11 s at 1.03 and 1.58 us; runs I2, D7),
+with the keeper MK in every lshv and with the first cut's resistor reference
+alike.
+Cause: dac5's fixed 23.25 LSB cell has no switch control (its iout switch's
+gate on vss): with VDDH up it feeds about 1.5 mA into the replica, and the
+cells' bases are driven while their collectors sit on the dead VCC rail,
+back-feeding it through the choke and the header: the case R26 names.
+Fix: the fixed cell is steered like the binary cells, by a seventh lshv whose
+input is VCC itself (dump while VCC is down, iout once it is up), with a dump
+switch of the iout switch's size (h_fixed; docs/core-layout.md).
+
+### The extracted core made every transient 2.3 times slower
+Seen: the trim bench at tt took 167 s a run on the extracted core against
+72 s on the schematic (runs I3, I4).
+Fix: none needed for the limit; the trim transient ends at 7 us (done at
+5.25 us, the trimmed read 1.0 to 1.5 us after it) and the start-up cases at
+5 us (7.5 us with VDDH first), not 9 and 14 us.
+
+### The dacref block rows cannot run on the extracted core
+Seen: the loop-gain rows open dacref's loops inside its subcircuit; the
+extracted core is one flat netlist, and the children of a listed core leave
+the cell list of signoff/devra.toml.
+Fix: dacref's block rows (rail at the DAC, phase margin, the PTAT loop's
+gain, its own start-up) are in a configuration of their own,
+signoff/dacref.toml, on the schematic that signoff/core.toml matches to the
+drawing by LVS; the whole circuit's rows on the extracted core carry the
+rail (bias_rail) and the start-up from VDDH = 0.
+
+### C_be and C_ce of the drawn cell
+Seen: the extracted core's first tap gives C_be 31.1 fF and C_ce 42.9 fF at
+tt, against 23.6 and 32.4 fF for the schematic cell: the drawn base wiring
+and stopper add 7.5 fF, the collector bar and its M2 riser to the c pin
+10.5 fF (make synth, run I5).
+Fix: `make synth` reads the cell from build/extracted/core.spice (the first
+tap, the other taps and the bias circuits off) and the lines were
+resynthesised (base pad 6.47 um against 8.0 um; collector sections 0.629 mm).
