@@ -277,8 +277,8 @@ netlabel idac m3 [expr {$X0-22}] [lindex $IDB 0] [expr {$X0-21}] [lindex $IDB 1]
 # dac5 beside the row (x >= XD). Bottom to top: supply rails (M2), the six
 # level shifters, the iout and vss buses (M4), the switch row, the eight
 # cell-node buses (M4), the unit array with CREF beside it, the vddh line (M4).
-# Columns, left to right: the fixed cell's switch MSF, then cells 4 3 2 1 0 h,
-# each its switch pair over its lshv.
+# Columns, left to right: the fixed cell F (MSF, MDF over XLF, R26), then
+# cells 4 3 2 1 0 h, each its switch pair over its lshv.
 set YR_VDDH {1.0 2.0}  ;  set YR_VDD {2.4 3.4}  ;  set YR_VSS {3.8 4.8}
 set YL_LOW  {inb 5.6 outb 6.3 out 7.0}          ;# lshv drain tracks (M2)
 set YL_HIGH {in 14.95 inb 15.65 out 16.35 outb 17.05 vss 17.75}  ;# lshv gate tracks (M2); vss: MK's gate
@@ -460,7 +460,7 @@ proc swone {name c nf w x yd yg {gnet ""}} {
     if {$yg == $::YB_VSS} { V via3 $xg $yg } else { V via2 $xg $yg }
     return [list [expr {$x-$h}] [expr {$x+$h}] [expr {$YSW+$sy}] $xg]
 }
-# a pair (or MSF alone) in column x0: ck is the cell node, devs a list of
+# a pair in column x0: ck is the cell node, devs a list of
 # {name nf w yd yg}; returns the column's gate line positions
 proc swpair {x0 ck devs} {
     global YSW YBUS
@@ -591,25 +591,29 @@ proc lshv {k x0 in} {
         V via2 $xj [ylow $n]; V via2 $xj [yhigh $n]
         set xj [expr {$xj + 0.8}]
     }
-    m3v [expr {$x0+0.6}] 0.0 [yhigh in]
-    V via2 [expr {$x0+0.6}] [yhigh in]
-    pin $in m3 [expr {$x0+0.4}] 0.0 [expr {$x0+0.8}] 1.0
+    if {$in eq "vdd"} {
+        # XLF (R26): the input is vdd itself, up from the vdd rail
+        m3v [expr {$x0+0.6}] [yrail vdd] [yhigh in]
+        V via2 [expr {$x0+0.6}] [yrail vdd]
+        V via2 [expr {$x0+0.6}] [yhigh in]
+    } else {
+        m3v [expr {$x0+0.6}] 0.0 [yhigh in]
+        V via2 [expr {$x0+0.6}] [yhigh in]
+        pin $in m3 [expr {$x0+0.4}] 0.0 [expr {$x0+0.8}] 1.0
+    }
     return [expr {$xj - 0.2}]
 }
 
 # --- the columns, left to right from XD + 3
 set x0 [expr {$XD + 3.0}]
 foreach col $COLS {
-    if {$col eq "F"} {
-        # MSF: 23 fingers of 4.045 um (93 um), gate on vss, drain to iout
-        lassign [swpair $x0 ckf [list [list msf 23 4.045 $YB_IOUT $YB_VSS]]] rw rg
-        set x0 [expr {$rw + 2.4}]
-        continue
-    }
-    set ck [expr {$col eq "h" ? "ckh" : "ck$col"}]
-    set nf [dict get {0 1 1 2 2 4 3 8 4 16 h 1} $col]
-    set w  [expr {$col eq "h" ? 2.0 : 4.0}]
-    set in [expr {$col eq "h" ? "half" : "code$col"}]
+    # the fixed cell (R26): MSF and MDF, 23 fingers of 4.045 um (93 um), over
+    # XLF, whose input is vdd itself (joined up from the vdd rail, no pin)
+    set ck [dict get {F ckf 4 ck4 3 ck3 2 ck2 1 ck1 0 ck0 h ckh} $col]
+    set nf [dict get {F 23 4 16 3 8 2 4 1 2 0 1 h 1} $col]
+    set w  [dict get {F 4.045 4 4.0 3 4.0 2 4.0 1 4.0 0 4.0 h 2.0} $col]
+    set in [dict get {F vdd 4 code4 3 code3 2 code2 1 code1 0 code0 h half} $col]
+    set col [string tolower $col]
     set rl [lshv $col $x0 $in]
     puts "column $col: x0 [format %.2f $x0], lshv right [format %.2f $rl]"
     lassign [swpair $x0 $ck [list [list ms$col $nf $w $YB_IOUT [yhigh outb] l${col}_outb] [list md$col $nf $w $YB_VSS [yhigh out] l${col}_out]]] rw rg

@@ -35,5 +35,5 @@ PYTHON_EXE ?= python3
 .PHONY: layout-png
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py $< docs/core_layout.png 1800 220
-	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1200 380 396,-1,697,93
-	$(PYTHON_EXE) layout/plot.py $< docs/core_dacref.png 1100 390 550,-1,816,93
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dac.png 1400 380 376,-1,722,93
+	$(PYTHON_EXE) layout/plot.py $< docs/core_dacref.png 1100 390 575,-1,841,93

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {XDAC: 5-bit sg13_hv PMOS DAC, 2.5 mA into the replica at code 16; drawn beside the row with its
-unit PMOS in a common-centroid array with dummies, its switches and six lshv.} 400 -30 0 0 0.2 0.2 {}
+unit PMOS in a common-centroid array with dummies, its switches and seven lshv (the seventh, R26, holds the fixed cell at dump until VCC is up).} 400 -30 0 0 0.2 0.2 {}
 C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
 C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 20 0 1 {name=l17 sig_type=std_logic lab=vdd}

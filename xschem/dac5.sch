@@ -7,11 +7,11 @@ E {}
 T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.
 Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout vg. iout feeds the replica (about 1.0 V, 0.9..1.15 V).
 LSB = 2.5 mA / 39.25 = 63.7 uA at tt 27 C. iout = (23.25 + code + 0.5 half) LSB: code 16 = 2.5 mA (100 %),
-code 0 = 59 %, code 31 = 138 %, step 2.55 %. Cells: fixed 23.25 LSB always on; binary 1, 2, 4, 8, 16 LSB on code0..code4;
+code 0 = 59 %, code 31 = 138 %, step 2.55 %. Cells: fixed 23.25 LSB on whenever VCC is up; binary 1, 2, 4, 8, 16 LSB on code0..code4;
 half LSB on half. Unit source = one 16u/1u ng=4 device a LSB, one by one (never m=).
 Each switched cell steers its current to iout (gate swK = lshv outb, low when the bit is 1) or to vss
 (gate dpK = lshv out), so its sources never turn off. Switch bulks sit on their cell node ckK (own n-well),
-so the switch has no body effect with its source near 1.1 V. Six lshv, one a switched cell (R5).
+so the switch has no body effect with its source near 1.1 V. Six lshv, one a switched cell (R5), and a seventh, XLF, on the fixed cell (R26).
 Gate reference: diode-connected 4 units; port vg is sunk by dacref's iref (about 4 LSB), which does not
 follow vddh (the former RREF to vss made the LSB follow vddh by about +-13 %).
 Reliability note: sg13_hv is rated 3.3 V, vddh reaches 3.6 V.
@@ -29,7 +29,7 @@ T {vg: the reference current (0.280 mA at tt, 27 C: 4.4 LSB, see dacref.sch) is 
 the former RREF (rppd 1 x 32.75 um to vss) is gone, with its +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
 T {CREF: cap_cmim 45 x 45 um, about 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
 and the switches kick vg through their Cgd less.} -240 170 0 0 0.2 0.2 {}
-T {Fixed cell: 23.25 LSB, always on} -700 480 0 0 0.3 0.3 {}
+T {Fixed cell: 23.25 LSB, on whenever VCC is up} -700 480 0 0 0.3 0.3 {}
 T {fixed cell unit (1 LSB), same as MR1; 23 of them.} -655 570 0 0 0.2 0.2 {}
 T {unit, as MF1.} -455 570 0 0 0.2 0.2 {}
 T {unit, as MF1.} -255 570 0 0 0.2 0.2 {}
@@ -56,8 +56,14 @@ T {unit, as MF1.} 545 930 0 0 0.2 0.2 {}
 T {MFQ: the quarter LSB of the fixed cell: one 4 um finger of the unit (w = 4u, ng = 1, same L).
 Approximation: a lone finger carries a quarter of a 4-finger unit (exact in the model: 0.25 LSB);
 its missing neighbours (edge, stress) are not modelled. Its error only moves the fixed part, which the trim absorbs.} -655 1110 0 0 0.2 0.2 {}
-T {MSF: always-on series switch of the fixed cell (gate at vss), 23.25 x the 4 um / LSB of MS0,
-bulk on ckf: the fixed units see the same drain voltage as the switched ones (no systematic step error).} -255 1110 0 0 0.2 0.2 {}
+T {MSF: iout switch of the fixed cell, 23.25 x the 4 um / LSB of MS0, bulk on ckf: the fixed units see
+the same drain voltage as the switched ones (no systematic step error). Gate on swf (R26; was vss, always on):
+on once VCC is up, off while VCC is down, so the fixed cell no longer drives the replica from a dead VCC.} -255 1110 0 0 0.2 0.2 {}
+T {MDF: dump switch of the fixed cell (R26), same as MSF, as each binary cell has: the fixed units
+keep their current (to vss) while VCC is down, and ckf sits where it does when steered.} 1345 1110 0 0 0.2 0.2 {}
+T {XLF: lshv of the fixed cell (R26), its input VCC itself: with VCC good in = 1, so swf is low
+(MSF on) and dpf at vddh (MDF off); with VCC down its keeper MK holds swf at vddh and dpf low:
+the fixed cell dumps like the binary cells. Costs MK's 3..7 uA from vddh while VCC is up.} 1770 1100 0 0 0.2 0.2 {}
 T {Cell 0: 1 LSB, switched by code0} -700 1380 0 0 0.3 0.3 {}
 T {cell 0 unit (1 LSB), same as MR1; 1 of them.} -655 1470 0 0 0.2 0.2 {}
 T {MS0 / MD0: steering pair of the 1 LSB cell, sg13_hv_pmos 4 / 0.5 um per LSB, scaled with each cell,
@@ -840,7 +846,7 @@ C {devices/lab_pin.sym} -720 1140 0 1 {name=l114 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -680 1110 0 0 {name=l115 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -680 1140 0 0 {name=l116 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -280 1170 0 0 {name=l117 sig_type=std_logic lab=iout}
-C {devices/lab_pin.sym} -320 1140 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -320 1140 0 1 {name=l118 sig_type=std_logic lab=swf}
 C {devices/lab_pin.sym} -280 1110 0 0 {name=l119 sig_type=std_logic lab=ckf}
 C {devices/lab_pin.sym} -280 1140 0 0 {name=l120 sig_type=std_logic lab=ckf}
 C {devices/lab_pin.sym} -680 1530 0 0 {name=l121 sig_type=std_logic lab=ck0}
@@ -1055,3 +1061,22 @@ C {devices/lab_pin.sym} 2050 3490 0 0 {name=l329 sig_type=std_logic lab=swh}
 C {devices/lab_pin.sym} 2050 3510 0 0 {name=l330 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2050 3530 0 0 {name=l331 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 2050 3550 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1140 0 0 {name=MDF
+l=0.5u
+w=93u
+ng=23
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {build/xschem/lshv.sym} 1900 1160 0 0 {name=XLF}
+C {devices/lab_pin.sym} 1320 1170 0 0 {name=l333 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1140 0 1 {name=l334 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 1320 1110 0 0 {name=l335 sig_type=std_logic lab=ckf}
+C {devices/lab_pin.sym} 1320 1140 0 0 {name=l336 sig_type=std_logic lab=ckf}
+C {devices/lab_pin.sym} 2050 1110 0 0 {name=l337 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2050 1130 0 0 {name=l338 sig_type=std_logic lab=dpf}
+C {devices/lab_pin.sym} 2050 1150 0 0 {name=l339 sig_type=std_logic lab=swf}
+C {devices/lab_pin.sym} 2050 1170 0 0 {name=l340 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2050 1190 0 0 {name=l341 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 2050 1210 0 0 {name=l342 sig_type=std_logic lab=vss}

@@ -48,7 +48,8 @@ endef
 
 LSHV_FIGS := delay_ns lshv_ok ramp_ok ratio_np i_pd_ua i_pu_ua i_vddh_na keep_ratio i_keep_na vccoff_ok
 DAC5_FIGS := i_code16_ma i_code0_ma i_code31_ma step_min_pct step_max_pct dnl_max_lsb range_lo_pct \
-  range_hi_pct half_min_lsb half_max_lsb gates_ok code_2p5ma i_ref_ma i_vddh_ma compl_pct t_settle_ns settle_ok
+  range_hi_pct half_min_lsb half_max_lsb gates_ok code_2p5ma i_ref_ma i_vddh_ma compl_pct t_settle_ns settle_ok \
+  i_vccoff_pct vccoff_ok
 CMP_FIGS := cmp_ok cmp_cm_ok t_resolve_ns t_resolve_max_ns i_idle_na i_avg_ua
 
 DACREF_FIGS := iref_ua iref_dac_ua i_dac16_ma vg_v i_core_ua rail_pct iref_rail_pct overshoot_pct
@@ -90,7 +91,7 @@ CMP_CORNERS := tt:mos_tt:27:1.2:3.3:res_typ:cap_typ ss_hot:mos_ss:85:1.08:3.0:re
 dac5-corners: blk-prep build/netlist/dac5.spice
 	@$(BLK_RUN); out=$(BLK)/dac5_corners.txt; : > $$out; \
 	for c in $(DAC5_CORNERS); do IFS=: read n m t v vh r cp <<< "$$c"; \
-	  blk_run benches/blocks/dac5_tb.sp dac5_$$n $$m $$t $$v $$vh $$r $$cp "$(DAC5_FIGS)" "gates_ok settle_ok" | tee -a $$out; \
+	  blk_run benches/blocks/dac5_tb.sp dac5_$$n $$m $$t $$v $$vh $$r $$cp "$(DAC5_FIGS)" "gates_ok settle_ok vccoff_ok" | tee -a $$out; \
 	done; ! grep -q FAIL $$out
 
 comparator-corners: blk-prep build/netlist/comparator.spice
@@ -102,7 +103,7 @@ comparator-corners: blk-prep build/netlist/comparator.spice
 blocks: blk-prep build/netlist/lshv.spice build/netlist/dac5.spice build/netlist/comparator.spice
 	@$(BLK_RUN); out=$(BLK)/blocks_tt.txt; : > $$out; \
 	blk_run benches/blocks/lshv_tb.sp lshv_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(LSHV_FIGS)" "lshv_ok ramp_ok vccoff_ok" | tee -a $$out; \
-	blk_run benches/blocks/dac5_tb.sp dac5_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(DAC5_FIGS)" "gates_ok settle_ok" | tee -a $$out; \
+	blk_run benches/blocks/dac5_tb.sp dac5_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(DAC5_FIGS)" "gates_ok settle_ok vccoff_ok" | tee -a $$out; \
 	blk_run benches/blocks/comparator_tb.sp cmp_tt mos_tt 27 1.2 3.3 res_typ cap_typ "$(CMP_FIGS)" "cmp_ok cmp_cm_ok" | tee -a $$out; \
 	! grep -q FAIL $$out
 

@@ -16,7 +16,10 @@ DEVRA dac5 block bench: iout at all 32 codes, with and without half, into a 1.0 
 * compl_pct (code-31 current at iout 0.9 V minus at 1.15 V, in % of the 1.0 V
 * value); i_vddh_ma (vddh current, code 16); t_settle_ns (code 15 -> 16 step:
 * time from the code edge until iout stays within 0.1 LSB of its final value;
-* settle_ok is 0 when that measure did not run).
+* settle_ok is 0 when that measure did not run); i_vccoff_pct (R26: a second DAC,
+* Xoff, with VCC an unpowered rail and vddh ramped 0 -> vddh in 1 us: the largest
+* |iout| from the start of the ramp to 1.2 us, in % of the code-16 current) and
+* vccoff_ok (1 when i_vccoff_pct < 1 and that measure ran).
 .param vdd=1.2 vddh=3.3
 .temp 27
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -42,6 +45,25 @@ Vout iout 0 1.0
 * the DAC with dacref itself is benches/blocks/dacref_tb.sp
 Iref vg 0 279.6u
 Xdac vddh vdd 0 code4 code3 code2 code1 code0 half iout vg dac5
+
+* R26: VDDH up before VCC. Xoff's vdd is a floating rail (the core's decoupling,
+* 100 pF, and a 1 Mohm leak), every code input a logic 1 on that rail (1 Mohm to
+* it: code 31 with half, the most the cells could source); vddh ramps from 0 in
+* 1 us on its own source, so i(Vddh) stays Xdac's. The reference sink follows the
+* ramp (dacref comes up with vddh). iout goes into 0 V: the dead replica, and
+* the most drain-source voltage on the off iout switches.
+Vddr vddr 0 PWL(0 0 1u {vddh})
+Cvf vccf 0 100p
+Rvf vccf 0 1meg
+Rc4 c4f vccf 1meg
+Rc3 c3f vccf 1meg
+Rc2 c2f vccf 1meg
+Rc1 c1f vccf 1meg
+Rc0 c0f vccf 1meg
+Rch chf vccf 1meg
+Iref2 vgf 0 PWL(0 0 1u 279.6u)
+Voff ioff 0 0
+Xoff vddr vccf 0 c4f c3f c2f c1f c0f chf ioff vgf dac5
 
 .control
 set num_threads=1
@@ -105,6 +127,7 @@ print code_2p5ma
 print i_ref_ma
 print i_vddh_ma
 set tol = "$&lsb"
+set i16v = "$&i16"
 * --- output compliance at code 31 (half = 0): iout node at 0.9, 1.0 and 1.15 V
 alter vcode dc = 31
 dc vout 0.9 1.15 0.05
@@ -125,5 +148,18 @@ if tlast < 20.1n
 end
 print t_settle_ns
 print settle_ok
+* --- R26: VCC unpowered, vddh ramped (Xoff); the code-16 figure is i16 above
+save i(voff)
+tran 1n 1.2u
+let io = abs(i(voff))
+let i_vccoff_pct = 100 * vecmax(io) / $i16v
+let vccoff_ok = 0
+if length(io) > 100
+  if i_vccoff_pct < 1
+    let vccoff_ok = 1
+  end
+end
+print i_vccoff_pct
+print vccoff_ok
 .endc
 .end

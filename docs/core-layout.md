@@ -1,7 +1,7 @@
 # DEVRA core: the drawn block
 
 The core is the project's one drawn cell: the four gain cells, the replica,
-dac5 with its six level shifters, and dacref, the DAC's reference. Source:
+dac5 with its seven level shifters, and dacref, the DAC's reference. Source:
 `layout/core.tcl` (Magic, batch), schematic `xschem/core.sch` (the single
 source of the core; `build/netlist/core.spice`), sign-off `signoff/core.toml`
 (kind analog). `make layout` writes `build/layout/core.gds` in about 6 s;
@@ -10,7 +10,7 @@ source of the core; `build/netlist/core.spice`), sign-off `signoff/core.toml`
 ![core](core_layout.png)
 
 The DAC beside the row (unit array with CREF above, the cell-node buses, the
-switch pairs, the level shifters at the bottom; dacref's HBT array at the
+switch pairs (the fixed cell's MSF and MDF first, at the left), the level shifters at the bottom; dacref's HBT array at the
 right, over the buses):
 
 ![DAC](core_dac.png)
@@ -26,14 +26,14 @@ MS2, MS3 and the three rppd below):
 
 | figure | value | made by |
 |---|---|---|
-| outline | 814.6 x 91.5 um, 74,540 um2 (`core.area_um2`) | `signoff run signoff/core.toml` |
+| outline | 839.4 x 91.5 um, 76,807 um2 (`core.area_um2`; 814.6 x 91.5 um, 74,540 um2 before XLF and MDF, R26) | `signoff run signoff/core.toml` |
 | DRC (kit's KLayout deck) | 0 errors | `signoff run signoff/core.toml` |
-| LVS (Magic, netgen) | match: 228 devices and 18 ports (after parallel units are merged; the DAC's 36 MOS dummies, the mirror's 4 MOS dummies and the array's 8 HBT dummies, all shorted, are dropped) | `signoff run signoff/core.toml` |
-| wiring capacitance | 2289 fF in all (`core.wiring_fF`); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 416 fF, idac 116 fF, xref_g 176 fF, xref_c 122 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
+| LVS (Magic, netgen) | match, 18 ports; netgen counts 153 devices and 81 nets on each side (145 devices before XLF and MDF) after parallel units are merged and the shorted dummies (the DAC's 36 MOS, the mirror's 4 MOS, the array's 8 HBT) are dropped | `signoff run signoff/core.toml`, build/signoff/core/cells/core/netgen.out |
+| wiring capacitance | 2441 fF in all (`core.wiring_fF`; 2289 before XLF and MDF); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 419 fF, idac 119 fF, xref_g 181 fF, xref_c 128 fF, xdac_ckf 208 fF, xdac_swf 46 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
 | `core_mirror.ratio`, code 16 | 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.126 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
 | ratio at code 31 with half | 3.891 tt, 3.633 ss_hot, 3.845 ss_cold, 4.112 ff_cold | same runs (`ratio_full`) |
 | DAC output at code 16 (dacref inside) | 2.759 mA tt, 2.574 ss_hot, 2.423 ss_cold, 2.959 ff_cold | same runs (`iout_ma`) |
-| time | `make layout` 6 s; `signoff run signoff/core.toml` 41 s | `/usr/bin/time`, `time` |
+| time | `make layout` 6 s; `signoff run signoff/core.toml` 48 s | `time` |
 
 The schematic gives 3.928 tt, 3.696 ss_hot, 3.878 ss_cold, 4.126 ff_cold with
 the same bench (`signoff sim signoff/core.toml core_mirror --corner X
@@ -52,7 +52,7 @@ what the replica carries, and it drops on RS and RTB.
 | vbias | Metal2 | bottom edge, x = 362 (RS beside site 4) |
 | vss | Metal3 | left edge, the vss bus (y 3 to 9) |
 | vddh, vdd | Metal3 | bottom edge, x = 378.0, 379.2 |
-| code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 407.2, 454.9, 502.7, 550.5, 598.2, 646.0 |
+| code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 432.0, 479.7, 527.5, 575.2, 623.0, 670.8 |
 
 vg is no port any more: dacref sinks it inside.
 
@@ -60,7 +60,7 @@ vg is no port any more: dacref sinks it inside.
 
 | net | metal | place | name in build/extracted/core.spice |
 |---|---|---|---|
-| the iout switches' gates (lshv outb) | Metal2 | y = 17.05, x = 407.3, 455.0, 502.8, 550.6, 598.3, 646.1 | xdac_sw4 xdac_sw3 xdac_sw2 xdac_sw1 xdac_sw0 xdac_swh |
+| the iout switches' gates (lshv outb) | Metal2 | y = 17.05, x = 380.7, 432.1, 479.8, 527.6, 575.3, 623.1, 670.9 | xdac_swf xdac_sw4 xdac_sw3 xdac_sw2 xdac_sw1 xdac_sw0 xdac_swh |
 | the replica node (the DAC's iout) | Metal3 | the idac bus, x = 5.5, y = 36 | idac |
 
 A bench probes them as v(xcore.xdac_sw4) and v(xcore.idac). The extracted
@@ -87,13 +87,16 @@ or not it is labelled; the labels are text only, and the core's ports are the
   bar across the middle. Each slot's drain goes up to its cell's track
   (Metal3) and down to the cell-node buses (Metal4); CREF (45 x 45 um
   cap_cmim) beside the array; the switch pairs in wells of their own on their
-  cell node; the six lshv under them, each under its pair. Each lshv now has
+  cell node; the seven lshv under them, each under its pair. The fixed cell's
+  column (R26) is the first: MSF and MDF (23 fingers of 4.045 um each) over
+  XLF, whose input comes up on Metal3 from the vdd rail (no pin); it made the
+  DAC 24.8 um wider. Each lshv now has
   seven devices: MK (0.5/10 um, gate on vss) stands in the hv PMOS group
   beside MP1 and MP2 (one n-well, one thick-oxide region), its gate on a vss
   gate track (Metal2, y = 17.75) joined up from the vss rail; each lshv is
   9 um wider than before, the DAC 54 um.
 - dacref, right of CREF over the buses (x 552 to 693) and in an extension
-  past the DAC's right edge (x 697 to 815):
+  past the DAC's right edge (x 721 to 839):
   - the Delta-Vbe pair in a 4 x 11 array of npn13G2, 8 um by 8.5 um: the
     outer columns are 8 dummies (C, B, E shorted), the 4 x 9 inside hold
     QA1..QA4 in rows 2 and 3 of the four and columns 4 and 6 of the nine, so
@@ -105,7 +108,7 @@ or not it is labelled; the labels are text only, and the core's ports are the
   - a channel of ten Metal4 lines (a f e2 g c d e mfd s vss, y 41.4 to 48.6)
     under the HBTs, from x 553 to the right edge; each terminal comes down or
     up to its line on Metal3. The extension's upper devices use a second,
-    short channel (y 50.2 to 54.2) joined to the first at x 697 to 702, so
+    short channel (y 50.2 to 54.2) joined to the first at x 721 to 727, so
     that no Metal3 line from above meets one from below.
   - the NMOS mirror: MNA1, MNA2 and MNB1..MNB12 (4/4 um units) in two rows of
     nine, D B B B A B B B D, the A's in the middle of both rows (common

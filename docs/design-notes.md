@@ -273,6 +273,22 @@ at the ramp, MP2 stays off, the cell dumps. It adds to MP1 in the R10
 contest: worst pull-down/pull-up ratio 3.03 (was 3.48), 16 of 16 runs of the
 R10 set pass with the dump state without VCC (run D2).
 
+### The fixed cell still drove the replica without VCC (R26)
+Seen: with MK in every shifter the binary cells dumped with VCC an unpowered
+rail, but dac5's fixed cell (23.25 LSB, MSF's gate on vss) kept sourcing into
+iout: 59.3 % of the code-16 current at tt (1.63 mA) with VDDH ramped and VCC
+floating (dac5_tb's new i_vccoff_pct, run on the former netlist), so the gain
+cells' bases were driven while their collectors sat on the dead VCC rail.
+Cause: MSF was always on; nothing held the fixed cell at dump.
+Fix: the fixed cell switched like the binary ones: a seventh lshv, XLF, whose
+input is VCC itself (swf low and MSF on once VCC is up; MK holds swf at vddh
+and dpf low while VCC is down), and a dump switch MDF of MSF's size
+(93/0.5 um, ng = 23, bulk on ckf). i_vccoff_pct is now 0.07 to 0.16 % over the
+nine dac5 corners (vccoff_ok, `make dac5-corners`); the code-16 current moves
+by 0.001 % and the range by 0.0005 points (MSF's gate at swf, about 0 V, in
+place of vss). It costs MK's 4.6 uA from vddh at tt and 24.8 um of DAC width
+(core 839.4 x 91.5 um, 76,807 um2).
+
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,
   so an absolute path with capitals is not found; spice/trim_cosim.sp takes a
