@@ -30,10 +30,10 @@ MS2, MS3 and the three rppd below):
 | DRC (kit's KLayout deck) | 0 errors | `signoff run signoff/core.toml` |
 | LVS (Magic, netgen) | match, 18 ports; netgen counts 153 devices and 81 nets on each side (145 devices before XLF and MDF) after parallel units are merged and the shorted dummies (the DAC's 36 MOS, the mirror's 4 MOS, the array's 8 HBT) are dropped | `signoff run signoff/core.toml`, build/signoff/core/cells/core/netgen.out |
 | wiring capacitance | 2441 fF in all (`core.wiring_fF`; 2289 before XLF and MDF); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 419 fF, idac 119 fF, xref_g 181 fF, xref_c 128 fF, xdac_ckf 208 fF, xdac_swf 46 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
-| `core_mirror.ratio`, code 16 | 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.126 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
-| ratio at code 31 with half | 3.891 tt, 3.633 ss_hot, 3.845 ss_cold, 4.112 ff_cold | same runs (`ratio_full`) |
+| `core_mirror.ratio`, code 16 | 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.127 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
+| ratio at code 31 with half | 3.891 tt, 3.634 ss_hot, 3.845 ss_cold, 4.112 ff_cold | same runs (`ratio_full`) |
 | DAC output at code 16 (dacref inside) | 2.759 mA tt, 2.574 ss_hot, 2.423 ss_cold, 2.959 ff_cold | same runs (`iout_ma`) |
-| time | `make layout` 6 s; `signoff run signoff/core.toml` 48 s | `time` |
+| time | `make layout` 6 s; `signoff run signoff/core.toml` 199 s with its two [[fault]] entries (48 s without) | `time` |
 
 The schematic gives 3.928 tt, 3.696 ss_hot, 3.878 ss_cold, 4.126 ff_cold with
 the same bench (`signoff sim signoff/core.toml core_mirror --corner X

@@ -323,7 +323,17 @@ and dpf low while VCC is down), and a dump switch MDF of MSF's size
 nine dac5 corners (vccoff_ok, `make dac5-corners`); the code-16 current moves
 by 0.001 % and the range by 0.0005 points (MSF's gate at swf, about 0 V, in
 place of vss). It costs MK's 4.6 uA from vddh at tt and 24.8 um of DAC width
-(core 839.4 x 91.5 um, 76,807 um2).
+(core 839.4 x 91.5 um, 76,807 um2). The whole-circuit start-up with VDDH
+first, which stalled at the end of the VDDH ramp, now finishes (the cells
+carry at most 1.6 pA while VCC is off; runs F1 to F4 in docs/runs.md).
+Still exposed: in that case the code ends at 0, not 16 (code_end_vf 0,
+startup_settle not met), with the code bits at 0 from the start. Likely
+cause: the bench's clock starts 50 ns after rst_n is released (4.35 and
+4.30 us), so the logic (through d_cosim) gets no input event while rst_n is
+low and its code register is never reset; the bench or the logic, not the
+DAC, and not examined further here.
+Also: after main's merge, ff_cold's first core_mirror operating point needs
+ngspice's transient fallback (the row is met, the ratio equals main's to 2e-5).
 
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,

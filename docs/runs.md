@@ -43,6 +43,10 @@ build/ are not committed (they are remade by the command given).
 | D5 | 2026-12-22 00:00 | 2c65637 | `signoff sim signoff/devra.toml rail`; `signoff sim signoff/devra.toml dacref` (on e01bb39, dacref unchanged by the merge) | bias_rail 0.418 to 0.427 %; dacref_rail 0.423 to 0.451 %; pm_deg 89.3; ptat_lg_max 0.424; startup_err_pct <= 0.00015 %; I_ref 279.7 / 261.7 / 246.3 / 299.2 uA at tt / ss_hot / ss_cold / ff_cold; 86.5 uA from vddh at tt |
 | D6 | 2026-12-22 00:08 to 00:20 | e24e9ed..c0 (MS3 1/1 um; dacref's normal operation as now) | `make sigma`; `make dacref-corners` (rerun on the MS3 0.5/8 um commit) | sigma of the cells' current 4.50 % (all), replica 3.96, gain cells 1.87, dacref 1.03, dac5 0.30, lshv, sense, comparator 0.00 %; dacref-corners 36 of 36 runs pass: rail_pct 0.42..0.45 %, iref_rail_pct 0.04..0.07 %, pm_deg 89.3..89.4, ptat_lg_max 0.42, start-up 0.65..0.97 us from the ramp's start, final current on the operating point |
 | D7 | 2026-12-22 00:25 to 00:45 | MS3 0.5/8 um | the failing operating-point decks of run D3 with MS3 0.5/8 um (build/scratch/vtest.py); `signoff sim signoff/devra.toml startup` (all corners, then tt) | every deck converges with no failed stepping; startup: the idle, fused-0 and fused-31 transients finish (about 30 s each at tt), the VDDH-first case with VCC unpowered does not finish in 10 minutes: startup_settle and startup_idle not measured. Its deck by hand with a 150 to 240 s limit: unfinished with dacref and MK, with dacref without MK, and with the RREF stand-in of main in place of dacref (build/scratch/vf/a, b, c) |
+| F1 | 2026-12-22 01:00 to 01:09 | 895ade1 (before R26's fixed-cell fix) and its fix (XLF, MDF) | `make blocks`, `make dac5-corners` on each; the new dac5_tb.sp by hand on the former netlist (build/scratch copy) | code-16 current 2.758445 -> 2.758409 mA at tt (2.749715 to 2.766842 mA over the nine corners, each within 0.0013 % of before); range 59.2362 -> 59.2356 % and 138.2161 -> 138.2166 %; i_vddh_ma +4.6 uA (XLF's MK); i_vccoff_pct 59.3 % before, 0.066 to 0.159 % after (vccoff_ok 1 at all nine corners) |
+| F2 | 2026-12-22 01:09 | as F1 | `make lshv-corners` | 16 of 16 runs pass (lshv unchanged) |
+| F3 | 2026-12-22 01:16 | F1 with main (bc1624a) merged | `signoff run signoff/core.toml` | SIGNOFF PASS: drc, lvs, pex, spec (core_mirror 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.127 ff_cold), faults 2 of 2; area 76,807 um2; ff_cold's first operating point needed ngspice's transient fallback (main alone: none; ratio equal to main's to 2e-5) |
+| F4 | 2026-12-22 01:17 to 01:25 | as F3 | `signoff sim signoff/devra.toml startup --corner tt -j 1`; the VDDH-first deck by hand (build/scratch/vf_new, before the merge) | the VDDH-first transient now finishes (74 s by hand; it stalled before); cell current with VCC off at most 1.6 pA at 3.6 V; the idle, f0 and f31 cases as before; but that case ends at code 0 (code_end_vf 0, settle_vf_us 999): the logic's reset is never seen, see design-notes |
 
 ## Bench times at tt (run T1)
 
