@@ -327,11 +327,14 @@ place of vss). It costs MK's 4.6 uA from vddh at tt and 24.8 um of DAC width
 first, which stalled at the end of the VDDH ramp, now finishes (the cells
 carry at most 1.6 pA while VCC is off; runs F1 to F4 in docs/runs.md).
 Still exposed: in that case the code ends at 0, not 16 (code_end_vf 0,
-startup_settle not met), with the code bits at 0 from the start. Likely
-cause: the bench's clock starts 50 ns after rst_n is released (4.35 and
-4.30 us), so the logic (through d_cosim) gets no input event while rst_n is
-low and its code register is never reset; the bench or the logic, not the
-DAC, and not examined further here.
+row startup_vddh_first missed at 999 us), with the code bits at 0 from the
+start. Cause: the bench's clock starts 50 ns after rst_n is released (4.35
+and 4.30 us), so the logic (through d_cosim) gets no clock edge and no
+falling rst_n while rst_n is low, and its code register is never reset; a
+silicon flop with asynchronous reset would be. The same deck by hand with
+the clock started at 4.05 us (during reset) ends at code 16 with the cells
+at 10.808 mA, the live current (run F5). The bench's stimulus is left as it
+is here: it belongs to R18's row.
 Also: after main's merge, ff_cold's first core_mirror operating point needs
 ngspice's transient fallback (the row is met, the ratio equals main's to 2e-5).
 

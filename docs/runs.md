@@ -46,7 +46,8 @@ build/ are not committed (they are remade by the command given).
 | F1 | 2026-12-22 01:00 to 01:09 | 895ade1 (before R26's fixed-cell fix) and its fix (XLF, MDF) | `make blocks`, `make dac5-corners` on each; the new dac5_tb.sp by hand on the former netlist (build/scratch copy) | code-16 current 2.758445 -> 2.758409 mA at tt (2.749715 to 2.766842 mA over the nine corners, each within 0.0013 % of before); range 59.2362 -> 59.2356 % and 138.2161 -> 138.2166 %; i_vddh_ma +4.6 uA (XLF's MK); i_vccoff_pct 59.3 % before, 0.066 to 0.159 % after (vccoff_ok 1 at all nine corners) |
 | F2 | 2026-12-22 01:09 | as F1 | `make lshv-corners` | 16 of 16 runs pass (lshv unchanged) |
 | F3 | 2026-12-22 01:16 | F1 with main (bc1624a) merged | `signoff run signoff/core.toml` | SIGNOFF PASS: drc, lvs, pex, spec (core_mirror 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.127 ff_cold), faults 2 of 2; area 76,807 um2; ff_cold's first operating point needed ngspice's transient fallback (main alone: none; ratio equal to main's to 2e-5) |
-| F4 | 2026-12-22 01:17 to 01:25 | as F3 | `signoff sim signoff/devra.toml startup --corner tt -j 1`; the VDDH-first deck by hand (build/scratch/vf_new, before the merge) | the VDDH-first transient now finishes (74 s by hand; it stalled before); cell current with VCC off at most 1.6 pA at 3.6 V; the idle, f0 and f31 cases as before; but that case ends at code 0 (code_end_vf 0, settle_vf_us 999): the logic's reset is never seen, see design-notes |
+| F4 | 2026-12-22 01:17 to 01:25 | as F3 | `signoff sim signoff/devra.toml startup --corner tt -j 1`; the VDDH-first deck by hand (build/scratch/vf_new, before the merge) | the VDDH-first transient now finishes at 3.0 and 3.6 V (74 s by hand; it stalled before); cell current with VCC off at most 1.6 pA at 3.6 V; startup_settle, _idle, _fused0, _fused31 and startup_vddh_first_idle met; startup_vddh_first missed at 999 us: that case ends at code 0 (code_end_vf 0), the logic's reset never seen (run F5, design-notes) |
+| F5 | 2026-12-22 01:25 | as F3 | the VDDH-first deck of F4 at tt, VDDH 3.0 V, by hand with one change: TRIM_CLK from 4.05 us (during reset) in place of 4.35 us (build/scratch/vf_clk, not committed) | code 16 from 4.2 us, cells at 10.808 mA (the live current at code 16), every switch input right |
 
 ## Bench times at tt (run T1)
 
