@@ -309,6 +309,35 @@ at the ramp, MP2 stays off, the cell dumps. It adds to MP1 in the R10
 contest: worst pull-down/pull-up ratio 3.03 (was 3.48), 16 of 16 runs of the
 R10 set pass with the dump state without VCC (run D2).
 
+### The fixed cell still drove the replica without VCC (R26)
+Seen: with MK in every shifter the binary cells dumped with VCC an unpowered
+rail, but dac5's fixed cell (23.25 LSB, MSF's gate on vss) kept sourcing into
+iout: 59.3 % of the code-16 current at tt (1.63 mA) with VDDH ramped and VCC
+floating (dac5_tb's new i_vccoff_pct, run on the former netlist), so the gain
+cells' bases were driven while their collectors sat on the dead VCC rail.
+Cause: MSF was always on; nothing held the fixed cell at dump.
+Fix: the fixed cell switched like the binary ones: a seventh lshv, XLF, whose
+input is VCC itself (swf low and MSF on once VCC is up; MK holds swf at vddh
+and dpf low while VCC is down), and a dump switch MDF of MSF's size
+(93/0.5 um, ng = 23, bulk on ckf). i_vccoff_pct is now 0.07 to 0.16 % over the
+nine dac5 corners (vccoff_ok, `make dac5-corners`); the code-16 current moves
+by 0.001 % and the range by 0.0005 points (MSF's gate at swf, about 0 V, in
+place of vss). It costs MK's 4.6 uA from vddh at tt and 24.8 um of DAC width
+(core 839.4 x 91.5 um, 76,807 um2). The whole-circuit start-up with VDDH
+first, which stalled at the end of the VDDH ramp, now finishes (the cells
+carry at most 1.6 pA while VCC is off; runs F1 to F4 in docs/runs.md).
+Still exposed: in that case the code ends at 0, not 16 (code_end_vf 0,
+row startup_vddh_first missed at 999 us), with the code bits at 0 from the
+start. Cause: the bench's clock starts 50 ns after rst_n is released (4.35
+and 4.30 us), so the logic (through d_cosim) gets no clock edge and no
+falling rst_n while rst_n is low, and its code register is never reset; a
+silicon flop with asynchronous reset would be. The same deck by hand with
+the clock started at 4.05 us (during reset) ends at code 16 with the cells
+at 10.808 mA, the live current (run F5). The bench's stimulus is left as it
+is here: it belongs to R18's row.
+Also: after main's merge, ff_cold's first core_mirror operating point needs
+ngspice's transient fallback (the row is met, the ratio equals main's to 2e-5).
+
 ## Tool facts met here (issue 2)
 - ngspice lower-cases the path string that d_cosim's sim_args gives Icarus,
   so an absolute path with capitals is not found; spice/trim_cosim.sp takes a
