@@ -83,12 +83,37 @@ def run(workdir, text):
     return float(m.group(1))
 
 
+def pairs(folder):
+    """Sample by sample: the live operating point and the transient's final
+    current of the start-up bench's idle case (make sigma-transient)."""
+    rows = []
+    for d in sorted(Path(folder).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
+        log = (d / "command.log").read_text()
+        live = re.search(r"^i_live_ma = ([-+0-9.eE]+)", log, re.M)
+        fin = re.search(r"^i_final_ma = ([-+0-9.eE]+)", log, re.M)
+        if not (live and fin):
+            raise RuntimeError(f"{d}: no i_live_ma / i_final_ma in command.log")
+        rows.append((d.name, float(live.group(1)), float(fin.group(1))))
+    if len(rows) < 24:
+        raise RuntimeError(f"{folder}: {len(rows)} samples, at least 24 wanted")
+    print(f"# {folder}: cells' current at code 16, mA: operating point, transient, difference in %")
+    for name, op, tr in rows:
+        print(f"{name}: {op:.4f} {tr:.4f} {100 * (tr - op) / op:+.3f}")
+    for label, k in (("operating point", 1), ("transient", 2)):
+        v = [r[k] for r in rows]
+        print(f"{label}: mean {statistics.mean(v):.4f} mA sigma {statistics.stdev(v) / statistics.mean(v) * 100:.2f} %")
+
+
 def main():
     ap = argparse.ArgumentParser()
+    ap.add_argument("--pairs", help="a start-up bench folder of samples: op against transient")
     ap.add_argument("--corner", default="ss_cold")
     ap.add_argument("--vddh", default="3.0")
     ap.add_argument("--seeds", type=int, default=24)
     a = ap.parse_args()
+    if a.pairs:
+        pairs(a.pairs)
+        return
     wd = ROOT / "build" / "sigma"
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text((PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text())

@@ -17,6 +17,7 @@ Figures (idle case without a suffix, the others with _f0, _f31, _vf):
               VCC past VCC_GOOD of its final value in the vf case
 Exits non-zero if a run fails or a file or figure is missing.
 """
+import os
 import sys
 from pathlib import Path
 
@@ -87,7 +88,13 @@ def case_name(key, suffix):
 def body():
     out = {}
     live = {}
-    for suffix, params, code in CASES:
+    # STARTUP_CASES (outside CI, make sigma-transient): a subset of the cases
+    # by suffix, "idle" for the locked one; unset runs them all
+    only = os.environ.get("STARTUP_CASES")
+    cases = CASES if not only else [c for c in CASES if (c[0] or "idle").lstrip("_") in only.split(",")]
+    if not cases:
+        raise BenchError(f"STARTUP_CASES={only} names no case")
+    for suffix, params, code in cases:
         if code not in live:
             bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
             (i_ma,) = runner.need(runner.run_deck(f"live_op_{code}", runner.deck_text("live_op.sp", bits)),

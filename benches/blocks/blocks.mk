@@ -155,3 +155,17 @@ SIGMA_SEEDS ?= 24
 .PHONY: sigma
 sigma: netlists
 	python3 benches/sigma.py --corner $(SIGMA_CORNER) --vddh $(SIGMA_VDDH) --seeds $(SIGMA_SEEDS)
+
+# The same spread in the transient, sample by sample against the operating
+# point of the same sample (R20): the start-up bench's idle case (code 16, the
+# live operating point and the transient's final current) with 24 mismatch
+# samples at ss_cold, VDDH 3.0 V, on the extracted core (outside CI)
+#   -> build/sigma/sigma_transient_ss_cold_3.0.txt
+.PHONY: sigma-transient
+sigma-transient: all
+	@mkdir -p build/sigma
+	STARTUP_CASES=idle signoff sim signoff/devra.toml startup --corner ss_cold --samples 24 --at vddh=3.0 \
+	  > build/sigma/startup_samples.log 2>&1 || { tail -5 build/sigma/startup_samples.log; exit 1; }
+	python3 benches/sigma.py --pairs build/signoff/devra.sim.startup/spec/startup \
+	  > build/sigma/sigma_transient_ss_cold_3.0.txt
+	@cat build/sigma/sigma_transient_ss_cold_3.0.txt
