@@ -28,7 +28,7 @@ import runner  # noqa: E402
 from runner import BenchError  # noqa: E402
 
 VDDH_RAMP_END = 1.5e-6  # the deck's VDDH ramp ends here
-VCC_RAMP_END = 4.0e-6   # and VCC's, in the vf case
+VCC_RAMP_END = 4.2e-6   # and VCC's, in the vf case
 STATE_FROM_V = 1.2      # switch states count once VDDH has passed this (VCC up)
 VCC_GOOD = 0.95         # in the vf case, once VCC has passed this share of its final value
 FAIL_US = 999.0         # settle_us printed when the bias settled at a wrong value

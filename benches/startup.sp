@@ -1,12 +1,14 @@
 DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 * One case a run, chosen by the .params below (benches/startup.py sets them):
-*   vf = 0: core rail and logic up from the start; VDDH ramps from 0 at 0.5 us to
+* Every case starts from zero (uic, no operating point: one with the HBTs at
+* zero current failed for a sample of the extracted core).
+*   vf = 0: core rail and logic up in the first 0.2 us; VDDH ramps from 0 at 0.5 us to
 *           {vddh} at 1.5 us (the locked rows at idle code 16, and R18's fused
 *           cases with fen = 1 and the code in f4..f0)
 *   vf = 1: VDDH first (R18, R26): VDDH ramps as above while VCC is an
 *           unpowered rail (its source disconnected; the rail keeps 100 pF and a
 *           10 kohm load of the rest of the chip's core domain), then VCC is
-*           connected at 3 us and ramps to {vdd} by 4 us; the tester starts
+*           connected at 3 us and ramps from 3.2 us to {vdd} at 4.2 us; the tester starts
 *           TRIM_CLK once VCC is up and holds RST_N low 0.3 us more, so the
 *           flops see their reset with the clock running (as in the trim bench:
 *           in Icarus a reset that is low from the start is no edge, and flops
@@ -28,11 +30,11 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 .param f1=0
 .param f0=0
 * run to 5 us (7.5 us with VDDH first): the last rail is up 3.5 us before the end
-.csparam tstop={5u+vf*2.5u}
+.csparam tstop={5u+vf*2.7u}
 
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})
 * the core rail: a source behind a switch that closes at 0 (vf = 0) or 3 us (vf = 1)
-vccs vccs 0 pwl(0 {(1-vf)*vdd} {vf*3u+1n} {(1-vf)*vdd} {vf*4u+2n} {vdd})
+vccs vccs 0 pwl(0 0 0.2u {(1-vf)*vdd} {vf*3u+0.2u+1n} {(1-vf)*vdd} {vf*4u+0.2u+2n} {vdd})
 vcon vcon 0 pwl(0 {1-vf} {vf*3u+1n} {1-vf} {vf*3u+2n} 1)
 svcc vccs vcc vcon 0 railsw
 .model railsw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
@@ -40,8 +42,8 @@ cvcc vcc 0 100p
 rvcc vcc 0 10k
 * RF loads and the circuit; the tester's pins
 .include tester.inc
-vclk clk 0 pulse(0 {vdd} {vf*4u+50n} 1n 1n 49n 100n)
-vrst rst_n 0 pwl(0 0 {vf*4u+300n} 0 {vf*4u+301n} {vdd})
+vclk clk 0 pulse(0 {vdd} {vf*4.2u+50n} 1n 1n 49n 100n)
+vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vstart start 0 0
 vfen fuse_en 0 {fen*vdd}
 vf4 fuse4 0 {f4*vdd}
@@ -59,7 +61,7 @@ save v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 10n uic
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 set wr_singlescale
 set wr_vecnames

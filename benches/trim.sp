@@ -1,9 +1,9 @@
 DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 * Sequence (10 MHz TRIM_CLK):
-*   0 .. 0.3 us   RST_N low; VCC up from the operating point, VDDH ramped 0 -> full
-*                 (with VDDH up at the operating point, dacref's self-biased loop
-*                 made the whole circuit's operating point fail for some samples:
-*                 docs/design-notes.md); code 16
+*   0 .. 0.3 us   RST_N low; from zero (uic, no operating point): VCC ramped
+*                 0 -> full in 0.2 us, VDDH in 0.3 us (an operating point with VDDH
+*                 up failed with dacref's self-biased loop, and one with VDDH at 0
+*                 for a sample of the extracted core: docs/design-notes.md); code 16
 *   1.0 .. 1.5 us untrimmed bias read in normal operation (header on, IREF off)
 *   1.5 us        the tester's IREF (10 mA, compliance VCC + 0.15 V) switched on
 *   2.0 us        TRIM_START rises; the SAR runs; IREF is switched off by TRIM_DONE
@@ -24,7 +24,7 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
 
-vcc  vcc  0 {vdd}
+vcc  vcc  0 pwl(0 0 0.2u {vdd})
 vddh vddh 0 pwl(0 0 0.3u {vddh})
 * RF loads and the circuit; a 10 MHz TRIM_CLK, RST_N low for the first 300 ns,
 * the fuses unused (FUSE_EN and FUSE low); TRIM_START rises at 2 us
@@ -59,7 +59,7 @@ save v(vcc) v(vddh) v(iref) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v
 + v(xdut.xan.b1) v(xdut.xan.b2) v(xdut.xan.b3) v(xdut.xan.b4)
 + v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 10n uic
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 let ptot = -(i(vcc)*v(vcc) + i(vddh)*v(vddh))
 let dn = v(done)/v(vcc)
