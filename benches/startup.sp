@@ -8,11 +8,12 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 *   vf = 1: VDDH first (R18, R26): VDDH ramps as above while VCC is an
 *           unpowered rail (its source disconnected; the rail keeps 100 pF and a
 *           10 kohm load of the rest of the chip's core domain), then VCC is
-*           connected at 3 us and ramps from 3.2 us to {vdd} at 4.2 us; the tester starts
-*           TRIM_CLK once VCC is up and holds RST_N low 0.3 us more, so the
-*           flops see their reset with the clock running (as in the trim bench:
-*           in Icarus a reset that is low from the start is no edge, and flops
-*           that see no clock edge during it stay unknown).
+*           connected at 3 us and ramps from 3.2 us to {vdd} at 4.2 us; RST_N is
+*           held low until 0.3 us after that. The tester's TRIM_CLK runs from the
+*           start, so the flops see their reset with the clock running (in
+*           Icarus a reset that is low from the start is no edge, and flops that
+*           see no clock edge during it stay unknown, which a level-sensitive
+*           reset in silicon is not).
 * FUSE_EN high holds code = FUSE (also through reset); TRIM_START stays low.
 * Writes startup.dat (time, icells, v(vddh), v(vcc), code4..code0, half, the six
 * DAC switch inputs); benches/startup.py judges it against the live current of
@@ -42,7 +43,7 @@ cvcc vcc 0 100p
 rvcc vcc 0 10k
 * RF loads and the circuit; the tester's pins
 .include tester.inc
-vclk clk 0 pulse(0 {vdd} {vf*4.2u+50n} 1n 1n 49n 100n)
+vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vstart start 0 0
 vfen fuse_en 0 {fen*vdd}
