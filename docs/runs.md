@@ -48,6 +48,16 @@ build/ are not committed (they are remade by the command given).
 | F3 | 2026-12-22 01:16 | F1 with main (bc1624a) merged | `signoff run signoff/core.toml` | SIGNOFF PASS: drc, lvs, pex, spec (core_mirror 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.127 ff_cold), faults 2 of 2; area 76,807 um2; ff_cold's first operating point needed ngspice's transient fallback (main alone: none; ratio equal to main's to 2e-5) |
 | F4 | 2026-12-22 01:17 to 01:25 | as F3 | `signoff sim signoff/devra.toml startup --corner tt -j 1`; the VDDH-first deck by hand (build/scratch/vf_new, before the merge) | the VDDH-first transient now finishes at 3.0 and 3.6 V (74 s by hand; it stalled before); cell current with VCC off at most 1.6 pA at 3.6 V; startup_settle, _idle, _fused0, _fused31 and startup_vddh_first_idle met; startup_vddh_first missed at 999 us: that case ends at code 0 (code_end_vf 0), the logic's reset never seen (run F5, design-notes) |
 | F5 | 2026-12-22 01:25 | as F3 | the VDDH-first deck of F4 at tt, VDDH 3.0 V, by hand with one change: TRIM_CLK from 4.05 us (during reset) in place of 4.35 us (build/scratch/vf_clk, not committed) | code 16 from 4.2 us, cells at 10.808 mA (the live current at code 16), every switch input right |
+| X1 | 2026-12-21 22:40 | b25b2b7 (scratch, /tmp, not kept) | four gain cells and the replica at ss_cold, an ideal 2.5 mA into the replica, the kit's HBT mismatch library only, seeds 1 to 24, operating point; cells of one npn13G2 Nx=4 against four Nx=1 | sigma of the four cells' current 3.93 % (Nx=4) against 3.23 % (4 x Nx=1); S21 and mu at tt unchanged within 0.05 dB (`signoff sim signoff/devra.toml sp --corner tt`, ad60eb2) |
+| I1 | 2026-12-21 22:52 | 07391e8 (working tree before it) | `signoff sim signoff/devra.toml sense --corner tt`; `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0` | clamp current at SENSE = VREF 0.0066 uA (6.6e-5 % of IREF), 8 samples 0.0066 to 0.0068 uA; SENSE 0.143 to 0.146 V above VCC at ss_cold, bias_trim met |
+| I2 | 2026-12-22 00:50 to 00:57 | 895ade1 (extracted core, before the fixed cell's fix) | the start-up bench's VDDH-first deck by hand (tt, 3.3 V) | the transient stalls at 1.58 us (time steps of 1e-11 s): the fixed cell drives the cells with VCC down (R26) |
+| I3 | 2026-12-22 00:44 | 895ade1 (working tree) | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3` on the extracted core | 2 min 47 s; bias_err_pct 0.23 %, power 26.1 mW |
+| I4 | 2026-12-22 00:48 | as I3 | the same with `--schematic` | 1 min 12 s |
+| I5 | 2026-12-22 01:00 | f386449 | `make synth` (the cell from the extracted core's first tap) | C_be 31.1 fF, C_ce 42.9 fF, C_bc 7.49 fF, gm 33.0 mS at tt (schematic cell: 23.6, 32.4, 7.16 fF); base pad 6.47 um square; collector sections 0.629 mm, Z0 66.5 ohm |
+| I6 | 2026-12-22 01:01 to 01:04 | f386449 | `signoff sim signoff/devra.toml sp` (extracted core, the resynthesised lines) | codes 13/18/19/9 at tt/ss_hot/ss_cold/ff_cold; S21 at 1 GHz 10.04/8.77/11.12/11.72 dB; flatness +-0.30/0.96/0.75/0.47 dB; to 20 GHz 0.30/1.00/0.75/0.47; S11 max -15.99/-15.57/-14.80/-15.17 dB; S22 max -17.94/-17.24/-15.81/-17.01 dB; mu 1.089/1.109/1.109/1.068: every binding row met |
+| I7 | 2026-12-22 01:05 to 01:27 | f386449 (before the fixed cell's fix) | `signoff sim signoff/devra.toml trim` (extracted core, all corners, both rails, 8 samples) | 39 of 40 runs: bias_err_pct 0.003 to 1.41 % (tt sample 4), codes tt 12..14, ss_hot 17..19, ss_cold 17..20, ff_cold 8..10; tt sample 7: no operating point (a gain cell HBT at zero current, VDDH at 0); the same deck from zero with uic: code 14, 0.64 % (by hand) |
+| I8 | 2026-12-22 01:10 to 01:17 | bc1624a | `make sigma` (benches/sigma.py, ss_cold, VDDH 3.0 V, code 16, 24 seeds, operating point, schematic) | sigma 4.50 % all; replica 3.96, gain cells 1.87, dacref 1.03, dac5 0.30, lshv, sense, comparator 0.00 % (equal to run D6) |
+| I9 | 2026-12-22 01:33 to 01:37 | a53f823 | `signoff sim signoff/devra.toml startup --corner tt` (extracted core, every case from zero) | every start-up row met at 3.0 and 3.6 V: settle 0.30/0.16 us (idle), fused 0 and 31 the same within 0.01 us, VDDH first 0 us after VCC's ramp; no switch moves in any case; final currents on the live ones within 0.0013 % |
 
 ## Bench times at tt (run T1)
 
