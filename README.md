@@ -24,10 +24,10 @@ RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- Cout -- RFOUT   |
                                 |                  [REPLICA: 4 x npn13G2 Nx=1]
                     choke 40 nH off-die (R_p = Q w L, 0.5 ohm DC) ^ IDAC (2.5 mA at code 16)
                                 |                                 |
-VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (tester)
-                                        +-- low clamp, upper clamp (trim only)
+VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (tester, compliance VCC + 0.15 V)
+                                        +-- low clamp
                                [STRONGARM: SENSE vs VREF] --> cmp
-VDDH 3.3 V --[DAC5 59..138 %, 6 level shifters]------------------+
+VDDH 3.3 V --[DAC5 59..138 %, 7 level shifters, all cells dump while VCC is down]--+
               ^ vg: [DACREF, PTAT + CTAT sink, 280 uA, rail-independent]
                   ^ code[4:0], half
           [TRIM SAR (rtl/devra_trim.sv)] <-- cmp
@@ -36,7 +36,17 @@ VDDH 3.3 V --[DAC5 59..138 %, 6 level shifters]------------------+
 
 The trim senses the four gain cells themselves: in trim the header opens, the
 tester's IREF feeds the choke top, and the comparator asks whether the cells
-sink more or less than IREF at their normal collector voltage (VREF).
+sink more or less than IREF at their normal collector voltage (VREF). The
+tester's IREF source has compliance at VCC + 0.15 V (trim procedure): SENSE
+rises no further when a tried code is too low.
+
+The drawn core (xschem/core.sch, layout/core.tcl in Magic) holds the four gain
+cells in a row at the lines' 100 um tap pitch with one replica HBT beside each
+(R C | C R | R C | C R), dac5 with its unit PMOS in a common-centroid array,
+and dacref: 839.4 x 91.5 um (76,807 um2, `signoff run signoff/core.toml`, run
+CI4). Everything else (lines, sense, comparator, logic) stays outside it.
+
+![the drawn core](docs/core_layout.png)
 
 ## Results
 
@@ -99,12 +109,19 @@ Other targets:
 | `make lshv-corners` | the level shifter over mos_sf/mos_fs, -40/85 C, both rails (R10) |
 | `make blocks` | the block benches of lshv, dac5 and comparator at tt |
 | `make dacref-corners` | the DAC's reference alone and with dac5 at four corners and three rails, its loop gains and start-up (R12) |
-| `make sigma` | untrimmed mismatch sigma of the cells' current by block, 24 seeds at ss_cold, VDDH 3.0 V (outside CI) |
+| `make sigma` | untrimmed mismatch sigma of the cells' current by block, 24 seeds at ss_cold, VDDH 3.0 V, operating point (outside CI) |
+| `make sigma-transient` | the same spread in the start-up transient against the operating point, sample by sample, 24 samples on the extracted core (outside CI) |
+| `make layout` | build/layout/core.gds from layout/core.tcl (Magic, batch); `make layout-png` redraws the plots in docs/ |
+| `make crossings` | each block's shortest bench and the whole-circuit benches once at the two corner crossings the ranges allow (benches/crossings/crossings.toml, outside CI) |
 | `make datasheet` | not built yet (signoff/pending) |
 
 ## Layout of the repository
 
-xschem/ leaf schematics; spice/ levels above them and the generated lines;
-synth/ line synthesis; rtl/ trim logic; benches/ benches; signoff/ sign-off
-configuration, locked limits and the pending list; tests/ pytest tests with
-their cases; docs/ review table, design notes, runs.
+xschem/ leaf schematics and the core's schematic; layout/ the core's Magic
+script; spice/ levels above the core and the generated lines; synth/ line
+synthesis; rtl/ trim logic; benches/ benches; signoff/ sign-off
+configurations (devra.toml: the whole circuit, kind models, the core
+extracted; core.toml: the drawn core, kind analog; dacref.toml: the DAC's
+reference as a block), locked limits and the pending list; tests/ pytest tests
+with their cases and the planted faults (tests/faults/); docs/ review table,
+design notes, runs, wire-load rule, the core's layout notes and plots.

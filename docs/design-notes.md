@@ -503,7 +503,28 @@ cells' bases are driven while their collectors sit on the dead VCC rail,
 back-feeding it through the choke and the header: the case R26 names.
 Fix: the fixed cell is steered like the binary cells, by a seventh lshv whose
 input is VCC itself (dump while VCC is down, iout once it is up), with a dump
-switch of the iout switch's size (h_fixed; docs/core-layout.md).
+switch of the iout switch's size, drawn as the DAC's first column (runs F1 to
+F3; docs/core-layout.md). The VDDH-first case then runs to its end (run F4).
+
+### The VDDH-first case ended at code 0: the logic never saw its reset
+Seen: with the fixed cell mended, the VDDH-first case ended at code 0, not
+16 (run F5), with the tester's clock starting after RST_N's release.
+Cause: in Icarus a reset that is low from time 0 is no edge, so flops with
+`negedge rst_n` in their event list stay unknown until a clock edge meets the
+reset; d_cosim's unknown outputs read as 0. Silicon's reset is a level.
+Fix: the tester's clock runs from the start in every start-up case, as in the
+trim bench (run I9). The reset test in Icarus (issue 7) is where an unknown
+output after reset is judged.
+
+### An operating point with every HBT at zero current failed
+Seen: one trim run of 40 on the extracted core (tt, sample 7) had no
+operating point ("timestep too small" at a gain cell's HBT) with VCC up and
+VDDH at 0 (run I7); the schematic's runs had converged with dacref's HBTs
+at selft = 0, which the extracted netlist does not carry.
+Cause: the kit's HBT with self-heating at zero current (a known trap here).
+Fix: the trim, start-up and rail benches start from zero with uic and ramp
+VCC in 0.2 us: no operating point is solved; the same sample then trims to
+code 14 at 0.64 % (run I7, by hand).
 
 ### The extracted core made every transient 2.3 times slower
 Seen: the trim bench at tt took 167 s a run on the extracted core against

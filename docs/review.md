@@ -1,15 +1,17 @@
 # DEVRA review table
 
 Each finding of the plan-stage design review (R1..R11, in the design review
-document of 2026-12-21) and each case of the second review of the plan (issue
-4, cases 1 to 3): the test or run that shows it, and its state. A state says
-what was run; "open" means not yet shown.
+document of 2026-12-21), each case of the second review of the plan (issue
+4, cases 1 to 3), and each finding of the reviews of the first whole circuit
+and of the revision (R12..R26): the test or run that shows it, and its state.
+A state says what was run; "open" means not yet shown. Rows written before
+issue 6 keep their runs; where issue 6 changed the state, the row says so.
 
 ## Design review R1..R11
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1) | met at every corner on both rails; with mismatch met at tt, ss_cold, ff_cold, missed at ss_hot (2 of 8 samples, range ran out: second review case 3) |
+| R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1; run CI4 on the extracted core) | W1: missed at ss_hot with mismatch (the range ran out: second review case 3); since issue 6 (dacref, R12) met at every corner, both rails and every sample (CI4) |
 | R2 bias moved at TRIM_DONE | no copy to switch; bias read 1.0 to 1.5 us after TRIM_DONE in normal operation, IREF off (the tester's source follows TRIM_DONE) | benches/trim.sp, figure bias_err_pct (run W1) | met: 0.03 to 0.89 % at the four corners, both rails |
 | R3 self-heating sets the Vce tolerance | VREF = vcc x (1 - 68/12000), the header drop at 10 mA, within 10 mV; bench prints SENSE at the last compare and the collectors after trim | trim.sense_last_v, trim.vc_min_v (run W1) | printed at every run; collectors 1.18 V at tt after trim |
 | R4 settle tied to tau | Cdec 76 pF (9 cap_rfcmim plates, 68..84 pF over the cap corners), series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 to 10 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 40 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (runs R4, RF11) | met at tt: code 16 both ways (R4, 64 pF); code 17 both ways with the 76 pF array (RF11) |
@@ -25,28 +27,35 @@ what was run; "open" means not yet shown.
 
 | case | what was done | test or run | state |
 |---|---|---|---|
-| 1 SENSE has no room to rise (held for the plan: with compliance to VCC, SENSE passes VREF by 10 mV at most) | upper clamp MUC (PMOS from SENSE, gate at a divider tap, on only in trim) in xschem/sense.sch; the bench's IREF has compliance to 1.8 V, above the clamp; the trim bench prints sense_peak_v and sense_over_vcc_v | trim.sense_peak_v (run W1) | fixed in part: SENSE at most 1.50 V (ff_cold), up to 0.40 V above VCC at ss_cold; the clamp is a square-law PMOS, not a sharp 0.15 V one: still open, listed (sense_clamp_peak) |
+| 1 SENSE has no room to rise (held for the plan: with compliance to VCC, SENSE passes VREF by 10 mV at most) | upper clamp MUC (PMOS from SENSE, gate at a divider tap, on only in trim) in xschem/sense.sch; the bench's IREF has compliance to 1.8 V, above the clamp; the trim bench prints sense_peak_v and sense_over_vcc_v | trim.sense_peak_v (run W1) | issue 2: fixed in part (upper clamp); issue 6: the upper clamp removed, the tester's compliance at VCC + 0.15 V bounds SENSE (R13, R21): fixed, rows sense_rise and sense_clamp (CI4) |
 | 2 start-up rows pass on a dead bias (held for the plan's bench definition) | the startup bench (benches/startup.py) compares the final cell current with the live current of a separate operating point with the rails up (1 %) and every switch input with the idle code; either miss prints settle_us = 999, which fails startup_settle | startup rows (run W1): live error at most 0.0003 %, no switch fault | fixed |
-| 3 trim range vs HBT mismatch (held: run W1) | replica of four Nx=1 HBTs at mirror ratio 4 (2.5 mA), not one at 1/16, so the ratio's mismatch averages over four devices each side | bias_trim_mismatch (run W1): ss_hot sample 8 ends on code 31 at 9.14 %, ss_cold sample 8 on code 31 | still open, listed (devra:spec:bias_trim_mismatch, dac_reference_rail): the DAC reference's VDDH dependence uses the range up |
+| 3 trim range vs HBT mismatch (held: run W1) | replica of four Nx=1 HBTs at mirror ratio 4 (2.5 mA), not one at 1/16, so the ratio's mismatch averages over four devices each side | bias_trim_mismatch (run W1): ss_hot sample 8 ends on code 31 at 9.14 %, ss_cold sample 8 on code 31 | issue 2: open; issue 6: fixed by dacref (R12) and the cells' HBT instances (R20): bias_trim_mismatch met at every corner (CI4) |
 
 The second review asked for its cases in a doc/design_review.rst; this
 project keeps its review in this file (docs/review.md), so they are entered
 here.
 
-## Reviews of the first whole circuit and of the revision: the lines (R14, R15, R22 to R24)
+## Review of the first whole circuit and of the revision (R12 to R26)
+
+Issue 6. Run names are in docs/runs.md; CI4 is the whole CI on a clean clone
+of the commit that closes the issue. "Extracted" means the core (gain cells,
+replica, dac5 with its seven level shifters, dacref) simulated from Magic's
+capacitance extraction of layout/core.tcl, as signoff/devra.toml lists it.
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| R14 flatness at ss_hot over budget | cellcaps.sp reads C_bc and gm; `make synth` adds the base's Miller C, C_bc (1 + N gm K/2); f_cG 48 GHz, q 1.2 re-centred on the ss_hot response (defaults FCG=48e9, Q=1.2); a 200 pH L_TB before RTB | sp.flat_pm_db (run RF8) | +-0.83 dB at ss_hot on the schematic (budget +-0.9); +-0.86 dB to 20 GHz; resynthesis from the extracted cell open (core being drawn) |
-| R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um (10.8 pF), Cac 4 x 71 um (30.3 pF), Cdec 9 x 75 um (76 pF, 68 pF at cap_bcs): 0.085 mm2 of plates, stated in the lines' header; same instances in both views | tests/test_synth.py (test_good_case_views, test_rfcmim_from_kit); sp rows (run RF5) | done on the schematic |
-| R22 no capacitor across RE; peaking checked at ff_cold | no element added to the cell; a base-feed peaking L (50 to 150 pH) was rejected on ff_cold mu (0.71 to -0.01); the peaking L_TB at the base line's termination kept at 200 pH with f_cG raised to 48 GHz for mu | runs RF4, RF7; sp.mu_min at ff_cold (run RF8) | mu 1.07 at ff_cold (at 0.1 GHz; 1.14 above 5 GHz, at 38 GHz) |
-| R23 tap feeds | 50 um of TopMetal1, 5 um wide: 0.41 pH/um, 0.111 fF/um (microstrip estimate on the kit's ITF stack), 20.5 pH, 5.56 fF, 0.18 ohm each; pi in the RF view, C and R in the bias view; the feed C takes from the base pad and the collector TL's C, the feed L adds to L_C | tests/test_synth.py (test_feed_from_kit_stack, test_miller_case_design); sp rows (run RF5) | done on the schematic; the drawn length to be checked against layout/ |
-| R24 capacitor parasitics and the choke | cap_rfcmim's series L and substrate network in both views; Cin and Cout each in a constant-k T with their substrate C; the choke off the die, 40 fF at cm absorbed in the middle section (TL shortened, its L lumped), DC R 0.5 ohm, drop 16.1 mV at 10 mA (budget 20 mV) | sp rows (run RF5); the lines' header | done on the schematic |
-
-## Review of the first whole circuit and of the revision: the DAC's reference (R12, R25, R26)
-
-| finding | what was done | test or run | state |
-|---|---|---|---|
-| R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, PTAT copy summed at MF's source; MC holds QB's collectors at Vbe; start-up MS1..MS3, off in operation; 280 uA at tt, 87 uA of its own from vddh; dac5 without RREF, vg a port | rows dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup, bias_rail (runs D5); `make dacref-corners`; bias_trim_mismatch (run D4) | bias_rail 0.42 % at every corner (budget 2 %); phase margin 89 deg; bias_trim_mismatch met at every corner (worst 1.04 %); codes 8..21 over corners and samples |
-| R25 the reference's own mismatch | the pair from 36 unit instances (never m=); the breakdown by block over 24 seeds (`make sigma`) | run D6 (docs/design-notes.md) | see run D6 |
-| R26 level shifters without VCC | MK, a weak always-on sg13_hv PMOS pull-up (0.5/10 um) of each shifter's outb: with VCC an unpowered rail the cell dumps | lshv_tb's vccoff_ok over the R10 set, `make lshv-corners` (run D2) | 16 of 16 runs pass; worst pull-down/pull-up ratio 3.03 (>= 2); no whole-circuit start-up row with VCC unpowered yet |
+| R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, the PTAT copy summed at MF's source, cascode MC, start-up MS1..MS3; dac5 without RREF | bias_rail on the extracted core (run CI4); dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup in signoff/dacref.toml (schematic, CI4); `make dacref-corners` (run D6); bias_trim_mismatch (CI4) | fixed: the cells' current at code 16 moves 0.42 % from VDDH 3.0 to 3.6 V (budget 2 %); phase margin 89 deg at every corner; bias_trim_mismatch met at every corner |
+| R13 SENSE rides above VCC during a search | the tester's IREF has compliance at VCC + 0.15 V, stated in the trim procedure and modelled in benches/trim.sp; the project's rows sense_rise, sense_rise_mismatch | trim.sense_over_vcc_v at every corner, both rails, 8 samples (CI4); trim.sense_over_vref_v printed | fixed: SENSE at most about 0.146 V above VCC at every corner and sample (the compliance) |
+| R14 flatness at ss_hot over budget | the base's Miller C in `make synth`, f_cG 48 GHz, q 1.2, L_TB 200 pH (run RF8: +-0.83 dB on the schematic); then the cell's C_be, C_ce, C_bc and gm from the extracted core and the lines resynthesised (run I5) | sp.flat_pm_db on the extracted core at every corner (runs I6, CI4) | met: +-0.96 dB at ss_hot extracted (limit +-1.5; the +-0.9 budget held on the schematic, not after extraction); 20 GHz stretch +-1.00 dB at ss_hot |
+| R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um, Cac 4 x 71 um, Cdec 9 x 75 um (76 pF): 0.085 mm2 of plates; the same instances in both views | sp rows on the extracted core (CI4); tests/test_synth.py | fixed |
+| R16 undrawn schematics without wire loads | estimated wire capacitance CW_* on every net of sense and comparator by the rule of docs/wire-loads.md; the drawn core carries its extraction | the netlists; trim and sense rows (CI4) | fixed |
+| R17 ideal sources between the logic and the analog blocks | not done in this issue (issue 7, item 6); listed on signoff/pending (logic_power) | - | open |
+| R18 start-up only at code 16 with VCC first | the startup bench's cases fused 0, fused 31 and VDDH first, each against the live current of its code; rows startup_fused0, startup_fused31, startup_vddh_first with their _idle rows | startup rows at every corner, both rails (CI4; run I9 at tt) | fixed |
+| R19 the benches' measurement code untested | not done in this issue (issue 7, item 8) | - | open |
+| R20 mismatch spread larger than budgeted | cells of four npn13G2 Nx=1 each (HBT part 3.93 -> 3.23 %, run X1); the spread measured by block over 24 seeds (`make sigma`, runs D6, I8) and in the transient against the operating point sample by sample (`make sigma-transient`, run I10) | runs X1, D6, I8, I10; bias_trim_mismatch (CI4) | fixed for the range: 4.50 % sigma at ss_cold (replica 3.96 %); the need with three sigma inside codes 5..25 at every corner; the replica's four instances stay the largest part |
+| R21 a clamp near VREF leaks at VREF | no upper clamp; the tester's compliance bounds SENSE; rows sense_clamp, sense_clamp_mismatch | sense.clamp_pct at every corner, 8 samples (CI4; run I1) | fixed: 0.0066 uA at SENSE = VREF at tt (6.6e-5 % of IREF; limit 0.1 %) |
+| R22 a capacitor across RE brings back the ff_cold instability | no capacitor across RE; the peaking L_TB at the base line's end checked at ff_cold | sp.mu_min at ff_cold on the extracted core (CI4) | met: mu 1.07 at ff_cold (budget 1.05) |
+| R23 a compact core cannot reach the taps | the cells in a row at a 100 um pitch, one replica HBT beside each (R C / C R / R C / C R), 50 um TopMetal1 feeds in the lines' views; `make synth` reads the cell with its drawn wiring from the extracted core | docs/core_layout.png; signoff/core.toml (CI4); sp rows (CI4) | fixed |
+| R24 big capacitors and the choke nearly ideal | cap_rfcmim arrays with their series L and substrate network; the choke off the die, 40 fF absorbed in the middle section | sp rows (CI4) | fixed |
+| R25 the reference's own mismatch | the Delta-Vbe pair of 36 unit instances, never m=; dacref measured by block | run D6/I8: dacref 1.03 % of the 4.50 % | fixed |
+| R26 level shifters without VCC | MK, a weak PMOS keeper in each lshv, steers its cell to dump while VCC is down; the fixed cell steered the same way by a seventh lshv whose input is VCC (XLF) and a dump switch MDF | lshv_tb's vccoff_ok (`make lshv-corners`, run F2); dac5_tb's vccoff_ok (run F1: iout 0.07 to 0.16 % of code 16 with VCC off); startup_vddh_first rows (CI4) | fixed |
