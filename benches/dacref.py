@@ -47,16 +47,25 @@ def opened_loops(netlist_text):
 # That is a converged operating point; a failed source stepping, a time step
 # too small or any error still fails the run.
 TOLERATED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed")
+# The loop-gain deck only: where source stepping fails too, ngspice's own last
+# method, a pseudo-transient ("Transient op"), may still converge. Its state is
+# then checked, not trusted: startup_err_pct compares the start-up transient's
+# final current (dacref_su, from zero) with this operating point's, and the
+# row dacref_startup fails beyond 1 % (a self-biased reference at its zero
+# state, or any other state, would show there).
+PSEUDO = re.compile(r"^Warning: source stepping failed")
+PSEUDO_OK = "Note: Transient op finished successfully"
 
 
-def run_deck(name, text):
+def run_deck(name, text, pseudo=False):
     try:
         return runner.run_deck(name, text)
     except BenchError:
         log = (runner.workdir() / f"{name}.log").read_text()
         out = log.split("\n--- stderr ---\n")[0]
         bad = [l for l in log.splitlines() if runner.ERRORS.search(l)]
-        if not bad or any(not TOLERATED.search(l) for l in bad):
+        ok = [TOLERATED] + ([PSEUDO] if pseudo and PSEUDO_OK in log else [])
+        if not bad or any(not any(t.search(l) for t in ok) for l in bad):
             raise
         figures = {}
         for line in out.splitlines():
@@ -82,7 +91,7 @@ def body():
     su = run_deck("dacref_su", deck("dacref_su.sp"))
     runner.need(su, "startup_us", "t_on_us", "i_final_ma", where="dacref_su")
     netlist = Path(runner.env("SIGNOFF_NETLIST")).read_text()
-    lg = run_deck("dacref_lg", deck("dacref_lg.sp", opened_loops(netlist)))
+    lg = run_deck("dacref_lg", deck("dacref_lg.sp", opened_loops(netlist)), pseudo=True)
     runner.need(lg, "pm_deg", "ptat_lg_max", "i_live_ma", where="dacref_lg")
     su["startup_err_pct"] = abs(su["i_final_ma"] - lg["i_live_ma"]) / lg["i_live_ma"] * 100
     out = dict(tb)
