@@ -44,7 +44,7 @@ The drawn core (xschem/core.sch, layout/core.tcl in Magic) holds the four gain
 cells in a row at the lines' 100 um tap pitch with one replica HBT beside each
 (R C | C R | R C | C R), dac5 with its unit PMOS in a common-centroid array,
 and dacref: 839.4 x 91.5 um (76,807 um2, `signoff run signoff/core.toml`, run
-CI4). Everything else (lines, sense, comparator, logic) stays outside it.
+CI5). Everything else (lines, sense, comparator, logic) stays outside it.
 
 ![the drawn core](docs/core_layout.png)
 

@@ -11,7 +11,7 @@ issue 6 keep their runs; where issue 6 changed the state, the row says so.
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1; run CI4 on the extracted core) | W1: missed at ss_hot with mismatch (the range ran out: second review case 3); since issue 6 (dacref, R12) met at every corner, both rails and every sample (CI4) |
+| R1 copy HBT mismatch | the trim senses the four gain cells themselves: header PMOS off in trim, IREF into the choke top, comparator on SENSE vs VREF; no copy device in spice/devra_analog.sp | bias_trim and bias_trim_mismatch rows (run W1; run CI5 on the extracted core) | W1: missed at ss_hot with mismatch (the range ran out: second review case 3); since issue 6 (dacref, R12) met at every corner, both rails and every sample (CI5) |
 | R2 bias moved at TRIM_DONE | no copy to switch; bias read 1.0 to 1.5 us after TRIM_DONE in normal operation, IREF off (the tester's source follows TRIM_DONE) | benches/trim.sp, figure bias_err_pct (run W1) | met: 0.03 to 0.89 % at the four corners, both rails |
 | R3 self-heating sets the Vce tolerance | VREF = vcc x (1 - 68/12000), the header drop at 10 mA, within 10 mV; bench prints SENSE at the last compare and the collectors after trim | trim.sense_last_v, trim.vc_min_v (run W1) | printed at every run; collectors 1.18 V at tt after trim |
 | R4 settle tied to tau | Cdec 76 pF (9 cap_rfcmim plates, 68..84 pF over the cap corners), series R 100 ohm, four replica HBTs (1/gm with RE about 20 ohm): tau about 8 to 10 ns by hand estimate, not simulated alone; SETTLE_CYCLES = 4 at 10 MHz (400 ns, 40 such tau) | `make trim-r4`: the trim at tt with SETTLE_CYCLES = 16 gives the same code (runs R4, RF11) | met at tt: code 16 both ways (R4, 64 pF); code 17 both ways with the 76 pF array (RF11) |
@@ -27,9 +27,9 @@ issue 6 keep their runs; where issue 6 changed the state, the row says so.
 
 | case | what was done | test or run | state |
 |---|---|---|---|
-| 1 SENSE has no room to rise (held for the plan: with compliance to VCC, SENSE passes VREF by 10 mV at most) | upper clamp MUC (PMOS from SENSE, gate at a divider tap, on only in trim) in xschem/sense.sch; the bench's IREF has compliance to 1.8 V, above the clamp; the trim bench prints sense_peak_v and sense_over_vcc_v | trim.sense_peak_v (run W1) | issue 2: fixed in part (upper clamp); issue 6: the upper clamp removed, the tester's compliance at VCC + 0.15 V bounds SENSE (R13, R21): fixed, rows sense_rise and sense_clamp (CI4) |
+| 1 SENSE has no room to rise (held for the plan: with compliance to VCC, SENSE passes VREF by 10 mV at most) | upper clamp MUC (PMOS from SENSE, gate at a divider tap, on only in trim) in xschem/sense.sch; the bench's IREF has compliance to 1.8 V, above the clamp; the trim bench prints sense_peak_v and sense_over_vcc_v | trim.sense_peak_v (run W1) | issue 2: fixed in part (upper clamp); issue 6: the upper clamp removed, the tester's compliance at VCC + 0.15 V bounds SENSE (R13, R21): fixed, rows sense_rise and sense_clamp (CI5) |
 | 2 start-up rows pass on a dead bias (held for the plan's bench definition) | the startup bench (benches/startup.py) compares the final cell current with the live current of a separate operating point with the rails up (1 %) and every switch input with the idle code; either miss prints settle_us = 999, which fails startup_settle | startup rows (run W1): live error at most 0.0003 %, no switch fault | fixed |
-| 3 trim range vs HBT mismatch (held: run W1) | replica of four Nx=1 HBTs at mirror ratio 4 (2.5 mA), not one at 1/16, so the ratio's mismatch averages over four devices each side | bias_trim_mismatch (run W1): ss_hot sample 8 ends on code 31 at 9.14 %, ss_cold sample 8 on code 31 | issue 2: open; issue 6: fixed by dacref (R12) and the cells' HBT instances (R20): bias_trim_mismatch met at every corner (CI4) |
+| 3 trim range vs HBT mismatch (held: run W1) | replica of four Nx=1 HBTs at mirror ratio 4 (2.5 mA), not one at 1/16, so the ratio's mismatch averages over four devices each side | bias_trim_mismatch (run W1): ss_hot sample 8 ends on code 31 at 9.14 %, ss_cold sample 8 on code 31 | issue 2: open; issue 6: fixed by dacref (R12) and the cells' HBT instances (R20): bias_trim_mismatch met at every corner (CI5) |
 
 The second review asked for its cases in a doc/design_review.rst; this
 project keeps its review in this file (docs/review.md), so they are entered
@@ -37,25 +37,25 @@ here.
 
 ## Review of the first whole circuit and of the revision (R12 to R26)
 
-Issue 6. Run names are in docs/runs.md; CI4 is the whole CI on a clean clone
+Issue 6. Run names are in docs/runs.md; CI5 is the whole CI on a clean clone
 of the commit that closes the issue. "Extracted" means the core (gain cells,
 replica, dac5 with its seven level shifters, dacref) simulated from Magic's
 capacitance extraction of layout/core.tcl, as signoff/devra.toml lists it.
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, the PTAT copy summed at MF's source, cascode MC, start-up MS1..MS3; dac5 without RREF | bias_rail on the extracted core (run CI4); dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup in signoff/dacref.toml (schematic, CI4); `make dacref-corners` (run D6); bias_trim_mismatch (CI4) | fixed: the cells' current at code 16 moves 0.42 % from VDDH 3.0 to 3.6 V (budget 2 %); phase margin 89 deg at every corner; bias_trim_mismatch met at every corner |
-| R13 SENSE rides above VCC during a search | the tester's IREF has compliance at VCC + 0.15 V, stated in the trim procedure and modelled in benches/trim.sp; the project's rows sense_rise, sense_rise_mismatch | trim.sense_over_vcc_v at every corner, both rails, 8 samples (CI4); trim.sense_over_vref_v printed | fixed: SENSE at most about 0.146 V above VCC at every corner and sample (the compliance) |
-| R14 flatness at ss_hot over budget | the base's Miller C in `make synth`, f_cG 48 GHz, q 1.2, L_TB 200 pH (run RF8: +-0.83 dB on the schematic); then the cell's C_be, C_ce, C_bc and gm from the extracted core and the lines resynthesised (run I5) | sp.flat_pm_db on the extracted core at every corner (runs I6, CI4) | met: +-0.96 dB at ss_hot extracted (limit +-1.5; the +-0.9 budget held on the schematic, not after extraction); 20 GHz stretch +-1.00 dB at ss_hot |
-| R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um, Cac 4 x 71 um, Cdec 9 x 75 um (76 pF): 0.085 mm2 of plates; the same instances in both views | sp rows on the extracted core (CI4); tests/test_synth.py | fixed |
-| R16 undrawn schematics without wire loads | estimated wire capacitance CW_* on every net of sense and comparator by the rule of docs/wire-loads.md; the drawn core carries its extraction | the netlists; trim and sense rows (CI4) | fixed |
+| R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, the PTAT copy summed at MF's source, cascode MC, start-up MS1..MS3; dac5 without RREF | bias_rail on the extracted core (run CI5); dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup in signoff/dacref.toml (schematic, CI5); `make dacref-corners` (run D6); bias_trim_mismatch (CI5) | fixed: the cells' current at code 16 moves 0.42 % from VDDH 3.0 to 3.6 V (budget 2 %); phase margin 89 deg at every corner; bias_trim_mismatch met at every corner |
+| R13 SENSE rides above VCC during a search | the tester's IREF has compliance at VCC + 0.15 V, stated in the trim procedure and modelled in benches/trim.sp; the project's rows sense_rise, sense_rise_mismatch | trim.sense_over_vcc_v at every corner, both rails, 8 samples (CI5); trim.sense_over_vref_v printed | fixed: SENSE at most about 0.146 V above VCC at every corner and sample (the compliance) |
+| R14 flatness at ss_hot over budget | the base's Miller C in `make synth`, f_cG 48 GHz, q 1.2, L_TB 200 pH (run RF8: +-0.83 dB on the schematic); then the cell's C_be, C_ce, C_bc and gm from the extracted core and the lines resynthesised (run I5) | sp.flat_pm_db on the extracted core at every corner (runs I6, CI5) | met: +-0.96 dB at ss_hot extracted (limit +-1.5; the +-0.9 budget held on the schematic, not after extraction); 20 GHz stretch +-1.00 dB at ss_hot |
+| R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um, Cac 4 x 71 um, Cdec 9 x 75 um (76 pF): 0.085 mm2 of plates; the same instances in both views | sp rows on the extracted core (CI5); tests/test_synth.py | fixed |
+| R16 undrawn schematics without wire loads | estimated wire capacitance CW_* on every net of sense and comparator by the rule of docs/wire-loads.md; the drawn core carries its extraction | the netlists; trim and sense rows (CI5) | fixed |
 | R17 ideal sources between the logic and the analog blocks | not done in this issue (issue 7, item 6); listed on signoff/pending (logic_power) | - | open |
-| R18 start-up only at code 16 with VCC first | the startup bench's cases fused 0, fused 31 and VDDH first, each against the live current of its code; rows startup_fused0, startup_fused31, startup_vddh_first with their _idle rows | startup rows at every corner, both rails (CI4; run I9 at tt) | fixed |
+| R18 start-up only at code 16 with VCC first | the startup bench's cases fused 0, fused 31 and VDDH first, each against the live current of its code; rows startup_fused0, startup_fused31, startup_vddh_first with their _idle rows | startup rows at every corner, both rails (CI5; run I9 at tt) | fixed |
 | R19 the benches' measurement code untested | not done in this issue (issue 7, item 8) | - | open |
-| R20 mismatch spread larger than budgeted | cells of four npn13G2 Nx=1 each (HBT part 3.93 -> 3.23 %, run X1); the spread measured by block over 24 seeds (`make sigma`, runs D6, I8) and in the transient against the operating point sample by sample (`make sigma-transient`, run I10) | runs X1, D6, I8, I10; bias_trim_mismatch (CI4) | fixed for the range: 4.50 % sigma at ss_cold (replica 3.96 %); the need with three sigma inside codes 5..25 at every corner; the replica's four instances stay the largest part |
-| R21 a clamp near VREF leaks at VREF | no upper clamp; the tester's compliance bounds SENSE; rows sense_clamp, sense_clamp_mismatch | sense.clamp_pct at every corner, 8 samples (CI4; run I1) | fixed: 0.0066 uA at SENSE = VREF at tt (6.6e-5 % of IREF; limit 0.1 %) |
-| R22 a capacitor across RE brings back the ff_cold instability | no capacitor across RE; the peaking L_TB at the base line's end checked at ff_cold | sp.mu_min at ff_cold on the extracted core (CI4) | met: mu 1.07 at ff_cold (budget 1.05) |
-| R23 a compact core cannot reach the taps | the cells in a row at a 100 um pitch, one replica HBT beside each (R C / C R / R C / C R), 50 um TopMetal1 feeds in the lines' views; `make synth` reads the cell with its drawn wiring from the extracted core | docs/core_layout.png; signoff/core.toml (CI4); sp rows (CI4) | fixed |
-| R24 big capacitors and the choke nearly ideal | cap_rfcmim arrays with their series L and substrate network; the choke off the die, 40 fF absorbed in the middle section | sp rows (CI4) | fixed |
+| R20 mismatch spread larger than budgeted | cells of four npn13G2 Nx=1 each (HBT part 3.93 -> 3.23 %, run X1); the spread measured by block over 24 seeds (`make sigma`, runs D6, I8) and in the transient against the operating point sample by sample (`make sigma-transient`, run I10) | runs X1, D6, I8, I10; bias_trim_mismatch (CI5) | fixed for the range: 4.50 % sigma at ss_cold (replica 3.96 %); the need with three sigma inside codes 5..25 at every corner; the replica's four instances stay the largest part |
+| R21 a clamp near VREF leaks at VREF | no upper clamp; the tester's compliance bounds SENSE; rows sense_clamp, sense_clamp_mismatch | sense.clamp_pct at every corner, 8 samples (CI5; run I1) | fixed: 0.0066 uA at SENSE = VREF at tt (6.6e-5 % of IREF; limit 0.1 %) |
+| R22 a capacitor across RE brings back the ff_cold instability | no capacitor across RE; the peaking L_TB at the base line's end checked at ff_cold | sp.mu_min at ff_cold on the extracted core (CI5) | met: mu 1.07 at ff_cold (budget 1.05) |
+| R23 a compact core cannot reach the taps | the cells in a row at a 100 um pitch, one replica HBT beside each (R C / C R / R C / C R), 50 um TopMetal1 feeds in the lines' views; `make synth` reads the cell with its drawn wiring from the extracted core | docs/core_layout.png; signoff/core.toml (CI5); sp rows (CI5) | fixed |
+| R24 big capacitors and the choke nearly ideal | cap_rfcmim arrays with their series L and substrate network; the choke off the die, 40 fF absorbed in the middle section | sp rows (CI5) | fixed |
 | R25 the reference's own mismatch | the Delta-Vbe pair of 36 unit instances, never m=; dacref measured by block | run D6/I8: dacref 1.03 % of the 4.50 % | fixed |
-| R26 level shifters without VCC | MK, a weak PMOS keeper in each lshv, steers its cell to dump while VCC is down; the fixed cell steered the same way by a seventh lshv whose input is VCC (XLF) and a dump switch MDF | lshv_tb's vccoff_ok (`make lshv-corners`, run F2); dac5_tb's vccoff_ok (run F1: iout 0.07 to 0.16 % of code 16 with VCC off); startup_vddh_first rows (CI4) | fixed |
+| R26 level shifters without VCC | MK, a weak PMOS keeper in each lshv, steers its cell to dump while VCC is down; the fixed cell steered the same way by a seventh lshv whose input is VCC (XLF) and a dump switch MDF | lshv_tb's vccoff_ok (`make lshv-corners`, run F2); dac5_tb's vccoff_ok (run F1: iout 0.07 to 0.16 % of code 16 with VCC off); startup_vddh_first rows (CI5) | fixed |

@@ -60,6 +60,8 @@ build/ are not committed (they are remade by the command given).
 | I9 | 2026-12-22 01:33 to 01:37 | a53f823 | `signoff sim signoff/devra.toml startup --corner tt` (extracted core, every case from zero) | every start-up row met at 3.0 and 3.6 V: settle 0.30/0.16 us (idle), fused 0 and 31 the same within 0.01 us, VDDH first 0 us after VCC's ramp; no switch moves in any case; final currents on the live ones within 0.0013 % |
 | XC1 | 2026-12-22 01:27 to 01:55 | b3c39ce to a53f823 (the benches changed during the run: trim and startup at x_ff_hot before the start from zero) | `make crossings` (outside CI): x_ff_hot = ff MOS, bcs HBT, wcs R and C, 85 C, 1.08 V; x_ss_cold = ss MOS, wcs HBT, bcs R and C, -40 C, 1.32 V; VDDH 3.0 and 3.6 V; log build/crossings/crossings.txt | 20 of 20 block runs pass (lshv delay 8.5 to 12.3 ns, pull-down/pull-up 4.6 to 9.2; dac5 code 16 2.750 to 2.766 mA, range 59.2 to 138.2 %; comparator resolves in 5.7 to 11.8 ns; dacref rail 0.04 to 0.44 %, phase margin 89.2 to 89.4 deg); whole circuit, extracted core, x_ff_hot / x_ss_cold: S21 at 1 GHz 9.87 / 10.18 dB, flatness +-0.71 / 0.37 dB, S11 -15.5 / -15.8 dB, S22 -17.4 / -16.9 dB, mu 1.107 / 1.069, bias_trim 1.25 / 0.24 %, power 22.8 / 29.8 mW, sense_rise 0.142 / 0.136 V, sense_clamp 0.0053 / 1.3e-6 %, bias_rail 0.42 / 0.43 %, every start-up row met at x_ss_cold; at x_ff_hot startup_vddh_first_idle missed (1 move) with the intermediate bench whose clock started after VCC's ramp: rerun as XC2 |
 | XC2 | 2026-12-22 01:57 to 02:04 | cc966aa | `signoff sim benches/crossings/crossings.toml startup --corner x_ff_hot --samples 0` (the final start-up bench) | every start-up row met at x_ff_hot, VDDH 3.0 and 3.6 V: settle 0.37 / 0.23 us (idle and fused 31), 0.38 / 0.24 us (fused 0), VDDH first 0 us after VCC's ramp; no switch moves in any case |
+| CI4 | 2026-12-22 01:37 to 02:02 | 0393bd4 | `.ci/run` on a clean clone, empty HOME, CI=true; stopped by hand after signoff/devra.toml's first 33 runs | tests 40 passed; signoff/core.toml SIGNOFF PASS (DRC, LVS, its row, both faults caught); signoff/dacref.toml SIGNOFF FAIL: at ss_cold the loop-gain deck's operating point needed ngspice's pseudo-transient after a failed source stepping, which the bench refused (mended in the next commit: accepted there and checked by dacref_startup) |
+| I10 | 2026-12-22 02:04 to 02:28 | cc966aa (make target mended in the next commit) | `make sigma-transient`: the start-up bench's idle case, ss_cold, VDDH 3.0 V, code 16, 24 mismatch samples, extracted core; build/sigma/sigma_transient_ss_cold_3.0.txt | the operating point and the transient's final current agree in every sample within 0.001 %; sigma 3.66 % of 9.376 mA both ways (these 24 draws; run I8's 4.50 % is another 24 draws on the schematic's device order: the sigma of 24 samples has about 15 % standard error) |
 
 ## Bench times at tt (run T1)
 
