@@ -482,7 +482,10 @@ cells' density would need twice the DAC current (about 37 mW in all, over the
 35 mW limit), and at half the density the mirror ratio follows temperature by
 about 9 % from 27 to -40 C, so the replica keeps four instances, one beside
 each cell (R23), and the range budget takes the measured 4.50 % (need plus
-three sigma inside codes 5..25, run D6 and docs/runs.md).
+three sigma inside codes 5..25, run D6 and docs/runs.md). In the transient
+the spread is the operating point's: over 24 samples on the extracted core the
+two agree within 0.001 % sample by sample (run I10), so the first cut's
+apparent twofold difference (R20) does not appear.
 
 ### An upper clamp that leaks at VREF (R13, R21)
 Seen: the first cut's upper clamp carried 20 uA at SENSE = VREF (0.2 % of
