@@ -50,35 +50,68 @@ CI5). Everything else (lines, sense, comparator, logic) stays outside it.
 
 ## Results
 
-Figures from transistor-level schematics (no layout yet), each naming its run
-(docs/runs.md lists the runs). "met" is against the locked limits in
-signoff/devra.limits.toml; what is not met or not built is in signoff/pending.
+Every row at every corner from the CI run CI5 on a clean clone (docs/runs.md
+lists the runs), against the locked limits in signoff/devra.limits.toml and
+the project's own rows in signoff/devra.toml, core.toml and dacref.toml; what
+is not met or not built is in signoff/pending. "Extracted" means the core
+(four gain cells, the replica, dac5 with its seven level shifters, dacref) from
+Magic's capacitance extraction of layout/core.tcl, with the lines' RF or bias
+view around it and the undrawn sense block and comparator as schematics with
+the wire-load estimates of docs/wire-loads.md (signoff's own table marks these
+mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V; "x..y (8)" the eight
+fixed-seed mismatch samples at the corner's own rail.
 
-| row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | state | run |
+| row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.05 | 8.75 | 11.10 | 11.66 | met, schematic | RF8 |
-| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.22 | 0.83 | 0.68 | 0.50 | met, schematic | RF8 |
-| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -16.0 | -15.5 | -15.2 | -15.9 | met, schematic | RF8 |
-| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -18.5 | -18.4 | -17.2 | -17.2 | met, schematic | RF8 |
-| mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.09 | 1.11 | 1.11 | 1.07 | met, schematic | RF8 |
-| trimmed code used by sp (sp.code_used) | = trim's code | 17 | 31 | 29 | 6 | R6 check passes | RF8 |
-| bias after trim, VDDH 3.0 / 3.6 V (trim.bias_err_pct) | <= 4 % | 0.61 / 0.89 | 0.31 / 0.52 | 0.03 / 0.49 | 0.46 / 0.59 | met, schematic | W1 |
-| bias after trim, 8 mismatch samples (trim.bias_err_pct) | <= 4 % | max 1.07 | max 9.14 (2 of 8 over) | met | met | **missed at ss_hot** (pending) | W1 |
-| bias before trim, VDDH 3.0 / 3.6 V (trim.bias_err_untrimmed_pct) | printed only | 12.5 / 12.1 | 26.4 / 6.3 | 23.0 / 0.5 | 4.9 / 35.0 | printed | W1 |
-| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 24.4 | | | | met, schematic | W1 |
-| start-up settle, VDDH 3.0 / 3.6 V (startup.settle_us) | <= 10 us | 0.011 / 0.008 | 0.014 / 0.012 | 0.014 / 0.012 | 0.008 / 0.008 | met, schematic | W1 |
-| switch changes in start-up (startup.code_moves) | 0 | 0 | 0 | 0 | 0 | met, schematic | W1 |
-| Verilog-A model vs transistors (model.s21_10g_err_db) | <= 0.7 dB | | | | | not built (pending) | |
-| logic bench, reset test, flow rows | | | | | | not built (pending) | |
-| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.87 | | | | stretch, met on the schematic | RF9 |
-| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.22 | 0.86 | 0.68 | 0.50 | stretch, met on the schematic | RF8 |
+| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.04 | 8.77 | 11.12 | 11.72 | extracted | met |
+| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.30 | 0.96 | 0.75 | 0.47 | extracted | met |
+| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -16.0 | -15.6 | -14.8 | -15.2 | extracted | met |
+| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.2 | -15.8 | -17.0 | extracted | met |
+| mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.089 | 1.109 | 1.109 | 1.068 | extracted | met |
+| trimmed code used by sp (sp.code_used) | = trim's code | 13 | 18 | 19 | 9 | extracted | R6 check passes |
+| bias after trim (trim.bias_err_pct) | <= 4 % | 0.004 / 0.43 | 0.29 / 0.14 | 0.95 / 0.96 | 0.04 / 0.39 | extracted | met |
+| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.01..1.46 (8) | 0.28..1.14 (8) | 0.003..1.23 (8) | 0.23..1.27 (8) | extracted | met |
+| trimmed codes: rails, then the 8 samples | inside 0..31 | 13 13; 12..15 | 18 18; 16..21 | 19 18; 17..21 | 9 9; 8..11 | extracted | printed |
+| bias before trim (trim.bias_err_untrimmed_pct) | printed only | 8.1 / 8.5 | 5.0 / 4.5 | 6.1 / 5.6 | 21.5 / 22.1 | extracted | printed |
+| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.1 | | | | extracted | met |
+| start-up settle (startup.settle_us) | <= 10 us | 0.30 / 0.16 | 0.49 / 0.32 | 0.25 / 0.09 | 0.10 / 0 | extracted | met |
+| switch changes in start-up (startup.code_moves) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met |
+| Verilog-A model vs transistors (model.s21_10g_err_db) | <= 0.7 dB | | | | | | not built (pending) |
+| logic bench, reset test, flow rows | | | | | | | not built (pending) |
+| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.83 | | | | extracted | stretch, met |
+| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.30 | 0.9996 | 0.75 | 0.47 | extracted | stretch, met |
 
-Also measured at tt (run RF8): S21 at 10 GHz 9.98 dB. At tt (run W1): trimmed code 16 at VDDH
-3.3 V with 0.23 % error; SENSE at most 1.50 V during a search (ff_cold, VDDH
-3.0 V); Vcb of the cells after trim at least 0.12 V (ss_cold). R4 (run R4):
-the same code with four times SETTLE_CYCLES. The last `signoff run` verdict
-in CI is SIGNOFF OPEN: every failed item is on signoff/pending (runs CI1 to
-CI3, whose figures equal W1's).
+The project's own rows (CI5):
+
+| row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
+|---|---|---|---|---|---|---|---|
+| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.42 | 0.43 | 0.43 | 0.42 | extracted | met |
+| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.141 / 0.141 | 0.143 / 0.143 | 0.144 / 0.144 | 0.134 / 0.133 | extracted | met |
+| the same, mismatch | <= 0.15 V | 0.139..0.142 (8) | 0.142..0.144 (8) | 0.143..0.145 (8) | 0.076..0.140 (8) | extracted | met |
+| clamp current at SENSE = VREF (sense.clamp_pct, R21) | <= 0.1 % of IREF | 6.5e-5 | 8.9e-5 | 1.0e-6 | 2.0e-5 | schematic (sense) | met |
+| the same, mismatch | <= 0.1 % | <= 6.6e-5 (8) | <= 9.1e-5 (8) | 1.0e-6 (8) | <= 2.1e-5 (8) | schematic (sense) | met |
+| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 0.30 / 0.16 | 0.49 / 0.32 | 0.27 / 0.12 | 0.10 / 0 | extracted | met, 0 moves |
+| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 0.30 / 0.16 | 0.48 / 0.32 | 0.24 / 0.09 | 0.10 / 0 | extracted | met, 0 moves |
+| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met, 0 moves |
+| dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.45 | 0.44 | 0.42 | schematic (dacref.toml) | met |
+| dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.3 | 89.4 | 89.4 | 89.3 | schematic (dacref.toml) | met |
+| dacref: PTAT loop gain (dacref.ptat_lg_max) | <= 0.9 | 0.42 | 0.42 | 0.42 | 0.42 | schematic (dacref.toml) | met |
+| dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0009 | 0.0007 | schematic (dacref.toml) | met |
+| core: mirror ratio at code 16 (core_mirror.ratio) | 3.61..4.23 | 3.93 | 3.70 | 3.88 | 4.13 | extracted (core.toml) | met |
+
+The drawn core (`signoff run signoff/core.toml`, CI5): zero DRC errors in the
+kit's deck, LVS match, area 76,807 um2, both planted faults caught (a missing
+emitter via by LVS, the replica's emitter units one length short by the
+mirror row). Verdicts in CI5: core SIGNOFF PASS, dacref SIGNOFF PASS, devra
+SIGNOFF OPEN (all that fails is on signoff/pending: the model, logic and flow
+rows not built). CI wall time 1980 s on 8 cores (run CI5).
+
+Outside CI: the two corner crossings the ranges allow (runs XC1, XC2) met
+every row; the untrimmed spread at ss_cold, VDDH 3.0 V is 4.50 % sigma over
+24 seeds (replica 3.96 %, gain cells 1.87 %, dacref 1.03 %, run I8), the same
+in the transient as at the operating point sample by sample (run I10), and
+the need with three sigma stays inside codes 5..25 (run D6). Vcb of the cells
+after trim is at least 0.12 V (ss_cold, CI5).
 
 ## Set-up and tests
 

@@ -62,6 +62,7 @@ build/ are not committed (they are remade by the command given).
 | XC2 | 2026-12-22 01:57 to 02:04 | cc966aa | `signoff sim benches/crossings/crossings.toml startup --corner x_ff_hot --samples 0` (the final start-up bench) | every start-up row met at x_ff_hot, VDDH 3.0 and 3.6 V: settle 0.37 / 0.23 us (idle and fused 31), 0.38 / 0.24 us (fused 0), VDDH first 0 us after VCC's ramp; no switch moves in any case |
 | CI4 | 2026-12-22 01:37 to 02:02 | 0393bd4 | `.ci/run` on a clean clone, empty HOME, CI=true; stopped by hand after signoff/devra.toml's first 33 runs | tests 40 passed; signoff/core.toml SIGNOFF PASS (DRC, LVS, its row, both faults caught); signoff/dacref.toml SIGNOFF FAIL: at ss_cold the loop-gain deck's operating point needed ngspice's pseudo-transient after a failed source stepping, which the bench refused (mended in the next commit: accepted there and checked by dacref_startup) |
 | I10 | 2026-12-22 02:04 to 02:28 | cc966aa (make target mended in the next commit) | `make sigma-transient`: the start-up bench's idle case, ss_cold, VDDH 3.0 V, code 16, 24 mismatch samples, extracted core; build/sigma/sigma_transient_ss_cold_3.0.txt | the operating point and the transient's final current agree in every sample within 0.001 %; sigma 3.66 % of 9.376 mA both ways (these 24 draws; run I8's 4.50 % is another 24 draws on the schematic's device order: the sigma of 24 samples has about 15 % standard error) |
+| CI5 | 2026-12-22 02:02 to 02:35 | cc966aa | `.ci/run` on a clean clone, empty HOME, CI=true | exit 0; 40 passed (pytest); signoff/core.toml SIGNOFF PASS (DRC 0, LVS match, core_mirror 3.93/3.70/3.88/4.13 at tt/ss_hot/ss_cold/ff_cold, both faults caught, 76,807 um2); signoff/dacref.toml SIGNOFF PASS; signoff/devra.toml SIGNOFF OPEN, 21 of 28 rows passed on the extracted core, the 7 failing ones the model, logic and flow rows on signoff/pending; figures in README's results table; CI wall time 1980 s |
 
 ## Bench times at tt (run T1)
 
@@ -75,3 +76,14 @@ build/ are not committed (they are remade by the command given).
 A whole `signoff run` (run W1) took 253 s of spec checks on 8 cores: 40 trim
 runs (4 corners x 2 rails + 4 x 8 samples), 8 start-up runs, 4 sp runs and one
 noise run.
+
+## Bench times on the extracted core (issue 6)
+
+One run at tt, alone on the machine unless said: trim 167 s on the extracted
+core against 72 s on the schematic (runs I3, I4, 7 us transient since then);
+sp 173 s with its own trim (run I6, four corners side by side); startup, four
+cases and three operating points, about 110 s a run (run I9, two runs side
+by side). CI5 took 1980 s in all: `signoff run signoff/devra.toml` 1660 s of
+spec checks for 41 trim, 8 start-up, 4 sp, 1 noise, 36 sense and 4 rail runs on
+8 cores, signoff/core.toml about 3.5 min with its two faults, dacref.toml
+about 40 s.
