@@ -25,6 +25,10 @@ op
 let vh = vddc/2
 let code_used = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
 echo "code_used = $&code_used"
+* the cells' current at this operating point: benches/noise.py holds it to the trim's
+let icells = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
+let i_cells_ma = icells*1000
+echo "i_cells_op_ma = $&i_cells_ma"
 noise v(rfout) vin lin 5 9.8G 10.2G
 setplot noise1
 let in10 = inoise_spectrum[2]

@@ -115,6 +115,16 @@ def trim_code(bench="trim.sp", params=None):
     return int(round(code)), figures
 
 
+def check_live(i_op_ma, trim, where):
+    """An analysis after an operating point (.sp, .noise) must see the trimmed,
+    live bias: the operating point's cell current within 2 % of the trim
+    transient's (a self-biased reference can also rest at another state)."""
+    (i_trim,) = need(trim, "i_cells_ma", where="trim")
+    if abs(i_op_ma - i_trim) > 0.02 * i_trim:
+        raise BenchError(f"{where}: the operating point carries {i_op_ma:.3f} mA, the trimmed "
+                         f"transient {i_trim:.3f} mA: the operating point is not the live one")
+
+
 def main(body):
     """Run body(); print its figures; exit 1 with a message on any failure."""
     try:

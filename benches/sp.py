@@ -97,10 +97,7 @@ def body():
     (code_used, i_op) = runner.need(figures, "code_used", "i_cells_op_ma", where="sp")
     if int(round(code_used)) != code:
         raise BenchError(f"code_used {code_used:g} differs from the trim's code {code} (R6)")
-    (i_trim,) = runner.need(trim, "i_cells_ma", where="trim")
-    if abs(i_op - i_trim) > 0.02 * i_trim:
-        raise BenchError(f"the .sp operating point carries {i_op:.3f} mA, the trimmed "
-                         f"transient {i_trim:.3f} mA: the operating point is not the live one")
+    runner.check_live(i_op, trim, "sp")
     wd = runner.workdir()
     s2p = wd / "devra.s2p"
     corner = runner.os.environ.get("SIGNOFF_CORNER", "?")

@@ -30,7 +30,7 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 .param f2=0
 .param f1=0
 .param f0=0
-* run to 5 us (7.5 us with VDDH first): the last rail is up 3.5 us before the end
+* run to 5 us (7.7 us with VDDH first): the last rail is up 3.5 us before the end
 .csparam tstop={5u+vf*2.7u}
 
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})

@@ -12,7 +12,8 @@ DEVRA dacref block bench: the reference alone and with dac5 at code 16; rail and
 * the operating point is benches/blocks/dacref_su.sp.
 * Prints: iref_ua (XA at {vddh}), iref_dac_ua and i_dac16_ma (XB at {vddh}),
 * vg_v (dac5's gate reference node), i_core_ua (XB's dacref current from vddh),
-* rail_pct = |I_dac(3.6 V) - I_dac(3.0 V)| / I_dac(3.3 V) in % (code 16, XB),
+* rail_pct = |I_dac(3.6 V) - I_dac(3.0 V)| / I_dac({vddh}) in % (code 16, XB; the
+* corner's own rail, 3.3 V only at tt),
 * iref_rail_pct (the same for XA's iref alone),
 * overshoot_pct (XB's iref after a 2 uA step of
 * current into dacref's node e at 8 us: peak excess over the final change, in

@@ -15,7 +15,7 @@ and the sign-off configuration (signoff/).
 ## Block diagram
 
 ```
-                 base line (V-shape, K = 50 ohm, f_cG = 48 GHz, cap_cmim pad per base)
+                 base line (V-shape, K = 50 ohm, FCG=48e9: f_cG about 50.9 GHz, design notes)
 RFIN -Cin-+-LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF)
                b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]              |
                  c1-LC        c2-LC                       RS 100 ohm

@@ -121,6 +121,18 @@ run: f_cG 46 GHz, q 1.25 (Q=eq9 gives Zolomy's 1.55, the start). Run RF5:
 +-0.88 dB at ss_hot, +-0.95 to 20 GHz: inside the budget by 0.02 dB only, so
 the base line's termination got a peaking L (next notes but one); with it
 f_cG 48 GHz, q 1.2 (`make synth` defaults FCG=48e9 Q=1.2), run RF8.
+Correction (found by reading synth.py at the issue's review, not mended):
+the C_be that synth/cellcaps.sp reads with the collector AC-shorted,
+Im(Y11)/w, already holds C_bc once, so the extra the lines put on each base is
+C_bc N gm K/2, not C_bc (1 + N gm K/2): miller() counts C_bc (7.5 fF at tt)
+twice. The pads are 7.5 fF short of the header's C_G: the built base line's
+C_G is about 125 fF, its cut-off about 50.9 GHz and its image impedance about
+51.5 ohm, not the 132.6 fF, 48 GHz and 50 ohm the generated header states
+(arithmetic on the header's figures; no run). Every sp figure in the README
+is of the network as built and simulated; FCG=48e9 is a name for that
+network, not its cut-off. Mending miller() changes the network and needs the
+lines re-centred and every sp row rerun: left for the next change of the lines
+(tests/test_synth.py's Miller case holds the doubled value too).
 
 ### q from eq. 9 is for lumped lines
 Seen: q = 1.55 left the collector line's phase per section well below the
