@@ -66,7 +66,8 @@ let ic2 = -i(vtop)
 let vw2 = v(xcore.idac)
 set ic2 = $&ic2
 set vw2 = $&vw2
-* code 31 with half, replica off: iout at V(idac) 0.28 V and 0.53 V
+* code 31 with half, replica off: iout at two V(idac) points (about 0.39 V and 0.19 V
+* at tt on the schematic, the review's run)
 alter rpull = 1e-3
 op
 let ia2 = i(vrs) + i(vpl)

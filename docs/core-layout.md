@@ -81,9 +81,12 @@ or not it is labelled; the labels are text only, and the core's ports are the
   to the DAC; the emitter units go down to the vss bus (Metal3).
 - dac5 beside the row (x from 377): its 58 unit PMOS (16u/1u, ng = 4, one by
   one), the quarter (MFQ) and the half (MH) in a 10 x 6 array of slots in a
-  ring of 36 dummies (gate, source and drain on vddh), every cell's units in
-  pairs of slots point-symmetric about the array's centre, the pairs dealt
-  out so that each cell's units spread over the radii; an n+ ring and a tie
+  ring of 36 dummies (gate, source and drain on vddh), the binary cells'
+  units in pairs of slots point-symmetric about the array's centre, the pairs
+  dealt out so that each cell's units spread over the radii; not all cells are
+  centred: the LSB's one unit is paired with a fixed-cell unit, one of the
+  fixed cell's 23 units is unpaired, and the half and the quarter (MH, MFQ)
+  pair with each other; an n+ ring and a tie
   bar across the middle. Each slot's drain goes up to its cell's track
   (Metal3) and down to the cell-node buses (Metal4); CREF (45 x 45 um
   cap_cmim) beside the array; the switch pairs in wells of their own on their
@@ -133,6 +136,16 @@ or not it is labelled; the labels are text only, and the core's ports are the
   unit array (1 um Metal2, fed from both sides), the vss bus and dacref's
   0.4 um channel lines are not in any figure.
 - Antenna rules and density are not checked (`signoff help drawn`).
+- Current density (electromigration) is not checked against the kit's rules:
+  the vss bus (6 um Metal3) carries all of the cells' current, each cell's
+  collector strap (1 um Metal2) 2.7 mA at tt, code 16 (up to about 3.75 mA at
+  code 31 with half), each emitter one via2 cut of 0.68 to 0.95 mA, the iout
+  bus (0.8 um Metal4) the DAC's output (figures from the core bench, run by
+  the review of issue 6, not from a current-density rule).
+- At ff_cold the core bench's replica-off operating point (code 31) converged
+  only through ngspice's transient fallback after gmin and source stepping
+  failed, so the code-31 ratio at ff_cold (ratio_full, 4.112) rests on it; the
+  row's figure (code 16) does not.
 - The lines' tap feeds (b about 31 um: 18 um along the bottom edge and 13 um
   up to RB; c 65 um; 1 um Metal2) are in the extracted C above but not yet in
   the RF view (`make synth`, R23).
