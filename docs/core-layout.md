@@ -146,8 +146,10 @@ or not it is labelled; the labels are text only, and the core's ports are the
   only through ngspice's transient fallback after gmin and source stepping
   failed, so the code-31 ratio at ff_cold (ratio_full, 4.112) rests on it; the
   row's figure (code 16) does not.
-- The lines' tap feeds (b about 31 um: 18 um along the bottom edge and 13 um
-  up to RB; c 65 um; 1 um Metal2) are in the extracted C above but not yet in
-  the RF view (`make synth`, R23).
+- The in-core tap feeds (b about 31 um: 18 um along the bottom edge and 13 um
+  up to RB; c 65 um; 1 um Metal2): their capacitance is in the cell that
+  `make synth` reads from the extracted core (run I5), their inductance is in
+  no view (Magic extracts no L). The 50 um TopMetal1 feeds outside the core in
+  the lines' views are an assumed length, not taken from a drawn floorplan.
 - dacref's mismatch on the drawn core (its common centroid) is not simulated:
   the core bench runs without mismatch.
