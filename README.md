@@ -104,7 +104,8 @@ kit's deck, LVS match, area 76,807 um2, both planted faults caught (a missing
 emitter via by LVS, the replica's emitter units one length short by the
 mirror row). Verdicts in CI5: core SIGNOFF PASS, dacref SIGNOFF PASS, devra
 SIGNOFF OPEN (all that fails is on signoff/pending: the model, logic and flow
-rows not built). CI wall time 1980 s on 8 cores (run CI5).
+rows not built). CI wall time 1980 s on 8 cores (run CI5); run CI6, after the
+review's mends, OPEN likewise, every devra figure equal to CI5's (spec/values.csv identical), 1928 s.
 
 Outside CI: the two corner crossings the ranges allow (runs XC1, XC2) met
 every row; the untrimmed spread at ss_cold, VDDH 3.0 V is 4.50 % sigma over
