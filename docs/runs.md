@@ -63,7 +63,7 @@ build/ are not committed (they are remade by the command given).
 | CI4 | 2026-12-22 01:37 to 02:02 | 0393bd4 | `.ci/run` on a clean clone, empty HOME, CI=true; stopped by hand after signoff/devra.toml's first 33 runs | tests 40 passed; signoff/core.toml SIGNOFF PASS (DRC, LVS, its row, both faults caught); signoff/dacref.toml SIGNOFF FAIL: at ss_cold the loop-gain deck's operating point needed ngspice's pseudo-transient after a failed source stepping, which the bench refused (mended in the next commit: accepted there and checked by dacref_startup) |
 | I10 | 2026-12-22 02:04 to 02:28 | cc966aa (make target mended in the next commit) | `make sigma-transient`: the start-up bench's idle case, ss_cold, VDDH 3.0 V, code 16, 24 mismatch samples, extracted core; build/sigma/sigma_transient_ss_cold_3.0.txt | the operating point and the transient's final current agree in every sample within 0.001 %; sigma 3.66 % of 9.376 mA both ways (these 24 draws; run I8's 4.50 % is another 24 draws on the schematic's device order: the sigma of 24 samples has about 15 % standard error) |
 | CI5 | 2026-12-22 02:02 to 02:35 | cc966aa | `.ci/run` on a clean clone, empty HOME, CI=true | exit 0; 40 passed (pytest); signoff/core.toml SIGNOFF PASS (DRC 0, LVS match, core_mirror 3.93/3.70/3.88/4.13 at tt/ss_hot/ss_cold/ff_cold, both faults caught, 76,807 um2); signoff/dacref.toml SIGNOFF PASS; signoff/devra.toml SIGNOFF OPEN, 21 of 28 rows passed on the extracted core, the 7 failing ones the model, logic and flow rows on signoff/pending; figures in README's results table; CI wall time 1980 s |
-| CI6 | 2026-12-22 02:41 to 03:1x | a1c2d32 | `.ci/run` on a clean clone, empty HOME, CI=true, after the review mends (noise bench's live-current check) | exit 0; 40 passed (pytest); core SIGNOFF PASS, dacref SIGNOFF PASS, devra SIGNOFF OPEN; every devra figure equal to CI5's (spec/values.csv identical); CI wall time 1928 s |
+| CI6 | 2026-12-22 02:41 to 03:13 | a1c2d32 | `.ci/run` on a clean clone, empty HOME, CI=true, after the review mends (noise bench's live-current check) | exit 0; 40 passed (pytest); core SIGNOFF PASS, dacref SIGNOFF PASS, devra SIGNOFF OPEN; every devra figure equal to CI5's (spec/values.csv identical); CI wall time 1928 s |
 
 ## Bench times at tt (run T1)
 
