@@ -8,8 +8,9 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 *   1.5 us        the tester's IREF (10 mA, compliance VCC + 0.15 V) switched on
 *   2.0 us        TRIM_START rises; the SAR runs; IREF is switched off by TRIM_DONE
 *   done+1.0 .. done+1.5 us  trimmed bias and power read in normal operation (R2)
-* power_mw is the supply power of the transistor-level circuit: the logic runs
-* in d_cosim and draws no supply current here (signoff/pending, logic_power).
+* power_mw is the supply power of the transistor-level circuit, the logic's
+* kit output buffers included (R17); the logic's flops run in d_cosim and draw
+* none (their power is the flow's report_power figure).
 * Prints: bias_err_pct bias_err_untrimmed_pct code power_mw sense_last_v
 *         sense_peak_v sense_over_vcc_v sense_over_vref_v (peaks during the
 *         search, R13) vc_min_v vcb_min_v switch_faults trim_done_us

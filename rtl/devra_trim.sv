@@ -1,54 +1,19 @@
-// DEVRA bias trim: successive-approximation search over the 5-bit bias DAC,
-// MSB first, with a half-LSB rounding step (architecture.md, "Trim sequence";
-// design review R4, R11).
-//
-// Comparator convention: cmp = 1 means the tried code gives too little
-// current (SENSE > VREF), so the tried bit is kept.
-//
-// Timing of one decision (E = the clock edge that sets the tried code):
-//   E              code (or half) changes; the DAC and VBIAS start to settle
-//   E+SETTLE       cmp_clk rises: the StrongARM evaluates while it is high
-//   E+SETTLE+1     cmp_clk falls and cmp is sampled, i.e. at the end of the
-//                  pulse: the comparator has had one whole clock period
-//                  (100 ns at 10 MHz) to regenerate and set its SR latch, and
-//                  the value taken is the one from before this edge, so the
-//                  StrongARM's reset that follows cannot disturb it. The next
-//                  tried code is set on this same edge.
-// One decision takes SETTLE_CYCLES + 1 clocks; a search is 6 decisions, plus
-// 3 clocks of start synchronisation: 33 clocks, 3.3 us at 10 MHz with
-// SETTLE_CYCLES = 4.
-//
-// Result for a comparator that says cmp = (target > code + half/2), target in
-// LSB: the five bits give the largest code below the target, the half step adds
-// one when the target lies above code + 0.5, so code = ceil(target - 0.5)
-// clamped to 0..31 (a tie at exactly n + 0.5 stays at n). err is set with done
-// when the five bit decisions were all "keep" or all "clear".
-//
-// rst_n: asynchronous assertion, released through two flops so that the
-// release never meets a clock edge. start and fuse_en are tester pins,
-// asynchronous to clk: each goes through two flops. The synchroniser flops reset
-// to 1, so a start held high through reset is no rising edge (a search never
-// starts by itself after reset) and no search is accepted until fuse_en has
-// been seen low. code takes fuse directly while fuse_en is high (also during
-// reset); the search itself sees fuse_en through its synchroniser. fuse_en
-// high holds the search idle as a reset does: a running search stops, done and
-// err clear, and the search register returns to 16, so code is 16 again when
-// fuse_en falls.
+// Bias trim: a successive-approximation search of the 5-bit DAC code.
 `timescale 1ns/1ps
 `default_nettype none
 
 module devra_trim #(
-    parameter int SETTLE_CYCLES = 4   // clocks from a code change to cmp_clk; >= 6 tau of VBIAS (R4)
+    parameter int SETTLE_CYCLES = 4   // >= 6 tau of VBIAS at 10 MHz (R4)
 ) (
     input  wire       clk,
     input  wire       rst_n,      // asynchronous, active low
     input  wire       start,      // tester pin, asynchronous; rising edge starts a search
-    input  wire       cmp,        // comparator SR latch output: 1 = too little current
+    input  wire       cmp,        // 1: too little current, keep the bit
     input  wire [4:0] fuse,       // fused code
     input  wire       fuse_en,    // 1: code = fuse, search held idle
     output wire [4:0] code,       // DAC code
     output wire       half,       // DAC half-LSB cell
-    output wire       cmp_clk,    // comparator clock, one clock period high per decision
+    output wire       cmp_clk,    // high one period a decision
     output wire       trim_en,    // 1 during a search (header off, IREF on)
     output wire       done,       // search finished, code held for fusing
     output wire       err         // with done: all five bit decisions went one way
@@ -68,7 +33,7 @@ module devra_trim #(
         S_DONE   = 2'd3
     } state_t;
 
-    // Reset release synchroniser.
+    // reset release
     logic [1:0] rst_sync;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rst_sync <= 2'b00;
@@ -76,8 +41,9 @@ module devra_trim #(
     end
     wire rst_int_n = rst_sync[1];
 
-    // Tester pin synchronisers (reset to 1, see above).
-    logic [2:0] start_sync;       // two synchroniser flops + previous value
+    // Tester pins. Reset to 1: a start held high through reset is no edge, and
+    // no search is accepted before fuse_en has been seen low.
+    logic [2:0] start_sync;       // two flops and the previous value
     logic [1:0] fuse_en_sync;
     always_ff @(posedge clk or negedge rst_int_n) begin
         if (!rst_int_n) begin
@@ -113,7 +79,7 @@ module devra_trim #(
             done_q    <= 1'b0;
             err_q     <= 1'b0;
         end else if (fuse_en_s) begin
-            // Fused: search held idle, as after a reset.
+            // fused: held idle, as in reset
             state     <= S_IDLE;
             cnt       <= '0;
             code_q    <= 5'b10000;
@@ -147,9 +113,10 @@ module devra_trim #(
                     end
                 end
                 S_CMP: begin
+                    // cmp taken as cmp_clk falls: the latch had a whole period
                     cmp_clk_q <= 1'b0;
                     if (half_q) begin
-                        // Half-LSB step: code + 1 if still too little current.
+                        // half-LSB step, saturating at 31
                         if (cmp && (code_q != 5'd31)) code_q <= code_q + 5'd1;
                         half_q    <= 1'b0;
                         trim_en_q <= 1'b0;
@@ -157,7 +124,7 @@ module devra_trim #(
                         err_q     <= (&dec_q) | ~(|dec_q);
                         state     <= S_DONE;
                     end else begin
-                        // Keep or clear the bit under test, try the next one.
+                        // keep or clear, try the next bit
                         code_q <= (cmp ? code_q : (code_q & ~try_q)) | (try_q >> 1);
                         try_q  <= try_q >> 1;
                         dec_q  <= {dec_q[3:0], cmp};
@@ -165,11 +132,12 @@ module devra_trim #(
                         state  <= S_SETTLE;
                     end
                 end
-                default: ;   // S_IDLE, S_DONE: wait for an accepted start
+                default: ;   // idle or done
             endcase
         end
     end
 
+    // the fuses act at once, in reset too
     assign code    = fuse_en ? fuse : code_q;
     assign half    = half_q;
     assign cmp_clk = cmp_clk_q;

@@ -1,33 +1,13 @@
-* devra_trim_a: the trim logic (rtl/devra_trim.sv) in ngspice through
-* d_cosim and Icarus (libvvp, /usr/local/lib/ngspice/ivlng.so and ivlng.vpi).
-* Build the images first: `make rtl` writes build/rtl/devra_trim.vvp
-* (SETTLE_CYCLES = 4) and build/rtl/devra_trim_settle16.vvp (16, the R4 rerun).
-*
-* Parameter vvp: the Icarus image as d_cosim opens it, relative to ngspice's
-* working folder (or absolute). ngspice lower-cases this string, so give a
-* relative lower-case name and link the images into the run folder from the
-* deck's .control block before the first analysis (d_cosim opens the image
-* when the analysis starts):
-*   .include $ROOT/spice/trim_cosim.sp
-*   xtrim clk rst_n ... vdd vss devra_trim_a                          $ SETTLE_CYCLES = 4
-*   xtrim clk rst_n ... vdd vss devra_trim_a vvp="devra_trim_settle16.vvp"
-*   .control
-*   shell ln -sf $ROOT/build/rtl/devra_trim.vvp $ROOT/build/rtl/devra_trim_settle16.vvp .
-* signoff writes the project's root in place of $ROOT; by hand, export ROOT
-* (ngspice expands it in .include, the shell in the ln line).
-* A missing image is only a warning in ngspice ("Unable to open input file",
-* "mismatched XSPICE/co-simulator ... counts: 10/0") and leaves every output
-* at 0 V: a bench must check that done rises. One Icarus instance per ngspice
-* run (libvvp holds one simulation).
-*
-* Levels: inputs are compared with half the rail, v(x,vss) > v(vdd,vss)/2;
-* outputs swing from v(vss) to v(vdd) with 0.5 ns edges, about 1.5 ns after
-* the clock edge.
-* Reset: drive rst_n low from t = 0 (d_cosim starts every input at 0, so the
-* flops see the reset at once). A deck that never pulls rst_n low leaves the
-* flops unknown in Icarus; d_cosim passes no change then, so every output
-* stays at 0 V and no search starts. The logic draws no supply current in this
-* view.
+* The trim logic (rtl/devra_trim.sv) in ngspice through d_cosim and Icarus.
+* ngspice lower-cases vvp: give a relative lower-case name and link the image
+* into the run folder before the first analysis (d_cosim opens it then):
+*   shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
+* A missing image is only a warning and leaves every output at 0 V: a bench
+* checks that done rises. One Icarus instance a run (libvvp holds one).
+* Drive rst_n low from t = 0 with the clock running: flops that see no edge
+* stay unknown in Icarus and d_cosim then passes no change at all.
+* No supply current is drawn here: the top (spice/devra.sp) buffers the
+* outputs that reach analog blocks through kit cells on VCC (R17).
 .subckt devra_trim_a clk rst_n start cmp fuse4 fuse3 fuse2 fuse1 fuse0 fuse_en
 + code4 code3 code2 code1 code0 half cmp_clk trim_en done err vdd vss
 + vvp="devra_trim.vvp"
