@@ -77,6 +77,13 @@ trim-r4: all
 test: setup all
 	python3 -m pytest -q tests
 
+# docs/datasheet.md and its plots from the reports of the last `signoff run`
+# of every configuration (build/signoff/); RUN names that run as docs/runs.md does.
+.PHONY: datasheet
+datasheet: setup
+	@test -n "$(RUN)" || { echo "make datasheet RUN=<the run's name in docs/runs.md>"; exit 1; }
+	python3 docs/datasheet.py --run $(RUN)
+
 -include rtl/rtl.mk
 -include synth/synth.mk
 -include benches/blocks/blocks.mk

@@ -159,5 +159,13 @@ echo "vc_min_v = $&vcmin"
 echo "vcb_min_v = $&vcb_min_v"
 echo "switch_faults = $&nbad"
 echo "trim_done_us = $&trim_done_us"
+* the search for the datasheet's plot, on the tran step's grid
+let codev = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
+let sense = v(iref)
+let vref = v(xdut.xan.vref)
+let donev = v(done)
+linearize icells sense vref donev codev
+set wr_singlescale
+wrdata trim_wave.dat icells sense vref donev codev
 .endc
 .end

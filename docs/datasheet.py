@@ -1,0 +1,386 @@
+"""Writes docs/datasheet.md and its plots from the reports of the last signoff runs."""
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CONFIGS = ["devra", "core", "dacref"]
+
+# where each bench's figures come from
+SOURCE = {
+    "sp": "extracted core",
+    "noise": "extracted core",
+    "trim": "extracted core",
+    "startup": "extracted core",
+    "rail": "extracted core",
+    "sense": "schematic (sense)",
+    "model": "model against the extracted core",
+    "logic": "RTL (Icarus, d_cosim around the model)",
+    "flow": "flow (OpenROAD)",
+    "core_mirror": "extracted core (core.toml)",
+    "dacref": "schematic (dacref.toml)",
+}
+
+PINS = [
+    ("RFIN", "in", "RF", "50 ohm input, AC-coupled on the die (Cin)"),
+    ("RFOUT", "out", "RF", "50 ohm output, AC-coupled on the die (Cout)"),
+    ("VCC", "supply", "1.08..1.32 V", "core rail: gain cells through the header, comparator, logic"),
+    ("VDDH", "supply", "3.0..3.6 V", "bias rail: DAC, its reference, level shifters"),
+    ("VSS", "ground", "", ""),
+    ("IREF", "in", "VCC + 0.15 V max", "SENSE, the choke's top: the tester's 10 mA in trim, open in use"),
+    ("TRIM_CLK", "in", "VCC logic", "10 MHz during a trim; may stop afterwards"),
+    ("TRIM_START", "in", "VCC logic", "a rising edge starts a search (synchronised)"),
+    ("RST_N", "in", "VCC logic", "asynchronous reset, active low; code 16"),
+    ("FUSE4..FUSE0", "in", "VCC logic", "the fused code"),
+    ("FUSE_EN", "in", "VCC logic", "1: code = FUSE, search held idle (acts at once, in reset too)"),
+    ("CODE4..CODE0", "out", "VCC logic", "the code in use, to be fused after a trim"),
+    ("TRIM_DONE", "out", "VCC logic", "search finished, CODE held"),
+    ("TRIM_ERR", "out", "VCC logic", "with TRIM_DONE: all five decisions went one way (IREF missing or out of range)"),
+]
+
+
+class Missing(RuntimeError):
+    pass
+
+
+def load_toml(path):
+    with open(path, "rb") as fh:
+        return tomllib.load(fh)
+
+
+def rows_of(cfg):
+    """The [[spec]] rows of a configuration and its included files, in order."""
+    path = ROOT / "signoff" / f"{cfg}.toml"
+    data = load_toml(path)
+    rows = []
+    inc = data.get("include")
+    for p in ([inc] if isinstance(inc, str) else inc or []):
+        rows += load_toml(ROOT / p).get("spec", [])
+    rows += data.get("spec", [])
+    return rows
+
+
+def values_of(build, cfg):
+    path = build / cfg / "spec" / "values.csv"
+    if not path.is_file():
+        raise Missing(f"no {path}: run `signoff run signoff/{cfg}.toml` first")
+    out = defaultdict(list)
+    with open(path) as fh:
+        for rec in csv.DictReader(fh):
+            out[rec["row"]].append(rec)
+    return out
+
+
+def report_of(build, cfg):
+    path = build / cfg / "report.json"
+    if not path.is_file():
+        raise Missing(f"no {path}")
+    return json.loads(path.read_text())
+
+
+def fmt(x):
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return ""
+    a = abs(x)
+    if a == 0:
+        return "0"
+    if a >= 100:
+        return f"{x:.1f}"
+    if a >= 0.01:
+        return f"{x:.3g}" if a < 10 else f"{x:.2f}"
+    return f"{x:.2g}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def worst(row, values):
+    """The worst of a row's values: the least against a min, else the greatest."""
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+def corner_cell(row, recs, corner):
+    vals = []
+    for r in recs:
+        where = r["where"].split()
+        if where and where[0] == corner:
+            try:
+                vals.append(float(r["value"]))
+            except ValueError:
+                return "unread"
+    if not vals:
+        return ""
+    if len(vals) == 1:
+        return fmt(vals[0])
+    return f"{fmt(worst(row, vals))} (worst of {len(vals)})"
+
+
+def status_of(report, name):
+    for item in report["checks"].get("spec", {}).get("items", []):
+        if item["name"] == name:
+            return item["status"], item.get("text", "")
+    return "not run", ""
+
+
+def pending_rows():
+    path = ROOT / "signoff" / "pending"
+    rows = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            key, _, why = line.partition(" ")
+            rows.append((key, why.strip()))
+    return rows
+
+
+def row_table(build, run):
+    out = ["| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | state |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for cfg in CONFIGS:
+        values = values_of(build, cfg)
+        report = report_of(build, cfg)
+        for row in rows_of(cfg):
+            name = row["name"]
+            bench = row["figure"].split(".")[0]
+            recs = values.get(name, [])
+            status, text = status_of(report, name)
+            state = {"pass": "met", "fail": "not met"}.get(status, status)
+            if row.get("stretch"):
+                state += " (stretch)"
+            if status != "pass":
+                misses.append((cfg, name, text or status))
+            cells = [corner_cell(row, recs, c) for c in CORNERS]
+            label = name + (f", {cfg}.toml" if cfg != "devra" else "")
+            out.append(f"| {label} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
+                       + f" | {SOURCE.get(bench, bench)} | {state} |")
+    return out, misses
+
+
+def command_figures(build, bench, corner):
+    """Every `name = value` line that a command bench printed at a corner."""
+    log = build / "devra" / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        return {}
+    figs = {}
+    for line in log.read_text().splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$", line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def read_touchstone(path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import sp  # noqa: E402
+    return sp.read_touchstone(path)
+
+
+def plot_sparams(build, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        path = build / "devra" / "spec" / "sp" / corner / "devra.s2p"
+        if not path.is_file():
+            raise Missing(f"no {path}")
+        f, s = read_touchstone(path)
+        g = f / 1e9
+        sel = g <= 30
+        db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+        axes[0].plot(g[sel], db(s[sel, 1, 0]), label=corner)
+        axes[1].plot(g[sel], db(s[sel, 0, 0]), label=f"S11 {corner}")
+        axes[1].plot(g[sel], db(s[sel, 1, 1]), "--", label=f"S22 {corner}")
+    axes[0].set(xlabel="GHz", ylabel="S21 (dB)", ylim=(0, 14))
+    axes[1].set(xlabel="GHz", ylabel="S11, S22 (dB)", ylim=(-40, 0))
+    for ax in axes:
+        ax.axvspan(1, 18, color="0.93")
+        ax.grid(True, lw=0.3)
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def trim_wave_dir(build):
+    base = build / "devra" / "spec" / "trim"
+    for name in ("tt_vddh_3.3", "tt_vddh_3.0", "tt"):
+        if (base / name / "trim_wave.dat").is_file():
+            return base / name
+    raise Missing(f"no trim_wave.dat of a tt run under {base}")
+
+
+def plot_trim(build, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = np.loadtxt(trim_wave_dir(build) / "trim_wave.dat")
+    t = d[:, 0] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(t, d[:, 1] * 1e3)
+    axes[0].axhline(10, color="0.5", lw=0.5)
+    axes[0].set(ylabel="cells (mA)")
+    axes[1].plot(t, d[:, 2], label="SENSE")
+    axes[1].plot(t, d[:, 3], label="VREF")
+    axes[1].set(ylabel="V")
+    axes[1].legend(fontsize=7)
+    axes[2].step(t, d[:, 5], where="post", label="CODE")
+    axes[2].plot(t, d[:, 4] * 10, label="TRIM_DONE x 10")
+    axes[2].set(ylabel="code", xlabel="us")
+    axes[2].legend(fontsize=7)
+    for ax in axes:
+        ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def readme_diagram():
+    text = (ROOT / "README.md").read_text()
+    m = re.search(r"## Block diagram\s+```\n(.*?)```", text, re.S)
+    if not m:
+        raise Missing("README.md has no block diagram")
+    return m.group(1)
+
+
+def extra(path, what):
+    p = ROOT / path
+    if p.is_file():
+        return [p.read_text().strip(), ""]
+    return [f"Not run for this datasheet: {what} (`{p.relative_to(ROOT)}` is missing).", ""]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--run", required=True, help="the run's name, as docs/runs.md lists it")
+    ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    args = ap.parse_args()
+    build = Path(args.build)
+    run = args.run
+    reports = {c: report_of(build, c) for c in CONFIGS}
+    table, misses = row_table(build, run)
+    plot_sparams(build, ROOT / "docs" / "datasheet_sparams.png")
+    plot_trim(build, ROOT / "docs" / "datasheet_trim.png")
+
+    tt_trim = command_figures(build, "sp", "tt")
+    search = {c: command_figures(build, "sp", c).get("code_used") for c in CORNERS}
+    gd = {c: command_figures(build, "sp", c) for c in CORNERS}
+    flow = command_figures(build, "flow", "tt")
+    lines = [
+        "<!-- Generated by `make datasheet` (docs/datasheet.py) from the reports in build/signoff/;",
+        f"     run {run}. Do not edit: change the generator or rerun. -->",
+        "# DEVRA datasheet",
+        "",
+        "DEVRA is a broadband distributed amplifier hard macro in IHP SG13G2 for the",
+        "front of a 10 to 25 Gb/s optical receiver: four npn13G2 gain cells between",
+        "artificial base and collector lines, 50 ohm in and out, 1 to 18 GHz, with a",
+        "bias that a successive-approximation search trims against a tester's 10 mA.",
+        f"Every figure below is from run {run} (docs/runs.md) unless a section names",
+        "another run.",
+        "",
+        "## Block diagram",
+        "",
+        "```",
+        readme_diagram().rstrip(),
+        "```",
+        "",
+        "## Pins",
+        "",
+        "| pin | direction | level | function |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in PINS]
+    lim = load_toml(ROOT / "signoff" / "devra.limits.toml")
+    lines += ["", "## Operating conditions and corners", "",
+              "| corner | process | VCC (V) | VDDH (V) | temperature (C) |", "|---|---|---|---|---|"]
+    for c in lim["corner"]:
+        lines.append(f"| {c['name']} | {c['process']} {c.get('hbt', '')} | {c['vdd']} | "
+                     f"{c.get('params', {}).get('vddh', '')} | {c['temp']} |")
+    lines += ["",
+              "The rows hold over VCC 1.08..1.32 V, VDDH 3.0..3.6 V and -40..85 C at these",
+              "corners; trim and start-up rows also at both ends of VDDH at every corner.",
+              "", "## Performance", "",
+              "Every row of the specification and of the project at every corner. A cell",
+              "holds the corner's value, or the worst of its runs (rail ends, mismatch",
+              "samples) with their count. 'extracted core' means the drawn core from its",
+              "layout's capacitance extraction with the lines' RF or bias view around it",
+              "and the sense block and comparator as schematics with wire loads (signoff's",
+              "own table calls these mixed netlists 'schematic').", ""]
+    lines += table
+    lines += ["", "Verdicts of the run: " + ", ".join(f"{c} {reports[c]['verdict']}" for c in CONFIGS) + ".", ""]
+    lines += ["![S21, S11 and S22 at the four corners](datasheet_sparams.png)", "",
+              "## Trim procedure for a tester", "",
+              "1. Power VCC and VDDH in either order; hold RST_N low for at least two",
+              "   TRIM_CLK periods with the clock running (10 MHz). The code is 16, or",
+              "   FUSE while FUSE_EN is high.",
+              "2. Drive IREF with 10 mA from a source whose compliance is VCC + 0.15 V.",
+              "3. Raise TRIM_START (FUSE_EN low). The search takes 33 clocks (3.3 us at",
+              "   10 MHz): five bit decisions and a half-LSB step, each after 4 settling",
+              "   clocks.",
+              "4. On TRIM_DONE, read CODE and TRIM_ERR and switch IREF off. TRIM_ERR",
+              "   high means IREF was missing or outside the DAC's range: do not fuse.",
+              "5. Fuse CODE; in use hold FUSE_EN high.",
+              "",
+              "Trimmed codes at the corners' nominal rails (sp bench, run " + run + "): "
+              + ", ".join(f"{c} {fmt(search[c])}" for c in CORNERS) + ".",
+              "",
+              "![the search at tt: the cells' current, SENSE against VREF, the code](datasheet_trim.png)",
+              "", "## Group delay (sp bench's Touchstone)", ""]
+    if all("gd_mid_ps" in gd[c] for c in CORNERS):
+        lines += ["| corner | " + " | ".join(k for k in sorted(gd["tt"]) if k.startswith("gd_")) + " |",
+                  "|---|" + "---|" * len([k for k in gd["tt"] if k.startswith("gd_")])]
+        for c in CORNERS:
+            lines.append(f"| {c} | " + " | ".join(fmt(gd[c][k]) for k in sorted(gd["tt"]) if k.startswith("gd_")) + " |")
+        lines.append("")
+    else:
+        lines += ["The sp runs of this run printed no group delay.", ""]
+    lines += ["## The Verilog-A model", "",
+              "model/devra.va (OpenVAF): four cells between the two artificial lines and",
+              "the bias path, with parameters from block benches at each corner; the row",
+              "model_s21 above compares it with the extracted core at 10 GHz.", "",
+              "### Sweeps on the model (make targets outside CI)", ""]
+    lines += extra("build/model/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
+    lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)")
+    lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)")
+    lines += ["## The trim logic's layout", ""]
+    if flow:
+        lines += ["| figure | value |", "|---|---|"] + [f"| flow.{k} | {fmt(v)} |" for k, v in flow.items()] + [""]
+    else:
+        lines += ["The flow bench printed nothing in this run.", ""]
+    lines += ["## The drawn core", "", "![the drawn core](core_layout.png)", "",
+              "## Misses and open items", ""]
+    if misses:
+        lines += [f"- {cfg}: {name}: {text}" for cfg, name, text in misses]
+    else:
+        lines += ["No row failed in this run."]
+    lines += ["", "Open items (signoff/pending):", ""]
+    lines += [f"- {k}: {why}" for k, why in pending_rows()]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Missing as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        sys.exit(1)
