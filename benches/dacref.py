@@ -57,22 +57,32 @@ PSEUDO = re.compile(r"^Warning: source stepping failed")
 PSEUDO_OK = "Note: Transient op finished successfully"
 
 
+def tolerated_figures(log, pseudo=False):
+    """The figures of a failed run's log (stdout, the marker, stderr) when every
+    error line in it is a tolerated one; None when any is not, or none is there."""
+    out = log.split("\n--- stderr ---\n")[0]
+    bad = [l for l in log.splitlines() if runner.ERRORS.search(l)]
+    ok = [TOLERATED] + ([PSEUDO] if pseudo and PSEUDO_OK in log else [])
+    if not bad or any(not any(t.search(l) for t in ok) for l in bad):
+        return None
+    return runner.parse_figures(out)
+
+
 def run_deck(name, text, pseudo=False):
     try:
         return runner.run_deck(name, text)
     except BenchError:
-        log = (runner.workdir() / f"{name}.log").read_text()
-        out = log.split("\n--- stderr ---\n")[0]
-        bad = [l for l in log.splitlines() if runner.ERRORS.search(l)]
-        ok = [TOLERATED] + ([PSEUDO] if pseudo and PSEUDO_OK in log else [])
-        if not bad or any(not any(t.search(l) for t in ok) for l in bad):
+        figures = tolerated_figures((runner.workdir() / f"{name}.log").read_text(), pseudo)
+        if figures is None:
             raise
-        figures = {}
-        for line in out.splitlines():
-            m = runner.FIGURE.match(line)
-            if m:
-                figures[m.group(1)] = float(m.group(2))
         return figures
+
+
+def startup_err_pct(i_final_ma, i_live_ma):
+    """The start-up transient's final current against the live operating point's, in %."""
+    if not i_live_ma > 0:
+        raise BenchError(f"dacref_lg: live current {i_live_ma:g} mA")
+    return abs(i_final_ma - i_live_ma) / i_live_ma * 100
 
 
 def deck(name, extra=""):
@@ -93,7 +103,7 @@ def body():
     netlist = Path(runner.env("SIGNOFF_NETLIST")).read_text()
     lg = run_deck("dacref_lg", deck("dacref_lg.sp", opened_loops(netlist)), pseudo=True)
     runner.need(lg, "pm_deg", "ptat_lg_max", "i_live_ma", where="dacref_lg")
-    su["startup_err_pct"] = abs(su["i_final_ma"] - lg["i_live_ma"]) / lg["i_live_ma"] * 100
+    su["startup_err_pct"] = startup_err_pct(su["i_final_ma"], lg["i_live_ma"])
     out = dict(tb)
     out.update(su)
     out.update(lg)

@@ -20,6 +20,18 @@ RS = 50.0
 T0 = 290.0
 
 
+def nf_db(inoise, temp_k):
+    """NF in dB from inoise_spectrum (V/sqrt(Hz), referred to the source's EMF)
+    at the simulation temperature temp_k."""
+    if not (inoise > 0 and temp_k > 0):
+        raise BenchError(f"noise figure of inoise {inoise:g} V/rtHz at {temp_k:g} K")
+    source = 4 * K * temp_k * RS
+    if inoise ** 2 < source * (1 - 1e-6):
+        raise BenchError(f"inoise {inoise:g} V/rtHz is below the source resistor's own noise")
+    factor = 1 + (inoise ** 2 - source) / (4 * K * T0 * RS)
+    return 10 * math.log10(factor)
+
+
 def body():
     (ratio,) = runner.need(runner.run_deck("rppd_noise", runner.deck_text("rppd_noise.sp")),
                            "rppd_noise_ratio", where="rppd_noise")
@@ -36,8 +48,7 @@ def body():
     if abs(f - 10e9) > 1e6:
         raise BenchError(f"noise point at {f:g} Hz, not 10 GHz")
     temp = float(runner.env("SIGNOFF_TEMP")) + 273.15
-    factor = 1 + (vn ** 2 - 4 * K * temp * RS) / (4 * K * T0 * RS)
-    return {"code_used": code, "nf_10g_db": 10 * math.log10(factor), "rppd_noise_ratio": ratio,
+    return {"code_used": code, "nf_10g_db": nf_db(vn, temp), "rppd_noise_ratio": ratio,
             "i_cells_op_ma": i_op}
 
 

@@ -9,6 +9,7 @@ deck's body with its relative .include paths made absolute.
 Any failure (ngspice error, missing figure, missing file) raises BenchError;
 the scripts turn it into a non-zero exit.
 """
+import math
 import os
 import re
 import subprocess
@@ -87,22 +88,38 @@ def run_deck(name, text, timeout=1800):
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{name}: ngspice timed out after {timeout} s") from exc
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    bad = [l for l in (proc.stdout + proc.stderr).splitlines() if ERRORS.search(l)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "
-                         + "; ".join(bad[:5]) + f" (log {log})")
+    return judge_run(name, proc.returncode, proc.stdout, proc.stderr, log)
+
+
+def parse_figures(text):
+    """The `name = number` lines of an ngspice run's output."""
     figures = {}
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         m = FIGURE.match(line)
         if m:
-            figures[m.group(1)] = float(m.group(2))
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable figure line {line.strip()!r}") from None
     return figures
+
+
+def judge_run(name, returncode, stdout, stderr, log=""):
+    """An ngspice run's figures; BenchError on a non-zero exit or an error line."""
+    bad = [l for l in (stdout + "\n" + stderr).splitlines() if ERRORS.search(l)]
+    if returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {returncode}): "
+                         + "; ".join(bad[:5]) + f" (log {log})")
+    return parse_figures(stdout)
 
 
 def need(figures, *names, where=""):
     missing = [n for n in names if n not in figures]
     if missing:
         raise BenchError(f"{where}: figures missing from the run: {missing}")
+    odd = [n for n in names if not math.isfinite(figures[n])]
+    if odd:
+        raise BenchError(f"{where}: figures not finite: {odd}")
     return [figures[n] for n in names]
 
 
@@ -120,7 +137,7 @@ def check_live(i_op_ma, trim, where):
     live bias: the operating point's cell current within 2 % of the trim
     transient's (a self-biased reference can also rest at another state)."""
     (i_trim,) = need(trim, "i_cells_ma", where="trim")
-    if abs(i_op_ma - i_trim) > 0.02 * i_trim:
+    if not abs(i_op_ma - i_trim) <= 0.02 * i_trim:  # a NaN fails too
         raise BenchError(f"{where}: the operating point carries {i_op_ma:.3f} mA, the trimmed "
                          f"transient {i_trim:.3f} mA: the operating point is not the live one")
 
@@ -129,6 +146,9 @@ def main(body):
     """Run body(); print its figures; exit 1 with a message on any failure."""
     try:
         figures = body()
+        odd = [k for k, v in figures.items() if not math.isfinite(v)]
+        if odd:
+            raise BenchError(f"figures not finite: {odd}")
     except BenchError as exc:
         print(f"bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -77,10 +77,29 @@ def run(workdir, text):
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", "s.sp"], cwd=workdir, capture_output=True, text=True,
                        timeout=600, env=env)
-    m = re.search(r"^i_live_ma = ([-+0-9.eE]+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        raise RuntimeError(f"run failed: {r.stdout[-2000:]}{r.stderr[-2000:]}")
-    return float(m.group(1))
+    return live_current(r.returncode, r.stdout, r.stderr)
+
+
+def live_current(returncode, stdout, stderr):
+    """i_live_ma of one run's output; RuntimeError if the run failed or printed none."""
+    m = re.search(r"^i_live_ma = ([-+0-9.eE]+)\s*$", stdout, re.M)
+    try:
+        value = float(m.group(1)) if returncode == 0 and m else None
+    except ValueError:
+        value = None
+    if value is None:
+        raise RuntimeError(f"run failed: {stdout[-2000:]}{stderr[-2000:]}")
+    return value
+
+
+def case_line(name, vals):
+    """One case's line: mean, sigma in % of the mean, least, most, every seed."""
+    if len(vals) < 2:
+        raise RuntimeError(f"{name}: {len(vals)} seeds, two at least for a sigma")
+    mu = statistics.mean(vals)
+    sg = statistics.stdev(vals) / mu * 100
+    return (f"{name}: mean {mu:.4f} mA sigma {sg:.2f} % min {min(vals):.4f} max {max(vals):.4f} "
+            "seeds " + " ".join(f"{v:.4f}" for v in vals))
 
 
 def pairs(folder):
@@ -124,10 +143,7 @@ def main():
     for name, on in cases:
         cells = netlist(wd, on)
         vals = [run(wd, deck(cells, a.corner, a.vddh, s)) for s in range(1, a.seeds + 1)]
-        mu = statistics.mean(vals)
-        sg = statistics.stdev(vals) / mu * 100
-        lines.append(f"{name}: mean {mu:.4f} mA sigma {sg:.2f} % min {min(vals):.4f} max {max(vals):.4f} "
-                     "seeds " + " ".join(f"{v:.4f}" for v in vals))
+        lines.append(case_line(name, vals))
         print(lines[-1].split(" seeds ")[0], flush=True)
     res.write_text("\n".join(lines) + "\n")
     print(f"written {res}")

@@ -44,9 +44,22 @@ CASES = [
 
 
 def figures(dat, i_live, code_want=IDLE_CODE, vcc_first=True):
-    d = np.loadtxt(dat, skiprows=1)
-    if d.ndim != 2 or d.shape[1] != 16 or len(d) < 100:
+    try:
+        if len(Path(dat).read_text().splitlines()) < 2:
+            raise BenchError(f"{dat}: no data rows")
+        d = np.loadtxt(dat, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{dat}: {exc}") from None
+    if d.shape[1] != 16 or len(d) < 100:
         raise BenchError(f"{dat}: shape {d.shape}, expected 16 columns")
+    return figures_from_data(d, i_live, code_want, vcc_first)
+
+
+def figures_from_data(d, i_live, code_want=IDLE_CODE, vcc_first=True):
+    """The case's figures from startup.dat's columns (time, icells, v(vddh),
+    v(vcc), code4..code0, half, the six switch inputs)."""
+    if not np.all(np.isfinite(d)):
+        raise BenchError("startup.dat: a value that is not finite")
     t, icells, vddh, vcc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     bits, sw = d[:, 4:10], d[:, 10:16]
     ramp_end = VDDH_RAMP_END if vcc_first else VCC_RAMP_END
@@ -56,6 +69,8 @@ def figures(dat, i_live, code_want=IDLE_CODE, vcc_first=True):
     after = t >= ramp_end
     last = t[after & off].max() if np.any(after & off) else ramp_end
     settle_us = max(0.0, last - ramp_end) * 1e6
+    if not (abs(final) > 0 and abs(i_live) > 0):
+        raise BenchError(f"startup: final current {final:g} A, live {i_live:g} A")
     live_err_pct = abs(final - i_live) / abs(i_live) * 100
     # switch input k is low (on) when its bit is 1; the bits are the logic's outputs
     want_on = bits[-1] > vcc[-1] / 2
