@@ -5,7 +5,9 @@
    writes devra.s2p; it reads its code back from its own sources (code_used).
 3. The figures of the locked limits, from the Touchstone file:
    s21_1g_db, flat_pm_db (1-18 GHz), flat20_pm_db (1-20 GHz), s11_max_db,
-   s22_max_db (1-18 GHz), mu_min (Edwards-Sinsky, 0.1-60 GHz).
+   s22_max_db (1-18 GHz), mu_min (Edwards-Sinsky, 0.1-60 GHz); and the
+   group delay of S21 (not a limit): gd_1g_ps, gd_mid_ps (at 10 GHz), gd_min_ps,
+   gd_max_ps and gd_ripple_ps (max - min) over 1-18 GHz.
 Exits non-zero if any run fails, if code_used differs from the trim's code
 (R6), or if the .sp operating point's cell current is not the trimmed one.
 """
@@ -19,29 +21,73 @@ import runner  # noqa: E402
 from runner import BenchError  # noqa: E402
 
 
+UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
+GD_BAND = (1e9, 18e9)   # group-delay figures over this band
+GD_MID = 10e9           # gd_mid_ps: the group delay at this one frequency
+
+
+def _options(line, path):
+    """Unit and format of a Touchstone v1 option line (S only, 50 ohm only)."""
+    unit, fmt = 1e9, "MA"  # the format's defaults: GHZ S MA R 50
+    words = line[1:].upper().split()
+    k = 0
+    while k < len(words):
+        w = words[k]
+        if w in UNITS:
+            unit = UNITS[w]
+        elif w in ("RI", "MA", "DB"):
+            fmt = w
+        elif w == "S":
+            pass
+        elif w == "R" and k + 1 < len(words):
+            k += 1
+            try:
+                r = float(words[k])
+            except ValueError:
+                raise BenchError(f"{path}: reference impedance {words[k]!r}") from None
+            if r != 50.0:
+                raise BenchError(f"{path}: reference impedance {r:g} ohm, not 50")
+        else:
+            raise BenchError(f"{path}: option {w!r} in {line!r} (S, RI/MA/DB, R 50 only)")
+        k += 1
+    return unit, fmt
+
+
 def read_touchstone(path):
     """Frequencies (Hz) and S (n x 2 x 2) of a 2-port Touchstone v1 file."""
-    unit, fmt = 1.0, "MA"
-    scale = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"{path}: {exc.strerror}") from None
+    unit, fmt = 1e9, "MA"
+    options = 0
     rows = []
-    for line in Path(path).read_text().splitlines():
+    for n, line in enumerate(text.splitlines(), 1):
         line = line.split("!", 1)[0].strip()
         if not line:
             continue
         if line.startswith("#"):
-            words = line[1:].upper().split()
-            for w in words:
-                if w in scale:
-                    unit = scale[w]
-                elif w in ("RI", "MA", "DB"):
-                    fmt = w
+            options += 1
+            if options == 1:  # later option lines are ignored (Touchstone 1.1, "Option line")
+                unit, fmt = _options(line, path)
             continue
-        rows.extend(float(x) for x in line.split())
+        if not options:
+            raise BenchError(f"{path}:{n}: data before the option line")
+        try:
+            rows.extend(float(x) for x in line.split())
+        except ValueError:
+            raise BenchError(f"{path}:{n}: not a number in {line!r}") from None
+    if not options:
+        raise BenchError(f"{path}: no option line")
     data = np.array(rows)
     if data.size == 0 or data.size % 9:
         raise BenchError(f"{path}: not a 2-port Touchstone file ({data.size} numbers)")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value that is not finite")
     data = data.reshape(-1, 9)
     freq = data[:, 0] * unit
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError(f"{path}: frequencies do not rise")
     a, b = data[:, 1::2], data[:, 2::2]
     if fmt == "RI":
         s = a + 1j * b
@@ -59,9 +105,16 @@ def touchstone_from_wrdata(dat, s2p, title):
     """Write ngspice's wrdata of S_1_1 S_2_1 S_1_2 S_2_2 as a Touchstone v1 file (RI, 50 ohm)."""
     if not Path(dat).exists():
         raise BenchError(f"the .sp run wrote no {dat}")
-    d = np.loadtxt(dat)
+    if not Path(dat).read_text().strip():
+        raise BenchError(f"{dat} is empty")
+    try:
+        d = np.loadtxt(dat, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{dat}: {exc}") from None
     if d.ndim != 2 or d.shape[1] != 9 or len(d) < 100:
         raise BenchError(f"{dat}: shape {d.shape}, expected 9 columns")
+    if not np.all(np.isfinite(d)):
+        raise BenchError(f"{dat}: a value that is not finite")
     lines = [f"! {title}", "! written by benches/sp.py from ngspice .sp (sp.dat)", "# HZ S RI R 50"]
     lines += [" ".join(f"{x:.9e}" for x in row) for row in d]
     Path(s2p).write_text("\n".join(lines) + "\n")
@@ -90,6 +143,35 @@ def figures_from(freq, s):
     }
 
 
+def group_delay(freq, s21):
+    """-d(phase of S21)/d(omega) in s at every sweep point, the phase unwrapped
+    over the whole sweep (right while the delay stays under 1/(2 df), 5 ns at
+    0.1 GHz steps); central differences, f-df to f+df (one-sided at the
+    sweep's two ends)."""
+    if len(freq) < 3:
+        raise BenchError("group delay: fewer than three frequencies")
+    phase = np.unwrap(np.angle(s21))
+    return -np.gradient(phase, 2 * np.pi * freq)
+
+
+def group_delay_figures(freq, s):
+    """gd_1g_ps, gd_mid_ps (at 10 GHz), and the least, the most and their
+    difference (gd_ripple_ps, peak to peak) over 1..18 GHz."""
+    lo, hi = GD_BAND
+    band = (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
+    # the ends of the band must be inner points, where the difference is central
+    if band.sum() < 10 or freq[0] >= lo * (1 - 1e-9) or freq[-1] <= hi * (1 + 1e-9):
+        raise BenchError("group delay: the sweep does not reach past 1 and 18 GHz")
+    gd = group_delay(freq, s[:, 1, 0]) * 1e12
+    return {
+        "gd_1g_ps": float(np.interp(lo, freq, gd)),
+        "gd_mid_ps": float(np.interp(GD_MID, freq, gd)),
+        "gd_min_ps": float(gd[band].min()),
+        "gd_max_ps": float(gd[band].max()),
+        "gd_ripple_ps": float(gd[band].max() - gd[band].min()),
+    }
+
+
 def body():
     code, trim = runner.trim_code()
     bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
@@ -103,7 +185,9 @@ def body():
     corner = runner.os.environ.get("SIGNOFF_CORNER", "?")
     touchstone_from_wrdata(wd / "sp.dat", s2p, f"DEVRA S-parameters, corner {corner}, code {code}")
     out = {"code_used": code, "trim_code": code, "i_cells_op_ma": i_op}
-    out.update(figures_from(*read_touchstone(s2p)))
+    freq, s = read_touchstone(s2p)
+    out.update(figures_from(freq, s))
+    out.update(group_delay_figures(freq, s))
     return out
 
 
