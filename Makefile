@@ -85,3 +85,4 @@ clean:
 	rm -rf build
 -include layout/layout.mk
 -include benches/crossings/crossings.mk
+-include benches/gd.mk
