@@ -64,6 +64,8 @@ build/ are not committed (they are remade by the command given).
 | I10 | 2026-12-22 02:04 to 02:28 | cc966aa (make target mended in the next commit) | `make sigma-transient`: the start-up bench's idle case, ss_cold, VDDH 3.0 V, code 16, 24 mismatch samples, extracted core; build/sigma/sigma_transient_ss_cold_3.0.txt | the operating point and the transient's final current agree in every sample within 0.001 %; sigma 3.66 % of 9.376 mA both ways (these 24 draws; run I8's 4.50 % is another 24 draws on the schematic's device order: the sigma of 24 samples has about 15 % standard error) |
 | CI5 | 2026-12-22 02:02 to 02:35 | cc966aa | `.ci/run` on a clean clone, empty HOME, CI=true | exit 0; 40 passed (pytest); signoff/core.toml SIGNOFF PASS (DRC 0, LVS match, core_mirror 3.93/3.70/3.88/4.13 at tt/ss_hot/ss_cold/ff_cold, both faults caught, 76,807 um2); signoff/dacref.toml SIGNOFF PASS; signoff/devra.toml SIGNOFF OPEN, 21 of 28 rows passed on the extracted core, the 7 failing ones the model, logic and flow rows on signoff/pending; figures in README's results table; CI wall time 1980 s |
 | CI6 | 2026-12-22 02:41 to 03:13 | a1c2d32 | `.ci/run` on a clean clone, empty HOME, CI=true, after the review mends (noise bench's live-current check) | exit 0; 40 passed (pytest); core SIGNOFF PASS, dacref SIGNOFF PASS, devra SIGNOFF OPEN; every devra figure equal to CI5's (spec/values.csv identical); CI wall time 1928 s |
+| GT1 | 2026-12-22 03:54 to 03:57 | 4bae716 with sp.py's group delay (a0b42e8 less its empty-file check) | `signoff sim signoff/devra.toml sp --corner tt --out build/signoff/tests.sp` (extracted core; with `--schematic` the trim deck stops: no vector v(xdut.xan.xcore.xdac_sw4), a name of the flat extracted core) | every figure as CI6's at tt (code 13, S21 10.0409 dB, flatness 0.296127, S11 -15.9897, S22 -17.9349, mu 1.08891); gd_1g_ps 80.89, gd_mid_ps (10 GHz) 31.70, gd_min_ps 30.49, gd_max_ps 80.89, gd_ripple_ps 50.40; 3 min 8 s |
+| GD1 | 2026-12-22 03:55 | after a0b42e8 | `make group-delay GD_DIR=<CI6's clone>/build/signoff/devra GD_RUN=...` on CI6's four devra.s2p (extracted core) | build/gd/gd.md and docs/group_delay.png; at 10 GHz 31.70 / 31.92 / 31.02 / 31.46 ps, at 1 GHz 80.89 / 82.66 / 81.51 / 79.76 ps, ripple over 1-18 GHz 50.40 / 51.75 / 51.84 / 49.96 ps (tt / ss_hot / ss_cold / ff_cold) |
 
 ## Bench times at tt (run T1)
 
