@@ -1,5 +1,6 @@
 DEVRA noise figure at a given code, RF view (run by benches/noise.py after the trim)
-* A 50 ohm source (vin + rs) drives RFIN, 50 ohm loads RFOUT. inoise_spectrum
+* A 50 ohm source (vin + rs) drives RFIN, a noiseless 50 ohm loads RFOUT (NF counts
+* the two-port's noise, not the load's). inoise_spectrum
 * is the output noise referred to vin, the source resistor's own noise included;
 * benches/noise.py turns it into NF at 10 GHz (T0 = 290 K).
 .include ../spice/lines_rf.sp
@@ -15,7 +16,7 @@ DEVRA noise figure at a given code, RF view (run by benches/noise.py after the t
 .include at_code.inc
 vin src 0 dc 0 ac 1
 rs src rfin 50
-rl rfout 0 50
+rl rfout 0 50 noisy=0
 xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
 
 .option method=gear reltol=1e-4

@@ -99,7 +99,5 @@ def test_ngspice_pad_noisy_load_reads_twice(tmp_path):
         10 * math.log10(2 * L6), abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="benches/noise.sp's 50 ohm load makes noise, so nf_10g_db counts it "
-                   "(2L on a matched pad, about 0.1 dB on the amplifier); mend: noisy=0 on its rl line")
 def test_ngspice_pad_with_the_bench_load(tmp_path):
     assert noise.nf_db(run_pad(tmp_path, load=bench_load()), 290.0) == pytest.approx(6.0, abs=1e-3)
