@@ -91,12 +91,12 @@ def fmt(x):
     if x is None or (isinstance(x, float) and math.isnan(x)):
         return ""
     a = abs(x)
-    if a == 0:
-        return "0"
+    if float(x).is_integer() and a < 1e6:
+        return str(int(x))
     if a >= 100:
         return f"{x:.1f}"
     if a >= 0.01:
-        return f"{x:.3g}" if a < 10 else f"{x:.2f}"
+        return f"{x:.4g}" if a < 10 else f"{x:.2f}"
     return f"{x:.2g}"
 
 
@@ -131,6 +131,19 @@ def corner_cell(row, recs, corner):
     return f"{fmt(worst(row, vals))} (worst of {len(vals)})"
 
 
+def table_states(build, cfg):
+    """signoff's own status words of each row, from its spec/table.md, by the row's about text."""
+    path = build / cfg / "spec" / "table.md"
+    if not path.is_file():
+        raise Missing(f"no {path}")
+    out = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) == 8:
+            out[cells[0].replace("\\|", "|")] = cells[7]
+    return out
+
+
 def status_of(report, name):
     for item in report["checks"].get("spec", {}).get("items", []):
         if item["name"] == name:
@@ -156,16 +169,15 @@ def row_table(build, run):
     for cfg in CONFIGS:
         values = values_of(build, cfg)
         report = report_of(build, cfg)
+        words = table_states(build, cfg)
         for row in rows_of(cfg):
             name = row["name"]
             bench = row["figure"].split(".")[0]
             recs = values.get(name, [])
             status, text = status_of(report, name)
-            state = {"pass": "met", "fail": "not met"}.get(status, status)
-            if row.get("stretch"):
-                state += " (stretch)"
-            if status != "pass":
-                misses.append((cfg, name, text or status))
+            state = words.get(row.get("about", ""), {"pass": "met", "fail": "not met"}.get(status, status))
+            if not state.startswith("met"):
+                misses.append((cfg, name, text or state))
             cells = [corner_cell(row, recs, c) for c in CORNERS]
             label = name + (f", {cfg}.toml" if cfg != "devra" else "")
             out.append(f"| {label} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
@@ -222,7 +234,7 @@ def plot_sparams(build, png):
 
 def trim_wave_dir(build):
     base = build / "devra" / "spec" / "trim"
-    for name in ("tt_vddh_3.3", "tt_vddh_3.0", "tt"):
+    for name in ("tt", "tt_vddh_3.3", "tt_vddh_3.0"):
         if (base / name / "trim_wave.dat").is_file():
             return base / name
     raise Missing(f"no trim_wave.dat of a tt run under {base}")
@@ -243,7 +255,7 @@ def plot_trim(build, png):
     axes[1].set(ylabel="V")
     axes[1].legend(fontsize=7)
     axes[2].step(t, d[:, 5], where="post", label="CODE")
-    axes[2].plot(t, d[:, 4] * 10, label="TRIM_DONE x 10")
+    axes[2].plot(t, d[:, 4] * 10, label="TRIM_DONE (V) x 10")
     axes[2].set(ylabel="code", xlabel="us")
     axes[2].legend(fontsize=7)
     for ax in axes:
