@@ -77,6 +77,15 @@ trim-r4: all
 test: setup all
 	python3 -m pytest -q tests
 
+# The eye of a seeded PRBS7 pattern through the model at 10 and 25 Gb/s, at tt
+# and ss_hot, with the model cards of the last model bench runs (outside CI):
+# build/eye/eye.md and docs/eye.png.
+EYE_CARDS ?= build/signoff/devra/spec/model
+.PHONY: eye
+eye: setup all
+	@test -n "$(RUN)" || { echo "make eye RUN=<the run's name in docs/runs.md>"; exit 1; }
+	python3 benches/eye.py --cards $(EYE_CARDS) --run $(RUN)
+
 # docs/datasheet.md and its plots from the reports of the last `signoff run`
 # of every configuration (build/signoff/); RUN names that run as docs/runs.md does.
 .PHONY: datasheet

@@ -1,0 +1,189 @@
+"""The eye of a seeded PRBS7 pattern through the Verilog-A model."""
+import argparse
+import json
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "eye" / "eye.sp"
+OSDI = ROOT / "build" / "model" / "devra.osdi"
+SEED = 0x5B          # the LFSR's start state
+REPEATS = 3          # the first pass settles the couplings and is not judged
+STEPS_UI = 40        # time steps a bit
+EDGE_UI = 0.3        # the source's linear edge, 0 to 100 %
+SWING = 0.05         # V, the source's open-circuit step (25 mV at a matched input)
+
+
+class EyeError(RuntimeError):
+    pass
+
+
+def prbs7(seed=SEED):
+    """One period of x^7 + x^6 + 1 from a non-zero 7-bit state."""
+    state = seed & 0x7F
+    if not state:
+        raise EyeError("a PRBS7 state must not be zero")
+    bits = []
+    for _ in range(127):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state & 1)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def source_pwl(bits, ui):
+    """The pattern as a PWL of +-SWING/2 with linear edges of EDGE_UI."""
+    level = lambda b: SWING / 2 if b else -SWING / 2  # noqa: E731
+    pts = [(0.0, level(bits[0]))]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = k * ui
+            pts += [(t, level(bits[k - 1])), (t + EDGE_UI * ui, level(bits[k]))]
+    pts.append((len(bits) * ui, level(bits[-1])))
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
+
+
+def corner_of(name):
+    lim = tomllib.loads((ROOT / "signoff" / "devra.limits.toml").read_text())
+    for c in lim["corner"]:
+        if c["name"] == name:
+            return c
+    raise EyeError(f"no corner {name} in the limits")
+
+
+def run_case(card_dir, corner, rate, out):
+    card = card_dir / corner / "devra_model.inc"
+    params = card_dir / corner / "params.json"
+    for p in (card, params, OSDI):
+        if not p.is_file():
+            raise EyeError(f"no {p}: run the model bench at {corner} first")
+    code = int(json.loads(params.read_text())["code"])
+    c = corner_of(corner)
+    ui = 1.0 / rate
+    bits = prbs7() * REPEATS
+    wd = out / f"{corner}_{rate / 1e9:g}g"
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    shutil.copy(card, wd / "devra_model.inc")
+    inc = [f".param vdd={c['vdd']}", f".param vddh={c['params']['vddh']}", f".temp {c['temp']}",
+           f".param tstep={ui / STEPS_UI:.6e}", f".param tstop={len(bits) * ui:.6e}",
+           ".csparam tstep={tstep}", ".csparam tstop={tstop}"]
+    inc += [f".param c{k}={(code >> k) & 1}" for k in range(5)]
+    inc.append(f"vsrc src 0 pwl({source_pwl(bits, ui)})")
+    (wd / "pattern.inc").write_text("\n".join(inc) + "\n")
+    text = DECK.read_text().replace("$ROOT", str(ROOT)).replace(
+        ".include ../at_code.inc", f".include {ROOT / 'benches' / 'at_code.inc'}")
+    (wd / "eye.sp").write_text(text)
+    p = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=wd, capture_output=True, text=True, timeout=1800)
+    (wd / "eye.log").write_text(p.stdout + p.stderr)
+    bad = [l for l in (p.stdout + p.stderr).splitlines() if "error" in l.lower()]
+    if p.returncode or bad or "eye run done" not in p.stdout:
+        raise EyeError(f"{wd}: ngspice failed: {'; '.join(bad[:3])}")
+    d = np.loadtxt(wd / "eye.dat")
+    return measure(d[:, 0], d[:, 1], d[:, 2], bits, ui) | {"code": code}
+
+
+def measure(t, vin, vout, bits, ui):
+    """Eye height and peak-to-peak jitter of vout over every pass but the first."""
+    dt = t[1] - t[0]
+    n_ui = int(round(ui / dt))
+    if abs(n_ui * dt - ui) > 1e-3 * ui:
+        raise EyeError("the waveform's grid is not a whole fraction of a bit")
+    period = 127 * n_ui
+    start = period                         # skip the first pass
+    a = vout[start:start + 2 * period] - vout[start:start + 2 * period].mean()
+    b = vin[start:start + 2 * period]
+    lags = np.arange(0, n_ui * 20)
+    corr = np.array([np.dot(a[lag:lag + period], b[:period]) for lag in lags])
+    delay = int(lags[int(np.argmax(np.abs(corr)))])
+    sign = 1.0 if corr[delay] > 0 else -1.0        # the amplifier inverts
+    vout = sign * vout
+    idx0 = start + delay
+    nb = len(bits) - 127 - 1 - delay // n_ui - 1
+    ones, zeros = [], []
+    for k in range(nb):
+        seg = vout[idx0 + k * n_ui: idx0 + (k + 1) * n_ui]
+        (ones if bits[127 + k] else zeros).append(seg)
+    ones, zeros = np.array(ones), np.array(zeros)
+    height = ones.min(axis=0) - zeros.max(axis=0)
+    best = int(np.argmax(height))
+    level1, level0 = ones[:, best].mean(), zeros[:, best].mean()
+    thr = (level1 + level0) / 2
+    w = vout[idx0: idx0 + nb * n_ui] - thr
+    tw = t[idx0: idx0 + nb * n_ui]
+    s = np.signbit(w)
+    j = np.nonzero(s[1:] != s[:-1])[0]
+    tc = tw[j] - w[j] * (tw[j + 1] - tw[j]) / (w[j + 1] - w[j])
+    ph = np.mod(tc - t[idx0], ui)
+    centre = np.angle(np.exp(2j * np.pi * ph / ui).mean()) / (2 * np.pi) * ui
+    rel = np.mod(ph - centre + ui / 2, ui) - ui / 2
+    return {"eye_height_mv": float(height[best] * 1e3), "swing_mv": float((level1 - level0) * 1e3),
+            "eye_pct": float(height[best] / (level1 - level0) * 100), "jitter_pp_ps": float(np.ptp(rel) * 1e12),
+            "delay_ps": float(delay * dt * 1e12), "crossings": int(len(tc)), "inverting": sign < 0,
+            "eye": (np.concatenate([ones, zeros]), dt, best)}
+
+
+def plot(results, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(results), figsize=(3.2 * len(results), 2.8), squeeze=False)
+    for ax, (key, r) in zip(axes[0], results.items()):
+        segs, dt, best = r["eye"]
+        x = np.arange(segs.shape[1]) * dt * 1e12
+        for s in segs[::2]:
+            ax.plot(x, s * 1e3, color="C0", lw=0.3, alpha=0.4)
+        ax.axvline(x[best], color="0.5", lw=0.5)
+        ax.set(title=f"{key}: {r['eye_height_mv']:.0f} mV, {r['jitter_pp_ps']:.1f} ps pp", xlabel="ps", ylabel="mV")
+        ax.title.set_fontsize(8)
+    fig.suptitle("PRBS7 through the model (make eye)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cards", default=str(ROOT / "build" / "signoff" / "devra" / "spec" / "model"),
+                    help="the model bench's run folders, one a corner")
+    ap.add_argument("--out", default=str(ROOT / "build" / "eye"))
+    ap.add_argument("--run", required=True, help="the run's name, as docs/runs.md lists it")
+    ap.add_argument("--png", default=str(ROOT / "docs" / "eye.png"))
+    args = ap.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    results, fails = {}, []
+    for corner in ("tt", "ss_hot"):
+        for rate in (10e9, 25e9):
+            key = f"{corner} {rate / 1e9:g} Gb/s"
+            try:
+                results[key] = run_case(Path(args.cards), corner, rate, out)
+            except EyeError as exc:
+                fails.append(f"{key}: {exc}")
+    lines = [f"<!-- Generated by `make eye` (benches/eye.py), run {args.run}. -->",
+             f"PRBS7 (x^7 + x^6 + 1, start state 0x{SEED:02X}) through the model with each corner's",
+             f"card from the model bench ({Path(args.cards).relative_to(ROOT) if Path(args.cards).is_relative_to(ROOT) else args.cards}),",
+             f"{SWING * 1e3:g} mV open-circuit steps from 50 ohm with linear edges of {EDGE_UI} UI,",
+             f"{REPEATS} passes of which the first is not judged; run {args.run}.", "",
+             "| corner, rate | code | eye height (mV) | of the swing | swing (mV) | jitter pp (ps) | delay (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for key, r in results.items():
+        lines.append(f"| {key} | {r['code']} | {r['eye_height_mv']:.1f} | {r['eye_pct']:.0f} % | "
+                     f"{r['swing_mv']:.1f} | {r['jitter_pp_ps']:.1f} | {r['delay_ps']:.1f} |")
+    lines += [f"\nFailed: {f}" for f in fails]
+    (out / "eye.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if results:
+        plot(results, args.png)
+    if fails:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
