@@ -4,42 +4,30 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA comparator: sg13_lv StrongARM latch with NMOS input pair and an SR latch of two NANDs.
-Ports: inp inn (common mode 1.05..1.32 V, near VCC), clk (1.2 V logic; high = evaluate, low = precharge),
-outp outn (outp = 1 when inp > inn; held by the SR latch while clk is low), vdd, vss.
-clk low: MP7..MP10 precharge ap, an, xp, xn to vdd, the tail MN0 is off, the NAND latch holds.
-clk high: the pair discharges xp/xn, the cross-coupled MN3/MN4 and MP5/MP6 regenerate; the side with the
-higher gate voltage pulls its node ap (inp side) or an low, which sets the NAND latch.
-No static current in either phase once the latch has resolved (leakage only).
-Offset: Pelgrom, AVT = sg13g2_lv_nmos_delvto_mm = 3.9 mV um (sg13g2_moslv_mismatch.lib, 1 sigma per device,
-divided by sqrt(W L in um2)); the pair alone gives sqrt(2) 3.9 / sqrt(W L) = 0.92 mV. With the input near vdd the
-pair is near triode when the n latch fires, so MN3/MN4 and MP5/MP6 count too (see their notes);
-offset over 20 fixed-seed mismatch samples at tt, 1.19 V: sigma 1.36 mV, -2.5..+3.0 mV.} -700 -400 0 0 0.3 0.3 {}
-T {MP7..MP10: precharge 1/0.13 um: reset ap, an, xp, xn to vdd within the 50 ns low phase;
-off while evaluating.} -155 -530 0 0 0.2 0.2 {}
+T {DEVRA comparator: sg13_lv StrongARM latch with an NMOS input pair and an SR latch of two NANDs.} -700 -400 0 0 0.3 0.3 {}
+T {MP7..MP10: precharge, 1/0.13 um: ap, an, xp, xn back at vdd within the 50 ns clk-low phase.} -155 -530 0 0 0.2 0.2 {}
 T {MP5/MP6: 16/0.5 um, ng = 4: strong, so the winning node dips only to 0.56..0.80 V over corners
-before it is pulled back; mismatch reaches the input at about 0.6x (0.7 mV).} 245 -530 0 0 0.2 0.2 {}
+before it is pulled back; their mismatch reaches the input at 0.6x (0.7 mV).} 245 -530 0 0 0.2 0.2 {}
 T {MP6: same as MP5.} 745 -530 0 0 0.2 0.2 {}
 T {MP8: same as MP7.} 1145 -530 0 0 0.2 0.2 {}
-T {MN3/MN4: 32/1 um, ng = 8. At this input common mode their Vth mismatch reaches the input at about
-1.4x (2 mV on MN3 moved the threshold 2.75 mV), so they get the area: W L = 32 um2, 0.69 mV a device,
-about 1.3 mV at the input. Offset over 20 mismatch seeds (tt, 1.19 V): sigma 1.36 mV.} 245 -280 0 0 0.2 0.2 {}
+T {MN3/MN4: 32/1 um, ng = 8: near vdd their Vth mismatch reaches the input at 1.4x (2 mV on MN3
+moved the threshold 2.75 mV), so they get the area: 0.69 mV a device, 1.3 mV at the input.
+Offset over 20 fixed-seed samples (tt, 1.19 V): sigma 1.36 mV, -2.5..+3.0 mV.} 245 -280 0 0 0.2 0.2 {}
 T {MN4: same as MN3.} 745 -280 0 0 0.2 0.2 {}
 T {MP9: precharges xp, same as MP7.} -155 -280 0 0 0.2 0.2 {}
 T {MP10: precharges xn, same as MP7.} 1145 -280 0 0 0.2 0.2 {}
-T {MN1/MN2: input pair sg13_lv_nmos 6/6 um. AVT = 3.9 mV um (sg13g2_lv_nmos_delvto_mm in
-sg13g2_moslv_mismatch.lib, 1 sigma per device / sqrt(W L in um2)): W L = 36 um2 gives 0.65 mV a device,
-0.92 mV for the pair. W/L = 1 so that the pair, not the latch, limits the current: with the input
-near vdd the pair is close to triode when MN3/MN4 turn on.} 245 -30 0 0 0.2 0.2 {}
+T {MN1/MN2: input pair 6/6 um: 0.65 mV a device, 0.92 mV for the pair (AVT 3.9 mV um,
+sg13g2_lv_nmos_delvto_mm). W/L = 1 so that the pair, not the latch, limits the current: at its
+common mode (1.05..1.32 V, near vdd) the pair is close to triode when MN3/MN4 turn on.} 245 -30 0 0 0.2 0.2 {}
 T {MN2: same as MN1, its matched partner.} 745 -30 0 0 0.2 0.2 {}
-T {MN0: tail 1/0.5 um, weak on purpose: it limits the evaluation current (about 16 uA mean at 10 MHz);
-+-2 mV resolves in about 7.6 ns at tt, well inside the 50 ns evaluate phase.} 495 220 0 0 0.2 0.2 {}
-T {MP15/MN15, MP17/MN17: first buffer inverters with a low threshold (PMOS 0.5/0.5 um, NMOS 1/0.13 um):
-they switch only when ap or an falls well below the dip of the winning node, and give ap and an
-the same load whatever the latch holds. A first cut with the NANDs on ap/an directly let both sides
-trip and race, and the decision followed the latch state instead of a 2 mV input.} 1545 -530 0 0 0.2 0.2 {}
+T {MN0: tail 1/0.5 um, weak on purpose: about 16 uA mean at 10 MHz; +-2 mV resolves
+in 7.6 ns at tt, inside the 50 ns evaluate phase (clk high).} 495 220 0 0 0.2 0.2 {}
+T {MP15/MN15, MP17/MN17: first inverters, low threshold (PMOS 0.5/0.5 um, NMOS 1/0.13 um):
+they switch only when ap or an falls well below the winning node's dip, and load ap and an alike.
+With the NANDs on ap/an directly both sides tripped and the decision followed the latch state,
+not a 2 mV input.} 1545 -530 0 0 0.2 0.2 {}
 T {MN15: low-threshold inverter, see MP15.} 1545 -280 0 0 0.2 0.2 {}
-T {MP16/MN16, MP18/MN18: second inverters 1/0.13 and 0.5/0.13 um, restore the polarity
+T {MP16/MN16, MP18/MN18: second inverters 1/0.13 and 0.5/0.13 um: the polarity back
 for the NAND latch (active-low set).} 1845 -530 0 0 0.2 0.2 {}
 T {MN16: second buffer inverter, half the width of MP16.} 1845 -280 0 0 0.2 0.2 {}
 T {MP17: first buffer inverter of an, as MP15.} 1545 70 0 0 0.2 0.2 {}
@@ -47,7 +35,7 @@ T {MN17: as MN15.} 1545 320 0 0 0.2 0.2 {}
 T {MP18: as MP16.} 1845 70 0 0 0.2 0.2 {}
 T {MN18: as MN16.} 1845 320 0 0 0.2 0.2 {}
 T {MP11..MP14, MN11..MN14: SR latch of two NANDs, 1/0.13 um: holds outp/outn while clk is low;
-each output drives a flip-flop input.} 2345 -530 0 0 0.2 0.2 {}
+outp = 1 when inp > inn; each output drives a flip-flop input.} 2345 -530 0 0 0.2 0.2 {}
 T {MP12: NAND of outp, as MP11.} 2645 -530 0 0 0.2 0.2 {}
 T {MN11: NAND of outp, series pair with MN12.} 2345 -280 0 0 0.2 0.2 {}
 T {MN12: as MN11.} 2345 -30 0 0 0.2 0.2 {}
@@ -386,9 +374,8 @@ C {devices/lab_pin.sym} 3120 -30 0 0 {name=l105 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 3080 0 0 1 {name=l106 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3120 30 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3120 0 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {CW_*: estimated wire capacitance (R16), by the rule of docs/wire-loads.md: 1 fF for each
-device terminal on the net, plus 10 fF on a port net for its route to the next block;
-supply nets none. Removed when this block is drawn and extracted.} -400 580 0 0 0.25 0.25 {}
+T {CW_*: estimated wire capacitance (R16): 1 fF a device terminal on the net, plus 10 fF
+on a port net for its route; none on supplies. Removed once this block is drawn.} -400 580 0 0 0.25 0.25 {}
 C {devices/capa.sym} -400 700 0 0 {name=CW_inp
 m=1
 value=11f

@@ -4,15 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA core: the drawn part of the amplifier (layout/core.tcl), as the layout holds it.
-Four gain cells at the lines' tap pitch and the replica that mirrors into them (R23).
-Ports: b1..b4 (base-line taps), c1..c4 (collector-line taps), vbias (base-line termination
-node, through the replica's RS), vddh (bias rail), vdd (1.2 V), vss, code4..code0 half (trim code).
-vg, the DAC's gate reference, is inside: dacref sinks it (drawn beside the DAC).} -400 -500 0 0 0.3 0.3 {}
-T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (10 mA = IREF); drawn 100 um apart,
+T {DEVRA core: the drawn part of the amplifier, as layout/core.tcl holds it.} -400 -500 0 0 0.3 0.3 {}
+T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (four make IREF); 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
-T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); drawn as one
-device beside each cell, R C | C R | R C | C R, so its centroid is the cells' (R23).} 400 -330 0 0 0.2 0.2 {}
+T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); one beside
+each cell, R C | C R | R C | C R, so its centroid is the cells' (R23).} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -700 -270 0 0 {name=p2 lab=b2}
 C {devices/iopin.sym} -700 -240 0 0 {name=p3 lab=b3}
@@ -51,8 +47,8 @@ C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
 C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {XDAC: 5-bit sg13_hv PMOS DAC, 2.5 mA into the replica at code 16; drawn beside the row with its
-unit PMOS in a common-centroid array with dummies, its switches and seven lshv (the seventh, R26, holds the fixed cell at dump until VCC is up).} 400 -30 0 0 0.2 0.2 {}
+T {XDAC: 5-bit sg13_hv PMOS DAC, 2.5 mA into the replica at code 16; beside the row, its unit
+PMOS common-centroid with dummies; the seventh lshv (R26) holds the fixed cell at dump until VCC is up.} 400 -30 0 0 0.2 0.2 {}
 C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
 C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 20 0 1 {name=l17 sig_type=std_logic lab=vdd}
@@ -65,8 +61,8 @@ C {devices/lab_pin.sym} 550 140 0 1 {name=l23 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 550 160 0 1 {name=l24 sig_type=std_logic lab=half}
 C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l26 sig_type=std_logic lab=vg}
-T {XREF: the DAC's reference (R12), 280 uA at tt out of vg, independent of vddh (PTAT + CTAT);
-drawn right of the DAC: the 4 : 32 Delta-Vbe pair in a common-centroid array with dummies.} 400 260 0 0 0.2 0.2 {}
+T {XREF: the DAC's reference (R12): sinks 280 uA at tt from vg, inside the core, whatever vddh
+(PTAT + CTAT); right of the DAC, its 4 : 32 Delta-Vbe pair common-centroid with dummies.} 400 260 0 0 0.2 0.2 {}
 C {build/xschem/dacref.sym} 400 350 0 0 {name=XREF}
 C {devices/lab_pin.sym} 550 330 0 1 {name=l27 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 350 0 1 {name=l28 sig_type=std_logic lab=vg}

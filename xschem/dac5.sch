@@ -4,32 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.
-Ports: vddh vdd vss code4..code0 half (1.2 V logic) iout vg. iout feeds the replica (about 1.0 V, 0.9..1.15 V).
-LSB = 2.5 mA / 39.25 = 63.7 uA at tt 27 C. iout = (23.25 + code + 0.5 half) LSB: code 16 = 2.5 mA (100 %),
-code 0 = 59 %, code 31 = 138 %, step 2.55 %. Cells: fixed 23.25 LSB on whenever VCC is up; binary 1, 2, 4, 8, 16 LSB on code0..code4;
-half LSB on half. Unit source = one 16u/1u ng=4 device a LSB, one by one (never m=).
-Each switched cell steers its current to iout (gate swK = lshv outb, low when the bit is 1) or to vss
-(gate dpK = lshv out), so its sources never turn off. Switch bulks sit on their cell node ckK (own n-well),
-so the switch has no body effect with its source near 1.1 V. Six lshv, one a switched cell (R5), and a seventh, XLF, on the fixed cell (R26).
-Gate reference: diode-connected 4 units; port vg is sunk by dacref's iref (about 4 LSB), which does not
-follow vddh (the former RREF to vss made the LSB follow vddh by about +-13 %).
-Reliability note: sg13_hv is rated 3.3 V, vddh reaches 3.6 V.
-Power: every cell always draws, steered or dumped: vddh current = (4 + 54.75) LSB = 3.74 mA at tt (12.3 mW).} -700 -400 0 0 0.3 0.3 {}
+T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.} -700 -400 0 0 0.3 0.3 {}
 T {Gate reference} -700 -120 0 0 0.3 0.3 {}
-T {MR1..MR4: gate reference, four units diode-connected, so each unit copies I_ref/4 = 1 LSB.
-Unit (every MR, MF, MU device): sg13_hv_pmos 16/1 um, ng = 4 (4 um fingers): 63.7 uA at Vsg about 1.15 V,
-overdrive about 0.45 V at tt. L = 1 um for matching and output resistance: code 31 moves 0.06 %
-from iout 0.9 to 1.15 V. W L = 16 um2 with AVT = 4.5 mV um (sg13g2_hv_pmos_delvto_mm) gives
-sigma(I)/I about 0.5 %: 0.03 LSB sigma at the 15 -> 16 carry.} -655 -30 0 0 0.2 0.2 {}
+T {MR1..MR4: four units diode-connected, so each unit copies I_ref/4 = 1 LSB (2.5 mA / 39.25 = 63.7 uA at tt).
+Unit (every MR, MF, MU device): 16/1 um, ng = 4 (4 um fingers), one instance each (never m=), Vsg 1.15 V.
+L = 1 um for matching and output resistance: code 31 moves 0.06 % from iout 0.9 to 1.15 V.
+W L = 16 um2, AVT 4.5 mV um (sg13g2_hv_pmos_delvto_mm): sigma(I)/I 0.5 %, 0.03 LSB at the 15 -> 16 carry.
+sg13_hv is rated 3.3 V; vddh reaches 3.6 V.} -655 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -455 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -255 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -55 -30 0 0 0.2 0.2 {}
-T {vg: the reference current (0.280 mA at tt, 27 C: 4.4 LSB, see dacref.sch) is sunk from vg by dacref (port iref);
-the former RREF (rppd 1 x 32.75 um to vss) is gone, with its +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
-T {CREF: cap_cmim 45 x 45 um, about 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
+T {vg: sunk by dacref (port iref), 280 uA at tt (4.4 LSB), whatever vddh; an rppd to vss
+here moved the LSB by +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
+T {CREF: cap_cmim 45 x 45 um, 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
 and the switches kick vg through their Cgd less.} -240 170 0 0 0.2 0.2 {}
-T {Fixed cell: 23.25 LSB, on whenever VCC is up} -700 480 0 0 0.3 0.3 {}
+T {Fixed cell: 23.25 LSB, on whenever VCC is up: code 0 = 59 %, code 31 = 138 % of code 16} -700 480 0 0 0.3 0.3 {}
 T {fixed cell unit (1 LSB), same as MR1; 23 of them.} -655 570 0 0 0.2 0.2 {}
 T {unit, as MF1.} -455 570 0 0 0.2 0.2 {}
 T {unit, as MF1.} -255 570 0 0 0.2 0.2 {}
@@ -53,23 +42,23 @@ T {unit, as MF1.} -55 930 0 0 0.2 0.2 {}
 T {unit, as MF1.} 145 930 0 0 0.2 0.2 {}
 T {unit, as MF1.} 345 930 0 0 0.2 0.2 {}
 T {unit, as MF1.} 545 930 0 0 0.2 0.2 {}
-T {MFQ: the quarter LSB of the fixed cell: one 4 um finger of the unit (w = 4u, ng = 1, same L).
-Approximation: a lone finger carries a quarter of a 4-finger unit (exact in the model: 0.25 LSB);
-its missing neighbours (edge, stress) are not modelled. Its error only moves the fixed part, which the trim absorbs.} -655 1110 0 0 0.2 0.2 {}
-T {MSF: iout switch of the fixed cell, 23.25 x the 4 um / LSB of MS0, bulk on ckf: the fixed units see
-the same drain voltage as the switched ones (no systematic step error). Gate on swf (R26; was vss, always on):
-on once VCC is up, off while VCC is down, so the fixed cell no longer drives the replica from a dead VCC.} -255 1110 0 0 0.2 0.2 {}
-T {MDF: dump switch of the fixed cell (R26), same as MSF, as each binary cell has: the fixed units
-keep their current (to vss) while VCC is down, and ckf sits where it does when steered.} 1345 1110 0 0 0.2 0.2 {}
-T {XLF: lshv of the fixed cell (R26), its input VCC itself: with VCC good in = 1, so swf is low
-(MSF on) and dpf at vddh (MDF off); with VCC down its keeper MK holds swf at vddh and dpf low:
-the fixed cell dumps like the binary cells. Costs MK's 3..7 uA from vddh while VCC is up.} 1770 1100 0 0 0.2 0.2 {}
+T {MFQ: the fixed cell's quarter LSB: one 4 um finger of the unit (w = 4u, ng = 1, same L).
+A lone finger's edge and stress are not modelled; its error moves only the fixed part, which the trim absorbs.} -655 1110 0 0 0.2 0.2 {}
+T {MSF: iout switch of the fixed cell, 23.25 x MS0's 4 um / LSB, bulk on ckf: the fixed units see
+the switched ones' drain voltage. Gate on swf (R26): off while VCC is down, so the fixed cell
+does not drive the replica from a dead VCC.} -255 1110 0 0 0.2 0.2 {}
+T {MDF: dump switch of the fixed cell (R26), as MSF: while VCC is down the fixed units keep
+their current (to vss) and ckf its voltage.} 1345 1110 0 0 0.2 0.2 {}
+T {XLF: lshv of the fixed cell (R26), its input VCC itself: VCC up gives swf low (MSF on), dpf at vddh;
+VCC down, its keeper MK holds swf at vddh and dpf low: the fixed cell dumps like the binary cells.
+Costs MK's 3..7 uA from vddh while VCC is up.} 1770 1100 0 0 0.2 0.2 {}
 T {Cell 0: 1 LSB, switched by code0} -700 1380 0 0 0.3 0.3 {}
 T {cell 0 unit (1 LSB), same as MR1; 1 of them.} -655 1470 0 0 0.2 0.2 {}
-T {MS0 / MD0: steering pair of the 1 LSB cell, sg13_hv_pmos 4 / 0.5 um per LSB, scaled with each cell,
-so every cell node ck sits at the same voltage (tt: 1.40 V steered to iout at 1.0 V, 1.32 V dumped) and every
-unit sees the same Vds. Bulk on ck (own n-well): with its gate at vss the switch has Vsg = V(ck), no body effect.
-The 0.4 V drop leaves the units about 1.3 V of Vsd at vddh 3.0 V and iout 1.15 V (they need about 0.5 V).} 1045 1470 0 0 0.2 0.2 {}
+T {MS0 / MD0: steering pair, 4 / 0.5 um per LSB, scaled with each cell: every cell node ck sits at the
+same voltage (tt: 1.40 V steered to iout at 1.0 V, 1.32 V dumped), so every unit sees the same Vds.
+A cell steers to iout or vss, never off: vddh draws (4 + 54.75) LSB = 3.74 mA at tt at any code.
+Bulk on ck (own n-well): no body effect. The 0.4 V drop leaves the units 1.3 V of Vsd at vddh 3.0 V
+and iout 1.15 V (they need 0.5 V).} 1045 1470 0 0 0.2 0.2 {}
 T {dump switch, same as MS0.} 1345 1470 0 0 0.2 0.2 {}
 T {level shifter of cell 0: out = dp0, outb = sw0} 1770 1460 0 0 0.2 0.2 {}
 T {Cell 1: 2 LSB, switched by code1} -700 1740 0 0 0.3 0.3 {}
@@ -119,8 +108,8 @@ T {iout switch, 4 um/LSB x 16 LSB (see MS0)} 1045 2910 0 0 0.2 0.2 {}
 T {dump switch, same as MS4.} 1345 2910 0 0 0.2 0.2 {}
 T {level shifter of cell 4: out = dp4, outb = sw4} 1770 2900 0 0 0.2 0.2 {}
 T {Half cell: 0.5 LSB, switched by half} -700 3360 0 0 0.3 0.3 {}
-T {MH: half cell, a half-width device (w = 8u, ng = 2: two unit fingers), not two units in series:
-0.500 LSB at tt. Switched through MSH / MDH by its own lshv (R5).} -655 3450 0 0 0.2 0.2 {}
+T {MH: half cell, one device w = 8u, ng = 2 (two unit fingers), not two units in series:
+0.500 LSB at tt; its own lshv (R5).} -655 3450 0 0 0.2 0.2 {}
 T {iout switch, half of MS0.} 1045 3450 0 0 0.2 0.2 {}
 T {dump switch, same as MSH.} 1345 3450 0 0 0.2 0.2 {}
 T {level shifter of the half cell (R5): out = dph, outb = swh} 1770 3440 0 0 0.2 0.2 {}

@@ -4,18 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA dacref: the DAC's gate reference current, a sink that does not follow VDDH (R12).
-Ports: vddh (bias rail 3.0..3.6 V), iref (sinks I_ref from dac5's vg node, about 2.15 V), vss.
-I_ref = 12/2 x dVbe/R1 (PTAT, 45 %) + Vbe/R2 (CTAT, 55 %): 280 uA at tt, 27 C (the nominal that puts the
-need near code 13 at tt, 18 at ss_hot and ss_cold, 9 at ff_cold: the middle of codes 2..29 on a ratio scale).
-PTAT core: QA1..QA4 (diode) against QB1..QB32 with R1, forced to equal currents by MP1/MP2: I_p = Vt ln 8 / R1, 21 uA.
-CTAT: QC1..QC4 run at I_p (MP3); the follower MF holds their Vbe across R2, so MF carries Vbe/R2 plus the PTAT copy
-(MNB1..12 sink 6 I_p from node e) out of iref: one output device whose drain alone sees vg, inside a local loop.
-Rail: MC holds QB's collector at Vbe (c - Vgs), so no device of the core sees VDDH but the PMOS sources;
-I_ref moves 0.05 % from 3.0 to 3.6 V (dacref_tb). Power: 4 I_p + start-up = 87 uA from vddh at tt.
-Every matched device is a unit instance (never m=): m copies share one mismatch draw (R25).
-HBTs here run at 0.7..5 uA (at most 4 uW, 0.05 K with rth 11 kK/W of Nx = 1): selft = 0 on them. With self-heating
-on, the whole circuit's operating point failed for 3 of 8 mismatch seeds (docs/design-notes.md).} -700 -560 0 0 0.3 0.3 {}
+T {DEVRA dacref: the DAC's gate reference current, a sink that does not follow VDDH (R12).} -700 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1200 -200 0 0 {name=p1 lab=vddh}
 C {devices/iopin.sym} -1200 -160 0 0 {name=p2 lab=iref}
 C {devices/iopin.sym} -1200 -120 0 0 {name=p3 lab=vss}
@@ -32,8 +21,8 @@ C {devices/lab_pin.sym} -680 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -720 -60 0 1 {name=l2 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -680 -90 0 0 {name=l3 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -680 -60 0 0 {name=l4 sig_type=std_logic lab=vddh}
-T {MP1: sg13_hv_pmos 16/8 um ng=2. core mirror, QA side: I_p into QA1..QA4.
-L = 8 um: ro and matching; 21 uA at Vsg 1.2..1.45 V.} -660 -120 0 0 0.2 0.2 {}
+T {MP1: sg13_hv_pmos 16/8 um ng=2, core mirror, QA side: I_p into QA1..QA4.
+L = 8 um for ro and matching; 21 uA at Vsg 1.2..1.45 V.} -660 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -60 0 0 {name=MP2
 l=8u
 w=16u
@@ -46,8 +35,7 @@ C {devices/lab_pin.sym} -380 -30 0 0 {name=l5 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -420 -60 0 1 {name=l6 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -380 -90 0 0 {name=l7 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -380 -60 0 0 {name=l8 sig_type=std_logic lab=vddh}
-T {MP2: sg13_hv_pmos 16/8 um ng=2. diode of the mirror (gate g), QB side through MC.
-L = 8 um: ro and matching; 21 uA at Vsg 1.2..1.45 V.} -360 -120 0 0 0.2 0.2 {}
+T {MP2: as MP1; the mirror's diode (gate g), QB side through MC.} -360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -60 0 0 {name=MP3
 l=8u
 w=16u
@@ -60,8 +48,7 @@ C {devices/lab_pin.sym} -80 -30 0 0 {name=l9 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -120 -60 0 1 {name=l10 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -80 -90 0 0 {name=l11 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -80 -60 0 0 {name=l12 sig_type=std_logic lab=vddh}
-T {MP3: sg13_hv_pmos 16/8 um ng=2. copy: I_p load of QC1..QC4 (node c).
-L = 8 um: ro and matching; 21 uA at Vsg 1.2..1.45 V.} -60 -120 0 0 0.2 0.2 {}
+T {MP3: as MP1; copy: I_p load of QC1..QC4 (node c).} -60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MP4
 l=8u
 w=16u
@@ -74,8 +61,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l13 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 180 -60 0 1 {name=l14 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l15 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l16 sig_type=std_logic lab=vddh}
-T {MP4: sg13_hv_pmos 16/8 um ng=2. copy: I_p into MNA1/MNA2 (PTAT output mirror).
-L = 8 um: ro and matching; 21 uA at Vsg 1.2..1.45 V.} 240 -120 0 0 0.2 0.2 {}
+T {MP4: as MP1; copy: I_p into MNA1/MNA2 (PTAT output mirror).} 240 -120 0 0 0.2 0.2 {}
 T {Delta-Vbe pair, 4 : 32 unit npn13G2 Nx=1 (ratio 8, dVbe = 54 mV at 27 C)} -700 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -700 240 0 0 {name=QA1
 model=npn13G2
@@ -122,7 +108,10 @@ C {devices/lab_pin.sym} -120 240 0 0 {name=l30 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -80 240 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {QA1..QA4: diode-connected units at I_p/4 each. Four, not one: mismatch 10 % area per instance,
-sigma(dVbe) = Vt 0.1 sqrt(1/4 + 1/32) = 0.73 mV = 1.4 % of dVbe (2.7 % measured, MOS included).} -700 300 0 0 0.2 0.2 {}
+sigma(dVbe) = Vt 0.1 sqrt(1/4 + 1/32) = 0.73 mV = 1.4 % of dVbe (2.7 % measured, MOS included).
+Every matched device is its own instance: m copies share one mismatch draw (R25).
+selft = 0 on every HBT here (0.7..5 uA, 0.05 K): with self-heating the whole circuit's
+operating point failed for 3 of 8 mismatch seeds.} -700 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -700 440 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
@@ -746,10 +735,9 @@ m=1
 }
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l243 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l244 sig_type=std_logic lab=mfd}
-T {RD: rppd 2 x 7.7 um, about 1 kohm, between iref and MF's drain: it bounds what MF can pull out of vg
-(dac5's gate) while the circuit's operating point is being solved; one of the operating-point
-fixes (docs/design-notes.md), kept as a bound on vg at start-up. It drops 0.28 V: MF keeps 0.24 V above its
-saturation voltage at ss_cold, 3.0 V. MF's loop holds its current whatever RD's value.} 340 1760 0 0 0.2 0.2 {}
+T {RD: rppd 2 x 7.7 um, 1 kohm: bounds what MF can pull out of vg (dac5's gate) while the
+operating point is solved, and at start-up. Its 0.28 V drop leaves MF 0.24 V above saturation
+at ss_cold, 3.0 V; MF's loop holds its current whatever RD is.} 340 1760 0 0 0.2 0.2 {}
 T {MF: sg13_hv_nmos 40/1 um ng=4, 280 uA; the only device whose drain (through RD) sees vg (1.8..2.5 V).
 Wide for a low Vgs: c stays 1.0 V below vddh at ss_cold, 3.0 V (MP3 in saturation).} 340 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1980 0 0 {name=R2
@@ -764,7 +752,8 @@ m=1
 C {devices/lab_pin.sym} 700 1950 0 0 {name=l245 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 700 2010 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {R2: rppd 2 x 35.3 um, 4.6 kohm: Vbe/R2 = 154 uA at tt. Length set in simulation for the
-45 % PTAT share that balances ss_hot against ss_cold (the cells' own -6 % at ss_hot included).} 740 1960 0 0 0.2 0.2 {}
+45 % PTAT share that balances ss_hot against ss_cold (the cells' own -6 % at ss_hot included).
+I_ref = 6 I_p + Vbe/R2 = 280 uA at tt: trimmed codes near 13 (tt), 18 (ss), 9 (ff_cold).} 740 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1980 0 0 {name=CC
 model=cap_cmim
 w=26e-6
@@ -815,7 +804,6 @@ C {devices/lab_pin.sym} 120 2250 0 0 {name=l257 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 80 2280 0 1 {name=l258 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 120 2310 0 0 {name=l259 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2280 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {MS3: sg13_hv_nmos 0.5/8 um: while d is low (no current), s is high and MS3 pulls the
-mirror gate g down, which starts the core; then it is off (Vgs = V(s)). Weak on purpose:
-with 1/1 um the whole circuit's operating point failed at several corners and samples
-(Newton through the start-up's gain); 0.5/8 um still starts the core in 0.65..0.97 us.} 140 2220 0 0 0.2 0.2 {}
+T {MS3: sg13_hv_nmos 0.5/8 um: while d is low (no current) s is high and MS3 pulls the mirror
+gate g down to start the core; then it is off (Vgs = V(s)). Weak on purpose: at 1/1 um the whole
+circuit's operating point failed at several corners and samples; 0.5/8 um starts the core in 0.65..0.97 us.} 140 2220 0 0 0.2 0.2 {}

@@ -4,16 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA gain cell: one common-emitter tap of the distributed amplifier.
-Ports: b (base, on the base line), c (collector, on the collector line), vss.
-2.5 mA a cell; four cells make the 10 mA target that IREF trims to.
-The base pad (cap_cmim) that sets C_G is written by make synth with the lines,
-because its size follows from the measured C_be (R9).} -420 -300 0 0 0.3 0.3 {}
-T {Q1..Q4: four npn13G2 Nx = 1 in parallel, 0.625 mA each, in place of one Nx = 4:
-the same emitter area and current density (the same C_be, C_ce and fT within
-a few %), but four of the kit's per-instance area draws (10 % sigma each), so a
-cell's area error is 5 % sigma, not 10 %: cells-to-replica sigma 3.2 % against
-3.9 % at ss_cold (24 seeds, HBT mismatch only, docs/design-notes.md, R20).} 0 -170 0 0 0.25 0.25 {}
+T {DEVRA gain cell: one common-emitter tap of the distributed amplifier.} -420 -300 0 0 0.3 0.3 {}
+T {Q1..Q4: four npn13G2 Nx = 1 in parallel, 0.625 mA each (2.5 mA a cell), not one Nx = 4:
+the same C_be, C_ce and fT within a few %, but four of the kit's per-instance
+area draws (10 % sigma each): cells-to-replica sigma 3.2 % against 3.9 %
+at ss_cold (24 seeds, HBT mismatch only, R20).} 0 -170 0 0 0.25 0.25 {}
 T {RE1..RE4: rsil w = 1 um, l = 4.5 um, 40 ohm each (9 ohm of contacts + 7 ohm/sq x 4.5/1.01),
 the replica's unit: RE*Ic = 25 mV = re at 0.625 mA, so an emitter-area error
 reaches the current at half strength. 0.63 mA/um of rsil width.} 0 170 0 0 0.25 0.25 {}
@@ -21,11 +16,11 @@ C {devices/iopin.sym} -300 -100 0 1 {name=p1 lab=b}
 C {devices/iopin.sym} -300 -70 0 1 {name=p2 lab=c}
 C {devices/iopin.sym} -300 -40 0 1 {name=p3 lab=vss}
 T {RB: base stopper, rsil 9 ohm of contacts + 7 ohm/sq x 10.24/1.01 = 80 ohm.
-Without it the cells' input shows negative resistance near the base-line
-cut-off (|S11| > 1 at 42-48 GHz, mu down to -2 at tt). 40 ohm was enough
-at tt but left mu at -1.4 at ff_cold; with an ideal 60 or 80 ohm mu_min is
-1.57 at ff_cold for 0.3 dB of S21 at 10 GHz (design notes). Base current
-is 5 uA: 0.4 mV of drop.} -420 160 0 0 0.25 0.25 {}
+Without it the input shows negative resistance near the base-line cut-off
+(|S11| > 1 at 42-48 GHz, mu down to -2 at tt); 40 ohm left mu at -1.4 at
+ff_cold; 80 ohm gives mu_min 1.57 there for 0.3 dB of S21 at 10 GHz.
+Base current 5 uA: 0.4 mV of drop. The base pad that sets C_G is in the
+lines (make synth, R9): its size follows from the measured C_be.} -420 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} -100 0 0 0 {name=RB
 w=1e-6
 l=10.24e-6

@@ -4,35 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA lshv: 1.2 V to VDDH (3.0..3.6 V) level shifter, one for each switched DAC cell (R5).
-Ports: in (1.2 V logic), out = vddh when in = 1 and 0 when in = 0, outb = its complement, vdd, vddh, vss.
-Cross-coupled sg13_hv_pmos loads MP1/MP2, sg13_hv_nmos pull-downs MN1 (gate in) and MN2 (gate inb).
-The local sg13_lv inverter MI1/MI2 on vdd makes inb. MK (R26) holds the dump state while VCC is down;
-its current (3.0..6.9 uA over the R10 set) is the only static current, drawn while in = 1.
-Sizing rule (R10): at mos_sf, -40 C, vdd 1.08 V, vddh 3.6 V the pull-down with vdd on its gate
-sinks at least twice what the fully-on pull-up sources, both at a drain of vddh/2; the bench prints that ratio.
-Reliability note: sg13_hv is rated 3.3 V and vddh reaches 3.6 V.} -700 -400 0 0 0.3 0.3 {}
-T {MI1/MI2: local inverter on vdd, makes inb for MN2.
-Load is the MN2 gate only: near-minimum sizes,
+T {DEVRA lshv: 1.2 V to VDDH level shifter, one for each switched DAC cell (R5).} -700 -400 0 0 0.3 0.3 {}
+T {MI1/MI2: local inverter on vdd, makes inb for MN2; near-minimum sizes,
 PMOS twice the NMOS width for a centred trip point.} -255 -90 0 0 0.2 0.2 {}
 T {MI2: inverter NMOS, see MI1.} -255 90 0 0 0.2 0.2 {}
-T {MP1: sg13_hv_pmos 0.5/1.5 um, weak on purpose (R10). At mos_sf, -40 C, vddh 3.6 V, fully on,
-it sources 47 uA into outb = vddh/2 against 164 uA of MN1 with 1.08 V on its gate: ratio 3.5 >= 2;
-with the keeper MK (7 uA there) the ratio is 3.0 (make lshv-corners, worst of the R10 set).
-Long L rather than a narrower W (0.5 um is near the kit minimum). It sets the rising edge:
-about 10 ns at tt and 14 ns at worst into 0.15 pF (the 16 LSB switch gate is 0.105 pF).} 245 -330 0 0 0.2 0.2 {}
+T {MP1: sg13_hv_pmos 0.5/1.5 um, weak on purpose. R10: at mos_sf, -40 C, vdd 1.08 V, vddh 3.6 V
+the pull-down must sink twice what the fully-on pull-up sources, both at vddh/2; there MP1
+sources 47 uA against MN1's 164 uA: ratio 3.5, 3.0 with the keeper MK (make lshv-corners).
+Long L, not a narrower W (0.5 um is near the kit minimum). It sets the rising edge:
+10 ns at tt, 14 ns at worst into 0.15 pF (the 16 LSB switch gate is 0.105 pF).} 245 -330 0 0 0.2 0.2 {}
 T {MP2: same as MP1 (symmetric latch).} 745 -330 0 0 0.2 0.2 {}
 T {MN1: sg13_hv_nmos 4/0.45 um, ng = 2, minimum L. Its gate sees only vdd (1.08 V at worst),
 little above the HV threshold, so W buys the margin: 3.5x MP1 at the R10 corner,
-4.9x or more at every other corner of the R10 set (make lshv-corners).} 245 -30 0 0 0.2 0.2 {}
+4.9x or more at the rest of the R10 set. sg13_hv is rated 3.3 V; vddh reaches 3.6 V.} 245 -30 0 0 0.2 0.2 {}
 T {MN2: same as MN1 (symmetric delays), gate from the local inverter.} 745 -30 0 0 0.2 0.2 {}
 T {MK: sg13_hv_pmos 0.5/10 um, gate on vss: a weak, always-on pull-up of outb (R26).
-With VCC down (MN1 and MN2 both off) outb rises ahead of out as vddh comes up, so MP2 stays off,
-out stays low and the latch sits in the dump state (dump switch on, iout switch off): the DAC at 59 %.
-A pull-down on out with its gate on vddh was tried first: its gate-drain capacitance coupled
-the rail's ramp into out and set the wrong state (docs/design-notes.md).
-Weak by its length: it adds to MP1 in the R10 contest (ratio_np counts both) and draws
-its current from vddh only while outb is pulled low (in = 1).} 1045 -330 0 0 0.2 0.2 {}
+With VCC down (MN1, MN2 off) outb rises ahead of out as vddh comes up, MP2 stays off, and the
+latch sits in the dump state (dump switch on, iout switch off): the DAC at 59 %.
+A pull-down on out with its gate on vddh coupled the rail's ramp into out and set the wrong state.
+Weak by its length: it adds to MP1 in the R10 contest (ratio_np counts both); it draws
+3.0..6.9 uA from vddh while in = 1, the block's only static current.} 1045 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -640 -120 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -640 -80 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -640 -40 0 0 {name=p3 lab=outb}

@@ -4,14 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA replica: diode-connected npn13G2s that mirror the DAC current into the
-four gain cells through the base line. Ports: idac (DAC output), vbias (base-line
-termination node, decoupled by Cdec in the lines), vss.
-Four Nx = 1 devices against the cells' sixteen: mirror ratio 4, 2.5 mA at code 16
-(0.625 mA a device, the cells' density). In the drawn core one replica device
-stands beside each gain cell, so the replica's centroid is the cells' (R23).} -40 -400 0 0 0.3 0.3 {}
-T {RE1..RE4: the gain cell's emitter unit, rsil w = 1 um, l = 4.5 um, 40 ohm:
-the same unit at the same current, so RE*I tracks between replica and cells.} 0 170 0 0 0.25 0.25 {}
+T {DEVRA replica: diode-connected npn13G2s that mirror the DAC current into the four gain cells.} -40 -400 0 0 0.3 0.3 {}
+T {RE1..RE4: the gain cell's emitter unit, rsil w = 1 um, l = 4.5 um, 40 ohm, at the same current
+(four Nx = 1 against the cells' sixteen, 0.625 mA each at code 16): RE*I tracks.
+One device is drawn beside each gain cell, so the centroids meet (R23).} 0 170 0 0 0.25 0.25 {}
 T {RS: rppd 14 ohm of contacts + 260 ohm/sq x 1.656/5.006 = 100 ohm (plan: <= 100 ohm).
 It carries only base current (about 20 uA); with Cdec 100 pF and 1/gm of the
 four devices (about 20 ohm) tau = 12 ns, inside the 25 ns of R4.} 900 -120 0 0 0.25 0.25 {}

@@ -4,22 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {DEVRA sense: the header that opens in trim, the low clamp, and the VREF divider.
-Ports: vcc (1.2 V core rail), top (choke top = SENSE), trim_en (1.2 V logic, high in
-trim), vref (to the comparator), vss.
-Normal operation: trim_en low, header on, top = vcc - 10 mA x 0.68 ohm.
-Trim: header off; the tester's IREF (10 mA) feeds top; if the cells sink more, top
-falls to the low clamp; if less, it rises to the tester's compliance, VCC + 0.15 V
-(stated in the trim procedure, R13, R21); the comparator reads the sign of top - vref.
-No upper clamp: a clamp within 0.15 V above VREF would carry at least 0.43 % of IREF
-at VREF (R21); the first cut's carried 20 uA (0.2 %).} -420 -460 0 0 0.3 0.3 {}
+T {DEVRA sense: the header that opens in trim, the low clamp and the VREF divider.} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=top}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=trim_en}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=vref}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
 T {MH header: 3000 um / 0.13 um in 300 fingers: 0.85 ohm at 10 mA at ss_cold
-(1.08 V, -40 C), 0.68 ohm at tt (run P0 in docs/runs.md). R8: <= 1 ohm.} -100 60 0 0 0.25 0.25 {}
+(1.08 V, -40 C), 0.68 ohm at tt (run P0). R8: <= 1 ohm.} -100 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MH
 l=0.13u
 w=3000u
@@ -36,7 +28,9 @@ T {MLC low clamp: an NMOS diode from vcc, off in normal operation (Vgs = 7 mV).
 It sources the cells' excess when a tried code is too high, holding top about
 0.45 V below vcc (0.4 V under VREF), so the cells stay out of deep saturation
 and VBIAS keeps its base current (R4). 100 um: 4 mA (code 31 against 10 mA)
-at Vgs near 0.6 V.} 160 60 0 0 0.25 0.25 {}
+at Vgs near 0.6 V. No upper clamp (R21): one within 0.15 V above VREF would
+carry at least 0.43 % of IREF at VREF (the first cut's carried 0.2 %); top
+stops at the tester's compliance, VCC + 0.15 V (R13).} 160 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MLC
 l=0.13u
 w=100u
@@ -96,9 +90,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l23 lab=vref}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l24 lab=vss}
-T {CW_*: estimated wire capacitance (R16), by the rule of docs/wire-loads.md: 1 fF for each
-device terminal on the net, plus 10 fF on a port net for its route to the next block;
-supply nets none. Removed when this block is drawn and extracted.} -400 280 0 0 0.25 0.25 {}
+T {CW_*: estimated wire capacitance (R16): 1 fF a device terminal on the net, plus 10 fF
+on a port net for its route; none on supplies. Removed once this block is drawn.} -400 280 0 0 0.25 0.25 {}
 C {devices/capa.sym} -400 400 0 0 {name=CW_top
 m=1
 value=12f
