@@ -1,11 +1,8 @@
 DEVRA live operating point at a given code, bias view, rails up (run by benches/startup.py)
-* The code comes in as .param c4..c0 (0/1) as DC sources, normal operation
-* (header on, half cell off, no IREF): the circuit's working state, which the
-* start-up transient must reach (second review, case 2). No logic here: one
-* d_cosim image serves one analysis only.
 .include ../spice/lines_bias.sp
 .include ../spice/devra_analog.sp
 
+* the code, 0/1 a bit, set by the bench
 .param c4=1
 .param c3=0
 .param c2=0
@@ -15,6 +12,7 @@ DEVRA live operating point at a given code, bias view, rails up (run by benches/
 .include at_code.inc
 rin rfin 0 50
 rout rfout 0 50
+* no logic: one d_cosim image serves one analysis only
 xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
 
 .option method=gear reltol=1e-4

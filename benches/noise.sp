@@ -1,8 +1,4 @@
 DEVRA noise figure at a given code, RF view (run by benches/noise.py after the trim)
-* A 50 ohm source (vin + rs) drives RFIN, a noiseless 50 ohm loads RFOUT (NF counts
-* the two-port's noise, not the load's). inoise_spectrum
-* is the output noise referred to vin, the source resistor's own noise included;
-* benches/noise.py turns it into NF at 10 GHz (T0 = 290 K).
 .include ../spice/lines_rf.sp
 .include ../spice/devra_analog.sp
 
@@ -16,6 +12,7 @@ DEVRA noise figure at a given code, RF view (run by benches/noise.py after the t
 .include at_code.inc
 vin src 0 dc 0 ac 1
 rs src rfin 50
+* noiseless load: NF counts the two-port's noise only
 rl rfout 0 50 noisy=0
 xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
 
@@ -32,6 +29,7 @@ let i_cells_ma = icells*1000
 echo "i_cells_op_ma = $&i_cells_ma"
 noise v(rfout) vin lin 5 9.8G 10.2G
 setplot noise1
+* referred to vin, the source resistor's own noise included
 let in10 = inoise_spectrum[2]
 let f10 = frequency[2]
 echo "inoise_10g = $&in10"

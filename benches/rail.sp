@@ -1,19 +1,13 @@
 DEVRA bias rail: the cells' current at code 16 from VDDH 3.0 to 3.6 V (R12), bias view
-* Normal operation at code 16 as DC sources (the sources of benches/at_code.inc:
-* header on, half cell off, no IREF), the circuit of benches/live_op.sp.
-* The rail is stepped in a transient, not swept in .dc, from zero (uic, no
-* operating point; VCC ramped in 0.2 us): VDDH ramps to 3.0 V and steps to 3.3
-* and 3.6 V, each held 2.5 us. With VDDH up at the operating point, the whole
-* circuit's operating point failed at some corners (docs/design-notes.md).
-* Prints: rail_pct = |I(3.6 V) - I(3.0 V)| / I(3.3 V) in %, the four gain cells'
-* collector current, each read over the last 0.5 us of its hold; i_30_ma,
-* i_33_ma, i_36_ma (that current at each rail). {vddh} of the corner is not used:
-* the row is over the rail's whole range at every corner.
 .include ../spice/lines_bias.sp
 .include ../spice/devra_analog.sp
 
 vcc  vcc  0 pwl(0 0 0.2u {vdd})
+* stepped in a transient from zero, not swept from an operating point: with VDDH
+* up the operating point failed at some corners (design notes). The row spans the
+* rail's whole range at every corner, so the corner's {vddh} is not used.
 vddh vddh 0 PWL(0 0 0.5u 3.0 3u 3.0 3.1u 3.3 5.5u 3.3 5.6u 3.6 8u 3.6)
+* code 16 in normal operation, as at_code.inc
 vb4 code4 0 {vdd}
 vb3 code3 0 0
 vb2 code2 0 0
@@ -32,6 +26,7 @@ set num_threads=1
 save i(v.xan.vic1) i(v.xan.vic2) i(v.xan.vic3) i(v.xan.vic4) v(vddh)
 tran 5n 8u 0 5n uic
 let ic = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
+* the last 0.5 us of each hold
 meas tran i30 avg ic from=2.5u to=3u
 meas tran i33 avg ic from=5u to=5.5u
 meas tran i36 avg ic from=7.5u to=8u

@@ -1,5 +1,5 @@
 rppd noise check: a kit rppd resistor alone must make its thermal noise in .noise
-* (known trap: poly resistors may be noiseless in a model). Run by benches/noise.py.
+* poly resistors may be noiseless in a model
 vin in 0 dc 1 ac 1
 xr in out 0 rppd w=10e-6 l=1.6e-6 m=1 b=0
 rl out 0 1e12

@@ -1,12 +1,8 @@
 DEVRA S-parameters at a given code, RF view (run by benches/sp.py after the trim)
-* The code comes in as .param c4..c0 (0/1), written by benches/sp.py from the
-* trim run at the same corner (R6). The deck reads the code back from its own
-* DC sources and prints it as code_used. Ports: 50 ohm, 0.1 to 60 GHz in
-* 0.1 GHz steps. Writes sp.dat (frequency, then S11 S21 S12 S22 as real,
-* imaginary pairs); benches/sp.py turns it into devra.s2p (Touchstone).
 .include ../spice/lines_rf.sp
 .include ../spice/devra_analog.sp
 
+* the trim's code at this corner, 0/1 a bit, set by benches/sp.py (R6)
 .param c4=1
 .param c3=0
 .param c2=0
@@ -24,6 +20,7 @@ xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0
 set num_threads=1
 op
 let vh = vddc/2
+* the code read back from the deck's own sources
 let code_used = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
 let icells = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
 let i_cells_ma = icells*1000

@@ -1,28 +1,11 @@
 DEVRA start-up bench: the bias rail comes up with the search idle, bias view
-* One case a run, chosen by the .params below (benches/startup.py sets them):
-* Every case starts from zero (uic, no operating point: one with the HBTs at
-* zero current failed for a sample of the extracted core).
-*   vf = 0: core rail and logic up in the first 0.2 us; VDDH ramps from 0 at 0.5 us to
-*           {vddh} at 1.5 us (the locked rows at idle code 16, and R18's fused
-*           cases with fen = 1 and the code in f4..f0)
-*   vf = 1: VDDH first (R18, R26): VDDH ramps as above while VCC is an
-*           unpowered rail (its source disconnected; the rail keeps 100 pF and a
-*           10 kohm load of the rest of the chip's core domain), then VCC is
-*           connected at 3 us and ramps from 3.2 us to {vdd} at 4.2 us; RST_N is
-*           held low until 0.3 us after that. The tester's TRIM_CLK runs from the
-*           start, so the flops see their reset with the clock running (in
-*           Icarus a reset that is low from the start is no edge, and flops that
-*           see no clock edge during it stay unknown, which a level-sensitive
-*           reset in silicon is not).
-* FUSE_EN high holds code = FUSE (also through reset); TRIM_START stays low.
-* Writes startup.dat (time, icells, v(vddh), v(vcc), code4..code0, half, the six
-* DAC switch inputs); benches/startup.py judges it against the live current of
-* the same code (benches/live_op.sp).
 .include ../spice/lines_bias.sp
 .include ../spice/devra_analog.sp
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
 
+* the case, set by benches/startup.py: vf = 1 brings VDDH up before VCC (R18, R26);
+* fen = 1 holds code = FUSE (f4..f0), through reset too (R18)
 .param vf=0
 .param fen=0
 .param f4=0
@@ -39,11 +22,14 @@ vccs vccs 0 pwl(0 0 0.2u {(1-vf)*vdd} {vf*3u+0.2u+1n} {(1-vf)*vdd} {vf*4u+0.2u+2
 vcon vcon 0 pwl(0 {1-vf} {vf*3u+1n} {1-vf} {vf*3u+2n} 1)
 svcc vccs vcc vcon 0 railsw
 .model railsw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+* with vf = 1 VCC is an unpowered rail until then: the rest of the chip's core domain
 cvcc vcc 0 100p
 rvcc vcc 0 10k
 * RF loads and the circuit; the tester's pins
 .include tester.inc
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* RST_N low until 0.3 us after VCC is up, TRIM_CLK running from the start: in Icarus a
+* reset low from t = 0 is no edge, and flops that see no clock edge in it stay unknown
 vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vstart start 0 0
 vfen fuse_en 0 {fen*vdd}
@@ -62,6 +48,8 @@ save v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
+* from zero: an operating point with the HBTs at zero current failed for a sample
+* of the extracted core
 tran 2n $&tstop 0 10n uic
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 set wr_singlescale

@@ -1,20 +1,4 @@
 DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
-* Sequence (10 MHz TRIM_CLK):
-*   0 .. 0.3 us   RST_N low; from zero (uic, no operating point): VCC ramped
-*                 0 -> full in 0.2 us, VDDH in 0.3 us (an operating point with VDDH
-*                 up failed with dacref's self-biased loop, and one with VDDH at 0
-*                 for a sample of the extracted core: docs/design-notes.md); code 16
-*   1.0 .. 1.5 us untrimmed bias read in normal operation (header on, IREF off)
-*   1.5 us        the tester's IREF (10 mA, compliance VCC + 0.15 V) switched on
-*   2.0 us        TRIM_START rises; the SAR runs; IREF is switched off by TRIM_DONE
-*   done+1.0 .. done+1.5 us  trimmed bias and power read in normal operation (R2)
-* power_mw is the supply power of the transistor-level circuit, the logic's
-* kit output buffers included (R17); the logic's flops run in d_cosim and draw
-* none (their power is the flow's report_power figure).
-* Prints: bias_err_pct bias_err_untrimmed_pct code power_mw sense_last_v
-*         sense_peak_v sense_over_vcc_v sense_over_vref_v (peaks during the
-*         search, R13) vc_min_v vcb_min_v switch_faults trim_done_us
-* The cell current is the sum of the four collector ammeters in devra_analog.
 .include ../spice/lines_bias.sp
 .include ../spice/devra_analog.sp
 .include ../spice/trim_cosim.sp
@@ -25,6 +9,8 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
 
+* from zero (uic): an operating point with VDDH up failed with dacref's self-biased
+* loop, one with VDDH at 0 for a sample of the extracted core (design notes)
 vcc  vcc  0 pwl(0 0 0.2u {vdd})
 vddh vddh 0 pwl(0 0 0.3u {vddh})
 * RF loads and the circuit; a 10 MHz TRIM_CLK, RST_N low for the first 300 ns,
@@ -62,13 +48,16 @@ save v(vcc) v(vddh) v(iref) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
 tran 2n $&tstop 0 10n uic
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
+* the transistor-level circuit with the logic's kit output buffers (R17); the
+* flops run in d_cosim and draw none (the flow's report_power has theirs)
 let ptot = -(i(vcc)*v(vcc) + i(vddh)*v(vddh))
 let dn = v(done)/v(vcc)
 let cc = v(xdut.cmp_clk)/v(vcc)
-* untrimmed: code 16, normal operation
+* untrimmed: code 16, normal operation, before IREF
 meas tran i_untrim avg icells from=1.0u to=1.5u
 * the search must end
 meas tran t_done when dn=0.5 rise=1
+* trimmed bias and power in normal operation (R2)
 let t1 = t_done + 1u
 let t2 = t_done + 1.5u
 meas tran i_trim avg icells from=$&t1 to=$&t2
@@ -81,7 +70,7 @@ meas tran b1 find v(code1) at=$&t1
 meas tran b0 find v(code0) at=$&t1
 let vh = vddc/2
 let code = 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
-* SENSE at the last compare (the half-LSB step is the sixth), and its peak (case 1)
+* SENSE at the last compare (the half-LSB step is the sixth), and its peak (R13)
 meas tran t_last when cc=0.5 rise=6
 meas tran sense_last find v(iref) at=$&t_last
 meas tran sense_peak max v(iref) from=2u to=$&t_done

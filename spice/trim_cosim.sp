@@ -1,20 +1,12 @@
 * The trim logic (rtl/devra_trim.sv) in ngspice through d_cosim and Icarus.
-* ngspice lower-cases vvp: give a relative lower-case name and link the image
-* into the run folder before the first analysis (d_cosim opens it then):
-*   shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
-* A missing image is only a warning and leaves every output at 0 V: a bench
-* checks that done rises. One Icarus instance a run (libvvp holds one).
-* Drive rst_n low from t = 0 with the clock running: flops that see no edge
-* stay unknown in Icarus and d_cosim then passes no change at all.
-* No supply current is drawn here: the top (spice/devra.sp) buffers the
-* outputs that reach analog blocks through kit cells on VCC (R17).
+* ngspice lower-cases vvp: a relative lower-case name, the image linked into the
+* run folder before the first analysis (the benches' shell ln -sf).
 .subckt devra_trim_a clk rst_n start cmp fuse4 fuse3 fuse2 fuse1 fuse0 fuse_en
 + code4 code3 code2 code1 code0 half cmp_clk trim_en done err vdd vss
 + vvp="devra_trim.vvp"
 
-* Inputs as fractions of the rail (no load on the pins), then one threshold
-* at 0.5: in_low = in_high, so a slow edge never reads as unknown (an x on clk
-* would give the flops two rising edges).
+* inputs as fractions of the rail (no load on the pins); one threshold, in_low =
+* in_high: a slow edge never reads as unknown (an x on clk is two rising edges)
 Bn_clk   n_clk   0 V = v(clk,vss)/max(v(vdd,vss),0.1)
 Bn_rst   n_rst   0 V = v(rst_n,vss)/max(v(vdd,vss),0.1)
 Bn_start n_start 0 V = v(start,vss)/max(v(vdd,vss),0.1)
@@ -29,13 +21,17 @@ Ain [n_clk n_rst n_start n_cmp n_f4 n_f3 n_f2 n_f1 n_f0 n_fen]
 +   [d_clk d_rst d_start d_cmp d_f4 d_f3 d_f2 d_f1 d_f0 d_fen] trim_in
 .model trim_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=0.1n fall_delay=0.1n
 
-* The logic: ports in the module's order, inputs then outputs, vectors MSB
-* first.
+* ports in the module's order, inputs then outputs, vectors MSB first.
+* A missing image is only a warning and leaves every output at 0 V: benches check
+* that done rises. One Icarus instance a run (libvvp holds one). Flops that see no
+* clock edge in reset stay unknown and d_cosim passes no change: keep the clock
+* running while rst_n is low.
 Atrim [d_clk d_rst d_start d_cmp d_f4 d_f3 d_f2 d_f1 d_f0 d_fen]
 +     [d_c4 d_c3 d_c2 d_c1 d_c0 d_half d_cclk d_ten d_done d_err] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=[{vvp}] delay=1n
 
-* Outputs: 0/1 V (unknown 0.5 V) with 0.5 ns edges, then scaled to the rail.
+* outputs: 0/1 V (unknown 0.5 V), then scaled to the rail; no supply current here:
+* the top buffers what reaches analog blocks through kit cells on VCC (R17)
 Aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_half d_cclk d_ten d_done d_err]
 +    [u_c4 u_c3 u_c2 u_c1 u_c0 u_half u_cclk u_ten u_done u_err] trim_out
 .model trim_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n

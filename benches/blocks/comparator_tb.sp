@@ -1,18 +1,4 @@
 DEVRA comparator block bench: +-2 mV decisions at 10 MHz, three input common modes
-* Run from this folder or from a copy two levels below the project root, with the
-* kit's .spiceinit in the working folder (PDK=ihp-sg13g2, PDK_ROOT set):
-*   ngspice -b comparator_tb.sp
-* clk: 10 MHz, high (evaluate) from 50 ns + k 100 ns for 50 ns, k = 0..4.
-* inp - inn = -2, +2, -2, +2, -2 mV in cycles 0..4, changed while clk is low.
-* X1 sits at the 1.19 V common mode, X2 at 1.05 V, X3 at 1.32 V.
-* Prints: cmp_ok (1 when X1's outp/outn hold the right decision, within 10 % of
-* the rails, at the end of every evaluate and every precharge phase);
-* cmp_cm_ok (the same for X2 and X3); t_resolve_ns (X1, worst of cycles 1..4:
-* clk rising at vdd/2 (k 100 ns + 50.1 ns) to outp or outn rising through vdd/2;
-* the outputs flip every
-* cycle); t_resolve_max_ns (worst over X1..X3); i_idle_na (vdd current of one
-* comparator, worse of the precharge phase and the resolved evaluate phase);
-* i_avg_ua (mean vdd current of one comparator clocked at 10 MHz).
 .param vdd=1.2 vddh=3.3
 .param dv=2m
 .temp 27
@@ -22,6 +8,7 @@ DEVRA comparator block bench: +-2 mV decisions at 10 MHz, three input common mod
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+* inp - inn = -2, +2, -2, +2, -2 mV in cycles 0..4, changed while clk is low
 Vd d 0 PWL(0 {-dv} 110n {-dv} 110.2n {dv} 210n {dv} 210.2n {-dv} 310n {-dv} 310.2n {dv} 410n {dv} 410.2n {-dv})
 Bp1 inp1 0 V = 1.19 + v(d)/2
 Bn1 inn1 0 V = 1.19 - v(d)/2
@@ -48,7 +35,8 @@ let vv = vecmax(v(clk))
 let hv = vv / 2
 let lo = 0.1 * vv
 let hi = 0.9 * vv
-* expected outp in cycles 0..4: 0 1 0 1 0
+* expected outp in cycles 0..4: 0 1 0 1 0; cmp_ok: X1 right, within 10 % of the
+* rails, at the end of each evaluate and precharge phase; cmp_cm_ok: X2 and X3
 let cmp_ok = 1
 let cmp_cm_ok = 1
 let k = 0
@@ -92,7 +80,8 @@ repeat 5
   end
   let k = k + 1
 end
-* resolve times, cycles 1..4 (clk rises at 150, 250, 350, 450 ns)
+* resolve times, cycles 1..4: clk through vdd/2 (150.1, 250.1, ... ns) to outp or
+* outn through vdd/2 (they flip every cycle)
 let tres = -1
 let tmax = -1
 let tbad = 0

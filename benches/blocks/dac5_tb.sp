@@ -1,25 +1,4 @@
 DEVRA dac5 block bench: iout at all 32 codes, with and without half, into a 1.0 V node
-* Run from this folder or from a copy two levels below the project root, with the
-* kit's .spiceinit in the working folder (PDK=ihp-sg13g2, PDK_ROOT set):
-*   ngspice -b dac5_tb.sp
-* iout goes into an ideal 1.0 V source (the replica's node; it moves 0.9..1.15 V
-* over corners), whose current is the DAC's output. The code comes from one swept
-* source; behavioural sources turn it into the 1.2 V logic bits.
-* Prints: i_code0_ma i_code16_ma i_code31_ma; step_min_pct step_max_pct (steps in
-* % of the code-16 current); dnl_max_lsb (worst |step/mean step - 1|);
-* range_lo_pct range_hi_pct (codes 0 and 31 in % of code 16); half_min_lsb
-* half_max_lsb (what half adds, in mean steps, over all codes); gates_ok (1 when
-* every iout-switch gate sw4..sw0, swh is below 10 % of vddh with its bit at 1 and
-* above 90 % with its bit at 0, at every code); code_2p5ma (the code, as a real
-* number, that gives 2.5 mA here: 2.5 mA / (i_code16 / 39.25) - 23.25, the DAC's
-* own share of the untrimmed code spread); i_ref_ma (gate reference, the ideal sink here);
-* compl_pct (code-31 current at iout 0.9 V minus at 1.15 V, in % of the 1.0 V
-* value); i_vddh_ma (vddh current, code 16); t_settle_ns (code 15 -> 16 step:
-* time from the code edge until iout stays within 0.1 LSB of its final value;
-* settle_ok is 0 when that measure did not run); i_vccoff_pct (R26: a second DAC,
-* Xoff, with VCC an unpowered rail and vddh ramped 0 -> vddh in 1 us: the largest
-* |iout| from the start of the ramp to 1.2 us, in % of the code-16 current) and
-* vccoff_ok (1 when i_vccoff_pct < 1 and that measure ran).
 .param vdd=1.2 vddh=3.3
 .temp 27
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -40,6 +19,7 @@ Bc2 code2 0 V = {vdd} * (floor((v(ncode)+0.01)/4) - 2*floor((v(ncode)+0.01)/8))
 Bc3 code3 0 V = {vdd} * (floor((v(ncode)+0.01)/8) - 2*floor((v(ncode)+0.01)/16))
 Bc4 code4 0 V = {vdd} * (floor((v(ncode)+0.01)/16) - 2*floor((v(ncode)+0.01)/32))
 Bh half 0 V = {vdd} * (floor((v(ncode)+0.01)/32) - 2*floor((v(ncode)+0.01)/64))
+* iout into the replica's node (0.9..1.15 V over corners)
 Vout iout 0 1.0
 * the gate reference: an ideal sink of dacref's tt current (279.6 uA, dacref_tb);
 * the DAC with dacref itself is benches/blocks/dacref_tb.sp
@@ -111,6 +91,7 @@ let half_max_lsb = vecmax(hs)
 * with every cell on iout (code 31 with half) the rest of vddh's current is the reference
 let i_ref_ma = 1e3 * (iv[63] - ia[63])
 let i_vddh_ma = 1e3 * iv[16]
+* the code, as a real number, that gives 2.5 mA: the DAC's own share of the untrimmed spread
 let code_2p5ma = 2.5e-3 / (i16 / 39.25) - 23.25
 print i_code0_ma
 print i_code16_ma
@@ -139,6 +120,7 @@ save i(vout)
 tran 0.1n 150n
 let tlast = -1
 meas tran ifin find i(vout) at=150n
+* until iout stays within 0.1 LSB; settle_ok 0 when the measure did not run
 let dev = abs(i(vout) - ifin) - 0.1 * $tol
 meas tran tlast when dev=0 cross=last
 let t_settle_ns = 1e9 * (tlast - 20.1n)
@@ -152,6 +134,7 @@ print settle_ok
 save i(voff)
 tran 1n 1.2u
 let io = abs(i(voff))
+* the largest |iout| up to 1.2 us, in % of code 16
 let i_vccoff_pct = 100 * vecmax(io) / $i16v
 let vccoff_ok = 0
 if length(io) > 100

@@ -1,19 +1,4 @@
 DEVRA dacref loop gains: the QC-MF loop (phase margin) and the PTAT core loop
-* The loops are broken in a copy of dacref's netlist, dacref_lg, made from
-* build/netlist/dacref.spice by `make dacref-corners` (benches/blocks/blocks.mk)
-* or by benches/dacref.py under signoff, with the same three changes:
-*   QC1..QC4's bases moved from e to a new port eb (the QC-MF loop),
-*   MP1's gate moved from g to a new port gb (the PTAT core's positive loop),
-*   ports e eb g gb added. A 0 V source joins each pair, so the operating point
-*   is dacref's own; its AC value injects the test signal (voltage injection at
-*   a low-impedance source, e and g, into a high-impedance load, the QC bases and
-*   MP1's gate).
-* Prints: pm_deg (QC-MF loop, T = -v(e)/v(eb): 180 + phase at |T| = 1),
-* fc_mhz (its crossover), t0_db (its gain at 1 kHz),
-* ptat_lg_max (largest |v(g)/v(gb)| of the positive PTAT loop from 1 kHz to
-* 10 GHz: below 1, it cannot oscillate), i_live_ma (dac5's code-16 current at
-* the operating point: the live current that dacref_su.sp's start-up must
-* reach), dacref inside dac5's vg at code 16.
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
 .temp 27
@@ -24,6 +9,7 @@ DEVRA dacref loop gains: the QC-MF loop (phase margin) and the PTAT core loop
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include ../../build/netlist/lshv.spice
 .include ../../build/netlist/dac5.spice
+* dacref with QC's bases on port eb and MP1's gate on gb, made by blocks.mk
 .include dacref_lg.spice
 * --- end of setup ---
 .option method=gear reltol=1e-4
@@ -35,12 +21,15 @@ Vc0 c0 0 0
 Vout iout 0 1.0
 XD vddh vdd 0 code4 c0 c0 c0 c0 c0 iout vg dac5
 XL vddh vg 0 e eb g gb dacref_lg
+* 0 V joins: the operating point is dacref's own; AC injects at the low-impedance
+* side (e, g) into the high-impedance one (QC's bases, MP1's gate)
 Vinj eb e DC 0 AC 1
 Vinj2 gb g DC 0 AC 0
 
 .control
 set num_threads=1
 op
+* the live current that dacref_su.sp's start-up must reach
 let i_live_ma = 1e3 * i(vout)
 print i_live_ma
 ac dec 40 1k 10g
@@ -59,6 +48,7 @@ alter @vinj[acmag] = 0
 alter @vinj2[acmag] = 1
 ac dec 40 1k 10g
 let t2 = v(g) / v(gb)
+* below 1 the positive PTAT loop cannot oscillate
 let ptat_lg_max = vecmax(abs(t2))
 print ptat_lg_max
 .endc

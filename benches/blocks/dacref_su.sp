@@ -1,15 +1,4 @@
 DEVRA dacref start-up: VDDH from 0 to full in 1 us, dacref with dac5 at code 16
-* Run by `make dacref-corners` (a copy with the corner written in, in build/blocks/)
-* or by benches/dacref.py under signoff, which drops the setup block below.
-* The transient starts from zero with no operating point (uic): an unpowered
-* dacref at an operating point needed source stepping, and an operating point
-* taken here after the transient once came out wrong (docs/design-notes.md).
-* The live current it must reach is the operating point of the same circuit in
-* benches/blocks/dacref_lg.sp (i_live_ma there); benches/dacref.py and
-* `make dacref-corners` compare the two (startup_err_pct).
-* Prints: startup_us (after the ramp's end at 1.5 us, until dac5's current stays
-* within 1 % of its final value), i_final_ma (that final value, read 5.0 ..
-* 5.9 us), t_on_us (the settling time counted from the ramp's start at 0.5 us).
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
 .temp 27
@@ -35,7 +24,10 @@ XR vddr vg 0 dacref
 .control
 set num_threads=1
 save i(vout)
+* from zero: an unpowered dacref at an operating point needed source stepping, and
+* an operating point taken after the transient once came out wrong (design notes)
 tran 5n 6u uic
+* against dacref_lg.sp's i_live_ma (startup_err_pct, benches/dacref.py)
 meas tran ifin avg i(vout) from=5u to=5.9u
 let dev = abs(i(vout) - ifin) - 0.01 * ifin
 let tlast = -1

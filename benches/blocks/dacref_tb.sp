@@ -1,23 +1,4 @@
 DEVRA dacref block bench: the reference alone and with dac5 at code 16; rail and step
-* Run by `make dacref-corners` (a copy with the corner written in, in build/blocks/)
-* or by benches/dacref.py under signoff, which drops the setup block below and
-* puts signoff's header and cells in its place.
-* Instances:
-*   XA   dacref alone, iref into a fixed 2.15 V (dac5's vg at tt, 3.3 V), own rail
-*   XB   dacref + dac5 at code 16, iout into the replica's 1.0 V, rail vddh (swept 3.0..3.6 V)
-* One transient from zero (uic, no operating point: with VDDH up, a new
-* analysis of this deck failed gmin and source stepping at some corners): the
-* rail ramps to {vddh} in 1 us, holds, steps to 3.0 V, to 3.6 V, back to {vddh};
-* each value read over the last 0.5 us of its 2 us hold. The start-up against
-* the operating point is benches/blocks/dacref_su.sp.
-* Prints: iref_ua (XA at {vddh}), iref_dac_ua and i_dac16_ma (XB at {vddh}),
-* vg_v (dac5's gate reference node), i_core_ua (XB's dacref current from vddh),
-* rail_pct = |I_dac(3.6 V) - I_dac(3.0 V)| / I_dac({vddh}) in % (code 16, XB; the
-* corner's own rail, 3.3 V only at tt),
-* iref_rail_pct (the same for XA's iref alone),
-* overshoot_pct (XB's iref after a 2 uA step of
-* current into dacref's node e at 8 us: peak excess over the final change, in
-* % of that change; 0 when it settles without overshoot).
 * --- setup (block bench only) ---
 .param vdd=1.2 vddh=3.3
 .temp 27
@@ -37,10 +18,11 @@ Vdd vdd 0 {vdd}
 Vc4 code4 0 {vdd}
 Vc0 c0 0 0
 
-* the rail of both instances
+* the rail of both instances: each value read over the last 0.5 us of its hold
 Vddh vddh 0 PWL(0 0 1u {vddh} 3u {vddh} 3.1u 3.0 5u 3.0 5.1u 3.6 7u 3.6 7.1u {vddh} 10u {vddh})
 
 * A: the reference alone
+* iref into dac5's vg at tt
 Vva va 0 2.15
 XA vddh va 0 dacref
 
@@ -56,6 +38,7 @@ Istep 0 xb.e PWL(0 0 8u 0 8.01u 2u)
 .control
 set num_threads=1
 save i(vva) i(vmb) i(voutb) i(vib) v(vgb)
+* from zero: with VDDH up, a new analysis failed gmin and source stepping at some corners
 tran 5n 10u uic
 meas tran ia0 avg i(vva) from=2.5u to=3u
 meas tran ib0 avg i(voutb) from=2.5u to=3u

@@ -1,19 +1,4 @@
 DEVRA lshv block bench: toggling delay, levels, power-up and the R10 pull-down/pull-up ratio
-* Run from this folder or from a copy two levels below the project root, with the
-* kit's .spiceinit in the working folder (PDK=ihp-sg13g2, PDK_ROOT set):
-*   ngspice -b lshv_tb.sp
-* Prints: delay_ns (worst of the four in->out/outb edges, 50 % to 50 %),
-* lshv_ok (1 when out and outb reach their rails within 5 % of vddh in both states),
-* ramp_ok (1 when both states come up right while vddh ramps from 0 in 1 us),
-* ratio_np (pull-down current with vdd on its gate / fully-on pull-up current, at
-* outb = vddh/2; R10 wants >= 2), i_pd_ua and i_pu_ua (those two currents),
-* i_vddh_na (static vddh current, worse of the two states: MK's with outb low),
-* ratio_np's pull-up counts MP1 and the keeper MK together (both pull outb up);
-* keep_ratio (MN1's pull-down / MK's pull-up alone, at outb = vddh/2: >= 10 wanted),
-* i_keep_na (MK's current there),
-* vccoff_ok (1 when, with VCC an unpowered rail, vddh ramping 0 -> vddh in 1 us
-* leaves outb above 95 % of vddh (iout switch off) and out below 20 % (dump
-* switch on): the dump state, R26).
 .param vdd=1.2 vddh=3.3
 .temp 27
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -173,8 +158,8 @@ if -1e9 * is0 > i_vddh_na
 end
 meas tran r9 find v(o9) at=1.15u
 meas tran rb9 find v(ob9) at=1.15u
-* out floats once MP2 is off (MN2 has no gate drive without VCC): it is read
-* against 20 % of vddh, low enough to keep the dump switch on
+* the dump state (R26): outb high (iout switch off), out low; out floats once MP2
+* is off (MN2 has no gate drive without VCC): 20 % of vddh keeps the dump switch on
 let vccoff_ok = 1
 if r9 > 0.2 * vh
   let vccoff_ok = 0
@@ -184,10 +169,12 @@ if rb9 < hi
 end
 meas tran ik8 find i(vob8) at=119n
 let i_keep = ik8
+* MN1's pull-down over MK's pull-up alone: >= 10 wanted
 let keep_ratio = (ib3 - ib2) / i_keep
 let i_keep_na = 1e9 * i_keep
 let i_pu = ib3
 let i_pd = ib3 - ib2
+* R10 wants >= 2; the pull-up is MP1 and MK together
 let ratio_np = i_pd / i_pu
 let i_pu_ua = 1e6 * i_pu
 let i_pd_ua = 1e6 * i_pd
