@@ -1,4 +1,4 @@
-# DEVRA build. `make` builds every generated view from source into build/.
+# DEVRA build: `make` builds every generated view from source into build/.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -33,12 +33,11 @@ define need_corner
 @test -n "$(corner_name)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 85, ss -40, ff -40"; exit 1; }
 endef
 
-# S-parameters at a corner, after a trim at that corner (the sp bench), and
-# the same run's Touchstone file in build/.
 # Python packages the benches and tests import (numpy, pytest), from PyPI.
 setup:
 	python3 -m pip install -q -r requirements.txt
 
+# the sp bench (a trim, then S-parameters at its code) and its Touchstone file
 sp: setup all
 	$(need_corner)
 	signoff sim $(CFG) sp --corner $(corner_name)
@@ -52,8 +51,8 @@ trim: all
 	@grep -h '^code = ' build/signoff/devra.sim.trim/spec/trim/*/run.log | tail -1 | sed 's/^code = /code to fuse: /'
 
 # R4: the trim at tt again with four times SETTLE_CYCLES (the settle16 image)
-# must give the same code. The second run is the first run's own deck with the
-# image and the stop time changed. Result: build/r4/result.txt.
+# must give the same code; the second run is the first one's deck with the
+# image and the stop time changed.
 trim-r4: all
 	rm -rf build/r4 && mkdir -p build/r4
 	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3
@@ -77,8 +76,8 @@ trim-r4: all
 test: setup all
 	python3 -m pytest -q tests
 
-# docs/datasheet.md and its plots from the reports of the last `signoff run`
-# of every configuration (build/signoff/); RUN names that run as docs/runs.md does.
+# docs/datasheet.md and its plots from the last `signoff run` of every
+# configuration; RUN is that run's name in the list of runs.
 .PHONY: datasheet
 datasheet: setup
 	@test -n "$(RUN)" || { echo "make datasheet RUN=<the run's name in docs/runs.md>"; exit 1; }

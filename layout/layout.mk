@@ -1,9 +1,6 @@
-# DEVRA drawn core (included by the top Makefile).
-#   make layout      build/layout/core.gds from layout/core.tcl (Magic, batch)
-#   make core-netlist build/netlist/core.spice (hierarchical, from xschem/core.sch)
-# The core schematic places its children through symbols made from their
-# schematics by xschem's own make_sym.awk (pins in port order), as blocks.mk
-# does for lshv.sym.
+# DEVRA drawn core: its GDS from layout/core.tcl and its netlist from xschem/core.sch.
+# The core schematic places its children through symbols made by xschem's own
+# make_sym.awk (pins in port order).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CHILDREN := gaincell replica dac5 dacref
 

@@ -1,18 +1,9 @@
-# DEVRA line synthesis (included by the top Makefile).
-#   make synth N=4 K=50 [FCG=48e9] [Q=1.2]
-#                                    cell bench, synth.py, then copy the two
-#                                    views to spice/ (the committed copies).
-#                                    Q=eq9 takes q from Zolomy's eq. 9 (1.55
-#                                    for N = 4), the start of the design (with
-#                                    FCG=45e9: at 48 GHz its sections are too
-#                                    short to absorb the choke's C).
-#   make synth-views                 build/synth/lines_{rf,bias}.sp only (CI)
-#   make synth-check                 synth-views, then compare with spice/
-#   make synth-test                  pytest tests/test_synth.py
+# DEVRA line synthesis: the cell bench, then synth/synth.py writes the lines' two views.
 SYNTH_N   := $(if $(N),$(N),4)
 SYNTH_K   := $(if $(K),$(K),50)
-# The chosen design (docs/design-notes.md, "Flatness at ss_hot"): f_cG and q
-# re-centred on the cells' measured roll-off at ss_hot, from eq. 9's 1.55.
+# f_cG and q re-centred on the cells' roll-off at ss_hot, from eq. 9's 1.55
+# (design notes, "Flatness at ss_hot"). Q=eq9 takes eq. 9 itself, with FCG=45e9:
+# at 48 GHz its sections are too short to absorb the choke's C.
 SYNTH_FCG := $(if $(FCG),$(FCG),48e9)
 SYNTH_Q   := $(if $(Q),$(Q),1.2)
 SYNTH_DIR := build/synth
@@ -20,16 +11,12 @@ SYNTH_VIEWS := $(SYNTH_DIR)/lines_rf.sp $(SYNTH_DIR)/lines_bias.sp
 
 .PHONY: synth synth-views synth-check synth-test
 
-# Small-signal bench of one gain cell of the extracted core at tt: C_be, C_ce,
-# C_bc and gm (key = value).
-# A failed bench leaves no cellcaps.txt behind.
-# The cell as drawn: the extracted core's first tap (b1, c1) as the subckt
-# tapcell; the other taps' bases and collectors on vss (off, AC-grounded),
-# vbias open, the bias rails and logic at 0 V.
 build/extracted/core.spice: build/layout/core.gds build/netlist/core.spice signoff/core.toml
 	signoff extract signoff/core.toml core
 	@test -s $@
 
+# the cell as drawn: the extracted core's first tap as tapcell; the other taps
+# off and AC-grounded, vbias open, the bias rails and logic at 0 V
 $(SYNTH_DIR)/cell.spice: build/extracted/core.spice
 	@mkdir -p $(@D)
 	{ echo "* written by synth/synth.mk from build/extracted/core.spice: do not edit"; \
@@ -38,6 +25,7 @@ $(SYNTH_DIR)/cell.spice: build/extracted/core.spice
 	  echo "xcore b vss vss vss c vss vss vss vbias vss vss vss vss vss vss vss vss vss core"; \
 	  echo ".ends tapcell"; } > $@
 
+# C_be, C_ce, C_bc and gm of that cell at tt; a failed bench leaves no cellcaps.txt
 $(SYNTH_DIR)/cellcaps.txt: synth/cellcaps.sp $(SYNTH_DIR)/cell.spice
 	@mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
@@ -55,6 +43,7 @@ synth-views: $(SYNTH_DIR)/cellcaps.txt
 	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --rf $(SYNTH_DIR)/lines_rf.sp \
 	  --bias $(SYNTH_DIR)/lines_bias.sp
 
+# the committed copies in spice/
 synth: synth-views
 	cp $(SYNTH_DIR)/lines_rf.sp spice/lines_rf.sp
 	cp $(SYNTH_DIR)/lines_bias.sp spice/lines_bias.sp

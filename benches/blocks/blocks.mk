@@ -1,15 +1,4 @@
-# DEVRA block benches (lshv, dac5, dacref, comparator). Included by the top Makefile.
-#   make blocks          the three block benches at tt  -> build/blocks/blocks_tt.txt
-#   make lshv-corners    lshv over the R10 set           -> build/blocks/lshv_corners.txt
-#   make dac5-corners    dac5 at the project corners     -> build/blocks/dac5_corners.txt
-#   make comparator-corners  comparator at the project corners -> build/blocks/comparator_corners.txt
-#   make dacref-corners  dacref alone and with dac5 at the project corners and rails,
-#                        its loop gains (R12)        -> build/blocks/dacref_corners.txt
-# Every run is a copy of the bench deck with its corner written in (models,
-# temperature, vdd, vddh), run in build/blocks/ with the kit's .spiceinit. A run
-# fails when ngspice exits non-zero, prints an error, misses a figure, or a
-# pass flag is not 1; failures are written to the results file too, and the
-# target then exits non-zero. Runs go one after another (one ngspice at a time).
+# DEVRA block benches, each run a copy of its deck with the corner written in.
 
 BLK := build/blocks
 BLK_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -24,8 +13,8 @@ build/xschem/lshv.sym: xschem/lshv.sch
 	@grep -q 'name=vss' $@ || { echo "$@ not made"; exit 1; }
 build/netlist/dac5.spice: build/xschem/lshv.sym
 
-# blk_run DECK TAG MOS TEMP VDD VDDH RES CAP FIGURES FLAGS
-# writes one line "TAG: name=value ... PASS|FAIL (why)" to stdout.
+# blk_run DECK TAG MOS TEMP VDD VDDH RES CAP FIGURES FLAGS: one line, FAIL on a
+# non-zero exit, an error in the log, a missing figure or a flag not 1
 define BLK_RUN
 blk_run() { \
   deck=$$1; tag=$$2; mos=$$3; temp=$$4; vdd=$$5; vddh=$$6; res=$$7; cap=$$8; figs="$$9"; flags="$${10}"; \

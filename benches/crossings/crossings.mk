@@ -1,17 +1,7 @@
-# DEVRA corner crossings, outside CI (included by the top Makefile):
-#   make crossings   -> build/crossings/crossings.txt
-# Each block's shortest bench once at the two crossings the specification's
-# ranges allow: ff MOS with bcs HBT at 85 C and 1.08 V, ss MOS with wcs HBT at
-# -40 C and 1.32 V, the resistors and capacitors at the other extreme (wcs with
-# ff, bcs with ss), the bias rail at both ends. The block decks of
-# benches/blocks/ run with these libraries written in; the whole-circuit benches
-# (sense, trim, startup, sp, rail) run through `signoff sim` on
-# benches/crossings/crossings.toml, nominal (no mismatch samples). A run that
-# fails or misses its pass flags is written FAIL and the target exits non-zero
-# at the end, after every run.
+# DEVRA corner crossings, outside CI: each block's shortest bench at the two crossings the ranges allow.
 XC := build/crossings
 XC_CFG := benches/crossings/crossings.toml
-# name:mos:hbt:res:cap:temp:vdd
+# name:mos:hbt:res:cap:temp:vdd; the resistors and capacitors at the other extreme
 XC_CORNERS := x_ff_hot:mos_ff:hbt_bcs:res_wcs:cap_wcs:85:1.08 x_ss_cold:mos_ss:hbt_wcs:res_bcs:cap_bcs:-40:1.32
 
 .PHONY: crossings
