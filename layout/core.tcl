@@ -1,28 +1,16 @@
-# DEVRA core layout: Magic, batch, from the project's root (or `make layout`):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# writes build/layout/core.gds (and its marker cells). Devices come from the kit:
-# MOS, rsil, rppd and cap_cmim from Magic's sg13g2 generators, npn13G2 from
-# sg13g2_pr.gds read with 'gds readonly true' (the deck refuses Magic's npn).
-# All coordinates in um; the origin is the core's lower-left corner.
-#
-# Floorplan (R23): four gain-cell sites at the lines' 100 um tap pitch, b pins
-# on the bottom edge and c pins on the top edge at each cell's x; in each site
-# the cell's four HBTs and one replica HBT in one row, each over its own 40 ohm
-# emitter unit, replica left of the cell in sites 1 and 3 and right of it in 2
-# and 4 (R C | C R | R C | C R), so the replica's centroid is the cells'.
-# Layers: M1 inside devices, M2 straps and short verticals, M3 verticals and
-# the row's buses, M4 the DAC's buses, M5/TopMetal1 CREF.
+# DEVRA core layout, drawn by Magic in batch into build/layout/core.gds.
 
 set OUT [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
 file mkdir $OUT
 cd $OUT
 
 set PDK $::env(PDK_ROOT)/ihp-sg13g2
+# npn13G2 from the kit's cells (the deck refuses Magic's npn); the rest from Magic's generators
 gds readonly true
 gds read $PDK/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 cellname create core
 load core -silent
-units microns
+units microns           ;# um throughout, origin at the core's lower-left corner
 snap internal
 
 # ---------------------------------------------------------------- helpers
@@ -192,6 +180,12 @@ set RPSX [extblock 5 1.656]
 load core
 
 # ---------------------------------------------------------------- row
+# Four gain-cell sites at the lines' tap pitch (R23), b pins on the bottom edge
+# and c pins on the top edge; in each site the cell's four HBTs and one replica
+# HBT in a row, each over its own emitter unit, replica left in sites 1 and 3,
+# right in 2 and 4 (R C | C R | R C | C R), so the replica's centroid is the cells'.
+# M1 inside devices, M2 straps, M3 verticals and the row's buses, M4 the DAC's
+# buses, M5/TopMetal1 CREF.
 set PITCH 100.0        ;# the lines' tap pitch (R23)
 set X0    27.0         ;# site 1 centre (its guard ring and the vss pin reach x = 0)
 set YQ    25.0         ;# HBT emitter centres
@@ -497,21 +491,12 @@ proc swpair {x0 ck devs} {
     return [list [expr {$xr+0.8}] [expr {$xgm+0.3}]]
 }
 
-# --- lshv: 1.2 V to vddh level shifter (xschem/lshv.sch), one a column.
-# Its devices stand in a row at YLSH in four groups, placed left to right:
-# MI1 (lv pmos, own n-well, n+ ring on vdd), MI2 (lv nmos, p+ ring), the hv
-# nmos pull-downs in one hv p+ ring, the hv pmos loads in one n-well with an
-# hv n+ ring on vddh (abutting: one thick-oxide region). Gates go up on M3 to
-# the gate tracks, drains and sources down to the drain tracks and rails; each
-# source is tied on M1 to its ring. The drain tracks join their gate tracks at
-# the block's right end; the input comes up from its pin at the left end.
-# Adding a device (such as dacref's weak pull-down) is one entry in a group
-# (or a group of its own, if it is much shorter than the group's devices):
-# {name cell fingers gap-after drain-track gate-track}; the block, its column
-# and the DAC grow to fit. A new track net goes into YL_LOW / YL_HIGH and, if it
-# is on both, into LSHV_JOINS; a gate on a supply: the supply into YL_HIGH
-# and LSHV_JOINS (its join comes up from the rail).
-# (gate contacts on top only: each source is tied down to its ring on M1)
+# --- lshv (xschem/lshv.sch), one a column: a row at YLSH of four groups, MI1
+# (own n-well), MI2, the hv nmos in one p+ ring, the hv pmos in one n-well
+# (abutting: one thick-oxide region). Gates up on M3 to the gate tracks (contacts
+# on top only), drains and sources down; each source tied on M1 to its ring.
+# A device is an entry {name cell fingers gap-after drain-track gate-track}; a
+# new track net goes into YL_LOW / YL_HIGH, and into LSHV_JOINS if on both.
 set MI1C [dev sg13_lv_pmos w 1 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MI2C [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
 set MNC  [dev sg13_hv_nmos w 2 l 0.45 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
