@@ -1,38 +1,20 @@
-* DEVRA synth/cellcaps.sp: small-signal capacitances of one gain cell at tt
-* (27 C), for `make synth`. Run in build/synth (beside a copy of the kit's
-* .spiceinit); reads cell.spice, written there by synth/synth.mk: the subckt
-* tapcell (b c vss), the first tap of the extracted core (Magic's capacitance
-* extraction of layout/core.tcl, `signoff extract signoff/core.toml core`)
-* with the other taps, the replica and the DAC unpowered, so C_be and C_ce
-* hold the cell's drawn wiring up to the core's b1 and c1 pins (R9, R14, R23);
-* writes cellcaps.txt.
-*
-* Two copies of the cell, each biased at Ic = 2.5 mA and Vce = 1.19 V (VCC
-* 1.2 V less about 10 mV of header and choke drop) by a DC servo:
-*   cell A: collector AC-shorted, 1 V AC on the base: C_be = Im(Y11)/w
-*   cell B: base AC-shorted, 1 V AC on the collector: C_ce = Im(Y22)/w,
-*           and the feedback C_bc = -Im(Y12)/w from the base's AC current
-*   cell A also gives the transconductance gm = |Y21|
-* make synth adds the Miller part of C_bc to the base's C: on the lines the
-* collector swings N gm K/2 times the base at low frequency.
-* The servo senses Ic and drives the base DC through a VCVS whose control node
-* is shorted to ground for AC by 1 F, so the base sees an AC ground (cell B)
-* or only the AC source (cell A). Loop gain 1e9 V/A: Ic error about 1 nA.
-* Each reading includes C_bc, since the other port is AC-shorted. Read at
-* 5 GHz: below 2 GHz C_ce still carries the self-heating tail of the output
-* admittance (13.6 fF at 1 GHz against 12.5 fF at 5 GHz). The deck exits 1
-* and writes no cellcaps.txt if the bias, a measure or the flatness fails.
+* DEVRA cell bench: C_be, C_ce, C_bc and gm of one gain cell as drawn, at tt, for make synth.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+* tapcell (b c vss): the extracted core's first tap, the rest unpowered, so C_be and
+* C_ce hold the cell's drawn wiring up to the b1 and c1 pins (R9, R14, R23)
 .include cell.spice
 .temp 27
+* Vce: VCC less about 10 mV of header and choke drop
 .param ic0=2.5m vce0=1.19
 
-* ---- cell A: Y11 with the collector AC-shorted
+* ---- cell A: Y11 with the collector AC-shorted: C_be = Im(Y11)/w, gm = |Y21|
+* DC servo: Ic sensed, the base driven through EbA, whose control CsrvA grounds for
+* AC; 1e9 V/A, Ic error about 1 nA
 VccA  cdA 0 dc {vce0} ac 0
 VsnsA cdA cA dc 0
 GsrvA 0 xA cur='1e3*(i(VsnsA)-ic0)'
@@ -42,7 +24,7 @@ EbA   bdA 0 xA 0 1
 VacA  bA bdA dc 0 ac 1
 XA    bA cA 0 tapcell
 
-* ---- cell B: Y22 with the base AC-shorted
+* ---- cell B: Y22 with the base AC-shorted: C_ce = Im(Y22)/w, C_bc = -Im(Y12)/w
 VccB  cdB 0 dc {vce0} ac 1
 VsnsB cdB cB dc 0
 GsrvB 0 xB cur='1e3*(i(VsnsB)-ic0)'
@@ -70,7 +52,7 @@ end
 set icA_s = "$&icA"
 set vbe_s = "$&vbeA"
 ac dec 10 1e8 2e10
-* current into the driven port = -i(source)
+* current into the driven port = -i(source); each reading includes C_bc
 let cbe = imag(-i(VacA))/(2*pi*frequency)
 let cce = imag(-i(VccB))/(2*pi*frequency)
 * C_bc drives current out of the base into VbB: i(VbB) = -jw C_bc
