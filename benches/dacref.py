@@ -1,20 +1,4 @@
-"""DEVRA dacref bench (command): the DAC's reference at one corner (R12).
-
-Runs the two block decks of benches/blocks/ with signoff's header and cells in
-place of their own setup block:
-  dacref_tb.sp  the reference alone and with dac5 at code 16: operating point,
-                rail sweep 3.0..3.6 V, a current step into its node e
-  dacref_su.sp  dacref with dac5, VDDH ramped from 0 in 1 us; its final
-                current against the operating point of dacref_lg.sp (the live
-                current), as startup_err_pct
-  dacref_lg.sp  the QC-MF loop's gain and phase margin and the PTAT loop's gain,
-                on a copy of dacref's subcircuit with its loops opened at ports
-                (made here from $SIGNOFF_NETLIST as blocks.mk makes it from
-                build/netlist/dacref.spice)
-Figures: rail_pct (dac5's code-16 current from VDDH 3.0 to 3.6 V, in % of its
-3.3 V value), pm_deg, ptat_lg_max, startup_us, startup_err_pct, and the rest
-of both decks' figures. Exits non-zero if a run fails or a figure is missing.
-"""
+"""DEVRA dacref bench (command): the DAC's reference at one corner (R12)."""
 import re
 import sys
 from pathlib import Path
@@ -86,6 +70,7 @@ def startup_err_pct(i_final_ma, i_live_ma):
 
 
 def deck(name, extra=""):
+    """A block deck with signoff's header and cells in place of its setup block."""
     src = (BLOCKS / name).read_text()
     body, n = SETUP.subn("", src)
     if n != 1:
@@ -98,6 +83,7 @@ def deck(name, extra=""):
 def body():
     tb = run_deck("dacref_tb", deck("dacref_tb.sp"))
     runner.need(tb, "iref_ua", "i_dac16_ma", "rail_pct", "overshoot_pct", where="dacref_tb")
+    # VDDH from 0: its final current against dacref_lg's operating point (the live one)
     su = run_deck("dacref_su", deck("dacref_su.sp"))
     runner.need(su, "startup_us", "t_on_us", "i_final_ma", where="dacref_su")
     netlist = Path(runner.env("SIGNOFF_NETLIST")).read_text()

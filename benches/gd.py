@@ -1,9 +1,4 @@
-"""Group delay of S21 at the four corners from the sp bench's Touchstone files.
-
-usage: python3 benches/gd.py DIR MD PNG [LABEL]
-DIR is a signoff folder (build/signoff/devra, or a `signoff sim --out` one)
-holding spec/sp/<corner>/devra.s2p; a missing corner fails.
-"""
+"""Group delay of S21 at the four corners from the sp bench's Touchstone files."""
 import sys
 from pathlib import Path
 

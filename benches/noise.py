@@ -1,12 +1,4 @@
-"""DEVRA noise bench (command): the trim at this corner, then .noise at that code.
-
-NF at 10 GHz from inoise_spectrum (output noise referred to the 50 ohm source's
-voltage, the source resistor's noise at the simulation temperature T included):
-    F = 1 + (inoise^2 - 4 k T Rs) / (4 k T0 Rs),  T0 = 290 K.
-Before it, benches/rppd_noise.sp checks that a kit rppd makes its thermal
-noise (the lines' terminations are rppd); a noiseless rppd fails the bench.
-Exits non-zero on any failed run or if code_used differs from the trim's code.
-"""
+"""DEVRA noise bench (command): the trim at this corner, then .noise at that code."""
 import math
 import sys
 from pathlib import Path
@@ -21,8 +13,9 @@ T0 = 290.0
 
 
 def nf_db(inoise, temp_k):
-    """NF in dB from inoise_spectrum (V/sqrt(Hz), referred to the source's EMF)
-    at the simulation temperature temp_k."""
+    """NF in dB from inoise_spectrum (V/sqrt(Hz), referred to the source's EMF,
+    the source resistor's noise at temp_k included):
+    F = 1 + (inoise^2 - 4 k T Rs) / (4 k T0 Rs)."""
     if not (inoise > 0 and temp_k > 0):
         raise BenchError(f"noise figure of inoise {inoise:g} V/rtHz at {temp_k:g} K")
     source = 4 * K * temp_k * RS
@@ -33,6 +26,7 @@ def nf_db(inoise, temp_k):
 
 
 def body():
+    # the lines' terminations are rppd: a noiseless rppd fails the bench
     (ratio,) = runner.need(runner.run_deck("rppd_noise", runner.deck_text("rppd_noise.sp")),
                            "rppd_noise_ratio", where="rppd_noise")
     if not 0.8 < ratio < 1.25:

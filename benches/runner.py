@@ -1,14 +1,4 @@
-"""Shared pieces of DEVRA's command benches (sp, noise, trim rerun).
-
-A command bench runs from the project's root with SIGNOFF_HEADER (models,
-corner, temperature, seed, .param vdd/vddh) and SIGNOFF_NETLIST (the leaf
-cells) set by signoff, and works in SIGNOFF_DIR. It builds its decks from the
-plain decks in benches/: the title line, then the two includes, then the
-deck's body with its relative .include paths made absolute.
-
-Any failure (ngspice error, missing figure, missing file) raises BenchError;
-the scripts turn it into a non-zero exit.
-"""
+"""Shared pieces of DEVRA's command benches."""
 import math
 import os
 import re
@@ -30,7 +20,7 @@ ERRORS = re.compile(r"^(Error|ERROR)|\berror:|Fatal error|simulation\(s\) aborte
 
 
 class BenchError(RuntimeError):
-    pass
+    """Any failure of a bench; main() turns it into exit 1."""
 
 
 def env(name):
@@ -47,10 +37,9 @@ def workdir():
 
 
 def deck_text(bench, params=None, drop_control=False):
-    """The plain deck benches/BENCH with signoff's header and cells included.
-
-    params overrides `.param NAME=...` lines of the deck (same names only).
-    """
+    """The plain deck benches/BENCH with signoff's header and cells included
+    after its title, relative .include paths made absolute; params overrides
+    `.param NAME=...` lines of the deck (same names only)."""
     src = ROOT / "benches" / bench
     lines = src.read_text().splitlines()
     out = [lines[0],

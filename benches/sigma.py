@@ -1,15 +1,4 @@
-"""DEVRA untrimmed mismatch sigma, broken down by block (R20, R25).
-
-Outside CI: `make sigma` (CORNER=ss_cold VDDH=3.0 SEEDS=24 by default).
-The cells' current at code 16 in normal operation, an operating point of the
-whole analog top on the bias view (benches/live_op.sp's circuit), with the
-kit's mismatch libraries of the corner and `.option seed=N`, as signoff's
-header sets them for a sample. The breakdown switches the mismatch on for one
-block at a time: every device of the other blocks gets the kit's instance
-parameter mm_ok=0 in a copy of its netlist. One ngspice at a time.
-Writes build/sigma/sigma_<corner>_<vddh>.txt: for each case the mean, the
-sigma in % of the mean, and every seed's current.
-"""
+"""DEVRA untrimmed mismatch sigma, broken down by block (R20, R25)."""
 import argparse
 import os
 import re
@@ -28,6 +17,7 @@ DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_[lh]v_[np]mos|npn13G2|rppd|rsil)\b.*)$",
 
 
 def header(corner, vddh, seed):
+    """The kit's mismatch libraries of the corner and .option seed, as signoff sets them for a sample."""
     p, t, vdd, rc = CORNERS[corner]
     return "\n".join([
         f"* {corner} vddh={vddh} seed={seed}",
@@ -64,6 +54,7 @@ def netlist(workdir, on):
 
 
 def deck(cells, corner, vddh, seed):
+    """benches/live_op.sp at code 16: the cells' current at the operating point."""
     body = (ROOT / "benches" / "live_op.sp").read_text().splitlines()
     lines = [body[0], header(corner, vddh, seed), f".include {cells}"]
     for l in body[1:]:

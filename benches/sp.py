@@ -1,16 +1,4 @@
-"""DEVRA sp bench (command): the trim at this corner, then S-parameters at that code.
-
-1. benches/trim.sp on the bias view with the SAR through d_cosim gives the code.
-2. benches/sp.sp on the RF view with that code as DC sources runs .sp and
-   writes devra.s2p; it reads its code back from its own sources (code_used).
-3. The figures of the locked limits, from the Touchstone file:
-   s21_1g_db, flat_pm_db (1-18 GHz), flat20_pm_db (1-20 GHz), s11_max_db,
-   s22_max_db (1-18 GHz), mu_min (Edwards-Sinsky, 0.1-60 GHz); and the
-   group delay of S21 (not a limit): gd_1g_ps, gd_mid_ps (at 10 GHz), gd_min_ps,
-   gd_max_ps and gd_ripple_ps (max - min) over 1-18 GHz.
-Exits non-zero if any run fails, if code_used differs from the trim's code
-(R6), or if the .sp operating point's cell current is not the trimmed one.
-"""
+"""DEVRA sp bench (command): the trim at this corner, then S-parameters at that code."""
 import sys
 from pathlib import Path
 

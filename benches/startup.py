@@ -1,22 +1,4 @@
-"""DEVRA start-up bench (command): the bias rail comes up with the search idle.
-
-Four cases, each a transient of benches/startup.sp against the live current of
-its code (benches/live_op.sp: operating point with the rails up and the code as
-DC sources, the circuit's working state):
-  idle   VCC up, VDDH ramped 0 to full in 1 us, idle code 16 (the locked rows)
-  f0     the same with FUSE_EN high and FUSE = 0 (R18)
-  f31    the same with FUSE = 31 (R18)
-  vf     VDDH first with VCC an unpowered rail, then VCC, idle code 16 (R18, R26)
-Figures (idle case without a suffix, the others with _f0, _f31, _vf):
-  settle_us   time after the last rail's ramp until the cell current stays
-              within 1 % of its final value; FAIL_US if the final value is not
-              the live current of the code within 1 %, or if a switch input
-              disagrees with the code at the end (second review, case 2)
-  code_moves  changes of the six DAC switch inputs (level-shifter outputs)
-              once the rails are good: VDDH past STATE_FROM_V with VCC up, or
-              VCC past VCC_GOOD of its final value in the vf case
-Exits non-zero if a run fails or a file or figure is missing.
-"""
+"""DEVRA start-up bench (command): the bias rail comes up with the search idle."""
 import os
 import sys
 from pathlib import Path
@@ -34,12 +16,12 @@ VCC_GOOD = 0.95         # in the vf case, once VCC has passed this share of its 
 FAIL_US = 999.0         # settle_us printed when the bias settled at a wrong value
 IDLE_CODE = 16          # RST_N, FUSE_EN low: the logic holds code 16
 
-# case: suffix, deck parameters, the code it must end at
+# case: suffix (the figures' too), deck parameters, the code it must end at
 CASES = [
-    ("", {"vf": 0, "fen": 0}, IDLE_CODE),
-    ("_f0", {"vf": 0, "fen": 1}, 0),
-    ("_f31", {"vf": 0, "fen": 1}, 31),
-    ("_vf", {"vf": 1, "fen": 0}, IDLE_CODE),
+    ("", {"vf": 0, "fen": 0}, IDLE_CODE),    # idle, the locked rows
+    ("_f0", {"vf": 0, "fen": 1}, 0),         # fused at 0 (R18)
+    ("_f31", {"vf": 0, "fen": 1}, 31),       # fused at 31 (R18)
+    ("_vf", {"vf": 1, "fen": 0}, IDLE_CODE),  # VDDH before VCC (R18, R26)
 ]
 
 
@@ -68,7 +50,7 @@ def figures_from_data(d, i_live, code_want=IDLE_CODE, vcc_first=True):
     off = np.abs(icells - final) > 0.01 * abs(final)
     after = t >= ramp_end
     last = t[after & off].max() if np.any(after & off) else ramp_end
-    settle_us = max(0.0, last - ramp_end) * 1e6
+    settle_us = max(0.0, last - ramp_end) * 1e6   # cell current within 1 % of its final value
     if not (abs(final) > 0 and abs(i_live) > 0):
         raise BenchError(f"startup: final current {final:g} A, live {i_live:g} A")
     live_err_pct = abs(final - i_live) / abs(i_live) * 100
@@ -84,7 +66,8 @@ def figures_from_data(d, i_live, code_want=IDLE_CODE, vcc_first=True):
     if up.sum() < 10:
         raise BenchError("the rails never came up")
     state = sw[up] > (vddh[up] / 2)[:, None]
-    code_moves = int(np.abs(np.diff(state.astype(int), axis=0)).sum())
+    code_moves = int(np.abs(np.diff(state.astype(int), axis=0)).sum())   # once the rails are good
+    # settled, but not at the code's live current or with a switch astray (second review, case 2)
     if live_err_pct > 1.0 or ls_faults:
         settle_us = FAIL_US
     return {"settle_us": settle_us, "code_moves": code_moves, "i_final_ma": final * 1e3,

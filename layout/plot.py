@@ -1,7 +1,4 @@
-"""Plot build/layout/core.gds to a PNG with KLayout's layer colours (the kit's .lyp).
-
-usage: python3 layout/plot.py GDS PNG WIDTH HEIGHT [x1,y1,x2,y2]   (um window; default: all)
-"""
+"""Plot build/layout/core.gds to a PNG with KLayout's layer colours (the kit's .lyp)."""
 import os
 import sys
 
@@ -17,7 +14,7 @@ view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
-if len(sys.argv) > 5:
+if len(sys.argv) > 5:    # a window x1,y1,x2,y2 in um; default: all
     x1, y1, x2, y2 = map(float, sys.argv[5].split(","))
     view.zoom_box(db.DBox(x1, y1, x2, y2))
 else:

@@ -1,10 +1,4 @@
-"""Known-answer tests of the noise figure as benches/noise.py computes it.
-
-A matched attenuator of loss L at temperature T between matched ends has
-F = 1 + (L - 1) T / T0, so F = L at T0 = 290 K. Pure tests from the inoise
-this implies, and ngspice runs of tests/cases/noise_pad.sp under the noise
-bench's source, load and .noise line.
-"""
+"""Known-answer tests of the noise figure as benches/noise.py computes it."""
 
 import math
 import re
@@ -33,6 +27,7 @@ def pad_inoise(loss, temp_k):
 
 
 def test_matched_pad_at_t0():
+    # a matched pad of loss L at T between matched ends: F = 1 + (L - 1) T / T0, L at T0
     assert noise.nf_db(pad_inoise(L6, 290.0), 290.0) == pytest.approx(6.0, abs=1e-9)
     assert noise.nf_db(pad_inoise(2.0, 290.0), 290.0) == pytest.approx(10 * math.log10(2), abs=1e-9)
 

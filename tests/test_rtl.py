@@ -1,9 +1,4 @@
-"""Trim logic (rtl/devra_trim.sv): build, synthesis check, Icarus unit bench,
-and the d_cosim smoke deck in ngspice (spice/trim_cosim.sp).
-
-Every tool must be there and run clean: a missing tool, a crash, a time-out or
-a missing result line fails the test.
-"""
+"""Tests of the trim logic: build, synthesis check, Icarus unit bench and the d_cosim smoke deck."""
 
 import os
 import re

@@ -1,7 +1,4 @@
-"""Tests of the benches' shared log reading and checks (benches/runner.py),
-dacref's tolerated runs and sigma's summaries: garbled or missing input fails,
-and where a worst is picked it is picked in either order.
-"""
+"""Tests of the benches' shared log reading and checks, dacref's tolerated runs and sigma's summaries."""
 
 import subprocess
 import sys

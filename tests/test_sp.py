@@ -1,8 +1,4 @@
-"""Known-answer tests of the sp bench's measurement code (benches/sp.py).
-
-Pure tests on made-up networks, and one ngspice run of a small deck
-(tests/cases/sp_known.sp) through the bench's own wrdata-to-Touchstone path.
-"""
+"""Known-answer tests of the sp bench's measurement code (benches/sp.py)."""
 
 import math
 import shutil

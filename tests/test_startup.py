@@ -1,8 +1,4 @@
-"""Known-answer tests of the start-up bench's figures (benches/startup.py).
-
-The data are made here in startup.dat's columns: time, icells, v(vddh),
-v(vcc), code4..code0, half, the six DAC switch inputs (sw4..sw0, swh; low is on).
-"""
+"""Known-answer tests of the start-up bench's figures (benches/startup.py)."""
 
 import math
 import sys
@@ -22,8 +18,10 @@ TAU = 0.2e-6
 
 
 def run_data(code=16, vcc_first=True, icells=None, tstop=5e-6, vdd=1.2, vddh=3.3):
-    """A start-up run that ends at `code`: VDDH ramps 0.5..1.5 us (VCC first) or
-    VCC ramps 3.2..4.2 us after VDDH (vf case); the switches follow the bits."""
+    """A start-up run in startup.dat's columns (time, icells, v(vddh), v(vcc),
+    code4..code0, half, the six switch inputs, low is on) that ends at `code`:
+    VDDH ramps 0.5..1.5 us (VCC first) or VCC ramps 3.2..4.2 us after VDDH (vf
+    case); the switches follow the bits."""
     t = np.arange(0, tstop + DT / 2, DT)
     vh = np.clip((t - 0.5e-6) / 1e-6, 0, 1) * vddh
     vc = np.full_like(t, vdd) if vcc_first else np.clip((t - 3.2e-6) / 1e-6, 0, 1) * vdd

@@ -1,8 +1,4 @@
-"""Tests of the line synthesis (synth/synth.py, `make synth`).
-
-Fast: only the last test runs tools (xschem, ngspice through `make
-synth-views`, about 1 s) and compares with the committed spice/ copies.
-"""
+"""Tests of the line synthesis (synth/synth.py, `make synth`)."""
 
 import math
 import os

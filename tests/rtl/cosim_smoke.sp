@@ -1,22 +1,7 @@
 * devra_trim_a smoke: four searches through d_cosim against an ideal comparator
-* The logic runs in Icarus through spice/trim_cosim.sp. A behavioural DAC and
-* comparator stand in for the analog: cmp = 1 when the target (in LSB) exceeds
-* code + half/2, decided on the rising edge of cmp_clk and held (an XSPICE
-* flip-flop as the comparator's latch, 30 ns resolve time).
-* Targets and expected results (code = ceil(target - 0.5), 0..31):
-*   19.3 -> 19 (bits 19, 19.5 > 19.3 so the half step keeps 19)
-*   30.8 -> 31 (bits 30, half step 30.5 < 30.8)
-*   31.9 -> 31, err (all bits kept, the half step saturates)
-*    0   ->  0, err (all bits cleared: no IREF)
-* Prints code_N, done_N, err_N after each search, code_reset in reset, and the
-* output high level trim_en_v against vdd_v.
-* Run: make rtl; then from a scratch folder, with ROOT set to the project:
-*   ROOT=/path/to/project ngspice -b $ROOT/tests/rtl/cosim_smoke.sp
-* The search window tw (4.5 us) fits SETTLE_CYCLES = 4 (3.3 us a search);
-* for the settle16 image set tw = 12u (in .param tw and in `let tw` of the
-* .control block) and vvp="devra_trim_settle16.vvp" (10.5 us a search).
-
 .param vdd=1.2
+* the search window: 4.5 us fits SETTLE_CYCLES = 4 (3.3 us a search); 12u for
+* the settle16 image (10.5 us), here and in `let tw`, with its vvp name
 .param tw=4.5u
 .include $ROOT/spice/trim_cosim.sp
 
@@ -30,7 +15,8 @@ Vstart start 0 pwl(0 0
 + {0.5u+tw} 0 {0.5u+tw+1n} {vdd} {0.8u+tw} {vdd} {0.8u+tw+1n} 0
 + {0.5u+2*tw} 0 {0.5u+2*tw+1n} {vdd} {0.8u+2*tw} {vdd} {0.8u+2*tw+1n} 0
 + {0.5u+3*tw} 0 {0.5u+3*tw+1n} {vdd} {0.8u+3*tw} {vdd} {0.8u+3*tw+1n} 0)
-* target in LSB (1 V = 1 LSB), changed while the logic is done
+* target in LSB (1 V = 1 LSB), changed while the logic is done; codes ceil(target - 0.5):
+* 19, 31, 31 with err (the half step saturates), 0 with err (no IREF)
 Vtarget target 0 pwl(0 19.3
 + {0.3u+tw} 19.3 {0.3u+tw+1n} 30.8
 + {0.3u+2*tw} 30.8 {0.3u+2*tw+1n} 31.9

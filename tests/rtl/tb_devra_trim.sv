@@ -1,17 +1,4 @@
-// Self-checking Icarus bench for rtl/devra_trim.sv with a behavioural
-// comparator. Prints "failures = N" and "x_outputs = N" at the end, and one
-// "FAIL: ..." line for every failed check.
-//
-// Comparator: on each rising edge of cmp_clk it decides
-//   cmp = (target > code + 0.5*half)      (target in LSB; 1 = too little current)
-// and shows it only RESOLVE ns later; until then cmp shows the opposite
-// answer, so a search that samples before the end of the pulse fails. The SR
-// latch holds the answer while cmp_clk is low.
-//
-// Expected search result: code = ceil(target - 0.5) clamped to 0..31 (a tie
-// at exactly n + 0.5 stays n, since the comparator is strict), and
-// err = 1 exactly when target <= 1 (all five bits cleared) or target > 31
-// (all five kept).
+// Self-checking Icarus bench for rtl/devra_trim.sv with a behavioural comparator.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -50,6 +37,8 @@ module tb_devra_trim;
     endtask
 
     // ---- Behavioural comparator with its SR latch ----
+    // target in LSB; 1 = too little current. Until RESOLVE ns after the edge cmp
+    // shows the opposite answer, so a search that samples too early fails.
     real target = 0.0;
     bit  cmp_answer;
     always @(posedge cmp_clk) begin
@@ -144,6 +133,7 @@ module tb_devra_trim;
               $sformatf("search did not start within %0d clocks", bound));
     endtask
 
+    // a tie at exactly n + 0.5 stays n: the comparator is strict
     function automatic int expected_code(input real t);
         real c;
         c = $ceil(t - 0.5);
@@ -152,6 +142,7 @@ module tb_devra_trim;
         return int'(c);
     endfunction
 
+    // all five bits cleared or all five kept
     function automatic bit expected_err(input real t);
         return (t <= 1.0) || (t > 31.0);
     endfunction
