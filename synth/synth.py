@@ -33,13 +33,12 @@ R_HDR = 0.5           # header PMOS in normal operation (sense block), budget
 IC_CELL = 2.5e-3      # collector current a cell
 VDROP_MAX = 20e-3     # collector DC path budget at 10 mA (R8); for N other
                       # than 4 the same 2 ohm effective series resistance
-# Kit capacitors outside the core (R15, R24): cap_rfcmim, the kit's RF MIM
-# with its own series L (plate, feed, skin) and substrate network, in parallel
-# arrays of square plates. Each plate resonates near 10 GHz whatever its size
-# (C grows as w^2, L as w), and so does a parallel array; above that an array
-# is an inductance L_plate/n, a few ohm up to 60 GHz in a 50 ohm path
-# (stated in the header): harmless. Large plates have the least substrate C
-# per pF (the kit's Csub has a 50 fF floor a plate).
+# Kit capacitors outside the core (R15, R24): parallel arrays of square
+# cap_rfcmim plates, with the kit's series L and substrate network. A plate
+# resonates near 10 GHz whatever its size (C as w^2, L as w), and so does an
+# array; above that it is an L of a few ohm up to 60 GHz (stated beside each
+# array): harmless. Large plates have the least substrate C per pF (Csub has a
+# 50 fF floor a plate).
 RF_W_MAX = 75e-6      # cap_rfcmim w, l range 7..75 um (rfcmim_minLW/maxLW)
 RF_W_MIN = 7e-6
 RF_WFEED = 3e-6       # plate feed width (the kit PCell's default 3 um)
@@ -70,12 +69,11 @@ FEED_W = 5e-6
 # middle node cm and is absorbed there: the two half sections beside cm are
 # shortened by C_CH/C' between them and their L put back as two lumped L.
 C_CH = 40e-15
-L_TB = 200e-12        # base-line termination: a lumped L (Q_L) between the
-                      # line's end and RTB. Its reflection of the forward
-                      # wave lifts the last bases from 6 to 18 GHz: +0.5 dB
-                      # at 10 GHz at ss_hot, where the cells' C_bc feedback
-                      # takes it; more than 200 pH lowers ff_cold's mu near
-                      # the base cut-off (design notes, runs RF7, RF8)
+L_TB = 200e-12        # a lumped L (Q_L) before RTB: its reflection lifts
+                      # the last bases from 6 to 18 GHz (+0.5 dB at 10 GHz,
+                      # ss_hot, against the cells' C_bc); more than 200 pH
+                      # lowers ff_cold's mu near the base cut-off (design
+                      # notes, runs RF7, RF8)
 R_TERM = 50.0         # RTB, RTC: rppd terminations
 W_TERM = 10e-6        # rppd width: wide, so the contacts are a small part
 GRID = 5e-9           # layout grid for cap_cmim and rppd sizes

@@ -146,10 +146,8 @@ sigma: netlists
 	python3 benches/sigma.py --corner $(SIGMA_CORNER) --vddh $(SIGMA_VDDH) --seeds $(SIGMA_SEEDS)
 
 # The same spread in the transient, sample by sample against the operating
-# point of the same sample (R20): the start-up bench's idle case (code 16, the
-# live operating point and the transient's final current) with 24 mismatch
-# samples at ss_cold, VDDH 3.0 V, on the extracted core (outside CI)
-#   -> build/sigma/sigma_transient_ss_cold_3.0.txt
+# point (R20): the start-up bench's idle case, 24 samples at ss_cold, VDDH 3.0 V,
+# on the extracted core (outside CI)
 .PHONY: sigma-transient
 sigma-transient: all
 	@mkdir -p build/sigma
