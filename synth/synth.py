@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""DEVRA line synthesis (`make synth N=4 K=50 [FCG=48e9] [Q=1.2]`).
-
-Reads C_be, C_ce, C_bc and gm of one gain cell (build/synth/cellcaps.txt,
-written by synth/cellcaps.sp) and writes the base and collector artificial
-lines of the hybrid-line distributed amplifier as SPICE, in two views with the
-same subckt name and ports:
-
-  RF view   (lines_rf.sp):   lossy LTRA line sections, for .sp and .noise;
-  bias view (lines_bias.sp): each line section as its DC series R with its
-                             total C lumped half at each end, no delay element,
-                             for transients (design review R7).
-
-Method: Zolomy, "Synthesis method for distributed amplifiers" (the hybrid
-line). The base line is V-shape connected: each base sits on the line between
-two L_G/2, a constant-k ladder with L_G = K^2 C_G and f_cG = 1/(pi K C_G); each
-base is padded to C_G with a kit cap_cmim (design review R9), counting C_be,
-the Miller part of C_bc (miller()) and the tap feed's C. The collector line is
-connected normally: each collector reaches its line tap through the
-connection inductance L_C and the tap feed; the line sections between taps
-are transmission lines whose length sets f_cD = q f_cG (propagation factor,
-eq. 2, with Y replaced by Y^B = jwC/(1 - w^2 C L_B), C = C_ce + C_feed,
-L_B = L_C + L_feed) and whose Z0 comes from the image-impedance equation for
-constant line impedance K (eq. 3). q is given (make synth Q=) or comes from
-the design equation for N stages (eq. 9, see q_design()).
-
-Around the lines (design review R15, R23, R24): the tap feeds from the core's
-pins (microstrip() on the kit's ITF stack), Cin, Cout, Cac and Cdec as arrays
-of the kit's cap_rfcmim with its series L and substrate network, the choke's
-shunt C absorbed in the middle section, and a peaking L before RTB (L_TB).
-
-numpy only. On bad input it exits non-zero with a message and writes nothing.
-"""
+"""DEVRA line synthesis: the base and collector lines of the hybrid-line amplifier as SPICE."""
 
 import argparse
 import math
@@ -64,13 +33,12 @@ R_HDR = 0.5           # header PMOS in normal operation (sense block), budget
 IC_CELL = 2.5e-3      # collector current a cell
 VDROP_MAX = 20e-3     # collector DC path budget at 10 mA (R8); for N other
                       # than 4 the same 2 ohm effective series resistance
-# Kit capacitors outside the core (R15, R24): cap_rfcmim, the kit's RF MIM
-# with its own series L (plate, feed, skin) and substrate network, in parallel
-# arrays of square plates. Each plate resonates near 10 GHz whatever its size
-# (C grows as w^2, L as w), and so does a parallel array; above that an array
-# is an inductance L_plate/n, a few ohm up to 60 GHz in a 50 ohm path
-# (stated in the header): harmless. Large plates have the least substrate C
-# per pF (the kit's Csub has a 50 fF floor a plate).
+# Kit capacitors outside the core (R15, R24): parallel arrays of square
+# cap_rfcmim plates, with the kit's series L and substrate network. A plate
+# resonates near 10 GHz whatever its size (C as w^2, L as w), and so does an
+# array; above that it is an L of a few ohm up to 60 GHz (stated beside each
+# array): harmless. Large plates have the least substrate C per pF (Csub has a
+# 50 fF floor a plate).
 RF_W_MAX = 75e-6      # cap_rfcmim w, l range 7..75 um (rfcmim_minLW/maxLW)
 RF_W_MIN = 7e-6
 RF_WFEED = 3e-6       # plate feed width (the kit PCell's default 3 um)
@@ -101,12 +69,11 @@ FEED_W = 5e-6
 # middle node cm and is absorbed there: the two half sections beside cm are
 # shortened by C_CH/C' between them and their L put back as two lumped L.
 C_CH = 40e-15
-L_TB = 200e-12        # base-line termination: a lumped L (Q_L) between the
-                      # line's end and RTB. Its reflection of the forward
-                      # wave lifts the last bases from 6 to 18 GHz: +0.5 dB
-                      # at 10 GHz at ss_hot, where the cells' C_bc feedback
-                      # takes it; more than 200 pH lowers ff_cold's mu near
-                      # the base cut-off (design notes, runs RF7, RF8)
+L_TB = 200e-12        # a lumped L (Q_L) before RTB: its reflection lifts
+                      # the last bases from 6 to 18 GHz (+0.5 dB at 10 GHz,
+                      # ss_hot, against the cells' C_bc); more than 200 pH
+                      # lowers ff_cold's mu near the base cut-off (design
+                      # notes, runs RF7, RF8)
 R_TERM = 50.0         # RTB, RTC: rppd terminations
 W_TERM = 10e-6        # rppd width: wide, so the contacts are a small part
 GRID = 5e-9           # layout grid for cap_cmim and rppd sizes
@@ -495,7 +462,14 @@ def positive(name, text, lo, hi):
 # Design
 # ---------------------------------------------------------------------------
 def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
-    """The line elements. q = None takes q from Zolomy eq. 9 (q_design);
+    """The line elements, by Zolomy's "Synthesis method for distributed
+    amplifiers" (the hybrid line). The base line is V-shape connected: each
+    base sits between two L_G/2 of a constant-k ladder, L_G = K^2 C_G, f_cG =
+    1/(pi K C_G), padded to C_G with a cap_cmim (R9). The collector line is
+    connected normally: each collector reaches its tap through L_C and the
+    feed; the sections between taps are transmission lines whose length sets
+    f_cD = q f_cG (eq. 2 with Y^B = jwC/(1 - w^2 C L_B)) and whose Z0 holds
+    the line impedance at K (eq. 3). q = None takes q from eq. 9 (q_design);
     cbc, gm (0: none) add the Miller part of C_bc to the base's C."""
     d = {"n": n, "k": k, "fcg_target": fcg_target, "cbe": cbe, "cce": cce,
          "cbc": cbc, "gm": gm, "cmil": miller(cbc, gm, n, k)}
@@ -666,22 +640,37 @@ def cap_lines(tag, a, use):
     ]
 
 
-def header(d, view):
+def record(d, view):
+    """The synthesis record, in blocks that the netlist places beside their
+    elements: the reasons for the element values."""
     n = d["n"]
     rsec = d["rpl"] * d["tl_len"]
     st = d["stack"]
     ca, da, io = d["cpl_arr"], d["dec_arr"], d["cio_arr"]
     area = ca["area"] + da["area"] + 2 * io["area"]
-    lines = [
-        "* Generated by `make synth` from synth/synth.py: do not edit (change",
-        "* synth/synth.py or its inputs and rerun `make synth`).",
-        "* DEVRA lines, %s view: N = %d, K = %s ohm." % (view, n, fmt(d["k"])),
-        "*",
-        "* cell (synth/cellcaps.sp, tt 27 C, Ic 2.5 mA, Vce 1.19 V):",
-        "*   C_be = %s F, C_ce = %s F, C_bc = %s F, gm = %s S"
+    r = {}
+    r["top"] = [
+        "* Generated by `make synth` from synth/synth.py: do not edit.",
+        "* DEVRA lines, %s view: N = %d, K = %s ohm; plate area in all: %s m^2."
+        % (view, n, fmt(d["k"]), fmt(area)),
+    ]
+    r["base"] = [
+        "*   V-shape: C_G = 1/(pi K f_cG) = C_be + C_Miller + C_feed + C_pad",
+        "*   C_G = %s F, f_cG = %s Hz (target %s Hz), L_G = K^2 C_G = %s H as two L_G/2"
+        % (fmt(d["cg"]), fmt(d["fcg"]), fmt(d["fcg_target"]), fmt(d["lg"])),
+        "*   Q %s at %s Hz (series R = wL/Q)" % (fmt(Q_L), fmt(F_Q)),
+        "*   cell (synth/cellcaps.sp, tt 27 C, Ic 2.5 mA, Vce 1.19 V):",
+        "*     C_be = %s F, C_ce = %s F, C_bc = %s F, gm = %s S"
         % (fmt(d["cbe"]), fmt(d["cce"]), fmt(d["cbc"]), fmt(d["gm"])),
-        "*   Miller part of C_bc at the base: C_bc (1 + N gm K/2) = %s F"
+        "*     Miller part of C_bc at the base: C_bc (1 + N gm K/2) = %s F"
         % fmt(d["cmil"]),
+    ]
+    r["pads"] = [
+        "*   cap_cmim w = l = %s m: %s F/m^2 area, %s F/m perimeter"
+        % (fmt(d["pad_w"]), fmt(d["ca"]), fmt(d["cp"])),
+        "*   (capacitors_mod.lib, cap_typ): C_pad = %s F" % fmt(d["cpad"]),
+    ]
+    r["feeds"] = [
         "* tap feeds (R23): %s m of %s, %s m wide, over the substrate, from"
         % (fmt(FEED_LEN), FEED_METAL, fmt(FEED_W)),
         "*   each core pin to its line node; microstrip estimate (synth.py"
@@ -697,68 +686,65 @@ def header(d, view):
         " at",
         "*   %s Hz, %s f_cG, so the base line is synthesised without it"
         % (fmt(d["fres_b"]), fmt(d["fres_b"] / d["fcg"])),
-        "* base line (V-shape): C_G = 1/(pi K f_cG) = C_be + C_Miller + C_feed + C_pad",
-        "*   target f_cG = %s Hz; pad cap_cmim w = l = %s m: %s F/m^2 area,"
-        % (fmt(d["fcg_target"]), fmt(d["pad_w"]), fmt(d["ca"])),
-        "*   %s F/m perimeter (capacitors_mod.lib, cap_typ): C_pad = %s F"
-        % (fmt(d["cp"]), fmt(d["cpad"])),
-        "*   C_G = %s F, f_cG = %s Hz, L_G = K^2 C_G = %s H as two L_G/2"
-        % (fmt(d["cg"]), fmt(d["fcg"]), fmt(d["lg"])),
-        "* collector line (normal connection): q = %s (Zolomy eq. 9, N = %d,"
+    ]
+    r["terms"] = [
+        "* RTB, RTC: rppd w %s l %s m = %s ohm (res_typ); RTB behind a lumped"
+        % (fmt(d["rt_w"]), fmt(d["rt_l"]), fmt(d["rt"])),
+        "*   L_TB = %s H (Q %s): it peaks the last bases from 6 to 18 GHz"
+        % (fmt(L_TB), fmt(Q_L)),
+        "*   against the cells' C_bc loss (design notes)",
+    ]
+    r["coll"] = [
+        "*   normal connection, q = %s (Zolomy eq. 9, N = %d,"
         % (fmt(d["q"]), n),
         "*   gives %s%s)," % (fmt(d["q_eq9"]), "" if d["q"] == d["q_eq9"]
                               else ": the start; q set by make synth Q="),
         "*   f_cD = q f_cG = %s Hz; tap C = C_ce + C_feed = %s F behind"
         % (fmt(d["fcd"]), fmt(d["ctap"])),
-        "*   L_C + L_feed = %s + %s H; TL sections (eq. 2 and 3): Z0 = %s ohm,"
-        % (fmt(L_C), fmt(d["lf"]), fmt(d["z0"])),
-        "*   length %s m at v = %s m/s, R' = %s ohm/m (Q %s at %s Hz);"
-        % (fmt(d["tl_len"]), fmt(V_TL), fmt(d["rpl"]), fmt(Q_TL), fmt(F_Q)),
+        "*   L_C + L_feed = %s + %s H (L_C Q %s at %s Hz); TL sections (eq. 2 and 3):"
+        % (fmt(L_C), fmt(d["lf"]), fmt(Q_LC), fmt(F_Q)),
+        "*   Z0 = %s ohm, length %s m at v = %s m/s, R' = %s ohm/m (Q %s at %s Hz);"
+        % (fmt(d["z0"]), fmt(d["tl_len"]), fmt(V_TL), fmt(d["rpl"]), fmt(Q_TL),
+           fmt(F_Q)),
         "*   half sections at both ends, the choke feeds the middle node cm",
+        "* DC R of each series element: header %s ohm (sense block), choke %s"
+        % (fmt(R_HDR), fmt(R_CH_DC)),
+        "*   ohm, TL section %s ohm (half %s ohm), lumped L beside cm %s ohm,"
+        % (fmt(rsec), fmt(rsec / 2), fmt(d["ch_rl"])),
+        "*   L_C %s ohm, feed %s ohm; drop at %s A to c1..c%d ="
+        % (fmt(d["rlc"]), fmt(d["rf"]), fmt(n * IC_CELL), n),
+        "*   %s V (budget %s V at 10 mA, R8)"
+        % (" ".join(fmt(x) for x in d["drops"]),
+           fmt(VDROP_MAX * n * IC_CELL / 10e-3)),
+    ]
+    r["choke"] = [
         "* choke (R24): %s H off the die (conical broadband inductor between a"
         % fmt(LCH),
-        "*   bond pad on cm and the SENSE/IREF pad); its shunt C (pad and the",
+        "*   bond pad on cm and the SENSE/IREF pad), Q %s at %s Hz as a parallel"
+        % (fmt(Q_CH), fmt(F_QCH)),
+        "*   R_p = Q w L = %s ohm (R8), DC R %s ohm; its shunt C (pad and the"
+        % (fmt(d["rch_p"]), fmt(R_CH_DC)),
         "*   inductor's end) taken as %s F at cm, absorbed in the line: %s m"
         % (fmt(C_CH), fmt(d["ch_dl"])),
         "*   of TL beside cm (C' x length = C_ch) replaced by two lumped L of %s H"
         % fmt(d["ch_l"]),
-        "* Q: line inductors %s, L_C %s at %s Hz (series R = wL/Q); choke %s at"
-        % (fmt(Q_L), fmt(Q_LC), fmt(F_Q), fmt(Q_CH)),
-        "*   %s Hz as a parallel R_p = Q w L = %s ohm (R8), DC R %s ohm"
-        % (fmt(F_QCH), fmt(d["rch_p"]), fmt(R_CH_DC)),
-        "* collector DC path, DC R of each series element: header %s ohm (sense"
-        % fmt(R_HDR),
-        "*   block), choke %s ohm, TL section %s ohm (half %s ohm), lumped L"
-        % (fmt(R_CH_DC), fmt(rsec), fmt(rsec / 2)),
-        "*   beside cm %s ohm, L_C %s ohm, feed %s ohm; drop at %s A to c1..c%d ="
-        % (fmt(d["ch_rl"]), fmt(d["rlc"]), fmt(d["rf"]), fmt(n * IC_CELL), n),
-        "*   %s V (budget %s V at 10 mA, R8)"
-        % (" ".join(fmt(x) for x in d["drops"]),
-           fmt(VDROP_MAX * n * IC_CELL / 10e-3)),
-        "* terminations RTB, RTC: rppd w %s l %s m = %s ohm (res_typ); RTB"
-        % (fmt(d["rt_w"]), fmt(d["rt_l"]), fmt(d["rt"])),
-        "*   behind a lumped L_TB = %s H (Q %s): it peaks the last bases from 6 to"
-        % (fmt(L_TB), fmt(Q_L)),
-        "*   18 GHz against the cells' C_bc loss (design notes)",
-        "* kit capacitors (R15, R24), parallel plates, outside the core:",
     ]
-    lines += cap_lines("Cin, Cout", io, "substrate side to the line")
+    r["cio"] = ["* kit capacitors (R15, R24): parallel plates, outside the core"]
+    r["cio"] += cap_lines("Cin, Cout", io, "substrate side to the line")
     if CPL_MATCH:
-        lines += [
+        r["cio"] += [
             "*     Cin and Cout each between two lumped L (%s H in all a side,"
             % fmt(d["lcmp"]),
             "*     less the array's own): a constant-k T whose shunt arm is the",
             "*     substrate C (cut-off %s Hz)"
             % fmt(1 / (math.pi * d["k"] * io["csub_eff"])),
         ]
-    lines += cap_lines("Cac", ca, "behind RTC, substrate side to vss")
-    lines += cap_lines("Cdec", da, "on vbias, substrate side to vss")
-    lines += [
+    r["cac"] = cap_lines("Cac", ca, "behind RTC, substrate side to vss")
+    r["cdec"] = cap_lines("Cdec", da, "on vbias, substrate side to vss") + [
         "*     Cdec at cap_bcs / cap_wcs: %s / %s F (64..150 pF, R4)"
         % (fmt(0.9 * da["c"]), fmt(1.1 * da["c"])),
-        "*   plate area in all: %s m^2 (Cin, Cout, Cac, Cdec)" % fmt(area),
     ]
-    return lines
+    return r
 
 
 def inductor(name, a, b, l, r):
@@ -793,13 +779,18 @@ def feed(name, line, pin, d, view):
 
 
 def netlist(d, view):
+    """The RF view (LTRA line sections, for .sp and .noise) or the bias view
+    (each section as its DC series R with its C half at each end, no delay
+    element, for transients; R7): the same subckt, the same ports."""
     n = d["n"]
-    out = header(d, view)
+    rec = record(d, view)
+    out = rec["top"]
     out += ["", ".subckt lines " + ports(n)]
     ca, io = d["cpl_arr"], d["cio_arr"]
     # ---- base line
     out.append("* base line: Cin, L_G/2 to bn1, two L_G/2 between taps, "
                "L_G/2 to RTB, RTB to vbias")
+    out += rec["base"] + rec["cio"]
     if CPL_MATCH:
         out += inductor("IN1", "rfin", "cin_p", d["lcmp_plus"],
                         rl(d["lcmp_plus"]))
@@ -816,21 +807,27 @@ def netlist(d, view):
     out += inductor("G%d" % n, "bn%d" % n, "blt", lg2, rlg2)
     if L_TB > 0:
         out += inductor("BT", "blt", "btm", L_TB, rl(L_TB))
+    out += rec["terms"]
     out.append("XRTB %s vbias vss rppd w=%s l=%s b=0 m=1"
                % ("btm" if L_TB > 0 else "blt", fmt(d["rt_w"]), fmt(d["rt_l"])))
+    out += rec["cdec"]
     out += array("CDEC", "vbias", "vss", d["dec_arr"])
     out.append("* base pads at the line nodes: C_be + C_Miller + C_feed + C_pad = C_G")
+    out += rec["pads"]
     for i in range(1, n + 1):
         out.append("XCP%d bn%d vss cap_cmim w=%s l=%s m=1"
                    % (i, i, fmt(d["pad_w"]), fmt(d["pad_l"])))
     out.append("* base feeds: line node bn to core pin b")
+    out += rec["feeds"]
     for i in range(1, n + 1):
         out += feed("B%d" % i, "bn%d" % i, "b%d" % i, d, view)
     # ---- collector line
     out.append("* collector line: RTC-Cac at the input end, taps through L_C "
                "and the feeds, Cout at the output end")
+    out += rec["coll"]
     out.append("XRTC ct0 rtc_m vss rppd w=%s l=%s b=0 m=1"
                % (fmt(d["rt_w"]), fmt(d["rt_l"])))
+    out += rec["cac"]
     out += array("CAC", "rtc_m", "vss", ca)
     for i in range(1, n + 1):
         out += inductor("C%d" % i, "cl%d" % i, "cf%d" % i, L_C, d["rlc"])
@@ -877,8 +874,9 @@ def netlist(d, view):
                         rl(d["lcmp_plus"]))
     else:
         out += array("COUT", "rfout", "ct%d" % n, io)
-    out.append("* choke: its shunt C at cm (absorbed, see header); L with "
+    out.append("* choke: its shunt C at cm (absorbed in the line); L with "
                "parallel loss R_p, series DC R to top")
+    out += rec["choke"]
     cn = choke_node(n)
     out += ["CCH %s vss %s" % (cn, fmt(C_CH)),
             "LCH %s lch_m %s" % (cn, fmt(LCH)),

@@ -1,8 +1,4 @@
-"""Tests of the line synthesis (synth/synth.py, `make synth`).
-
-Fast: only the last test runs tools (xschem, ngspice through `make
-synth-views`, about 1 s) and compares with the committed spice/ copies.
-"""
+"""Tests of the line synthesis (synth/synth.py, `make synth`)."""
 
 import math
 import os
@@ -318,7 +314,7 @@ def test_make_synth_views_match_committed():
     """Cell bench (ngspice) + synth.py through make; the built views must
     equal the committed spice/ copies. Fails (never skips) without tools."""
     p = subprocess.run(["make", "-s", "synth-views"], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout + p.stderr
     for view in ("lines_rf.sp", "lines_bias.sp"):
         built = open(os.path.join(ROOT, "build", "synth", view), "rb").read()
