@@ -79,6 +79,7 @@ test: setup all
 
 -include rtl/rtl.mk
 -include synth/synth.mk
+-include model/model.mk
 -include benches/blocks/blocks.mk
 
 clean:

@@ -33,6 +33,7 @@ numpy only. On bad input it exits non-zero with a message and writes nothing.
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -909,6 +910,55 @@ def report(d):
     return "\n".join(lines)
 
 
+def lines_json(d):
+    """The line elements of the RF view as numbers (each as the netlist
+    writes it, fmt()), for the Verilog-A model (model/devra.va): --json."""
+    def num(x):
+        return float(fmt(x))
+
+    def arr(a):
+        p = a["plate"]
+        return {"n": a["n"], "side": num(a["side"]), "c": num(a["c"]),
+                "l_plus": num(a["l_plus"]), "l_minus": num(a["l_minus"]),
+                "plate": {k: num(p[k]) for k in ("lplate", "lfeed", "lskin",
+                                                   "cox", "csub", "rsub",
+                                                   "rmim", "rskin", "c")}}
+    secs = []
+    for j, (a, b, frac) in enumerate(d["sections"]):
+        length, lump = section_parts(d, a, b, frac)
+        secs.append({"a": a, "b": b, "len": num(length), "lumped_at": lump})
+    return {
+        "generator": "synth/synth.py (make synth); the RF view's elements",
+        "n": d["n"], "k": num(d["k"]),
+        "cell": {"cbe": num(d["cbe"]), "cce": num(d["cce"]),
+                 "cbc": num(d["cbc"]), "gm": num(d["gm"]),
+                 "cmil": num(d["cmil"])},
+        "feed": {"l": num(d["lf"]), "c": num(d["cf"]), "r": num(d["rf"])},
+        "pad": {"w": num(d["pad_w"]), "l": num(d["pad_l"]),
+                "c": num(d["cpad"])},
+        "cg": num(d["cg"]), "fcg": num(d["fcg"]), "fcd": num(d["fcd"]),
+        "q": num(d["q"]),
+        "lg": num(d["lg"]), "rlg2": num(d["rlg2"]),
+        "l_tb": num(L_TB), "r_tb": num(rl(L_TB)),
+        "l_c": num(L_C), "r_lc": num(d["rlc"]),
+        "tl": {"z0": num(d["z0"]), "v": num(V_TL), "lp": num(d["lp"]),
+               "cp": num(d["cpl"]), "rp": num(d["rpl"]),
+               "len": num(d["tl_len"]), "sections": secs},
+        "choke": {"l": num(LCH), "r_p": num(d["rch_p"]), "r_dc": num(R_CH_DC),
+                  "c": num(C_CH), "l_lump": num(d["ch_l"]),
+                  "r_lump": num(d["ch_rl"])},
+        "rt": {"w": num(d["rt_w"]), "l": num(d["rt_l"]), "r": num(d["rt"])},
+        "r_hdr": num(R_HDR),
+        "cin": dict(arr(d["cio_arr"]),
+                    l_match_plus=num(d["lcmp_plus"]),
+                    r_match_plus=num(rl(d["lcmp_plus"])),
+                    l_match_minus=num(d["lcmp_minus"]),
+                    r_match_minus=num(rl(d["lcmp_minus"]))),
+        "cac": arr(d["cpl_arr"]),
+        "cdec": arr(d["dec_arr"]),
+    }
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--caps", required=True, help="cellcaps file (key = value)")
@@ -921,6 +971,8 @@ def main(argv=None):
                     "eq9 for Zolomy's eq. 9")
     ap.add_argument("--rf", required=True, help="RF view output file")
     ap.add_argument("--bias", required=True, help="bias view output file")
+    ap.add_argument("--json", help="also write the line elements as JSON "
+                    "(for the Verilog-A model)")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     a = ap.parse_args(argv)
     tmps = []
@@ -937,6 +989,9 @@ def main(argv=None):
         d = design(n, k, fcg, cell["cbe_f"], cell["cce_f"], a.pdk_root, q,
                    cell.get("cbc_f", 0.0), cell.get("gm_s", 0.0))
         texts = [(a.rf, netlist(d, "RF")), (a.bias, netlist(d, "bias"))]
+        if a.json:
+            texts.append((a.json, json.dumps(lines_json(d), indent=1,
+                                             sort_keys=True) + "\n"))
         for path, text in texts:
             tmp = path + ".tmp"
             tmps.append(tmp)

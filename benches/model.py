@@ -1,0 +1,207 @@
+"""DEVRA model bench (command): the Verilog-A model against the transistors on S21 at 10 GHz.
+
+At this corner, on the netlist signoff gives:
+1. the trim (benches/trim.sp) gives the code;
+2. benches/model_bias.sp: the bias path at the code and beside it, over the
+   rail and temperature, the DAC's current, VREF, the kit's R and MIM C;
+3. benches/model_cell.sp: the four cells' Y parameters at the code, fitted
+   by benches/model_fit.py over 1 to 30 GHz (their average);
+4. the line elements from make synth (build/synth/lines.json);
+5. benches/model.sp: the model (build/model/devra.osdi) with those parameters,
+   and benches/sp.sp: the transistors, both at the code.
+Writes params.json, devra_model.inc (the model card), model.s2p and devra.s2p
+into the run folder. Exits non-zero when a run fails or a figure is missing.
+"""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+import runner  # noqa: E402
+import sp as spbench  # noqa: E402
+from runner import BenchError  # noqa: E402
+
+ROOT = runner.ROOT
+LINES = ROOT / "build" / "synth" / "lines.json"
+OSDI = ROOT / "build" / "model" / "devra.osdi"
+VA = ROOT / "model" / "devra.va"
+
+
+def bits(code, prefix="c"):
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(5)}
+
+
+def line_params(lines):
+    """The model's line parameters from lines.json (N = 4, the topology of the .va)."""
+    if lines.get("n") != 4:
+        raise BenchError(f"lines.json: N = {lines.get('n')}, the model is written for 4")
+    secs = [(s["a"], s["b"], s["lumped_at"]) for s in lines["tl"]["sections"]]
+    want = [("ct0", "cl1", None), ("cl1", "cl2", None), ("cl2", "cm", "cm"),
+            ("cm", "cl3", "cm"), ("cl3", "cl4", None), ("cl4", "ct4", None)]
+    if secs != want:
+        raise BenchError(f"lines.json: collector sections {secs}, the model has {want}")
+    ln = [s["len"] for s in lines["tl"]["sections"]]
+    if ln[0] != ln[5] or ln[1] != ln[4] or ln[2] != ln[3]:
+        raise BenchError(f"lines.json: section lengths {ln} are not symmetric")
+    tl, ch, cin = lines["tl"], lines["choke"], lines["cin"]
+    p = {"lg2": lines["lg"] / 2, "rlg2": lines["rlg2"], "l_tb": lines["l_tb"], "r_tb": lines["r_tb"],
+         "c_pad": lines["pad"]["c"], "feed_l": lines["feed"]["l"], "feed_c": lines["feed"]["c"],
+         "feed_r": lines["feed"]["r"], "l_c": lines["l_c"], "r_lc": lines["r_lc"],
+         "tl_lp": tl["lp"], "tl_cp": tl["cp"], "tl_rp": tl["rp"],
+         "len_half": ln[0], "len_full": ln[1], "len_mid": ln[2],
+         "ch_l_lump": ch["l_lump"], "ch_r_lump": ch["r_lump"], "ch_l": ch["l"], "ch_rp": ch["r_p"],
+         "ch_rdc": ch["r_dc"], "ch_c": ch["c"],
+         "m_lp": cin["l_match_plus"], "m_rp": cin["r_match_plus"],
+         "m_lm": cin["l_match_minus"], "m_rm": cin["r_match_minus"], "r_hdr": lines["r_hdr"]}
+    for tag, key in (("cin", "cin"), ("cac", "cac"), ("dec", "cdec")):
+        a = lines[key]
+        pl = a["plate"]
+        p.update({f"{tag}_n": a["n"], f"{tag}_lskin": pl["lskin"], f"{tag}_rskin": pl["rskin"],
+                  f"{tag}_lmim": pl["lplate"] + pl["lfeed"] - pl["lskin"], f"{tag}_rmim": pl["rmim"],
+                  f"{tag}_cmim": pl["c"], f"{tag}_lfeed": pl["lfeed"], f"{tag}_cox": pl["cox"],
+                  f"{tag}_csub": pl["csub"], f"{tag}_rsub": pl["rsub"]})
+    return p
+
+
+def va_parameters():
+    """Names of the parameters model/devra.va declares."""
+    names = []
+    for line in VA.read_text().splitlines():
+        line = line.split("//", 1)[0].strip()
+        if line.startswith("parameter real"):
+            for part in line[len("parameter real"):].rstrip(";").split(","):
+                names.append(part.split("=")[0].strip())
+    return names
+
+
+def model_card(params):
+    declared = set(va_parameters())
+    missing = declared - set(params)
+    extra = set(params) - declared
+    if missing or extra:
+        raise BenchError(f"model card: not given {sorted(missing)}, not in the .va {sorted(extra)}")
+    lines = ["* written by benches/model.py: the model's parameters at this corner", ".model devra_m devra"]
+    lines += [f"+ {k}={params[k]:.8g}" for k in sorted(params)]
+    return "\n".join(lines) + "\n"
+
+
+def s21_db(path):
+    f, s = spbench.read_touchstone(path)
+    return f, 20 * np.log10(np.abs(s[:, 1, 0])), s
+
+
+def body():
+    wd = runner.workdir()
+    for path in (LINES, OSDI):
+        if not path.exists():
+            raise BenchError(f"no {path.relative_to(ROOT)}: run make")
+    lines = json.loads(LINES.read_text())
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temp = float(runner.env("SIGNOFF_TEMP"))
+    vddh = float(runner.env("SIGNOFF_VDDH"))
+
+    code, trim = runner.trim_code()
+    (i_trim,) = runner.need(trim, "i_cells_ma", where="trim")
+    lo, hi = (code - 1, code + 1) if 0 < code < 31 else ((1, 2) if code == 0 else (29, 30))
+
+    # bias path
+    bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
+              pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
+    bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad) = runner.need(
+        bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
+        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", where="model_bias")
+    runner.check_live(i_code, trim, "model_bias")
+    m_ratio = i_code / iout
+    lsb = (i_hi - i_lo) / (hi - lo) / m_ratio * 1e-3
+    idac0 = i_code / m_ratio * 1e-3 - lsb * code
+    k_vddh = (i36 - i30) / 0.6 / i_code
+    temps = np.array([-40.0, 27.0, 85.0])
+    rel = np.array([itm40, it27, it85]) / i_code - 1
+    dts = temps - temp
+    tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
+
+    # cells
+    cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
+        bits(code), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
+        r_cdc=lines["r_hdr"] + lines["choke"]["r_dc"])))
+    (i_cell_op, vc_op) = runner.need(cell, "i_cells_op_ma", "vc_op_v", where="model_cell")
+    runner.check_live(i_cell_op, trim, "model_cell")
+    f, s = model_fit.read_cell_dat(wd / "cell.dat")
+    y = model_fit.cell_blocks(f, s)
+    try:
+        fit, fit_err = model_fit.fit_cell(f, y.mean(axis=1))
+        gms = [model_fit.fit_cell(f, y[:, k])[0]["gm"] for k in range(4)]
+    except model_fit.FitError as exc:
+        raise BenchError(f"cell fit: {exc}") from exc
+
+    params = {k: fit[k] for k in ("g_in", "r_in", "c_pi", "c_bc", "tau_x", "g_out", "c_out", "c_s", "r_s")}
+    params.update(gm_meas=fit["gm"], i_meas=i_cell_op / 4 * 1e-3, t_meas=temp, vc_op=vc_op,
+                  v_knee=0.05, idac0=idac0, idac_lsb=lsb, m_ratio=m_ratio, k_vddh=k_vddh,
+                  vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6, vref_ratio=vref_ratio,
+                  v_bit=0.02, v_cmp=1e-3, r_vbias=100.0, cap_k=cpad / lines["pad"]["c"],
+                  rtb=rt, rtc=rt)
+    params.update(line_params(lines))
+    (wd / "params.json").write_text(json.dumps(
+        {"corner": corner, "code": code, "params": params,
+         "fit_rel_err": fit_err, "gm_cells": gms}, indent=1, sort_keys=True) + "\n")
+    card = wd / "devra_model.inc"
+    card.write_text(model_card(params))
+
+    # the model
+    text = runner.deck_text("model.sp", bits(code))
+    head, rest = text.split("\n", 1)
+    mod = runner.run_deck("model", f"{head}\n.include {card}\n{rest}")
+    (code_m, i_model) = runner.need(mod, "code_used", "i_cells_op_ma", where="model")
+    if int(round(code_m)) != code:
+        raise BenchError(f"model: code_used {code_m:g} differs from the trim's code {code}")
+    spbench.touchstone_from_wrdata(wd / "model.dat", wd / "model.s2p",
+                                   f"DEVRA Verilog-A model, corner {corner}, code {code}")
+
+    # the transistors, the sp bench's deck at the same code
+    tr = runner.run_deck("sp", runner.deck_text("sp.sp", bits(code)))
+    (code_t, i_op) = runner.need(tr, "code_used", "i_cells_op_ma", where="sp")
+    if int(round(code_t)) != code:
+        raise BenchError(f"sp: code_used {code_t:g} differs from the trim's code {code}")
+    runner.check_live(i_op, trim, "sp")
+    spbench.touchstone_from_wrdata(wd / "sp.dat", wd / "devra.s2p",
+                                   f"DEVRA S-parameters, corner {corner}, code {code}")
+
+    fm, gm_db, sm = s21_db(wd / "model.s2p")
+    ft, gt_db, st = s21_db(wd / "devra.s2p")
+    if len(fm) != len(ft) or np.max(np.abs(fm - ft)) > 1.0:
+        raise BenchError("the model's and the transistors' frequencies differ")
+    band = (ft >= 1e9 * (1 - 1e-9)) & (ft <= 18e9 * (1 + 1e-9))
+    m10 = float(np.interp(10e9, fm, gm_db))
+    t10 = float(np.interp(10e9, ft, gt_db))
+    fmod = spbench.figures_from(fm, sm)
+    out = {
+        "s21_10g_err_db": abs(m10 - t10),
+        "s21_10g_model_db": m10,
+        "s21_10g_transistors_db": t10,
+        "ds21_max_db": float(np.max(np.abs(gm_db[band] - gt_db[band]))),
+        "s21_1g_model_db": fmod["s21_1g_db"],
+        "model_flat_pm_db": fmod["flat_pm_db"],
+        "transistors_flat_pm_db": float((gt_db[band].max() - gt_db[band].min()) / 2),
+        "code": code, "i_trim_ma": i_trim, "i_model_ma": i_model,
+        "gm_ms": fit["gm"] * 1e3, "r_in_ohm": fit["r_in"], "c_pi_ff": fit["c_pi"] * 1e15,
+        "c_bc_ff": fit["c_bc"] * 1e15, "tau_x_ps": fit["tau_x"] * 1e12, "c_out_ff": fit["c_out"] * 1e15,
+        "fit_err_max_pct": 100 * max(fit_err.values()),
+        "gm_spread_pct": 100 * (max(gms) - min(gms)) / fit["gm"],
+        "m_ratio": m_ratio, "idac0_ma": idac0 * 1e3, "idac_lsb_ua": lsb * 1e6,
+        "k_vddh_pct_per_v": 100 * k_vddh, "tc1_ppm_per_k": 1e6 * tc1,
+        "vref_ratio": vref_ratio, "rt_ohm": rt, "cap_k": params["cap_k"],
+    }
+    for k, v in out.items():
+        if not math.isfinite(v):
+            raise BenchError(f"figure {k} is {v}")
+    return out
+
+
+if __name__ == "__main__":
+    runner.main(body)

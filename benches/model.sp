@@ -1,0 +1,32 @@
+DEVRA Verilog-A model: S-parameters at a code (run by benches/model.py)
+* model/devra.va (build/model/devra.osdi) in the place of devra_analog, with
+* the code as DC sources as benches/sp.sp has it; benches/model.py adds the
+* model card (.model devra_m devra, the parameters fitted at this corner).
+* Writes model.dat as sp.sp writes sp.dat; prints i_cells_op_ma (VCC's
+* current: the cells and the header) and code_used.
+.param c4=1
+.param c3=0
+.param c2=0
+.param c1=0
+.param c0=0
+.csparam vddc={vdd}
+
+.include at_code.inc
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+nan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_m
+
+.control
+set num_threads=1
+pre_osdi $ROOT/build/model/devra.osdi
+op
+let vh = vddc/2
+let code_used = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
+let i_cells_ma = -i(vcc)*1000
+echo "code_used = $&code_used"
+echo "i_cells_op_ma = $&i_cells_ma"
+sp lin 600 0.1G 60G
+set wr_singlescale
+wrdata model.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

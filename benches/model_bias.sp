@@ -1,0 +1,157 @@
+DEVRA model bench: the bias path at and beside a code, operating points (run by benches/model.py)
+* The core as signoff gives it, with the lines' bias view for its DC paths
+* (as benches/core_mirror.sp: collectors from top = {vdd} through the choke,
+* bases through the base line and RTB), the code as DC sources. Points:
+*   the code, the codes below and above it (lo, hi), the code at VDDH 3.0 and
+*   3.6 V, the code at -40, 27 and 85 C; then the DAC's output current iout
+*   at the code with the replica off (vbias pulled to 0 and -0.2 V, the line
+*   through the two at the working V(idac), as core_mirror.sp measures it).
+* The sense block in trim (its own instance, trim_en high) gives VREF/VCC.
+* One kit rppd of RTB's size and one cap_cmim of the base pad's size give
+* the terminations' R and the MIM capacitance at this corner.
+* Prints i_*_ma (the four cells' current), iout_ma, vref_ratio, rt_ohm, cpad_f.
+
+.include ../spice/lines_bias.sp
+.param c4=1
+.param c3=0
+.param c2=0
+.param c1=0
+.param c0=0
+.param lo4=0
+.param lo3=1
+.param lo2=1
+.param lo1=1
+.param lo0=1
+.param hi4=1
+.param hi3=0
+.param hi2=0
+.param hi1=0
+.param hi0=1
+.param rt_w=10u
+.param rt_l=1.655u
+.param pad_w=6.465u
+.param pad_l=6.465u
+.param tcorner=27
+.csparam tc0={tcorner}
+.csparam k4={c4*vdd}
+.csparam k3={c3*vdd}
+.csparam k2={c2*vdd}
+.csparam k1={c1*vdd}
+.csparam k0={c0*vdd}
+.csparam l4={lo4*vdd}
+.csparam l3={lo3*vdd}
+.csparam l2={lo2*vdd}
+.csparam l1={lo1*vdd}
+.csparam l0={lo0*vdd}
+.csparam h4={hi4*vdd}
+.csparam h3={hi3*vdd}
+.csparam h2={hi2*vdd}
+.csparam h1={hi1*vdd}
+.csparam h0={hi0*vdd}
+.csparam vddh0={vddh}
+
+vtop top 0 {vdd}
+vddh vddh 0 {vddh}
+vdd vdd 0 {vdd}
+vb4 code4 0 {c4*vdd}
+vb3 code3 0 {c3*vdd}
+vb2 code2 0 {c2*vdd}
+vb1 code1 0 {c1*vdd}
+vb0 code0 0 {c0*vdd}
+vhf half 0 0
+rin rfin 0 50
+rout rfout 0 50
+xl rfin rfout b1 b2 b3 b4 c1 c2 c3 c4 vbias top 0 lines
+vrs vbc vbias 0
+rpull vbc vpl 1e9
+vpl vpl 0 0
+xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half core
+* the sense block in trim, for VREF
+vten trim_en 0 {vdd}
+xs vdd stop trim_en vref 0 sense
+rstop stop 0 1e6
+* the kit's termination and pad at this corner
+vrt rtp 0 0.1
+xrt rtp 0 0 rppd w={rt_w} l={rt_l} b=0 m=1
+vpad cpp 0 dc 0 ac 1
+xpad cpp 0 cap_cmim w={pad_w} l={pad_l} m=1
+* starting guesses: the HBTs' self-heating from a zero start (design notes)
+.nodeset v(vbias)=0.9 v(b1)=0.9 v(b2)=0.9 v(b3)=0.9 v(b4)=0.9
+
+.control
+set num_threads=1
+* each op is a plot of its own: values carried between them as variables;
+* normal operating points first, the replica-off ones last (design notes)
+op
+let x = -i(vtop)*1000
+echo "i_code_ma = $&x"
+let x = v(xcore.idac)
+set vw = $&x
+let x = v(vref)/v(vdd)
+echo "vref_ratio = $&x"
+let x = -0.1/i(vrt)
+echo "rt_ohm = $&x"
+let x = v(c1)
+echo "vc_bias_v = $&x"
+alter vb4 dc = $&l4
+alter vb3 dc = $&l3
+alter vb2 dc = $&l2
+alter vb1 dc = $&l1
+alter vb0 dc = $&l0
+op
+let x = -i(vtop)*1000
+echo "i_lo_ma = $&x"
+alter vb4 dc = $&h4
+alter vb3 dc = $&h3
+alter vb2 dc = $&h2
+alter vb1 dc = $&h1
+alter vb0 dc = $&h0
+op
+let x = -i(vtop)*1000
+echo "i_hi_ma = $&x"
+alter vb4 dc = $&k4
+alter vb3 dc = $&k3
+alter vb2 dc = $&k2
+alter vb1 dc = $&k1
+alter vb0 dc = $&k0
+alter vddh dc = 3.0
+op
+let x = -i(vtop)*1000
+echo "i_vddh30_ma = $&x"
+alter vddh dc = 3.6
+op
+let x = -i(vtop)*1000
+echo "i_vddh36_ma = $&x"
+alter vddh dc = $&vddh0
+option temp=-40
+op
+let x = -i(vtop)*1000
+echo "i_tm40_ma = $&x"
+option temp=27
+op
+let x = -i(vtop)*1000
+echo "i_t27_ma = $&x"
+option temp=85
+op
+let x = -i(vtop)*1000
+echo "i_t85_ma = $&x"
+option temp=$&tc0
+* the replica off: iout at two V(idac) points
+alter rpull = 1e-3
+op
+let ia = i(vrs) + i(vpl)
+let va = v(xcore.idac)
+set ia = $&ia
+set va = $&va
+alter vpl dc = -0.2
+op
+let ib = i(vrs) + i(vpl)
+let vb = v(xcore.idac)
+let iout = $ia + (ib - $ia)*($vw - $va)/(vb - $va)
+let x = iout*1000
+echo "iout_ma = $&x"
+ac lin 1 10G 10G
+let x = imag(-i(vpad))/(2*pi*10e9)
+echo "cpad_f = $&x"
+.endc
+.end

@@ -1,0 +1,24 @@
+# DEVRA Verilog-A model (included by the top Makefile).
+#   make model        build/model/devra.osdi (OpenVAF) and build/synth/lines.json
+#   make model-sweep  the model over VDDH and temperature at tt (outside CI)
+MODEL_DIR := build/model
+
+.PHONY: model model-sweep
+all: model
+model: $(MODEL_DIR)/devra.osdi build/synth/lines.json
+
+$(MODEL_DIR)/devra.osdi: model/devra.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(MODEL_DIR)/openvaf.log 2>&1 || { cat $(MODEL_DIR)/openvaf.log; exit 1; }
+	@test -s $@
+
+# The line elements as JSON for the model's bench, from the same synth.py run
+# as the committed views: the views it writes beside the JSON must equal spice/.
+build/synth/lines.json: build/synth/cellcaps.txt synth/synth.py spice/lines_rf.sp spice/lines_bias.sp
+	@mkdir -p $(MODEL_DIR)
+	python3 synth/synth.py --caps $< --n $(SYNTH_N) --k $(SYNTH_K) \
+	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --rf $(MODEL_DIR)/lines_rf.sp \
+	  --bias $(MODEL_DIR)/lines_bias.sp --json $@.tmp >/dev/null
+	cmp $(MODEL_DIR)/lines_rf.sp spice/lines_rf.sp && cmp $(MODEL_DIR)/lines_bias.sp spice/lines_bias.sp \
+	  || { rm -f $@.tmp; echo "model: lines.json would not match the committed views: run make synth"; exit 1; }
+	mv $@.tmp $@
