@@ -1,6 +1,8 @@
 # DEVRA Verilog-A model (included by the top Makefile).
-#   make model        build/model/devra.osdi (OpenVAF) and build/synth/lines.json
-#   make model-sweep  the model over VDDH and temperature at tt (outside CI)
+#   make model          build/model/devra.osdi (OpenVAF) and build/synth/lines.json
+#   make model-corners  the model bench at every corner (build/signoff/model.corners)
+#   make model-png      docs/model_s21.png from those runs
+#   make model-sweep    the model over VDDH and temperature at tt (outside CI)
 MODEL_DIR := build/model
 
 .PHONY: model model-sweep
@@ -22,3 +24,20 @@ build/synth/lines.json: build/synth/cellcaps.txt synth/synth.py spice/lines_rf.s
 	cmp $(MODEL_DIR)/lines_rf.sp spice/lines_rf.sp && cmp $(MODEL_DIR)/lines_bias.sp spice/lines_bias.sp \
 	  || { rm -f $@.tmp; echo "model: lines.json would not match the committed views: run make synth"; exit 1; }
 	mv $@.tmp $@
+
+# The model at every corner (the model row, as CI runs it), then its plot.
+MODEL_RUNS := build/signoff/model.corners
+.PHONY: model-corners model-png
+model-corners: all
+	signoff sim signoff/devra.toml model -j 2 --out $(MODEL_RUNS)
+
+model-png:
+	python3 model/plot.py docs/model_s21.png "S21: Verilog-A model (dashed) against the transistors (solid), model bench" \
+	  $(foreach c,tt ss_hot ss_cold ff_cold,$(c)=$(MODEL_RUNS)/spec/model/$(c))
+
+# Outside CI: the model bench at tt (trim, fit), then its model over VDDH
+# 3.0/3.3/3.6 V and -40/27/85 C at that code: build/model/sweep/sweep.md.
+MODEL_SWEEP_RUN := build/signoff/model.sweep
+model-sweep: all
+	signoff sim signoff/devra.toml model --corner tt --out $(MODEL_SWEEP_RUN)
+	python3 model/sweep.py $(MODEL_SWEEP_RUN)/spec/model/tt build/model/sweep
