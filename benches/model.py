@@ -1,16 +1,9 @@
 """DEVRA model bench (command): the Verilog-A model against the transistors on S21 at 10 GHz.
 
-At this corner, on the netlist signoff gives:
-1. the trim (benches/trim.sp) gives the code;
-2. benches/model_bias.sp: the bias path at the code and beside it, over the
-   rail and temperature, the DAC's current, VREF, the kit's R and MIM C;
-3. benches/model_cell.sp: the four cells' Y parameters at the code, fitted
-   by benches/model_fit.py over 1 to 30 GHz (their average);
-4. the line elements from make synth (build/synth/lines.json);
-5. benches/model.sp: the model (build/model/devra.osdi) with those parameters,
-   and benches/sp.sp: the transistors, both at the code.
-Writes params.json, devra_model.inc (the model card), model.s2p and devra.s2p
-into the run folder. Exits non-zero when a run fails or a figure is missing.
+The trim gives the code; model_bias.sp and model_cell.sp at that code give the
+bias path's and the cells' parameters, build/synth/lines.json the lines';
+model.sp runs the model and sp.sp the transistors at the same code. Writes
+params.json, devra_model.inc, model.s2p and devra.s2p into the run folder.
 """
 import json
 import math

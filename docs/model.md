@@ -1,0 +1,213 @@
+# The Verilog-A model of DEVRA
+
+model/devra.va is one module, `devra`, with the ports of the analog top
+devra_analog (spice/devra_analog.sp), in the same order, so that it stands
+where that subcircuit stands:
+
+    devra(rfin, rfout, vcc, vddh, vss, iref, trim_en, cmp_clk, cmp,
+          code4, code3, code2, code1, code0, half)
+
+`make` compiles it with OpenVAF to build/model/devra.osdi (model/model.mk,
+part of `all`). It is continuous-time only: no cross, timer, transition,
+absdelay or idtmod. A deck loads it with `pre_osdi` and instantiates it as
+`N... <ports> devra_m` after `.model devra_m devra (...)`. The model bench
+writes that card (devra_model.inc) into its run folder at every corner.
+
+## Equations (as the .va has them)
+
+### Gain cell (four, identical)
+
+From the core's base pin b to its collector pin c, with an inner base bi, a
+delayed drive x and a substrate node s:
+
+    I(b, vss)  = g_in V(b)
+    I(b, bi)   = V(b, bi)/r_in
+    I(bi, vss) = c_pi dV(bi)/dt
+    I(bi, c)   = c_bc dV(bi, c)/dt                 (C_bc kept as a feedback C)
+    V(x) + tau_x dV(x)/dt = V(bi)                  (the transconductance's own pole)
+    I(c, vss)  = i_cell tanh(V(c)/v_knee) + gm V(x) + g_out (V(c) - vc_op)
+                 + c_out dV(c)/dt,  and r_s in series with c_s from c to vss
+    1/gm       = r_x + V_T/i_cell,  V_T = k T/q at $temperature,
+    r_x        = 1/gm_meas - V_T(t_meas)/i_meas
+
+So, with tau_in = r_in (c_pi + c_bc), the cell's Y parameters are
+
+    Y11 = g_in + jw (c_pi + c_bc)/(1 + jw tau_in)
+    Y12 = -jw c_bc/(1 + jw tau_in)
+    Y21 - Y12 = gm/((1 + jw tau_in)(1 + jw tau_x))
+    Y22 = g_out + jw c_out + jw c_s/(1 + jw r_s c_s) + (C_bc's path to bi and the gm it drives)
+
+The base DC is not modelled: the model's bases sit at 0 V and the cells'
+DC is the bias path's i_cell. The knee keeps an ideal current sink on iref
+from driving the node below ground.
+
+C_bc is kept as a feedback capacitor from the inner base to the collector.
+The fit puts it behind r_in: Y12's real part grows as w^2 with the same
+tau_in as Y11's. Folding it into the input as C_bc (1 + N gm K/2) (make
+synth's Miller estimate) moved S21 at 10 GHz by 0.40 dB against the bench's
+model at tt and left it 0.42 dB from the transistors (run M6); leaving C_bc
+out gave 1.48 dB.
+
+### Lines (from make synth)
+
+Every element of spice/lines_rf.sp, from build/synth/lines.json, which
+synth/synth.py writes (`--json`) in the same run as views that must equal
+the committed spice/ copies (model/model.mk checks this):
+
+- base line: the match L (m_lp, m_rp) and Cin and the match L (m_lm, m_rm),
+  eight L_G/2 with their Q as series R (lg2, rlg2), the pads c_pad at each
+  base node, the feeds (C_f/2, L_f + R_f, C_f/2), L_TB (l_tb, r_tb), RTB,
+  then vbias with Cdec and r_vbias (RS and the replica diode) to vss;
+- collector line: the feeds, L_C with its R, RTC with Cac at the input end;
+  the line sections (LTRA in the RF view) as lumped pi sections of the same
+  L', C', R' per metre (tl_lp, tl_cp, tl_rp), so the same Z0 and delay: one pi
+  a half section and a short section, two a full section; the lumped L beside
+  the choke node cm; the choke (ch_l with its parallel loss ch_rp, ch_rdc to
+  the top, ch_c at cm); Cout between its match L to rfout;
+- the kit capacitors Cin, Cout, Cac and Cdec as the kit's cap_rfcmim
+  subcircuit draws one plate (Lskin || Rskin, Lmim + Rmim, Cmim, Lfeed, and
+  Cox to Csub || Rsub), n plates in parallel;
+- the header: r_hdr from vcc to iref while trim_en is low.
+
+At the corner, the MIM capacitances (pads and the plates' Cmim) are scaled
+by cap_k = C(cap_cmim pad, this corner, 10 GHz) / C(pad, cap_typ) and RTB and
+RTC are the kit rppd's R of their size, both from benches/model_bias.sp.
+
+### Bias path
+
+    bit(v) = (1 + tanh((v - V(vcc)/2)/v_bit))/2
+    n      = 16 b4 + 8 b3 + 4 b2 + 2 b1 + b0 + half/2
+    idac   = (idac0 + idac_lsb n) (1 + k_vddh (V(vddh) - vddh_meas))
+             (1 + tc1 dT + tc2 dT^2) up(V(vddh), vddh_on) up(V(vcc), vcc_on),
+             dT = T - t_meas, up(v, v0) = (1 + tanh((v - v0)/0.05))/2
+    I_cells = m_ratio idac,  i_cell = I_cells/4,  I(vddh, vss) = idac
+    cmp    = V(vcc) (1 + tanh((V(iref) - vref_ratio V(vcc))/v_cmp))/2
+
+Normal operation (trim_en low): the header joins vcc to iref and the cells
+draw I_cells through the choke and line from vcc. Trim (trim_en high): the
+header opens, and the cells draw I_cells from iref (the choke top) into vss,
+with the knee near 0 V. cmp = 1 means SENSE > VREF: too little current, the
+real comparator's convention. The comparator is continuous-time: cmp_clk is a
+port with only a 1 nS load, as are the other logic inputs.
+
+The temperature law (tc1, tc2) and the rail law (k_vddh) are of the cells'
+current at a fixed code (DAC, its reference and the mirror together).
+vddh_on = 2.0 V and vcc_on = 0.6 V are assumptions of the model, not fitted.
+Checked by hand (run M8): at tt with code 12 and the trim bench's tester
+(10 mA, compliance 1.35 V) SENSE rose to 1.331 V and cmp was 1.2 V; at code
+13 SENSE fell to 0.230 V and cmp was 0 V, with the RF ports on 50 ohm.
+
+## Where each parameter comes from
+
+benches/model.py, at the corner signoff gives, on the same netlist as the
+other benches (the core extracted under `signoff sim` and `signoff run`):
+
+| parameters | from |
+|---|---|
+| code | runner.trim_code() (benches/trim.sp) |
+| g_in r_in c_pi c_bc tau_x g_out c_out c_s r_s, gm_meas | benches/model_cell.sp: the core at the code, its eight pins b1..b4, c1..c4 as the ports of one .sp through bias tees; S to Y; the four cells' 2-port Y averaged and fitted over 1 to 30 GHz by benches/model_fit.py (linear least squares, step by step as the equations above) |
+| i_meas vc_op t_meas | the same run's operating point (per cell) and the corner's temperature |
+| idac0 idac_lsb m_ratio | benches/model_bias.sp: the cells' current at code-1, code, code+1 and the DAC's output current at the code (replica off, as benches/core_mirror.sp measures it); m_ratio = I_cells/iout, idac_lsb = slope/m_ratio, idac0 so that the code is exact |
+| k_vddh vddh_meas | the same deck: the code at VDDH 3.0 and 3.6 V |
+| tc1 tc2 | the same deck: the code at -40, 27 and 85 C (`option temp`), a quadratic about the corner's temperature |
+| vref_ratio | the same deck: the sense block in trim, V(vref)/V(vcc) |
+| rtb rtc cap_k | the same deck: a kit rppd of RTB's size (0.1 V across it) and a cap_cmim of the pad's size at 10 GHz |
+| every line element | build/synth/lines.json (make synth) |
+| v_knee v_bit v_cmp vddh_on vcc_on r_vbias | stated in benches/model.py, not fitted |
+
+Each run folder holds params.json (all parameters, the fit's worst relative
+error of each Y over the band, the four cells' gm), devra_model.inc, the
+model's Touchstone model.s2p and the transistors' devra.s2p.
+
+The bench prints model.s21_10g_err_db = |S21(10 GHz) model - transistors|
+(row model_s21, at most 0.7 dB), both S21 values, ds21_max_db (the worst
+|dS21| over 1 to 18 GHz), model_flat_pm_db and the main parameters. It exits
+non-zero when a run fails, a figure is missing, the code read back differs
+from the trim's, or an operating point's cell current is more than 2 % from
+the trim's (runner.check_live).
+
+## Loading the .osdi under signoff
+
+Both ways work under `signoff sim`. `pre_osdi` in benches/model.sp (used)
+loads it in the model's own run only (runs M1 to M4). signoff's [spice]
+osdi = [...] key writes `osdi '<path>'` into the .spiceinit that signoff
+gives every ngspice run of every bench (seen in run M7's spice/.spiceinit):
+every bench would then need the .osdi built, so it is not used.
+
+## Results
+
+| corner | code | S21 10 GHz model (dB) | transistors (dB) | error (dB) | worst dS21 1-18 GHz (dB) | flatness model / transistors (+-dB) | run |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 9.961 | 9.943 | 0.019 | 0.072 | 0.26 / 0.30 | M1 |
+| ss_hot | 18 | 7.621 | 7.616 | 0.005 | 0.142 | 0.85 / 0.96 | M2 |
+| ss_cold | 19 | 10.101 | 10.076 | 0.025 | 0.063 | 0.71 / 0.75 | M3 |
+| ff_cold | 9 | 12.679 | 12.652 | 0.027 | 0.038 | 0.50 / 0.47 | M4 |
+
+The row model_s21 (at most 0.7 dB) is met at every corner. The cells'
+fitted parameters (runs M1 to M4):
+
+| corner | gm (mS) | r_in (ohm) | c_pi (fF) | c_bc (fF) | tau_x (ps) | c_out (fF) | worst Y fit error | m_ratio | idac0 (mA) | idac_lsb (uA) | k_vddh (%/V) | tc1 (ppm/K) | RT (ohm) | cap_k |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.88 | 64.8 | 23.3 | 7.38 | 0.73 | 13.3 | 4.5 % (Y12) | 3.934 | 1.655 | 68.8 | 0.71 | 236 | 49.98 | 1.000 |
+| ss_hot | 26.18 | 87.3 | 23.7 | 8.02 | 0.99 | 14.0 | 6.2 % (Y12) | 3.687 | 1.581 | 62.5 | 0.71 | 38 | 54.42 | 1.099 |
+| ss_cold | 34.48 | 60.0 | 23.8 | 8.06 | 0.73 | 13.1 | 4.2 % (Y12) | 3.871 | 1.464 | 60.3 | 0.72 | 132 | 54.27 | 1.098 |
+| ff_cold | 43.64 | 44.5 | 22.6 | 6.74 | 0.51 | 12.7 | 3.0 % (Y12) | 4.130 | 1.755 | 75.3 | 0.71 | 376 | 45.76 | 0.901 |
+
+The four extracted cells gave the same gm to 1e-13 (gm_spread_pct).
+
+![S21, model against transistors](model_s21.png)
+
+docs/model_s21.png: `python3 model/plot.py` on the run folders of M1 to M4
+(`make model-png` does the same on `make model-corners`' folder).
+
+### Model sweep (make model-sweep)
+
+The model with the parameters and code of one model bench run at tt, over
+VDDH and temperature at VCC 1.2 V (run M5):
+
+| VDDH (V) | T (C) | cells (mA) | S21 1 GHz (dB) | S21 10 GHz (dB) | flatness 1-18 GHz (+-dB) |
+|---|---|---|---|---|---|
+| 3.0 | -40 | 9.828 | 10.60 | 10.51 | 0.27 |
+| 3.0 | 27 | 10.007 | 9.96 | 9.96 | 0.26 |
+| 3.0 | 85 | 10.129 | 9.45 | 9.51 | 0.25 |
+| 3.3 | -40 | 9.849 | 10.60 | 10.51 | 0.27 |
+| 3.3 | 27 | 10.028 | 9.97 | 9.96 | 0.26 |
+| 3.3 | 85 | 10.150 | 9.46 | 9.52 | 0.25 |
+| 3.6 | -40 | 9.870 | 10.61 | 10.52 | 0.27 |
+| 3.6 | 27 | 10.050 | 9.97 | 9.97 | 0.26 |
+| 3.6 | 85 | 10.172 | 9.47 | 9.52 | 0.25 |
+
+Over temperature the model carries the bias current's law (tc1, tc2, from
+the transistors at the code) and gm's V_T term; r_x, the cells'
+capacitances and poles, the lines and the terminations stay at their values
+at the fitted corner, so the sweep's temperature columns are the model's,
+not a transistor figure.
+
+### Runs
+
+| run | date (UTC) | commit | command | what it gave |
+|---|---|---|---|---|
+| M1 | 2026-12-22 03:58 | 54bfe26 | `signoff sim signoff/devra.toml model --corner tt --out build/signoff/model.model` | table above; 4 min 21 s |
+| M2 | 2026-12-22 04:02 | 54bfe26 | the same, `--corner ss_hot --out build/signoff/model.model_ss_hot` | table above; 3 min 50 s |
+| M3 | 2026-12-22 04:07 | 54bfe26 | the same, `--corner ss_cold --out build/signoff/model.model_ss_cold` (beside M4) | table above; 3 min 55 s |
+| M4 | 2026-12-22 04:07 | 54bfe26 | the same, `--corner ff_cold --out build/signoff/model.model_ff_cold` (beside M3) | table above; 4 min 26 s |
+| M5 | 2026-12-22 04:16 | b4df8fa | `make model-sweep` | its model bench run at tt gave M1's figures again (code 13, error 0.0185665 dB); the sweep table above |
+| M6 | 2026-12-22 04:14 | b4df8fa | scratch (not kept): M1's model card with one parameter changed, the model alone at tt, code 13 (model/sweep.py's deck) | S21 at 10 GHz and its error against M1's transistors: as the bench 9.961 / 0.019 dB; C_bc folded into c_pi by C_bc (1 + 4 gm 50/2) 10.365 / 0.422 (worst 1-18 GHz 0.430); no C_bc 11.426 / 1.483; tau_x = 0 10.013 / 0.070; r_vbias 10 or 1000 ohm 9.961 / 0.018 and 0.019 |
+| M7 | 2026-12-22 04:02 | 54bfe26 | `signoff sim` of the sense bench at tt with a scratch configuration (build/, not kept) that includes signoff/devra.toml and adds [spice] osdi = ["build/model/devra.osdi"] | spice/.spiceinit in its run folder ends with `osdi '/work/h_model/build/model/devra.osdi'`; the sense rows unchanged |
+| M8 | 2026-12-22 04:16 | b4df8fa | scratch deck (not kept): M1's model card, trim_en high, the trim bench's tester IREF (10 mA, compliance 1.35 V), RF ports on 50 ohm; op at codes 12 and 13, then a 2 us transient | as written under "Bias path" |
+
+## What the model leaves out
+
+- The cells' bias point away from the fitted one: gm follows its current
+  and V_T by the law above, but the capacitances, r_in and the poles do not
+  (a sweep of the code or of temperature moves only gm).
+- Base DC and base current: the model's bases sit at 0 V; the base current's
+  drop in RTB and RS, and any Vce change with the code, are not there.
+- Cell-to-cell differences: one averaged cell (the extracted four agreed).
+- The kit rppd's and pads' own parasitic C, cap_cmim's 55 mohm, and the
+  rfcmim's 1 Gohm dummy; RTB and RTC as one R each.
+- r_x's and the lines' temperature coefficients (see the sweep above).
+- The comparator's clocking, offset and delay; the DAC's settling, DNL and
+  start-up; dacref's own supply current (I(vddh) is the DAC's output only);
+  the logic's and the comparator's supply current.
+- Noise, and large-signal behaviour at RF (the cells are linear).
