@@ -93,6 +93,7 @@ datasheet: setup
 
 -include rtl/rtl.mk
 -include synth/synth.mk
+-include model/model.mk
 -include benches/blocks/blocks.mk
 
 clean:
