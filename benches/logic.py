@@ -17,11 +17,12 @@ OSDI = ROOT / "build" / "model" / "devra.osdi"
 RTL = ROOT / "rtl" / "devra_trim.sv"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
 
-# The model's bias path as this bench sets it: a DAC of 59 % to 138 % of
-# 10 mA over codes 0..31 behind a mirror of 4 (the drawn core's span, run
-# CI6), VREF 0.2 V under the 1.2 V rail. These are the bench's stimulus, not
-# a corner's figures: the searches are judged against the model's own table.
-MODEL = {"m_ratio": 4.0, "idac0": 1.475e-3, "idac_lsb": 63.7e-6, "vref": 1.0}
+# The model's bias path as this bench sets it: the tt figures of the model
+# bench (run L5: DAC 1.655 mA + 68.8 uA a code behind a mirror of 3.93, VREF
+# at 0.994 VCC, the sense block's low clamp). They are the bench's stimulus,
+# not a corner's figures: each search is judged against the model's own table.
+MODEL = {"m_ratio": 3.9344, "idac0": 1.6547e-3, "idac_lsb": 68.788e-6, "vref_ratio": 0.9943,
+         "k_cl": 0.05723, "vt_cl": 0.42073}
 
 TCLK = 0.1e-6
 WINDOW = 4.2e-6

@@ -106,9 +106,15 @@ def body():
     bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
               pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
     bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
-    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad) = runner.need(
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2) = runner.need(
         bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
-        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", where="model_bias")
+        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
+        where="model_bias")
+    # the low clamp's square law through its two points (Vgs 0.5 and 0.65 V)
+    if not 0 < icl1 < icl2:
+        raise BenchError(f"model_bias: the low clamp's current {icl1:g}, {icl2:g} mA does not rise with Vgs")
+    sk = (math.sqrt(icl2 * 1e-3) - math.sqrt(icl1 * 1e-3)) / 0.15
+    k_cl, vt_cl = sk * sk, 0.5 - math.sqrt(icl1 * 1e-3) / sk
     runner.check_live(i_code, trim, "model_bias")
     m_ratio = i_code / iout
     lsb = (i_hi - i_lo) / (hi - lo) / m_ratio * 1e-3
@@ -138,6 +144,7 @@ def body():
                   v_knee=0.05, idac0=idac0, idac_lsb=lsb, m_ratio=m_ratio, k_vddh=k_vddh,
                   vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6, vref_ratio=vref_ratio,
                   v_bit=0.02, v_cmp=1e-3, r_vbias=100.0, cap_k=cpad / lines["pad"]["c"],
+                  k_cl=k_cl, vt_cl=vt_cl, v_cls=0.03,
                   rtb=rt, rtc=rt)
     params.update(line_params(lines))
     (wd / "params.json").write_text(json.dumps(
@@ -189,6 +196,7 @@ def body():
         "m_ratio": m_ratio, "idac0_ma": idac0 * 1e3, "idac_lsb_ua": lsb * 1e6,
         "k_vddh_pct_per_v": 100 * k_vddh, "tc1_ppm_per_k": 1e6 * tc1,
         "vref_ratio": vref_ratio, "rt_ohm": rt, "cap_k": params["cap_k"],
+        "k_cl_ma_per_v2": k_cl * 1e3, "vt_cl_v": vt_cl,
     }
     for k, v in out.items():
         if not math.isfinite(v):

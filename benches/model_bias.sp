@@ -6,10 +6,11 @@ DEVRA model bench: the bias path at and beside a code, operating points (run by 
 *   3.6 V, the code at -40, 27 and 85 C; then the DAC's output current iout
 *   at the code with the replica off (vbias pulled to 0 and -0.2 V, the line
 *   through the two at the working V(idac), as core_mirror.sp measures it).
-* The sense block in trim (its own instance, trim_en high) gives VREF/VCC.
+* The sense block in trim (its own instance, trim_en high) gives VREF/VCC, and
+* its low clamp's current with SENSE held 0.5 and 0.65 V under VCC.
 * One kit rppd of RTB's size and one cap_cmim of the base pad's size give
 * the terminations' R and the MIM capacitance at this corner.
-* Prints i_*_ma (the four cells' current), iout_ma, vref_ratio, rt_ohm, cpad_f.
+* Prints i_*_ma (the four cells' current), iout_ma, vref_ratio, icl_*_ma, rt_ohm, cpad_f.
 
 .include ../spice/lines_bias.sp
 .param c4=1
@@ -69,7 +70,8 @@ xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half 
 * the sense block in trim, for VREF
 vten trim_en 0 {vdd}
 xs vdd stop trim_en vref 0 sense
-rstop stop 0 1e6
+vstop stop 0 {vdd-0.5}
+.csparam vcl2={vdd-0.65}
 * the kit's termination and pad at this corner
 vrt rtp 0 0.1
 xrt rtp 0 0 rppd w={rt_w} l={rt_l} b=0 m=1
@@ -89,6 +91,8 @@ let x = v(xcore.idac)
 set vw = $&x
 let x = v(vref)/v(vdd)
 echo "vref_ratio = $&x"
+let x = i(vstop)*1000
+echo "icl_050_ma = $&x"
 let x = -0.1/i(vrt)
 echo "rt_ohm = $&x"
 let x = v(c1)
@@ -150,6 +154,10 @@ let vb = v(xcore.idac)
 let iout = $ia + (ib - $ia)*($vw - $va)/(vb - $va)
 let x = iout*1000
 echo "iout_ma = $&x"
+alter vstop dc = $&vcl2
+op
+let x = i(vstop)*1000
+echo "icl_065_ma = $&x"
 ac lin 1 10G 10G
 let x = imag(-i(vpad))/(2*pi*10e9)
 echo "cpad_f = $&x"

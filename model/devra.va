@@ -80,6 +80,9 @@ parameter real tc2 = 0;            // 1/K^2
 parameter real vddh_on = 2.0;      // V, below it the DAC gives nothing (assumed)
 parameter real vcc_on = 0.6;       // V, below it likewise (assumed)
 parameter real vref_ratio = 0.88;  // VREF over VCC
+parameter real k_cl = 0.05;        // A/V^2, the sense block's low clamp: an NMOS diode from vcc ...
+parameter real vt_cl = 0.4;        // V, ... k_cl (vgs - vt_cl)^2, fitted at two points
+parameter real v_cls = 0.03;       // V, the square law's smooth foot
 parameter real v_bit = 0.02;       // V, width of a logic input's threshold
 parameter real v_cmp = 1e-3;       // V, width of the comparator's threshold
 parameter real r_hdr = 0.5;        // ohm, header on (trim_en low)
@@ -124,7 +127,7 @@ parameter real dec_n = 9;
 parameter real dec_lskin = 6.4e-12, dec_rskin = 0.68, dec_lmim = 31e-12, dec_rmim = 0.62;
 parameter real dec_cmim = 8.4e-12, dec_lfeed = 10e-12, dec_cox = 50e-15, dec_csub = 92e-15, dec_rsub = 467;
 
-real vdd, b, n, idac, i_cells, i_cell, dt, ten, vt, r_x, gm;
+real vdd, b, n, idac, i_cells, i_cell, dt, ten, vt, r_x, gm, x_cl, ov_cl;
 
 analog begin
   // --- bias path: the code, the DAC, the mirror into the cells
@@ -151,6 +154,10 @@ analog begin
   ten = 0.5*(1 + tanh((V(trim_en, vss) - vdd/2)/v_bit));
   I(vcc, iref) <+ V(vcc, iref)*(1 - ten)/r_hdr;
   V(cmp, vss) <+ vdd*0.5*(1 + tanh((V(iref, vss) - vref_ratio*vdd)/v_cmp));
+  // the low clamp holds SENSE near vcc - vt_cl when a tried code is too high
+  x_cl = (V(vcc, iref) - vt_cl)/v_cls;
+  ov_cl = (x_cl > 30) ? v_cls*x_cl : v_cls*ln(1 + exp(x_cl));
+  I(vcc, iref) <+ k_cl*ov_cl*ov_cl;
   // logic inputs: no floating node when left open
   I(trim_en, vss) <+ 1e-9*V(trim_en, vss);
   I(cmp_clk, vss) <+ 1e-9*V(cmp_clk, vss);
