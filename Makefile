@@ -84,6 +84,16 @@ eye: setup all
 	@test -n "$(RUN)" || { echo "make eye RUN=<the run's name in the list of runs>"; exit 1; }
 	python3 benches/eye.py --cards $(EYE_CARDS) --run $(RUN)
 
+# The trim yield over process through d_cosim around the model: 100 fixed-seed
+# samples of the kit's global statistics at tt (outside CI), on the cells'
+# netlist of the last model bench run at tt.
+YIELD_CELLS ?= build/signoff/devra/spec/model/tt/cells.spice
+YIELD_SAMPLES ?= 100
+.PHONY: trim-yield
+trim-yield: setup all
+	@test -n "$(RUN)" || { echo "make trim-yield RUN=<the run's name in the list of runs>"; exit 1; }
+	python3 benches/trim_yield.py --cells $(YIELD_CELLS) --samples $(YIELD_SAMPLES) --run $(RUN)
+
 # docs/datasheet.md and its plots from the last `signoff run` of every
 # configuration; RUN is that run's name in the list of runs.
 .PHONY: datasheet

@@ -88,6 +88,32 @@ def s21_db(path):
     return f, 20 * np.log10(np.abs(s[:, 1, 0])), s
 
 
+def run_bias(lines, code, temp):
+    """benches/model_bias.sp at a code and beside it; the bias path's parameters."""
+    lo, hi = (code - 1, code + 1) if 0 < code < 31 else ((1, 2) if code == 0 else (29, 30))
+    bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
+              pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
+    bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2) = runner.need(
+        bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
+        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
+        where="model_bias")
+    # the low clamp's square law through its two points (Vgs 0.5 and 0.65 V)
+    if not 0 < icl1 < icl2:
+        raise BenchError(f"model_bias: the low clamp's current {icl1:g}, {icl2:g} mA does not rise with Vgs")
+    sk = (math.sqrt(icl2 * 1e-3) - math.sqrt(icl1 * 1e-3)) / 0.15
+    m_ratio = i_code / iout
+    lsb = (i_hi - i_lo) / (hi - lo) / m_ratio * 1e-3
+    temps = np.array([-40.0, 27.0, 85.0])
+    rel = np.array([itm40, it27, it85]) / i_code - 1
+    dts = temps - temp
+    tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
+    return {"i_code": i_code, "m_ratio": m_ratio, "idac_lsb": lsb,
+            "idac0": i_code / m_ratio * 1e-3 - lsb * code, "k_vddh": (i36 - i30) / 0.6 / i_code,
+            "tc1": tc1, "tc2": tc2, "vref_ratio": vref_ratio, "rt": rt, "cpad": cpad,
+            "k_cl": sk * sk, "vt_cl": 0.5 - math.sqrt(icl1 * 1e-3) / sk}
+
+
 def body():
     wd = runner.workdir()
     for path in (LINES, OSDI):
@@ -100,30 +126,12 @@ def body():
 
     code, trim = runner.trim_code()
     (i_trim,) = runner.need(trim, "i_cells_ma", where="trim")
-    lo, hi = (code - 1, code + 1) if 0 < code < 31 else ((1, 2) if code == 0 else (29, 30))
 
     # bias path
-    bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
-              pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
-    bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
-    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2) = runner.need(
-        bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
-        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
-        where="model_bias")
-    # the low clamp's square law through its two points (Vgs 0.5 and 0.65 V)
-    if not 0 < icl1 < icl2:
-        raise BenchError(f"model_bias: the low clamp's current {icl1:g}, {icl2:g} mA does not rise with Vgs")
-    sk = (math.sqrt(icl2 * 1e-3) - math.sqrt(icl1 * 1e-3)) / 0.15
-    k_cl, vt_cl = sk * sk, 0.5 - math.sqrt(icl1 * 1e-3) / sk
-    runner.check_live(i_code, trim, "model_bias")
-    m_ratio = i_code / iout
-    lsb = (i_hi - i_lo) / (hi - lo) / m_ratio * 1e-3
-    idac0 = i_code / m_ratio * 1e-3 - lsb * code
-    k_vddh = (i36 - i30) / 0.6 / i_code
-    temps = np.array([-40.0, 27.0, 85.0])
-    rel = np.array([itm40, it27, it85]) / i_code - 1
-    dts = temps - temp
-    tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
+    bias = run_bias(lines, code, temp)
+    runner.check_live(bias["i_code"], trim, "model_bias")
+    m_ratio, lsb, idac0, k_vddh, tc1, tc2 = (bias[k] for k in ("m_ratio", "idac_lsb", "idac0", "k_vddh", "tc1", "tc2"))
+    vref_ratio, rt, cpad, k_cl, vt_cl = (bias[k] for k in ("vref_ratio", "rt", "cpad", "k_cl", "vt_cl"))
 
     # cells
     cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
