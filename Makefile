@@ -78,6 +78,7 @@ test: setup all
 	python3 -m pytest -q tests
 
 -include rtl/rtl.mk
+-include flow/flow.mk
 -include synth/synth.mk
 -include benches/blocks/blocks.mk
 

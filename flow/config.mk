@@ -1,0 +1,41 @@
+# ORFS design configuration of the trim logic (rtl/devra_trim.sv) on ihp-sg13g2.
+DEVRA_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+DEVRA_ROOT := $(patsubst %/,%,$(dir $(DEVRA_FLOW)))
+
+export DESIGN_NAME     = devra_trim
+export DESIGN_NICKNAME = devra_trim
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(DEVRA_ROOT)/rtl/devra_trim.sv
+# SystemVerilog through Yosys's read_slang.
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(DEVRA_FLOW)/constraint.sdc
+
+# Repair and report at both ends (the stock flow repairs one corner otherwise).
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold repaired to 50 ps over zero (the flow's slack came within 25 ps of
+# sign-off's on a small block, as signoff's closing page reports).
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0
+
+# 33 flops, 2,890 um2 of cells after synthesis: a die of 100 x 100 um, the core
+# 17.5 um in from its edge (the platform's CORE_MARGIN: its TopMetal rings).
+export DIE_AREA      = 0 0 100.32 100.8
+export CORE_AREA     = 17.76 17.64 82.56 83.16
+export PLACE_DENSITY = 0.55
+
+# Liberty's fanout limit of 8 binds the clock tree's leaves too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Fillers only: decap cells placed before detailed routing are not clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Tracks on the cells' grid (0.48 x 0.42 um) and a 0.3 layer adjustment.
+export MAKE_TRACKS   = $(DEVRA_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(DEVRA_FLOW)/fastroute.tcl
+
+# Worst setup and hold slack of each corner, after the final report.
+export POST_FINAL_REPORT_TCL = $(DEVRA_FLOW)/final_corners.tcl
