@@ -1,4 +1,4 @@
-# Timing constraints of the trim logic: TRIM_CLK at 10 MHz, 5 % derate.
+# Timing constraints of the trim logic.
 current_design devra_trim
 
 set clk_period 100.0

@@ -566,3 +566,21 @@ and stopper add 7.5 fF, the collector bar and its M2 riser to the c pin
 Fix: `make synth` reads the cell from build/extracted/core.spice (the first
 tap, the other taps and the bias circuits off) and the lines were
 resynthesised (base pad 6.47 um against 8.0 um; collector sections 0.629 mm).
+
+## The trim logic's flow (flow/)
+
+### Hold over-repaired with a 0.2 ns margin
+Seen: with HOLD_SLACK_MARGIN 0.2 the repair after the clock tree inserted 53
+hold buffers (area +28 %), 3,959 um2 of cells in a 4,164 um2 core (run FL0),
+though every endpoint's hold slack was already positive (0.026 ns worst).
+Cause: the margin, not a miss: every reg-to-reg path under 0.2 ns at the fast
+corner was padded.
+Fix: HOLD_SLACK_MARGIN 0.05: 4 hold buffers, 3,159 um2 of cells, hold slack
+0.058 ns (run FL1).
+
+### The routed block breaks the kit's global density rules
+Seen: the flow's `make drc` gives 15 density items (run FL2); with USE_FILL
+13 (run FL3). The router's own DRC is 0.
+Cause: a 100 x 100 um logic block with no fill of its own; the rules are the
+whole chip's.
+Open: fill at the chip's level, not here.

@@ -88,3 +88,12 @@ by side). CI5 took 1980 s in all: `signoff run signoff/devra.toml` 1660 s of
 spec checks for 41 trim, 8 start-up, 4 sp, 1 noise, 36 sense and 4 rail runs on
 8 cores, signoff/core.toml about 3.5 min with its two faults, dacref.toml
 about 40 s.
+
+## The trim logic's flow (helper flow)
+
+| run | date (UTC) | commit | command | what it gave |
+|---|---|---|---|---|
+| FL0 | 2026-12-22 04:00 | 2c4e7e4 (working tree: flow/ first cut, HOLD_SLACK_MARGIN 0.2) | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2` | exit 0 in 131 s; route violations 0; setup slack 48.26 ns, hold 0.20 ns; 53 hold buffers after the tree, 262 cells, 3,959 um2 in a 4,164 um2 core |
+| FL1 | 2026-12-22 04:26 | aa6d074 | `signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow` | the four flow rows met: route_violations 0, setup_slack_ns 48.905, hold_slack_ns 0.058, derate_pct 5; 213 cells, 3,159 um2, core 4,164 um2; power 23.9 uW typical, 19.1 slow, 29.0 fast; flow 100 s, 102 s in all |
+| FL2 | 2026-12-22 04:28 | aa6d074, on FL1's build/flow | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2 drc` | 15 items of the kit's minimal KLayout deck, all global density rules (Metal1 to Metal5, Activ, GatPoly, TopMetal1 and 2) |
+| FL3 | 2026-12-22 04:30 | aa6d074, scratch WORK_HOME (removed) | as FL2 with `USE_FILL=1 all drc` into build/flow_fill | 13 items: the TopMetal density items gone, Metal1 to Metal5, Activ and GatPoly density stay |

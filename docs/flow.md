@@ -1,0 +1,106 @@
+# The trim logic through the stock OpenROAD flow
+
+rtl/devra_trim.sv (top devra_trim, SETTLE_CYCLES at its default of 4) goes
+through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform
+ihp-sg13g2) by one command:
+
+    make flow                      # = python3 benches/flow.py
+    signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow
+
+benches/flow.py empties build/flow/, runs the flow's Makefile with
+DESIGN_CONFIG=flow/config.mk, WORK_HOME=build/flow and NUM_CORES=2, fails if
+anything under $FLOW_HOME changed during the run, runs flow/power_typ.tcl, and
+prints the figures below, read from the flow's own reports. Any failed step,
+missing report or unparsed figure ends it with exit 1. Everything it writes
+is in build/flow/: the routed GDS and netlist are
+build/flow/results/ihp-sg13g2/devra_trim/base/6_final.gds and 6_final.v.
+tests/test_flow.py checks its report readers on known answers.
+
+## Settings (flow/)
+
+| setting | value | why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog (enums, always_ff, typedefs); the flow reads it with Yosys's built-in read_slang |
+| CORNERS | slow fast | the stock flow repairs one corner otherwise (signoff help closing, "Every kit") |
+| SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the logic supply's ends, 1.08 and 1.32 V |
+| HOLD_SLACK_MARGIN | 0.05 ns | a little over zero; 0.2 ns cost 53 hold buffers (run FL0, design notes) |
+| DIE_AREA, CORE_AREA | 100.3 x 100.8 um, core 64.8 x 65.5 um | 2,890 um2 of cells after synthesis; the platform's 17.5 um core margin holds its TopMetal rings |
+| PLACE_DENSITY | 0.55 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance (closing page, "ihp-sg13g2") |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells (closing page) |
+| MAKE_TRACKS | flow/make_tracks.tcl | Metal1 to Metal5 at 0.48 um across and 0.42 um up, the cells' grid (closing page); the TopMetal tracks are the platform's |
+| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 (the platform's is 0.05) |
+| POST_FINAL_REPORT_TCL | flow/final_corners.tcl | each corner's worst setup and hold slack into 6_devra_corners.rpt |
+
+Not set: SKIP_CTS_REPAIR_TIMING and the POST_CTS_TCL of the closing page's
+"port budgets" item, which serve signoff's own timing of a block
+configuration; this logic is judged by the flow's figures in a configuration
+of kind models.
+
+### Constraints (flow/constraint.sdc)
+
+- TRIM_CLK: clock trim_clk on clk, 100 ns (10 MHz), 0.1 ns uncertainty.
+- Derate: `set_timing_derate -early 0.95` and `-late 1.05`, on cells and
+  nets, clock and data paths.
+- rst_n, start, fuse_en: asynchronous tester pins, each through a two-flop
+  synchroniser in the RTL (rst_n asserts asynchronously and is released
+  through two flops): false paths from the ports. The reset synchroniser's
+  output to the other flops' resets is timed (recovery and removal, group
+  asynchronous).
+- cmp: the comparator's latch, set while cmp_clk (a flop of this clock) is
+  high and sampled as it falls: input delay 50 ns max, 0.5 ns min.
+- fuse[4:0]: static fuse bits, timed all the same: input delay 20 ns max,
+  0 min, through the code mux to the code outputs.
+- Outputs (code, half, cmp_clk, trim_en, done, err): output delay 20 ns max,
+  0 min, 20 fF load. Inputs are driven by sg13g2_buf_2.
+
+## Figures (run FL1)
+
+`signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow`
+at commit aa6d074, 2026-12-22; 100 s for the flow, 102 s in all, on two
+threads (the minutes of the [[bench]] entry: 5).
+
+| figure | value | source |
+|---|---|---|
+| flow.route_violations | 0 | detailedroute__route__drc_errors of 5_2_route.json (after the last of 4 iterations), equal to the log's last "Number of violations" |
+| flow.setup_slack_ns | 48.905 | finish__timing__setup__ws of 6_report.json (both corners), equal to 6_finish.rpt's worst slack max |
+| flow.hold_slack_ns | 0.058 | finish__timing__hold__ws of 6_report.json |
+| flow.derate_pct | 5.00 | set_timing_derate -early 0.9500 and -late 1.0500 in 6_1_fill.sdc (the SDC that the final report reads) and 6_final.sdc, both written by the flow's OpenSTA |
+| setup slack slow / fast | 48.90 / 49.51 ns | 6_devra_corners.rpt |
+| hold slack slow / fast | 0.28 / 0.06 ns | 6_devra_corners.rpt |
+| core area | 4,164 um2 (die 10,112 um2) | 6_report.json |
+| cells | 213, 3,159 um2 (76 % of the core), fillers not counted | 6_report.json |
+| power at typical | 23.9 uW | see below |
+| power at slow / fast | 19.1 / 29.0 uW | 6_finish.rpt, report_power of each corner |
+
+Of the 213 cells: 33 flops (all sg13g2_dfrbpq_1), 9 clock buffers and 7
+clock inverters, 37 buffers of the flow's repairs (the port buffers of
+global placement, repair_design's, and 4 hold buffers after the tree).
+
+**Power.** The flow's two corners give no typical figure, so flow/power_typ.tcl
+runs OpenROAD's report_power on the flow's final database, SDC and SPEF with
+the typical Liberty alone (sg13g2_stdcell_typ_1p20V_25C: 1.20 V, 25 C), the
+clock at 10 MHz and every input toggling at 0.1 of the clock rate with duty
+0.5 (OpenSTA's default, set explicitly); report in
+build/flow/reports/ihp-sg13g2/devra_trim/base/6_devra_power_typ.rpt. Of the
+23.9 uW, 76 % is the flops' internal power and 20 % the clock tree: the figure
+is mostly the running clock and moves little with the inputs' activity;
+with the clock stopped only the leakage stays (0.036 uW in the same report).
+
+![routed trim logic](flow_layout.png)
+
+The routed block of run FL1 (the flow's final_all image, halved by
+`make flow-png`): 100 x 100 um die, TopMetal1 and TopMetal2 rings and stripes.
+
+## Open
+
+- The kit's minimal KLayout deck on the routed GDS (the flow's `make drc`,
+  run FL2) gives 15 items, all global density rules: Metal1 to Metal5 35 to
+  60 % (.j/k) and their filler coverage (Fil.h/k), Activ 35 to 55 % (AFil),
+  GatPoly 15 % (GFil), TopMetal1 and TopMetal2 (TM1.c/d, TM2.c/d). With the
+  flow's USE_FILL (run FL3) the TopMetal items go and 13 stay. They are
+  rules for the whole chip's fill; the row's figure, the router's DRC, is 0.
+- No gate-level simulation or equivalence check of 6_final.v against the RTL
+  is run here; the flow's `make lvs` fails as installed (known traps).
+- Hold at the fast corner (0.06 ns) is near the margin given; signoff's own
+  timing of this block is not run (it is no block configuration).
