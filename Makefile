@@ -102,6 +102,7 @@ datasheet: setup
 	python3 docs/datasheet.py --run $(RUN)
 
 -include rtl/rtl.mk
+-include flow/flow.mk
 -include synth/synth.mk
 -include model/model.mk
 -include benches/blocks/blocks.mk
