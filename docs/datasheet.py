@@ -370,7 +370,7 @@ def main():
               "the bias path, with parameters from block benches at each corner; the row",
               "model_s21 above compares it with the extracted core at 10 GHz.", "",
               "### Sweeps on the model (make targets outside CI)", ""]
-    lines += extra("build/model/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
+    lines += extra("build/model/sweep/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
     lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)")
     lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)")
     lines += ["## The trim logic's layout", ""]
