@@ -147,7 +147,13 @@ Other targets:
 | `make sigma-transient` | the same spread in the start-up transient against the operating point, sample by sample, 24 samples on the extracted core (outside CI) |
 | `make layout` | build/layout/core.gds from layout/core.tcl (Magic, batch); `make layout-png` redraws the plots in docs/ |
 | `make crossings` | each block's shortest bench and the whole-circuit benches once at the two corner crossings the ranges allow (benches/crossings/crossings.toml, outside CI) |
-| `make datasheet` | not built yet (signoff/pending) |
+| `make model` | build/model/devra.osdi from model/devra.va (OpenVAF) and the line elements as JSON (part of `make`) |
+| `make model-sweep` | the model bench at tt, then the model over VDDH 3.0/3.3/3.6 V and -40/27/85 C at that code (outside CI; docs/model.md) |
+| `make eye RUN=name` | a seeded PRBS7 pattern through the model at 10 and 25 Gb/s, tt and ss_hot, with the last model bench's cards: eye height and peak-to-peak jitter (outside CI) |
+| `make trim-yield RUN=name` | the SystemVerilog search around the model through d_cosim over 100 fixed-seed samples of the kit's global process statistics: the share within 4 % and the code histogram (outside CI) |
+| `make group-delay` | group delay over 1 to 18 GHz at every corner from the last sp runs' Touchstone files |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow (flow/config.mk; build/flow/) |
+| `make datasheet RUN=name` | docs/datasheet.md and its plots from the last `signoff run` of every configuration |
 
 ## Layout of the repository
 
@@ -156,6 +162,8 @@ script; spice/ levels above the core and the generated lines; synth/ line
 synthesis; rtl/ trim logic; benches/ benches; signoff/ sign-off
 configurations (devra.toml: the whole circuit, kind models, the core
 extracted; core.toml: the drawn core, kind analog; dacref.toml: the DAC's
-reference as a block), locked limits and the pending list; tests/ pytest tests
-with their cases and the planted faults (tests/faults/); docs/ review table,
-design notes, runs, wire-load rule, the core's layout notes and plots.
+reference as a block), locked limits and the pending list; model/ the Verilog-A
+model; flow/ the logic's OpenROAD configuration; tests/ pytest tests
+with their cases and the planted faults (tests/faults/); docs/ the datasheet,
+review table, design notes, runs, the model's and the flow's notes, wire-load
+rule, the core's layout notes and plots.

@@ -584,3 +584,60 @@ Seen: the flow's `make drc` gives 15 density items (run FL2); with USE_FILL
 Cause: a 100 x 100 um logic block with no fill of its own; the rules are the
 whole chip's.
 Open: fill at the chip's level, not here.
+
+## Issue 7: the model, the logic's benches and the lead's integration notes
+
+### The model without the sense block's low clamp mis-decided one search in seven
+Seen: the logic bench around the first model (run L4) got 10 of 70 searches
+wrong, each at a target 0.75 LSB above a code divisible by four (and one
+TRIM_ERR at 1.25): the half step, or bit 0, kept the lower code.
+Cause: the first model had no low clamp, so SENSE fell to about 0 V whenever a
+tried code was too high; when the next trial was low enough, the tester's
+excess of a quarter LSB (about 70 uA) had to lift SENSE back over VREF through
+some 45 pF of line and coupling capacitance, about 0.8 us against the four
+settle clocks' 0.4 us. The transistors have the clamp (MLC), which holds SENSE
+about 0.45 V under VCC (the trim row never missed).
+Fix: the clamp is in the model as k_cl (Vgs - vt_cl)^2 with a smooth foot,
+fitted by the model bench at Vgs 0.5 and 0.65 V on the sense block at each
+corner (57 mA/V2 and 0.42 V at tt, run L5); the logic bench then passed all
+70 searches (run L6).
+
+### The reset test's first draft compared 11 bits with 10
+Seen: every sample failed with the right values (36 of 36).
+Cause: the outputs packed in an 11-bit vector against a 10-bit expectation.
+Fix: the widths agree; the test was then shown to catch a flop without reset
+(x_outputs 6 with half's reset removed from a copy of the RTL, by hand).
+
+### The logic bench's operating point failed with IREF idle
+Seen: "source stepping failed" before the transient (run L3, first try).
+Cause: with trim_en low and IREF off the model leaves SENSE's node with no DC
+path.
+Fix: the bench starts from zero with uic, as the trim bench does.
+
+### The eye's first measure read every eye closed
+Seen: eye heights of -90 to -104 mV with the waveform visibly open.
+Cause: the amplifier inverts (S21 near 180 degrees mid-band); the measure took
+the positive correlation peak as the delay and ones as high.
+Fix: the delay is the largest correlation in magnitude, and its sign turns
+the output over before the eye is folded (run E1).
+
+### The noise bench counted its load's noise
+Seen: the known-answer test of a matched 6 dB pad through the bench's own
+set-up read 9.03 dB (found by the tests of issue 7, item 8).
+Cause: the 50 ohm load on RFOUT made noise, so NF held the load's too.
+Fix: `noisy=0` on the load; NF counts the two-port's noise only (CI7 gives
+the amplifier's figure).
+
+### The amplifier's low-frequency corner shapes the eye at 10 Gb/s
+Seen: S21 holds within 1 dB of its mid-band value down to about 0.3 GHz but
+falls to -0.7 dB at 0.1 GHz, and its phase departs from the inversion by 56
+degrees at 0.3 GHz (CI6's Touchstone at tt). The step response from that
+Touchstone falls to half in about 0.3 ns and crosses zero near 0.85 ns
+(arithmetic on the file, not a run); the PRBS7 eye through the model keeps
+about a quarter of its swing at 10 Gb/s and half at 25 Gb/s (run E1).
+Cause: Cin and Cout (10.8 pF) against 100 ohm, Cac (30 pF) behind RTC and the
+40 nH choke against the collector line's 25 ohm each put a corner between 100
+and 150 MHz; together they act as one near 450 MHz on a step.
+Not mended: the specification asks 1 to 18 GHz and no eye; a receiver that
+needs the 10 Gb/s eye open needs coupling and a choke ten times larger, off
+the die. Written in the datasheet.
