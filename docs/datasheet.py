@@ -376,6 +376,11 @@ def main():
     lines += ["## The trim logic's layout", ""]
     if flow:
         lines += ["| figure | value |", "|---|---|"] + [f"| flow.{k} | {fmt(v)} |" for k, v in flow.items()] + [""]
+        if "power_typ_uw" in flow:
+            lines += [f"The logic's own power: trim.power_mw holds the kit output buffers that drive",
+                      "the analog blocks (transistor level, on VCC), not the flops, which run in",
+                      f"d_cosim; the routed logic draws {fmt(flow['power_typ_uw'])} uW at typical conditions and",
+                      "10 MHz (OpenROAD's report_power, inputs toggling at a tenth of the clock).", ""]
     else:
         lines += ["The flow bench printed nothing in this run.", ""]
     lines += ["## The drawn core", "", "![the drawn core](core_layout.png)", "",
