@@ -71,18 +71,18 @@ build/ are not committed (they are remade by the command given).
 
 | run | when | commit | what was run | result |
 |---|---|---|---|---|
-| L1 | 2026-12-22 03:51 to 03:55 | 2c4e7e4 with spice/devra.sp's kit buffers (committed in 552ae36) | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3` (extracted core) | code 13, bias_err 0.2302 %, power 26.1231 mW, SENSE over VCC 0.140 V: as CI5 with the logic's outputs through sg13g2_buf_2/_8 on VCC (R17); 4 min 30 s |
-| L2 | 2026-12-22 03:55 to 04:02 | as L1 | `signoff sim signoff/devra.toml startup --corner tt -j 2` (extracted core) | every start-up row met at both rails, as CI5: settle 0.30 / 0.16 us, fused 0 0.30 / 0.16, fused 31 0.30 / 0.16, VDDH first 0 / 0, no switch moves |
+| L1 | 2026-12-22 03:51 to 03:54 | 2c4e7e4 with spice/devra.sp's kit buffers (committed in 552ae36) | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3` (extracted core) | code 13, bias_err 0.2302 %, power 26.1231 mW, SENSE over VCC 0.140 V: as CI5 with the logic's outputs through sg13g2_buf_2/_8 on VCC (R17); 4 min 30 s |
+| L2 | 2026-12-22 03:55 to 04:00 | as L1 | `signoff sim signoff/devra.toml startup --corner tt -j 2` (extracted core) | every start-up row met at both rails, as CI5: settle 0.30 / 0.16 us, fused 0 0.30 / 0.16, fused 31 0.30 / 0.16, VDDH first 0 / 0, no switch moves |
 | L3 | 2026-12-22 03:53 to 03:55 | 552ae36 (working tree) | the logic bench by hand and by `signoff sim signoff/devra.toml logic` around a stand-in Verilog-A file of the bias path alone (not kept), before the model landed | failures 0, x_outputs 0, 70 searches over 32 codes; the first try's operating point failed (design notes), mended by uic |
-| L4 | 2026-12-22 04:19 | 30e6764 | the logic bench by hand around model/devra.va as merged (no low clamp) | failures 10 of 70 searches (design notes: the model's SENSE fell to 0 V) |
+| L4 | 2026-12-22 04:18 | 30e6764 | the logic bench by hand around model/devra.va as merged (no low clamp) | failures 10 of 70 searches (design notes: the model's SENSE fell to 0 V) |
 | L5 | 2026-12-22 04:20 to 04:24 | ef13fe8 (working tree) | `signoff sim signoff/devra.toml model --corner tt --out build/signoff/lead.model` with the low clamp in the model | model_s21 0.0186 dB (model 9.961, transistors 9.9425 dB at 10 GHz), code 13; k_cl 57.23 mA/V2, vt_cl 0.4207 V, m_ratio 3.9344, idac0 1.6547 mA, idac_lsb 68.788 uA, vref_ratio 0.9943 |
 | L6 | 2026-12-22 04:25 | ef13fe8 | the logic bench by hand around the model with L5's tt figures as stimulus | failures 0, x_outputs 0, 70 searches over 32 codes, 36 reset samples |
-| L7 | 2026-12-22 04:26 | ef13fe8 | as L6 with the image of the logic fault's patched RTL in place of build/rtl/devra_trim.vvp (restored after) | failures 2: targets 31.75 and 33 LSB end at code 0, the model's table gives 31 |
-| L8 | 2026-12-22 04:27 to 04:31 | 3544da1 (model.py's bias fit as a function) | `signoff sim signoff/devra.toml model --corner ss_hot --out build/signoff/lead.model_sshot` | model_s21 0.0053 dB, code 18: as M2 |
-| FM1 | 2026-12-22 03:56 to 04:00 | 552ae36 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff extract signoff/core.toml core`, then `signoff sim signoff/devra.toml sp --corner ss_hot` in the copy | extraction: 24 rsil, the 20 emitter units w = 0.5 um; trim code 18 (as without the fault), S21 at 1 GHz 6.33 dB (limit 7: the row fails), flatness 0.66, S11 -15.7, S22 -18.7 dB, mu 1.109 |
-| FM2 | 2026-12-22 04:33 to 04:40 | b8a06c1 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff sim signoff/devra.toml model --corner ss_hot` in the copy (the faulted core extracted) | the model follows the fault: cell gm 19.7 mS (26.2 without, L8), S21 at 10 GHz model 5.693 / transistors 5.682 dB, error 0.011 dB (the model row passes; the S21 row catches the fault, FM1); model S21 at 1 GHz 6.22 dB; code 18 |
-| E1 | 2026-12-22 04:38 | ea634ed | `make eye RUN=E1 EYE_CARDS=build/eye_cards` with the cards of L5 (tt) and L8 (ss_hot) | eye height 17.3 / 41.8 mV at 10 / 25 Gb/s at tt (25 / 55 % of the swing), 16.3 / 36.2 mV at ss_hot; jitter 23.9 / 6.7 ps pp at tt, 25.7 / 7.0 ps at ss_hot; docs/eye.png |
-| MS1 | 2026-12-22 04:39 | ea634ed | `python3 model/sweep.py build/signoff/lead.model/spec/model/tt build/model/sweep` (model-sweep's second step on L5's card) | S21 at 10 GHz 10.51 (-40 C) to 9.51 dB (85 C) over VDDH 3.0..3.6 V, flatness +-0.25..0.27 dB: as M5 |
+| L7 | 2026-12-22 04:25 | ef13fe8 | as L6 with the image of the logic fault's patched RTL in place of build/rtl/devra_trim.vvp (restored after) | failures 2: targets 31.75 and 33 LSB end at code 0, the model's table gives 31 |
+| L8 | 2026-12-22 04:28 to 04:32 | 3544da1 (model.py's bias fit as a function) | `signoff sim signoff/devra.toml model --corner ss_hot --out build/signoff/lead.model_sshot` | model_s21 0.0053 dB, code 18: as M2 |
+| FM1 | 2026-12-22 03:56 to 03:59 | 552ae36 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff extract signoff/core.toml core`, then `signoff sim signoff/devra.toml sp --corner ss_hot` in the copy | extraction: 24 rsil, the 20 emitter units w = 0.5 um; trim code 18 (as without the fault), S21 at 1 GHz 6.33 dB (limit 7: the row fails), flatness 0.66, S11 -15.7, S22 -18.7 dB, mu 1.109 |
+| FM2 | 2026-12-22 04:33 to 04:37 | b8a06c1 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff sim signoff/devra.toml model --corner ss_hot` in the copy (the faulted core extracted) | the model follows the fault: cell gm 19.7 mS (26.2 without, L8), S21 at 10 GHz model 5.693 / transistors 5.682 dB, error 0.011 dB (the model row passes; the S21 row catches the fault, FM1); model S21 at 1 GHz 6.22 dB; code 18 |
+| E1 | 2026-12-22 04:37 | ea634ed | `make eye RUN=E1 EYE_CARDS=build/eye_cards` with the cards of L5 (tt) and L8 (ss_hot) | eye height 17.3 / 41.8 mV at 10 / 25 Gb/s at tt (25 / 55 % of the swing), 16.3 / 36.2 mV at ss_hot; jitter 23.9 / 6.7 ps pp at tt, 25.7 / 7.0 ps at ss_hot; docs/eye.png |
+| MS1 | 2026-12-22 04:37 | ea634ed | `python3 model/sweep.py build/signoff/lead.model/spec/model/tt build/model/sweep` (model-sweep's second step on L5's card) | S21 at 10 GHz 10.51 (-40 C) to 9.51 dB (85 C) over VDDH 3.0..3.6 V, flatness +-0.25..0.27 dB: as M5 |
 
 ## Bench times at tt (run T1)
 
