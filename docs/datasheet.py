@@ -273,10 +273,11 @@ def readme_diagram():
     return m.group(1)
 
 
-def extra(path, what):
+def extra(path, what, png=None):
     p = ROOT / path
     if p.is_file():
-        return [p.read_text().strip(), ""]
+        pic = [f"![{what}]({png})", ""] if png and (ROOT / "docs" / png).is_file() else []
+        return [p.read_text().strip(), ""] + pic
     return [f"Not run for this datasheet: {what} (`{p.relative_to(ROOT)}` is missing).", ""]
 
 
@@ -363,16 +364,19 @@ def main():
         for c in CORNERS:
             lines.append(f"| {c} | " + " | ".join(fmt(gd[c][k]) for k in sorted(gd["tt"]) if k.startswith("gd_")) + " |")
         lines.append("")
+        if (ROOT / "docs" / "group_delay.png").is_file():
+            lines += ["![group delay at the four corners (make group-delay)](group_delay.png)", ""]
     else:
         lines += ["The sp runs of this run printed no group delay.", ""]
     lines += ["## The Verilog-A model", "",
               "model/devra.va (OpenVAF): four cells between the two artificial lines and",
               "the bias path, with parameters from block benches at each corner; the row",
               "model_s21 above compares it with the extracted core at 10 GHz.", "",
+              "![S21 of the model against the transistors](model_s21.png)", "",
               "### Sweeps on the model (make targets outside CI)", ""]
     lines += extra("build/model/sweep/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
-    lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)")
-    lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)")
+    lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)", "trim_yield.png")
+    lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)", "eye.png")
     lines += ["## The trim logic's layout", ""]
     if flow:
         lines += ["| figure | value |", "|---|---|"] + [f"| flow.{k} | {fmt(v)} |" for k, v in flow.items()] + [""]
@@ -383,6 +387,8 @@ def main():
                       "10 MHz (OpenROAD's report_power, inputs toggling at a tenth of the clock).", ""]
     else:
         lines += ["The flow bench printed nothing in this run.", ""]
+    if (ROOT / "docs" / "flow_layout.png").is_file():
+        lines += ["![the routed trim logic (make flow-png)](flow_layout.png)", ""]
     lines += ["## The drawn core", "", "![the drawn core](core_layout.png)", "",
               "## Misses and open items", ""]
     if misses:
