@@ -96,10 +96,11 @@ trim-yield: setup all
 
 # docs/datasheet.md and its plots from the last `signoff run` of every
 # configuration; RUN is that run's name in the list of runs.
+DATASHEET_BUILD ?= build/signoff
 .PHONY: datasheet
 datasheet: setup
 	@test -n "$(RUN)" || { echo "make datasheet RUN=<the run's name in the list of runs>"; exit 1; }
-	python3 docs/datasheet.py --run $(RUN)
+	python3 docs/datasheet.py --run $(RUN) --build $(DATASHEET_BUILD)
 
 -include rtl/rtl.mk
 -include flow/flow.mk

@@ -1,10 +1,4 @@
-"""DEVRA model bench (command): the Verilog-A model against the transistors on S21 at 10 GHz.
-
-The trim gives the code; model_bias.sp and model_cell.sp at that code give the
-bias path's and the cells' parameters, build/synth/lines.json the lines';
-model.sp runs the model and sp.sp the transistors at the same code. Writes
-params.json, devra_model.inc, model.s2p and devra.s2p into the run folder.
-"""
+"""The model bench: the Verilog-A model against the transistors on S21 at 10 GHz, at one corner."""
 import json
 import math
 import os

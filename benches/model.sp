@@ -1,9 +1,5 @@
 DEVRA Verilog-A model: S-parameters at a code (run by benches/model.py)
-* model/devra.va (build/model/devra.osdi) in the place of devra_analog, with
-* the code as DC sources as benches/sp.sp has it; benches/model.py adds the
-* model card (.model devra_m devra, the parameters fitted at this corner).
-* Writes model.dat as sp.sp writes sp.dat; prints i_cells_op_ma (VCC's
-* current: the cells and the header) and code_used.
+* The model in the place of devra_analog; benches/model.py adds its card.
 .param c4=1
 .param c3=0
 .param c2=0

@@ -1,17 +1,5 @@
 DEVRA model bench: the bias path at and beside a code, operating points (run by benches/model.py)
-* The core as signoff gives it, with the lines' bias view for its DC paths
-* (as benches/core_mirror.sp: collectors from top = {vdd} through the choke,
-* bases through the base line and RTB), the code as DC sources. Points:
-*   the code, the codes below and above it (lo, hi), the code at VDDH 3.0 and
-*   3.6 V, the code at -40, 27 and 85 C; then the DAC's output current iout
-*   at the code with the replica off (vbias pulled to 0 and -0.2 V, the line
-*   through the two at the working V(idac), as core_mirror.sp measures it).
-* The sense block in trim (its own instance, trim_en high) gives VREF/VCC, and
-* its low clamp's current with SENSE held 0.5 and 0.65 V under VCC.
-* One kit rppd of RTB's size and one cap_cmim of the base pad's size give
-* the terminations' R and the MIM capacitance at this corner.
-* Prints i_*_ma (the four cells' current), iout_ma, vref_ratio, icl_*_ma, rt_ohm, cpad_f.
-
+* The core as signoff gives it, in the lines' bias view, the code as DC sources.
 .include ../spice/lines_bias.sp
 .param c4=1
 .param c3=0
@@ -70,7 +58,7 @@ xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half 
 * the sense block in trim, for VREF
 vten trim_en 0 {vdd}
 xs vdd stop trim_en vref 0 sense
-vstop stop 0 {vdd-0.5}
+vstop stop 0 {vdd-0.5}    $ the low clamp at Vgs 0.5 V, then 0.65 V
 .csparam vcl2={vdd-0.65}
 * the kit's termination and pad at this corner
 vrt rtp 0 0.1
@@ -140,7 +128,8 @@ op
 let x = -i(vtop)*1000
 echo "i_t85_ma = $&x"
 option temp=$&tc0
-* the replica off: iout at two V(idac) points
+* the replica off: iout at two V(idac) points, the line through them at the
+* working V(idac), as in the core mirror bench
 alter rpull = 1e-3
 op
 let ia = i(vrs) + i(vpl)

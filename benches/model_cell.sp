@@ -1,14 +1,6 @@
 DEVRA model bench: the four gain cells' Y parameters at a code (run by benches/model.py)
-* The core as signoff gives it (extracted under signoff run) at the code's
-* operating point; its b1..b4 and c1..c4 pins are the eight ports of one .sp,
-* each through a bias tee (1 F, 1 H), so that with the S matrix turned into Y
-* every other pin is at AC ground with its DC bias. Bases take their DC from
-* vbias through a kit rppd of RTB's size (lines.json), collectors from VCC
-* through the header's and the choke's DC R (r_cdc). The feeds and lines are
-* not here: the cells end at the core's pins.
-* Writes cell.dat (frequency, then S_i_j, i, j = 1..8, real and imaginary);
-* ports 1..4 are b1..b4, 5..8 are c1..c4.
-
+* b1..b4 and c1..c4 are the eight ports (1..4 bases, 5..8 collectors), each
+* behind a bias tee, so in Y every other pin is at AC ground with its DC bias.
 .param c4=1
 .param c3=0
 .param c2=0

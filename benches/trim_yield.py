@@ -79,6 +79,8 @@ def main():
     ap.add_argument("--out", default=str(ROOT / "build" / "yield"))
     ap.add_argument("--run", required=True, help="the run's name, as the list of runs gives it")
     ap.add_argument("--png", default=str(ROOT / "docs" / "trim_yield.png"))
+    ap.add_argument("--report-only", action="store_true",
+                    help="write the report again from the samples.json of the last run")
     args = ap.parse_args()
     cells = Path(args.cells).resolve()
     lines_path = ROOT / "build" / "synth" / "lines.json"
@@ -88,9 +90,14 @@ def main():
     lines = json.loads(lines_path.read_text())
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    from multiprocessing import Pool
-    with Pool(args.jobs) as pool:
-        recs = pool.map(one, [(s, str(cells), str(out), lines) for s in range(1, args.samples + 1)])
+    if args.report_only:
+        recs = json.loads((out / "samples.json").read_text())
+        if len(recs) != args.samples:
+            sys.exit(f"trim yield: samples.json holds {len(recs)} samples, not {args.samples}")
+    else:
+        from multiprocessing import Pool
+        with Pool(args.jobs) as pool:
+            recs = pool.map(one, [(s, str(cells), str(out), lines) for s in range(1, args.samples + 1)])
     done = [r for r in recs if "failed" not in r]
     failed = [r for r in recs if "failed" in r]
     ok = [r for r in done if r["err_pct"] <= LIMIT_PCT and not r["err"]]

@@ -50,16 +50,21 @@ CI5). Everything else (lines, sense, comparator, logic) stays outside it.
 
 ## Results
 
-Every row at every corner from the CI run CI5 on a clean clone (docs/runs.md
-lists the runs), against the locked limits in signoff/devra.limits.toml and
-the project's own rows in signoff/devra.toml, core.toml and dacref.toml; what
-is not met or not built is in signoff/pending. "Extracted" means the core
-(four gain cells, the replica, dac5 with its seven level shifters, dacref) from
-Magic's capacitance extraction of layout/core.tcl, with the lines' RF or bias
-view around it and the undrawn sense block and comparator as schematics with
-the wire-load estimates of docs/wire-loads.md (signoff's own table marks these
-mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V; "x..y (8)" the eight
-fixed-seed mismatch samples at the corner's own rail.
+The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI7` from
+the reports of run CI7), has every row at every corner with its source, the
+trim procedure, the model's sweeps, the eye, the trim yield, the routed logic
+and the misses. Every figure here is from CI7, `.ci/run` on a clean clone
+(docs/runs.md lists the runs), against the locked limits in
+signoff/devra.limits.toml and the project's own rows in signoff/devra.toml,
+core.toml and dacref.toml. Verdicts: core SIGNOFF PASS, dacref SIGNOFF PASS,
+devra SIGNOFF PASS (28 of 28 rows, both of its planted faults caught); only
+the six-stage version stays on signoff/pending. "Extracted" means the core
+(four gain cells, the replica, dac5 with its seven level shifters, dacref)
+from Magic's capacitance extraction of layout/core.tcl, with the lines' RF or
+bias view around it and the undrawn sense block and comparator as schematics
+with the wire-load estimates of docs/wire-loads.md (signoff's own table marks
+these mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V; "x..y (8)"
+the eight fixed-seed mismatch samples at the corner's own rail.
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
@@ -69,25 +74,33 @@ fixed-seed mismatch samples at the corner's own rail.
 | S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.2 | -15.8 | -17.0 | extracted | met |
 | mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.089 | 1.109 | 1.109 | 1.068 | extracted | met |
 | trimmed code used by sp (sp.code_used) | = trim's code | 13 | 18 | 19 | 9 | extracted | R6 check passes |
+| group delay at 10 GHz / 1 GHz (sp.gd_mid_ps, gd_1g_ps) | printed | 31.7 / 80.9 ps | 31.9 / 82.7 | 31.0 / 81.5 | 31.5 / 79.8 | extracted | printed |
 | bias after trim (trim.bias_err_pct) | <= 4 % | 0.004 / 0.43 | 0.29 / 0.14 | 0.95 / 0.96 | 0.04 / 0.39 | extracted | met |
 | bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.01..1.46 (8) | 0.28..1.14 (8) | 0.003..1.23 (8) | 0.23..1.27 (8) | extracted | met |
 | trimmed codes: rails, then the 8 samples | inside 0..31 | 13 13; 12..15 | 18 18; 16..21 | 19 18; 17..21 | 9 9; 8..11 | extracted | printed |
-| bias before trim (trim.bias_err_untrimmed_pct) | printed only | 8.1 / 8.5 | 5.0 / 4.5 | 6.1 / 5.6 | 21.5 / 22.1 | extracted | printed |
-| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.1 | | | | extracted | met |
+| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.1 | | | | extracted, the logic's kit buffers included | met |
 | start-up settle (startup.settle_us) | <= 10 us | 0.30 / 0.16 | 0.49 / 0.32 | 0.25 / 0.09 | 0.10 / 0 | extracted | met |
 | switch changes in start-up (startup.code_moves) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met |
-| Verilog-A model vs transistors (model.s21_10g_err_db) | <= 0.7 dB | | | | | | not built (pending) |
-| logic bench, reset test, flow rows | | | | | | | not built (pending) |
-| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.83 | | | | extracted | stretch, met |
+| Verilog-A model vs transistors at 10 GHz (model.s21_10g_err_db) | <= 0.7 dB | 0.019 | 0.005 | 0.025 | 0.027 | model against extracted | met |
+| logic bench around the model (logic.failures) | 0 | 0 (70 searches) | | | | RTL in d_cosim | met |
+| reset test in Icarus (logic.x_outputs) | 0 | 0 | | | | RTL | met |
+| flow: route violations, setup / hold slack, derate | 0; >= 0; >= 0; >= 5 % | 0; 48.91 / 0.058 ns; 5 % | | | | OpenROAD, slow and fast | met |
+| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.73 | | | | extracted | stretch, met |
 | flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.30 | 0.9996 | 0.75 | 0.47 | extracted | stretch, met |
 
-The project's own rows (CI5):
+NF is 5.73 dB in CI7 against 5.83 dB in CI5: the bench's load no longer adds
+its own noise (design notes). The logic's outputs now reach the analog blocks
+through kit buffers at transistor level (R17); the flops' own power, 23.9 uW
+at typical conditions and 10 MHz, is the flow's report_power figure (CI7),
+not in trim.power_mw.
+
+The project's own rows (CI7):
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
 | cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.42 | 0.43 | 0.43 | 0.42 | extracted | met |
-| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.141 / 0.141 | 0.143 / 0.143 | 0.144 / 0.144 | 0.134 / 0.133 | extracted | met |
-| the same, mismatch | <= 0.15 V | 0.139..0.142 (8) | 0.142..0.144 (8) | 0.143..0.145 (8) | 0.076..0.140 (8) | extracted | met |
+| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.140 / 0.140 | 0.135 / 0.134 | 0.136 / 0.136 | 0.134 / 0.133 | extracted | met |
+| the same, mismatch | <= 0.15 V | 0.139..0.142 (8) | 0.126..0.139 (8) | 0.131..0.139 (8) | 0.051..0.140 (8) | extracted | met |
 | clamp current at SENSE = VREF (sense.clamp_pct, R21) | <= 0.1 % of IREF | 6.5e-5 | 8.9e-5 | 1.0e-6 | 2.0e-5 | schematic (sense) | met |
 | the same, mismatch | <= 0.1 % | <= 6.6e-5 (8) | <= 9.1e-5 (8) | 1.0e-6 (8) | <= 2.1e-5 (8) | schematic (sense) | met |
 | start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 0.30 / 0.16 | 0.49 / 0.32 | 0.27 / 0.12 | 0.10 / 0 | extracted | met, 0 moves |
@@ -99,20 +112,26 @@ The project's own rows (CI5):
 | dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0009 | 0.0007 | schematic (dacref.toml) | met |
 | core: mirror ratio at code 16 (core_mirror.ratio) | 3.61..4.23 | 3.93 | 3.70 | 3.88 | 4.13 | extracted (core.toml) | met |
 
-The drawn core (`signoff run signoff/core.toml`, CI5): zero DRC errors in the
-kit's deck, LVS match, area 76,807 um2, both planted faults caught (a missing
-emitter via by LVS, the replica's emitter units one length short by the
-mirror row). Verdicts in CI5: core SIGNOFF PASS, dacref SIGNOFF PASS, devra
-SIGNOFF OPEN (all that fails is on signoff/pending: the model, logic and flow
-rows not built). CI wall time 1980 s on 8 cores (run CI5); run CI6, after the
-review's mends, OPEN likewise, every devra figure equal to CI5's (spec/values.csv identical), 1928 s.
+The four planted faults are caught in CI7: in signoff/core.toml a missing
+emitter via (by LVS) and the replica's emitter units one length short (by the
+mirror row); in signoff/devra.toml every emitter resistor doubled (by the S21
+row: 6.33 dB at ss_hot in run FM1, while the model follows the fault within
+0.011 dB, run FM2) and the half-LSB step wrapping from 31 to 0 (by the logic
+bench: two searches end at code 0, run L7). The drawn core: zero DRC errors in
+the kit's deck, LVS match, area 76,807 um2. CI wall time 2906 s on 8 cores
+(CI7, with `make trim-yield` running beside it for its first 25 minutes): over
+the 30-minute aim, within CI's 120 minutes.
 
-Outside CI: the two corner crossings the ranges allow (runs XC1, XC2) met
-every row; the untrimmed spread at ss_cold, VDDH 3.0 V is 4.50 % sigma over
-24 seeds (replica 3.96 %, gain cells 1.87 %, dacref 1.03 %, run I8), the same
-in the transient as at the operating point sample by sample (run I10), and
-the need with three sigma stays inside codes 5..25 (run D6). Vcb of the cells
-after trim is at least 0.12 V (ss_cold, CI5).
+Outside CI, on the model (docs/runs.md): over VDDH 3.0..3.6 V and -40..85 C
+at tt's trimmed code, S21 at 10 GHz 10.51 to 9.51 dB and flatness +-0.25 to
+0.27 dB (run MS2); a seeded PRBS7 eye of 17.3 / 41.8 mV at 10 / 25 Gb/s at tt
+(25 / 55 % of the swing) and 16.3 / 36.2 mV at ss_hot, jitter 23.9 / 6.7 ps
+peak to peak at tt (run E2: the amplifier's low-frequency corner, design
+notes); the trim over 100 fixed-seed samples of the kit's global process
+statistics: 97 of 97 that ran within 4 % (worst 1.73 %), codes 10..16, three
+samples with no operating point in the bias bench (run TY1). The corner
+crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10, D6) of
+issue 6 stand as recorded there.
 
 ## Set-up and tests
 

@@ -83,6 +83,12 @@ build/ are not committed (they are remade by the command given).
 | FM2 | 2026-12-22 04:33 to 04:37 | b8a06c1 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff sim signoff/devra.toml model --corner ss_hot` in the copy (the faulted core extracted) | the model follows the fault: cell gm 19.7 mS (26.2 without, L8), S21 at 10 GHz model 5.693 / transistors 5.682 dB, error 0.011 dB (the model row passes; the S21 row catches the fault, FM1); model S21 at 1 GHz 6.22 dB; code 18 |
 | E1 | 2026-12-22 04:37 | ea634ed | `make eye RUN=E1 EYE_CARDS=build/eye_cards` with the cards of L5 (tt) and L8 (ss_hot) | eye height 17.3 / 41.8 mV at 10 / 25 Gb/s at tt (25 / 55 % of the swing), 16.3 / 36.2 mV at ss_hot; jitter 23.9 / 6.7 ps pp at tt, 25.7 / 7.0 ps at ss_hot; docs/eye.png |
 | MS1 | 2026-12-22 04:37 | ea634ed | `python3 model/sweep.py build/signoff/lead.model/spec/model/tt build/model/sweep` (model-sweep's second step on L5's card) | S21 at 10 GHz 10.51 (-40 C) to 9.51 dB (85 C) over VDDH 3.0..3.6 V, flatness +-0.25..0.27 dB: as M5 |
+| TY1 | 2026-12-22 04:31 to 05:26 | 3544da1 | `make trim-yield RUN=Y1 YIELD_CELLS=build/signoff/lead.model/spec/model/tt/cells.spice` (the cells' netlist of run L5, identical to CI7's), 100 seeds, 4 at a time, beside CI7 for its last 25 minutes; its report written again under the name TY1 (Y1 is an earlier run's) by `benches/trim_yield.py ... --run TY1 --report-only` | 97 of 97 samples that ran trim within 4 % (median 0.62 %, worst 1.73 %, seed 8), codes 10..16 (histogram in build/yield/yield.md and docs/trim_yield.png), no TRIM_ERR; untrimmed code 16 current 10.82 mA mean, 3.25 % sigma over process; seeds 65 and 70: no operating point in the bias bench (HBT at zero current, timestep too small), seed 96: the bias bench timed out after 1800 s; the target exits 1 for these three |
+| CI7 | 2026-12-22 04:38 to 05:26 | 339f2dd | `.ci/run` on a clean clone, empty HOME, CI=true (with run TY1 beside it for its first 25 minutes) | exit 0; 157 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, its row, both faults caught); dacref SIGNOFF PASS; devra SIGNOFF PASS: 28 of 28 rows (model_s21 0.019 / 0.005 / 0.025 / 0.027 dB at tt / ss_hot / ss_cold / ff_cold; logic_bench 0, logic_reset 0; flow 0 violations, setup 48.91 ns, hold 0.058 ns, derate 5 %; NF 5.73 dB), both faults caught (225 s); figures in README; CI wall time 2906 s |
+| GD2 | 2026-12-22 05:30 | 339f2dd | `make group-delay GD_DIR=<CI7's clone>/build/signoff/devra GD_RUN=GD2` | as GD1 (CI7's Touchstone files equal CI6's in these figures): 31.70 / 31.92 / 31.02 / 31.46 ps at 10 GHz; docs/group_delay.png |
+| E2 | 2026-12-22 05:30 | 339f2dd | `make eye RUN=E2 EYE_CARDS=<CI7's clone>/build/signoff/devra/spec/model` | as E1 (the same cards): 17.3 / 41.8 mV at tt, 16.3 / 36.2 mV at ss_hot; docs/eye.png |
+| MS2 | 2026-12-22 05:30 | 339f2dd | `python3 model/sweep.py <CI7's clone>/build/signoff/devra/spec/model/tt build/model/sweep` | as MS1 and M5 |
+| DS1 | 2026-12-22 05:35 | after 339f2dd (docs/datasheet.py's last text) | `make datasheet RUN=CI7 DATASHEET_BUILD=<CI7's clone>/build/signoff` with build/ holding TY1, E2, MS2 | docs/datasheet.md, docs/datasheet_sparams.png, docs/datasheet_trim.png |
 
 ## Bench times at tt (run T1)
 
