@@ -6,6 +6,10 @@ document of 2026-12-21), each case of the second review of the plan (issue
 and of the revision (R12..R26): the test or run that shows it, and its state.
 A state says what was run; "open" means not yet shown. Rows written before
 issue 6 keep their runs; where issue 6 changed the state, the row says so.
+Run CI7 (issue 7) ran every row again, with the logic's kit buffers (R17) in
+the transient benches: every row met (README), so the states below hold; the
+figures that moved are sense_rise at ss_hot (0.143 to 0.135 V) and NF (5.83 to
+5.73 dB, the noise bench's load now noiseless).
 
 ## Design review R1..R11
 
