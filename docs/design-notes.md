@@ -641,3 +641,14 @@ and 150 MHz; together they act as one near 450 MHz on a step.
 Not mended: the specification asks 1 to 18 GHz and no eye; a receiver that
 needs the 10 Gb/s eye open needs coupling and a choke ten times larger, off
 the die. Written in the datasheet.
+
+### The logic's outputs through kit cells (R17)
+Change: spice/devra.sp puts a transistor-level sg13g2_buf_2 on VCC between
+the logic and each level shifter's input and the comparator's clock, and an
+sg13g2_buf_8 on the header's gate (3000 um of PMOS, about 4 pF); d_cosim now
+drives only those cells' inputs.
+Seen: the trim and start-up rows at tt unchanged (runs L1, L2; power
+26.1231 mW, static buffers); in CI7 SENSE's peak above VCC during a search
+fell at ss_hot from 0.143 to 0.135 V (0.140 at tt, unchanged). Not looked
+into further: the buffered edges of trim_en and cmp_clk are slower than the
+ideal sources' 0.5 ns, and SENSE's peak is set during those edges.
