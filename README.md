@@ -50,10 +50,12 @@ CI5). Everything else (lines, sense, comparator, logic) stays outside it.
 
 ## Results
 
-The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI7` from
-the reports of run CI7), has every row at every corner with its source, the
+The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI8` from
+the reports of run CI8), has every row at every corner with its source, the
 trim procedure, the model's sweeps, the eye, the trim yield, the routed logic
 and the misses. Every figure here is from CI7, `.ci/run` on a clean clone
+(CI8, on the final commit, gave the same spec/values.csv in all three
+configurations)
 (docs/runs.md lists the runs), against the locked limits in
 signoff/devra.limits.toml and the project's own rows in signoff/devra.toml,
 core.toml and dacref.toml. Verdicts: core SIGNOFF PASS, dacref SIGNOFF PASS,
@@ -118,9 +120,9 @@ mirror row); in signoff/devra.toml every emitter resistor doubled (by the S21
 row: 6.33 dB at ss_hot in run FM1, while the model follows the fault within
 0.011 dB, run FM2) and the half-LSB step wrapping from 31 to 0 (by the logic
 bench: two searches end at code 0, run L7). The drawn core: zero DRC errors in
-the kit's deck, LVS match, area 76,807 um2. CI wall time 2906 s on 8 cores
-(CI7, with `make trim-yield` running beside it for its first 25 minutes): over
-the 30-minute aim, within CI's 120 minutes.
+the kit's deck, LVS match, area 76,807 um2. CI wall time 2267 s on 8 cores
+alone (CI8; CI7 took 2906 s with `make trim-yield` beside it): over the
+30-minute aim, within CI's 120 minutes.
 
 Outside CI, on the model (docs/runs.md): over VDDH 3.0..3.6 V and -40..85 C
 at tt's trimmed code, S21 at 10 GHz 10.51 to 9.51 dB and flatness +-0.25 to

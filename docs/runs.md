@@ -88,6 +88,8 @@ build/ are not committed (they are remade by the command given).
 | GD2 | 2026-12-22 05:30 | 339f2dd | `make group-delay GD_DIR=<CI7's clone>/build/signoff/devra GD_RUN=GD2` | as GD1 (CI7's Touchstone files equal CI6's in these figures): 31.70 / 31.92 / 31.02 / 31.46 ps at 10 GHz; docs/group_delay.png |
 | E2 | 2026-12-22 05:30 | 339f2dd | `make eye RUN=E2 EYE_CARDS=<CI7's clone>/build/signoff/devra/spec/model` | as E1 (the same cards): 17.3 / 41.8 mV at tt, 16.3 / 36.2 mV at ss_hot; docs/eye.png |
 | MS2 | 2026-12-22 05:30 | 339f2dd | `python3 model/sweep.py <CI7's clone>/build/signoff/devra/spec/model/tt build/model/sweep` | as MS1 and M5 |
+| CI8 | 2026-12-22 05:32 to 06:10 | 1b105bc | `.ci/run` on a clean clone, empty HOME, CI=true, alone on the machine | exit 0; 162 passed (pytest); core, dacref and devra SIGNOFF PASS, all four faults caught; spec/values.csv of all three configurations identical to CI7's; flow 129 s; CI wall time 2267 s |
+| DS2 | 2026-12-22 06:14 | 1b105bc | `make datasheet RUN=CI8 DATASHEET_BUILD=<CI8's clone>/build/signoff` with build/ holding TY1, E2, MS2 | docs/datasheet.md and its two plots, the figures of CI8 |
 | DS1 | 2026-12-22 05:35 | after 339f2dd (docs/datasheet.py's last text) | `make datasheet RUN=CI7 DATASHEET_BUILD=<CI7's clone>/build/signoff` with build/ holding TY1, E2, MS2 | docs/datasheet.md, docs/datasheet_sparams.png, docs/datasheet_trim.png |
 
 ## Bench times at tt (run T1)
