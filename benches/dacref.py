@@ -26,11 +26,7 @@ def opened_loops(netlist_text):
     return text + "\n"
 
 
-# A new analysis of a deck with two self-biased references may need more than
-# dynamic gmin stepping: ngspice then goes on to true gmin or source stepping.
-# That is a converged operating point; a failed source stepping, a time step
-# too small or any error still fails the run.
-TOLERATED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed")
+# Failed dynamic or true gmin stepping is no error line to runner.ERRORS.
 # The loop-gain deck only: where source stepping fails too, ngspice's own last
 # method, a pseudo-transient ("Transient op"), may still converge. Its state is
 # then checked, not trusted: startup_err_pct compares the start-up transient's
@@ -46,7 +42,7 @@ def tolerated_figures(log, pseudo=False):
     error line in it is a tolerated one; None when any is not, or none is there."""
     out = log.split("\n--- stderr ---\n")[0]
     bad = [l for l in log.splitlines() if runner.ERRORS.search(l)]
-    ok = [TOLERATED] + ([PSEUDO] if pseudo and PSEUDO_OK in log else [])
+    ok = [PSEUDO] if pseudo and PSEUDO_OK in log else []
     if not bad or any(not any(t.search(l) for t in ok) for l in bad):
         return None
     return runner.parse_figures(out)
@@ -55,7 +51,9 @@ def tolerated_figures(log, pseudo=False):
 def run_deck(name, text, pseudo=False):
     try:
         return runner.run_deck(name, text)
-    except BenchError:
+    except BenchError as exc:
+        if getattr(exc, "returncode", None) != 0:   # a crash or a time-out is never tolerated
+            raise
         figures = tolerated_figures((runner.workdir() / f"{name}.log").read_text(), pseudo)
         if figures is None:
             raise

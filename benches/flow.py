@@ -146,6 +146,9 @@ def main():
     if abs(rpt_setup - setup) > 0.01:
         raise FlowError(f"setup slack: metric {setup}, report {rpt_setup}")
     corners = corner_slacks(reports / "6_devra_corners.rpt")
+    hold_c = min(corners[("slow", "min")], corners[("fast", "min")])
+    if abs(hold_c - hold) > 0.01:
+        raise FlowError(f"hold slack: metric {hold}, corner reports {hold_c}")
 
     der = derates(results / "6_1_fill.sdc")
     if der != derates(results / "6_final.sdc"):

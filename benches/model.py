@@ -165,14 +165,8 @@ def body():
     spbench.touchstone_from_wrdata(wd / "model.dat", wd / "model.s2p",
                                    f"DEVRA Verilog-A model, corner {corner}, code {code}")
 
-    # the transistors, the sp bench's deck at the same code
-    tr = runner.run_deck("sp", runner.deck_text("sp.sp", bits(code)))
-    (code_t, i_op) = runner.need(tr, "code_used", "i_cells_op_ma", where="sp")
-    if int(round(code_t)) != code:
-        raise BenchError(f"sp: code_used {code_t:g} differs from the trim's code {code}")
-    runner.check_live(i_op, trim, "sp")
-    spbench.touchstone_from_wrdata(wd / "sp.dat", wd / "devra.s2p",
-                                   f"DEVRA S-parameters, corner {corner}, code {code}")
+    # the transistors, as the sp bench runs them at the same code
+    spbench.transistors_at(code, trim)
 
     fm, gm_db, sm = s21_db(wd / "model.s2p")
     ft, gt_db, st = s21_db(wd / "devra.s2p")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|[-+]?(?:nan|inf))\s*$", re.I)
 # ngspice's words for a run that did not do its job. A "singular matrix"
 # warning alone is not one: ngspice then steps gmin. A failed dynamic or true
 # gmin stepping is not one either when ngspice goes on and completes the next
@@ -97,8 +97,10 @@ def judge_run(name, returncode, stdout, stderr, log=""):
     """An ngspice run's figures; BenchError on a non-zero exit or an error line."""
     bad = [l for l in (stdout + "\n" + stderr).splitlines() if ERRORS.search(l)]
     if returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {returncode}): "
+        err = BenchError(f"{name}: ngspice failed (exit {returncode}): "
                          + "; ".join(bad[:5]) + f" (log {log})")
+        err.returncode = returncode
+        raise err
     return parse_figures(stdout)
 
 

@@ -4,7 +4,11 @@ import os
 import re
 import statistics
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -73,13 +77,11 @@ def run(workdir, text):
 
 def live_current(returncode, stdout, stderr):
     """i_live_ma of one run's output; RuntimeError if the run failed or printed none."""
-    m = re.search(r"^i_live_ma = ([-+0-9.eE]+)\s*$", stdout, re.M)
     try:
-        value = float(m.group(1)) if returncode == 0 and m else None
-    except ValueError:
-        value = None
-    if value is None:
-        raise RuntimeError(f"run failed: {stdout[-2000:]}{stderr[-2000:]}")
+        (value,) = runner.need(runner.judge_run("sigma", returncode, stdout, stderr), "i_live_ma",
+                               where="sigma")
+    except runner.BenchError as exc:
+        raise RuntimeError(f"run failed: {exc}: {stdout[-2000:]}{stderr[-2000:]}") from None
     return value
 
 
@@ -98,12 +100,12 @@ def pairs(folder):
     current of the start-up bench's idle case (make sigma-transient)."""
     rows = []
     for d in sorted(Path(folder).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
-        log = (d / "command.log").read_text()
-        live = re.search(r"^i_live_ma = ([-+0-9.eE]+)", log, re.M)
-        fin = re.search(r"^i_final_ma = ([-+0-9.eE]+)", log, re.M)
-        if not (live and fin):
-            raise RuntimeError(f"{d}: no i_live_ma / i_final_ma in command.log")
-        rows.append((d.name, float(live.group(1)), float(fin.group(1))))
+        try:
+            live, fin = runner.need(runner.parse_figures((d / "command.log").read_text()),
+                                    "i_live_ma", "i_final_ma", where=f"{d}/command.log")
+        except runner.BenchError as exc:
+            raise RuntimeError(str(exc)) from None
+        rows.append((d.name, live, fin))
     if len(rows) < 24:
         raise RuntimeError(f"{folder}: {len(rows)} samples, at least 24 wanted")
     print(f"# {folder}: cells' current at code 16, mA: operating point, transient, difference in %")

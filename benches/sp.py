@@ -100,7 +100,7 @@ def touchstone_from_wrdata(dat, s2p, title):
     except ValueError as exc:
         raise BenchError(f"{dat}: {exc}") from None
     if d.ndim != 2 or d.shape[1] != 9 or len(d) < 100:
-        raise BenchError(f"{dat}: shape {d.shape}, expected 9 columns")
+        raise BenchError(f"{dat}: shape {d.shape}, expected 9 columns and at least 100 rows")
     if not np.all(np.isfinite(d)):
         raise BenchError(f"{dat}: a value that is not finite")
     lines = [f"! {title}", "! written by benches/sp.py from ngspice .sp (sp.dat)", "# HZ S RI R 50"]
@@ -160,8 +160,9 @@ def group_delay_figures(freq, s):
     }
 
 
-def body():
-    code, trim = runner.trim_code()
+def transistors_at(code, trim):
+    """sp.sp at the trimmed code: its Touchstone (devra.s2p) and its operating
+    point's cell current; fails unless it ran at that code and at the live bias."""
     bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
     figures = runner.run_deck("sp", runner.deck_text("sp.sp", bits))
     (code_used, i_op) = runner.need(figures, "code_used", "i_cells_op_ma", where="sp")
@@ -172,6 +173,12 @@ def body():
     s2p = wd / "devra.s2p"
     corner = runner.os.environ.get("SIGNOFF_CORNER", "?")
     touchstone_from_wrdata(wd / "sp.dat", s2p, f"DEVRA S-parameters, corner {corner}, code {code}")
+    return s2p, i_op
+
+
+def body():
+    code, trim = runner.trim_code()
+    s2p, i_op = transistors_at(code, trim)
     out = {"code_used": code, "trim_code": code, "i_cells_op_ma": i_op}
     freq, s = read_touchstone(s2p)
     out.update(figures_from(freq, s))

@@ -27,7 +27,7 @@ trim_clk                               49.51
 corner fast path_delay min
 Group                                  Slack
 --------------------------------------------
-asynchronous                            0.10
+asynchronous                            0.04
 trim_clk                                0.06
 """
 
@@ -52,7 +52,7 @@ def test_corner_slacks(tmp_path):
     assert s[("slow", "max")] == 48.90
     assert s[("slow", "min")] == -0.28
     assert s[("fast", "max")] == 49.51
-    assert s[("fast", "min")] == 0.06
+    assert s[("fast", "min")] == 0.04   # the worst is not the last line
 
 
 def test_corner_slacks_missing_corner(tmp_path):

@@ -46,3 +46,11 @@ def test_a_short_cell_file_fails(tmp_path):
     path.write_text("1e9 0.1 0.2\n")
     with pytest.raises(model_fit.FitError):
         model_fit.read_cell_dat(path)
+
+
+def test_y_from_s_of_a_unilateral_two_port():
+    # S = [[0, 0], [2, 0]]: (I - S)(I + S)^-1 = [[1, 0], [-2, 1]]^2 = [[1, 0], [-4, 1]],
+    # over 50 ohm: Y21 = -0.08 S, Y12 = 0 (a transpose would swap them)
+    s = np.array([[[0, 0], [2, 0]]], complex)
+    y = model_fit.y_from_s(s)[0]
+    assert y == pytest.approx(np.array([[0.02, 0], [-0.08, 0.02]]))

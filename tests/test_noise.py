@@ -62,7 +62,8 @@ def run_pad(tmp_path, temp_c=None, load=None):
     if temp_c is not None:
         text = text.replace(".temp 16.85", f".temp {temp_c}")
     if load is not None:
-        text = re.sub(r"^rl out 0 50$", load, text, flags=re.M)
+        text, n = re.subn(r"^rl out 0 50.*$", load, text, flags=re.M)
+        assert n == 1
     (tmp_path / "pad.sp").write_text(text)
     p = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=60)

@@ -52,10 +52,10 @@ def test_non_zero_exit_fails():
 
 
 def test_error_line_on_the_last_line_of_stdout():
-    # stdout without a final newline must not hide an error on its last line
-    out, err = log("log_sp_good.txt")
+    # stdout without a final newline must not glue stderr's first line onto its last
+    # one: "a = 1Error: ..." would match no error pattern
     with pytest.raises(BenchError):
-        runner.judge_run("sp", 0, out + "Error: no such vector as x", "Note: fine\n")
+        runner.judge_run("sp", 0, "a = 1", "Error: unknown subckt: xq1\n")
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xq1", "simulation(s) aborted",
@@ -170,6 +170,8 @@ def test_sigma_one_seed_fails():
 
 def test_sigma_live_current():
     assert sigma.live_current(0, "x\ni_live_ma = 2.514\n", "") == 2.514
+    with pytest.raises(RuntimeError):
+        sigma.live_current(0, "i_live_ma = 2.514\n", "Error: no such vector as x\n")
     for rc, out in ((1, "i_live_ma = 2.514\n"), (0, "i_live_ma = -\n"), (0, "i_live_ma = 2.5x\n"), (0, "none\n")):
         with pytest.raises(RuntimeError):
             sigma.live_current(rc, out, "")

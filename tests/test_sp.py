@@ -173,7 +173,7 @@ def test_nearly_unilateral_amplifier_mu():
 def test_flatness_of_a_known_slope(slope):
     # S21 = 12 - 0.2 f/GHz dB (or 5 + 0.2 f/GHz): +-0.2 * 17/2 = +-1.7 dB over
     # 1..18 GHz, +-1.9 over 1..20; both band edges inside (an open edge would
-    # give 1.68); S21 at 1 and 10 GHz and the peak follow the slope's sign
+    # give 1.69); S21 at 1 and 10 GHz and the peak follow the slope's sign
     g = (12 if slope < 0 else 5) + slope * F / 1e9
     fig = sp.figures_from(F, two_port(0.1, db_to_mag(g), 0.01, 0.1))
     assert fig["flat_pm_db"] == pytest.approx(1.7, abs=1e-9)

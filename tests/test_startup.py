@@ -50,7 +50,7 @@ def test_settle_of_a_known_exponential(amp):
     # |i - final| > 1 % of final while 0.5 exp(-x/tau) > 0.01: x < tau ln 50
     # = 0.2 us * 3.91202 = 0.782405 us; the last sample outside lies within one
     # 2 ns step before that. From below and from above alike. (final: the
-    # mean of the last 0.5 us, where the exponential is below 1e-7 of I_F.)
+    # mean of the last 0.5 us, where the exponential is at most 1.5e-7 of I_F.)
     fig = startup.figures_from_data(run_data(icells=exp_settle(amp)), I_F)
     hand = 0.2 * math.log(50)
     assert hand - 0.002 - 1e-9 <= fig["settle_us"] <= hand

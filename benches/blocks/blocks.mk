@@ -150,11 +150,11 @@ sigma: netlists
 # on the extracted core (outside CI)
 .PHONY: sigma-transient
 sigma-transient: all
-	@mkdir -p build/sigma
+	@rm -rf build/sigma/startup && mkdir -p build/sigma
 	@# signoff sim exits 1 here: the other cases' rows print no figure; sigma.py
-	@# then checks that every sample printed both currents
+	@# then checks that every sample of this fresh folder printed both currents
 	-STARTUP_CASES=idle signoff sim signoff/devra.toml startup --corner ss_cold --samples 24 --at vddh=3.0 -j 2 \
-	  > build/sigma/startup_samples.log 2>&1
-	python3 benches/sigma.py --pairs build/signoff/devra.sim.startup/spec/startup \
+	  --out build/sigma/startup > build/sigma/startup_samples.log 2>&1
+	python3 benches/sigma.py --pairs build/sigma/startup/spec/startup \
 	  > build/sigma/sigma_transient_ss_cold_3.0.txt
 	@cat build/sigma/sigma_transient_ss_cold_3.0.txt
