@@ -51,7 +51,7 @@ let ic2 = -i(vtop)
 let vw2 = v(xcore.idac)
 set ic2 = $&ic2
 set vw2 = $&vw2
-* code 31 with half, replica off: V(idac) about 0.39 and 0.19 V at tt (schematic)
+* code 31 with half, replica off: vbias pulled to 0 and -0.2 V, V(idac) about RS x iout above each
 alter rpull = 1e-3
 op
 let ia2 = i(vrs) + i(vpl)
@@ -64,7 +64,7 @@ let ib2 = i(vrs) + i(vpl)
 let vb2 = v(xcore.idac)
 let ratio_full = $ic2/($ia2 + (ib2 - $ia2)*($vw2 - $va2)/(vb2 - $va2))
 set ratio_full = $&ratio_full
-* code 16, replica off: V(idac) about 0.28 and 0.08 V, where the replica HBTs conduct
+* code 16, replica off: V(idac) about RS x iout above 0 and -0.2 V, where the replica HBTs conduct
 * nothing and all of iout leaves at vbias (a point at +0.25 V let the replica
 * take 1 % at ss_hot). On the schematic this iout is the replica's emitter
 * currents plus RS's to 0.03 %. I(vddh) is no measure of it: dacref and the
@@ -94,7 +94,7 @@ let ia_ma = $ia*1000
 echo "ratio = $&ratio"
 echo "ic_ma = $&ic_ma"
 echo "iout_ma = $&iout_ma"
-* iout at V(idac) 0.28 V
+* iout with vbias at 0 V
 echo "iout_low_ma = $&ia_ma"
 echo "ratio_full = $ratio_full"
 .endc

@@ -28,7 +28,8 @@ rvcc vcc 0 10k
 * RF loads and the circuit; the tester's pins
 .include tester.inc
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-* RST_N low until 0.3 us after VCC is up, TRIM_CLK running from the start: in Icarus a
+* RST_N low to 0.3 us (vf = 0), or to 0.3 us after VCC is up (vf = 1), TRIM_CLK running
+* from the start: in Icarus a
 * reset low from t = 0 is no edge, and flops that see no clock edge in it stay unknown
 vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vstart start 0 0

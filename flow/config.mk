@@ -24,6 +24,8 @@ export SETUP_SLACK_MARGIN = 0
 # 17.5 um in from its edge (the platform's CORE_MARGIN: its TopMetal rings).
 export DIE_AREA      = 0 0 100.32 100.8
 export CORE_AREA     = 17.76 17.64 82.56 83.16
+# 0.55 asked; the global placer raises it to the design's utilisation, 0.75
+# (GPL-0302 in CI8's placement log), so 0.75 is what is placed
 export PLACE_DENSITY = 0.55
 
 # Liberty's fanout limit of 8 binds the clock tree's leaves too.

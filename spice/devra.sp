@@ -15,7 +15,7 @@ xbc2 CODE2 l_code2 VCC VSS sg13g2_buf_2
 xbc1 CODE1 l_code1 VCC VSS sg13g2_buf_2
 xbc0 CODE0 l_code0 VCC VSS sg13g2_buf_2
 xbh half l_half VCC VSS sg13g2_buf_2
-* the comparator's clock: eight gates of the StrongARM
+* the comparator's clock: five gates of the StrongARM (MP7..MP10, MN0)
 xbk cmp_clk l_cclk VCC VSS sg13g2_buf_2
 * trim_en: the 3000 um header's gate, about 4 pF
 xbt trim_en l_ten VCC VSS sg13g2_buf_8

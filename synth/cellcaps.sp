@@ -58,8 +58,9 @@ let cce = imag(-i(VccB))/(2*pi*frequency)
 * C_bc drives current out of the base into VbB: i(VbB) = -jw C_bc
 let cbc = -imag(i(VbB))/(2*pi*frequency)
 let gmv = mag(i(VsnsA))
-* read at 5 GHz: C_ce still carries the self-heating tail below 2 GHz
-* (+1.1 fF at 1 GHz); from 2.5 to 10 GHz C_be moves 0.1 %, C_ce 3 % (substrate network)
+* read at 5 GHz: C_ce still carries the self-heating tail below 2 GHz; from
+* 2.5 to 10 GHz C_be and C_ce move 1.8 and 1.7 % (the extracted cell, run I5;
+* cellcaps.txt prints both ends)
 let cbe_f = 0
 let cce_f = 0
 let cbe_a = 0

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {DEVRA core: the drawn part of the amplifier, as layout/core.tcl holds it.} -400 -500 0 0 0.3 0.3 {}
-T {XG1..XG4: one gain cell a tap, 2.5 mA each at code 16 (four make IREF); 100 um apart,
+T {XG1..XG4: one gain cell a tap, 2.7 mA each at code 16 at tt (run L5: 10.8 mA in all), 2.5 mA once trimmed to IREF; 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
 T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); one beside
 each cell, R C | C R | R C | C R, so its centroid is the cells' (R23).} 400 -330 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
 C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {XDAC: 5-bit sg13_hv PMOS DAC, 2.5 mA into the replica at code 16; beside the row, its unit
+T {XDAC: 5-bit sg13_hv PMOS DAC, 2.76 mA into the replica at code 16 at tt (run L5); beside the row, its unit
 PMOS common-centroid with dummies; the seventh lshv (R26) holds the fixed cell at dump until VCC is up.} 400 -30 0 0 0.2 0.2 {}
 C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
 C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {DEVRA dac5: 5-bit binary-weighted sg13_hv PMOS current-steering DAC sourcing iout from vddh.} -700 -400 0 0 0.3 0.3 {}
 T {Gate reference} -700 -120 0 0 0.3 0.3 {}
-T {MR1..MR4: four units diode-connected, so each unit copies I_ref/4 = 1 LSB (2.5 mA / 39.25 = 63.7 uA at tt).
+T {MR1..MR4: four units diode-connected, so each unit copies I_ref/4 = 1 LSB (280 uA / 4 = 70 uA at tt; the fitted slope 68.8 uA, run L5).
 Unit (every MR, MF, MU device): 16/1 um, ng = 4 (4 um fingers), one instance each (never m=), Vsg 1.15 V.
 L = 1 um for matching and output resistance: code 31 moves 0.06 % from iout 0.9 to 1.15 V.
 W L = 16 um2, AVT 4.5 mV um (sg13g2_hv_pmos_delvto_mm): sigma(I)/I 0.5 %, 0.03 LSB at the 15 -> 16 carry.
@@ -14,7 +14,7 @@ sg13_hv is rated 3.3 V; vddh reaches 3.6 V.} -655 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -455 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -255 -30 0 0 0.2 0.2 {}
 T {reference unit, same as MR1.} -55 -30 0 0 0.2 0.2 {}
-T {vg: sunk by dacref (port iref), 280 uA at tt (4.4 LSB), whatever vddh; an rppd to vss
+T {vg: sunk by dacref (port iref), 280 uA at tt (4 LSB), whatever vddh; an rppd to vss
 here moved the LSB by +-12.5 % over vddh 3.0..3.6 V.} -640 170 0 0 0.2 0.2 {}
 T {CREF: cap_cmim 45 x 45 um, 3.0 pF from vg to vddh: vg follows vddh steps so Vsg holds,
 and the switches kick vg through their Cgd less.} -240 170 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ T {Cell 0: 1 LSB, switched by code0} -700 1380 0 0 0.3 0.3 {}
 T {cell 0 unit (1 LSB), same as MR1; 1 of them.} -655 1470 0 0 0.2 0.2 {}
 T {MS0 / MD0: steering pair, 4 / 0.5 um per LSB, scaled with each cell: every cell node ck sits at the
 same voltage (tt: 1.40 V steered to iout at 1.0 V, 1.32 V dumped), so every unit sees the same Vds.
-A cell steers to iout or vss, never off: vddh draws (4 + 54.75) LSB = 3.74 mA at tt at any code.
+A cell steers to iout or vss, never off: vddh draws (4 + 54.75) LSB, about 4.0 mA at tt at any code (68.8 uA a LSB, run L5).
 Bulk on ck (own n-well): no body effect. The 0.4 V drop leaves the units 1.3 V of Vsd at vddh 3.0 V
 and iout 1.15 V (they need 0.5 V).} 1045 1470 0 0 0.2 0.2 {}
 T {dump switch, same as MS0.} 1345 1470 0 0 0.2 0.2 {}

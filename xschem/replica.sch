@@ -6,7 +6,7 @@ S {}
 E {}
 T {DEVRA replica: diode-connected npn13G2s that mirror the DAC current into the four gain cells.} -40 -400 0 0 0.3 0.3 {}
 T {RE1..RE4: the gain cell's emitter unit, rsil w = 1 um, l = 4.5 um, 40 ohm, at the same current
-(four Nx = 1 against the cells' sixteen, 0.625 mA each at code 16): RE*I tracks.
+(four Nx = 1 against the cells' sixteen, 0.625 mA each once trimmed to 10 mA): RE*I tracks.
 One device is drawn beside each gain cell, so the centroids meet (R23).} 0 170 0 0 0.25 0.25 {}
 T {RS: rppd 14 ohm of contacts + 260 ohm/sq x 1.656/5.006 = 100 ohm (plan: <= 100 ohm).
 It carries only base current (about 20 uA); with Cdec 100 pF and 1/gm of the

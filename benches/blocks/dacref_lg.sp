@@ -9,7 +9,7 @@ DEVRA dacref loop gains: the QC-MF loop (phase margin) and the PTAT core loop
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include ../../build/netlist/lshv.spice
 .include ../../build/netlist/dac5.spice
-* dacref with QC's bases on port eb and MP1's gate on gb, made by blocks.mk
+* dacref with QC's bases on port eb and MP1's gate on gb, made by blocks.mk (and by benches/dacref.py under signoff)
 .include dacref_lg.spice
 * --- end of setup ---
 .option method=gear reltol=1e-4
