@@ -33,7 +33,7 @@ define need_corner
 @test -n "$(corner_name)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 85, ss -40, ff -40"; exit 1; }
 endef
 
-# Python packages the benches and tests import (numpy, pytest), from PyPI.
+# Python packages the benches and tests import (numpy, pytest, matplotlib), from PyPI.
 setup:
 	python3 -m pip install -q -r requirements.txt
 

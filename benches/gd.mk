@@ -6,5 +6,5 @@ GD_RUN ?=
 
 .PHONY: group-delay
 group-delay: setup
-	python3 -m pip install -q matplotlib
+	@test -n "$(GD_RUN)" || { echo "make group-delay GD_RUN=<the run's name in the list of runs>"; exit 1; }
 	python3 benches/gd.py $(GD_DIR) build/gd/gd.md docs/group_delay.png "$(GD_RUN)"

@@ -56,7 +56,7 @@ def plot(results, png, folder, label):
         ax.plot(freq[keep] / 1e9, gd[keep], label=corner, lw=1.4)
     ax.axvspan(1, 18, color="0.93", zorder=0)
     ax.set_xlim(*PLOT_GHZ)
-    ax.set_ylim(0, 100)
+    ax.set_ylim(bottom=0)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("group delay of S21 (ps)")
     ax.grid(True, lw=0.4)

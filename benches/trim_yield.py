@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import shutil
+import tomllib
 import sys
 from pathlib import Path
 
@@ -16,7 +17,9 @@ from runner import BenchError  # noqa: E402
 
 ROOT = runner.ROOT
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-LIMIT_PCT = 4.0
+# the bias_trim row's limit, from the locked limits
+LIMIT_PCT = next(r["max"] for r in tomllib.loads((ROOT / "signoff" / "devra.limits.toml").read_text())["spec"]
+                 if r["name"] == "bias_trim")
 CODE_AT = 16      # the bias path is fitted about the reset code
 # the kit's global process statistics (the *_stat sections), tt conditions
 HEADER = """* process sample {seed}
@@ -51,13 +54,8 @@ def run_sample(seed, cells, out, lines):
                                   + " ".join(f"{k}={v:.8g}" for k, v in pars.items()) + "\n")
     figs = runner.run_deck("search", logic.deck("search.sp"))
     code, err, i_ma = runner.need(figs, "code", "err", "i_cells_ma", where="search")
-    # the model's own code for 10 mA: its current at every code, against 10 mA
-    n = np.arange(32)
-    i_n = pars["m_ratio"] * (pars["idac0"] + pars["idac_lsb"] * n) * 1e3
     rec = {"seed": seed, "code": int(round(code)), "err": int(round(err)), "i_ma": i_ma,
-           "err_pct": abs(i_ma - 10.0) / 10.0 * 100, "i16_ma": b["i_code"],
-           "need_code": float((10.0 / pars["m_ratio"] * 1e-3 - pars["idac0"]) / pars["idac_lsb"]),
-           "best_pct": float(np.min(np.abs(i_n - 10.0)) / 10.0 * 100), **pars}
+           "err_pct": abs(i_ma - 10.0) / 10.0 * 100, "i16_ma": b["i_code"], **pars}
     (wd / "sample.json").write_text(json.dumps(rec, indent=1) + "\n")
     return rec
 

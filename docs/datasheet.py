@@ -52,23 +52,32 @@ PINS = [
 LIMITS = [
     "- The low-frequency corner: Cin, Cout, Cac and the 40 nH choke leave S21 -0.7 dB at",
     "  0.1 GHz; a PRBS7 eye through the model keeps about a quarter of its swing at",
-    "  10 Gb/s and about half at 25 Gb/s (runs E1, E2). A receiver that needs more",
+    "  10 Gb/s and about half at 25 Gb/s (runs E1 to E3). A receiver that needs more",
     "  at 10 Gb/s needs larger coupling and choke off the die.",
-    "- Flatness after extraction is +-0.96 dB at ss_hot against the plan's +-0.9 dB",
-    "  budget (the limit, +-1.5 dB, is met); the 20 GHz stretch row is met at ss_hot",
-    "  by 0.0004 dB.",
     "- The sense block and the comparator are schematics with estimated wire loads;",
     "  wire resistance, thermal coupling, antenna and density are not checked on the",
     "  drawn core.",
     "- The routed trim logic breaks the kit's chip-wide density rules (15 items, 13",
     "  with the flow's fill; runs FL2, FL3); it has no LVS (the flow's `make lvs`",
     "  fails as installed) and no gate-level simulation.",
-    "- The trim yield (run TY1) is over the kit's global process statistics at tt",
-    "  with a linear DAC; three of its 100 samples had no operating point for the",
-    "  bias bench (listed above) and are counted as not run, not as passes.",
+    "- The trim yield (run TY1) is of the model's linear DAC over the kit's global",
+    "  process statistics at tt; of its 100 samples two had no operating point for",
+    "  the bias bench and one timed out: counted as not run, not as passes.",
     "- The model's capacitances and poles keep their fit at the corner in the",
     "  VDDH and temperature sweep; only the bias current and V_T follow.",
 ]
+
+
+def flatness_limits(build, run):
+    """The flatness budget and the 20 GHz stretch margin, from this run's values."""
+    values = values_of(build, "devra")
+    flat = {r["where"]: float(r["value"]) for r in values["flatness"]}
+    f20 = {r["where"]: float(r["value"]) for r in values["flatness_20g"]}
+    c, v = max(flat.items(), key=lambda kv: kv[1])
+    c20, v20 = max(f20.items(), key=lambda kv: kv[1])
+    return [f"- Flatness after extraction is +-{v:.2f} dB at {c} against the plan's +-0.9 dB",
+            f"  budget (the limit, +-1.5 dB, is met); the 20 GHz stretch row is met at {c20}",
+            f"  by {1 - v20:.4f} dB (run {run})."]
 
 
 class Missing(RuntimeError):
@@ -134,8 +143,15 @@ def limit_text(row):
 
 
 def worst(row, values):
-    """The worst of a row's values: the least against a min, else the greatest."""
-    return min(values) if "min" in row and "max" not in row else max(values)
+    """The worst of a row's values: the one nearest its limit (either bound of a band)."""
+    def margin(v):
+        m = []
+        if "min" in row:
+            m.append(v - row["min"])
+        if "max" in row:
+            m.append(row["max"] - v)
+        return min(m)
+    return min(values, key=margin)
 
 
 def corner_cell(row, recs, corner):
@@ -185,7 +201,7 @@ def pending_rows():
     return rows
 
 
-def row_table(build, run):
+def row_table(build):
     out = ["| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | state |",
            "|---|---|---|---|---|---|---|---|---|"]
     misses = []
@@ -212,7 +228,7 @@ def command_figures(build, bench, corner):
     """Every `name = value` line that a command bench printed at a corner."""
     log = build / "devra" / "spec" / bench / corner / "command.log"
     if not log.is_file():
-        return {}
+        raise Missing(f"no {log}")
     figs = {}
     for line in log.read_text().splitlines():
         m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$", line)
@@ -307,18 +323,17 @@ def extra(path, what, png=None):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--run", required=True, help="the run's name, as docs/runs.md lists it")
+    ap.add_argument("--run", required=True, help="the run's name, as the list of runs gives it")
     ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     args = ap.parse_args()
     build = Path(args.build)
     run = args.run
     reports = {c: report_of(build, c) for c in CONFIGS}
-    table, misses = row_table(build, run)
+    table, misses = row_table(build)
     plot_sparams(build, ROOT / "docs" / "datasheet_sparams.png")
     plot_trim(build, ROOT / "docs" / "datasheet_trim.png")
 
-    tt_trim = command_figures(build, "sp", "tt")
     search = {c: command_figures(build, "sp", c).get("code_used") for c in CORNERS}
     gd = {c: command_figures(build, "sp", c) for c in CORNERS}
     flow = command_figures(build, "flow", "tt")
@@ -353,15 +368,17 @@ def main():
         lines.append(f"| {c['name']} | {c['process']} {c.get('hbt', '')} | {c['vdd']} | "
                      f"{c.get('params', {}).get('vddh', '')} | {c['temp']} |")
     lines += ["",
-              "The rows hold over VCC 1.08..1.32 V, VDDH 3.0..3.6 V and -40..85 C at these",
-              "corners; trim and start-up rows also at both ends of VDDH at every corner.",
+              "The rows were run at these four corners (VCC 1.08..1.32 V, VDDH 3.0..3.6 V,",
+              "-40..85 C); the trim and start-up rows also at both ends of VDDH at every corner.",
               "", "## Performance", "",
               "Every row of the specification and of the project at every corner. A cell",
               "holds the corner's value, or the worst of its runs (rail ends, mismatch",
               "samples) with their count. 'extracted core' means the drawn core from its",
               "layout's capacitance extraction with the lines' RF or bias view around it",
               "and the sense block and comparator as schematics with wire loads (signoff's",
-              "own table calls these mixed netlists 'schematic').", ""]
+              "own table calls these mixed netlists 'schematic', and the state column is",
+              "signoff's own words). The flow rows, shown under tt, are the worst over the",
+              "flow's slow and fast Liberty corners.", ""]
     lines += table
     lines += ["", "Verdicts of the run: " + ", ".join(f"{c} {reports[c]['verdict']}" for c in CONFIGS) + ".", ""]
     lines += ["![S21, S11 and S22 at the four corners](datasheet_sparams.png)", "",
@@ -389,14 +406,14 @@ def main():
             lines.append(f"| {c} | " + " | ".join(fmt(gd[c][k]) for k in sorted(gd["tt"]) if k.startswith("gd_")) + " |")
         lines.append("")
         if (ROOT / "docs" / "group_delay.png").is_file():
-            lines += ["![group delay at the four corners (make group-delay)](group_delay.png)", ""]
+            lines += ["![group delay at the four corners (make group-delay; its run is printed on the plot)](group_delay.png)", ""]
     else:
         lines += ["The sp runs of this run printed no group delay.", ""]
     lines += ["## The Verilog-A model", "",
               "model/devra.va (OpenVAF): four cells between the two artificial lines and",
               "the bias path, with parameters from block benches at each corner; the row",
               "model_s21 above compares it with the extracted core at 10 GHz.", "",
-              "![S21 of the model against the transistors](model_s21.png)", "",
+              "![S21 of the model against the transistors (make model-png, runs M1 to M4)](model_s21.png)", "",
               "### Sweeps on the model (make targets outside CI)", ""]
     lines += extra("build/model/sweep/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
     lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)", "trim_yield.png")
@@ -412,14 +429,15 @@ def main():
     else:
         lines += ["The flow bench printed nothing in this run.", ""]
     if (ROOT / "docs" / "flow_layout.png").is_file():
-        lines += ["![the routed trim logic (make flow-png)](flow_layout.png)", ""]
+        lines += ["![the routed trim logic (make flow-png, run FL1)](flow_layout.png)", ""]
     lines += ["## The drawn core", "", "![the drawn core](core_layout.png)", "",
               "## Misses and open items", ""]
     if misses:
         lines += [f"- {cfg}: {name}: {text}" for cfg, name, text in misses]
     else:
         lines += ["No row failed in this run."]
-    lines += ["", "Known limits, each with the run that shows it (docs/runs.md):", ""] + LIMITS
+    lines += ["", "Known limits, each with the run that shows it (docs/runs.md):", ""]
+    lines += flatness_limits(build, run) + LIMITS
     lines += ["", "Open items (signoff/pending):", ""]
     lines += [f"- {k}: {why}" for k, why in pending_rows()]
     Path(args.out).write_text("\n".join(lines) + "\n")

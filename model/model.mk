@@ -1,11 +1,7 @@
-# DEVRA Verilog-A model (included by the top Makefile).
-#   make model          build/model/devra.osdi (OpenVAF) and build/synth/lines.json
-#   make model-corners  the model bench at every corner (build/signoff/model.corners)
-#   make model-png      docs/model_s21.png from those runs
-#   make model-sweep    the model over VDDH and temperature at tt (outside CI)
+# The Verilog-A model: its OSDI image, and the targets that run it outside CI.
 MODEL_DIR := build/model
 
-.PHONY: model model-sweep
+.PHONY: model model-corners model-png model-sweep
 all: model
 model: $(MODEL_DIR)/devra.osdi build/synth/lines.json
 
@@ -39,5 +35,6 @@ model-png:
 # 3.0/3.3/3.6 V and -40/27/85 C at that code: build/model/sweep/sweep.md.
 MODEL_SWEEP_RUN := build/signoff/model.sweep
 model-sweep: all
+	@test -n "$(RUN)" || { echo "make model-sweep RUN=<the run's name in the list of runs>"; exit 1; }
 	signoff sim signoff/devra.toml model --corner tt --out $(MODEL_SWEEP_RUN)
-	python3 model/sweep.py $(MODEL_SWEEP_RUN)/spec/model/tt build/model/sweep
+	python3 model/sweep.py $(MODEL_SWEEP_RUN)/spec/model/tt build/model/sweep $(RUN)
