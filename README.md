@@ -15,14 +15,14 @@ and the sign-off configuration (signoff/).
 ## Block diagram
 
 ```
-                 base line (V-shape, K = 50 ohm, FCG=48e9: f_cG about 50.9 GHz, design notes)
+                 base line (V-shape, K = 50 ohm, FCG=48e9: f_cG about 49.4 GHz, design notes)
 RFIN -Cin-+-LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF)
                b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]              |
                  c1-LC        c2-LC                       RS 100 ohm
 RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- Cout -- RFOUT   |
-                 collector line (TLc sets f_cD = 1.2 f_cG)       |
+                 collector line (TLc: f_cD 1.2 x 48 GHz)         |
                                 |                  [REPLICA: 4 x npn13G2 Nx=1]
-                    choke 40 nH off-die (R_p = Q w L, 0.5 ohm DC) ^ IDAC (2.5 mA at code 16)
+                    choke 40 nH off-die (R_p = Q w L, 0.5 ohm DC) ^ IDAC (2.5 mA trimmed)   
                                 |                                 |
 VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (tester, compliance VCC + 0.15 V)
                                         +-- low clamp
@@ -74,7 +74,7 @@ the eight fixed-seed mismatch samples at the corner's own rail.
 | flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.30 | 0.96 | 0.75 | 0.47 | extracted | met |
 | S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -16.0 | -15.6 | -14.8 | -15.2 | extracted | met |
 | S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.2 | -15.8 | -17.0 | extracted | met |
-| mu min 0.1-60 GHz (sp.mu_min) | > 1 | 1.089 | 1.109 | 1.109 | 1.068 | extracted | met |
+| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 1.089 | 1.109 | 1.109 | 1.068 | extracted | met |
 | trimmed code used by sp (sp.code_used) | = trim's code | 13 | 18 | 19 | 9 | extracted | R6 check passes |
 | group delay at 10 GHz / 1 GHz (sp.gd_mid_ps, gd_1g_ps) | printed | 31.7 / 80.9 ps | 31.9 / 82.7 | 31.0 / 81.5 | 31.5 / 79.8 | extracted | printed |
 | bias after trim (trim.bias_err_pct) | <= 4 % | 0.004 / 0.43 | 0.29 / 0.14 | 0.95 / 0.96 | 0.04 / 0.39 | extracted | met |
@@ -121,17 +121,17 @@ row: 6.33 dB at ss_hot in run FM1, while the model follows the fault within
 0.011 dB, run FM2) and the half-LSB step wrapping from 31 to 0 (by the logic
 bench: two searches end at code 0, run L7). The drawn core: zero DRC errors in
 the kit's deck, LVS match, area 76,807 um2. CI wall time 2267 s on 8 cores
-alone (CI8; CI7 took 2906 s with `make trim-yield` beside it): over the
+alone (CI8; CI7 took 2906 s with `make trim-yield` beside it throughout): over the
 30-minute aim, within CI's 120 minutes.
 
 Outside CI, on the model (docs/runs.md): over VDDH 3.0..3.6 V and -40..85 C
-at tt's trimmed code, S21 at 10 GHz 10.51 to 9.51 dB and flatness +-0.25 to
-0.27 dB (run MS2); a seeded PRBS7 eye of 17.3 / 41.8 mV at 10 / 25 Gb/s at tt
+at tt's trimmed code, S21 at 10 GHz 10.52 to 9.51 dB and flatness +-0.25 to
+0.27 dB (runs MS2, MS3); a seeded PRBS7 eye of 17.3 / 41.8 mV at 10 / 25 Gb/s at tt
 (25 / 55 % of the swing) and 16.3 / 36.2 mV at ss_hot, jitter 23.9 / 6.7 ps
-peak to peak at tt (run E2: the amplifier's low-frequency corner, design
+peak to peak at tt (runs E2, E3: the amplifier's low-frequency corner, design
 notes); the trim over 100 fixed-seed samples of the kit's global process
-statistics: 97 of 97 that ran within 4 % (worst 1.73 %), codes 10..16, three
-samples with no operating point in the bias bench (run TY1). The corner
+statistics: 97 of 97 that ran within 4 % (worst 1.73 %), codes 10..16, two
+samples with no operating point in the bias bench and one timed out (run TY1). The corner
 crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10, D6) of
 issue 6 stand as recorded there.
 

@@ -126,8 +126,9 @@ the C_be that synth/cellcaps.sp reads with the collector AC-shorted,
 Im(Y11)/w, already holds C_bc once, so the extra the lines put on each base is
 C_bc N gm K/2, not C_bc (1 + N gm K/2): miller() counts C_bc (7.5 fF at tt)
 twice. The pads are 7.5 fF short of the header's C_G: the built base line's
-C_G is about 125 fF, its cut-off about 50.9 GHz and its image impedance about
-51.5 ohm, not the 132.6 fF, 48 GHz and 50 ohm the generated header states
+C_G is about 125 fF, its cut-off 1/(pi sqrt(L_G C_G)) about 49.4 GHz (50.9
+was first written here, from 1/(pi K C_G) with K at 50 ohm) and its image
+impedance about 51.5 ohm, not the 132.6 fF, 48 GHz and 50 ohm the generated header states
 (arithmetic on the header's figures; no run). Every sp figure in the README
 is of the network as built and simulated; FCG=48e9 is a name for that
 network, not its cut-off. Mending miller() changes the network and needs the
@@ -649,6 +650,46 @@ sg13g2_buf_8 on the header's gate (3000 um of PMOS, about 4 pF); d_cosim now
 drives only those cells' inputs.
 Seen: the trim and start-up rows at tt unchanged (runs L1, L2; power
 26.1231 mW, static buffers); in CI7 SENSE's peak above VCC during a search
-fell at ss_hot from 0.143 to 0.135 V (0.140 at tt, unchanged). Not looked
+fell at ss_hot from 0.143 to 0.135 V and at ss_cold from 0.144 to 0.136 V, the
+mismatch samples there by up to 0.016 V (0.140 at tt, unchanged). Not looked
 into further: the buffered edges of trim_en and cmp_clk are slower than the
 ideal sources' 0.5 ns, and SENSE's peak is set during those edges.
+
+### The review of issue 7's change (git diff 6be844a)
+Read by the lead and three readers (files listed in the closing note).
+Mended in their own commits:
+- The four cells' gm spread prints 0 in every model run: not a slip. The
+  extracted cells are identical to 15 digits in Y (the same geometry, no
+  cell-to-cell coupling extracted, no mismatch drawn), as read from CI8's
+  cell.dat.
+- The model bench ran its own copy of the sp bench's transistor run; both now
+  call one function (sp.transistors_at).
+- dacref.py accepted a run's figures after a non-zero ngspice exit when its
+  only error lines were tolerated ones; a crash or a time-out is now never
+  tolerated (ss_cold, run REV1). Its pattern for failed gmin stepping never
+  matched a line that runner's error pattern flags, and is gone.
+- sigma.py read its logs with a parser of its own that passed error lines;
+  it now uses runner's, and `make sigma-transient` reads a folder of its own
+  run only, not whatever samples an earlier run left.
+- A test of runner's stdout and stderr join could not catch the slip it named;
+  its case is now one the old join hid. The flow test's worst slack is no
+  longer the last line of its block; the model fit has a non-reciprocal
+  S-to-Y case; the noise pad case's deck is the noiseless-load deck it
+  describes.
+- The flow bench cross-checks hold slack against the corner reports, as it
+  did setup slack (run REV4).
+- Texts that were false: the base line's cut-off (49.4 GHz, not 50.9), the
+  DAC's and replica's currents at code 16 in the schematics (written at the
+  old reference's 2.5 mA), the comparator clock's gate count, the start-up
+  deck's reset timing, both circuit faults' patch texts under the fault, the
+  flow's PLACE_DENSITY (the placer raises it to 0.75), the yield's failed
+  samples (two without an operating point, one timed out).
+- The datasheet names the run of each plot and sweep, reads its flatness
+  figures from the run, fails on a missing bench log, and picks the worst of a
+  two-sided row by its margin; the sweep and eye reports carry no machine
+  paths; `make model-sweep` and `make group-delay` need a run's name.
+Not mended: synth.py's Miller double count (above) and the generated views'
+text that states it; the code bits and R6 check written in sp.py, noise.py and
+startup.py each; rail.sp's copy of at_code.inc's sources; the eye and sweep
+scripts' own ngspice calls (the sweep now uses runner's error check); time-outs
+in seconds on single runs, kept as guards against a hung simulator.

@@ -25,7 +25,7 @@ tests/test_flow.py checks its report readers on known answers.
 | SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the logic supply's ends, 1.08 and 1.32 V |
 | HOLD_SLACK_MARGIN | 0.05 ns | a little over zero; 0.2 ns cost 53 hold buffers (run FL0, design notes) |
 | DIE_AREA, CORE_AREA | 100.3 x 100.8 um, core 64.8 x 65.5 um | 2,890 um2 of cells after synthesis; the platform's 17.5 um core margin holds its TopMetal rings |
-| PLACE_DENSITY | 0.55 | |
+| PLACE_DENSITY | 0.55 | has no effect: the global placer raises it to the design's utilisation, 0.75 (GPL-0302 in CI8's placement log) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance (closing page, "ihp-sg13g2") |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells (closing page) |
 | MAKE_TRACKS | flow/make_tracks.tcl | Metal1 to Metal5 at 0.48 um across and 0.42 um up, the cells' grid (closing page); the TopMetal tracks are the platform's |

@@ -8,8 +8,10 @@ A state says what was run; "open" means not yet shown. Rows written before
 issue 6 keep their runs; where issue 6 changed the state, the row says so.
 Run CI7 (issue 7) ran every row again, with the logic's kit buffers (R17) in
 the transient benches: every row met (README), so the states below hold; the
-figures that moved are sense_rise at ss_hot (0.143 to 0.135 V) and NF (5.83 to
-5.73 dB, the noise bench's load now noiseless).
+figures that moved are SENSE's peak above VCC (sense_rise: 0.143 to 0.135 V at
+ss_hot, 0.144 to 0.136 V at ss_cold, and the mismatch samples at those corners
+by up to 0.016 V, all lower) and NF (5.83 to 5.73 dB, the noise bench's load
+now noiseless).
 
 ## Design review R1..R11
 
@@ -49,13 +51,13 @@ capacitance extraction of layout/core.tcl, as signoff/devra.toml lists it.
 | finding | what was done | test or run | state |
 |---|---|---|---|
 | R12 the DAC's reference follows the bias rail | dacref (xschem/dacref.sch): Delta-Vbe core of 4 : 32 unit npn13G2 with R1 and a PMOS mirror, Vbe/R2 through the follower MF, the PTAT copy summed at MF's source, cascode MC, start-up MS1..MS3; dac5 without RREF | bias_rail on the extracted core (run CI5); dacref_rail, dacref_pm, dacref_ptat_loop, dacref_startup in signoff/dacref.toml (schematic, CI5); `make dacref-corners` (run D6); bias_trim_mismatch (CI5) | fixed: the cells' current at code 16 moves 0.42 % from VDDH 3.0 to 3.6 V (budget 2 %); phase margin 89 deg at every corner; bias_trim_mismatch met at every corner |
-| R13 SENSE rides above VCC during a search | the tester's IREF has compliance at VCC + 0.15 V, stated in the trim procedure and modelled in benches/trim.sp; the project's rows sense_rise, sense_rise_mismatch | trim.sense_over_vcc_v at every corner, both rails, 8 samples (CI5); trim.sense_over_vref_v printed | fixed: SENSE at most about 0.146 V above VCC at every corner and sample (the compliance) |
+| R13 SENSE rides above VCC during a search | the tester's IREF has compliance at VCC + 0.15 V, stated in the trim procedure and modelled in benches/trim.sp; the project's rows sense_rise, sense_rise_mismatch | trim.sense_over_vcc_v at every corner, both rails, 8 samples (CI5); trim.sense_over_vref_v printed | fixed: SENSE at most about 0.146 V above VCC at every corner and sample (CI5), 0.142 V with the logic's kit buffers (CI7) (the compliance) |
 | R14 flatness at ss_hot over budget | the base's Miller C in `make synth`, f_cG 48 GHz, q 1.2, L_TB 200 pH (run RF8: +-0.83 dB on the schematic); then the cell's C_be, C_ce, C_bc and gm from the extracted core and the lines resynthesised (run I5) | sp.flat_pm_db on the extracted core at every corner (runs I6, CI5) | met: +-0.96 dB at ss_hot extracted (limit +-1.5; the +-0.9 budget held on the schematic, not after extraction); 20 GHz stretch +-1.00 dB at ss_hot |
 | R15 ideal coupling and decoupling capacitors | Cin, Cout 2 x cap_rfcmim 60 um, Cac 4 x 71 um, Cdec 9 x 75 um (76 pF): 0.085 mm2 of plates; the same instances in both views | sp rows on the extracted core (CI5); tests/test_synth.py | fixed |
 | R16 undrawn schematics without wire loads | estimated wire capacitance CW_* on every net of sense and comparator by the rule of docs/wire-loads.md; the drawn core carries its extraction | the netlists; trim and sense rows (CI5) | fixed |
 | R17 ideal sources between the logic and the analog blocks | issue 7: each logic output that reaches an analog block (code bits, half, cmp_clk, trim_en) drives it through a kit cell at transistor level on VCC in spice/devra.sp (sg13g2_buf_2; sg13g2_buf_8 for the header's 4 pF gate); d_cosim drives only the cells' inputs. The flops' own power is the flow's report_power figure (23.9 uW typical at 10 MHz, run FL1), not in trim.power_mw | trim and startup rows with the buffers at every corner (CI7); runs L1, L2 at tt | fixed: every trim and start-up row met with the buffers (CI7); power at tt unchanged to 0.1 uW (26.1231 mW, run L1) |
 | R18 start-up only at code 16 with VCC first | the startup bench's cases fused 0, fused 31 and VDDH first, each against the live current of its code; rows startup_fused0, startup_fused31, startup_vddh_first with their _idle rows | startup rows at every corner, both rails (CI5; run I9 at tt) | fixed |
-| R19 the benches' measurement code untested | issue 7: known-answer pytest tests of Touchstone reading and writing (RI, MA, DB; units; swapped S21/S12), S-parameter figures (matched attenuator, unilateral amplifier's mu, a known slope's flatness and band edges), NF (a matched 6 dB pad, also through ngspice), settle time (a known exponential), every worst pick in both orders, garbled and missing inputs; 12 planted slips in the measurement code each failed a test | tests/test_sp.py, test_noise.py, test_startup.py, test_runner.py, test_flow.py (CI7) | fixed; the tests found that the noise bench counted its load's noise (mended: `noisy=0`, design notes) |
+| R19 the benches' measurement code untested | issue 7: known-answer pytest tests of Touchstone reading and writing (RI, MA, DB; units; swapped S21/S12), S-parameter figures (matched attenuator, unilateral amplifier's mu, a known slope's flatness and band edges), NF (a matched 6 dB pad, also through ngspice), settle time (a known exponential), every worst pick in both orders, garbled and missing inputs; 12 slips planted one at a time in a copy of the measurement code each failed a test (checked once while the tests were written, not a recorded run) | tests/test_sp.py, test_noise.py, test_startup.py, test_runner.py, test_flow.py (CI7) | fixed; the tests found that the noise bench counted its load's noise (mended: `noisy=0`, design notes) |
 | R20 mismatch spread larger than budgeted | cells of four npn13G2 Nx=1 each (HBT part 3.93 -> 3.23 %, run X1); the spread measured by block over 24 seeds (`make sigma`, runs D6, I8) and in the transient against the operating point sample by sample (`make sigma-transient`, run I10) | runs X1, D6, I8, I10; bias_trim_mismatch (CI5) | fixed for the range: 4.50 % sigma at ss_cold (replica 3.96 %); the need with three sigma inside codes 5..25 at every corner; the replica's four instances stay the largest part |
 | R21 a clamp near VREF leaks at VREF | no upper clamp; the tester's compliance bounds SENSE; rows sense_clamp, sense_clamp_mismatch | sense.clamp_pct at every corner, 8 samples (CI5; run I1) | fixed: 0.0066 uA at SENSE = VREF at tt (6.6e-5 % of IREF; limit 0.1 %) |
 | R22 a capacitor across RE brings back the ff_cold instability | no capacitor across RE; the peaking L_TB at the base line's end checked at ff_cold | sp.mu_min at ff_cold on the extracted core (CI5) | met: mu 1.07 at ff_cold (budget 1.05) |

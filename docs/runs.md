@@ -82,15 +82,26 @@ build/ are not committed (they are remade by the command given).
 | FM1 | 2026-12-22 03:56 to 03:59 | 552ae36 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff extract signoff/core.toml core`, then `signoff sim signoff/devra.toml sp --corner ss_hot` in the copy | extraction: 24 rsil, the 20 emitter units w = 0.5 um; trim code 18 (as without the fault), S21 at 1 GHz 6.33 dB (limit 7: the row fails), flatness 0.66, S11 -15.7, S22 -18.7 dB, mu 1.109 |
 | FM2 | 2026-12-22 04:33 to 04:37 | b8a06c1 with tests/faults/emitter_resistors_doubled.patch applied to a copy | `signoff sim signoff/devra.toml model --corner ss_hot` in the copy (the faulted core extracted) | the model follows the fault: cell gm 19.7 mS (26.2 without, L8), S21 at 10 GHz model 5.693 / transistors 5.682 dB, error 0.011 dB (the model row passes; the S21 row catches the fault, FM1); model S21 at 1 GHz 6.22 dB; code 18 |
 | E1 | 2026-12-22 04:37 | ea634ed | `make eye RUN=E1 EYE_CARDS=build/eye_cards` with the cards of L5 (tt) and L8 (ss_hot) | eye height 17.3 / 41.8 mV at 10 / 25 Gb/s at tt (25 / 55 % of the swing), 16.3 / 36.2 mV at ss_hot; jitter 23.9 / 6.7 ps pp at tt, 25.7 / 7.0 ps at ss_hot; docs/eye.png |
-| MS1 | 2026-12-22 04:37 | ea634ed | `python3 model/sweep.py build/signoff/lead.model/spec/model/tt build/model/sweep` (model-sweep's second step on L5's card) | S21 at 10 GHz 10.51 (-40 C) to 9.51 dB (85 C) over VDDH 3.0..3.6 V, flatness +-0.25..0.27 dB: as M5 |
-| TY1 | 2026-12-22 04:31 to 05:26 | 3544da1 | `make trim-yield RUN=Y1 YIELD_CELLS=build/signoff/lead.model/spec/model/tt/cells.spice` (the cells' netlist of run L5, identical to CI7's), 100 seeds, 4 at a time, beside CI7 for its last 25 minutes; its report written again under the name TY1 (Y1 is an earlier run's) by `benches/trim_yield.py ... --run TY1 --report-only` | 97 of 97 samples that ran trim within 4 % (median 0.62 %, worst 1.73 %, seed 8), codes 10..16 (histogram in build/yield/yield.md and docs/trim_yield.png), no TRIM_ERR; untrimmed code 16 current 10.82 mA mean, 3.25 % sigma over process; seeds 65 and 70: no operating point in the bias bench (HBT at zero current, timestep too small), seed 96: the bias bench timed out after 1800 s; the target exits 1 for these three |
-| CI7 | 2026-12-22 04:38 to 05:26 | 339f2dd | `.ci/run` on a clean clone, empty HOME, CI=true (with run TY1 beside it for its first 25 minutes) | exit 0; 157 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, its row, both faults caught); dacref SIGNOFF PASS; devra SIGNOFF PASS: 28 of 28 rows (model_s21 0.019 / 0.005 / 0.025 / 0.027 dB at tt / ss_hot / ss_cold / ff_cold; logic_bench 0, logic_reset 0; flow 0 violations, setup 48.91 ns, hold 0.058 ns, derate 5 %; NF 5.73 dB), both faults caught (225 s); figures in README; CI wall time 2906 s |
+| MS1 | 2026-12-22 04:37 | ea634ed | `python3 model/sweep.py build/signoff/lead.model/spec/model/tt build/model/sweep` (model-sweep's second step on L5's card) | S21 at 10 GHz 10.52 (-40 C, 3.6 V) to 9.51 dB (85 C, 3.0 V) over VDDH 3.0..3.6 V, flatness +-0.25..0.27 dB: as M5 |
+| TY1 | 2026-12-22 04:31 to 05:26 | 3544da1 | `make trim-yield RUN=Y1 YIELD_CELLS=build/signoff/lead.model/spec/model/tt/cells.spice` (the cells' netlist of run L5, identical to CI7's), 100 seeds, 4 at a time, beside the whole of CI7 (04:38 to 05:26); its report written again under the name TY1 (Y1 is an earlier run's) by `benches/trim_yield.py ... --run TY1 --report-only` | 97 of 97 samples that ran trim within 4 % (median 0.62 %, worst 1.73 %, seed 8), codes 10..16 (histogram in build/yield/yield.md and docs/trim_yield.png), no TRIM_ERR; untrimmed code 16 current 10.82 mA mean, 3.25 % sigma over process; seeds 65 and 70: no operating point in the bias bench (HBT at zero current, timestep too small), seed 96: the bias bench timed out after 1800 s; the target exits 1 for these three |
+| CI7 | 2026-12-22 04:38 to 05:26 | 339f2dd | `.ci/run` on a clean clone, empty HOME, CI=true (with run TY1 beside it throughout) | exit 0; 157 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, its row, both faults caught); dacref SIGNOFF PASS; devra SIGNOFF PASS: 28 of 28 rows (model_s21 0.019 / 0.005 / 0.025 / 0.027 dB at tt / ss_hot / ss_cold / ff_cold; logic_bench 0, logic_reset 0; flow 0 violations, setup 48.91 ns, hold 0.058 ns, derate 5 %; NF 5.73 dB), both faults caught (225 s); figures in README; CI wall time 2906 s |
 | GD2 | 2026-12-22 05:30 | 339f2dd | `make group-delay GD_DIR=<CI7's clone>/build/signoff/devra GD_RUN=GD2` | as GD1 (CI7's Touchstone files equal CI6's in these figures): 31.70 / 31.92 / 31.02 / 31.46 ps at 10 GHz; docs/group_delay.png |
 | E2 | 2026-12-22 05:30 | 339f2dd | `make eye RUN=E2 EYE_CARDS=<CI7's clone>/build/signoff/devra/spec/model` | as E1 (the same cards): 17.3 / 41.8 mV at tt, 16.3 / 36.2 mV at ss_hot; docs/eye.png |
 | MS2 | 2026-12-22 05:30 | 339f2dd | `python3 model/sweep.py <CI7's clone>/build/signoff/devra/spec/model/tt build/model/sweep` | as MS1 and M5 |
 | CI8 | 2026-12-22 05:32 to 06:10 | 1b105bc | `.ci/run` on a clean clone, empty HOME, CI=true, alone on the machine | exit 0; 162 passed (pytest); core, dacref and devra SIGNOFF PASS, all four faults caught; spec/values.csv of all three configurations identical to CI7's; flow 129 s; CI wall time 2267 s |
 | DS2 | 2026-12-22 06:14 | 1b105bc | `make datasheet RUN=CI8 DATASHEET_BUILD=<CI8's clone>/build/signoff` with build/ holding TY1, E2, MS2 | docs/datasheet.md and its two plots, the figures of CI8 |
 | DS1 | 2026-12-22 05:35 | after 339f2dd (docs/datasheet.py's last text) | `make datasheet RUN=CI7 DATASHEET_BUILD=<CI7's clone>/build/signoff` with build/ holding TY1, E2, MS2 | docs/datasheet.md, docs/datasheet_sparams.png, docs/datasheet_trim.png |
+
+Runs of the review of issue 7's change (after 99c6537, working tree with the mends):
+
+| run | when | commit | what was run | result |
+|---|---|---|---|---|
+| REV1 | 2026-12-22 06:17 | working tree | `signoff sim signoff/dacref.toml dacref --corner ss_cold` with dacref.py refusing figures after a non-zero exit | every dacref row met as in CI8 (phase margin 89.41 deg, PTAT loop 0.421, start-up 0.00086 %) |
+| REV2 | 2026-12-22 06:20 to 06:24 | working tree | `signoff sim signoff/devra.toml sp --corner tt` with sp.transistors_at | every sp figure as CI8's at tt (mu 1.08891, flatness 0.296127 dB) |
+| REV3 | 2026-12-22 06:20 to 06:25 | working tree | `signoff sim signoff/devra.toml model --corner ss_hot` through sp.transistors_at | model_s21 0.00528 dB, as CI8 |
+| REV4 | 2026-12-22 06:20 to 06:23 | working tree | `signoff sim signoff/devra.toml flow` with the hold-slack cross-check | the four flow rows as CI8 (0, 48.905, 0.058 ns, 5 %) |
+| MS3 | 2026-12-22 06:19 | working tree | `python3 model/sweep.py <CI8's clone>/build/signoff/devra/spec/model/tt build/model/sweep MS3` (the sweep deck through at_code.inc and runner's error check) | every figure as MS2 |
+| E3 | 2026-12-22 06:20 | working tree | `make eye RUN=E3 EYE_CARDS=<CI8's clone>/build/signoff/devra/spec/model` | every figure as E2 (CI8's cards equal CI7's) |
 
 ## Bench times at tt (run T1)
 
