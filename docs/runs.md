@@ -102,6 +102,7 @@ Runs of the review of issue 7's change (after 99c6537, working tree with the men
 | REV4 | 2026-12-22 06:20 to 06:23 | working tree | `signoff sim signoff/devra.toml flow` with the hold-slack cross-check | the four flow rows as CI8 (0, 48.905, 0.058 ns, 5 %) |
 | MS3 | 2026-12-22 06:19 | working tree | `python3 model/sweep.py <CI8's clone>/build/signoff/devra/spec/model/tt build/model/sweep MS3` (the sweep deck through at_code.inc and runner's error check) | every figure as MS2 |
 | E3 | 2026-12-22 06:20 | working tree | `make eye RUN=E3 EYE_CARDS=<CI8's clone>/build/signoff/devra/spec/model` | every figure as E2 (CI8's cards equal CI7's) |
+| DS3 | 2026-12-22 06:27 | 35401b7 | `make datasheet RUN=CI8 DATASHEET_BUILD=<CI8's clone>/build/signoff` with build/ holding TY1, E3, MS3 | docs/datasheet.md again, the review's mends to the generator; every row figure as DS2 |
 
 ## Bench times at tt (run T1)
 
