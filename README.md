@@ -54,8 +54,8 @@ The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI8` from
 the reports of run CI8), has every row at every corner with its source, the
 trim procedure, the model's sweeps, the eye, the trim yield, the routed logic
 and the misses. Every figure here is from CI7, `.ci/run` on a clean clone
-(CI8, on the final commit, gave the same spec/values.csv in all three
-configurations)
+(CI8 and CI9, the latter on the code after the review's mends, gave the same
+spec/values.csv in all three configurations)
 (docs/runs.md lists the runs), against the locked limits in
 signoff/devra.limits.toml and the project's own rows in signoff/devra.toml,
 core.toml and dacref.toml. Verdicts: core SIGNOFF PASS, dacref SIGNOFF PASS,
@@ -120,8 +120,8 @@ mirror row); in signoff/devra.toml every emitter resistor doubled (by the S21
 row: 6.33 dB at ss_hot in run FM1, while the model follows the fault within
 0.011 dB, run FM2) and the half-LSB step wrapping from 31 to 0 (by the logic
 bench: two searches end at code 0, run L7). The drawn core: zero DRC errors in
-the kit's deck, LVS match, area 76,807 um2. CI wall time 2267 s on 8 cores
-alone (CI8; CI7 took 2906 s with `make trim-yield` beside it throughout): over the
+the kit's deck, LVS match, area 76,807 um2. CI wall time 2200 s on 8 cores
+alone (CI9; CI8 2267 s; CI7 took 2906 s with `make trim-yield` beside it throughout): over the
 30-minute aim, within CI's 120 minutes.
 
 Outside CI, on the model (docs/runs.md): over VDDH 3.0..3.6 V and -40..85 C

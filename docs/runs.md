@@ -103,6 +103,7 @@ Runs of the review of issue 7's change (after 99c6537, working tree with the men
 | MS3 | 2026-12-22 06:19 | working tree | `python3 model/sweep.py <CI8's clone>/build/signoff/devra/spec/model/tt build/model/sweep MS3` (the sweep deck through at_code.inc and runner's error check) | every figure as MS2 |
 | E3 | 2026-12-22 06:20 | working tree | `make eye RUN=E3 EYE_CARDS=<CI8's clone>/build/signoff/devra/spec/model` | every figure as E2 (CI8's cards equal CI7's) |
 | DS3 | 2026-12-22 06:27 | 35401b7 | `make datasheet RUN=CI8 DATASHEET_BUILD=<CI8's clone>/build/signoff` with build/ holding TY1, E3, MS3 | docs/datasheet.md again, the review's mends to the generator; every row figure as DS2 |
+| CI9 | 2026-12-22 06:25 to 07:02 | e87716d | `.ci/run` on a clean clone, empty HOME, CI=true, after the review's mends | exit 0; 163 passed (pytest); core, dacref and devra SIGNOFF PASS, all four faults caught; spec/values.csv of all three configurations identical to CI8's; CI wall time 2200 s |
 
 ## Bench times at tt (run T1)
 
