@@ -15,7 +15,7 @@ $(MODEL_DIR)/devra.osdi: model/devra.va
 build/synth/lines.json: build/synth/cellcaps.txt synth/synth.py spice/lines_rf.sp spice/lines_bias.sp
 	@mkdir -p $(MODEL_DIR)
 	python3 synth/synth.py --caps $< --n $(SYNTH_N) --k $(SYNTH_K) \
-	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --rf $(MODEL_DIR)/lines_rf.sp \
+	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --q-run "$(SYNTH_Q_RUN)" --rf $(MODEL_DIR)/lines_rf.sp \
 	  --bias $(MODEL_DIR)/lines_bias.sp --json $@.tmp >/dev/null
 	cmp $(MODEL_DIR)/lines_rf.sp spice/lines_rf.sp && cmp $(MODEL_DIR)/lines_bias.sp spice/lines_bias.sp \
 	  || { rm -f $@.tmp; echo "model: lines.json would not match the committed views: run make synth"; exit 1; }

@@ -1,11 +1,14 @@
 # DEVRA line synthesis: the cell bench, then synth/synth.py writes the lines' two views.
 SYNTH_N   := $(if $(N),$(N),4)
 SYNTH_K   := $(if $(K),$(K),50)
-# f_cG and q re-centred on the cells' roll-off at ss_hot, from eq. 9's 1.55
-# (design notes, "Flatness at ss_hot"). Q=eq9 takes eq. 9 itself, with FCG=45e9:
-# at 48 GHz its sections are too short to absorb the choke's C.
-SYNTH_FCG := $(if $(FCG),$(FCG),48e9)
-SYNTH_Q   := $(if $(Q),$(Q),1.2)
+# f_cG and q re-centred on the whole circuit's responses at ss_hot and
+# ff_cold (run RC1, docs/runs.md; design notes, "The lines as built"), from
+# eq. 9's 1.55. Q=eq9 takes eq. 9 itself, with FCG=45e9: at 47 GHz its
+# sections are too short to absorb the choke's tip C. Q_RUN names the run
+# that chose Q, in the views' header.
+SYNTH_FCG := $(if $(FCG),$(FCG),47e9)
+SYNTH_Q   := $(if $(Q),$(Q),1.15)
+SYNTH_Q_RUN := $(if $(Q_RUN),$(Q_RUN),$(if $(Q),,RC1))
 SYNTH_DIR := build/synth
 SYNTH_VIEWS := $(SYNTH_DIR)/lines_rf.sp $(SYNTH_DIR)/lines_bias.sp
 
@@ -40,8 +43,8 @@ $(SYNTH_DIR)/cellcaps.txt: synth/cellcaps.sp $(SYNTH_DIR)/cell.spice
 # synth.py always runs (it takes N, K, FCG from the command line and is fast).
 synth-views: $(SYNTH_DIR)/cellcaps.txt
 	python3 synth/synth.py --caps $< --n $(SYNTH_N) --k $(SYNTH_K) \
-	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --rf $(SYNTH_DIR)/lines_rf.sp \
-	  --bias $(SYNTH_DIR)/lines_bias.sp
+	  --fcg $(SYNTH_FCG) --q $(SYNTH_Q) --q-run "$(SYNTH_Q_RUN)" \
+	  --rf $(SYNTH_DIR)/lines_rf.sp --bias $(SYNTH_DIR)/lines_bias.sp
 
 # the committed copies in spice/
 synth: synth-views

@@ -26,10 +26,6 @@ EPS_EFF = 4.0         # effective permittivity of that microstrip in the
                       # kit's SiO2 back end: v = c/2
 C0 = 299792458.0
 V_TL = C0 / math.sqrt(EPS_EFF)
-LCH = 40e-9           # choke: >= 40 nH, so >= 250 ohm at 1 GHz against 25 ohm
-Q_CH = 10.0           # choke Q stated at 1 GHz (where it matters), as a
-F_QCH = 1e9           # parallel loss R_p = Q w L (R8: never a series R)
-R_CH_DC = 0.5         # choke series DC resistance (R8: <= 1 ohm)
 R_HDR = 0.5           # header PMOS in normal operation (sense block), budget
 IC_CELL = 2.5e-3      # collector current a cell
 VDROP_MAX = 20e-3     # collector DC path budget at 10 mA (R8); for N other
@@ -45,18 +41,9 @@ RF_W_MIN = 7e-6
 RF_WFEED = 3e-6       # plate feed width (the kit PCell's default 3 um)
 CPL_PLATE = 71e-6     # Cac: 4 plates of 71 um = 30.3 pF, 5.3 ohm at 1 GHz
 CPL_N = 4             #   in series with RTC
-CIO_PLATE = 60e-6     # Cin, Cout: 2 plates of 60 um = 10.8 pF, 14.7 ohm at
-CIO_N = 2             #   1 GHz in a 100 ohm loop (-0.09 dB, |S11| -17 dB
-                      #   alone); 4 plates of 71 um (30 pF) put 124 fF of
-                      #   lossy substrate C on each port and cost 0.4 dB
-                      #   at 18 GHz, ss_hot (design notes)
 DEC_PLATE = 75e-6     # Cdec: 9 plates of 75 um = 76 pF, 68 pF at cap_bcs
 DEC_N = 9             #   (>= 64 pF for 2.5 ohm at 1 GHz; tau <= 25 ns, R4)
 CDEC_MIN, CDEC_MAX = 64e-12, 150e-12
-CPL_MATCH = True      # Cin and Cout: the substrate side of each array faces
-                      # the line, and a series L on each side makes its
-                      # substrate C the shunt arm of a constant-k T section
-                      # (L = C_sub K^2/2 less the array's own L)
 # Tap feeds (R23): each core pin b1..b4, c1..c4 reaches its line node through
 # FEED_LEN of FEED_METAL, FEED_W wide, over the substrate; L' and C' from the
 # kit's stack (libs.tech/parasitics/itf/sg13g2_typ.itf) by the microstrip
@@ -64,17 +51,60 @@ CPL_MATCH = True      # Cin and Cout: the substrate side of each array faces
 FEED_METAL = "TopMetal1"
 FEED_LEN = 50e-6
 FEED_W = 5e-6
-# Choke (R24): 40 nH off the die, a conical broadband inductor from a bond pad
-# on the collector line to the SENSE/IREF pad; on chip no 40 nH resonates
-# above 60 GHz. Its shunt C (pad and the inductor's end) sits at the line's
-# middle node cm and is absorbed there: the two half sections beside cm are
-# shortened by C_CH/C' between them and their L put back as two lumped L.
-C_CH = 40e-15
-L_TB = 200e-12        # a lumped L (Q_L) before RTB: its reflection lifts
-                      # the last bases from 6 to 18 GHz (+0.5 dB at 10 GHz,
-                      # ss_hot, against the cells' C_bc); more than 200 pH
-                      # lowers ff_cold's mu near the base cut-off (design
-                      # notes, runs RF7, RF8)
+# ---- Off-die parts (the board): the low-frequency corner (<= 1 MHz, every
+# corner). Each is a stated part of a datasheet class, with its parasitics;
+# none is measured. The ports rfin and rfout are their board side.
+# Coupling capacitors: RFIN and RFOUT carry the lines' DC (the bases' and the
+# collectors'), so each coupling capacitor charges at power-up, RFIN's from
+# the replica's DAC current alone (1.6 mA at code 0): its size is bounded by
+# the locked start-up row (10 us), not by the corner; 100 nF would take
+# about 60 us (design notes). At 2.2 nF the input loop (source 50 ohm, RTB
+# and vbias about 70 ohm at low frequency) has its pole near 0.6 MHz.
+OFF_C_IN = 2.2e-9     # F, RFIN coupling (X7R class, 0402)
+OFF_C_OUT = 4.7e-9    # F, RFOUT coupling: charges from VCC through the
+                      #   choke and RTC's return; pole near 0.34 MHz with
+                      #   the load and RTC (100 ohm)
+OFF_ESR = 0.1         # ohm, each coupling capacitor's ESR
+OFF_ESL = 100e-12     # H, each coupling capacitor's ESL (a broadband
+                      #   multilayer part on its mounting pads), written as
+                      #   a 50 ohm pi with the pads: C_mount = ESL/(2 K^2)
+                      #   at each end (cut-off 1/(pi sqrt(2 ESL C_mount)))
+# vbias's off-die decoupling: the base line's termination RTB returns to
+# vbias, whose own impedance below the on-die Cdec's corner is the replica
+# diode (about 20 ohm, RS removed); C_VB decouples it from a few MHz up.
+# Bounded by the trim: tau = C_VB x 20 ohm must stay under SETTLE_CYCLES/6
+# (400 ns / 6 = 67 ns, R4): 2.2 nF gives 45 to 55 ns over the corners.
+OFF_C_VB = 2.2e-9     # F
+OFF_L_VB = 1.0e-9     # H, its ESL and bond wire
+OFF_R_VB = 2.0        # ohm, ESR and a series damping resistor on the board:
+                      #   damps L_VB against the on-die Cdec (resonance
+                      #   near 0.58 GHz)
+# Collector termination: RTC and the on-die Cac terminate the line above
+# about 0.1 GHz; below it RTC returns through R_RET (on-die metal, the DC
+# return) to top, the choke's far end and SENSE, which the header holds at
+# VCC in normal operation: the line keeps its 50 ohm to DC.
+R_RET = 1.0           # ohm, rtc_m to top
+# Choke: a broadband conical inductor off the die, from a bond pad on the
+# line's middle node cm to the SENSE/IREF pad, as the three-section ladder of
+# its datasheet class: a tip of a few nH resonating above 40 GHz, a body,
+# and a base of microhenries; each section L || R || C, with a shunt C to
+# ground after it. (L, R_par, C_par, C_shunt) a section, tip first. The
+# base's 10 uH puts the choke's pole at 25/(2 pi L) = 0.4 MHz against the
+# line's 25 ohm.
+CHOKE = [(25e-9, 2e3, 0.45e-15, 8e-15),     # tip: SRF 47 GHz
+         (1e-6, 4e3, 25e-15, 30e-15),        # body: SRF 1 GHz, behind the tip
+         (10e-6, 20e3, 0.4e-12, 0.0)]        # base: SRF 80 MHz
+C_CH_TIP = 40e-15     # F, the tip's bond pad and end at cm: absorbed in the
+                      #   line (the two half sections beside cm shortened by
+                      #   C_CH_TIP/C', their L put back as two lumped L)
+R_CH_DC = 0.5         # ohm, the choke's DC resistance (R8: <= 1 ohm)
+L_TB = 300e-12        # a lumped L (Q_L) before RTB: its reflection lifts
+                      # the last bases from 6 to 18 GHz against the cells'
+                      # C_bc loss. 200 pH since run RF8; 300 pH with the
+                      # off-die coupling (re-centring run RC1: the band's
+                      # low end no longer droops, so the tilt to 18 GHz
+                      # needs more lift); 400 pH took ff_cold's mu to 1.03
+                      # and S11 to -9.9 dB (RC1)
 R_TERM = 50.0         # RTB, RTC: rppd terminations
 W_TERM = 10e-6        # rppd width: wide, so the contacts are a small part
 GRID = 5e-9           # layout grid for cap_cmim and rppd sizes
@@ -443,10 +473,12 @@ def read_caps(path):
 
 
 def miller(cbc, gm, n, k):
-    """The base's share of C_bc on the lines: at low frequency every
-    collector swings N gm K/2 against its base (all N cells drive the
-    collector line, K/2 each way), so C_bc counts (1 + N gm K/2) times."""
-    return cbc * (1.0 + n * gm * k / 2.0)
+    """The C that the lines add to each base beyond C_be: at low frequency
+    every collector swings N gm K/2 against its base (all N cells drive the
+    collector line, K/2 each way), so the base sees C_bc (1 + N gm K/2). The
+    cell bench's C_be, Im(Y11)/w with the collector AC-shorted, already holds
+    the 1 x C_bc, so the extra is C_bc N gm K/2."""
+    return cbc * n * gm * k / 2.0
 
 
 def positive(name, text, lo, hi):
@@ -462,7 +494,8 @@ def positive(name, text, lo, hi):
 # ---------------------------------------------------------------------------
 # Design
 # ---------------------------------------------------------------------------
-def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
+def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0,
+           q_run=""):
     """The line elements, by Zolomy's "Synthesis method for distributed
     amplifiers" (the hybrid line). The base line is V-shape connected: each
     base sits between two L_G/2 of a constant-k ladder, L_G = K^2 C_G, f_cG =
@@ -473,7 +506,7 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
     the line impedance at K (eq. 3). q = None takes q from eq. 9 (q_design);
     cbc, gm (0: none) add the Miller part of C_bc to the base's C."""
     d = {"n": n, "k": k, "fcg_target": fcg_target, "cbe": cbe, "cce": cce,
-         "cbc": cbc, "gm": gm, "cmil": miller(cbc, gm, n, k)}
+         "cbc": cbc, "gm": gm, "cmil": miller(cbc, gm, n, k), "q_run": q_run}
     # tap feeds: L, C and DC R of FEED_LEN of FEED_METAL (R23)
     st = kit_stack(pdk_root, FEED_METAL)
     z_air, lpf, cpf = microstrip(FEED_W, st["t"], st["h"], st["er"])
@@ -512,9 +545,9 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
     d["cpl"] = 1.0 / (d["z0"] * V_TL)              # F/m
     d["rpl"] = 2 * math.pi * F_Q * d["lp"] / Q_TL  # ohm/m
     d["rlc"] = 2 * math.pi * F_Q * L_C / Q_LC
-    d["rch_p"] = Q_CH * 2 * math.pi * F_QCH * LCH
-    # choke C absorbed at cm: TL taken out beside cm, its L put back lumped
-    d["ch_dl"] = C_CH / d["cpl"]
+    # the choke's tip C absorbed at cm: TL taken out beside cm, its L put
+    # back lumped
+    d["ch_dl"] = C_CH_TIP / d["cpl"]
     d["ch_l"] = d["lp"] * d["ch_dl"] / 2           # each of the two lumped L
     d["ch_rl"] = 2 * math.pi * F_Q * d["ch_l"] / Q_L
     # terminations
@@ -523,19 +556,20 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
     d.update(rt_w=W_TERM, rt_l=lt, rt=rsh * lt / (W_TERM + dw) + 2 * rz / W_TERM)
     # kit capacitors
     d["cpl_arr"] = cap_array(pdk_root, CPL_PLATE, CPL_N)
-    d["cio_arr"] = cap_array(pdk_root, CIO_PLATE, CIO_N)
     d["dec_arr"] = cap_array(pdk_root, DEC_PLATE, DEC_N)
     dec_bcs = 0.9 * d["dec_arr"]["c"]              # cap_bcs: 0.9 cap_carea
     if not (CDEC_MIN <= dec_bcs and 1.1 * d["dec_arr"]["c"] <= CDEC_MAX):
         raise SynthError("Cdec %s F (x0.9..1.1 over the corners) leaves "
                          "%s..%s F (R4)" % (fmt(d["dec_arr"]["c"]),
                                            fmt(CDEC_MIN), fmt(CDEC_MAX)))
-    cs = d["cio_arr"]["csub_eff"]
-    d["lcmp"] = cs * k * k / 2 if CPL_MATCH else 0.0
-    d["lcmp_plus"] = d["lcmp"] - d["cio_arr"]["l_plus"] if CPL_MATCH else 0.0
-    d["lcmp_minus"] = d["lcmp"] - d["cio_arr"]["l_minus"] if CPL_MATCH else 0.0
-    if CPL_MATCH and min(d["lcmp_plus"], d["lcmp_minus"]) <= 0:
-        raise SynthError("coupling array's own L exceeds its match L")
+    # off-die parts: the coupling capacitors' mounting C, the choke's
+    # impedance over the band, the low-frequency poles they set
+    d["c_mount"] = OFF_ESL / (2 * k * k)
+    d["off_fc"] = 1.0 / (math.pi * math.sqrt(OFF_ESL * 2 * d["c_mount"]))
+    d["choke"] = choke_figures()
+    d["f_in"] = 1.0 / (2 * math.pi * OFF_C_IN * (k + d["rt"] + 20.0))
+    d["f_out"] = 1.0 / (2 * math.pi * OFF_C_OUT * (k + d["rt"]))
+    d["f_ch"] = (k * d["rt"] / (k + d["rt"])) / (2 * math.pi * d["choke"]["l"])
     # collector line topology: half sections at both ends, full sections
     # between taps; the choke feeds the middle (the middle section split in
     # two halves for even N, the middle tap for odd N), so no cell is more
@@ -546,7 +580,7 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
         if cn in (a, b) and frac * d["tl_len"] <= d["ch_dl"] / 2:
             raise SynthError("choke C %s F needs %s m of line beside the "
                              "choke node; the section is %s m"
-                             % (fmt(C_CH), fmt(d["ch_dl"] / 2),
+                             % (fmt(C_CH_TIP), fmt(d["ch_dl"] / 2),
                                 fmt(frac * d["tl_len"])))
     d["drops"] = dc_drops(d)
     d["vdrop"] = max(d["drops"])
@@ -556,6 +590,30 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0):
                          "budget (R8)" % (fmt(d["vdrop"]), fmt(n * IC_CELL),
                                           fmt(budget)))
     return d
+
+
+def choke_z(f):
+    """The choke ladder's impedance from cm to top (top grounded) at f, Hz:
+    each section L || R || C in series, a shunt C after it, DC R at the end."""
+    w = 2 * math.pi * f
+    z = R_CH_DC + 0j
+    for l, r, c, cs in reversed(CHOKE):
+        if cs > 0:
+            z = 1 / (1 / z + 1j * w * cs)
+        z = z + 1 / (1 / (1j * w * l) + 1 / r + 1j * w * c)
+    return z
+
+
+def choke_figures():
+    """Total L, the tip's self-resonance, and the least |Z| from 10 MHz to
+    40 GHz (the choke beside 25 ohm of line)."""
+    l, r, c, cs = CHOKE[0]
+    fs = np.logspace(7, math.log10(40e9), 400)
+    zs = [abs(choke_z(f)) for f in fs]
+    i = int(np.argmin(zs))
+    return {"l": sum(x[0] for x in CHOKE),
+            "srf_tip": 1.0 / (2 * math.pi * math.sqrt(l * c)),
+            "zmin": zs[i], "f_zmin": float(fs[i])}
 
 
 def collector_sections(n):
@@ -647,13 +705,18 @@ def record(d, view):
     n = d["n"]
     rsec = d["rpl"] * d["tl_len"]
     st = d["stack"]
-    ca, da, io = d["cpl_arr"], d["dec_arr"], d["cio_arr"]
-    area = ca["area"] + da["area"] + 2 * io["area"]
+    ca, da = d["cpl_arr"], d["dec_arr"]
+    area = ca["area"] + da["area"]
     r = {}
     r["top"] = [
         "* Generated by `make synth` from synth/synth.py: do not edit.",
-        "* DEVRA lines, %s view: N = %d, K = %s ohm; plate area in all: %s m^2."
+        "* DEVRA lines, %s view: N = %d, K = %s ohm; on-die plate area in all: %s m^2."
         % (view, n, fmt(d["k"]), fmt(area)),
+        "* As built (tests/test_synth.py rebuilds these from the element lines):",
+        "*   base line K = sqrt(L_G/C_G) = %s ohm, f_cG = 1/(pi sqrt(L_G C_G)) = %s Hz,"
+        % (fmt(math.sqrt(d["lg"] / d["cg"])), fmt(d["fcg"])),
+        "*   collector line f_cD = %s Hz (eq. 2 on the sections as written), q = %s"
+        % (fmt(d["fcd"]), fmt(d["q"])),
     ]
     r["base"] = [
         "*   V-shape: C_G = 1/(pi K f_cG) = C_be + C_Miller + C_feed + C_pad",
@@ -663,7 +726,8 @@ def record(d, view):
         "*   cell (synth/cellcaps.sp, tt 27 C, Ic 2.5 mA, Vce 1.19 V):",
         "*     C_be = %s F, C_ce = %s F, C_bc = %s F, gm = %s S"
         % (fmt(d["cbe"]), fmt(d["cce"]), fmt(d["cbc"]), fmt(d["gm"])),
-        "*     Miller part of C_bc at the base: C_bc (1 + N gm K/2) = %s F"
+        "*     C_be (Im Y11 with the collector AC-shorted) holds C_bc once; the",
+        "*     collectors' swing on the line adds C_Miller = C_bc N gm K/2 = %s F"
         % fmt(d["cmil"]),
     ]
     r["pads"] = [
@@ -695,11 +759,15 @@ def record(d, view):
         % (fmt(L_TB), fmt(Q_L)),
         "*   against the cells' C_bc loss (design notes)",
     ]
-    r["coll"] = [
-        "*   normal connection, q = %s (Zolomy eq. 9, N = %d,"
-        % (fmt(d["q"]), n),
-        "*   gives %s%s)," % (fmt(d["q_eq9"]), "" if d["q"] == d["q_eq9"]
-                              else ": the start; q set by make synth Q="),
+    if d["q"] == d["q_eq9"]:
+        qsrc = ["*   normal connection, q = %s from Zolomy eq. 9 (N = %d)," % (fmt(d["q"]), n)]
+    else:
+        qsrc = ["*   normal connection, q = %s: chosen on the whole circuit's" % fmt(d["q"]),
+                "*   responses at ss_hot and ff_cold (%s, docs/runs.md); Zolomy's"
+                % (("the re-centring run " + d["q_run"]) if d["q_run"]
+                   else "no run named: make synth Q_RUN="),
+                "*   eq. 9 gives %s for N = %d lumped sections (design notes)," % (fmt(d["q_eq9"]), n)]
+    r["coll"] = qsrc + [
         "*   f_cD = q f_cG = %s Hz; tap C = C_ce + C_feed = %s F behind"
         % (fmt(d["fcd"]), fmt(d["ctap"])),
         "*   L_C + L_feed = %s + %s H (L_C Q %s at %s Hz); TL sections (eq. 2 and 3):"
@@ -707,43 +775,65 @@ def record(d, view):
         "*   Z0 = %s ohm, length %s m at v = %s m/s, R' = %s ohm/m (Q %s at %s Hz);"
         % (fmt(d["z0"]), fmt(d["tl_len"]), fmt(V_TL), fmt(d["rpl"]), fmt(Q_TL),
            fmt(F_Q)),
-        "*   half sections at both ends, the choke feeds the middle node cm",
+        "*   half sections at both ends, the choke feeds the middle node %s"
+        % choke_node(n),
         "* DC R of each series element: header %s ohm (sense block), choke %s"
         % (fmt(R_HDR), fmt(R_CH_DC)),
-        "*   ohm, TL section %s ohm (half %s ohm), lumped L beside cm %s ohm,"
-        % (fmt(rsec), fmt(rsec / 2), fmt(d["ch_rl"])),
+        "*   ohm, TL section %s ohm (half %s ohm), lumped L beside %s %s ohm,"
+        % (fmt(rsec), fmt(rsec / 2), choke_node(n), fmt(d["ch_rl"])),
         "*   L_C %s ohm, feed %s ohm; drop at %s A to c1..c%d ="
         % (fmt(d["rlc"]), fmt(d["rf"]), fmt(n * IC_CELL), n),
-        "*   %s V (budget %s V at 10 mA, R8)"
+        "*   %s V (budget %s V at %s A, R8: %s ohm x the cells' current)"
         % (" ".join(fmt(x) for x in d["drops"]),
-           fmt(VDROP_MAX * n * IC_CELL / 10e-3)),
+           fmt(VDROP_MAX * n * IC_CELL / 10e-3), fmt(n * IC_CELL),
+           fmt(VDROP_MAX / 10e-3)),
+        "*   RTC's DC return R_RET = %s ohm from rtc_m to top (on-die metal) is"
+        % fmt(R_RET),
+        "*   a parallel path of RTC + R_RET = %s ohm beside the choke (not counted)"
+        % fmt(d["rt"] + R_RET),
     ]
+    ch = d["choke"]
     r["choke"] = [
-        "* choke (R24): %s H off the die (conical broadband inductor between a"
-        % fmt(LCH),
-        "*   bond pad on cm and the SENSE/IREF pad), Q %s at %s Hz as a parallel"
-        % (fmt(Q_CH), fmt(F_QCH)),
-        "*   R_p = Q w L = %s ohm (R8), DC R %s ohm; its shunt C (pad and the"
-        % (fmt(d["rch_p"]), fmt(R_CH_DC)),
-        "*   inductor's end) taken as %s F at cm, absorbed in the line: %s m"
-        % (fmt(C_CH), fmt(d["ch_dl"])),
-        "*   of TL beside cm (C' x length = C_ch) replaced by two lumped L of %s H"
-        % fmt(d["ch_l"]),
+        "* choke, off the die: a broadband conical inductor from a bond pad on %s"
+        % choke_node(n),
+        "*   to the SENSE/IREF pad, as its datasheet class's ladder (not a measured",
+        "*   part): sections L || R || C, tip first, each with a shunt C after it:",
+    ] + ["*     %s H || %s ohm || %s F, then %s F to vss" % (fmt(l), fmt(r_), fmt(c), fmt(cs))
+         for l, r_, c, cs in CHOKE] + [
+        "*   total %s H, DC R %s ohm; the tip resonates at %s Hz; |Z| >= %s ohm"
+        % (fmt(ch["l"]), fmt(R_CH_DC), fmt(ch["srf_tip"]), fmt(ch["zmin"])),
+        "*   from 1e7 to 4e10 Hz (least at %s Hz); pole against the line's"
+        % fmt(ch["f_zmin"]),
+        "*   RTC || load: %s Hz. The tip's pad and end, %s F at %s, absorbed"
+        % (fmt(d["f_ch"]), fmt(C_CH_TIP), choke_node(n)),
+        "*   in the line: %s m of TL beside %s (C' x length) replaced by two"
+        % (fmt(d["ch_dl"]), choke_node(n)),
+        "*   lumped L of %s H" % fmt(d["ch_l"]),
     ]
-    r["cio"] = ["* kit capacitors (R15, R24): parallel plates, outside the core"]
-    r["cio"] += cap_lines("Cin, Cout", io, "substrate side to the line")
-    if CPL_MATCH:
-        r["cio"] += [
-            "*     Cin and Cout each between two lumped L (%s H in all a side,"
-            % fmt(d["lcmp"]),
-            "*     less the array's own): a constant-k T whose shunt arm is the",
-            "*     substrate C (cut-off %s Hz)"
-            % fmt(1 / (math.pi * d["k"] * io["csub_eff"])),
-        ]
+    r["offdie"] = [
+        "* off-die coupling capacitors (board): rfin and rfout are their board side",
+        "*   Cin %s F, Cout %s F, each ESR %s ohm and ESL %s H on mounting pads"
+        % (fmt(OFF_C_IN), fmt(OFF_C_OUT), fmt(OFF_ESR), fmt(OFF_ESL)),
+        "*   of C_mount = ESL/(2 K^2) = %s F at each end: a %s ohm pi, cut-off %s Hz"
+        % (fmt(d["c_mount"]), fmt(d["k"]), fmt(d["off_fc"])),
+        "*   poles: Cin with source, RTB and vbias (about %s ohm) %s Hz;"
+        % (fmt(d["k"] + d["rt"] + 20.0), fmt(d["f_in"])),
+        "*   Cout with load and RTC %s Hz; sizes bounded by the start-up row"
+        % fmt(d["f_out"]),
+        "*   (each charges at power-up; design notes)",
+    ]
     r["cac"] = cap_lines("Cac", ca, "behind RTC, substrate side to vss")
     r["cdec"] = cap_lines("Cdec", da, "on vbias, substrate side to vss") + [
         "*     Cdec at cap_bcs / cap_wcs: %s / %s F (64..150 pF, R4)"
         % (fmt(0.9 * da["c"]), fmt(1.1 * da["c"])),
+        "*   C_VB, off the die (board) on vbias: %s F behind %s H (ESL and bond"
+        % (fmt(OFF_C_VB), fmt(OFF_L_VB)),
+        "*     wire) and %s ohm (ESR and a damping resistor): vbias, the replica"
+        % fmt(OFF_R_VB),
+        "*     node (about 20 ohm), decoupled from about %s Hz; with it"
+        % fmt(1 / (2 * math.pi * 20.0 * OFF_C_VB)),
+        "*     tau = (20 + %s ohm) x C_VB = %s s (trim: <= 67 ns, R4)"
+        % (fmt(OFF_R_VB), fmt((20.0 + OFF_R_VB) * (OFF_C_VB + da["c"]))),
     ]
     return r
 
@@ -779,6 +869,17 @@ def feed(name, line, pin, d, view):
     return out
 
 
+def offdie_cap(name, a, b, c, d):
+    """An off-die coupling capacitor on its mounting pads from a to b: C_mount
+    at each end, ESL + ESR + C between (the same in both views)."""
+    t = name.lower()
+    return ["CM%sa %s vss %s" % (name, a, fmt(d["c_mount"])),
+            "L%s %s %s_l %s" % (name, a, t, fmt(OFF_ESL)),
+            "R%s %s_l %s_c %s" % (name, t, t, fmt(OFF_ESR)),
+            "C%s %s_c %s %s" % (name, t, b, fmt(c)),
+            "CM%sb %s vss %s" % (name, b, fmt(d["c_mount"]))]
+
+
 def netlist(d, view):
     """The RF view (LTRA line sections, for .sp and .noise) or the bias view
     (each section as its DC series R with its C half at each end, no delay
@@ -787,19 +888,12 @@ def netlist(d, view):
     rec = record(d, view)
     out = rec["top"]
     out += ["", ".subckt lines " + ports(n)]
-    ca, io = d["cpl_arr"], d["cio_arr"]
+    ca = d["cpl_arr"]
     # ---- base line
-    out.append("* base line: Cin, L_G/2 to bn1, two L_G/2 between taps, "
-               "L_G/2 to RTB, RTB to vbias")
-    out += rec["base"] + rec["cio"]
-    if CPL_MATCH:
-        out += inductor("IN1", "rfin", "cin_p", d["lcmp_plus"],
-                        rl(d["lcmp_plus"]))
-        out += array("CIN", "cin_p", "cin_m", io)
-        out += inductor("IN2", "cin_m", "bl0", d["lcmp_minus"],
-                        rl(d["lcmp_minus"]))
-    else:
-        out += array("CIN", "rfin", "bl0", io)
+    out.append("* base line: Cin (off the die) to the pad bl0, L_G/2 to bn1, "
+               "two L_G/2 between taps, L_G/2 to RTB, RTB to vbias")
+    out += rec["base"] + rec["offdie"]
+    out += offdie_cap("IN", "rfin", "bl0", OFF_C_IN, d)
     lg2, rlg2 = d["lg"] / 2, d["rlg2"]
     out += inductor("G0", "bl0", "bn1", lg2, rlg2)
     for i in range(1, n):
@@ -813,6 +907,9 @@ def netlist(d, view):
                % ("btm" if L_TB > 0 else "blt", fmt(d["rt_w"]), fmt(d["rt_l"])))
     out += rec["cdec"]
     out += array("CDEC", "vbias", "vss", d["dec_arr"])
+    out += ["LVB vbias vb_l %s" % fmt(OFF_L_VB),
+            "RVB vb_l vb_c %s" % fmt(OFF_R_VB),
+            "CVB vb_c vss %s" % fmt(OFF_C_VB)]
     out.append("* base pads at the line nodes: C_be + C_Miller + C_feed + C_pad = C_G")
     out += rec["pads"]
     for i in range(1, n + 1):
@@ -823,13 +920,16 @@ def netlist(d, view):
     for i in range(1, n + 1):
         out += feed("B%d" % i, "bn%d" % i, "b%d" % i, d, view)
     # ---- collector line
-    out.append("* collector line: RTC-Cac at the input end, taps through L_C "
-               "and the feeds, Cout at the output end")
+    cn = choke_node(n)
+    out.append("* collector line: RTC-Cac at the input end (RTC's DC return to "
+               "top), taps through L_C and the feeds, Cout (off the die) at the "
+               "output end")
     out += rec["coll"]
     out.append("XRTC ct0 rtc_m vss rppd w=%s l=%s b=0 m=1"
                % (fmt(d["rt_w"]), fmt(d["rt_l"])))
     out += rec["cac"]
     out += array("CAC", "rtc_m", "vss", ca)
+    out.append("RRET rtc_m top %s" % fmt(R_RET))
     for i in range(1, n + 1):
         out += inductor("C%d" % i, "cl%d" % i, "cf%d" % i, L_C, d["rlc"])
     out.append("* collector feeds: line side cf to core pin c")
@@ -867,22 +967,21 @@ def netlist(d, view):
             out += ["RT%d %s %s %s" % (j, a, b, fmt(r)),
                     "CT%da %s vss %s" % (j, a, fmt(c / 2)),
                     "CT%db %s vss %s" % (j, b, fmt(c / 2))]
-    if CPL_MATCH:
-        out += inductor("OUT1", "ct%d" % n, "cout_m", d["lcmp_minus"],
-                        rl(d["lcmp_minus"]))
-        out += array("COUT", "cout_p", "cout_m", io)
-        out += inductor("OUT2", "cout_p", "rfout", d["lcmp_plus"],
-                        rl(d["lcmp_plus"]))
-    else:
-        out += array("COUT", "rfout", "ct%d" % n, io)
-    out.append("* choke: its shunt C at cm (absorbed in the line); L with "
-               "parallel loss R_p, series DC R to top")
+    out += offdie_cap("OUT", "ct%d" % n, "rfout", OFF_C_OUT, d)
+    out.append("* choke: the ladder from %s to top; its tip's C at %s (absorbed "
+               "in the line)" % (cn, cn))
     out += rec["choke"]
-    cn = choke_node(n)
-    out += ["CCH %s vss %s" % (cn, fmt(C_CH)),
-            "LCH %s lch_m %s" % (cn, fmt(LCH)),
-            "RCHP %s lch_m %s" % (cn, fmt(d["rch_p"])),
-            "RCHDC lch_m top %s" % fmt(R_CH_DC)]
+    out.append("CCH %s vss %s" % (cn, fmt(C_CH_TIP)))
+    node = cn
+    for j, (l, r_, c, cs) in enumerate(CHOKE, 1):
+        nxt = "ch%d" % j
+        out += ["LCH%d %s %s %s" % (j, node, nxt, fmt(l)),
+                "RCH%d %s %s %s" % (j, node, nxt, fmt(r_)),
+                "CCH%d %s %s %s" % (j, node, nxt, fmt(c))]
+        if cs > 0:
+            out.append("CCHS%d %s vss %s" % (j, nxt, fmt(cs)))
+        node = nxt
+    out.append("RCHDC %s top %s" % (node, fmt(R_CH_DC)))
     out += [".ends lines", ""]
     return "\n".join(out)
 
@@ -898,7 +997,10 @@ def report(d):
          ("L_G", d["lg"], "H"), ("Z0", d["z0"], "ohm"),
          ("TL length", d["tl_len"], "m"), ("R'", d["rpl"], "ohm/m"),
          ("L_C", L_C, "H"), ("RT", d["rt"], "ohm"),
-         ("Cin, Cout", d["cio_arr"]["c"], "F"), ("Cac", d["cpl_arr"]["c"], "F"),
+         ("Cin (off die)", OFF_C_IN, "F"), ("Cout (off die)", OFF_C_OUT, "F"),
+         ("C_VB (off die)", OFF_C_VB, "F"), ("choke L", d["choke"]["l"], "H"),
+         ("choke |Z| min", d["choke"]["zmin"], "ohm"),
+         ("Cac", d["cpl_arr"]["c"], "F"),
          ("Cdec", d["dec_arr"]["c"], "F"),
          ("DC drop max", d["vdrop"], "V")]
     lines = ["synth: N = %d, K = %s ohm, target f_cG = %s Hz"
@@ -942,16 +1044,16 @@ def lines_json(d):
         "tl": {"z0": num(d["z0"]), "v": num(V_TL), "lp": num(d["lp"]),
                "cp": num(d["cpl"]), "rp": num(d["rpl"]),
                "len": num(d["tl_len"]), "sections": secs},
-        "choke": {"l": num(LCH), "r_p": num(d["rch_p"]), "r_dc": num(R_CH_DC),
-                  "c": num(C_CH), "l_lump": num(d["ch_l"]),
-                  "r_lump": num(d["ch_rl"])},
+        "choke": {"sections": [[num(x) for x in sec] for sec in CHOKE],
+                  "r_dc": num(R_CH_DC), "c_tip": num(C_CH_TIP),
+                  "l_lump": num(d["ch_l"]), "r_lump": num(d["ch_rl"])},
         "rt": {"w": num(d["rt_w"]), "l": num(d["rt_l"]), "r": num(d["rt"])},
         "r_hdr": num(R_HDR),
-        "cin": dict(arr(d["cio_arr"]),
-                    l_match_plus=num(d["lcmp_plus"]),
-                    r_match_plus=num(rl(d["lcmp_plus"])),
-                    l_match_minus=num(d["lcmp_minus"]),
-                    r_match_minus=num(rl(d["lcmp_minus"]))),
+        "offdie": {"c_in": num(OFF_C_IN), "c_out": num(OFF_C_OUT),
+                   "esr": num(OFF_ESR), "esl": num(OFF_ESL),
+                   "c_mount": num(d["c_mount"]), "c_vb": num(OFF_C_VB),
+                   "l_vb": num(OFF_L_VB), "r_vb": num(OFF_R_VB),
+                   "r_ret": num(R_RET)},
         "cac": arr(d["cpl_arr"]),
         "cdec": arr(d["dec_arr"]),
     }
@@ -967,6 +1069,8 @@ def main(argv=None):
     ap.add_argument("--q", default="1.2",
                     help="f_cD/f_cG: a number (default 1.2, the design), or "
                     "eq9 for Zolomy's eq. 9")
+    ap.add_argument("--q-run", default="", help="the run that chose q, named "
+                    "in the header (docs/runs.md)")
     ap.add_argument("--rf", required=True, help="RF view output file")
     ap.add_argument("--bias", required=True, help="bias view output file")
     ap.add_argument("--json", help="also write the line elements as JSON "
@@ -985,7 +1089,7 @@ def main(argv=None):
         q = None if a.q.strip() == "eq9" else positive("Q", a.q, 1.0, 3.0)
         cell = read_cell(a.caps)
         d = design(n, k, fcg, cell["cbe_f"], cell["cce_f"], a.pdk_root, q,
-                   cell.get("cbc_f", 0.0), cell.get("gm_s", 0.0))
+                   cell.get("cbc_f", 0.0), cell.get("gm_s", 0.0), a.q_run)
         texts = [(a.rf, netlist(d, "RF")), (a.bias, netlist(d, "bias"))]
         if a.json:
             texts.append((a.json, json.dumps(lines_json(d), indent=1,

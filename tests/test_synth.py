@@ -154,14 +154,28 @@ def test_good_case_views(tmp_path):
         for pin in ("b1", "b2", "b3", "b4", "c1", "c2", "c3", "c4"):
             assert re.search(r"^CF%sb %s vss " % (pin.upper(), pin), t, re.M)
             assert re.search(r"^RF%s .* %s " % (pin.upper(), pin), t, re.M)
-        # kit capacitors only: Cin 2, Cout 2, Cac 4, Cdec 9 cap_rfcmim plates
-        for name, count in (("CIN", 2), ("COUT", 2), ("CAC", 4),
-                            ("CDEC", 9)):
+        # on-die capacitors are kit arrays: Cac 4, Cdec 9 cap_rfcmim plates
+        for name, count in (("CAC", 4), ("CDEC", 9)):
             assert len(re.findall(r"^X%s\d+ .* cap_rfcmim " % name, t,
                                   re.M)) == count, name
-        assert not re.findall(r"^C(IN|OUT|AC|DEC) ", t, re.M)
-        # the choke's shunt C at the line's middle node
-        assert re.search(r"^CCH cm vss ", t, re.M)
+        assert not re.findall(r"^X(CIN|COUT)\d", t, re.M)
+        # the off-die parts: coupling capacitors between the ports and the
+        # line ends, each with ESL, ESR and its mounting C at both ends;
+        # vbias's board capacitor; the choke's ladder from cm to top
+        sf = synth.fmt
+        assert re.search(r"^CIN in_c bl0 %s$" % sf(synth.OFF_C_IN), t, re.M)
+        assert re.search(r"^COUT out_c rfout %s$" % sf(synth.OFF_C_OUT), t, re.M)
+        assert re.search(r"^LIN rfin in_l %s$" % sf(synth.OFF_ESL), t, re.M)
+        assert re.search(r"^LOUT ct4 out_l %s$" % sf(synth.OFF_ESL), t, re.M)
+        for node in ("rfin", "bl0", "ct4", "rfout"):
+            assert re.search(r"^CM(IN|OUT)[ab] %s vss " % node, t, re.M), node
+        assert re.search(r"^CVB vb_c vss %s$" % sf(synth.OFF_C_VB), t, re.M)
+        assert re.search(r"^LVB vbias vb_l ", t, re.M)
+        assert re.search(r"^RRET rtc_m top ", t, re.M)
+        assert re.search(r"^CCH cm vss %s$" % sf(synth.C_CH_TIP), t, re.M)
+        for j in range(1, len(synth.CHOKE) + 1):
+            assert re.search(r"^LCH%d \S+ ch%d " % (j, j), t, re.M)
+        assert re.search(r"^RCHDC ch%d top " % len(synth.CHOKE), t, re.M)
         # the base line ends in L_TB, then RTB
         assert re.search(r"^LBT blt bt_r %s$" % synth.fmt(synth.L_TB), t, re.M)
         assert re.search(r"^XRTB btm vbias vss rppd ", t, re.M)
@@ -180,11 +194,17 @@ def test_good_case_design_numbers():
     assert d["lg"] == pytest.approx(50.0 ** 2 * d["cg"])
     assert d["rt"] == pytest.approx(50.0, abs=0.1)
     assert d["vdrop"] <= 20e-3                       # R8
-    assert synth.LCH >= 40e-9 and synth.R_CH_DC <= 1.0
+    # the choke: its pole against the line's 25 ohm under 1 MHz, DC R <= 1
+    # ohm (R8), |Z| >= 500 ohm (20 x the line's 25 ohm) from 10 MHz to 40 GHz
+    assert d["f_ch"] < 1e6 and synth.R_CH_DC <= 1.0
+    assert d["choke"]["zmin"] >= 500 and d["choke"]["srf_tip"] > 40e9
     # Cdec 64..150 pF over cap_bcs (0.9) and cap_wcs (1.1) (R4)
     assert 0.9 * d["dec_arr"]["c"] >= 64e-12
     assert 1.1 * d["dec_arr"]["c"] <= 150e-12
-    assert 30e-15 <= synth.C_CH <= 100e-15             # R24
+    assert 30e-15 <= synth.C_CH_TIP <= 100e-15         # R24
+    # vbias's board capacitor keeps the trim's settling: (20 + R_VB) x
+    # (C_VB + Cdec) <= SETTLE_CYCLES / 6 = 67 ns (R4)
+    assert (20 + synth.OFF_R_VB) * (synth.OFF_C_VB + d["dec_arr"]["c"]) <= 67e-9
 
 
 # ---------------------------------------------------------------- new parts
@@ -240,8 +260,11 @@ def test_rfcmim_from_kit():
 
 
 def test_miller_known_answer():
-    # C_bc 8 fF, gm 26.6 mS, N = 4, K = 50: 8 fF (1 + 4 x 0.0266 x 25)
-    assert synth.miller(8e-15, 26.6e-3, 4, 50.0) == pytest.approx(29.28e-15)
+    # C_bc 8 fF, gm 26.6 mS, N = 4, K = 50: the base sees 8 fF (1 + 4 x
+    # 0.0266 x 25) = 8 fF x 3.66 = 29.28 fF, of which C_be (Im Y11 with the
+    # collector AC-shorted) already holds 8 fF; the lines add 8 fF x 4 x
+    # 0.0266 x 25 = 8 fF x 2.66 = 21.28 fF
+    assert synth.miller(8e-15, 26.6e-3, 4, 50.0) == pytest.approx(21.28e-15)
     assert synth.miller(0.0, 0.0, 4, 50.0) == 0.0
 
 
@@ -260,7 +283,7 @@ def test_miller_case_design():
     assert synth.cosh_theta(d["fcd"], d["tl_len"], 50.0, d["ctap"],
                             d["lb"]) == pytest.approx(-1, abs=1e-9)
     # the choke's C is absorbed: the TL taken out beside cm holds C_CH
-    assert d["cpl"] * d["ch_dl"] == pytest.approx(synth.C_CH)
+    assert d["cpl"] * d["ch_dl"] == pytest.approx(synth.C_CH_TIP)
     assert 2 * d["ch_l"] == pytest.approx(d["lp"] * d["ch_dl"])
     assert d["vdrop"] <= 20e-3                                     # R8
 
@@ -271,9 +294,16 @@ def test_q_option_and_header(tmp_path):
                             "--q", "1.2", "--fcg", "46e9")
     assert p.returncode == 0, p.stderr
     t = rf.read_text()
-    assert "q = 1.2 (Zolomy eq. 9, N = 4" in t and "gives 1.5513" in t
-    assert "budget 0.02 V at 10 mA, R8" in t
+    # q as a choice: the header names the run that chose it, or says none did
+    assert "q = 1.2: chosen on the whole circuit's" in t
+    assert "no run named" in t and "eq. 9 gives 1.5513 for N = 4" in t
+    assert "budget 0.02 V at 0.01 A, R8" in t
     assert "plate area in all:" in t
+    p, rf, bias = run_synth(tmp_path, os.path.join(CASES,
+                                                   "synth_good_miller.txt"),
+                            "--q", "1.2", "--fcg", "46e9", "--q-run", "RCX")
+    assert p.returncode == 0, p.stderr
+    assert "the re-centring run RCX" in rf.read_text()
     p, rf, bias = run_synth(tmp_path, os.path.join(CASES,
                                                    "synth_good_miller.txt"),
                             "--q", "eq9", "--fcg", "45e9")
@@ -307,6 +337,76 @@ def test_other_stage_count(tmp_path):
     assert ports[-3:] == ["vbias", "top", "vss"] and "b6" in ports \
         and "c6" in ports
     assert subckt_line(bias.read_text()) == ports
+    # the DC-drop budget follows N: 2 ohm x 6 x 2.5 mA = 0.03 V at 0.015 A
+    assert "budget 0.03 V at 0.015 A, R8" in rf.read_text()
+
+
+# ---------------------------------------------------------------- the header
+def _num(pattern, text):
+    m = re.search(pattern, text, re.M)
+    assert m, pattern
+    return float(m.group(1))
+
+
+def _element(text, name):
+    m = re.search(r"^%s (.*)$" % re.escape(name), text, re.M)
+    assert m, name
+    return m.group(1).split()
+
+
+def test_header_is_the_network_as_built():
+    """K, f_cG, f_cD and q in the committed RF view's header, rebuilt from its
+    element lines (the cell's C_be, C_ce and C_Miller, which are transistors
+    and not elements, from the header's cell lines): L_G from LG1a, C_G from
+    the pad (kit cap_cmim), the feed's two C and C_be + C_Miller; f_cD where
+    Zolomy's eq. 2, cos(phi) - w C Z0 sin(phi) / (2 (1 - w^2 C L_B)) = -1, on
+    the full section's LTRA (Z0 = sqrt(L'/C'), v = 1/sqrt(L' C')), the tap C
+    (C_ce + the feed's C) and L_B (LC1 + LFC1)."""
+    t = open(os.path.join(ROOT, "spice", "lines_rf.sp")).read()
+    num = r"([-+0-9.eE]+)"
+    k_hdr = _num(r"K = sqrt\(L_G/C_G\) = %s ohm" % num, t)
+    fcg_hdr = _num(r"f_cG = 1/\(pi sqrt\(L_G C_G\)\) = %s Hz" % num, t)
+    fcd_hdr = _num(r"collector line f_cD = %s Hz" % num, t)
+    q_hdr = _num(r"\(eq\. 2 on the sections as written\), q = %s$" % num, t)
+    cbe = _num(r"C_be = %s F, C_ce" % num, t)
+    cce = _num(r"C_ce = %s F, C_bc" % num, t)
+    cmil = _num(r"C_Miller = C_bc N gm K/2 = %s F" % num, t)
+    lg = 2 * float(_element(t, "LG1a")[2])
+    pad = dict(w.split("=") for w in _element(t, "XCP1")[3:] if "=" in w)
+    ca, cp = synth.kit_cmim(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    w, l = float(pad["w"]), float(pad["l"])
+    cpad = ca * w * l + cp * 2 * (w + l)
+    cfeed = float(_element(t, "CFB1a")[2]) + float(_element(t, "CFB1b")[2])
+    cg = cbe + cmil + cfeed + cpad
+    assert math.sqrt(lg / cg) == pytest.approx(k_hdr, rel=1e-3)
+    assert k_hdr == pytest.approx(50.0, rel=1e-3)
+    assert 1 / (math.pi * math.sqrt(lg * cg)) == pytest.approx(fcg_hdr, rel=1e-3)
+    # the collector line: the full section between taps 1 and 2
+    model = _element(t, "OT1")[4]
+    card = dict(w.split("=") for w in
+                re.search(r"^\.model %s ltra (.*)$" % model, t, re.M).group(1).split())
+    lp, cpl, length = float(card["l"]), float(card["c"]), float(card["len"])
+    z0, v = math.sqrt(lp / cpl), 1 / math.sqrt(lp * cpl)
+    ctap = cce + float(_element(t, "CFC1a")[2]) + float(_element(t, "CFC1b")[2])
+    lb = float(_element(t, "LC1")[2]) + float(_element(t, "LFC1")[2])
+
+    def g(f):
+        wv = 2 * math.pi * f
+        phi = wv * length / v
+        return 1 + math.cos(phi) - wv * ctap * z0 * math.sin(phi) / (2 * (1 - wv * wv * ctap * lb))
+    lo, hi = 0.5 * fcd_hdr, 0.999 * fcd_hdr * 1.2
+    assert g(lo) > 0
+    f = lo
+    while g(f) > 0:                       # the first crossing above lo
+        f *= 1.001
+    assert f < hi
+    a, b = f / 1.001, f
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        a, b = (m, b) if g(m) > 0 else (a, m)
+    fcd = 0.5 * (a + b)
+    assert fcd == pytest.approx(fcd_hdr, rel=1e-3)
+    assert fcd / (1 / (math.pi * math.sqrt(lg * cg))) == pytest.approx(q_hdr, rel=2e-3)
 
 
 # ---------------------------------------------------------------- end to end
