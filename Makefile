@@ -60,9 +60,9 @@ trim-r4: all
 	cp build/signoff/devra.sim.trim/spec/trim/tt*/cells.spice build/r4/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r4/
 	grep -q 'ln -sf .*/build/rtl/devra_trim.vvp \.' build/r4/base.sp
-	grep -q '^\.param tstop=7u' build/r4/base.sp
+	grep -q '^\.param tstop=7.6u' build/r4/base.sp
 	sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle16.vvp devra_trim.vvp#' \
-	    -e 's/^\.param tstop=7u/.param tstop=16u/' build/r4/base.sp > build/r4/settle16.sp
+	    -e 's/^\.param tstop=7.6u/.param tstop=16.6u/' build/r4/base.sp > build/r4/settle16.sp
 	cd build/r4 && ngspice -b base.sp > base.log 2>&1 && ngspice -b settle16.sp > settle16.log 2>&1
 	@a=$$(grep -h '^code = ' build/r4/base.log | tail -1 | awk '{print $$3}'); \
 	 b=$$(grep -h '^code = ' build/r4/settle16.log | tail -1 | awk '{print $$3}'); \

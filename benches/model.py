@@ -35,17 +35,25 @@ def line_params(lines):
     ln = [s["len"] for s in lines["tl"]["sections"]]
     if ln[0] != ln[5] or ln[1] != ln[4] or ln[2] != ln[3]:
         raise BenchError(f"lines.json: section lengths {ln} are not symmetric")
-    tl, ch, cin = lines["tl"], lines["choke"], lines["cin"]
+    tl, ch, off = lines["tl"], lines["choke"], lines["offdie"]
+    if len(ch["sections"]) != 3 or ch["sections"][2][3] != 0:
+        raise BenchError(f"lines.json: choke sections {ch['sections']}, the model has three, the last "
+                         "with no shunt C")
     p = {"lg2": lines["lg"] / 2, "rlg2": lines["rlg2"], "l_tb": lines["l_tb"], "r_tb": lines["r_tb"],
          "c_pad": lines["pad"]["c"], "feed_l": lines["feed"]["l"], "feed_c": lines["feed"]["c"],
          "feed_r": lines["feed"]["r"], "l_c": lines["l_c"], "r_lc": lines["r_lc"],
          "tl_lp": tl["lp"], "tl_cp": tl["cp"], "tl_rp": tl["rp"],
          "len_half": ln[0], "len_full": ln[1], "len_mid": ln[2],
-         "ch_l_lump": ch["l_lump"], "ch_r_lump": ch["r_lump"], "ch_l": ch["l"], "ch_rp": ch["r_p"],
-         "ch_rdc": ch["r_dc"], "ch_c": ch["c"],
-         "m_lp": cin["l_match_plus"], "m_rp": cin["r_match_plus"],
-         "m_lm": cin["l_match_minus"], "m_rm": cin["r_match_minus"], "r_hdr": lines["r_hdr"]}
-    for tag, key in (("cin", "cin"), ("cac", "cac"), ("dec", "cdec")):
+         "ch_l_lump": ch["l_lump"], "ch_r_lump": ch["r_lump"],
+         "ch_rdc": ch["r_dc"], "ch_c": ch["c_tip"], "r_hdr": lines["r_hdr"],
+         "off_cin": off["c_in"], "off_cout": off["c_out"], "off_esl": off["esl"], "off_esr": off["esr"],
+         "c_mount": off["c_mount"], "c_vb": off["c_vb"], "l_vb": off["l_vb"], "r_vb": off["r_vb"],
+         "r_ret": off["r_ret"]}
+    for j, (l, r, c, cs) in enumerate(ch["sections"], 1):
+        p.update({f"ch{j}_l": l, f"ch{j}_r": r, f"ch{j}_c": c})
+        if j < 3:
+            p[f"ch{j}_cs"] = cs
+    for tag, key in (("cac", "cac"), ("dec", "cdec")):
         a = lines[key]
         pl = a["plate"]
         p.update({f"{tag}_n": a["n"], f"{tag}_lskin": pl["lskin"], f"{tag}_rskin": pl["rskin"],
@@ -88,10 +96,13 @@ def run_bias(lines, code, temp):
     bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
               pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
     bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
-    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2) = runner.need(
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2,
+     r_vbias) = runner.need(
         bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
         "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
-        where="model_bias")
+        "r_vbias_ohm", where="model_bias")
+    if not 1.0 < r_vbias < 1e3:
+        raise BenchError(f"model_bias: the replica node's resistance {r_vbias:g} ohm is not plausible")
     # the low clamp's square law through its two points (Vgs 0.5 and 0.65 V)
     if not 0 < icl1 < icl2:
         raise BenchError(f"model_bias: the low clamp's current {icl1:g}, {icl2:g} mA does not rise with Vgs")
@@ -104,7 +115,7 @@ def run_bias(lines, code, temp):
     tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
     return {"i_code": i_code, "m_ratio": m_ratio, "idac_lsb": lsb,
             "idac0": i_code / m_ratio * 1e-3 - lsb * code, "k_vddh": (i36 - i30) / 0.6 / i_code,
-            "tc1": tc1, "tc2": tc2, "vref_ratio": vref_ratio, "rt": rt, "cpad": cpad,
+            "tc1": tc1, "tc2": tc2, "vref_ratio": vref_ratio, "rt": rt, "cpad": cpad, "r_vbias": r_vbias,
             "k_cl": sk * sk, "vt_cl": 0.5 - math.sqrt(icl1 * 1e-3) / sk}
 
 
@@ -125,7 +136,8 @@ def body():
     bias = run_bias(lines, code, temp)
     runner.check_live(bias["i_code"], trim, "model_bias")
     m_ratio, lsb, idac0, k_vddh, tc1, tc2 = (bias[k] for k in ("m_ratio", "idac_lsb", "idac0", "k_vddh", "tc1", "tc2"))
-    vref_ratio, rt, cpad, k_cl, vt_cl = (bias[k] for k in ("vref_ratio", "rt", "cpad", "k_cl", "vt_cl"))
+    vref_ratio, rt, cpad, k_cl, vt_cl, r_vbias = (
+        bias[k] for k in ("vref_ratio", "rt", "cpad", "k_cl", "vt_cl", "r_vbias"))
 
     # cells
     cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
@@ -145,7 +157,7 @@ def body():
     params.update(gm_meas=fit["gm"], i_meas=i_cell_op / 4 * 1e-3, t_meas=temp, vc_op=vc_op,
                   v_knee=0.05, idac0=idac0, idac_lsb=lsb, m_ratio=m_ratio, k_vddh=k_vddh,
                   vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6, vref_ratio=vref_ratio,
-                  v_bit=0.02, v_cmp=1e-3, r_vbias=100.0, cap_k=cpad / lines["pad"]["c"],
+                  v_bit=0.02, v_cmp=1e-3, r_vbias=r_vbias, cap_k=cpad / lines["pad"]["c"],
                   k_cl=k_cl, vt_cl=vt_cl, v_cls=0.03,
                   rtb=rt, rtc=rt)
     params.update(line_params(lines))
@@ -163,7 +175,8 @@ def body():
     if int(round(code_m)) != code:
         raise BenchError(f"model: code_used {code_m:g} differs from the trim's code {code}")
     spbench.touchstone_from_wrdata(wd / "model.dat", wd / "model.s2p",
-                                   f"DEVRA Verilog-A model, corner {corner}, code {code}")
+                                   f"DEVRA Verilog-A model, corner {corner}, code {code}",
+                                   low=wd / "model_low.dat")
 
     # the transistors, as the sp bench runs them at the same code
     spbench.transistors_at(code, trim)
@@ -176,7 +189,15 @@ def body():
     m10 = float(np.interp(10e9, fm, gm_db))
     t10 = float(np.interp(10e9, ft, gt_db))
     fmod = spbench.figures_from(fm, sm)
+    # the low end: the model's off-die parts are the sp bench's elements and
+    # its r_vbias the replica node's resistance on the transistors
+    lom, lot = spbench.low_figures(fm, sm), spbench.low_figures(ft, st)
+    shelf = (ft >= 1e6 * (1 - 1e-9)) & (ft <= 30e6 * (1 + 1e-9))
     out = {
+        "f_low_model_hz": lom["f_low_hz"], "f_low_transistors_hz": lot["f_low_hz"],
+        "f_low_err_pct": 100 * abs(lom["f_low_hz"] / lot["f_low_hz"] - 1),
+        "ds21_low_max_db": float(np.max(np.abs(gm_db[shelf] - gt_db[shelf]))),
+        "r_vbias_ohm": r_vbias,
         "s21_10g_err_db": abs(m10 - t10),
         "s21_10g_model_db": m10,
         "s21_10g_transistors_db": t10,

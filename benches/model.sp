@@ -21,8 +21,11 @@ let code_used = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 
 let i_cells_ma = -i(vcc)*1000
 echo "code_used = $&code_used"
 echo "i_cells_op_ma = $&i_cells_ma"
-sp lin 600 0.1G 60G
+* the same two sweeps as benches/sp.sp: the low end, then the band
+sp dec 20 10k 100Meg
 set wr_singlescale
+wrdata model_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 600 0.1G 60G
 wrdata model.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

@@ -52,6 +52,7 @@ rin rfin 0 50
 rout rfout 0 50
 xl rfin rfout b1 b2 b3 b4 c1 c2 c3 c4 vbias top 0 lines
 vrs vbc vbias 0
+iac 0 vbc dc 0 ac 1
 rpull vbc vpl 1e9
 vpl vpl 0 0
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half core
@@ -85,6 +86,12 @@ let x = -0.1/i(vrt)
 echo "rt_ohm = $&x"
 let x = v(c1)
 echo "vc_bias_v = $&x"
+* the replica node's resistance at the code (the model's r_vbias, which sets
+* the base line's termination below the board capacitor's corner): 1 A of AC
+* at 1 kHz into vbc, less what flows on through vrs into the lines
+ac lin 1 1k 1k
+let x = real(v(vbc)/(1 - i(vrs)))
+echo "r_vbias_ohm = $&x"
 alter vb4 dc = $&l4
 alter vb3 dc = $&l3
 alter vb2 dc = $&l2

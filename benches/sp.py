@@ -12,6 +12,9 @@ from runner import BenchError  # noqa: E402
 UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 GD_BAND = (1e9, 18e9)   # group-delay figures over this band
 GD_MID = 10e9           # gd_mid_ps: the group delay at this one frequency
+GD_VAR_BAND = (2e9, 18e9)   # gd_var_pm_ps: half the group delay's peak to peak here
+F_REF = 1e9             # f_low_hz: 3 dB under |S21| at this frequency
+LF_BAND = (10e6, 1e9)   # the low band: S21 in the flatness window, S11 and S22
 
 
 def _options(line, path):
@@ -89,8 +92,7 @@ def read_touchstone(path):
     return freq, s2
 
 
-def touchstone_from_wrdata(dat, s2p, title):
-    """Write ngspice's wrdata of S_1_1 S_2_1 S_1_2 S_2_2 as a Touchstone v1 file (RI, 50 ohm)."""
+def _wrdata(dat, rows):
     if not Path(dat).exists():
         raise BenchError(f"the .sp run wrote no {dat}")
     if not Path(dat).read_text().strip():
@@ -99,10 +101,24 @@ def touchstone_from_wrdata(dat, s2p, title):
         d = np.loadtxt(dat, ndmin=2)
     except ValueError as exc:
         raise BenchError(f"{dat}: {exc}") from None
-    if d.ndim != 2 or d.shape[1] != 9 or len(d) < 100:
-        raise BenchError(f"{dat}: shape {d.shape}, expected 9 columns and at least 100 rows")
+    if d.ndim != 2 or d.shape[1] != 9 or len(d) < rows:
+        raise BenchError(f"{dat}: shape {d.shape}, expected 9 columns and at least {rows} rows")
     if not np.all(np.isfinite(d)):
         raise BenchError(f"{dat}: a value that is not finite")
+    return d
+
+
+def touchstone_from_wrdata(dat, s2p, title, low=None):
+    """Write ngspice's wrdata of S_1_1 S_2_1 S_1_2 S_2_2 as a Touchstone v1 file
+    (RI, 50 ohm); low, a second wrdata file of the low band's sweep, adds its
+    points below the first file's lowest frequency."""
+    d = _wrdata(dat, 100)
+    if low is not None:
+        lf = _wrdata(low, 10)
+        lf = lf[lf[:, 0] < d[0, 0] * (1 - 1e-9)]
+        if len(lf) < 10:
+            raise BenchError(f"{low}: fewer than 10 points below {d[0, 0]:g} Hz")
+        d = np.vstack([lf, d])
     lines = [f"! {title}", "! written by benches/sp.py from ngspice .sp (sp.dat)", "# HZ S RI R 50"]
     lines += [" ".join(f"{x:.9e}" for x in row) for row in d]
     Path(s2p).write_text("\n".join(lines) + "\n")
@@ -131,6 +147,41 @@ def figures_from(freq, s):
     }
 
 
+def low_figures(freq, s):
+    """The low end: f_low_hz, the highest frequency below F_REF where |S21|
+    falls 3 dB under its F_REF value (interpolated in dB against log f);
+    flat_wide_pm_db, half the peak to peak of |S21| in dB from LF_BAND's
+    start to 18 GHz (the 1-18 GHz flatness window carried down); S11 and S22
+    at their worst over LF_BAND. Fails if the sweep does not reach below the
+    corner, or does not cover LF_BAND."""
+    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    g = db(s[:, 1, 0])
+    lo, hi = LF_BAND
+    low = (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
+    wide = (freq >= lo * (1 - 1e-9)) & (freq <= 18e9 * (1 + 1e-9))
+    if low.sum() < 10 or freq[0] > lo * (1 + 1e-9) or freq[-1] < 18e9 * (1 - 1e-9):
+        raise BenchError("low figures: the sweep does not cover 10 MHz to 18 GHz")
+    ref = float(np.interp(F_REF, freq, g))
+    below = np.where((g < ref - 3.0) & (freq < F_REF))[0]
+    if not len(below):
+        raise BenchError(f"low figures: |S21| stays within 3 dB of its 1 GHz value down to "
+                         f"the sweep's start, {freq[0]:g} Hz: the corner is not in the sweep")
+    i = int(below.max())
+    if i + 1 >= len(freq) or not freq[i + 1] < F_REF:
+        raise BenchError("low figures: no point above the 3 dB crossing below 1 GHz")
+    x0, x1 = np.log10(freq[i]), np.log10(freq[i + 1])
+    y0, y1 = g[i] - (ref - 3.0), g[i + 1] - (ref - 3.0)
+    f_low = 10 ** (x0 + (x1 - x0) * (-y0) / (y1 - y0))
+    return {
+        "f_low_hz": float(f_low),
+        "flat_wide_pm_db": float((g[wide].max() - g[wide].min()) / 2),
+        "s21_low_max_db": float(g[low].max() - ref),
+        "s21_low_min_db": float(g[low].min() - ref),
+        "s11_low_max_db": float(db(s[low, 0, 0]).max()),
+        "s22_low_max_db": float(db(s[low, 1, 1]).max()),
+    }
+
+
 def group_delay(freq, s21):
     """-d(phase of S21)/d(omega) in s at every sweep point, the phase unwrapped
     over the whole sweep (right while the delay stays under 1/(2 df), 5 ns at
@@ -143,10 +194,13 @@ def group_delay(freq, s21):
 
 
 def group_delay_figures(freq, s):
-    """gd_1g_ps, gd_mid_ps (at 10 GHz), and the least, the most and their
-    difference (gd_ripple_ps, peak to peak) over 1..18 GHz."""
+    """gd_1g_ps, gd_mid_ps (at 10 GHz), the least, the most and their
+    difference (gd_ripple_ps, peak to peak) over 1..18 GHz, and
+    gd_var_pm_ps, half the peak to peak over 2..18 GHz."""
     lo, hi = GD_BAND
     band = (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
+    vlo, vhi = GD_VAR_BAND
+    vband = (freq >= vlo * (1 - 1e-9)) & (freq <= vhi * (1 + 1e-9))
     # the ends of the band must be inner points, where the difference is central
     if band.sum() < 10 or freq[0] >= lo * (1 - 1e-9) or freq[-1] <= hi * (1 + 1e-9):
         raise BenchError("group delay: the sweep does not reach past 1 and 18 GHz")
@@ -157,6 +211,7 @@ def group_delay_figures(freq, s):
         "gd_min_ps": float(gd[band].min()),
         "gd_max_ps": float(gd[band].max()),
         "gd_ripple_ps": float(gd[band].max() - gd[band].min()),
+        "gd_var_pm_ps": float((gd[vband].max() - gd[vband].min()) / 2),
     }
 
 
@@ -172,7 +227,8 @@ def transistors_at(code, trim):
     wd = runner.workdir()
     s2p = wd / "devra.s2p"
     corner = runner.os.environ.get("SIGNOFF_CORNER", "?")
-    touchstone_from_wrdata(wd / "sp.dat", s2p, f"DEVRA S-parameters, corner {corner}, code {code}")
+    touchstone_from_wrdata(wd / "sp.dat", s2p, f"DEVRA S-parameters, corner {corner}, code {code}",
+                           low=wd / "sp_low.dat")
     return s2p, i_op
 
 
@@ -183,6 +239,7 @@ def body():
     freq, s = read_touchstone(s2p)
     out.update(figures_from(freq, s))
     out.update(group_delay_figures(freq, s))
+    out.update(low_figures(freq, s))
     return out
 
 

@@ -26,8 +26,11 @@ let icells = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
 let i_cells_ma = icells*1000
 echo "code_used = $&code_used"
 echo "i_cells_op_ma = $&i_cells_ma"
-sp lin 600 0.1G 60G
+* the low end, 10 kHz to 0.1 GHz (the off-die parts' corner, near 1 MHz)
+sp dec 20 10k 100Meg
 set wr_singlescale
+wrdata sp_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 600 0.1G 60G
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

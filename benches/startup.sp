@@ -25,8 +25,9 @@ svcc vccs vcc vcon 0 railsw
 * with vf = 1 VCC is an unpowered rail until then: the rest of the chip's core domain
 cvcc vcc 0 100p
 rvcc vcc 0 10k
-* RF loads and the circuit; the tester's pins
+* the circuit, the board's 50 ohm source and load, the tester's pins
 .include tester.inc
+.include board.inc
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 * RST_N low to 0.3 us (vf = 0), or to 0.3 us after VCC is up (vf = 1), TRIM_CLK running
 * from the start: in Icarus a

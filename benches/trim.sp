@@ -4,7 +4,7 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
 
-.param tstop=7u
+.param tstop=7.6u
 .csparam tstop={tstop}
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
@@ -13,9 +13,15 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 * loop, one with VDDH at 0 for a sample of the extracted core (design notes)
 vcc  vcc  0 pwl(0 0 0.2u {vdd})
 vddh vddh 0 pwl(0 0 0.3u {vddh})
-* RF loads and the circuit; a 10 MHz TRIM_CLK, RST_N low for the first 300 ns,
-* the fuses unused (FUSE_EN and FUSE low); TRIM_START rises at 2 us
+* The circuit, its RF ports open (the trim procedure: RFOUT's coupling
+* capacitor, 4.7 nF to a load, would hold the collector line and SENSE through
+* every decision; design notes); a 10 MHz TRIM_CLK, RST_N low for the first
+* 300 ns, the fuses unused (FUSE_EN and FUSE low); TRIM_START rises at 2.6 us,
+* when vbias has charged its board capacitor (about 2 us)
 .include tester.inc
+* the RF ports open: 1 Gohm, a DC path for the off-die capacitors' outer nodes
+rin rfin 0 1e9
+rout rfout 0 1e9
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
 vfz fuse_en 0 0
@@ -24,14 +30,14 @@ vf3 fuse3 0 0
 vf2 fuse2 0 0
 vf1 fuse1 0 0
 vf0 fuse0 0 0
-vstart start 0 pwl(0 0 2u 0 2.001u {vdd})
+vstart start 0 pwl(0 0 2.6u 0 2.601u {vdd})
 * IREF: 10 mA from the tester into the IREF pin (= SENSE), with compliance at
 * VCC + 0.15 V as the trim procedure states (R13, R21): the source gives its
 * full current up to about 30 mV below the compliance (knee 5 mV) and none at
-* it, so SENSE stops there when a tried code is too low. On from 1.5 us until
+* it, so SENSE stops there when a tried code is too low. On from 2.5 us until
 * the tester sees TRIM_DONE.
 vtst tst 0 {vdd+0.15}
-vien ien 0 pwl(0 0 1.5u 0 1.501u 1)
+vien ien 0 pwl(0 0 2.5u 0 2.501u 1)
 biref tst iref i = 10m * v(ien) * (1 - v(done)/{vdd}) * (1 - exp(-max(v(tst)-v(iref), 0)/0.005))
 
 .option method=gear reltol=1e-4
@@ -54,7 +60,7 @@ let ptot = -(i(vcc)*v(vcc) + i(vddh)*v(vddh))
 let dn = v(done)/v(vcc)
 let cc = v(xdut.cmp_clk)/v(vcc)
 * untrimmed: code 16, normal operation, before IREF
-meas tran i_untrim avg icells from=1.0u to=1.5u
+meas tran i_untrim avg icells from=2.0u to=2.5u
 * the search must end
 meas tran t_done when dn=0.5 rise=1
 * trimmed bias and power in normal operation (R2)
@@ -73,7 +79,7 @@ let code = 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt v
 * SENSE at the last compare (the half-LSB step is the sixth), and its peak (R13)
 meas tran t_last when cc=0.5 rise=6
 meas tran sense_last find v(iref) at=$&t_last
-meas tran sense_peak max v(iref) from=2u to=$&t_done
+meas tran sense_peak max v(iref) from=2.6u to=$&t_done
 meas tran vref_last find v(xdut.xan.vref) at=$&t_last
 * collectors after trim, normal operation (R3, R8)
 meas tran vc1 avg v(xdut.xan.c1x) from=$&t1 to=$&t2

@@ -38,7 +38,7 @@ inout code4, code3, code2, code1, code0, half;
 electrical rfin, rfout, vcc, vddh, vss, iref, trim_en, cmp_clk, cmp;
 electrical code4, code3, code2, code1, code0, half;
 // base line
-electrical cin_p, cin_m, cin_2, cin_4, cin_5, cin_51, bl0, bm1, bm2, bm3, blt, btm, vb;
+electrical in_c, bl0, bm1, bm2, bm3, blt, btm, vb, vb_c;
 electrical dec_2, dec_4, dec_5, dec_51;
 electrical bn1, bn2, bn3, bn4, b1, b2, b3, b4;
 // cells
@@ -46,13 +46,13 @@ electrical bi1, bi2, bi3, bi4, x1, x2, x3, x4, s1, s2, s3, s4;
 // collector line
 electrical c1, c2, c3, c4, cf1, cf2, cf3, cf4, cl1, cl2, cl3, cl4;
 electrical ct0, ct4, rtc_m, cac_2, cac_4, cac_5, cac_51, h12, h34;
-electrical sa, sb, cm, lch_m;
-electrical cout_p, cout_m, cout_2, cout_4, cout_5, cout_51;
-branch (cin_p, cin_2) cin_ls, cin_rs;
-branch (cout_p, cout_2) cout_ls, cout_rs;
+electrical sa, sb, cm, ch1, ch2, ch3;
+electrical out_c;
 branch (rtc_m, cac_2) cac_ls, cac_rs;
 branch (vb, dec_2) dec_ls, dec_rs;
-branch (cm, lch_m) lch, rchp;
+branch (cm, ch1) lch1;
+branch (ch1, ch2) lch2;
+branch (ch2, ch3) lch3;
 
 // --- cell, fitted to the cells' Y parameters at the trimmed code (benches/model.py)
 parameter real g_in = 5e-5;        // S, base to vss
@@ -86,7 +86,7 @@ parameter real v_cls = 0.03;       // V, the square law's smooth foot
 parameter real v_bit = 0.02;       // V, width of a logic input's threshold
 parameter real v_cmp = 1e-3;       // V, width of the comparator's threshold
 parameter real r_hdr = 0.5;        // ohm, header on (trim_en low)
-parameter real r_vbias = 100;      // ohm, vbias to vss: RS and the replica diode
+parameter real r_vbias = 20;       // ohm, vbias to vss: the replica diode (RS removed)
 // --- lines, from make synth (lines.json); R and C at the corner by cap_k, rtb, rtc
 parameter real cap_k = 1;          // MIM C at the corner over cap_typ
 parameter real lg2 = 166e-12;      // H, L_G/2
@@ -109,17 +109,24 @@ parameter real len_full = 629e-6;  // m
 parameter real len_mid = 115e-6;   // m, beside the choke node
 parameter real ch_l_lump = 88e-12; // H, the line taken out beside the choke node
 parameter real ch_r_lump = 0.28;   // ohm
-parameter real ch_l = 40e-9;       // H
-parameter real ch_rp = 2513;       // ohm, parallel loss
+// the choke: three sections L || R || C, tip first, a shunt C after the
+// first two, DC R to the top (iref)
+parameter real ch1_l = 25e-9, ch1_r = 2e3, ch1_c = 0.45e-15, ch1_cs = 8e-15;
+parameter real ch2_l = 1e-6, ch2_r = 4e3, ch2_c = 25e-15, ch2_cs = 30e-15;
+parameter real ch3_l = 10e-6, ch3_r = 20e3, ch3_c = 0.4e-12;
 parameter real ch_rdc = 0.5;       // ohm
-parameter real ch_c = 40e-15;      // F
-parameter real m_lp = 47e-12;      // H, match L on the port side of Cin and Cout
-parameter real m_rp = 0.15;
-parameter real m_lm = 58e-12;      // H, on the line side
-parameter real m_rm = 0.18;
-parameter real cin_n = 2;
-parameter real cin_lskin = 5.4e-12, cin_rskin = 0.58, cin_lmim = 25e-12, cin_rmim = 0.57;
-parameter real cin_cmim = 5.4e-12, cin_lfeed = 8.9e-12, cin_cox = 34e-15, cin_csub = 83e-15, cin_rsub = 492;
+parameter real ch_c = 40e-15;      // F, the tip's pad and end at cm
+// the off-die coupling capacitors, each with its ESL, ESR and mounting C
+parameter real off_cin = 2.2e-9;   // F
+parameter real off_cout = 4.7e-9;  // F
+parameter real off_esl = 100e-12;  // H
+parameter real off_esr = 0.1;      // ohm
+parameter real c_mount = 20e-15;   // F, at each end
+// vbias's board capacitor behind its ESL and bond wire and its series R
+parameter real c_vb = 2.2e-9;      // F
+parameter real l_vb = 1e-9;        // H
+parameter real r_vb = 2;           // ohm
+parameter real r_ret = 1;          // ohm, RTC's DC return from rtc_m to the top (iref)
 parameter real cac_n = 4;
 parameter real cac_lskin = 6.1e-12, cac_rskin = 0.65, cac_lmim = 29e-12, cac_rmim = 0.6;
 parameter real cac_cmim = 7.6e-12, cac_lfeed = 9.8e-12, cac_cox = 45e-15, cac_csub = 90e-15, cac_rsub = 473;
@@ -168,10 +175,11 @@ analog begin
   I(code0, vss) <+ 1e-9*V(code0, vss);
   I(half, vss) <+ 1e-9*V(half, vss);
 
-  // --- base line: Cin between its match L, L_G/2 into each base node, L_TB, RTB, Cdec
-  `LR(rfin, cin_p, m_lp, m_rp)
-  `ARRAY(cin_p, cin_m, cin_2, cin_4, cin_5, cin_51, cin_ls, cin_rs, cin_n, cin_lskin, cin_rskin, cin_lmim, cin_rmim, cin_cmim, cin_lfeed, cin_cox, cin_csub, cin_rsub)
-  `LR(cin_m, bl0, m_lm, m_rm)
+  // --- base line: Cin (off the die) on its pads, L_G/2 into each base node, L_TB, RTB, Cdec, C_VB
+  `CG(rfin, c_mount)
+  `LR(rfin, in_c, off_esl, off_esr)
+  I(in_c, bl0) <+ ddt(off_cin*V(in_c, bl0));
+  `CG(bl0, c_mount)
   `LR(bl0, bn1, lg2, rlg2)
   `LR(bn1, bm1, lg2, rlg2)
   `LR(bm1, bn2, lg2, rlg2)
@@ -184,6 +192,8 @@ analog begin
   I(btm, vb) <+ V(btm, vb)/rtb;
   I(vb, vss) <+ V(vb, vss)/r_vbias;
   `ARRAY(vb, vss, dec_2, dec_4, dec_5, dec_51, dec_ls, dec_rs, dec_n, dec_lskin, dec_rskin, dec_lmim, dec_rmim, dec_cmim, dec_lfeed, dec_cox, dec_csub, dec_rsub)
+  `LR(vb, vb_c, l_vb, r_vb)
+  `CG(vb_c, c_vb)
   // base pads and feeds to the core's pins
   `CG(bn1, c_pad*cap_k) `CG(bn2, c_pad*cap_k) `CG(bn3, c_pad*cap_k) `CG(bn4, c_pad*cap_k)
   `CG(bn1, feed_c/2) `LR(bn1, b1, feed_l, feed_r) `CG(b1, feed_c/2)
@@ -203,6 +213,7 @@ analog begin
   `CG(c3, feed_c/2) `LR(c3, cf3, feed_l, feed_r) `CG(cf3, feed_c/2) `LR(cf3, cl3, l_c, r_lc)
   `CG(c4, feed_c/2) `LR(c4, cf4, feed_l, feed_r) `CG(cf4, feed_c/2) `LR(cf4, cl4, l_c, r_lc)
   I(ct0, rtc_m) <+ V(ct0, rtc_m)/rtc;
+  I(rtc_m, iref) <+ V(rtc_m, iref)/r_ret;
   `ARRAY(rtc_m, vss, cac_2, cac_4, cac_5, cac_51, cac_ls, cac_rs, cac_n, cac_lskin, cac_rskin, cac_lmim, cac_rmim, cac_cmim, cac_lfeed, cac_cox, cac_csub, cac_rsub)
   // sections: half, full (two pi), short + lumped L to cm and back, full, half
   `PI(ct0, cl1, len_half)
@@ -211,14 +222,21 @@ analog begin
   `LR(cm, sb, ch_l_lump, ch_r_lump) `PI(sb, cl3, len_mid)
   `PI(cl3, h34, len_full/2) `PI(h34, cl4, len_full/2)
   `PI(cl4, ct4, len_half)
-  // choke: its shunt C at cm, L with parallel loss R_p, DC R to the top (iref)
+  // choke: the tip's C at cm, the ladder, DC R to the top (iref)
   `CG(cm, ch_c)
-  V(lch) <+ ddt(ch_l*I(lch));
-  I(rchp) <+ V(rchp)/ch_rp;
-  I(lch_m, iref) <+ V(lch_m, iref)/ch_rdc;
-  // Cout between its match L, to rfout
-  `LR(ct4, cout_m, m_lm, m_rm)
-  `ARRAY(cout_p, cout_m, cout_2, cout_4, cout_5, cout_51, cout_ls, cout_rs, cin_n, cin_lskin, cin_rskin, cin_lmim, cin_rmim, cin_cmim, cin_lfeed, cin_cox, cin_csub, cin_rsub)
-  `LR(cout_p, rfout, m_lp, m_rp)
+  V(lch1) <+ ddt(ch1_l*I(lch1));
+  I(cm, ch1) <+ V(cm, ch1)/ch1_r + ddt(ch1_c*V(cm, ch1));
+  `CG(ch1, ch1_cs)
+  V(lch2) <+ ddt(ch2_l*I(lch2));
+  I(ch1, ch2) <+ V(ch1, ch2)/ch2_r + ddt(ch2_c*V(ch1, ch2));
+  `CG(ch2, ch2_cs)
+  V(lch3) <+ ddt(ch3_l*I(lch3));
+  I(ch2, ch3) <+ V(ch2, ch3)/ch3_r + ddt(ch3_c*V(ch2, ch3));
+  I(ch3, iref) <+ V(ch3, iref)/ch_rdc;
+  // Cout (off the die) on its pads, to rfout
+  `CG(ct4, c_mount)
+  `LR(ct4, out_c, off_esl, off_esr)
+  I(out_c, rfout) <+ ddt(off_cout*V(out_c, rfout));
+  `CG(rfout, c_mount)
 end
 endmodule

@@ -280,6 +280,75 @@ def test_group_delay_worst_in_both_orders(b):
     assert hi - lo == pytest.approx(2 * abs(b) * 2 * np.pi * 17e9 * 1e12, rel=1e-9)
 
 
+def test_group_delay_variation_2_to_18_ghz_both_orders():
+    # the straight line of the test above: gd_var_pm_ps is half its span over
+    # 2..18 GHz, 2 |b| 2 pi 16 GHz / 2; a bump at 1.5 GHz (inside 1..18 GHz,
+    # outside 2..18 GHz) moves the ripple but not the variation
+    tau0 = 40e-12
+    for b in (0.5e-22, -0.5e-22):
+        phase = -(W * tau0 + b * W ** 2) + 0.3 * np.exp(-(((F - 1.5e9) / 0.05e9) ** 2))
+        g = sp.group_delay_figures(F, two_port(0.1, 3.0 * np.exp(1j * phase), 0.0, 0.1))
+        assert g["gd_var_pm_ps"] == pytest.approx(abs(b) * 2 * np.pi * 16e9 * 1e12, rel=1e-9)
+        assert g["gd_ripple_ps"] > 2 * g["gd_var_pm_ps"] + 1
+
+
+# the low band: 20 points a decade from 10 kHz below the bench's 0.1..60 GHz
+FL = np.concatenate([10 ** np.arange(4, 8, 0.05), F])
+
+
+def test_low_corner_of_a_known_high_pass():
+    # a first-order high pass at fp = 0.5 MHz is 3.0103 dB down at fp; exactly
+    # 3.000 dB under its 1 GHz value (itself 1e-13 dB down) at
+    # fp / sqrt(10^0.3 - 1) = 1.00238 fp = 501.19 kHz; interpolation in log f
+    # between the points 20 a decade (0.447 and 0.501 MHz, then 0.562) errs
+    # under 0.01 % here
+    fp = 0.5e6
+    h = 3.0 * (1j * FL / fp) / (1 + 1j * FL / fp)
+    lo = sp.low_figures(FL, two_port(0.1, h, 0.0, 0.05, freq=FL))
+    assert lo["f_low_hz"] == pytest.approx(fp / math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+    # above 10 MHz it is flat to 0.011 dB: the wide flatness is half of that
+    assert lo["flat_wide_pm_db"] == pytest.approx(10 * np.log10(1 + (fp / 10e6) ** 2) / 2, rel=1e-6)
+    assert lo["s11_low_max_db"] == pytest.approx(-20.0)
+    assert lo["s22_low_max_db"] == pytest.approx(20 * np.log10(0.05))
+
+
+def test_low_figures_a_shelf_and_a_slope_in_both_orders():
+    # a +1 dB shelf below 30 MHz on a gain falling 2 dB from 1 to 18 GHz:
+    # flat_wide spans the shelf's top (10 MHz) to 18 GHz
+    for sign in (1, -1):
+        gdb = np.where(FL < 30e6, sign * 1.0, 0.0) - 2.0 * np.clip((FL - 1e9) / 17e9, 0, None)
+        hp = (1j * FL / 0.2e6) / (1 + 1j * FL / 0.2e6)
+        lo = sp.low_figures(FL, two_port(0.1, db_to_mag(gdb) * hp, 0.0, 0.1, freq=FL))
+        top, bottom = max(sign * 1.0, 0.0), -2.0
+        g10m = sign * 1.0 + 20 * np.log10(abs(hp[np.argmin(abs(FL - 10e6))]))
+        assert lo["flat_wide_pm_db"] == pytest.approx((max(top, g10m) - bottom) / 2, abs=1e-3)
+        assert lo["s21_low_max_db"] == pytest.approx(max(sign * 1.0, 0.0), abs=0.01)
+
+
+def test_low_figures_fail_without_the_corner_or_the_band():
+    flat = two_port(0.1, 3.0, 0.0, 0.1, freq=FL)
+    with pytest.raises(BenchError):  # no 3 dB crossing in the sweep
+        sp.low_figures(FL, flat)
+    with pytest.raises(BenchError):  # the sweep starts at 0.1 GHz
+        sp.low_figures(F, two_port(0.1, 3.0, 0.0, 0.1))
+
+
+def test_wrdata_with_a_low_band_file(tmp_path):
+    # the low sweep's points below the main sweep's first are put in front
+    lf = 10 ** np.arange(4, 8.05, 0.05)
+    s_lo = two_port(0.1, 2.0, 0.0, 0.1, freq=lf)
+    s_hi = two_port(0.1, 3.0, 0.0, 0.1)
+    wrdata(tmp_path / "lo.dat", lf, s_lo)
+    wrdata(tmp_path / "hi.dat", F, s_hi)
+    sp.touchstone_from_wrdata(tmp_path / "hi.dat", tmp_path / "x.s2p", "t", low=tmp_path / "lo.dat")
+    freq, s = sp.read_touchstone(tmp_path / "x.s2p")
+    n_lo = int((lf < F[0] * (1 - 1e-9)).sum())
+    assert len(freq) == n_lo + len(F) and np.all(np.diff(freq) > 0)
+    assert s[n_lo - 1, 1, 0] == pytest.approx(2.0) and s[n_lo, 1, 0] == pytest.approx(3.0)
+    with pytest.raises(BenchError):
+        sp.touchstone_from_wrdata(tmp_path / "hi.dat", tmp_path / "y.s2p", "t", low=tmp_path / "none.dat")
+
+
 def test_group_delay_sweep_must_pass_the_band_edges():
     s = two_port(0.1, np.exp(-1j * W * 27e-12), 0.0, 0.1)
     keep = (F >= 1e9) & (F <= 18e9 + 1)

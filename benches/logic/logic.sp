@@ -12,8 +12,9 @@ vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
 xtrim clk rst_n start cmp f4 f3 f2 f1 f0 fuse_en
 + code4 code3 code2 code1 code0 half cmp_clk trim_en done err vcc 0 devra_trim_a
 nmod rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_model
-rin rfin 0 50
-rout rfout 0 50
+* the RF ports open, as in the trim procedure (benches/trim.sp): 1 Gohm, a DC path
+rin rfin 0 1e9
+rout rfout 0 1e9
 vtst tst 0 {vdd+0.15}
 biref tst iref i = v(iset) * (1 - exp(-max(v(tst)-v(iref), 0)/0.005))
 ciref iref 0 10p

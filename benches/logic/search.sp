@@ -16,8 +16,9 @@ vf0 f0 0 0
 xtrim clk rst_n start cmp f4 f3 f2 f1 f0 fuse_en
 + code4 code3 code2 code1 code0 half cmp_clk trim_en done err vcc 0 devra_trim_a
 nmod rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_model
-rin rfin 0 50
-rout rfout 0 50
+* the RF ports open, as in the trim procedure (benches/trim.sp): 1 Gohm, a DC path
+rin rfin 0 1e9
+rout rfout 0 1e9
 * 10 mA, compliance VCC + 0.15 V, on from 1 us until TRIM_DONE (as benches/trim.sp)
 vtst tst 0 {vdd+0.15}
 vien ien 0 pwl(0 0 1u 0 1.001u 1)
