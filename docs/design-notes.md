@@ -693,3 +693,88 @@ text that states it; the code bits and R6 check written in sp.py, noise.py and
 startup.py each; rail.sp's copy of at_code.inc's sources; the eye and sweep
 scripts' own ngspice calls (the sweep now uses runner's error check); time-outs
 in seconds on single runs, kept as guards against a hung simulator.
+
+## Issue 11: the lines as their header states, and the low-frequency corner
+
+Runs RC1 (the re-centring, scratch) and the lead's runs of issue 11 in
+docs/runs.md; the figures of the whole circuit at every corner are CI10's
+(README).
+
+### The Miller count, mended
+Seen: synth.py's miller() added C_bc (1 + N gm K/2) to each base although
+the cell bench's C_be, Im(Y11)/w with the collector AC-shorted, already holds
+C_bc once (design notes of issue 6): the built base line's cut-off was about
+49.4 GHz against the header's 48, its image impedance about 51.5 ohm.
+Fix: miller() returns C_bc N gm K/2, its known answer worked beside its test
+(8 fF x 4 x 0.0266 x 25 = 21.28 fF); the header states K = sqrt(L_G/C_G),
+f_cG = 1/(pi sqrt(L_G C_G)) and f_cD, q of the network as written, and
+tests/test_synth.py rebuilds all four from the element lines of the
+committed view (L_G from LG1a, C_G from the pad's kit capacitance, the
+feed's two C and the header's C_be and C_Miller; f_cD by eq. 2 on the full
+section's LTRA card, its tap C and L_B). The pads grew from 6.47 to 6.98 um.
+q is a choice: the header names the run that chose it (RC1) and says that
+eq. 9 gives 1.5513 for lumped sections. The DC-drop line's budget follows N
+(2 ohm x N x 2.5 mA), and the choke's tip C and its ladder come from the
+part's constants.
+
+### The low-frequency corner: parts off the die
+Seen: Cin and Cout (10.8 pF on die), Cac (30 pF) and the 40 nH choke each put
+a corner between 0.1 and 0.15 GHz; the PRBS7 eye at 10 Gb/s kept a quarter
+of its swing (runs E2, E3) and the group delay at 1 GHz was 80 ps against 31
+at 10 GHz (GD2).
+Fix, in spice/lines_*.sp (synth.py's constants, each with its reason):
+- Cin and Cout off the die: 2.2 nF and 4.7 nF, each with 0.1 ohm ESR and
+  100 pH ESL on mounting pads of ESL/(2 K^2) = 20 fF (a 50 ohm pi, cut-off
+  159 GHz). rfin and rfout are now their board side; the pads bl0 and ct4
+  carry the lines' DC.
+- The choke off the die as a three-section ladder of the broadband conical
+  class (a 25 nH tip resonating at 47 GHz, a 1 uH body, a 10 uH base, each
+  L || R || C with a shunt C after it): |Z| >= 529 ohm from 10 MHz to 40 GHz,
+  its pole against the line's 25 ohm at 0.36 MHz. Its tip's 40 fF is absorbed
+  at cm as before.
+- RTC's DC return: R_RET (1 ohm of metal) from rtc_m to top, the choke's far
+  end that the header holds at VCC; Cac stays for the band. The collector
+  termination keeps its 50 ohm down to DC (S22 from 10 MHz to 1 GHz -19 to
+  -31 dB in RC1).
+- vbias's board capacitor, 2.2 nF behind 1 nH and 2 ohm (ESR and a damping
+  resistor against the on-die Cdec, resonance near 0.58 GHz), and RS removed
+  from the replica (helper layout's notes): RTB returns to vbias, whose own
+  impedance below Cdec's corner was RS and the replica diode, 120 ohm (S11
+  near -5 dB, gain +3 dB at low frequency); now it is the replica node, about
+  20 ohm, decoupled from about 3.6 MHz up.
+Why nF and not 100 nF: RFIN and RFOUT carry DC, so each coupling capacitor
+charges at power-up, RFIN's from the replica's DAC current alone (1.6 mA at
+code 0): 100 nF would take about 55 us against the locked start-up row's
+10 us. vbias's capacitor is bounded by the trim: tau = (20 + 2 ohm) x
+(C_VB + Cdec) = 50 ns, under SETTLE_CYCLES/6 = 67 ns (R4).
+What stays: below the board capacitor's corner (about 3.6 MHz) RTB sees the
+replica's 20 ohm, so S21 carries a shelf of up to +0.8 dB between about 1
+and 10 MHz and S11 rises to -5 dB at 1 MHz (RC1, ss_hot); a receiver fed
+with long runs (PRBS31) sees that shelf as a slow baseline step. A lower
+bias impedance at DC (a buffered replica) would remove it; not built.
+
+### The trim with the parts off the die
+Seen: the trim at tt (scratch decks of build/scratch/tr, RS shorted in the
+extracted netlist) ended at code 16 with 11.09 mA when RFIN and RFOUT had
+their 50 ohm (the board capacitors charged from the bias during the search),
+at code 8 with 8.83 mA when only RFIN was open, and at code 12 with
+9.95 mA (0.5 %) with both ports open.
+Cause: RFOUT's 4.7 nF to its load hangs on the collector line, so SENSE, which
+the line follows, moves 100 mV in about 2 us at 1 LSB of imbalance against
+the 400 ns a decision waits; and RFIN's capacitor, charging from vbias,
+holds the bases down for about 1.5 us after the DAC starts.
+Fix: the trim procedure leaves RFIN and RFOUT open (the trim bench and the
+logic benches: 1 Gohm, a DC path); vbias now charges its 2.2 nF for about
+0.7 us more, so the untrimmed current is read from 2.0 to 2.5 us, IREF comes
+on at 2.5 us and TRIM_START at 2.6 us (tstop 7.6 us, 0.6 us more a trim run).
+The start-up bench keeps the board's source and load (benches/board.inc):
+there the capacitors charge as they would in use.
+
+### Re-centring (run RC1)
+With the corner moved, S21 at 1 GHz no longer sits on the old corner's skirt:
+it rose by 0.5 dB at every corner, and with f_cG 48, q 1.2, L_TB 200 pH the
+flatness at ss_hot became +-1.08 dB (to 20 GHz +-1.11, over the stretch
+row's 1.0). Over f_cG 46..51 GHz, q 1.1..1.25 and L_TB 200..400 pH at ss_hot,
+then ff_cold, tt and ss_cold: f_cG 47 GHz, q 1.15, L_TB 300 pH gave +-0.97 dB
+at ss_hot (+-0.98 to 20 GHz), mu 1.087 at ff_cold, S11 -11.9 dB at ff_cold;
+400 pH took ff_cold's mu to 1.03 and S11 to -9.9 dB.
