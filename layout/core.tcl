@@ -45,6 +45,12 @@ proc VS {from to x y {n 1}} {
         if {$k > $from} { R m$k [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}] }
     }
 }
+# TopMetal1 down to Metal4 at x y: TopVia1 (on the list of cuts), its Metal5 pad, Via4
+proc topvia {x y} {
+    lappend ::VIAS [list via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]]
+    R m5 [expr {$x-0.41}] [expr {$y-0.41}] [expr {$x+0.41}] [expr {$y+0.41}]
+    V via4 $x $y
+}
 # place cell `c` with its origin at x y (orientation o), named `name`
 proc place {c name x y {o 0}} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -73,6 +79,12 @@ proc dev {type args} {
     }
     return $::DEV($key)
 }
+# a MOS from Magic's generator, W per finger w and L l (um), nf fingers
+# (their gates joined if more than one), no vias or guard ring of its own;
+# opts: {botc 0} drops the bottom gate contact (all but the DAC's unit array)
+proc mos {type w l nf {opts {botc 0}}} {
+    return [dev $type w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 {*}[expr {$nf > 1 ? {conn_gates 1} : {}}] {*}$opts]
+}
 # label a port on metal in the top cell
 set ::portn 0
 proc pin {name layer x1 y1 x2 y2} {
@@ -87,8 +99,10 @@ proc netlabel {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.3 0 0 0 c $layer
 }
 # a tap ring (contacts, diffusion, M1) on the box edges: ctype/dtype psc/psd
-# (p+ in the substrate), hvpsc/hvpsd, nsc/nsd or hvnsc/hvnsd (n+ in a well)
-proc ring {ctype dtype x1 y1 x2 y2} {
+# (p+ in the substrate), hvpsc/hvpsd, nsc/nsd or hvnsc/hvnsd
+# (n+ in a well); with wellm > 0, in an n-well wellm past the ring
+proc ring {ctype dtype x1 y1 x2 y2 {wellm 0}} {
+    if {$wellm > 0} { R nwell [expr {$x1-$wellm}] [expr {$y1-$wellm}] [expr {$x2+$wellm}] [expr {$y2+$wellm}] }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     tech unlock *
     sg13g2::guard_ring_draw $ctype $dtype
@@ -107,6 +121,20 @@ proc tapbar {ctype dtype x1 x2 y} {
 proc bb {c} { return $::BB($c) }
 proc lab {c name} { return $::LAB($c,$name) }
 proc hw {c} { set b [bb $c]; return [expr {([lindex $b 2]-[lindex $b 0])/2.0}] }
+# a horizontal line of width w at y from x1 to x2
+proc hline {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+# an M1 tie 0.16 um wide at x from y1 to y2 (a source stripe to its ring)
+proc tie {x y1 y2} { R m1 [expr {$x-0.08}] [expr {min($y1,$y2)}] [expr {$x+0.08}] [expr {max($y1,$y2)}] }
+# stripes of an nf-finger device of length l: k = 0..nf, even = drain
+proc stripe {nf l k} { set p [expr {$l+0.38}]; return [expr {($k - $nf/2.0)*$p}] }
+# a via1 on every stripe of an nf-finger device of length l at x y: sources
+# (odd k) at y+dy, drains (even k) at y-dy; all at y+dy if all
+proc stripevias {x y nf l dy {all 0}} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + [stripe $nf $l $k]}]
+        if {$k % 2 || $all} { V via1 $xs [expr {$y+$dy}] } else { V via1 $xs [expr {$y-$dy}] }
+    }
+}
 # M3 verticals are recorded with their net (where known), so that a line can
 # step aside from another net's, or lie on its own net's
 proc m3v {x y1 y2 {w 0.4} {net ""}} {
@@ -134,15 +162,22 @@ proc freex {x y1 y2 {step 0.5} {tries 12} {net ""}} {
     error "no free M3 track near $x ($y1..$y2): $hit"
 }
 set ::M3SEG {}
+# an M3 line at x from y to yl (as m3v), ending in `via` at yl: via2 onto an
+# M2 line, via3 onto an M4 line (n x n cuts)
+proc m3to {via x y yl {w 0.4} {net ""} {n 1}} {
+    m3v $x $y $yl $w $net
+    V $via $x $yl $n
+}
 # a device terminal at (x, y) taken down or up on M3 to the M2 line at yl
 proc drop {x y yl {net ""}} {
     VS 1 2 $x $y
-    m3v $x $y $yl 0.26 $net
-    V via2 $x $yl
+    m3to via2 $x $y $yl 0.26 $net
 }
-# a gate at (x, gy): M1 up 0.35 um off the stripes, then via1 + via2
+# a gate contact at (x, gy): M1 up 0.35 um off the stripes, for a via1 at gy+0.35
+proc gstub {x gy} { R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}] }
+# a gate at (x, gy) to the M2 line at yl
 proc gate {x gy yl {net ""}} {
-    R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}]
+    gstub $x $gy
     drop $x [expr {$gy+0.35}] $yl $net
 }
 
@@ -196,15 +231,24 @@ set QP    8.0          ;# HBT pitch in a site
 set XRB   18.0         ;# base stopper, opposite the replica
 set XRR   20.0         ;# replica HBT, left (sites 1, 3) or right (2, 4)
 
+# an M2 strap (half-width hw) at x from yt down to the vss bus, via2 onto it
+proc tovss {x yt hw} {
+    set yb [lindex $::VSSB 1]
+    R m2 [expr {$x-$hw}] [expr {$yb-1.0}] [expr {$x+$hw}] $yt
+    V via2 $x [expr {$yb-0.6}]
+}
+# the npn's base bar (M1, y-1.26..-1.02) and collector bar (M1, y+1.01 to
+# y+top: 1.25 is the cell's own bar, 2.2 widened for a via1 above it), x1 to x2
+proc bbar {x1 x2 y} { R m1 $x1 [expr {$y-1.26}] $x2 [expr {$y-1.02}] }
+proc cbar {x1 x2 y {top 1.25}} { R m1 $x1 [expr {$y+1.01}] $x2 [expr {$y+$top}] }
 proc hbt {name x} {
-    global NPN RSE YQ VSSB
+    global NPN RSE YQ
     place $NPN $name $x $YQ
     # emitter unit under it: top head at YQ-5, bottom head at YQ-9.9
     place $RSE ${name}_re $x [expr {$YQ - 7.45}]
     R m2 [expr {$x-0.43}] [expr {$YQ-5.1}] [expr {$x+0.43}] [expr {$YQ-0.6}]
     # bottom head down to the vss bus
-    R m2 [expr {$x-0.43}] [expr {[lindex $VSSB 1]-1.0}] [expr {$x+0.43}] [expr {$YQ-9.8}]
-    V via2 $x [expr {[lindex $VSSB 1]-0.6}]
+    tovss $x [expr {$YQ-9.8}] 0.43
 }
 
 for {set k 1} {$k <= 4} {incr k} {
@@ -219,21 +263,21 @@ for {set k 1} {$k <= 4} {incr k} {
     # base line bi: the four B bars and RB's top head
     set xl [expr {min($xc-12.975, $xb-0.5)}]
     set xh [expr {max($xc+12.975, $xb+0.5)}]
-    R m1 $xl [expr {$YQ-1.26}] $xh [expr {$YQ-1.02}]
+    bbar $xl $xh $YQ
     # RB: top head at the base line, bottom head to the b pin
     place $RSB g${k}_rb $xb [expr {$YQ - 1.14 - 5.32}]
     R m2 [expr {$xb-0.43}] 1.0 [expr {$xb+0.43}] [expr {$YQ-1.14-5.32-5.2}]
     R m2 [expr {min($xb,$xc)-0.5}] 0.0 [expr {max($xb,$xc)+0.5}] 1.5
     pin b$k m2 [expr {$xc-0.5}] 0.0 [expr {$xc+0.5}] 1.5
     # collector line: the four C bars, widened above them, M2 to the c pin
-    R m1 [expr {$xc-12.925}] [expr {$YQ+1.01}] [expr {$xc+12.925}] [expr {$YQ+2.2}]
+    cbar [expr {$xc-12.925}] [expr {$xc+12.925}] $YQ 2.2
     V via1 $xc [expr {$YQ+1.7}] 2
     R m2 [expr {$xc-0.5}] [expr {$YQ+1.2}] [expr {$xc+0.5}] $HTOP
     pin c$k m2 [expr {$xc-0.5}] [expr {$HTOP-1.5}] [expr {$xc+0.5}] $HTOP
     # replica: B and C bars joined on its outer side, then up to the idac bus
     set xo [expr {$xr + $s*2.0}]
-    R m1 [expr {min($xr,$xo)-0.3}] [expr {$YQ-1.26}] [expr {max($xr,$xo)+0.3}] [expr {$YQ-1.02}]
-    R m1 [expr {min($xr,$xo)-0.3}] [expr {$YQ+1.01}] [expr {max($xr,$xo)+0.3}] [expr {$YQ+1.25}]
+    bbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
+    cbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
     R m1 [expr {$xo-0.3}] [expr {$YQ-1.26}] [expr {$xo+0.3}] [expr {$YQ+2.4}]
     V via1 $xo [expr {$YQ+2.0}]
     R m2 [expr {$xo-0.3}] [expr {$YQ+1.8}] [expr {$xo+0.3}] [lindex $IDB 1]
@@ -242,8 +286,7 @@ for {set k 1} {$k <= 4} {incr k} {
     pring [expr {$xc-25}] 11.0 [expr {$xc+25}] 31.0
     foreach dx {-24.5 24.5} {
         V via1 [expr {$xc+$dx}] 11.0
-        R m2 [expr {$xc+$dx-0.3}] [expr {[lindex $VSSB 1]-1.0}] [expr {$xc+$dx+0.3}] 11.2
-        V via2 [expr {$xc+$dx}] [expr {[lindex $VSSB 1]-0.6}]
+        tovss [expr {$xc+$dx}] 11.2 0.3
     }
 }
 
@@ -283,22 +326,18 @@ set YBUS {ckf 31.5 ck4 32.5 ck3 33.5 ck2 34.5 ck1 35.5 ck0 36.5 ckh 37.5 vg 38.5
 set YVDDH 90.3         ;# vddh line (M4) over the array and CREF
 set COLS {F 4 3 2 1 0 h}   ;# columns left to right, each as wide as it needs
 
-proc hline {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
-
 # the row's vss into the DAC's vss rail and vss bus; idac into iout
 V via2 [expr {$XD-1.5}] [expr {([lindex $YR_VSS 0]+[lindex $YR_VSS 1])/2}] 2
-m3v [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8
-V via3 [expr {$XD-1.5}] $YB_VSS 2
-m3v [expr {$XD-3.5}] $YB_IOUT [lindex $IDB 1] 0.8
-V via3 [expr {$XD-3.5}] $YB_IOUT 2
+m3to via3 [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8 "" 2
+m3to via3 [expr {$XD-3.5}] [lindex $IDB 1] $YB_IOUT 0.8 "" 2
 
 # --- unit array: 16u/1u ng=4 sg13_hv_pmos units one by one (MR, MF, MU),
 # the quarter (MFQ, one finger) and the half (MH, two fingers) in the same
 # slots; 10 x 6 active slots in a ring of dummies (gate, source, drain on vddh),
 # every cell placed in point-symmetric pairs about the array's centre.
-set UNIT  [dev sg13_hv_pmos w 4 l 1 nf 4 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-set UNITQ [dev sg13_hv_pmos w 4 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0]
-set UNITH [dev sg13_hv_pmos w 4 l 1 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+set UNIT  [mos sg13_hv_pmos 4 1 4 {}]
+set UNITQ [mos sg13_hv_pmos 4 1 1 {}]
+set UNITH [mos sg13_hv_pmos 4 1 2 {}]
 set PX 6.6  ;  set PY 5.6  ;  set NXA 12  ;  set NYA 8
 set XA [expr {$XD + 40.0}]   ;# slot (0, *) centre
 set YA 44.0                  ;# slot (*, 0) centre
@@ -327,8 +366,6 @@ foreach p $pairs o $order {
 }
 proc sx {i} { return [expr {$::XA + $i*$::PX}] }
 proc sy {j} { return [expr {$::YA + $j*$::PY + ($j >= 4 ? 1.6 : 0.0)}] }
-# stripes of an nf-finger device of length l: k = 0..nf, even = drain
-proc stripe {nf l k} { set p [expr {$l+0.38}]; return [expr {($k - $nf/2.0)*$p}] }
 set gcount [dict create]
 set tracks [dict create]     ;# net -> list of {x ytop}
 for {set j 0} {$j < $NYA} {incr j} {
@@ -343,10 +380,7 @@ for {set j 0} {$j < $NYA} {incr j} {
         set c [expr {$nf == 1 ? $UNITQ : ($nf == 2 ? $UNITH : $UNIT)}]
         dict incr gcount $g
         place $c u${i}_$j $x $y
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [expr {$x + [stripe $nf 1.0 $k]}]
-            if {$k % 2 || $dummy} { V via1 $xs [expr {$y+1.0}] } else { V via1 $xs [expr {$y-1.0}] }
-        }
+        stripevias $x $y $nf 1.0 1.0 $dummy
         if {$dummy} {
             # gate to a source stripe on M1
             set xs [expr {$x + [stripe $nf 1.0 1]}]
@@ -375,15 +409,13 @@ dict for {n pts} $tracks {
     set top [dict create]
     foreach pt $pts { lassign $pt xt yt; if {![dict exists $top $xt] || [dict get $top $xt] < $yt} { dict set top $xt $yt } }
     dict for {xt yt} $top {
-        m3v $xt [dict get $YBUS $n] [expr {$yt+0.2}]
-        V via3 $xt [dict get $YBUS $n]
+        m3to via3 $xt [expr {$yt+0.2}] [dict get $YBUS $n]
     }
 }
 # the array's n-well, its n+ ring and the vddh rails (M2) on both sides
 set ax1 [expr {[sx 0]-3.53-0.8}]  ; set ax2 [expr {[sx 11]+3.53+0.8}]
 set ay1 [expr {[sy 0]-2.62-0.8}]  ; set ay2 [expr {[sy 7]+2.62+0.8}]
-R nwell [expr {$ax1-0.8}] [expr {$ay1-0.8}] [expr {$ax2+0.8}] [expr {$ay2+0.8}]
-ring hvnsc hvnsd $ax1 $ay1 $ax2 $ay2
+ring hvnsc hvnsd $ax1 $ay1 $ax2 $ay2 0.8
 set ymid [expr {([sy 3]+[sy 4])/2.0}]
 tapbar hvnsc hvnsd $ax1 $ax2 $ymid
 foreach xr [list $ax1 $ax2] {
@@ -403,17 +435,13 @@ R m4 [expr {$XC+22.2}] [dict get $YBUS vg] [expr {$XC+23.0}] $YC
 V via3 [expr {$XC+22.6}] [dict get $YBUS vg] 2
 # top plate (TopMetal1) up past the plate, TopVia1 to Metal5, Via4 to the vddh line
 R m6 [expr {$XC-1.0}] [expr {$YC+20.0}] [expr {$XC+1.0}] [expr {$YVDDH+0.63}]
-lappend ::VIAS [list via5 [expr {$XC-0.31}] [expr {$YVDDH-0.31}] [expr {$XC+0.31}] [expr {$YVDDH+0.31}]]
-R m5 [expr {$XC-0.41}] [expr {$YVDDH-0.41}] [expr {$XC+0.41}] [expr {$YVDDH+0.41}]
-V via4 $XC $YVDDH
+topvia $XC $YVDDH
 hline m4 $YVDDH [expr {$XD+0.4}] [expr {$XC+1.0}] 1.0
 # vddh from the line down to the lshv rail, on M3 at the DAC's left edge; pin
-m3v [expr {$XD+1.0}] 0.0 $YVDDH 0.6
-V via3 [expr {$XD+1.0}] $YVDDH
+m3to via3 [expr {$XD+1.0}] 0.0 $YVDDH 0.6
 V via2 [expr {$XD+1.0}] [expr {([lindex $YR_VDDH 0]+[lindex $YR_VDDH 1])/2}]
 pin vddh m3 [expr {$XD+0.7}] 0.0 [expr {$XD+1.3}] 1.0
-m3v [expr {$XD+2.2}] 0.0 [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}] 0.6
-V via2 [expr {$XD+2.2}] [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}]
+m3to via2 [expr {$XD+2.2}] 0.0 [expr {([lindex $YR_VDD 0]+[lindex $YR_VDD 1])/2}] 0.6
 pin vdd m3 [expr {$XD+1.9}] 0.0 [expr {$XD+2.5}] 1.0
 
 # --- switch pairs: MS (cell node to iout) and MD (cell node to vss) in an
@@ -422,8 +450,7 @@ pin vdd m3 [expr {$XD+1.9}] 0.0 [expr {$XD+2.5}] 1.0
 # gate strap and M2 to its line; lines on M3: drain drops left of each device,
 # gate lines right of it, the ck line from its bus in the gap.
 proc swdev {nf w} {
-    if {$nf == 1} { return [dev sg13_hv_pmos w $w l 0.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0] }
-    return [dev sg13_hv_pmos w $w l 0.5 nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+    return [mos sg13_hv_pmos $w 0.5 $nf]
 }
 # one switch: device at x, drain to the M4 bus at yd, gate to the M2 line at yg
 # (lshv track; gate line at xg), returns nothing
@@ -432,26 +459,21 @@ proc swone {name c nf w x yd yg {gnet ""}} {
     place $c $name $x $YSW
     set h [hw $c]
     set sy [expr {$w/4.0}]    ;# straps at +-w/4 (+-1 um for 4 um fingers)
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$x + [stripe $nf 0.5 $k]}]
-        if {$k % 2} { V via1 $xs [expr {$YSW+$sy}] } else { V via1 $xs [expr {$YSW-$sy}] }
-    }
+    stripevias $x $YSW $nf 0.5 $sy
     # drain strap, extended left to its drop
     set xdd [expr {$x-$h-0.6}]
     R m2 [expr {$xdd-0.2}] [expr {$YSW-$sy-0.15}] [expr {$x+[stripe $nf 0.5 $nf]+0.15}] [expr {$YSW-$sy+0.15}]
     V via2 $xdd [expr {$YSW-$sy}]
-    m3v $xdd [expr {$YSW-$sy}] $yd
-    V via3 $xdd $yd
+    m3to via3 $xdd [expr {$YSW-$sy}] $yd
     # gate: first finger, M2 right to the gate line
     set gy [expr {$YSW + [lindex [lab $c G] 1]}]
     set xf [expr {$x + [stripe $nf 0.5 0] + 0.44}]
     set xg [freex [expr {$x+$h+0.6}] [expr {$gy+0.35}] $yg 0.4 6 $gnet]
-    R m1 [expr {$xf-0.13}] [expr {$gy-0.1}] [expr {$xf+0.13}] [expr {$gy+0.53}]
+    gstub $xf $gy
     V via1 $xf [expr {$gy+0.35}]
     R m2 [expr {$xf-0.13}] [expr {$gy+0.2}] [expr {$xg+0.2}] [expr {$gy+0.5}]
     V via2 $xg [expr {$gy+0.35}]
-    m3v $xg [expr {$gy+0.35}] $yg 0.4 $gnet
-    if {$yg == $::YB_VSS} { V via3 $xg $yg } else { V via2 $xg $yg }
+    m3to [expr {$yg == $::YB_VSS ? "via3" : "via2"}] $xg [expr {$gy+0.35}] $yg 0.4 $gnet
     return [list [expr {$x-$h}] [expr {$x+$h}] [expr {$YSW+$sy}] $xg]
 }
 # a pair in column x0: ck is the cell node, devs a list of
@@ -482,9 +504,8 @@ proc swpair {x0 ck devs} {
     set yb [dict get $YBUS $ck]
     set xk [freex [expr {[lindex $spans 0 1]+1.5}] $ys $yb]
     R m2 [expr {$xt-0.2}] [expr {$ys-0.15}] [expr {max($xr, $xk+0.2)}] [expr {$ys+0.15}]
-    m3v $xk $ys $yb
     V via2 $xk $ys
-    V via3 $xk $yb
+    m3to via3 $xk $ys $yb
     # right edge of the pair's well and of its gate lines
     set xgm 0
     foreach sp $spans { set xgm [expr {max($xgm, [lindex $sp 3])}] }
@@ -497,12 +518,12 @@ proc swpair {x0 ck devs} {
 # on top only), drains and sources down; each source tied on M1 to its ring.
 # A device is an entry {name cell fingers gap-after drain-track gate-track}; a
 # new track net goes into YL_LOW / YL_HIGH, and into LSHV_JOINS if on both.
-set MI1C [dev sg13_lv_pmos w 1 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set MI2C [dev sg13_lv_nmos w 0.5 l 0.13 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set MNC  [dev sg13_hv_nmos w 2 l 0.45 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
-set MPC  [dev sg13_hv_pmos w 0.5 l 1.5 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MI1C [mos sg13_lv_pmos 1 0.13 1]
+set MI2C [mos sg13_lv_nmos 0.5 0.13 1]
+set MNC  [mos sg13_hv_nmos 2 0.45 2]
+set MPC  [mos sg13_hv_pmos 0.5 1.5 1]
 # MK (R26): the weak always-on pull-up of outb, gate on vss; as tall as MP1/MP2, so in their group
-set MKC  [dev sg13_hv_pmos w 0.5 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MKC  [mos sg13_hv_pmos 0.5 10 1]
 # group: {ring-contact ring-diffusion well-margin(0 = no well of its own) rail devices}
 set LSHV_GROUPS [list \
     [list nsc nsd 0.5 vdd [list [list mi1 $MI1C 1 0 inb in]]] \
@@ -529,7 +550,7 @@ proc lsdev {name c nf x d ys yrb g} {
         set xds [list $xd0 [expr {2*$x - $xd0}]]
     }
     set yt [expr {$YLSH-0.1}]
-    R m1 [expr {$xs-0.08}] $yrb [expr {$xs+0.08}] $YLSH
+    tie $xs $yrb $YLSH
     drop $xs $yt $ys
     foreach xd $xds { drop $xd $yt [ylow $d] $::LPFX$d }
     set gp [lab $c G]
@@ -559,10 +580,7 @@ proc lshv {k x0 in} {
         # (a device much shorter than the group's tallest leaves a hole in the
         # thick oxide and a strip under 0.86 um by the ring, TGO.f: give it a group)
         set y1 [expr {$YLSH-$hy-$ringm}]; set y2 [expr {$YLSH+$hy+$ringm}]
-        if {$wellm > 0} {
-            R nwell [expr {$xl-$ringm-$wellm}] [expr {$y1-$wellm}] [expr {$xr+$ringm+$wellm}] [expr {$y2+$wellm}]
-        }
-        ring $ct $dt [expr {$xl-$ringm}] $y1 [expr {$xr+$ringm}] $y2
+        ring $ct $dt [expr {$xl-$ringm}] $y1 [expr {$xr+$ringm}] $y2 $wellm
         foreach d $devs xd $places {
             lassign $d n c nf gap dr g
             lsdev l${k}_$n $c $nf $xd $dr [yrail $rail] $y1 $g
@@ -572,18 +590,16 @@ proc lshv {k x0 in} {
     # joins of the drain tracks to the gate tracks, and the input from its pin
     set xj [expr {$x - 1.4}]
     foreach n $LSHV_JOINS {
-        m3v $xj [ylow $n] [yhigh $n] 0.4 l${k}_$n
-        V via2 $xj [ylow $n]; V via2 $xj [yhigh $n]
+        V via2 $xj [ylow $n]
+        m3to via2 $xj [ylow $n] [yhigh $n] 0.4 l${k}_$n
         set xj [expr {$xj + 0.8}]
     }
     if {$in eq "vdd"} {
         # XLF (R26): the input is vdd itself, up from the vdd rail
-        m3v [expr {$x0+0.6}] [yrail vdd] [yhigh in]
         V via2 [expr {$x0+0.6}] [yrail vdd]
-        V via2 [expr {$x0+0.6}] [yhigh in]
+        m3to via2 [expr {$x0+0.6}] [yrail vdd] [yhigh in]
     } else {
-        m3v [expr {$x0+0.6}] 0.0 [yhigh in]
-        V via2 [expr {$x0+0.6}] [yhigh in]
+        m3to via2 [expr {$x0+0.6}] 0.0 [yhigh in]
         pin $in m3 [expr {$x0+0.4}] 0.0 [expr {$x0+0.8}] 1.0
     }
     return [expr {$xj - 0.2}]
@@ -628,51 +644,61 @@ dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
 # with a via3. iref is the vg bus carried on; vddh the vddh line (M4) carried
 # on; vss the riser at the DAC's right edge, joined to the channel's vss line.
 set XRS [expr {$XDR-1.0}]   ;# the vss riser (M3), up from the vss bus
-m3v $XRS $YB_VSS [expr {$YVDDH-1.5}] 0.8 vss
-V via3 $XRS $YB_VSS 2
+m3to via3 $XRS [expr {$YVDDH-1.5}] $YB_VSS 0.8 vss 2
 set XE   [expr {$XDR + 1.5}]   ;# the extension's left edge
 set XEND [expr {$XE + 118.0}]  ;# the core's right edge
 set CH  [dict create a 41.4 f 42.2 e2 43.0 g 43.8 c 44.6 d 45.4 e 46.2 mfd 47.0 s 47.8 vss 48.6]
 set CHU [dict create a 50.2 g 51.0 c 51.8 d 52.6 s 53.4 vss 54.2]
+# the y of net n's line in the channel (the upper channel if up = 1)
+proc chy {n {up 0}} { return [expr {$up ? [dict get $::CHU $n] : [dict get $::CH $n]}] }
 dict for {n y} $CH { hline m4 $y [expr {$XC+26.0}] $XEND 0.4 }
 dict for {n y} $CHU { hline m4 $y [expr {$XE-0.2}] [expr {$XE+80.0}] 0.4 }
 set i 0
 dict for {n y} $CHU {
     set xj [expr {$XE + 0.5 + $i}]
-    m3v $xj [dict get $CH $n] $y 0.26 $n
-    V via3 $xj [dict get $CH $n]; V via3 $xj $y
+    V via3 $xj [chy $n]
+    m3to via3 $xj [chy $n] $y 0.26 $n
     incr i
 }
-V via3 $XRS [dict get $CH vss]
+V via3 $XRS [chy vss]
 hline m4 $YVDDH [expr {$XC+1.0}] $XEND 1.0
 hline m4 [dict get $YBUS vg] $XDR [expr {$XE + 86.0}] 0.5
-# a terminal on M2 at x y to its line on M3 (upper channel if up = 1)
-proc tochan {x y n {up 0}} {
-    set yl [expr {$up ? [dict get $::CHU $n] : [dict get $::CH $n]}]
-    V via2 $x $y
-    m3v $x $y $yl 0.26 $n
-    V via3 $x $yl
+# a terminal on metal m (2, or 1) at x y up or down on M3 to its line
+proc tochan {x y n {up 0} {m 2}} {
+    VS $m 2 $x $y
+    m3to via3 $x $y [chy $n $up] 0.26 $n
 }
-# a terminal on M1
-proc tochan1 {x y n {up 0}} {
-    set yl [expr {$up ? [dict get $::CHU $n] : [dict get $::CH $n]}]
-    VS 1 2 $x $y
-    m3v $x $y $yl 0.26 $n
-    V via3 $x $yl
-}
+proc tochan1 {x y n {up 0}} { tochan $x $y $n $up 1 }
 # a gate contact at x gy (the cell's G label) to its line
 proc gatechan {x gy n {up 0}} {
-    R m1 [expr {$x-0.13}] [expr {$gy-0.1}] [expr {$x+0.13}] [expr {$gy+0.53}]
+    gstub $x $gy
     tochan1 $x [expr {$gy+0.35}] $n $up
 }
 # a ring 0.7 um round cell c placed at x y; returns its box
 proc ringround {c x y ct dt {wellm 0}} {
     lassign [bb $c] bx1 by1 bx2 by2
     set r [list [expr {$x+$bx1-0.7}] [expr {$y+$by1-0.7}] [expr {$x+$bx2+0.7}] [expr {$y+$by2+0.7}]]
-    lassign $r x1 y1 x2 y2
-    if {$wellm > 0} { R nwell [expr {$x1-$wellm}] [expr {$y1-$wellm}] [expr {$x2+$wellm}] [expr {$y2+$wellm}] }
-    ring $ct $dt $x1 $y1 $x2 $y2
+    ring $ct $dt {*}$r $wellm
     return $r
+}
+# a one-finger MOS c placed at x y in its ring r: the source stripe (x+xs)
+# tied on M1 down to the ring, the drain stripe (x-xs, contact at yd) and the
+# gate to their lines dn and gn
+proc tied1 {c x y r xs yd dn gn {up 0}} {
+    tie [expr {$x+$xs}] [lindex $r 1] $y
+    tochan1 [expr {$x-$xs}] $yd $dn $up
+    gatechan $x [expr {$y + [lindex [lab $c G] 1]}] $gn $up
+}
+# an M2 line at y from x1 to the connector (M3) at xc, via2 onto it
+proc toconn {y x1 xc w} {
+    hline m2 $y $x1 [expr {$xc+0.2}] $w
+    V via2 $xc $y
+}
+# a vss line (M4) at y from x1, where it comes up from M1, to the vss riser
+proc vssline {x1 y} {
+    hline m4 $y $x1 [expr {$::XRS+0.3}] 0.4
+    VS 1 3 $x1 $y
+    V via3 $::XRS $y
 }
 
 # --- the Delta-Vbe array: 4 rows of 11 npn13G2, 8 um apart, rows 8.5 um apart.
@@ -703,33 +729,27 @@ for {set j 0} {$j < 4} {incr j} {
         switch $kind {
             D { R m1 [expr {$x-0.2}] [expr {$y-1.26}] [expr {$x+0.2}] [expr {$y+1.25}] }
             A {
-                R m1 [expr {$x-0.3}] [expr {$y+1.01}] [expr {$x+2.3}] [expr {$y+1.25}]
+                cbar [expr {$x-0.3}] [expr {$x+2.3}] $y
                 R m1 [expr {$x+1.7}] [expr {$y-1.26}] [expr {$x+2.3}] [expr {$y+1.25}]
                 VS 2 3 $x $y
             }
             B {
-                R m1 [expr {$x-0.925}] [expr {$y+1.01}] [expr {$x+0.925}] [expr {$y+2.2}]
+                cbar [expr {$x-0.925}] [expr {$x+0.925}] $y 2.2
                 V via1 $x [expr {$y+1.7}]
                 R m2 [expr {$x-0.3}] [expr {$y+1.5}] [expr {$x+0.3}] [expr {$y+3.2}]
                 R m2 [expr {$x-0.43}] [expr {$y-2.8}] [expr {$x+0.43}] [expr {$y-0.6}]
             }
         }
     }
-    R m1 [expr {[qx 1]-0.975}] [expr {$y-1.26}] [expr {[qx 9]+2.6}] [expr {$y-1.02}]
+    bbar [expr {[qx 1]-0.975}] [expr {[qx 9]+2.6}] $y
     V via1 [expr {[qx 9]+2.3}] [expr {$y-1.3}]
-    hline m2 [expr {$y-1.5}] [expr {[qx 9]+2.15}] [expr {$XCA+0.2}] 0.3
-    hline m2 [expr {$y+3.0}] [expr {[qx 1]-0.5}] [expr {$XCF+0.2}] 0.4
-    hline m2 [expr {$y-2.6}] [expr {[qx 1]-0.5}] [expr {$XCE+0.2}] 0.4
-    V via2 $XCA [expr {$y-1.5}]; V via2 $XCF [expr {$y+3.0}]; V via2 $XCE [expr {$y-2.6}]
-    if {$j == 1 || $j == 2} {
-        hline m4 $y [lindex $qr 0] [expr {$XRS+0.3}] 0.4
-        VS 1 3 [lindex $qr 0] $y
-        V via3 $XRS $y
-    }
+    toconn [expr {$y-1.5}] [expr {[qx 9]+2.15}] $XCA 0.3
+    toconn [expr {$y+3.0}] [expr {[qx 1]-0.5}] $XCF 0.4
+    toconn [expr {$y-2.6}] [expr {[qx 1]-0.5}] $XCE 0.4
+    if {$j == 1 || $j == 2} { vssline [lindex $qr 0] $y }
 }
 foreach xc [list $XCA $XCF $XCE] n {a f e2} {
-    m3v $xc [dict get $CH $n] [expr {[qy 3]+3.0}] 0.26 $n
-    V via3 $xc [dict get $CH $n]
+    m3to via3 $xc [expr {[qy 3]+3.0}] [chy $n] 0.26 $n
 }
 
 # --- QC1..QC4 in a row in a ring of their own: base line (M1, e) and
@@ -743,20 +763,18 @@ for {set i 0} {$i < 4} {incr i} {
     place $NPN dqc$i $x $YQC
     VS 2 3 $x $YQC
 }
-R m1 [expr {$XQC-0.975}] [expr {$YQC-1.26}] [expr {$XQC+24.975}] [expr {$YQC-1.02}]
-R m1 [expr {$XQC-0.925}] [expr {$YQC+1.01}] [expr {$XQC+24.925}] [expr {$YQC+2.2}]
+bbar [expr {$XQC-0.975}] [expr {$XQC+24.975}] $YQC
+cbar [expr {$XQC-0.925}] [expr {$XQC+24.925}] $YQC 2.2
 tochan1 [expr {$XQC+11.6}] [expr {$YQC-1.14}] e
 tochan1 [expr {$XQC+12.4}] [expr {$YQC+1.7}] c
-hline m4 $YQC [lindex $cr 0] [expr {$XRS+0.3}] 0.4
-VS 1 3 [lindex $cr 0] $YQC
-V via3 $XRS $YQC
+vssline [lindex $cr 0] $YQC
 
 # --- the extension, lower part: the NMOS mirror (MNA1, MNA2, MNB1..12: 4/4 um
 # units) in two rows of nine, D B B B A B B B D, the A's in the middle of both
 # rows (common centroid), dummies at the ends (gate, source, drain on vss);
 # gate line d (M2) over each row, drain line e (M2) under it; sources tied on
 # M1 to the ring (down from row 0, up from row 1).
-set MNU [dev sg13_hv_nmos w 4 l 4 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MNU [mos sg13_hv_nmos 4 4 1]
 set YM0 8.0  ;  set YM1 14.5
 proc mnx {k} { return [expr {$::XE + 9.5 + 5.8*$k}] }
 set mr [list [expr {[mnx 0]-3.04}] [expr {$YM0-2.975}] [expr {[mnx 8]+3.04}] [expr {$YM1+2.975}]]
@@ -772,12 +790,12 @@ foreach row {0 1} yr [list $YM0 $YM1] {
         set xd [expr {$x-2.19}]  ;  set xs [expr {$x+2.19}]
         set xtd [expr {$x-2.28}] ;  set xts [expr {$x+2.28}]
         if {$k == 0 || $k == 8} {
-            R m1 [expr {$xtd-0.08}] [expr {min($yr,$yring)}] [expr {$xtd+0.08}] [expr {max($yr,$yring)}]
+            tie $xtd $yr $yring
             R m1 [expr {$xts-0.08}] [expr {min($yr,$yring)}] [expr {$xts+0.08}] [expr {max($yr+2.205,$yring)}]
             R m1 [expr {$x+1.9}] [expr {$yr+2.045}] [expr {$x+2.36}] [expr {$yr+2.205}]
             continue
         }
-        R m1 [expr {$xts-0.08}] [expr {min($yr,$yring)}] [expr {$xts+0.08}] [expr {max($yr,$yring)}]
+        tie $xts $yr $yring
         R m1 [expr {$x-0.13}] [expr {$yr+2.025}] [expr {$x+0.13}] [expr {$yr+2.655}]
         V via1 $x [expr {$yr+2.475}]
         if {$k == 4} {
@@ -787,35 +805,30 @@ foreach row {0 1} yr [list $YM0 $YM1] {
             V via1 $xd [expr {$yr-1.0}]
         }
     }
-    hline m2 [expr {$yr+2.475}] [expr {[mnx 1]-2.6}] [expr {$XMD+0.2}] 0.3
-    hline m2 [expr {$yr-1.0}] [expr {[mnx 1]-2.6}] [expr {$XME+0.2}] 0.3
-    V via2 $XMD [expr {$yr+2.475}]; V via2 $XME [expr {$yr-1.0}]
+    toconn [expr {$yr+2.475}] [expr {[mnx 1]-2.6}] $XMD 0.3
+    toconn [expr {$yr-1.0}] [expr {[mnx 1]-2.6}] $XME 0.3
 }
-m3v $XMD [expr {$YM0+2.475}] [dict get $CH d] 0.26 d;  V via3 $XMD [dict get $CH d]
-m3v $XME [expr {$YM0-1.0}] [dict get $CH e] 0.26 e;    V via3 $XME [dict get $CH e]
-VS 1 2 [lindex $mr 2] $YM1
-m3v [lindex $mr 2] $YM1 [dict get $CH vss] 0.26 vss;  V via3 [lindex $mr 2] [dict get $CH vss]
+m3to via3 $XMD [expr {$YM0+2.475}] [chy d] 0.26 d
+m3to via3 $XME [expr {$YM0-1.0}] [chy e] 0.26 e
+tochan1 [lindex $mr 2] $YM1 vss
 
 # MF (40/1 um, ng 4), MC (3/1), MS2 (4/1), MS3 (0.5/8): one ring each (thick
 # oxide of one height in a ring), over the mirror; each ring tied up to vss
 set YMS 30.0
-set MFC  [dev sg13_hv_nmos w 10 l 1 nf 4 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
-set MCC  [dev sg13_hv_nmos w 3 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set MS2C [dev sg13_hv_nmos w 4 l 1 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
-set MS3C [dev sg13_hv_nmos w 0.5 l 8 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MFC  [mos sg13_hv_nmos 10 1 4]
+set MCC  [mos sg13_hv_nmos 3 1 1]
+set MS2C [mos sg13_hv_nmos 4 1 1]
+set MS3C [mos sg13_hv_nmos 0.5 8 1]
 proc nring {c x y} {
     set r [ringround $c $x $y hvpsc hvpsd]
-    VS 1 2 [lindex $r 0] $y
-    m3v [lindex $r 0] $y [dict get $::CH vss] 0.26 vss
-    V via3 [lindex $r 0] [dict get $::CH vss]
+    tochan1 [lindex $r 0] $y vss
     return $r
 }
 # MF: drains (mfd) on a strap at -2.5, sources (e) on a strap at +2.5, gate c
 set x [expr {$XE + 11.0}]
 place $MFC dmf $x $YMS
 nring $MFC $x $YMS
-foreach k {0 2 4} { V via1 [expr {$x + [stripe 4 1.0 $k]}] [expr {$YMS-2.5}] }
-foreach k {1 3}   { V via1 [expr {$x + [stripe 4 1.0 $k]}] [expr {$YMS+2.5}] }
+stripevias $x $YMS 4 1.0 2.5
 hline m2 [expr {$YMS-2.5}] [expr {$x-2.91}] [expr {$x+2.91}] 0.3
 hline m2 [expr {$YMS+2.5}] [expr {$x-1.53}] [expr {$x+1.53}] 0.3
 tochan [expr {$x+2.07}] [expr {$YMS-2.5}] mfd
@@ -831,21 +844,16 @@ gatechan $x [expr {$YMS + [lindex [lab $MCC G] 1]}] c
 # MS2: drain s, gate d, source vss (tied to the ring)
 set x [expr {$XE + 24.0}]
 place $MS2C dms2 $x $YMS
-set r [nring $MS2C $x $YMS]
-R m1 [expr {$x+0.61}] [lindex $r 1] [expr {$x+0.77}] $YMS
-tochan1 [expr {$x-0.69}] [expr {$YMS-1.0}] s
-gatechan $x [expr {$YMS + [lindex [lab $MS2C G] 1]}] d
+tied1 $MS2C $x $YMS [nring $MS2C $x $YMS] 0.69 [expr {$YMS-1.0}] s d
 # MS3: drain g, gate s, source vss; its diffusions sit L/2 + 0.19 um either
 # side of the gate's centre
 set x [expr {$XE + 33.0}]
 place $MS3C dms3 $x $YMS
 set r [nring $MS3C $x $YMS]
-R m1 [expr {$x+4.11}] [lindex $r 1] [expr {$x+4.27}] $YMS
 # at W = 0.5 um the gate's contact row lies 0.2 um above the diffusion: the
 # drain's via stack steps 0.7 um down on its own Metal1
 R m1 [expr {$x-4.32}] [expr {$YMS-0.9}] [expr {$x-4.06}] $YMS
-tochan1 [expr {$x-4.19}] [expr {$YMS-0.7}] g
-gatechan $x [expr {$YMS + [lindex [lab $MS3C G] 1]}] s
+tied1 $MS3C $x $YMS $r 4.19 [expr {$YMS-0.7}] g s
 
 # R2 (e to vss), R1 (e2 to vss), RD (iref to mfd): rppd 2 um wide, upright, in
 # one p+ ring; top heads up on M3 (RD's to the vg bus), bottom heads stepped
@@ -853,8 +861,7 @@ gatechan $x [expr {$YMS + [lindex [lab $MS3C G] 1]}] s
 set XR2 [expr {$XE + 68.0}]  ;  set XR1 [expr {$XR2+5.0}]  ;  set XRD [expr {$XR2+10.0}]
 set rr [list [expr {$XR2-9.0}] 1.2 [expr {$XRD+4.5}] 40.0]
 pring {*}$rr
-VS 1 2 [lindex $rr 2] 20.0
-m3v [lindex $rr 2] 20.0 [dict get $CH vss] 0.26 vss;  V via3 [lindex $rr 2] [dict get $CH vss]
+tochan1 [lindex $rr 2] 20.0 vss
 foreach {nm x yc l top bot} [list R2 $XR2 20.5 35.3 e vss R1 $XR1 28.0 20.0 e2 vss RD $XRD 12.0 7.7 iref mfd] {
     set c [dev rppd w 2 l $l m 1 nx 1 guard 0 bar 0]
     place $c d$nm $x $yc
@@ -864,8 +871,7 @@ foreach {nm x yc l top bot} [list R2 $XR2 20.5 35.3 e vss R1 $XR1 28.0 20.0 e2 v
     if {$yt < $yb} { lassign [list $yb $yt] yt yb }
     if {$top eq "iref"} {
         V via2 $x $yt
-        m3v $x $yt [dict get $YBUS vg] 0.26 iref
-        V via3 $x [dict get $YBUS vg]
+        m3to via3 $x $yt [dict get $YBUS vg] 0.26 iref
     } else { tochan $x $yt $top }
     R m2 [expr {$x-0.3}] [expr {$yb-0.15}] [expr {$x+1.9}] [expr {$yb+0.15}]
     tochan [expr {$x+1.9}] $yb $bot
@@ -874,13 +880,12 @@ foreach {nm x yc l top bot} [list R2 $XR2 20.5 35.3 e vss R1 $XR1 28.0 20.0 e2 v
 # --- the extension, upper part: MP1..MP4 (16/8 um, ng 2) abutting in one
 # n-well with an hv n+ ring on vddh, sources tied on M1 to the ring; drains on
 # a strap at -2 um; then MS1 (0.5/20 um) in a well of its own under them
-set MPU [dev sg13_hv_pmos w 8 l 8 nf 2 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
+set MPU [mos sg13_hv_pmos 8 8 2]
 set YMP 82.0
 set hpx [expr {2*[hw $MPU]}]
 set pr [list [expr {$XE+16.15-[hw $MPU]-0.7}] [expr {$YMP+[lindex [bb $MPU] 1]-0.7}] \
              [expr {$XE+16.15+3*$hpx+[hw $MPU]+0.7}] [expr {$YMP+[lindex [bb $MPU] 3]+0.7}]]
-R nwell [expr {[lindex $pr 0]-0.8}] [expr {[lindex $pr 1]-0.8}] [expr {[lindex $pr 2]+0.8}] [expr {[lindex $pr 3]+0.8}]
-ring hvnsc hvnsd {*}$pr
+ring hvnsc hvnsd {*}$pr 0.8
 V via1 [expr {$XE+40.0}] [lindex $pr 3]
 R m2 [expr {$XE+39.8}] [lindex $pr 3] [expr {$XE+40.2}] $YVDDH
 VS 2 3 [expr {$XE+40.0}] $YVDDH
@@ -889,20 +894,17 @@ foreach i {0 1 2 3} dn {a g c d} {
     place $MPU dmp$i $x $YMP
     foreach k {0 2} { V via1 [expr {$x + [stripe 2 8.0 $k]}] [expr {$YMP-2.0}] }
     hline m2 [expr {$YMP-2.0}] [expr {$x-8.53}] [expr {$x+8.53}] 0.3
-    R m1 [expr {$x-0.08}] [lindex $pr 1] [expr {$x+0.08}] $YMP
+    tie $x [lindex $pr 1] $YMP
     tochan [expr {$x+4.19}] [expr {$YMP-2.0}] $dn 1
     gatechan [expr {$x + [lindex [lab $MPU G] 0]}] [expr {$YMP + [lindex [lab $MPU G] 1]}] g 1
 }
-set MS1C [dev sg13_hv_pmos w 0.5 l 20 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 botc 0]
+set MS1C [mos sg13_hv_pmos 0.5 20 1]
 set x [expr {$XE + 51.0}]  ;  set y 62.0
 place $MS1C dms1 $x $y
 set r [ringround $MS1C $x $y hvnsc hvnsd 0.8]
-R m1 [expr {$x+10.11}] [lindex $r 1] [expr {$x+10.27}] $y
-tochan1 [expr {$x-10.19}] [expr {$y-0.1}] s 1
-gatechan $x [expr {$y + [lindex [lab $MS1C G] 1]}] vss 1
+tied1 $MS1C $x $y $r 10.19 [expr {$y-0.1}] s vss 1
 VS 1 2 [lindex $r 2] $y
-m3v [lindex $r 2] $y $YVDDH 0.26 vddh
-V via3 [lindex $r 2] $YVDDH
+m3to via3 [lindex $r 2] $y $YVDDH 0.26 vddh
 
 # CC: cap_cmim 26 x 26 um, top plate c (TopMetal1, TopVia1 to Metal5, down to
 # M4 and aside past the plate), bottom plate vss (its Metal5 tab down to M3)
@@ -910,18 +912,14 @@ set CCC [dev cap_cmim w 26 l 26]
 set XCC [expr {$XE + 98.0}]  ;  set YCC 66.0
 place $CCC dcc $XCC $YCC
 R m6 [expr {$XCC-1.0}] [expr {$YCC+11.0}] [expr {$XCC+1.0}] [expr {$YCC+16.8}]
-lappend ::VIAS [list via5 [expr {$XCC-0.31}] [expr {$YCC+15.69}] [expr {$XCC+0.31}] [expr {$YCC+16.31}]]
-R m5 [expr {$XCC-0.41}] [expr {$YCC+15.59}] [expr {$XCC+0.41}] [expr {$YCC+16.41}]
-V via4 $XCC [expr {$YCC+16.0}]
+topvia $XCC [expr {$YCC+16.0}]
 hline m4 [expr {$YCC+16.0}] [expr {$XCC-0.3}] [expr {$XCC+16.3}] 0.4
 V via3 [expr {$XCC+16.0}] [expr {$YCC+16.0}]
-m3v [expr {$XCC+16.0}] [expr {$YCC+16.0}] [dict get $CH c] 0.26 c
-V via3 [expr {$XCC+16.0}] [dict get $CH c]
+m3to via3 [expr {$XCC+16.0}] [expr {$YCC+16.0}] [chy c] 0.26 c
 set xt [expr {$XCC + [lindex [lab $CCC C2] 0]}]
 V via4 $xt $YCC 2
 V via3 $xt $YCC
-m3v $xt $YCC [dict get $CH vss] 0.26 vss
-V via3 $xt [dict get $CH vss]
+m3to via3 $xt $YCC [chy vss] 0.26 vss
 
 # ---------------------------------------------------------------- out
 flushvias

@@ -137,3 +137,12 @@ about 40 s.
 | FL1 | 2026-12-22 04:26 | aa6d074 | `signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow` | the four flow rows met: route_violations 0, setup_slack_ns 48.905, hold_slack_ns 0.058, derate_pct 5; 213 cells, 3,159 um2, core 4,164 um2; power 23.9 uW typical, 19.1 slow, 29.0 fast; flow 100 s, 102 s in all |
 | FL2 | 2026-12-22 04:28 | aa6d074, on FL1's build/flow | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2 drc` | 15 items of the kit's minimal KLayout deck, all global density rules (Metal1 to Metal5, Activ, GatPoly, TopMetal1 and 2) |
 | FL3 | 2026-12-22 04:30 | aa6d074, scratch WORK_HOME (removed) | as FL2 with `USE_FILL=1 all drc` into build/flow_fill | 13 items: the TopMetal density items gone, Metal1 to Metal5, Activ and GatPoly density stay |
+
+## The drawn core's procedures and the replica without RS (helper layout)
+
+| run | date (UTC) | commit | command | what it gave |
+|---|---|---|---|---|
+| LA0 | 2026-12-22 15:50 | f74d272 | `make -j2 all` (before the change; its build/layout/core.gds and build/extracted/core.spice kept aside as the reference) | the extracted core: 684 devices (X lines), 588 capacitors, 117 nets |
+| LA1 | 2026-12-22 16:02 | f74d272 (working tree: layout/core.tcl in procedures) | `make layout`; `signoff extract signoff/core.toml core`; `signoff run signoff/core.toml --only drc,lvs` | build/extracted/core.spice byte for byte the same as LA0's (so the same 684 devices with every parameter, 588 capacitors, 117 nets); the GDS the same as LA0's byte for byte but for its date stamps; DRC 0, LVS match (153 devices, 81 nets each side); core.area_um2 76807 |
+| LA2 | 2026-12-22 16:03 | f74d272 (working tree as LA1) | `duplicates --repo layout` at --min-lines 6, 3 and 2, before and after | before: none at 6; at 3, core.tcl:830-835 ~ 837-843 (MS2 and MS3, +6 more runs). After: none at 6, 5 and 4; at 3 only the device declarations (`set MI1C [mos ...]` ~ `set MFC [mos ...]`, +5 more runs) |
+| LA3 | 2026-12-22 16:05 | f74d272 (working tree as LA1), a scratch copy | `git apply` tests/faults/core_missing_emitter_via.patch (made again against the procedures), `make -B build/layout/core.gds`, `signoff run signoff/core.toml --only lvs` | LVS fails: 82 nets in the layout, 81 in the schematic, port vss lacks 1 rsil end |
