@@ -209,9 +209,6 @@ set NPN npn13G2
 set RSE [dev rsil w 1 l 4.5 m 1 nx 1 guard 0 bar 0]
 # base stopper RB: rsil w 1 l 10.24 (80 ohm), heads at y +-5.32
 set RSB [dev rsil w 1 l 10.24 m 1 nx 1 guard 0 bar 0]
-# replica series RS: rppd w 5 l 1.656 (100 ohm), heads at y +-1.11
-set RPS [dev rppd w 5 l 1.656 m 1 nx 1 guard 0 bar 0]
-set RPSX [extblock 5 1.656]
 load core
 
 # ---------------------------------------------------------------- row
@@ -226,7 +223,7 @@ set X0    27.0         ;# site 1 centre (its guard ring and the vss pin reach x 
 set YQ    25.0         ;# HBT emitter centres
 set HTOP  91.5         ;# top edge (c pins), set by the DAC beside the row
 set VSSB  {3.0 9.0}    ;# vss bus (M3)
-set IDB   {35.0 37.0}  ;# idac bus (M3)
+set VBB   {35.0 37.0}  ;# vbias bus (M3): the replica node, the DAC's output
 set QP    8.0          ;# HBT pitch in a site
 set XRB   18.0         ;# base stopper, opposite the replica
 set XRR   20.0         ;# replica HBT, left (sites 1, 3) or right (2, 4)
@@ -274,14 +271,14 @@ for {set k 1} {$k <= 4} {incr k} {
     V via1 $xc [expr {$YQ+1.7}] 2
     R m2 [expr {$xc-0.5}] [expr {$YQ+1.2}] [expr {$xc+0.5}] $HTOP
     pin c$k m2 [expr {$xc-0.5}] [expr {$HTOP-1.5}] [expr {$xc+0.5}] $HTOP
-    # replica: B and C bars joined on its outer side, then up to the idac bus
+    # replica: B and C bars joined on its outer side, then up to the vbias bus
     set xo [expr {$xr + $s*2.0}]
     bbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
     cbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
     R m1 [expr {$xo-0.3}] [expr {$YQ-1.26}] [expr {$xo+0.3}] [expr {$YQ+2.4}]
     V via1 $xo [expr {$YQ+2.0}]
-    R m2 [expr {$xo-0.3}] [expr {$YQ+1.8}] [expr {$xo+0.3}] [lindex $IDB 1]
-    V via2 $xo [expr {[lindex $IDB 0]+1.0}]
+    R m2 [expr {$xo-0.3}] [expr {$YQ+1.8}] [expr {$xo+0.3}] [lindex $VBB 1]
+    V via2 $xo [expr {[lindex $VBB 0]+1.0}]
     # guard ring around the site, tied down to the vss bus
     pring [expr {$xc-25}] 11.0 [expr {$xc+25}] 31.0
     foreach dx {-24.5 24.5} {
@@ -290,25 +287,19 @@ for {set k 1} {$k <= 4} {incr k} {
     }
 }
 
-# replica series resistor RS (idac to vbias) at the row's right end, in a ring
+# the vbias pin at the row's right end: the vbias bus itself (no series
+# resistor since the lead's change; design notes), down on M2 to the bottom edge
 set xs [expr {$X0 + 3*$PITCH + 35.0}]
-place $RPS rep_rs $xs 20.0
-place $RPSX rep_rs_x $xs 20.0
-pring [expr {$xs-4.5}] 15.0 [expr {$xs+4.5}] 25.0
-R m2 [expr {$xs-2.4}] 21.0 [expr {$xs+2.4}] 21.3
-R m2 [expr {$xs-0.5}] 21.0 [expr {$xs+0.5}] [lindex $IDB 1]
-V via2 $xs [expr {[lindex $IDB 0]+1.0}]
-R m2 [expr {$xs-2.4}] 18.7 [expr {$xs+2.4}] 19.0
-R m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 19.0
+R m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] [lindex $VBB 1]
+V via2 $xs [expr {[lindex $VBB 0]+1.0}]
 pin vbias m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 1.5
 
 # buses along the row, into the DAC: vss (M3) down to the DAC's vss rail and
-# up to its vss bus; idac (M3) down to the DAC's iout bus (M4)
-set XD [expr {$X0 + 3*$PITCH + 50.0}]   ;# the DAC's left edge, past RS
+# up to its vss bus; vbias (M3) down to the DAC's iout bus (M4)
+set XD [expr {$X0 + 3*$PITCH + 50.0}]   ;# the DAC's left edge, past the vbias pin
 R m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$XD-1.0}] [lindex $VSSB 1]
 pin vss m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$X0-25}] [lindex $VSSB 1]
-R m3 [expr {$X0-23}] [lindex $IDB 0] [expr {$XD-3.1}] [lindex $IDB 1]
-netlabel idac m3 [expr {$X0-22}] [lindex $IDB 0] [expr {$X0-21}] [lindex $IDB 1]
+R m3 [expr {$X0-23}] [lindex $VBB 0] [expr {$XD-3.1}] [lindex $VBB 1]
 
 # ---------------------------------------------------------------- DAC
 # dac5 beside the row (x >= XD). Bottom to top: supply rails (M2), the six
@@ -326,10 +317,10 @@ set YBUS {ckf 31.5 ck4 32.5 ck3 33.5 ck2 34.5 ck1 35.5 ck0 36.5 ckh 37.5 vg 38.5
 set YVDDH 90.3         ;# vddh line (M4) over the array and CREF
 set COLS {F 4 3 2 1 0 h}   ;# columns left to right, each as wide as it needs
 
-# the row's vss into the DAC's vss rail and vss bus; idac into iout
+# the row's vss into the DAC's vss rail and vss bus; vbias into iout
 V via2 [expr {$XD-1.5}] [expr {([lindex $YR_VSS 0]+[lindex $YR_VSS 1])/2}] 2
 m3to via3 [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8 "" 2
-m3to via3 [expr {$XD-3.5}] [lindex $IDB 1] $YB_IOUT 0.8 "" 2
+m3to via3 [expr {$XD-3.5}] [lindex $VBB 1] $YB_IOUT 0.8 "" 2
 
 # --- unit array: 16u/1u ng=4 sg13_hv_pmos units one by one (MR, MF, MU),
 # the quarter (MFQ, one finger) and the half (MH, two fingers) in the same

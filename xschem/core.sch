@@ -5,10 +5,13 @@ V {}
 S {}
 E {}
 T {DEVRA core: the drawn part of the amplifier, as layout/core.tcl holds it.} -400 -500 0 0 0.3 0.3 {}
-T {XG1..XG4: one gain cell a tap, 2.7 mA each at code 16 at tt (run L5: 10.8 mA in all), 2.5 mA once trimmed to IREF; 100 um apart,
+T {XG1..XG4: one gain cell a tap, 2.77 mA each at code 16 at tt (run LB2, the core bench: 11.07 mA in all), 2.5 mA once trimmed to IREF; 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
 T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); one beside
-each cell, R C | C R | R C | C R, so its centroid is the cells' (R23).} 400 -330 0 0 0.2 0.2 {}
+each cell, R C | C R | R C | C R, so its centroid is the cells' (R23). Its node is vbias itself
+(no series resistor, the lead's change for the low-frequency match): the DAC drives it, the
+lines' RTB returns to it; about 20 ohm, tau 1.5 ns with the lines' Cdec (76 pF) on die,
+about 45 ns with the lead's off-die 2.2 nF on vbias.} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -700 -270 0 0 {name=p2 lab=b2}
 C {devices/iopin.sym} -700 -240 0 0 {name=p3 lab=b3}
@@ -44,10 +47,9 @@ C {devices/lab_pin.sym} -250 230 0 1 {name=l10 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} -250 250 0 1 {name=l11 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} -250 270 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
-C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=idac}
-C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {XDAC: 5-bit sg13_hv PMOS DAC, 2.76 mA into the replica at code 16 at tt (run L5); beside the row, its unit
+C {devices/lab_pin.sym} 550 -210 0 1 {name=l13 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 550 -190 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {XDAC: 5-bit sg13_hv PMOS DAC, 2.76 mA into vbias (the replica and the cells' base current) at code 16 at tt (run LB2); beside the row, its unit
 PMOS common-centroid with dummies; the seventh lshv (R26) holds the fixed cell at dump until VCC is up.} 400 -30 0 0 0.2 0.2 {}
 C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
 C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}
@@ -59,7 +61,7 @@ C {devices/lab_pin.sym} 550 100 0 1 {name=l21 sig_type=std_logic lab=code2}
 C {devices/lab_pin.sym} 550 120 0 1 {name=l22 sig_type=std_logic lab=code1}
 C {devices/lab_pin.sym} 550 140 0 1 {name=l23 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 550 160 0 1 {name=l24 sig_type=std_logic lab=half}
-C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=idac}
+C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l26 sig_type=std_logic lab=vg}
 T {XREF: the DAC's reference (R12): sinks 280 uA at tt from vg, inside the core, whatever vddh
 (PTAT + CTAT); right of the DAC, its 4 : 32 Delta-Vbe pair common-centroid with dummies.} 400 260 0 0 0.2 0.2 {}

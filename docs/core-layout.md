@@ -24,24 +24,41 @@ MS2, MS3 and the three rppd below):
 
 ## Figures
 
+Since the lead's change for the low-frequency match the replica has no
+series resistor RS (100 ohm rppd): the replica node is vbias itself (design
+notes, "The replica without RS"). The figures below are of the core without
+RS (runs LB1 to LB6 in docs/runs.md); the former ones, with RS, in brackets.
+
 | figure | value | made by |
 |---|---|---|
-| outline | 839.4 x 91.5 um, 76,807 um2 (`core.area_um2`; 814.6 x 91.5 um, 74,540 um2 before XLF and MDF, R26) | `signoff run signoff/core.toml` |
-| DRC (kit's KLayout deck) | 0 errors | `signoff run signoff/core.toml` |
-| LVS (Magic, netgen) | match, 18 ports; netgen counts 153 devices and 81 nets on each side (145 devices before XLF and MDF) after parallel units are merged and the shorted dummies (the DAC's 36 MOS, the mirror's 4 MOS, the array's 8 HBT) are dropped | `signoff run signoff/core.toml`, build/signoff/core/cells/core/netgen.out |
-| wiring capacitance | 2441 fF in all (`core.wiring_fF`; 2289 before XLF and MDF); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 419 fF, idac 119 fF, xref_g 181 fF, xref_c 128 fF, xdac_ckf 208 fF, xdac_swf 46 fF | `signoff extract signoff/core.toml core`, summed from build/extracted/core.spice |
-| `core_mirror.ratio`, code 16 | 3.927 tt, 3.695 ss_hot, 3.878 ss_cold, 4.127 ff_cold (row: 3.61 to 4.23) | `signoff run signoff/core.toml` |
-| ratio at code 31 with half | 3.891 tt, 3.634 ss_hot, 3.845 ss_cold, 4.112 ff_cold | same runs (`ratio_full`) |
-| DAC output at code 16 (dacref inside) | 2.759 mA tt, 2.574 ss_hot, 2.423 ss_cold, 2.959 ff_cold | same runs (`iout_ma`) |
-| time | `make layout` 6 s; `signoff run signoff/core.toml` 199 s with its two [[fault]] entries (48 s without) | `time` |
+| outline | 839.4 x 91.5 um, 76,807 um2 (`core.area_um2`; the same with RS: the DAC was not moved, so every pin keeps its place; 814.6 x 91.5 um, 74,540 um2 before XLF and MDF, R26) | `signoff run signoff/core.toml` (LB6) |
+| DRC (kit's KLayout deck) | 0 errors | LB1, LB6 |
+| LVS (Magic, netgen) | match, 18 ports; netgen counts 152 devices and 80 nets on each side (153 and 81 with RS; 145 devices before XLF and MDF) after parallel units are merged and the shorted dummies (the DAC's 36 MOS, the mirror's 4 MOS, the array's 8 HBT) are dropped | LB1, LB6, build/signoff/core/cells/core/netgen.out |
+| wiring capacitance | 2438 fF in all (`core.wiring_fF`; 2441 with RS, 2289 before XLF and MDF); b1..b4 4.3 fF each, c1..c4 9.9 fF each, vg 419 fF, vbias 121 fF (the former idac bus: idac 119 fF and vbias 4 fF with RS), xref_g 181 fF, xref_c 128 fF, xdac_ckf 208 fF, xdac_swf 46 fF | `signoff extract signoff/core.toml core` (LB1), summed from build/extracted/core.spice |
+| `core_mirror.ratio`, code 16 | 4.012 tt, 3.852 ss_hot, 3.959 ss_cold, 4.161 ff_cold (row: 3.61 to 4.23; with RS 3.927, 3.695, 3.878, 4.127) | LB2, LB6 (with the bench's probe of the replica node moved to the vbias pin: see the note below) |
+| ratio at code 31 with half | 3.992 tt, 3.815 ss_hot, 3.940 ss_cold, 4.155 ff_cold (with RS 3.891, 3.634, 3.845, 4.112) | same runs (`ratio_full`) |
+| DAC output at code 16 (dacref inside) | 2.759 mA tt, 2.574 ss_hot, 2.423 ss_cold, 2.959 ff_cold (as with RS) | same runs (`iout_ma`) |
+| cells' base current out of the vbias pin, code 16 | 16.3 uA tt, 36.2 ss_hot, 12.9 ss_cold, 5.2 ff_cold | same runs (`irs_ma`) |
+| time | `make layout` 4 s; `signoff run signoff/core.toml` 44 s with its two [[fault]] entries (LB6) | `time` |
 
-The schematic gives 3.928 tt, 3.696 ss_hot, 3.878 ss_cold, 4.126 ff_cold with
+The schematic gives 4.012 tt, 3.852 ss_hot, 3.959 ss_cold, 4.161 ff_cold with
 the same bench (`signoff sim signoff/core.toml core_mirror --corner X
---schematic`): with capacitance alone extracted, the layout moves no DC
-figure. The spread is the one the band was set from with the former fixed vg
-sink (3.70 to 4.13), so the band stays. The ratio's low end at ss_hot is the
+--schematic`, LB3): with capacitance alone extracted, the layout moves no DC
+figure. Without RS the ratio rose by 2.2 % at tt, 4.2 % at ss_hot, 2.1 % at
+ss_cold and 0.8 % at ff_cold: the cells' base current no longer drops 100 ohm
+x I_B (0.5 to 3.6 mV over the corners) on RS, so the cells' bases stand that much higher
+against the replica's. The ratio's low end at ss_hot is still the
 schematic's: low beta makes the sixteen cells' base current a larger share of
-what the replica carries, and it drops on RS and RTB.
+the DAC's current, taken from the replica's, and it drops on RTB and RB. The
+band (3.61 to 4.23) was set from the spread with RS (3.70 to 4.13) and is not
+this file's to move; with it, the replica emitter fault is caught at ss_hot by
+0.002 (3.608 against 3.61, LB4; 3.47 with RS).
+
+Note: benches/core_mirror.sp and benches/model_bias.sp read the replica node
+as v(xcore.idac), an inner net that no longer exists (the node is the vbias
+pin, v(vbc) in both decks). Unchanged, the core bench stops with "vw equals
+what?" and the row gives no value (LB7); runs LB2, LB4 and LB6 were made in a
+scratch copy with those six probes read as v(vbc), nothing else changed.
 
 ## Pins (labels on metal in the top cell; um from the lower-left corner)
 
@@ -49,7 +66,7 @@ what the replica carries, and it drops on RS and RTB.
 |---|---|---|
 | b1 b2 b3 b4 | Metal2 | bottom edge, x = 27, 127, 227, 327 (each cell's x) |
 | c1 c2 c3 c4 | Metal2 | top edge, x = 27, 127, 227, 327 |
-| vbias | Metal2 | bottom edge, x = 362 (RS beside site 4) |
+| vbias | Metal2 | bottom edge, x = 362 (the vbias bus's drop beside site 4, where RS stood) |
 | vss | Metal3 | left edge, the vss bus (y 3 to 9) |
 | vddh, vdd | Metal3 | bottom edge, x = 378.0, 379.2 |
 | code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 432.0, 479.7, 527.5, 575.2, 623.0, 670.8 |
@@ -61,9 +78,10 @@ vg is no port any more: dacref sinks it inside.
 | net | metal | place | name in build/extracted/core.spice |
 |---|---|---|---|
 | the iout switches' gates (lshv outb) | Metal2 | y = 17.05, x = 380.7, 432.1, 479.8, 527.6, 575.3, 623.1, 670.9 | xdac_swf xdac_sw4 xdac_sw3 xdac_sw2 xdac_sw1 xdac_sw0 xdac_swh |
-| the replica node (the DAC's iout) | Metal3 | the idac bus, x = 5.5, y = 36 | idac |
 
-A bench probes them as v(xcore.xdac_sw4) and v(xcore.idac). The extracted
+A bench probes them as v(xcore.xdac_sw4). The replica node (the DAC's iout)
+is no inner net any more: it is the vbias pin, probed outside the core (the
+former label idac on its bus is gone). The extracted
 netlist names every inner net from the schematic (x1/n becomes x1_n) whether
 or not it is labelled; the labels are text only, and the core's ports are the
 18 above.
@@ -77,8 +95,10 @@ or not it is labelled; the labels are text only, and the core's ports are the
   replica's centroid is the cells' (x = 177 both). The 80 ohm base stopper
   stands on the other side. A p+ ring surrounds each site; b comes up from the
   bottom edge to RB, c goes from the joined collectors to the top edge, the
-  replica's tied base and collector go up to the idac bus (Metal3) that runs
-  to the DAC; the emitter units go down to the vss bus (Metal3).
+  replica's tied base and collector go up to the vbias bus (Metal3, y 35 to
+  37) that runs to the DAC's iout bus; the vbias pin comes down from it on
+  Metal2 at x = 362, where RS stood in a p+ ring of its own before the lead's
+  change. The emitter units go down to the vss bus (Metal3).
 - dac5 beside the row (x from 377): its 58 unit PMOS (16u/1u, ng = 4, one by
   one), the quarter (MFQ) and the half (MH) in a 10 x 6 array of slots in a
   ring of 36 dummies (gate, source and drain on vddh), the binary cells'

@@ -693,3 +693,56 @@ text that states it; the code bits and R6 check written in sp.py, noise.py and
 startup.py each; rail.sp's copy of at_code.inc's sources; the eye and sweep
 scripts' own ngspice calls (the sweep now uses runner's error check); time-outs
 in seconds on single runs, kept as guards against a hung simulator.
+
+## The drawn core in procedures; the replica without RS (helper layout)
+
+### layout/core.tcl repeated its wire sequences (review repair)
+Seen: the same sequences of rectangles and vias stood in many places: an M3
+line ended by a via2 or via3 (drops, channel risers, bus entries, lshv joins),
+the tap ring with an n-well round it, the gate contact's Metal1 stub, the
+npn's base and collector bars, source ties, stripe vias, the vss lines to the
+riser, TopVia1 with its pads, and each MOS's generator flags.
+Fix: one procedure each (m3to, tochan, tovss, ring with a well margin, gstub,
+bbar and cbar, tie, stripevias, tied1, toconn, vssline, topvia, mos). The
+drawing is the same: every primitive the script draws with (rectangles,
+placements, rings, pins, labels, generated devices) was logged before and
+after, and the two logs hold the same 7,549 calls (76 of them, by diff, in another
+order); the GDS is the same byte for byte but for its date stamps, and
+build/extracted/core.spice the same byte for byte (run LA1).
+
+### The replica's series resistor moved the low-frequency match (the lead's change)
+Seen (the lead's figures): +3 dB of gain and S11 near -5 dB at low frequency.
+Cause: the base line's termination RTB (50 ohm, spice/lines_*.sp) returns to
+vbias; below the on-die Cdec's corner (tens of MHz) RTB sees vbias's own
+impedance, RS (100 ohm rppd between the replica's diode node idac and vbias)
+plus the replica diode, about 120 ohm.
+Fix: RS removed from xschem/replica.sch and the drawn core. The replica's
+ports are idac and vss; core.sch joins its idac, the DAC's iout and the vbias
+pin in one net, vbias. vbias is now the replica node: four Nx = 1 HBTs at
+0.625 mA with their 40 ohm emitter units, about 20 ohm; tau with Cdec (76 pF)
+1.5 ns on die, about 45 ns with the lead's off-die 2.2 nF, about a ninth of a
+trim step's 400 ns. In the layout the vbias pin comes down on Metal2 from the
+former idac bus at RS's place (x = 362); the DAC stays where it was, so the
+outline (76,807 um2) and every pin's place are unchanged, and the replica's
+common centroid (R23) is untouched. Without RS the mirror ratio at code 16
+rose by 0.8 % (ff_cold) to 4.2 % (ss_hot): 4.012 tt, 3.852 ss_hot, 3.959
+ss_cold, 4.161 ff_cold, inside the row's 3.61 to 4.23 (runs LB2, LB3).
+
+### The core bench's probe of the replica node
+Seen: the core bench (and the model's bias deck) stop with "vw equals
+what?": the row gives no value (run LB7).
+Cause: they read v(xcore.idac), an inner net that the change merged into the
+vbias pin.
+Fix (not in this part's files): read the node at the pin, v(vbc) in both
+benches/core_mirror.sp and benches/model_bias.sp, and drop RS from their
+comments; runs LB2, LB4 and LB6 used a scratch copy with only that changed.
+
+### The replica emitter fault is caught by a hair
+Seen: tests/faults/replica_emitter_unit_short.patch (the replica's units
+3.5 um long) gives 3.608 at ss_hot against the row's 3.61 (run LB4): caught,
+by 0.002; with RS it gave 3.47.
+Cause: without RS the ratio rose by 4.2 % at ss_hot, and the fault takes
+6.3 % off it; the band was set from the ratios with RS.
+Fix: none here (the band is signoff/core.toml's, and the design is not to be
+weakened for a fault); the lead's call whether to set the band again from
+the schematic's spread without RS (3.85 to 4.16).

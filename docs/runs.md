@@ -144,5 +144,14 @@ about 40 s.
 |---|---|---|---|---|
 | LA0 | 2026-12-22 15:50 | f74d272 | `make -j2 all` (before the change; its build/layout/core.gds and build/extracted/core.spice kept aside as the reference) | the extracted core: 684 devices (X lines), 588 capacitors, 117 nets |
 | LA1 | 2026-12-22 16:02 | f74d272 (working tree: layout/core.tcl in procedures) | `make layout`; `signoff extract signoff/core.toml core`; `signoff run signoff/core.toml --only drc,lvs` | build/extracted/core.spice byte for byte the same as LA0's (so the same 684 devices with every parameter, 588 capacitors, 117 nets); the GDS the same as LA0's byte for byte but for its date stamps; DRC 0, LVS match (153 devices, 81 nets each side); core.area_um2 76807 |
-| LA2 | 2026-12-22 16:03 | f74d272 (working tree as LA1) | `duplicates --repo layout` at --min-lines 6, 3 and 2, before and after | before: none at 6; at 3, core.tcl:830-835 ~ 837-843 (MS2 and MS3, +6 more runs). After: none at 6, 5 and 4; at 3 only the device declarations (`set MI1C [mos ...]` ~ `set MFC [mos ...]`, +5 more runs) |
-| LA3 | 2026-12-22 16:05 | f74d272 (working tree as LA1), a scratch copy | `git apply` tests/faults/core_missing_emitter_via.patch (made again against the procedures), `make -B build/layout/core.gds`, `signoff run signoff/core.toml --only lvs` | LVS fails: 82 nets in the layout, 81 in the schematic, port vss lacks 1 rsil end |
+| LA2 | 2026-12-22 16:01 | f74d272 (working tree as LA1) | `duplicates --repo layout` at --min-lines 6, 3 and 2, before and after | before: none at 6; at 3, core.tcl:830-835 ~ 837-843 (MS2 and MS3, +6 more runs). After: none at 6, 5 and 4; at 3 only the device declarations (`set MI1C [mos ...]` ~ `set MFC [mos ...]`, +5 more runs) |
+| LA3 | 2026-12-22 16:03 | f74d272 (working tree as LA1), a scratch copy | `git apply` tests/faults/core_missing_emitter_via.patch (made again against the procedures), `make -B build/layout/core.gds`, `signoff run signoff/core.toml --only lvs` | LVS fails: 82 nets in the layout, 81 in the schematic, port vss lacks 1 rsil end |
+| LB1 | 2026-12-22 16:04 | ddad89b (working tree: RS removed from xschem/replica.sch and layout/core.tcl) | `make layout`; `signoff extract signoff/core.toml core`; `signoff run signoff/core.toml --only drc,lvs` | DRC 0; LVS match, 152 devices and 80 nets each side; outline 839.42 x 91.5 um, core.area_um2 76807 (as before); extracted core 683 devices, 583 capacitors, 115 nets, 2438 fF of wiring, vbias 121 fF; the GDS differs from LA0's only at RS and its ring (x 357 to 367) and the dropped idac label |
+| LB2 | 2026-12-22 16:05 | a scratch copy of the working tree as LB1, benches/core_mirror.sp's six v(xcore.idac) read as v(vbc) | `signoff sim signoff/core.toml core_mirror --corner C --out build/signoff/layout.core_mirror[.C]`, C = tt, ss_hot, ss_cold, ff_cold | ratio 4.01222, 3.85221, 3.95931, 4.1609 (row 3.61 to 4.23: met); ratio_full 3.99214, 3.81549, 3.93987, 4.15522; iout_ma 2.759, 2.574, 2.423, 2.959; ic_ma 11.070, 9.916, 9.595, 12.312; irs_ma 0.0163, 0.0362, 0.0129, 0.0052 |
+| LB3 | 2026-12-22 16:06 | as LB2 | as LB2 with `--schematic` | ratio 4.01222, 3.85217, 3.95928, 4.16087 |
+| LB4 | 2026-12-22 16:07 to 16:10 | as LB2, tests/faults/replica_emitter_unit_short.patch applied, built with its build command | `signoff sim signoff/core.toml core_mirror --corner C` at the four corners | 3.76329 tt, 3.60828 ss_hot (missed: at least 3.61), 3.73632 ss_cold, 3.91136 ff_cold; the extracted replica's four units l = 3.5 um |
+| LB5 | 2026-12-22 16:07 to 16:10 | as LB2 (with `make rtl`), and a copy of it with tests/faults/emitter_resistors_doubled.patch applied and built | `signoff sim signoff/devra.toml sp --corner ss_hot --out build/signoff/layout.sp_noRS` (and `layout.sp_fault` in the copy), side by side | without the fault: code 16, s21_1g 8.7586 dB, flatness 0.95634, flatness_20g 0.99996 (at most 1), s11 -15.559, s22 -17.249, mu 1.1093 (CI8 with RS: 8.77, 0.96, 0.9996, -15.6, -17.2, 1.109 at code 18); with the fault: s21_1g 6.2925 dB, missed (at least 7); 20 emitter units 0.5 um wide in its extracted core |
+| LB6 | 2026-12-22 16:10 to 16:11 | as LB2 with the final schematics and fault patches | `signoff run signoff/core.toml` | SIGNOFF PASS in 44 s: lock, pex, LVS (235 devices and 18 ports match), DRC, spec (core_mirror 3.8522 to 4.1609), faults: layout_missing_emitter_via caught by LVS (81 nets against 80, port vss lacks 1 rsil end), circuit_replica_emitter_short caught by core_mirror at ss_hot (3.60828) |
+| LB7 | 2026-12-22 16:12 | working tree as LB6 (benches unchanged) | `make -j2 all`; `signoff run signoff/core.toml` | make exit 0 (synth views equal the committed ones); SIGNOFF FAIL: lock, pex, LVS, DRC pass; spec ERROR, core_mirror gives no value at any corner ("vw equals what?": v(xcore.idac) no longer exists); faults: circuit_replica_emitter_short fails without the fault too |
+| LB8 | 2026-12-22 16:17 | a clean copy of the working tree as LB6 | `git apply --check` of the three fault patches; then emitter_resistors_doubled.patch applied and `make -B build/netlist/gaincell.spice build/netlist/replica.spice build/netlist/core.spice build/layout/core.gds` | all three apply, each opening "Deliberate test bug"; the build exits 0 |
+| LB9 | 2026-12-22 16:13 | working tree as LB6 | `make layout-png` | docs/core_layout.png redrawn without RS; core_dac.png and core_dacref.png come out 434 and 198 pixels apart from the committed ones with nothing moved in their windows (committed as made) |
