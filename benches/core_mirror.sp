@@ -31,8 +31,8 @@ set num_threads=1
 * failed (self-heating, design notes)
 op
 let ic = -i(vtop)
-* idac is labelled in the layout: the extracted core has it too
-let vw = v(xcore.idac)
+* vbc: the core's vbias pin, the replica node and the DAC's output (RS removed)
+let vw = v(vbc)
 let vbias_v = v(vbias)
 let irs_ma = i(vrs)*1000
 set ic = $&ic
@@ -48,26 +48,25 @@ alter vb0 dc = $vv
 alter vhf dc = $vv
 op
 let ic2 = -i(vtop)
-let vw2 = v(xcore.idac)
+let vw2 = v(vbc)
 set ic2 = $&ic2
 set vw2 = $&vw2
-* code 31 with half, replica off: vbias pulled to 0 and -0.2 V, V(idac) about RS x iout above each
+* code 31 with half, replica off: the vbias pin pulled to 0 and -0.2 V
 alter rpull = 1e-3
 op
 let ia2 = i(vrs) + i(vpl)
-let va2 = v(xcore.idac)
+let va2 = v(vbc)
 set ia2 = $&ia2
 set va2 = $&va2
 alter vpl dc = -0.2
 op
 let ib2 = i(vrs) + i(vpl)
-let vb2 = v(xcore.idac)
+let vb2 = v(vbc)
 let ratio_full = $ic2/($ia2 + (ib2 - $ia2)*($vw2 - $va2)/(vb2 - $va2))
 set ratio_full = $&ratio_full
-* code 16, replica off: V(idac) about RS x iout above 0 and -0.2 V, where the replica HBTs conduct
+* code 16, replica off: the vbias pin at 0 and -0.2 V, where the replica HBTs conduct
 * nothing and all of iout leaves at vbias (a point at +0.25 V let the replica
-* take 1 % at ss_hot). On the schematic this iout is the replica's emitter
-* currents plus RS's to 0.03 %. I(vddh) is no measure of it: dacref and the
+* take 1 % at ss_hot). I(vddh) is no measure of it: dacref and the
 * lshv keepers draw there too.
 alter vb3 dc = 0
 alter vb2 dc = 0
@@ -77,14 +76,14 @@ alter vhf dc = 0
 alter vpl dc = 0
 op
 let ia = i(vrs) + i(vpl)
-let va = v(xcore.idac)
+let va = v(vbc)
 set ia = $&ia
 set va = $&va
 alter vpl dc = -0.2
 op
 let ib = i(vrs) + i(vpl)
-let vb = v(xcore.idac)
-* iout at the working V(idac), on the line through the two points (the DAC's
+let vb = v(vbc)
+* iout at the working V(vbias), on the line through the two points (the DAC's
 * output conductance: 0.01 %)
 let iout = $ia + (ib - $ia)*($vw - $va)/(vb - $va)
 let ratio = $ic/iout

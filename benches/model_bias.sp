@@ -76,7 +76,7 @@ set num_threads=1
 op
 let x = -i(vtop)*1000
 echo "i_code_ma = $&x"
-let x = v(xcore.idac)
+let x = v(vbc)
 set vw = $&x
 let x = v(vref)/v(vdd)
 echo "vref_ratio = $&x"
@@ -135,18 +135,18 @@ op
 let x = -i(vtop)*1000
 echo "i_t85_ma = $&x"
 option temp=$&tc0
-* the replica off: iout at two V(idac) points, the line through them at the
-* working V(idac), as in the core mirror bench
+* the replica off: iout at two V(vbias) points, the line through them at the
+* working V(vbias), as in the core mirror bench
 alter rpull = 1e-3
 op
 let ia = i(vrs) + i(vpl)
-let va = v(xcore.idac)
+let va = v(vbc)
 set ia = $&ia
 set va = $&va
 alter vpl dc = -0.2
 op
 let ib = i(vrs) + i(vpl)
-let vb = v(xcore.idac)
+let vb = v(vbc)
 let iout = $ia + (ib - $ia)*($vw - $va)/(vb - $va)
 let x = iout*1000
 echo "iout_ma = $&x"
