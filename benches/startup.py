@@ -12,6 +12,7 @@ from runner import BenchError  # noqa: E402
 VDDH_RAMP_END = 1.5e-6  # the deck's VDDH ramp ends here
 VCC_RAMP_END = 4.2e-6   # and VCC's, in the vf case
 STATE_FROM_V = 1.2      # switch states count once VDDH has passed this (VCC up)
+N_COLS = 17             # startup.dat: time, icells, v(vddh), v(vcc), 6 bits, 7 switch inputs
 VCC_GOOD = 0.95         # in the vf case, once VCC has passed this share of its final value
 FAIL_US = 999.0         # settle_us printed when the bias settled at a wrong value
 IDLE_CODE = 16          # RST_N, FUSE_EN low: the logic holds code 16
@@ -32,18 +33,22 @@ def figures(dat, i_live, code_want=IDLE_CODE, vcc_first=True):
         d = np.loadtxt(dat, skiprows=1, ndmin=2)
     except (OSError, ValueError) as exc:
         raise BenchError(f"{dat}: {exc}") from None
-    if d.shape[1] != 16 or len(d) < 100:
-        raise BenchError(f"{dat}: shape {d.shape}, expected 16 columns")
+    if d.shape[1] != N_COLS or len(d) < 100:
+        raise BenchError(f"{dat}: shape {d.shape}, expected {N_COLS} columns")
     return figures_from_data(d, i_live, code_want, vcc_first)
 
 
 def figures_from_data(d, i_live, code_want=IDLE_CODE, vcc_first=True):
     """The case's figures from startup.dat's columns (time, icells, v(vddh),
-    v(vcc), code4..code0, half, the six switch inputs)."""
+    v(vcc), code4..code0, half, the seven switch inputs sw4..sw0, swh, swf).
+    swf, the fixed cell's switch (level shifter XLF, input VCC), must be on
+    at the end and is counted in code_moves as the code's switches are."""
     if not np.all(np.isfinite(d)):
         raise BenchError("startup.dat: a value that is not finite")
     t, icells, vddh, vcc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    bits, sw = d[:, 4:10], d[:, 10:16]
+    if d.shape[1] != N_COLS:
+        raise BenchError(f"startup.dat: {d.shape[1]} columns, expected {N_COLS}")
+    bits, sw = d[:, 4:10], d[:, 10:17]
     ramp_end = VDDH_RAMP_END if vcc_first else VCC_RAMP_END
     tail = t >= t[-1] - 0.5e-6
     final = icells[tail].mean()
@@ -54,8 +59,9 @@ def figures_from_data(d, i_live, code_want=IDLE_CODE, vcc_first=True):
     if not (abs(final) > 0 and abs(i_live) > 0):
         raise BenchError(f"startup: final current {final:g} A, live {i_live:g} A")
     live_err_pct = abs(final - i_live) / abs(i_live) * 100
-    # switch input k is low (on) when its bit is 1; the bits are the logic's outputs
-    want_on = bits[-1] > vcc[-1] / 2
+    # switch input k is low (on) when its bit is 1; the bits are the logic's outputs;
+    # swf's input is VCC, up at the end of every case: on
+    want_on = np.append(bits[-1] > vcc[-1] / 2, True)
     is_on = sw[-1] < vddh[-1] / 2
     code_end = int(sum(int(b) << k for k, b in zip((4, 3, 2, 1, 0), want_on[:5])))
     ls_faults = int(np.sum(want_on != is_on)) + (code_end != code_want) + bool(want_on[5])

@@ -45,10 +45,14 @@ vf0 fuse0 0 {f0*vdd}
 set num_threads=1
 * the Icarus image of rtl/devra_trim.sv, opened by d_cosim from the run folder
 shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
+* the seven switch inputs of dac5 (low is on): sw4..sw0 and swh follow the code
+* and half, swf (the fixed cell's, level shifter XLF, whose input is VCC) is on
+* while VCC is up
 save v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
++ v(xdut.xan.xcore.xdac_swf)
 * from zero: an operating point with the HBTs at zero current failed for a sample
 * of the extracted core
 tran 2n $&tstop 0 10n uic
@@ -58,5 +62,6 @@ set wr_vecnames
 wrdata startup.dat icells v(vddh) v(vcc) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.half)
 + v(xdut.xan.xcore.xdac_sw4) v(xdut.xan.xcore.xdac_sw3) v(xdut.xan.xcore.xdac_sw2)
 + v(xdut.xan.xcore.xdac_sw1) v(xdut.xan.xcore.xdac_sw0) v(xdut.xan.xcore.xdac_swh)
++ v(xdut.xan.xcore.xdac_swf)
 .endc
 .end

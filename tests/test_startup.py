@@ -19,13 +19,14 @@ TAU = 0.2e-6
 
 def run_data(code=16, vcc_first=True, icells=None, tstop=5e-6, vdd=1.2, vddh=3.3):
     """A start-up run in startup.dat's columns (time, icells, v(vddh), v(vcc),
-    code4..code0, half, the six switch inputs, low is on) that ends at `code`:
-    VDDH ramps 0.5..1.5 us (VCC first) or VCC ramps 3.2..4.2 us after VDDH (vf
-    case); the switches follow the bits."""
+    code4..code0, half, the seven switch inputs sw4..sw0, swh, swf, low is on)
+    that ends at `code`: VDDH ramps 0.5..1.5 us (VCC first) or VCC ramps
+    3.2..4.2 us after VDDH (vf case); the switches follow the bits, swf follows
+    VCC (on once VCC is past half its value, held off by VDDH before)."""
     t = np.arange(0, tstop + DT / 2, DT)
     vh = np.clip((t - 0.5e-6) / 1e-6, 0, 1) * vddh
     vc = np.full_like(t, vdd) if vcc_first else np.clip((t - 3.2e-6) / 1e-6, 0, 1) * vdd
-    d = np.zeros((len(t), 16))
+    d = np.zeros((len(t), 17))
     d[:, 0], d[:, 2], d[:, 3] = t, vh, vc
     d[:, 1] = I_F if icells is None else icells(t)
     for k, bit in enumerate((4, 3, 2, 1, 0)):
@@ -34,6 +35,7 @@ def run_data(code=16, vcc_first=True, icells=None, tstop=5e-6, vdd=1.2, vddh=3.3
         d[:, 10 + k] = 0.0 if on else vh
     d[:, 9] = 0.0   # half off
     d[:, 15] = vh   # its switch off
+    d[:, 16] = np.where(vc > vdd / 2, 0.0, vh)   # swf: the fixed cell's switch
     return d
 
 
@@ -127,6 +129,48 @@ def test_code_moves_counted_only_once_the_rail_is_good():
     assert startup.figures_from_data(d, I_F)["code_moves"] == 4
 
 
+def test_only_the_fixed_cell_switch_moving_counts():
+    # swf (column 16) goes off and back on once after VDDH passed 1.2 V, every
+    # other switch still: 2 moves; the current stays put, so only code_moves shows it
+    d = run_data(code=16)
+    t = d[:, 0]
+    sel = (t >= 2.0e-6) & (t < 2.4e-6)
+    d[sel, 16] = d[sel, 2]
+    fig = startup.figures_from_data(d, I_F)
+    assert fig["code_moves"] == 2
+    assert fig["switch_faults_final"] == 0 and fig["settle_us"] == 0.0
+
+
+def test_fixed_cell_switch_before_the_rail_is_good_is_no_move():
+    # swf high while VDDH is below 1.2 V (0.5..0.9 us, VDDH up to 1.32 V at
+    # 0.9 us: it falls at 0.86 us, VDDH 1.19 V) counts nothing
+    d = run_data(code=16)
+    t = d[:, 0]
+    sel = t < 0.86e-6
+    d[sel, 16] = d[sel, 2]
+    assert startup.figures_from_data(d, I_F)["code_moves"] == 0
+
+
+def test_fixed_cell_switch_moving_in_the_vddh_first_case():
+    # vf case: swf is counted once VCC has passed 95 % (4.15 us): a toggle
+    # at 5..5.2 us counts 2; one at 3.5..3.6 us (VCC 0.48 V) counts nothing
+    d = run_data(vcc_first=False, tstop=7.7e-6)
+    t = d[:, 0]
+    sel = (t >= 3.5e-6) & (t < 3.6e-6)
+    d[sel, 16] = 0.0 if d[sel, 16].max() > 0 else d[sel, 2]
+    assert startup.figures_from_data(d, I_F, vcc_first=False)["code_moves"] == 0
+    sel = (t >= 5.0e-6) & (t < 5.2e-6)
+    d[sel, 16] = d[sel, 2]
+    assert startup.figures_from_data(d, I_F, vcc_first=False)["code_moves"] == 2
+
+
+def test_fixed_cell_switch_off_at_the_end_fails():
+    d = run_data(code=16)
+    d[-5:, 16] = d[-5:, 2]
+    fig = startup.figures_from_data(d, I_F)
+    assert fig["switch_faults_final"] == 1 and fig["settle_us"] == startup.FAIL_US
+
+
 def test_vddh_first_case():
     # the settle time runs from the end of VCC's ramp (4.2 us); the
     # exponential of test_settle_of_a_known_exponential gives 0.782 us again
@@ -154,7 +198,7 @@ def test_zero_current_fails():
 
 
 def write_dat(path, d):
-    names = "time icells v(vddh) v(vcc) " + " ".join(f"c{k}" for k in range(12))
+    names = "time icells v(vddh) v(vcc) " + " ".join(f"c{k}" for k in range(13))
     np.savetxt(path, d, header=names, comments="")
 
 
@@ -174,7 +218,7 @@ def test_bad_files_fail(tmp_path):
     with pytest.raises(BenchError):
         startup.figures(tmp_path / "head.dat", I_F)
     d = run_data()
-    write_dat(tmp_path / "cols.dat", d[:, :15])
+    write_dat(tmp_path / "cols.dat", d[:, :16])
     with pytest.raises(BenchError):
         startup.figures(tmp_path / "cols.dat", I_F)
     write_dat(tmp_path / "short.dat", d[:50])
