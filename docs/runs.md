@@ -137,3 +137,9 @@ about 40 s.
 | FL1 | 2026-12-22 04:26 | aa6d074 | `signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow` | the four flow rows met: route_violations 0, setup_slack_ns 48.905, hold_slack_ns 0.058, derate_pct 5; 213 cells, 3,159 um2, core 4,164 um2; power 23.9 uW typical, 19.1 slow, 29.0 fast; flow 100 s, 102 s in all |
 | FL2 | 2026-12-22 04:28 | aa6d074, on FL1's build/flow | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2 drc` | 15 items of the kit's minimal KLayout deck, all global density rules (Metal1 to Metal5, Activ, GatPoly, TopMetal1 and 2) |
 | FL3 | 2026-12-22 04:30 | aa6d074, scratch WORK_HOME (removed) | as FL2 with `USE_FILL=1 all drc` into build/flow_fill | 13 items: the TopMetal density items gone, Metal1 to Metal5, Activ and GatPoly density stay |
+
+## Repairs after the review (helper benchfix)
+
+| run | date (UTC) | commit | command | what it gave |
+|---|---|---|---|---|
+| BF1 | 2026-12-22 15:55 | 61122ca | `signoff sim signoff/devra.toml startup --corner tt --out build/signoff/benchfix.startup` (swf saved and counted) | 153 s, 2 runs side by side; all eight start-up rows met at VDDH 3.0 / 3.6 V: settle 0.30 / 0.16 us, f0 0.30 / 0.16, f31 0.30 / 0.16, vf 0 / 0 us; code_moves 0 in all four cases at both rails, switch_faults_final 0; swf low (on) from the start with VCC first, at VDDH in the vf case until VCC rises (2.999 V at 3.0 us, 0.005 V at 4.1 us); the same figures as CI7's start-up rows |
