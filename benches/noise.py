@@ -32,13 +32,8 @@ def body():
     if not 0.8 < ratio < 1.25:
         raise BenchError(f"rppd makes {ratio:.3g} of its thermal noise in .noise")
     code, trim = runner.trim_code()
-    bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
-    figures = runner.run_deck("noise", runner.deck_text("noise.sp", bits))
-    code_used, vn, f, i_op = runner.need(figures, "code_used", "inoise_10g", "noise_freq",
-                                         "i_cells_op_ma", where="noise")
-    runner.check_live(i_op, trim, "noise")
-    if int(round(code_used)) != code:
-        raise BenchError(f"code_used {code_used:g} differs from the trim's code {code} (R6)")
+    figures = runner.run_at_code("noise", "noise.sp", code, trim)
+    vn, f, i_op = runner.need(figures, "inoise_10g", "noise_freq", "i_cells_op_ma", where="noise")
     if abs(f - 10e9) > 1e6:
         raise BenchError(f"noise point at {f:g} Hz, not 10 GHz")
     temp = float(runner.env("SIGNOFF_TEMP")) + 273.15

@@ -133,6 +133,34 @@ def check_live(i_op_ma, trim, where):
                          f"transient {i_trim:.3f} mA: the operating point is not the live one")
 
 
+def code_bits(code, prefix="c"):
+    """The deck parameters of a 5-bit code, 0 or 1 each: {prefix4: bit 4, ...,
+    prefix0: bit 0} (c4..c0 of at_code.inc, f4..f0 of startup.sp's fuses)."""
+    if not (isinstance(code, int) and 0 <= code <= 31):
+        raise BenchError(f"code {code!r} is not a 5-bit code")
+    return {f"{prefix}{k}": (code >> k) & 1 for k in range(5)}
+
+
+def check_at_code(figures, code, trim, where):
+    """R6 for an analysis at the trim's code: the code the deck read back from
+    its code pins (code_used) is the trim's, and its operating point is the
+    live one (check_live on i_cells_op_ma). Returns the operating point's
+    cell current in mA."""
+    (code_used, i_op) = need(figures, "code_used", "i_cells_op_ma", where=where)
+    if int(round(code_used)) != code:
+        raise BenchError(f"{where}: code_used {code_used:g} differs from the trim's code {code} (R6)")
+    check_live(i_op, trim, where)
+    return i_op
+
+
+def run_at_code(name, bench, code, trim):
+    """The plain deck benches/BENCH (with at_code.inc's .param c4..c0) at the
+    trim's code, judged by check_at_code; its figures."""
+    figures = run_deck(name, deck_text(bench, code_bits(code)))
+    check_at_code(figures, code, trim, name)
+    return figures
+
+
 def main(body):
     """Run body(); print its figures; exit 1 with a message on any failure."""
     try:

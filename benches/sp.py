@@ -163,12 +163,8 @@ def group_delay_figures(freq, s):
 def transistors_at(code, trim):
     """sp.sp at the trimmed code: its Touchstone (devra.s2p) and its operating
     point's cell current; fails unless it ran at that code and at the live bias."""
-    bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
-    figures = runner.run_deck("sp", runner.deck_text("sp.sp", bits))
-    (code_used, i_op) = runner.need(figures, "code_used", "i_cells_op_ma", where="sp")
-    if int(round(code_used)) != code:
-        raise BenchError(f"code_used {code_used:g} differs from the trim's code {code} (R6)")
-    runner.check_live(i_op, trim, "sp")
+    figures = runner.run_at_code("sp", "sp.sp", code, trim)
+    i_op = figures["i_cells_op_ma"]
     wd = runner.workdir()
     s2p = wd / "devra.s2p"
     corner = runner.os.environ.get("SIGNOFF_CORNER", "?")

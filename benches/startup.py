@@ -100,11 +100,11 @@ def body():
         raise BenchError(f"STARTUP_CASES={only} names no case")
     for suffix, params, code in cases:
         if code not in live:
-            bits = {f"c{k}": (code >> k) & 1 for k in range(5)}
-            (i_ma,) = runner.need(runner.run_deck(f"live_op_{code}", runner.deck_text("live_op.sp", bits)),
+            (i_ma,) = runner.need(runner.run_deck(f"live_op_{code}",
+                                                  runner.deck_text("live_op.sp", runner.code_bits(code))),
                                   "i_live_ma", where=f"live_op at code {code}")
             live[code] = i_ma * 1e-3
-        fuse = {f"f{k}": (code >> k) & 1 if params["fen"] else 0 for k in range(5)}
+        fuse = runner.code_bits(code if params["fen"] else 0, prefix="f")
         name = "startup" + suffix
         runner.run_deck(name, runner.deck_text("startup.sp", {**params, **fuse}))
         dat = runner.workdir() / "startup.dat"

@@ -87,6 +87,55 @@ def test_check_live_needs_the_trim_figure():
         runner.check_live(10.0, {"code": 16}, "sp")
 
 
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0, 0, 0)), (13, (0, 1, 1, 0, 1)),
+                                         (16, (1, 0, 0, 0, 0)), (22, (1, 0, 1, 1, 0)),
+                                         (31, (1, 1, 1, 1, 1))])
+def test_code_bits(code, bits):
+    # bits in the order 4..0: c4 is the MSB
+    assert runner.code_bits(code) == {f"c{k}": b for k, b in zip((4, 3, 2, 1, 0), bits)}
+    assert runner.code_bits(code, prefix="f") == {f"f{k}": b for k, b in zip((4, 3, 2, 1, 0), bits)}
+
+
+@pytest.mark.parametrize("code", [-1, 32, 13.0, None])
+def test_code_bits_outside_five_bits_fail(code):
+    with pytest.raises(BenchError):
+        runner.code_bits(code)
+
+
+@pytest.mark.parametrize("figs, ok", [
+    ({"code_used": 13.0, "i_cells_op_ma": 10.1}, True),
+    ({"code_used": 12.0, "i_cells_op_ma": 10.1}, False),    # R6: another code read back
+    ({"code_used": 14.0, "i_cells_op_ma": 10.0}, False),
+    ({"code_used": 13.0, "i_cells_op_ma": 10.3}, False),    # not the live bias
+    ({"code_used": 13.0, "i_cells_op_ma": 9.7}, False),
+    ({"code_used": 13.0}, False),                           # a figure missing
+    ({"i_cells_op_ma": 10.0}, False),
+    ({"code_used": float("nan"), "i_cells_op_ma": 10.0}, False),
+])
+def test_check_at_code(figs, ok):
+    trim = {"i_cells_ma": 10.0}
+    if ok:
+        assert runner.check_at_code(figs, 13, trim, "sp") == figs["i_cells_op_ma"]
+    else:
+        with pytest.raises(BenchError):
+            runner.check_at_code(figs, 13, trim, "sp")
+
+
+def test_run_at_code_sets_the_bits_and_checks(monkeypatch):
+    seen = {}
+    def deck_text(bench, params=None):
+        seen["deck"] = (bench, params)
+        return "deck"
+    monkeypatch.setattr(runner, "deck_text", deck_text)
+    monkeypatch.setattr(runner, "run_deck", lambda name, text: {"code_used": 22.0, "i_cells_op_ma": 10.0,
+                                                                "x": 1.0})
+    figs = runner.run_at_code("noise", "noise.sp", 22, {"i_cells_ma": 10.0})
+    assert figs["x"] == 1.0
+    assert seen["deck"] == ("noise.sp", {"c4": 1, "c3": 0, "c2": 1, "c1": 1, "c0": 0})
+    with pytest.raises(BenchError):
+        runner.run_at_code("noise", "noise.sp", 21, {"i_cells_ma": 10.0})
+
+
 def bench_exit(tmp_path, body):
     script = tmp_path / "b.py"
     script.write_text(f"import sys\nsys.path.insert(0, {str(ROOT / 'benches')!r})\n"
