@@ -2,28 +2,31 @@ DEVRA bias rail: the cells' current at code 16 from VDDH 3.0 to 3.6 V (R12), bia
 .include ../spice/lines_bias.sp
 .include ../spice/devra_analog.sp
 
-vcc  vcc  0 pwl(0 0 0.2u {vdd})
-* stepped in a transient from zero, not swept from an operating point: with VDDH
+* code 16 in normal operation: at_code.inc's sources, its rails at {vdd} and {vddh}
+.param c4=1
+.param c3=0
+.param c2=0
+.param c1=0
+.param c0=0
+.include at_code.inc
+
+* Stepped in a transient from zero, not swept from an operating point: with VDDH
 * up the operating point failed at some corners (design notes). The row spans the
-* rail's whole range at every corner, so the corner's {vddh} is not used.
-vddh vddh 0 PWL(0 0 0.5u 3.0 3u 3.0 3.1u 3.3 5.5u 3.3 5.6u 3.6 8u 3.6)
-* code 16 in normal operation, as at_code.inc
-vb4 code4 0 {vdd}
-vb3 code3 0 0
-vb2 code2 0 0
-vb1 code1 0 0
-vb0 code0 0 0
-vhf half 0 0
-vten trim_en 0 0
-vck cmp_clk 0 0
+* rail's whole range at every corner, so the corner's {vddh} is not used: the
+* circuit's rail pins sit behind sources in series with at_code.inc's rails that
+* take the rail's value off and add the steps. The pins see VCC 0 to {vdd} in
+* 0.2 us, VDDH 0, 3.0 V from 0.5 us, 3.3 V from 3.1 us, 3.6 V from 5.6 us to 8 us.
+vstepc vcc_pin vcc pwl(0 {-vdd} 0.2u 0)
+vsteph vddh_pin vddh pwl(0 {-vddh} 0.5u {3.0-vddh} 3u {3.0-vddh} 3.1u {3.3-vddh}
++ 5.5u {3.3-vddh} 5.6u {3.6-vddh} 8u {3.6-vddh})
 rin rfin 0 50
 rout rfout 0 50
-xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc_pin vddh_pin 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(v.xan.vic1) i(v.xan.vic2) i(v.xan.vic3) i(v.xan.vic4) v(vddh)
+save i(v.xan.vic1) i(v.xan.vic2) i(v.xan.vic3) i(v.xan.vic4) v(vddh_pin)
 tran 5n 8u 0 5n uic
 let ic = i(v.xan.vic1) + i(v.xan.vic2) + i(v.xan.vic3) + i(v.xan.vic4)
 * the last 0.5 us of each hold
