@@ -35,6 +35,12 @@ export CTS_BUF_DISTANCE = 100
 # Fillers only: decap cells placed before detailed routing are not clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# The platform's metal fill (density_fill with its fill.json, Metal1 to
+# TopMetal2, inside the core area) after routing: it meets the TopMetal1 and
+# TopMetal2 global density rules; Metal1 to Metal5, Activ and GatPoly density
+# stay for the chip's fill (docs/flow.md, "Density").
+export USE_FILL = 1
+
 # Tracks on the cells' grid (0.48 x 0.42 um) and a 0.3 layer adjustment.
 export MAKE_TRACKS   = $(DEVRA_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(DEVRA_FLOW)/fastroute.tcl
