@@ -67,8 +67,6 @@ C {sg13g2_pr/npn13G2.sym} -700 240 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 210 0 1 {name=l17 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -720 240 0 0 {name=l18 sig_type=std_logic lab=a}
@@ -78,8 +76,6 @@ C {sg13g2_pr/npn13G2.sym} -500 240 0 0 {name=QA2
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 210 0 1 {name=l21 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -520 240 0 0 {name=l22 sig_type=std_logic lab=a}
@@ -89,8 +85,6 @@ C {sg13g2_pr/npn13G2.sym} -300 240 0 0 {name=QA3
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 210 0 1 {name=l25 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -320 240 0 0 {name=l26 sig_type=std_logic lab=a}
@@ -100,8 +94,6 @@ C {sg13g2_pr/npn13G2.sym} -100 240 0 0 {name=QA4
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 210 0 1 {name=l29 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -120 240 0 0 {name=l30 sig_type=std_logic lab=a}
@@ -110,14 +102,13 @@ C {devices/lab_pin.sym} -80 270 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {QA1..QA4: diode-connected units at I_p/4 each. Four, not one: mismatch 10 % area per instance,
 sigma(dVbe) = Vt 0.1 sqrt(1/4 + 1/32) = 0.73 mV = 1.4 % of dVbe (2.7 % measured, MOS included).
 Every matched device is its own instance: m copies share one mismatch draw (R25).
-selft = 0 on every HBT here (0.7..5 uA, 0.05 K): with self-heating the whole circuit's
-operating point failed for 3 of 8 mismatch seeds.} -700 300 0 0 0.2 0.2 {}
+Self-heating on (the kit's default, selft = 1), as in the extracted core and the real device.
+At 0.7..5 uA an HBT heats by 0.05 K at most: the DAC's current moves 0.05 % against selft = 0,
+which was set once against the whole circuit's failing operating point (design notes).} -700 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -700 440 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 410 0 1 {name=l33 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 440 0 0 {name=l34 sig_type=std_logic lab=a}
@@ -127,8 +118,6 @@ C {sg13g2_pr/npn13G2.sym} -500 440 0 0 {name=QB2
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 410 0 1 {name=l37 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 440 0 0 {name=l38 sig_type=std_logic lab=a}
@@ -138,8 +127,6 @@ C {sg13g2_pr/npn13G2.sym} -300 440 0 0 {name=QB3
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 410 0 1 {name=l41 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 440 0 0 {name=l42 sig_type=std_logic lab=a}
@@ -149,8 +136,6 @@ C {sg13g2_pr/npn13G2.sym} -100 440 0 0 {name=QB4
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 410 0 1 {name=l45 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 440 0 0 {name=l46 sig_type=std_logic lab=a}
@@ -160,8 +145,6 @@ C {sg13g2_pr/npn13G2.sym} 100 440 0 0 {name=QB5
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 410 0 1 {name=l49 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 440 0 0 {name=l50 sig_type=std_logic lab=a}
@@ -171,8 +154,6 @@ C {sg13g2_pr/npn13G2.sym} 300 440 0 0 {name=QB6
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 410 0 1 {name=l53 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l54 sig_type=std_logic lab=a}
@@ -182,8 +163,6 @@ C {sg13g2_pr/npn13G2.sym} 500 440 0 0 {name=QB7
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 410 0 1 {name=l57 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 440 0 0 {name=l58 sig_type=std_logic lab=a}
@@ -193,8 +172,6 @@ C {sg13g2_pr/npn13G2.sym} 700 440 0 0 {name=QB8
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 410 0 1 {name=l61 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l62 sig_type=std_logic lab=a}
@@ -204,8 +181,6 @@ C {sg13g2_pr/npn13G2.sym} -700 580 0 0 {name=QB9
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 550 0 1 {name=l65 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 580 0 0 {name=l66 sig_type=std_logic lab=a}
@@ -215,8 +190,6 @@ C {sg13g2_pr/npn13G2.sym} -500 580 0 0 {name=QB10
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 550 0 1 {name=l69 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 580 0 0 {name=l70 sig_type=std_logic lab=a}
@@ -226,8 +199,6 @@ C {sg13g2_pr/npn13G2.sym} -300 580 0 0 {name=QB11
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 550 0 1 {name=l73 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 580 0 0 {name=l74 sig_type=std_logic lab=a}
@@ -237,8 +208,6 @@ C {sg13g2_pr/npn13G2.sym} -100 580 0 0 {name=QB12
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 550 0 1 {name=l77 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 580 0 0 {name=l78 sig_type=std_logic lab=a}
@@ -248,8 +217,6 @@ C {sg13g2_pr/npn13G2.sym} 100 580 0 0 {name=QB13
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 550 0 1 {name=l81 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 580 0 0 {name=l82 sig_type=std_logic lab=a}
@@ -259,8 +226,6 @@ C {sg13g2_pr/npn13G2.sym} 300 580 0 0 {name=QB14
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 550 0 1 {name=l85 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 580 0 0 {name=l86 sig_type=std_logic lab=a}
@@ -270,8 +235,6 @@ C {sg13g2_pr/npn13G2.sym} 500 580 0 0 {name=QB15
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 550 0 1 {name=l89 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l90 sig_type=std_logic lab=a}
@@ -281,8 +244,6 @@ C {sg13g2_pr/npn13G2.sym} 700 580 0 0 {name=QB16
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 550 0 1 {name=l93 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l94 sig_type=std_logic lab=a}
@@ -292,8 +253,6 @@ C {sg13g2_pr/npn13G2.sym} -700 720 0 0 {name=QB17
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 690 0 1 {name=l97 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 720 0 0 {name=l98 sig_type=std_logic lab=a}
@@ -303,8 +262,6 @@ C {sg13g2_pr/npn13G2.sym} -500 720 0 0 {name=QB18
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 690 0 1 {name=l101 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 720 0 0 {name=l102 sig_type=std_logic lab=a}
@@ -314,8 +271,6 @@ C {sg13g2_pr/npn13G2.sym} -300 720 0 0 {name=QB19
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 690 0 1 {name=l105 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 720 0 0 {name=l106 sig_type=std_logic lab=a}
@@ -325,8 +280,6 @@ C {sg13g2_pr/npn13G2.sym} -100 720 0 0 {name=QB20
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 690 0 1 {name=l109 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 720 0 0 {name=l110 sig_type=std_logic lab=a}
@@ -336,8 +289,6 @@ C {sg13g2_pr/npn13G2.sym} 100 720 0 0 {name=QB21
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 690 0 1 {name=l113 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 720 0 0 {name=l114 sig_type=std_logic lab=a}
@@ -347,8 +298,6 @@ C {sg13g2_pr/npn13G2.sym} 300 720 0 0 {name=QB22
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 690 0 1 {name=l117 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l118 sig_type=std_logic lab=a}
@@ -358,8 +307,6 @@ C {sg13g2_pr/npn13G2.sym} 500 720 0 0 {name=QB23
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 690 0 1 {name=l121 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l122 sig_type=std_logic lab=a}
@@ -369,8 +316,6 @@ C {sg13g2_pr/npn13G2.sym} 700 720 0 0 {name=QB24
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 690 0 1 {name=l125 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 720 0 0 {name=l126 sig_type=std_logic lab=a}
@@ -380,8 +325,6 @@ C {sg13g2_pr/npn13G2.sym} -700 860 0 0 {name=QB25
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 830 0 1 {name=l129 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -720 860 0 0 {name=l130 sig_type=std_logic lab=a}
@@ -391,8 +334,6 @@ C {sg13g2_pr/npn13G2.sym} -500 860 0 0 {name=QB26
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 830 0 1 {name=l133 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -520 860 0 0 {name=l134 sig_type=std_logic lab=a}
@@ -402,8 +343,6 @@ C {sg13g2_pr/npn13G2.sym} -300 860 0 0 {name=QB27
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 830 0 1 {name=l137 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -320 860 0 0 {name=l138 sig_type=std_logic lab=a}
@@ -413,8 +352,6 @@ C {sg13g2_pr/npn13G2.sym} -100 860 0 0 {name=QB28
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 830 0 1 {name=l141 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} -120 860 0 0 {name=l142 sig_type=std_logic lab=a}
@@ -424,8 +361,6 @@ C {sg13g2_pr/npn13G2.sym} 100 860 0 0 {name=QB29
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 120 830 0 1 {name=l145 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 80 860 0 0 {name=l146 sig_type=std_logic lab=a}
@@ -435,8 +370,6 @@ C {sg13g2_pr/npn13G2.sym} 300 860 0 0 {name=QB30
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 320 830 0 1 {name=l149 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 280 860 0 0 {name=l150 sig_type=std_logic lab=a}
@@ -446,8 +379,6 @@ C {sg13g2_pr/npn13G2.sym} 500 860 0 0 {name=QB31
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 520 830 0 1 {name=l153 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 480 860 0 0 {name=l154 sig_type=std_logic lab=a}
@@ -457,8 +388,6 @@ C {sg13g2_pr/npn13G2.sym} 700 860 0 0 {name=QB32
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} 720 830 0 1 {name=l157 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 680 860 0 0 {name=l158 sig_type=std_logic lab=a}
@@ -671,8 +600,6 @@ C {sg13g2_pr/npn13G2.sym} -700 1980 0 0 {name=QC1
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -680 1950 0 1 {name=l223 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -720 1980 0 0 {name=l224 sig_type=std_logic lab=e}
@@ -682,8 +609,6 @@ C {sg13g2_pr/npn13G2.sym} -500 1980 0 0 {name=QC2
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -480 1950 0 1 {name=l227 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -520 1980 0 0 {name=l228 sig_type=std_logic lab=e}
@@ -693,8 +618,6 @@ C {sg13g2_pr/npn13G2.sym} -300 1980 0 0 {name=QC3
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -280 1950 0 1 {name=l231 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -320 1980 0 0 {name=l232 sig_type=std_logic lab=e}
@@ -704,8 +627,6 @@ C {sg13g2_pr/npn13G2.sym} -100 1980 0 0 {name=QC4
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {devices/lab_pin.sym} -80 1950 0 1 {name=l235 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} -120 1980 0 0 {name=l236 sig_type=std_logic lab=e}
