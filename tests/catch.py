@@ -27,7 +27,7 @@ WORK = ROOT / "build" / "catch"
 # build/ outputs that the tests use (netlists, Icarus images, synth views, the
 # model); the sign-off and flow runs are left out of the copies
 BUILD_SKIP = {"signoff", "catch", "flow", "flow_fill"}
-FAILED = re.compile(r"^(FAILED|ERROR) (\S+)")
+FAILED = re.compile(r"^(FAILED|ERROR) (.+?)(?: - .*)?$")   # a test id may hold spaces
 PYTEST_END = re.compile(r"^=*\s*(\d+ (passed|failed)|no tests ran)")
 TIMEOUT = 900
 
