@@ -28,6 +28,7 @@ tests/test_flow.py checks its report readers on known answers.
 | PLACE_DENSITY | 0.55 | has no effect: the global placer raises it to the design's utilisation, 0.75 (GPL-0302 in CI8's placement log) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance (closing page, "ihp-sg13g2") |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells (closing page) |
+| USE_FILL | 1 | the platform's metal fill after routing (density_fill with its fill.json, Metal1 to TopMetal2, in the core area): meets the TopMetal1 and TopMetal2 density rules; timing, cells and route violations as without it (run BF12 against FL1) |
 | MAKE_TRACKS | flow/make_tracks.tcl | Metal1 to Metal5 at 0.48 um across and 0.42 um up, the cells' grid (closing page); the TopMetal tracks are the platform's |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 (the platform's is 0.05) |
 | POST_FINAL_REPORT_TCL | flow/final_corners.tcl | each corner's worst setup and hold slack into 6_devra_corners.rpt |
@@ -55,6 +56,8 @@ of kind models.
   0 min, 20 fF load. Inputs are driven by sg13g2_buf_2.
 
 ## Figures (run FL1)
+
+Run BF12, with USE_FILL = 1, gave every figure of this table again.
 
 `signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow`
 at commit aa6d074, 2026-12-22; 100 s for the flow, 102 s in all, on two
@@ -92,14 +95,36 @@ with the clock stopped only the leakage stays (0.036 uW in the same report).
 The routed block of run FL1 (the flow's final_all image, halved by
 `make flow-png`): 100 x 100 um die, TopMetal1 and TopMetal2 rings and stripes.
 
+## Density
+
+The kit's minimal KLayout deck (the flow's `make drc`; `make flow-drc` runs
+it on the last `make flow` and prints the densities below) on the routed GDS
+gave 15 items without fill (run FL2), all global density rules. With
+USE_FILL = 1 in flow/config.mk (the flow bench, run BF12; the deck on its
+build, run BF13) the TopMetal1 and TopMetal2 items (TM1.c/d, TM2.c/d) are met and 13
+stay. Every other rule of the deck gives 0. Densities over the block's
+100.3 x 100.8 um by `$PYTHON_EXE flow/density.py` on 6_final.gds (drawn and
+fill together, run BF13):
+
+| item | rule | the block | why it stays at the block's level |
+|---|---|---|---|
+| AFil.g/g1 | global Activ density 35 to 55 % | 14.9 % | the flow's density_fill fills routing layers only (FIN-0010 skips the others); the kit's Activ and GatPoly filler (filler.py, sg13g2_filler_ActGatP.lym) fills inside the chip's seal ring (EdgeSeal's holes) only, which a block has not: on this GDS it added nothing (run BF14) |
+| AFil.g2/g3 | Activ 25 to 65 % in any 800 x 800 um window | 14.9 % | a window 64 times the block's area: a rule of the chip around it; fails here as AFil.g does |
+| GFil.g | global GatPoly density at least 15 % | 7.0 % | as AFil.g/g1 |
+| M1.j/k | global Metal1 density 35 to 60 % | 16.3 %, no fill placed | density_fill places fill in the core area only (4,164 of the die's 10,112 um2), and its 2 x 5 um Metal1 shapes, 1.0 um from other metal, fit nowhere between the rows' rails and the cells' own Metal1 |
+| M2.j/k, M3.j/k | global Metal2, Metal3 density 35 to 60 % | 5.9 %, 6.7 % | fill in the core area only: at the fill pattern's 50 % the core could give the die at most about 20 %; the platform's 17.5 um margin around the core (its TopMetal rings) stays empty on Metal1 to Metal5; the kit's metal filler fills inside the seal ring only (run BF14) |
+| M4.j/k, M5.j/k | global Metal4, Metal5 density 35 to 60 % | 15.5 %, 18.7 % | as M2.j/k |
+| M1Fil.h/k to M5Fil.h/k (5 items) | Metal1 to Metal5 with filler 25 to 75 % in any 800 x 800 um window | as the .j/k rows | a window 64 times the block's area; the chip's fill |
+
+These rules hold for the whole chip: the block is filled with the chip,
+inside its seal ring, by the kit's filler. The list is for the lead's
+signoff/pending.
+
 ## Open
 
-- The kit's minimal KLayout deck on the routed GDS (the flow's `make drc`,
-  run FL2) gives 15 items, all global density rules: Metal1 to Metal5 35 to
-  60 % (.j/k) and their filler coverage (Fil.h/k), Activ 35 to 55 % (AFil),
-  GatPoly 15 % (GFil), TopMetal1 and TopMetal2 (TM1.c/d, TM2.c/d). With the
-  flow's USE_FILL (run FL3) the TopMetal items go and 13 stay. They are
-  rules for the whole chip's fill; the row's figure, the router's DRC, is 0.
+- The kit's minimal KLayout deck on the routed GDS gives 13 items, all
+  global density rules, listed with their reasons under "Density" below;
+  the row's figure, the router's DRC, is 0.
 - No gate-level simulation or equivalence check of 6_final.v against the RTL
   is run here; the flow's `make lvs` fails as installed (known traps).
 - Hold at the fast corner (0.06 ns) is near the margin given; signoff's own
