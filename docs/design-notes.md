@@ -693,3 +693,46 @@ text that states it; the code bits and R6 check written in sp.py, noise.py and
 startup.py each; rail.sp's copy of at_code.inc's sources; the eye and sweep
 scripts' own ngspice calls (the sweep now uses runner's error check); time-outs
 in seconds on single runs, kept as guards against a hung simulator.
+
+## Repairs after the review (helper benchfix)
+
+### The start-up bench did not watch the fixed cell's switch (R26)
+Seen: startup.sp saved dac5's switch inputs sw4..sw0 and swh only; swf, the
+fixed cell's switch (level shifter XLF, whose input is VCC), could have
+moved once the rails were good, or ended off, with no figure showing it.
+Cause: swf came with R26's fix of the VDDH-first start-up, after the bench's
+switch list was written.
+Fix: swf saved and counted in code_moves by the same rules (once VDDH has
+passed 1.2 V with VCC up; in the VDDH-first case once VCC has passed 95 %),
+and wanted on at the end of every case (else a switch fault, settle 999).
+Run BF1: no move in any case at tt at either rail end; swf is low from the
+start with VCC first and at VDDH in the VDDH-first case until VCC rises.
+
+### dacref's own rows ran without self-heating, the extracted core with it
+Seen: xschem/dacref.sch set selft = 0 on all 40 of dacref's HBTs, so the rows
+of signoff/dacref.toml (its schematic) ran without self-heating; the
+extracted core, on which every whole-circuit row runs, has the same devices
+as `npn13g2 nx=1` (build/extracted/core.spice, the xref_ instances), that is
+the kit's default selft = 1.
+Cause: selft = 0 was set against the whole circuit's failing operating point
+on the schematic ("The whole circuit's operating point failed with dacref in
+it", above); an extraction carries no instance parameter that is not drawn.
+Fix: self-heating on in the schematic, the kit's default and the real
+device's behaviour; selft = 0 carried into the extracted core instead would
+have made the whole circuit's rows less true to match a convergence aid.
+dacref's block rows pass at every corner (run BF5), against the same run
+with selft = 0 (run BF6): currents within 0.05 % (the DAC's at code 16 that
+much lower), phase margin within 0.06 degrees, the PTAT loop's gain within
+0.004, the rail figure 0.434 % at tt either way, the start-up error 0.0006 %
+against 0.0009 % at ss_cold. The extracted core is the same
+text before and after, so no whole-circuit row can move; LVS still matches
+(run BF7). Not rerun: `make sigma` and `make crossings` (outside CI), whose
+schematic runs had lost operating points to self-heating in dacref before.
+
+### The routed logic's density rules with the flow's fill
+Seen: with USE_FILL = 1 (now in flow/config.mk) the kit's minimal deck gives
+13 density items (runs BF12, BF13), as in FL3.
+Cause: density_fill fills routing layers and only in the core area, 41 % of
+the die, with Metal1 full between the rows' rails; the kit's filler fills
+inside a chip's seal ring only (run BF14).
+Open: the chip's fill; docs/flow.md lists each item with its density.
