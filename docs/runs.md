@@ -143,3 +143,16 @@ about 40 s.
 | run | date (UTC) | commit | command | what it gave |
 |---|---|---|---|---|
 | BF1 | 2026-12-22 15:55 | 61122ca | `signoff sim signoff/devra.toml startup --corner tt --out build/signoff/benchfix.startup` (swf saved and counted) | 153 s, 2 runs side by side; all eight start-up rows met at VDDH 3.0 / 3.6 V: settle 0.30 / 0.16 us, f0 0.30 / 0.16, f31 0.30 / 0.16, vf 0 / 0 us; code_moves 0 in all four cases at both rails, switch_faults_final 0; swf low (on) from the start with VCC first, at VDDH in the vf case until VCC rises (2.999 V at 3.0 us, 0.005 V at 4.1 us); the same figures as CI7's start-up rows |
+| BF2 | 2026-12-22 16:01 | 1f5d0e7 | `signoff sim -j 1 signoff/devra.toml sp --corner tt --out build/signoff/benchfix.sp` (code bits and R6 check through runner.run_at_code) | 133 s; code 13, code_used 13 (R6 check passes, 10.023 mA at the operating point), S21 at 1 GHz 10.04 dB, flatness +-0.30 dB, S11 max -16.0 dB, S22 max -17.9 dB, mu min 1.089, group delay 31.7 / 80.9 ps at 10 / 1 GHz: every figure as README's (CI7) to the printed digit |
+| BF3 | 2026-12-22 16:01 | 1f5d0e7 | `signoff sim -j 1 signoff/devra.toml noise --corner tt --out build/signoff/benchfix.noise` (beside BF2) | 125 s; code_used 13, NF at 10 GHz 5.73 dB (5.7303), rppd noise ratio 0.9999: as README's 5.73 dB |
+| BF4 | 2026-12-22 16:04 | 1f5d0e7 | `signoff sim -j 1 signoff/devra.toml rail --corner tt --out build/signoff/benchfix.rail` (rail.sp through at_code.inc and series step sources) | 34 s; rail_pct 0.42 % (0.42317; 10.808 / 10.832 / 10.854 mA at VDDH 3.0 / 3.3 / 3.6 V): as README's 0.42 % |
+| BF5 | 2026-12-22 16:04 | 1f5d0e7 with xschem/dacref.sch as committed in 47c30c7 (self-heating on; its text reworded since), `make all` | `signoff run -j 1 signoff/dacref.toml --out build/signoff/benchfix.dacref` | SIGNOFF PASS, 68 s of spec; tt / ss_hot / ss_cold / ff_cold: rail 0.434 / 0.451 / 0.440 / 0.423 %, phase margin 89.37 / 89.41 / 89.41 / 89.34 deg, PTAT loop gain 0.423 / 0.424 / 0.424 / 0.423, start-up error 0.0006 / 0.0005 / 0.0006 / 0.0007 %; the loop-gain deck converged by dynamic gmin stepping, no pseudo-transient |
+| BF6 | 2026-12-22 16:06 | 1f5d0e7 (selft = 0 in dacref.sch, netlisted again for the comparison; the new schematic restored after) | `signoff run -j 1 signoff/dacref.toml --out build/signoff/benchfix.dacref_selft0` | SIGNOFF PASS; rail 0.434 / 0.451 / 0.440 / 0.423 %, phase margin 89.32 / 89.36 / 89.41 / 89.30 deg, PTAT 0.423 / 0.424 / 0.421 / 0.423, start-up error 0.0006 / 0.0005 / 0.0009 / 0.0007 %; DAC at code 16 2.7599 mA at tt against BF5's 2.7585 |
+| BF7 | 2026-12-22 16:07 | 47c30c7's schematic | `signoff extract signoff/core.toml core`; `signoff run -j 1 signoff/core.toml --only lvs --out build/signoff/benchfix.core_lvs` | the extracted core's subcircuit the same text as in BF1's and BF4's cells.spice (the xref_ HBTs `npn13g2 nx=1`, the kit's selft = 1); LVS 1 of 1 passed (SIGNOFF PARTIAL, as --only gives) |
+| BF8 | 2026-12-22 16:16 | dd7689e | `make check-reset` | unpatched logic: x_outputs 0 of 36 samples; tests/slips/reset/trim_en_not_reset.patch: x_outputs 6 of 36 (reset_wrong 5): caught, PASS (the same by hand at fc75ccb's content, 16:05) |
+| BF9 | 2026-12-22 16:04 | 1f5d0e7, scratch WORK_HOME build/flow_fill | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow_fill NUM_CORES=2 USE_FILL=1 all drc` | 96 s; 13 kit deck items, all density (as FL3); setup / hold slack 48.905 / 0.058 ns, 213 cells, route violations 0, as FL1; density_fill: no Metal1 fill, all fill inside the core area |
+| BF10 | 2026-12-22 16:08 | on BF9's 6_final.gds | `PDK=ihp-sg13g2 klayout -n sg13g2 -zz -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py -rd output_file=build/flow_kitfill/filled.gds <6_final.gds>` | exit 0; not one shape added on any layer: the kit's macros fill EdgeSeal's holes only |
+| BF11 | 2026-12-22 16:16 | dd7689e | `make check-slips` | 228 s; unpatched copy 185 passed; 16 of 16 slips caught, PASS; failed tests per slip: noise_nf_factor_two 6, noise_source_at_t0 3, runner_check_live_one_side 2, runner_error_word 2, runner_figure_sign 2, sp_db_factor_two 1, sp_flat_open_band_edge 4, sp_gd_factor_two 7, sp_gd_min_first_point 2, sp_gd_sign 7, sp_mu_delta_sign 2, sp_s11_worst_last_point 1, sp_s12_s21_swapped 8, startup_settle_first_excursion 6, startup_swf_left_out 3, startup_vf_rail_rule 2 (their names in the run's output); the same at fc75ccb, 16:09 |
+| BF12 | 2026-12-22 16:08 | 0f9e833 (USE_FILL = 1) | `signoff sim signoff/devra.toml flow --out build/signoff/benchfix.flow` | 72 s; the four flow rows met: route violations 0, setup 48.905 ns, hold 0.058 ns, derate 5 %; every FL1 figure again (213 cells, 3,158.9 um2, core 4,164.1 um2, power 23.9 / 19.1 / 29.0 uW typical / slow / fast) |
+| BF13 | 2026-12-22 16:16 | dd7689e, on BF12's build/flow | `make flow-drc` | 13 kit deck items, every one a density rule (AFil.g/g1, AFil.g2/g3, GFil.g, M1..M5.j/k, M1..M5Fil.h/k), TopMetal items met; densities Activ 14.9, GatPoly 7.0, Metal1..5 16.3 / 5.9 / 6.7 / 15.5 / 18.7, TopMetal1 / 2 34.4 / 34.6 % (docs/flow.md); the same deck by hand at 16:11 gave the same |
+| BF14 | 2026-12-22 16:11 | on BF12's 6_final.gds | as BF10, into build/flow_kitfill | not one shape added (densities as BF13) |
