@@ -13,8 +13,10 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 .param f2=0
 .param f1=0
 .param f0=0
-* run to 5 us (7.7 us with VDDH first): the last rail is up 3.5 us before the end
-.csparam tstop={5u+vf*2.7u}
+* run to 6 us (7.7 us with VDDH first): the last rail is up 4.5 us (3.5 us) before
+* the end; 6 us since the board capacitors of issue 11 (vbias 1 nF and RFIN's 2.2 nF
+* charge at power-up from the DAC, 1.6 mA at code 0: run L11)
+.csparam tstop={6u+vf*1.7u}
 
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})
 * the core rail: a source behind a switch that closes at 0 (vf = 0) or 3 us (vf = 1)

@@ -123,7 +123,7 @@ parameter real off_esl = 100e-12;  // H
 parameter real off_esr = 0.1;      // ohm
 parameter real c_mount = 20e-15;   // F, at each end
 // vbias's board capacitor behind its ESL and bond wire and its series R
-parameter real c_vb = 2.2e-9;      // F
+parameter real c_vb = 1e-9;        // F
 parameter real l_vb = 1e-9;        // H
 parameter real r_vb = 2;           // ohm
 parameter real r_ret = 1;          // ohm, RTC's DC return from rtc_m to the top (iref)

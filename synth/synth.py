@@ -58,7 +58,7 @@ FEED_W = 5e-6
 # collectors'), so each coupling capacitor charges at power-up, RFIN's from
 # the replica's DAC current alone (1.6 mA at code 0): its size is bounded by
 # the locked start-up row (10 us), not by the corner; 100 nF would take
-# about 60 us (design notes). At 2.2 nF the input loop (source 50 ohm, RTB
+# about 55 us (design notes). At 2.2 nF the input loop (source 50 ohm, RTB
 # and vbias about 70 ohm at low frequency) has its pole near 0.6 MHz.
 OFF_C_IN = 2.2e-9     # F, RFIN coupling (X7R class, 0402)
 OFF_C_OUT = 4.7e-9    # F, RFOUT coupling: charges from VCC through the
@@ -72,9 +72,11 @@ OFF_ESL = 100e-12     # H, each coupling capacitor's ESL (a broadband
 # vbias's off-die decoupling: the base line's termination RTB returns to
 # vbias, whose own impedance below the on-die Cdec's corner is the replica
 # diode (about 20 ohm, RS removed); C_VB decouples it from a few MHz up.
-# Bounded by the trim: tau = C_VB x 20 ohm must stay under SETTLE_CYCLES/6
-# (400 ns / 6 = 67 ns, R4): 2.2 nF gives 45 to 55 ns over the corners.
-OFF_C_VB = 2.2e-9     # F
+# Bounded by the trim, tau = (20 ohm + R_VB) (C_VB + Cdec) under R4's 25 ns,
+# and by the start-up row: at code 0 the DAC's 1.6 mA charges C_VB with
+# Cin; 2.2 nF held the fused-0 start-up past the bench's end (run L11),
+# 1 nF gives 24 ns and decouples from about 8 MHz.
+OFF_C_VB = 1.0e-9     # F
 OFF_L_VB = 1.0e-9     # H, its ESL and bond wire
 OFF_R_VB = 2.0        # ohm, ESR and a series damping resistor on the board:
                       #   damps L_VB against the on-die Cdec (resonance
@@ -832,7 +834,7 @@ def record(d, view):
         % fmt(OFF_R_VB),
         "*     node (about 20 ohm), decoupled from about %s Hz; with it"
         % fmt(1 / (2 * math.pi * 20.0 * OFF_C_VB)),
-        "*     tau = (20 + %s ohm) x C_VB = %s s (trim: <= 67 ns, R4)"
+        "*     tau = (20 + %s ohm) x (C_VB + Cdec) = %s s (R4: <= 25 ns)"
         % (fmt(OFF_R_VB), fmt((20.0 + OFF_R_VB) * (OFF_C_VB + da["c"]))),
     ]
     return r

@@ -203,8 +203,8 @@ def test_good_case_design_numbers():
     assert 1.1 * d["dec_arr"]["c"] <= 150e-12
     assert 30e-15 <= synth.C_CH_TIP <= 100e-15         # R24
     # vbias's board capacitor keeps the trim's settling: (20 + R_VB) x
-    # (C_VB + Cdec) <= SETTLE_CYCLES / 6 = 67 ns (R4)
-    assert (20 + synth.OFF_R_VB) * (synth.OFF_C_VB + d["dec_arr"]["c"]) <= 67e-9
+    # (C_VB + Cdec) <= 25 ns (R4)
+    assert (20 + synth.OFF_R_VB) * (synth.OFF_C_VB + d["dec_arr"]["c"]) <= 25e-9
 
 
 # ---------------------------------------------------------------- new parts

@@ -11,7 +11,7 @@ T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4
 each cell, R C | C R | R C | C R, so its centroid is the cells' (R23). Its node is vbias itself
 (no series resistor, the lead's change for the low-frequency match): the DAC drives it, the
 lines' RTB returns to it; about 20 ohm, tau 1.5 ns with the lines' Cdec (76 pF) on die,
-about 45 ns with the lead's off-die 2.2 nF on vbias.} 400 -330 0 0 0.2 0.2 {}
+about 24 ns with the lines' off-die 1 nF on vbias (2 ohm in series).} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -700 -270 0 0 {name=p2 lab=b2}
 C {devices/iopin.sym} -700 -240 0 0 {name=p3 lab=b3}

@@ -16,8 +16,8 @@ moved (+3 dB of gain, S11 near -5 dB, the lead's figures). Without RS, vbias is 
 four Nx = 1 at 0.625 mA (trimmed), each 1/gm about 41 ohm + RE 40 ohm, about 20 ohm in all.
 The DAC drives it; the cells' base current (5 to 36 uA over the corners at code 16, run LB2)
 leaves it through RTB and RB. tau = 20 ohm x Cdec 76 pF = 1.5 ns on die; with the lead's
-off-die 2.2 nF on vbias about 45 ns: a trim step's 400 ns (SETTLE_CYCLES = 4 at 10 MHz)
-is about 9 such tau.} 900 -120 0 0 0.25 0.25 {}
+off-die 1 nF on vbias (2 ohm in series) about 24 ns: a trim step's 400 ns (SETTLE_CYCLES = 4
+at 10 MHz) is about 17 such tau.} 900 -120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=idac}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1

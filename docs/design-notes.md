@@ -736,22 +736,27 @@ Fix, in spice/lines_*.sp (synth.py's constants, each with its reason):
   end that the header holds at VCC; Cac stays for the band. The collector
   termination keeps its 50 ohm down to DC (S22 from 10 MHz to 1 GHz -19 to
   -31 dB in RC1).
-- vbias's board capacitor, 2.2 nF behind 1 nH and 2 ohm (ESR and a damping
+- vbias's board capacitor, 1 nF behind 1 nH and 2 ohm (ESR and a damping
   resistor against the on-die Cdec, resonance near 0.58 GHz), and RS removed
   from the replica (helper layout's notes): RTB returns to vbias, whose own
   impedance below Cdec's corner was RS and the replica diode, 120 ohm (S11
   near -5 dB, gain +3 dB at low frequency); now it is the replica node, about
-  20 ohm, decoupled from about 3.6 MHz up.
+  20 ohm, decoupled from about 8 MHz up.
 Why nF and not 100 nF: RFIN and RFOUT carry DC, so each coupling capacitor
 charges at power-up, RFIN's from the replica's DAC current alone (1.6 mA at
 code 0): 100 nF would take about 55 us against the locked start-up row's
-10 us. vbias's capacitor is bounded by the trim: tau = (20 + 2 ohm) x
-(C_VB + Cdec) = 50 ns, under SETTLE_CYCLES/6 = 67 ns (R4).
-What stays: below the board capacitor's corner (about 3.6 MHz) RTB sees the
+10 us. vbias's capacitor is bounded twice: by the trim, tau = (20 + 2 ohm) x
+(C_VB + Cdec) under R4's 25 ns, and by the start-up row. With 2.2 nF (50 ns)
+the fused-0 start-up case, whose DAC gives 1.6 mA, charged C_VB and Cin
+until 4 us after the ramp and its bench's 5 us ended before the current
+settled (settle_f0_us 999, run L11); 1 nF (24 ns) charges in about half the
+time, and the start-up bench now runs to 6 us (VDDH first: 7.7 us as before).
+What stays: below the board capacitor's corner (about 8 MHz) RTB sees the
 replica's 20 ohm, so S21 carries a shelf of up to +0.8 dB between about 1
-and 10 MHz and S11 rises to -5 dB at 1 MHz (RC1, ss_hot); a receiver fed
-with long runs (PRBS31) sees that shelf as a slow baseline step. A lower
-bias impedance at DC (a buffered replica) would remove it; not built.
+and 10 MHz and S11 rises to -5 dB at 1 MHz (RC1, ss_hot, the 1 nF case); a
+receiver fed with long runs (PRBS31) sees that shelf as a slow baseline
+step. A lower bias impedance at DC (a buffered replica) would remove it; not
+built.
 
 ### The trim with the parts off the die
 Seen: the trim at tt (scratch decks of build/scratch/tr, RS shorted in the
@@ -764,9 +769,10 @@ the line follows, moves 100 mV in about 2 us at 1 LSB of imbalance against
 the 400 ns a decision waits; and RFIN's capacitor, charging from vbias,
 holds the bases down for about 1.5 us after the DAC starts.
 Fix: the trim procedure leaves RFIN and RFOUT open (the trim bench and the
-logic benches: 1 Gohm, a DC path); vbias now charges its 2.2 nF for about
-0.7 us more, so the untrimmed current is read from 2.0 to 2.5 us, IREF comes
-on at 2.5 us and TRIM_START at 2.6 us (tstop 7.6 us, 0.6 us more a trim run).
+logic benches: 1 Gohm, a DC path); vbias charges its board capacitor before
+the cells come up (0.7 us more with the first 2.2 nF; the cells settled near
+2.0 us), so the untrimmed current is read from 2.0 to 2.5 us, IREF comes on
+at 2.5 us and TRIM_START at 2.6 us (tstop 7.6 us, 0.6 us more a trim run).
 The start-up bench keeps the board's source and load (benches/board.inc):
 there the capacitors charge as they would in use.
 
@@ -806,7 +812,7 @@ ports are idac and vss; core.sch joins its idac, the DAC's iout and the vbias
 pin in one net, vbias. vbias is now the replica node: four Nx = 1 HBTs at
 0.625 mA with their 40 ohm emitter units, about 20 ohm; tau with Cdec (76 pF)
 1.5 ns on die, about 45 ns with the lead's off-die 2.2 nF, about a ninth of a
-trim step's 400 ns. In the layout the vbias pin comes down on Metal2 from the
+trim step's 400 ns (the lines now carry 1 nF: about 24 ns). In the layout the vbias pin comes down on Metal2 from the
 former idac bus at RS's place (x = 362); the DAC stays where it was, so the
 outline (76,807 um2) and every pin's place are unchanged, and the replica's
 common centroid (R23) is untouched. Without RS the mirror ratio at code 16
