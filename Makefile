@@ -113,3 +113,4 @@ clean:
 -include layout/layout.mk
 -include benches/crossings/crossings.mk
 -include benches/gd.mk
+-include benches/eye/eye.mk

@@ -9,18 +9,27 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runner  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "eye" / "eye.sp"
 OSDI = ROOT / "build" / "model" / "devra.osdi"
 SEED = 0x5B          # the LFSR's start state
-REPEATS = 3          # the first pass settles the couplings and is not judged
+REPEATS = 3          # the first pass settles the fast parts and is not judged
 STEPS_UI = 40        # time steps a bit
 EDGE_UI = 0.3        # the source's linear edge, 0 to 100 %
 SWING = 0.05         # V, the source's open-circuit step (25 mV at a matched input)
+# Before the pattern the source holds the pattern's mean (+SWING/254: 64 ones,
+# 63 zeros) for LEAD_UI bits, so that the operating point charges the
+# couplings to where the pattern keeps them: with time constants far longer
+# than the run (0.5 us against 38 ns), a start at the first bit's level
+# (+-SWING/2) would leave that offset to decay through every judged pass.
+LEAD_UI = 1
 
 
-class EyeError(RuntimeError):
-    pass
+class EyeError(runner.BenchError):
+    """A failure of an eye run (a BenchError: a command bench exits 1 on it)."""
 
 
 def prbs7(seed=SEED):
@@ -36,16 +45,89 @@ def prbs7(seed=SEED):
     return bits
 
 
-def source_pwl(bits, ui):
-    """The pattern as a PWL of +-SWING/2 with linear edges of EDGE_UI."""
+def source_points(bits, ui):
+    """The pattern as (time, volt) corners of +-SWING/2 with linear edges of
+    EDGE_UI, bit k from (LEAD_UI + k) ui; before it LEAD_UI bits at the
+    pattern's mean, left with an edge like any other."""
     level = lambda b: SWING / 2 if b else -SWING / 2  # noqa: E731
-    pts = [(0.0, level(bits[0]))]
+    t0 = LEAD_UI * ui
+    mean = float(np.mean([level(b) for b in bits]))
+    pts = [(0.0, mean), (t0, mean), (t0 + EDGE_UI * ui, level(bits[0]))]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            t = k * ui
+            t = t0 + k * ui
             pts += [(t, level(bits[k - 1])), (t + EDGE_UI * ui, level(bits[k]))]
-    pts.append((len(bits) * ui, level(bits[-1])))
-    return " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
+    pts.append((t0 + len(bits) * ui, level(bits[-1])))
+    return pts
+
+
+def source_pwl(bits, ui):
+    """source_points() as the numbers of an ngspice pwl()."""
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in source_points(bits, ui))
+
+
+def pattern_lines(rate, conditions):
+    """The bits (REPEATS periods) and the deck lines of one eye run at `rate`:
+    the corner's `conditions` (deck lines), tstep (STEPS_UI a bit), tstop and
+    the source vsrc between node src and ground."""
+    ui = 1.0 / rate
+    bits = prbs7() * REPEATS
+    lines = list(conditions) + [
+        f".param tstep={ui / STEPS_UI:.6e}", f".param tstop={(LEAD_UI + len(bits)) * ui:.6e}",
+        ".csparam tstep={tstep}", ".csparam tstop={tstop}",
+        f"vsrc src 0 pwl({source_pwl(bits, ui)})"]
+    return bits, lines
+
+
+def measure_dat(dat, bits, ui):
+    """measure() of an eye run's wrdata (time, v(src), v(rfout)) on a grid
+    of STEPS_UI points a bit, from the pattern's start (after the lead)."""
+    try:
+        d = np.loadtxt(dat, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise EyeError(f"{dat}: {exc}") from None
+    k0 = LEAD_UI * STEPS_UI
+    need = k0 + len(bits) * STEPS_UI
+    if d.ndim != 2 or d.shape[1] != 3 or len(d) < need:
+        raise EyeError(f"{dat}: shape {d.shape}, expected 3 columns and at least {need} rows")
+    if not np.all(np.isfinite(d)):
+        raise EyeError(f"{dat}: a value that is not finite")
+    dt = d[1, 0] - d[0, 0]
+    if abs(dt * STEPS_UI - ui) > 1e-3 * ui or abs(d[k0, 0] - LEAD_UI * ui) > 1e-3 * dt:
+        raise EyeError(f"{dat}: not a grid of {STEPS_UI} points a bit from 0")
+    return measure(d[k0:, 0], d[k0:, 1], d[k0:, 2], bits, ui)
+
+
+def run_model(card, code, rate, wd, conditions):
+    """The model card's eye at `rate` in folder wd (emptied first): eye.sp
+    with the card, the pattern and the code's bits; `conditions` are the
+    corner's deck lines (signoff's header, or .param vdd, vddh and .temp)."""
+    for p in (card, OSDI):
+        if not Path(p).is_file():
+            raise EyeError(f"no {p}")
+    wd = Path(wd)
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    shutil.copy(card, wd / "devra_model.inc")
+    bits, inc = pattern_lines(rate, conditions)
+    inc += [f".param c{k}={(code >> k) & 1}" for k in range(5)]
+    (wd / "pattern.inc").write_text("\n".join(inc) + "\n")
+    text = DECK.read_text().replace("$ROOT", str(ROOT)).replace(
+        ".include ../at_code.inc", f".include {ROOT / 'benches' / 'at_code.inc'}")
+    (wd / "eye.sp").write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=wd, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise EyeError(f"{wd}: ngspice timed out") from None
+    (wd / "eye.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    try:
+        runner.judge_run(f"eye {rate / 1e9:g} Gb/s", p.returncode, p.stdout, p.stderr, wd / "eye.log")
+    except runner.BenchError as exc:
+        raise EyeError(str(exc)) from None
+    if "eye run done" not in p.stdout:
+        raise EyeError(f"{wd}: the eye run did not finish (eye.log)")
+    return measure_dat(wd / "eye.dat", bits, 1.0 / rate) | {"code": code}
 
 
 def corner_of(name):
@@ -57,36 +139,17 @@ def corner_of(name):
 
 
 def run_case(card_dir, corner, rate, out):
+    """The eye of the model bench's card of `corner` (card_dir/corner), at
+    the corner's conditions in the locked limits."""
     card = card_dir / corner / "devra_model.inc"
     params = card_dir / corner / "params.json"
-    for p in (card, params, OSDI):
+    for p in (card, params):
         if not p.is_file():
             raise EyeError(f"no {p}: run the model bench at {corner} first")
     code = int(json.loads(params.read_text())["code"])
     c = corner_of(corner)
-    ui = 1.0 / rate
-    bits = prbs7() * REPEATS
-    wd = out / f"{corner}_{rate / 1e9:g}g"
-    if wd.exists():
-        shutil.rmtree(wd)
-    wd.mkdir(parents=True)
-    shutil.copy(card, wd / "devra_model.inc")
-    inc = [f".param vdd={c['vdd']}", f".param vddh={c['params']['vddh']}", f".temp {c['temp']}",
-           f".param tstep={ui / STEPS_UI:.6e}", f".param tstop={len(bits) * ui:.6e}",
-           ".csparam tstep={tstep}", ".csparam tstop={tstop}"]
-    inc += [f".param c{k}={(code >> k) & 1}" for k in range(5)]
-    inc.append(f"vsrc src 0 pwl({source_pwl(bits, ui)})")
-    (wd / "pattern.inc").write_text("\n".join(inc) + "\n")
-    text = DECK.read_text().replace("$ROOT", str(ROOT)).replace(
-        ".include ../at_code.inc", f".include {ROOT / 'benches' / 'at_code.inc'}")
-    (wd / "eye.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=wd, capture_output=True, text=True, timeout=1800)
-    (wd / "eye.log").write_text(p.stdout + p.stderr)
-    bad = [l for l in (p.stdout + p.stderr).splitlines() if "error" in l.lower()]
-    if p.returncode or bad or "eye run done" not in p.stdout:
-        raise EyeError(f"{wd}: ngspice failed: {'; '.join(bad[:3])}")
-    d = np.loadtxt(wd / "eye.dat")
-    return measure(d[:, 0], d[:, 1], d[:, 2], bits, ui) | {"code": code}
+    cond = [f".param vdd={c['vdd']}", f".param vddh={c['params']['vddh']}", f".temp {c['temp']}"]
+    return run_model(card, code, rate, out / f"{corner}_{rate / 1e9:g}g", cond)
 
 
 def measure(t, vin, vout, bits, ui):
@@ -129,7 +192,7 @@ def measure(t, vin, vout, bits, ui):
             "eye": (np.concatenate([ones, zeros]), dt, best)}
 
 
-def plot(results, png):
+def plot(results, png, title="PRBS7 through the model (make eye)"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -142,7 +205,7 @@ def plot(results, png):
         ax.axvline(x[best], color="0.5", lw=0.5)
         ax.set(title=f"{key}: {r['eye_height_mv']:.0f} mV, {r['jitter_pp_ps']:.1f} ps pp", xlabel="ps", ylabel="mV")
         ax.title.set_fontsize(8)
-    fig.suptitle("PRBS7 through the model (make eye)", fontsize=8)
+    fig.suptitle(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
     plt.close(fig)
@@ -170,7 +233,8 @@ def main():
              f"PRBS7 (x^7 + x^6 + 1, start state 0x{SEED:02X}) through the model with each corner's",
              f"card from the model bench (build/{str(Path(args.cards).resolve()).split('/build/', 1)[-1]}),",
              f"{SWING * 1e3:g} mV open-circuit steps from 50 ohm with linear edges of {EDGE_UI} UI,",
-             f"{REPEATS} passes of which the first is not judged; run {args.run}.", "",
+             f"{REPEATS} passes of which the first is not judged, after {LEAD_UI} bit at the pattern's mean",
+             f"(the operating point's level); run {args.run}.", "",
              "| corner, rate | code | eye height (mV) | of the swing | swing (mV) | jitter pp (ps) | delay (ps) |",
              "|---|---|---|---|---|---|---|"]
     for key, r in results.items():
@@ -180,7 +244,7 @@ def main():
     (out / "eye.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if results:
-        plot(results, args.png)
+        plot(results, args.png, f"PRBS7 through the model (make eye), run {args.run}")
     if fails:
         sys.exit(1)
 
