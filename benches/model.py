@@ -1,4 +1,5 @@
-"""The model bench: the Verilog-A model against the transistors on S21 at 10 GHz, at one corner."""
+"""The model bench: the Verilog-A model against the transistors on S21 at 10 GHz, at one corner,
+and the model's PRBS7 eye at 10 and 25 Gb/s (benches/eye.py) on its card."""
 import json
 import math
 import os
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import eye  # noqa: E402
 import model_fit  # noqa: E402
 import runner  # noqa: E402
 import sp as spbench  # noqa: E402
@@ -194,6 +196,13 @@ def body():
         "vref_ratio": vref_ratio, "rt_ohm": rt, "cap_k": params["cap_k"],
         "k_cl_ma_per_v2": k_cl * 1e3, "vt_cl_v": vt_cl,
     }
+    # the model's PRBS7 eye on this card (benches/eye.py, as `make eye` runs
+    # it: the corner's rails and temperature as deck lines, not the kit's
+    # header, which the model does not need); any failure is a BenchError
+    cond = [f".param vdd={runner.env('SIGNOFF_VDD')}", f".param vddh={vddh}", f".temp {temp}"]
+    e10 = eye.run_model(card, code, 10e9, wd / "eye10", cond)
+    e25 = eye.run_model(card, code, 25e9, wd / "eye25", cond)
+    out.update(eye10_pct=e10["eye_pct"], eye10_mv=e10["eye_height_mv"], eye25_pct=e25["eye_pct"])
     for k, v in out.items():
         if not math.isfinite(v):
             raise BenchError(f"figure {k} is {v}")
