@@ -83,6 +83,8 @@ def measure_dat(dat, bits, ui):
     """measure() of an eye run's wrdata (time, v(src), v(rfout)) on a grid
     of STEPS_UI points a bit, from the pattern's start (after the lead)."""
     try:
+        if not Path(dat).read_text().strip():
+            raise EyeError(f"{dat} is empty")
         d = np.loadtxt(dat, ndmin=2)
     except (OSError, ValueError) as exc:
         raise EyeError(f"{dat}: {exc}") from None
