@@ -693,3 +693,63 @@ text that states it; the code bits and R6 check written in sp.py, noise.py and
 startup.py each; rail.sp's copy of at_code.inc's sources; the eye and sweep
 scripts' own ngspice calls (the sweep now uses runner's error check); time-outs
 in seconds on single runs, kept as guards against a hung simulator.
+
+## The eye on transistors and the model's eye figures (helper eye)
+
+`make eye-tr RUN=name` (benches/eye/eye.mk, outside CI) runs the command bench
+eye_tr of benches/eye/eye_tr.toml (signoff/devra.toml and one bench) at tt and
+ss_hot (EYE_TR_CORNERS), one corner after the other: the trim at the corner on
+the bias view (runner.trim_code()), then benches/eye/eye_tr.sp on the RF view
+with the extracted core at the trimmed code (at_code.inc, the code read back
+and the operating point's cell current checked against the trim's, as the sp
+bench does), a 50 ohm source and load, benches/eye.py's PRBS7 pattern, and its
+measure(). It names no node of the lines: it includes spice/lines_rf.sp and
+devra_analog.sp as sp.sp does. Its table is build/eye_tr/eye_tr.md, its plot
+docs/eye_tr.png. The model bench now also prints the model's eye on its own
+card: eye10_pct, eye10_mv and eye25_pct (benches/eye.py's run_model(), the
+deck of `make eye`, so the two give the same figures: runs EM1, EM2, E4).
+
+### The eye's source began at its first bit's level
+Seen: with the source's start moved to the pattern's mean, the model's 25 Gb/s
+eye opened from 41.8 to 43.3 mV at tt and from 36.2 to 37.6 mV at ss_hot (runs
+E3, E4); the 10 Gb/s eyes moved by under 0.1 mV.
+Cause: the transient starts from the operating point, which ngspice takes at
+the sources' values at t = 0; the PWL began at the first bit's level, -25 mV or
++25 mV open circuit, while the pattern's mean is +0.2 mV (64 ones, 63 zeros).
+The couplings were charged to that level and let it go through the judged
+passes with their own time constant: about 1.5 ns today against 5.08 ns a
+pass at 25 Gb/s. With the lead's off-die coupling (up to 0.5 us) it would
+hardly decay within the run: a drift of about 0.6 mV at the input over the
+two judged passes at 10 Gb/s (12.5 mV falling with 0.5 us from 12.8 to 38.2
+ns), some 1.6 mV or 2 % of the output swing (arithmetic, not a run).
+Fix: the source holds the pattern's mean for one bit (eye.LEAD_UI) and then
+starts the pattern with an edge like any other; measure() begins at the
+pattern. The operating point so charges every coupling to where the pattern
+keeps it, whatever its time constant, and only the circuit's fast parts
+settle in the first pass. `make eye`, the model bench and `make eye-tr` use
+the same source.
+
+### The transistors' eye against the model's (run ET1, tt, present lines)
+Seen: 10 Gb/s 17.5 mV, 24 % of a 72.8 mV swing, 23.1 ps pp jitter on the
+transistors against 17.3 mV, 25 % of 68.1 mV, 23.9 ps through the model (E4);
+25 Gb/s 43.8 mV, 58 %, 6.4 ps against 43.3 mV, 57 %, 6.4 ps. The model follows
+the transistors' eye within 1.3 points of the swing; the 10 Gb/s eye is still
+closed to a quarter by the low-frequency corner (the note above on it).
+Time: the trim 111 s, the 10 Gb/s transient 921 s, 25 Gb/s 315 s, 1347 s in
+all at tt; both corners about 45 minutes one after the other. Both transients
+took about 1,350 time points a ns (50,869 in 38.2 ns, 21,635 in 15.3 ns): the
+circuit sets a step near 0.75 ps, finer than the bit grid's 2.5 and 1 ps, so
+the time goes with the simulated time, and fewer steps a bit would not
+shorten it.
+Not run: ss_hot on transistors, and any run on the lead's new lines (the
+lead's rerun).
+
+### The model's eye in the model bench
+Added: after its S21 comparison, benches/model.py runs eye.run_model() at 10
+and 25 Gb/s on the card it has just written, with the corner's VCC, VDDH and
+temperature from signoff's variables as deck lines (the model needs none of
+the kit's models). A failed run raises eye.EyeError, a BenchError: the bench
+exits 1 and prints no figure. Cost: 1.0 s of a 150 to 170 s model run at tt
+(run EM1). The row itself (model.eye10_pct >= 70 at tt and ss_hot) is the
+lead's to add to signoff/devra.toml; at today's figures (25.4 % at tt, 27.6 %
+at ss_hot, runs EM1, EM2) it would fail until the line change lands.

@@ -137,3 +137,17 @@ about 40 s.
 | FL1 | 2026-12-22 04:26 | aa6d074 | `signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow` | the four flow rows met: route_violations 0, setup_slack_ns 48.905, hold_slack_ns 0.058, derate_pct 5; 213 cells, 3,159 um2, core 4,164 um2; power 23.9 uW typical, 19.1 slow, 29.0 fast; flow 100 s, 102 s in all |
 | FL2 | 2026-12-22 04:28 | aa6d074, on FL1's build/flow | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2 drc` | 15 items of the kit's minimal KLayout deck, all global density rules (Metal1 to Metal5, Activ, GatPoly, TopMetal1 and 2) |
 | FL3 | 2026-12-22 04:30 | aa6d074, scratch WORK_HOME (removed) | as FL2 with `USE_FILL=1 all drc` into build/flow_fill | 13 items: the TopMetal density items gone, Metal1 to Metal5, Activ and GatPoly density stay |
+
+## The eye on transistors and the model's eye (helper eye)
+
+Runs of `make eye-tr`, the model bench with its eye figures, and `make eye`
+again. Each ran beside other sessions' simulations on the same 8 cores; the
+times are wall times of one ngspice thread.
+
+| run | date (UTC) | commit | command | what it gave |
+|---|---|---|---|---|
+| EM0 | 2026-12-22 15:52 to 15:54 | f74d272 (before the eye was added) | `signoff sim signoff/devra.toml model --corner tt --out build/signoff/eye.model0` | model_s21 0.0186 dB, code 13 (as L5); 149 s wall: the model bench's time without the eye |
+| ET1 | 2026-12-22 16:00 to 16:23 | 65249d5 (the report written again from the same run folder by d4ddc22's eye_tr.py, the times below the table) | `make eye-tr RUN=ET1 EYE_TR_CORNERS=tt` (tt only; on the present lines) | code 13, live current 10.023 mA at the operating point; 10 Gb/s: eye 17.5 mV, 24 % of a 72.8 mV swing, jitter 23.1 ps pp, delay 27.5 ps; 25 Gb/s: 43.8 mV, 58 % of 75.8 mV, 6.4 ps pp, 31.0 ps; times: the trim 111 s, the 10 Gb/s transient 921 s (50,869 time points), 25 Gb/s 315 s, the bench 1347 s in all; build/eye_tr/eye_tr.md, docs/eye_tr.png (two eyes: ss_hot not run) |
+| EM1 | 2026-12-22 16:00 to 16:03 | f78ad55 | `signoff sim signoff/devra.toml model --corner tt --out build/signoff/eye.model` | eye10_pct 25.41, eye10_mv 17.31, eye25_pct 57.02; every other figure as EM0; 169 s wall beside ET1, of which the two eye runs took 1.0 s (the eye folders' file times, 16:03:26.08 to 16:03:27.07) |
+| EM2 | 2026-12-22 16:04 to 16:07 | 8514144 | `signoff sim signoff/devra.toml model --corner ss_hot --out build/signoff/eye.model_sshot` | eye10_pct 27.64, eye10_mv 16.27, eye25_pct 58.75; model_s21 0.00528 dB, code 18 (as L8); 150 s wall |
+| E4 | 2026-12-22 16:09 | 8514144 | `make eye RUN=E4 EYE_CARDS=build/eye_cards` (links to the tt folder of EM1 and the ss_hot folder of EM2) | tt 17.3 / 43.3 mV at 10 / 25 Gb/s (25 / 57 % of the swing), ss_hot 16.3 / 37.6 mV (28 / 59 %); jitter 23.9 / 6.4 ps at tt, 25.7 / 6.6 at ss_hot: the model bench's own figures of EM1 and EM2; against E3 the 25 Gb/s eyes opened by 1.5 and 1.4 mV (the source's start at the pattern's mean, design notes); docs/eye.png |
