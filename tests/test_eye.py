@@ -196,3 +196,32 @@ def test_measure_dat_refuses(tmp_path, pattern, fault):
         np.savetxt(path, np.column_stack(cols))
     with pytest.raises(eye.EyeError):
         eye.measure_dat(path, bits, UI)
+
+
+# ---------------------------------------------------------------- a failed run fails
+COND = [".param vdd=1.2", ".param vddh=3.3", ".temp 27"]
+
+
+@pytest.mark.parametrize("card", [".model devra_m nosuchtype\n",        # ngspice error
+                                  ".model devra_m devra\n+ r_in=0\n"])  # no operating point
+def test_run_model_fails_on_a_failed_simulation(tmp_path, card):
+    assert eye.OSDI.is_file(), f"no {eye.OSDI}: run make first"
+    (tmp_path / "card.inc").write_text(card)
+    with pytest.raises(eye.EyeError):
+        eye.run_model(tmp_path / "card.inc", 13, 10e9, tmp_path / "run", COND)
+
+
+def test_run_model_fails_without_a_card(tmp_path):
+    with pytest.raises(eye.EyeError):
+        eye.run_model(tmp_path / "none.inc", 13, 10e9, tmp_path / "run", COND)
+
+
+def test_a_failed_eye_ends_a_bench_with_exit_1(capsys):
+    import runner
+
+    def body():
+        raise eye.EyeError("the eye run failed")
+    with pytest.raises(SystemExit) as exc:
+        runner.main(body)
+    assert exc.value.code == 1
+    assert "eye10" not in capsys.readouterr().out
