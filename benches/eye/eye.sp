@@ -1,6 +1,8 @@
 DEVRA eye: a PRBS7 pattern through the Verilog-A model
 * The model card (devra_model.inc, .model devra_m) and the pattern
-* (pattern.inc: vsrc, .param tstop and tstep) are written by benches/eye.py.
+* (pattern.inc: the corner's vdd, vddh and temperature, the code's bits
+* c4..c0, vsrc, .param tstop and tstep) are written by benches/eye.py
+* (run_model(), for `make eye` and the model bench).
 .include devra_model.inc
 .include pattern.inc
 .include ../at_code.inc
