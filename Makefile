@@ -114,3 +114,4 @@ clean:
 -include benches/crossings/crossings.mk
 -include benches/gd.mk
 -include tests/checks.mk
+-include benches/eye/eye.mk
