@@ -31,12 +31,14 @@ SOURCE = {
 }
 
 PINS = [
-    ("RFIN", "in", "RF", "50 ohm input, AC-coupled on the die (Cin)"),
-    ("RFOUT", "out", "RF", "50 ohm output, AC-coupled on the die (Cout)"),
+    ("RFIN", "in", "RF, DC at the bases (about 0.9 V)", "50 ohm input; DC-coupled on the die: the board's coupling capacitor (Board)"),
+    ("RFOUT", "out", "RF, DC at the collectors (about 1.2 V)", "50 ohm output; DC-coupled on the die: the board's coupling capacitor (Board)"),
+    ("CM", "board", "the collectors' DC", "the collector line's middle node: the board's choke to IREF/SENSE"),
+    ("VBIAS", "board", "about 0.9 V", "the replica node and the base line's termination: the board's decoupling capacitor"),
     ("VCC", "supply", "1.08..1.32 V", "core rail: gain cells through the header, comparator, logic"),
     ("VDDH", "supply", "3.0..3.6 V", "bias rail: DAC, its reference, level shifters"),
     ("VSS", "ground", "", ""),
-    ("IREF", "in", "VCC + 0.15 V max", "SENSE, the choke's top: the tester's 10 mA in trim, open in use"),
+    ("IREF", "in", "VCC + 0.15 V max", "SENSE, the choke's top and RTC's DC return: the tester's 10 mA in trim, open in use"),
     ("TRIM_CLK", "in", "VCC logic", "10 MHz during a trim; may stop afterwards"),
     ("TRIM_START", "in", "VCC logic", "a rising edge starts a search (synchronised)"),
     ("RST_N", "in", "VCC logic", "asynchronous reset, active low; code 16"),
@@ -48,18 +50,36 @@ PINS = [
 ]
 
 
+# the board's parts: the lines' netlists hold them (synth/synth.py)
+BOARD = [
+    ("coupling capacitor", "RFIN", "2.2 nF, ESR 0.1 ohm, ESL 0.1 nH on its pads (broadband multilayer)",
+     "the low corner (below 1 MHz); at most about 2.2 nF, since it charges at power-up from the bias DAC "
+     "(the start-up rows)"),
+    ("coupling capacitor", "RFOUT", "4.7 nF, as RFIN's", "the low corner; charges from VCC through the choke"),
+    ("choke", "CM to IREF/SENSE", "about 11 uH broadband conical choke, self-resonance of its tip above 40 GHz, "
+     "DC resistance at most 0.5 ohm, |Z| at least 500 ohm from 10 MHz to 40 GHz",
+     "the collectors' DC and the low corner (0.36 MHz against 25 ohm)"),
+    ("decoupling capacitor", "VBIAS", "1 nF in series with 2 ohm (ESR and a resistor), within 1 nH",
+     "the base line's termination below 0.1 GHz; larger slows the trim (R4) and the start-up"),
+    ("reference", "IREF", "10 mA, compliance VCC + 0.15 V (tester)", "the trim"),
+]
+
 # what the rows do not show, written down with the run that shows it
 LIMITS = [
-    "- The low-frequency corner: Cin, Cout, Cac and the 40 nH choke leave S21 -0.7 dB at",
-    "  0.1 GHz; a PRBS7 eye through the model keeps about a quarter of its swing at",
-    "  10 Gb/s and about half at 25 Gb/s (runs E1 to E3). A receiver that needs more",
-    "  at 10 Gb/s needs larger coupling and choke off the die.",
+    "- The low end: below vbias's board capacitor's corner (about 8 MHz) the base",
+    "  line's termination sees the replica node's 20 ohm, so S21 carries a shelf of",
+    "  up to +0.8 dB between about 1 and 10 MHz and S11 rises to about -5 dB at",
+    "  1 MHz (run RC1; the rows start at 10 MHz); long runs (PRBS31) see it as a",
+    "  slow step of the baseline.",
+    "- The off-die parts are stated parts of their datasheet classes (synth/synth.py),",
+    "  not measured ones; the RF pads and their bumps are not modelled.",
     "- The sense block and the comparator are schematics with estimated wire loads;",
     "  wire resistance, thermal coupling, antenna and density are not checked on the",
     "  drawn core.",
-    "- The routed trim logic breaks the kit's chip-wide density rules (15 items, 13",
-    "  with the flow's fill; runs FL2, FL3); it has no LVS (the flow's `make lvs`",
-    "  fails as installed) and no gate-level simulation.",
+    "- The routed trim logic alone breaks the kit's chip-wide density rules (13",
+    "  items with the flow's metal fill, runs BF12, BF13; the chip's fill is the",
+    "  kit filler's, inside the seal ring: docs/flow.md); it has no LVS (the flow's",
+    "  `make lvs` fails as installed) and no gate-level simulation.",
     "- The trim yield (run TY1) is of the model's linear DAC over the kit's global",
     "  process statistics at tt; of its 100 samples two had no operating point for",
     "  the bias bench and one timed out: counted as not run, not as passes.",
@@ -382,11 +402,24 @@ def main():
     lines += table
     lines += ["", "Verdicts of the run: " + ", ".join(f"{c} {reports[c]['verdict']}" for c in CONFIGS) + ".", ""]
     lines += ["![S21, S11 and S22 at the four corners](datasheet_sparams.png)", "",
+              "## What the part needs from the board", "",
+              "The lines' netlists (spice/lines_rf.sp, lines_bias.sp) hold these parts, each",
+              "as its datasheet class with its parasitics; every row above is with them.",
+              "",
+              "| part | where | value and class | why |",
+              "|---|---|---|---|",
+              ] + [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in BOARD] + [
+              "",
+              "VCC needs the board's and the chip's decoupling: RTC returns through the",
+              "header to VCC below about 0.1 GHz (the benches take VCC as a stiff source).",
+              "",
               "## Trim procedure for a tester", "",
               "1. Power VCC and VDDH in either order; hold RST_N low for at least two",
               "   TRIM_CLK periods with the clock running (10 MHz). The code is 16, or",
               "   FUSE while FUSE_EN is high.",
               "2. Drive IREF with 10 mA from a source whose compliance is VCC + 0.15 V.",
+              "   Leave RFIN and RFOUT open (no DC-blocked load): RFOUT's coupling",
+              "   capacitor to a load would hold SENSE through every decision.",
               "3. Raise TRIM_START (FUSE_EN low). The search takes 33 clocks (3.3 us at",
               "   10 MHz): five bit decisions and a half-LSB step, each after 4 settling",
               "   clocks.",
@@ -418,6 +451,7 @@ def main():
     lines += extra("build/model/sweep/sweep.md", "S21 and flatness over VDDH and temperature (`make model-sweep`)")
     lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)", "trim_yield.png")
     lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)", "eye.png")
+    lines += extra("build/eye_tr/eye_tr.md", "the PRBS7 eye on the transistors (`make eye-tr`)", "eye_tr.png")
     lines += ["## The trim logic's layout", ""]
     if flow:
         lines += ["| figure | value |", "|---|---|"] + [f"| flow.{k} | {fmt(v)} |" for k, v in flow.items()] + [""]
