@@ -196,9 +196,9 @@ times are wall times of one ngspice thread.
 | SP0 | 2026-12-22 15:47 to 16:05 | f74d272 | `signoff sim signoff/devra.toml sp --corner X --out build/signoff/lead.sp0.X`, X = tt, ss_hot, ff_cold, ss_cold (the last on the working tree's new lines) | the landed design at tt, ss_hot, ff_cold as CI9 (codes 13, 18, 9); their run folders are RC1's starting decks |
 | RC1 | 2026-12-22 15:55 to 16:12 | working tree of d54f4f1 | scratch (build/scratch/rc.py, not committed): SP0's sp deck at its trimmed code, rerun with lines from synth.design() (the Miller count mended, the off-die parts, C_VB 2.2 nF) and RS shorted in the extracted netlist by text (the layout change not yet landed), a 10 kHz to 0.1 GHz sweep added; f_cG 46..51 GHz, q 1.1..1.25, L_TB 200..400 pH, ss_hot first, then ff_cold, tt, ss_cold; one case with C_VB 1 nF | f_cG 48, q 1.2, L_TB 200 pH: ss_hot +-1.08 dB (to 20 GHz +-1.11); f_cG 47, q 1.15, L_TB 300 pH: ss_hot +-0.97 / 0.98 dB, ff_cold mu 1.087, S11 -11.9 dB, tt +-0.35, ss_cold +-0.84, f_low 0.63 to 0.71 MHz, group delay 2..18 GHz +-1.9 to 2.9 ps, S11 from 10 MHz -16 to -18 dB (1 nF: -14 dB, S21 +0.8 dB at 3 MHz); L_TB 400 pH: ff_cold mu 1.03, S11 -9.9 dB |
 | L9 | 2026-12-22 16:03 to 16:12 | working tree of d54f4f1 | scratch (build/scratch/tr, not committed): SP0's tt trim deck on the new bias view, RS shorted in the extracted netlist; (a) RF ports with 50 ohm, (b) RFIN open, (c) both open | (a) code 16, 11.09 mA after trim; (b) code 8, 8.83 mA; (c) code 12, 9.95 mA (0.5 %), SENSE 0.139 V above VCC; the cells settle near 2.0 us (1.0 to 1.5 us before) |
-| L10 | 2026-12-22 16:22 to 16:26 | 5b32597 (RS removed, C_VB 2.2 nF) | `signoff sim signoff/devra.toml sp -j 4` | every sp row met at the four corners: flatness +-0.96 at ss_hot, to 20 GHz +-0.965, mu 1.087 at ff_cold, f_low 0.60..0.68 MHz |
-| L11 | 2026-12-22 16:22 to 16:27 | as L10 | `signoff sim signoff/devra.toml startup --corner tt` | startup_fused0 missed: settle_f0_us 999 (the current still rising at the bench's end, 5 us: 6.0 against 6.57 mA live); the other start-up rows met (settle 2.85 / 2.74 us) |
-| L12 | 2026-12-22 16:22 to 16:27 | as L10 | `signoff sim signoff/devra.toml model --corner tt` | model_s21 0.019 dB; r_vbias 32.2 ohm from the bias bench; f_low model 0.59, transistors 0.63 MHz |
+| L10 | 2026-12-22 16:26 to 16:30 | 5b32597 (RS removed, C_VB 2.2 nF) | `signoff sim signoff/devra.toml sp -j 4` | every sp row met at the four corners: flatness +-0.96 at ss_hot, to 20 GHz +-0.965, mu 1.087 at ff_cold, f_low 0.60..0.68 MHz |
+| L11 | 2026-12-22 16:26 to 16:31 | as L10 | `signoff sim signoff/devra.toml startup --corner tt` | startup_fused0 missed: settle_f0_us 999 (the current still rising at the bench's end, 5 us: 6.0 against 6.57 mA live); the other start-up rows met (settle 2.85 / 2.74 us) |
+| L12 | 2026-12-22 16:26 to 16:31 | as L10 | `signoff sim signoff/devra.toml model --corner tt` | model_s21 0.019 dB; r_vbias 32.2 ohm from the bias bench; f_low model 0.59, transistors 0.63 MHz |
 | L13 | 2026-12-22 16:31 to 16:34 | a1c5dbf (C_VB 1 nF) | `signoff sim signoff/devra.toml sp -j 4` | every sp row met: S21 at 1 GHz 9.16..12.29 dB, flatness +-0.34..0.96 (to 20 GHz 0.965 at ss_hot), S11 -11.9 dB (ff_cold), S22 -15.7 dB, mu 1.087 (ff_cold), f_low 0.58..0.67 MHz, flatness 10 MHz..18 GHz +-0.39..1.13 dB, S11 below the band -13.96 dB, S22 -19.7 dB, group delay +-1.96..2.67 ps |
 | L14 | 2026-12-22 16:31 to 16:36 | as L13 | `signoff sim signoff/devra.toml startup --corner tt -j 2` | every start-up row met at 3.0 and 3.6 V: settle 2.55 / 2.41 us, fused 0 3.24 / 3.11, fused 31 2.28 / 2.14, VDDH first 2.00 / 1.995 us; no switch moves |
 | L15 | 2026-12-22 16:31 to 16:35 | as L13 | `signoff sim signoff/devra.toml trim --corner tt --samples 0 -j 2` | code 12 at 3.0, 3.3 and 3.6 V; bias after trim 0.30..0.73 %; power 26.02 mW; SENSE 0.1396 V above VCC |
