@@ -3,9 +3,11 @@
 DEVRA is a broadband distributed amplifier hard macro for the front of a 10 to
 25 Gb/s optical receiver: four common-emitter npn13G2 gain cells between a
 V-shape base line and a normally connected collector line (Zolomy's hybrid
-line, q = 1.2, re-centred from the design equation's 1.55), 50 ohm in and
-out, 1 to 18 GHz, with a bias that a successive-approximation search trims
-against a tester's 10 mA reference.
+line, f_cG 47 GHz, q = 1.15, re-centred from the design equation's 1.55 in
+run RC1), 50 ohm in and out, 1 to 18 GHz with a low corner under 1 MHz (the
+coupling capacitors, the choke and vbias's decoupling are parts on the
+board), with a bias that a successive-approximation search trims against a
+tester's 10 mA reference.
 
 What it is built from: xschem leaf schematics (xschem/), SPICE levels above
 them (spice/), lines written by `make synth` (synth/), the trim logic in
@@ -15,14 +17,14 @@ and the sign-off configuration (signoff/).
 ## Block diagram
 
 ```
-                 base line (V-shape, K = 50 ohm, FCG=48e9: f_cG about 49.4 GHz, design notes)
-RFIN -Cin-+-LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF)
-               b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]              |
-                 c1-LC        c2-LC                       RS 100 ohm
-RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- Cout -- RFOUT   |
-                 collector line (TLc: f_cD 1.2 x 48 GHz)         |
-                                |                  [REPLICA: 4 x npn13G2 Nx=1]
-                    choke 40 nH off-die (R_p = Q w L, 0.5 ohm DC) ^ IDAC (2.5 mA trimmed)   
+                 base line (V-shape, K = 50 ohm, f_cG 47 GHz as built)        board: ~C_VB 1 nF + 2 ohm~
+RFIN ~Cin 2.2 nF~ bl0 -LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF on die)
+     (board)                b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]       |
+                              c1-LC        c2-LC             [REPLICA: 4 x npn13G2 Nx=1, RS removed]
+RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- ct4 ~Cout 4.7 nF~ RFOUT (board)
+   R_RET    collector line (TLc: f_cD 1.15 x 47 GHz)             ^ IDAC (2.8 mA at code 16)
+   to SENSE                     |                                 |
+                  ~choke 11 uH, conical ladder~ (board, 0.5 ohm DC)   |
                                 |                                 |
 VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (tester, compliance VCC + 0.15 V)
                                         +-- low clamp
@@ -38,13 +40,16 @@ The trim senses the four gain cells themselves: in trim the header opens, the
 tester's IREF feeds the choke top, and the comparator asks whether the cells
 sink more or less than IREF at their normal collector voltage (VREF). The
 tester's IREF source has compliance at VCC + 0.15 V (trim procedure): SENSE
-rises no further when a tried code is too low.
+rises no further when a tried code is too low. During the trim RFIN and RFOUT
+stay open (trim procedure): RFOUT's coupling capacitor to a load would hold
+SENSE through every decision (design notes of issue 11).
 
 The drawn core (xschem/core.sch, layout/core.tcl in Magic) holds the four gain
 cells in a row at the lines' 100 um tap pitch with one replica HBT beside each
 (R C | C R | R C | C R), dac5 with its unit PMOS in a common-centroid array,
-and dacref: 839.4 x 91.5 um (76,807 um2, `signoff run signoff/core.toml`, run
-CI5). Everything else (lines, sense, comparator, logic) stays outside it.
+and dacref: 839.4 x 91.5 um (76,807 um2, `signoff run signoff/core.toml`, runs
+CI5 and LB6; the replica's series RS is gone since issue 11). Everything else
+(lines, sense, comparator, logic, the board's parts) stays outside it.
 
 ![the drawn core](docs/core_layout.png)
 
@@ -157,7 +162,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make` | netlists (xschem), Icarus images of the trim logic, the lines, compared with the committed copies |
-| `make synth N=4 K=50 [FCG=48e9] [Q=1.2]` | C_be, C_ce, C_bc, gm from synth/cellcaps.sp at tt, then spice/lines_rf.sp and spice/lines_bias.sp (kit cap_rfcmim arrays, tap feeds, the choke's shunt C; Q=eq9 takes Zolomy's eq. 9) |
+| `make synth N=4 K=50 [FCG=47e9] [Q=1.15] [Q_RUN=name]` | C_be, C_ce, C_bc, gm from synth/cellcaps.sp at tt, then spice/lines_rf.sp and spice/lines_bias.sp (kit cap_rfcmim arrays, tap feeds, the board's coupling capacitors, choke ladder and vbias capacitor; the header states K, f_cG, f_cD and q as built, and the run that chose q; Q=eq9 takes Zolomy's eq. 9) |
 | `make sp CORNER=ss TEMP=85` | trim, then S-parameters at that corner; Touchstone in build/ |
 | `make trim CORNER=tt` | the production trim at a corner; prints the code to fuse |
 | `make trim-r4` | R4: the trim at tt again with four times SETTLE_CYCLES; same code or fail |
@@ -170,10 +175,13 @@ Other targets:
 | `make crossings` | each block's shortest bench and the whole-circuit benches once at the two corner crossings the ranges allow (benches/crossings/crossings.toml, outside CI) |
 | `make model` | build/model/devra.osdi from model/devra.va (OpenVAF) and the line elements as JSON (part of `make`) |
 | `make model-sweep` | the model bench at tt, then the model over VDDH 3.0/3.3/3.6 V and -40/27/85 C at that code (outside CI; docs/model.md) |
-| `make eye RUN=name` | a seeded PRBS7 pattern through the model at 10 and 25 Gb/s, tt and ss_hot, with the last model bench's cards: eye height and peak-to-peak jitter (outside CI) |
+| `make eye RUN=name` | a seeded PRBS7 pattern through the model at 10 and 25 Gb/s, tt and ss_hot, with the last model bench's cards: eye height and peak-to-peak jitter (outside CI; the model bench prints the same eye as model.eye10_pct in CI) |
+| `make eye-tr RUN=name` | the same pattern through the transistors (the trim, then a transient on the RF view with the extracted core) at tt and ss_hot: build/eye_tr/eye_tr.md and docs/eye_tr.png (outside CI, about 25 minutes a corner) |
 | `make trim-yield RUN=name` | the SystemVerilog search around the model through d_cosim over 100 fixed-seed samples of the kit's global process statistics: the share within 4 % and the code histogram (outside CI) |
 | `make group-delay` | group delay over 1 to 18 GHz at every corner from the last sp runs' Touchstone files |
-| `make flow` | the trim logic through the kit's stock OpenROAD flow (flow/config.mk; build/flow/) |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow (flow/config.mk; build/flow/); `make flow-drc` runs the kit's KLayout deck on it and prints each layer's density |
+| `make check-slips` | each planted slip of tests/slips/*.patch applied to a copy of the tree must fail a test; prints which caught it (outside CI) |
+| `make check-reset` | the trim logic with a state register's reset removed (tests/slips/reset/) must give unknown outputs in the Icarus reset test (outside CI) |
 | `make datasheet RUN=name` | docs/datasheet.md and its plots from the last `signoff run` of every configuration |
 
 ## Layout of the repository
