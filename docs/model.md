@@ -54,17 +54,21 @@ Every element of spice/lines_rf.sp, from build/synth/lines.json, which
 synth/synth.py writes (`--json`) in the same run as views that must equal
 the committed spice/ copies (model/model.mk checks this):
 
-- base line: the match L (m_lp, m_rp) and Cin and the match L (m_lm, m_rm),
+- base line (issue 11): the board's Cin (off_cin) with its ESL and ESR
+  (off_esl, off_esr) and its mounting C (c_mount) at both ends,
   eight L_G/2 with their Q as series R (lg2, rlg2), the pads c_pad at each
   base node, the feeds (C_f/2, L_f + R_f, C_f/2), L_TB (l_tb, r_tb), RTB,
-  then vbias with Cdec and r_vbias (RS and the replica diode) to vss;
+  then vbias with Cdec, the board's C_VB behind l_vb and r_vb, and r_vbias
+  (the replica node's resistance, RS removed) to vss;
 - collector line: the feeds, L_C with its R, RTC with Cac at the input end;
   the line sections (LTRA in the RF view) as lumped pi sections of the same
   L', C', R' per metre (tl_lp, tl_cp, tl_rp), so the same Z0 and delay: one pi
   a half section and a short section, two a full section; the lumped L beside
-  the choke node cm; the choke (ch_l with its parallel loss ch_rp, ch_rdc to
-  the top, ch_c at cm); Cout between its match L to rfout;
-- the kit capacitors Cin, Cout, Cac and Cdec as the kit's cap_rfcmim
+  the choke node cm; the choke's ladder (three sections ch1..ch3 of L || R ||
+  C, shunt C after the first two, ch_rdc to the top, its tip's ch_c at cm);
+  RTC's DC return r_ret from rtc_m to the top; the board's Cout as Cin, to
+  rfout;
+- the kit capacitors Cac and Cdec as the kit's cap_rfcmim
   subcircuit draws one plate (Lskin || Rskin, Lmim + Rmim, Cmim, Lfeed, and
   Cox to Csub || Rsub), n plates in parallel;
 - the header: r_hdr from vcc to iref while trim_en is low.
@@ -113,7 +117,8 @@ other benches (the core extracted under `signoff sim` and `signoff run`):
 | vref_ratio | the same deck: the sense block in trim, V(vref)/V(vcc) |
 | rtb rtc cap_k | the same deck: a kit rppd of RTB's size (0.1 V across it) and a cap_cmim of the pad's size at 10 GHz |
 | every line element | build/synth/lines.json (make synth) |
-| v_knee v_bit v_cmp vddh_on vcc_on r_vbias | stated in benches/model.py, not fitted |
+| r_vbias | benches/model_bias.sp: the replica node's resistance at the code, 1 A of AC at 1 kHz into the core's vbias pin less what flows on into the lines (issue 11; 100 ohm stated before, RS and the diode) |
+| v_knee v_bit v_cmp vddh_on vcc_on | stated in benches/model.py, not fitted |
 
 Each run folder holds params.json (all parameters, the fit's worst relative
 error of each Y over the band, the four cells' gm), devra_model.inc, the
@@ -202,7 +207,7 @@ not a transistor figure.
   and V_T by the law above, but the capacitances, r_in and the poles do not
   (a sweep of the code or of temperature moves only gm).
 - Base DC and base current: the model's bases sit at 0 V; the base current's
-  drop in RTB and RS, and any Vce change with the code, are not there.
+  drop in RTB, and any Vce change with the code, are not there.
 - Cell-to-cell differences: one averaged cell (the extracted four agreed).
 - The kit rppd's and pads' own parasitic C, cap_cmim's 55 mohm, and the
   rfcmim's 1 Gohm dummy; RTB and RTC as one R each.
