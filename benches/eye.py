@@ -113,7 +113,7 @@ def run_model(card, code, rate, wd, conditions):
     wd.mkdir(parents=True)
     shutil.copy(card, wd / "devra_model.inc")
     bits, inc = pattern_lines(rate, conditions)
-    inc += [f".param c{k}={(code >> k) & 1}" for k in range(5)]
+    inc += [f".param {k}={v}" for k, v in runner.code_bits(code).items()]
     (wd / "pattern.inc").write_text("\n".join(inc) + "\n")
     text = DECK.read_text().replace("$ROOT", str(ROOT)).replace(
         ".include ../at_code.inc", f".include {ROOT / 'benches' / 'at_code.inc'}")

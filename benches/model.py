@@ -21,10 +21,6 @@ OSDI = ROOT / "build" / "model" / "devra.osdi"
 VA = ROOT / "model" / "devra.va"
 
 
-def bits(code, prefix="c"):
-    return {f"{prefix}{k}": (code >> k) & 1 for k in range(5)}
-
-
 def line_params(lines):
     """The model's line parameters from lines.json (N = 4, the topology of the .va)."""
     if lines.get("n") != 4:
@@ -95,7 +91,7 @@ def s21_db(path):
 def run_bias(lines, code, temp):
     """benches/model_bias.sp at a code and beside it; the bias path's parameters."""
     lo, hi = (code - 1, code + 1) if 0 < code < 31 else ((1, 2) if code == 0 else (29, 30))
-    bp = dict(bits(code), **bits(lo, "lo"), **bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
+    bp = dict(runner.code_bits(code), **runner.code_bits(lo, "lo"), **runner.code_bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
               pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
     bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
     (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2,
@@ -143,7 +139,7 @@ def body():
 
     # cells
     cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
-        bits(code), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
+        runner.code_bits(code), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
         r_cdc=lines["r_hdr"] + lines["choke"]["r_dc"])))
     (i_cell_op, vc_op) = runner.need(cell, "i_cells_op_ma", "vc_op_v", where="model_cell")
     runner.check_live(i_cell_op, trim, "model_cell")
@@ -170,7 +166,7 @@ def body():
     card.write_text(model_card(params))
 
     # the model
-    text = runner.deck_text("model.sp", bits(code))
+    text = runner.deck_text("model.sp", runner.code_bits(code))
     head, rest = text.split("\n", 1)
     mod = runner.run_deck("model", f"{head}\n.include {card}\n{rest}")
     (code_m, i_model) = runner.need(mod, "code_used", "i_cells_op_ma", where="model")

@@ -22,7 +22,7 @@ def deck(card, code, vddh, temp, osdi):
         f".include {card}",
         f".temp {temp}",
         f".param vdd={VCC}", f".param vddh={vddh}",
-        *[f".param c{k}={(code >> k) & 1}" for k in range(5)],
+        *[f".param {k}={v}" for k, v in runner.code_bits(code).items()],
         f".include {ROOT / 'benches' / 'at_code.inc'}",
         "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
         "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",

@@ -43,7 +43,7 @@ def eye_at(code, trim, rate):
     bits, lines = eye.pattern_lines(rate, [])
     inc = wd / f"pattern_{tag(rate)}g.inc"
     inc.write_text("\n".join(lines) + "\n")
-    text = runner.deck_text(DECK, {f"c{k}": (code >> k) & 1 for k in range(5)})
+    text = runner.deck_text(DECK, runner.code_bits(code))
     head, rest = text.split("\n", 1)
     name = f"eye_{tag(rate)}g"
     t0 = time.monotonic()
