@@ -202,4 +202,4 @@ times are wall times of one ngspice thread.
 | L13 | 2026-12-22 16:31 to 16:34 | a1c5dbf (C_VB 1 nF) | `signoff sim signoff/devra.toml sp -j 4` | every sp row met: S21 at 1 GHz 9.16..12.29 dB, flatness +-0.34..0.96 (to 20 GHz 0.965 at ss_hot), S11 -11.9 dB (ff_cold), S22 -15.7 dB, mu 1.087 (ff_cold), f_low 0.58..0.67 MHz, flatness 10 MHz..18 GHz +-0.39..1.13 dB, S11 below the band -13.96 dB, S22 -19.7 dB, group delay +-1.96..2.67 ps |
 | L14 | 2026-12-22 16:31 to 16:36 | as L13 | `signoff sim signoff/devra.toml startup --corner tt -j 2` | every start-up row met at 3.0 and 3.6 V: settle 2.55 / 2.41 us, fused 0 3.24 / 3.11, fused 31 2.28 / 2.14, VDDH first 2.00 / 1.995 us; no switch moves |
 | L15 | 2026-12-22 16:31 to 16:35 | as L13 | `signoff sim signoff/devra.toml trim --corner tt --samples 0 -j 2` | code 12 at 3.0, 3.3 and 3.6 V; bias after trim 0.30..0.73 %; power 26.02 mW; SENSE 0.1396 V above VCC |
-| ET2 | 2026-12-22 16:36 to 16:52 | b5c1bd2 (the final circuit) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner X --out build/signoff/eye_tr/X`, X = tt and ss_hot side by side (what `make eye-tr` runs one after the other), then `python3 benches/eye/eye_tr.py --report --runs build/signoff/eye_tr --corners tt ss_hot --run ET2` | the PRBS7 eye on the transistors (extracted core, RF view): tt code 12, 80.6 mV of 83.4 (97 %) at 10 Gb/s, 81.5 of 84.3 mV (97 %) at 25 Gb/s, jitter 1.7 / 0.8 ps pp; ss_hot code 16, 68.2 of 71.2 mV (96 %) and 61.1 of 67.3 mV (91 %), 1.7 / 1.3 ps; 15 minutes a corner; docs/eye_tr.png |
+| ET2 | 2026-12-22 16:35 to 16:51 | 635c6e7 (the circuit as it lands) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner X --out build/signoff/eye_tr/X`, X = tt and ss_hot side by side (what `make eye-tr` runs one after the other), then `python3 benches/eye/eye_tr.py --report --runs build/signoff/eye_tr --corners tt ss_hot --run ET2` | the PRBS7 eye on the transistors (extracted core, RF view): tt code 12, 80.6 mV of 83.4 (97 %) at 10 Gb/s, 81.5 of 84.3 mV (97 %) at 25 Gb/s, jitter 1.7 / 0.8 ps pp; ss_hot code 16, 68.2 of 71.2 mV (96 %) and 61.1 of 67.3 mV (91 %), 1.7 / 1.3 ps; 15 minutes a corner; docs/eye_tr.png |
