@@ -940,3 +940,29 @@ exits 1 and prints no figure. Cost: 1.0 s of a 150 to 170 s model run at tt
 (run EM1). The row itself (model.eye10_pct >= 70 at tt and ss_hot) is the
 lead's to add to signoff/devra.toml; at today's figures (25.4 % at tt, 27.6 %
 at ss_hot, runs EM1, EM2) it would fail until the line change lands.
+
+### The rail bench read the cells before vbias had charged (run L16)
+Seen: bias_rail 3.4 to 11.8 % in the first whole run with the board's parts
+(L16): the cells at 3.0 V, read 2.5 to 3.0 us, were still rising.
+Cause: rail.sp kept 50 ohm on RFIN, so RFIN's coupling capacitor charged from
+vbias with the board capacitor after the DAC came up, past the first hold.
+Fix: the rail bench's RF ports open (its row is the bias at a fixed code; the
+capacitors' charge at power-up is the start-up bench's) and its first hold
+0.5 us longer: 0.425 to 0.437 % (L17).
+
+### The eye (runs ET2, E5)
+With the corner under 1 MHz and the group delay flat to +-2.7 ps from 2 to
+18 GHz, the seeded PRBS7 eye on the transistors is 97 % of the swing at 10
+and 25 Gb/s at tt and 96 / 91 % at ss_hot (ET2), against 24 % at 10 Gb/s
+before (ET1); the model's eye of the same pattern on its cards agrees within
+1.1 mV (E5). The model carries the board's parts as the lines do, and its
+r_vbias is the replica node's resistance read on the transistors (25 to 39
+ohm over the corners, L16): its low corner lies within 3.5 to 9.4 % of the
+transistors' and its shelf between 1 and 30 MHz within 0.8 dB.
+
+### Mended since issue 7's review
+synth.py's Miller count (above); the code bits and the R6 check, now
+runner.code_bits / check_at_code / run_at_code for sp, noise, startup, the
+model, the eyes and the model sweep; rail.sp reads at_code.inc (helper
+benchfix's notes); the planted-slip check and the reset test's catch are make
+targets with recorded runs (BF11, BF8, CS2).
