@@ -203,7 +203,7 @@ times are wall times of one ngspice thread.
 | L14 | 2026-12-22 16:31 to 16:36 | as L13 | `signoff sim signoff/devra.toml startup --corner tt -j 2` | every start-up row met at 3.0 and 3.6 V: settle 2.55 / 2.41 us, fused 0 3.24 / 3.11, fused 31 2.28 / 2.14, VDDH first 2.00 / 1.995 us; no switch moves |
 | L15 | 2026-12-22 16:31 to 16:35 | as L13 | `signoff sim signoff/devra.toml trim --corner tt --samples 0 -j 2` | code 12 at 3.0, 3.3 and 3.6 V; bias after trim 0.30..0.73 %; power 26.02 mW; SENSE 0.1396 V above VCC |
 | ET2 | 2026-12-22 16:35 to 16:51 | 635c6e7 (the circuit as it lands) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner X --out build/signoff/eye_tr/X`, X = tt and ss_hot side by side (what `make eye-tr` runs one after the other), then `python3 benches/eye/eye_tr.py --report --runs build/signoff/eye_tr --corners tt ss_hot --run ET2` | the PRBS7 eye on the transistors (extracted core, RF view): tt code 12, 80.6 mV of 83.4 (97 %) at 10 Gb/s, 81.5 of 84.3 mV (97 %) at 25 Gb/s, jitter 1.7 / 0.8 ps pp; ss_hot code 16, 68.2 of 71.2 mV (96 %) and 61.1 of 67.3 mV (91 %), 1.7 / 1.3 ps; 15 minutes a corner; docs/eye_tr.png |
-| L16 | 2026-12-22 16:35 to 17:05 | 635c6e7 | `signoff run signoff/devra.toml -j 6 --out build/signoff/lead.full` (beside ET2) | every row met but bias_rail: 3.36 to 11.8 % (the rail bench's first hold read the cells while vbias and RFIN's capacitor still charged from 50 ohm); model_s21 0.003..0.028 dB, model eye10 96.3..97.5 %, f_low of the model within 3.5..9.4 % of the transistors', r_vbias 25..39 ohm; NF 5.45 dB; start-up 2.2..3.6 us; bias after trim 1.17 % worst, mismatch 1.68 % worst |
+| L16 | 2026-12-22 16:35 to 17:00 | 635c6e7 | `signoff run signoff/devra.toml -j 6 --out build/signoff/lead.full` (beside ET2) | spec 1210 s, faults 221 s (both caught); every row met but bias_rail: 3.36 to 11.8 % (the rail bench's first hold read the cells while vbias and RFIN's capacitor still charged from 50 ohm); model_s21 0.003..0.028 dB, model eye10 96.3..97.5 %, f_low of the model within 3.5..9.4 % of the transistors', r_vbias 25..39 ohm; NF 5.45 dB; start-up 2.2..3.6 us; bias after trim 1.17 % worst, mismatch 1.68 % worst |
 | L17 | 2026-12-22 16:58 to 17:01 | working tree of 21d1031 (rail.sp: RF open, the first hold 0.5 us longer) | `signoff sim signoff/devra.toml rail -j 4` | bias_rail 0.425 to 0.437 % at the four corners |
 | R4b | 2026-12-22 16:51 to 16:57 | 21d1031 | `make trim-r4` | tt, VDDH 3.3 V, RS removed, vbias's 1 nF board capacitor: code 12 with SETTLE_CYCLES = 4 (done at 5.85 us) and 12 with 16 (done at 13.05 us): PASS |
 | CS2 | 2026-12-22 16:51 to 16:56 | 21d1031 | `make check-slips` | 18 of 18 planted slips caught (the two new low-end slips by tests/test_sp.py), PASS |
