@@ -55,90 +55,99 @@ CI5 and LB6; the replica's series RS is gone since issue 11). Everything else
 
 ## Results
 
-The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI8` from
-the reports of run CI8), has every row at every corner with its source, the
-trim procedure, the model's sweeps, the eye, the trim yield, the routed logic
-and the misses. Every figure here is from CI7, `.ci/run` on a clean clone
-(CI8 and CI9, the latter on the code after the review's mends, gave the same
-spec/values.csv in all three configurations)
-(docs/runs.md lists the runs), against the locked limits in
-signoff/devra.limits.toml and the project's own rows in signoff/devra.toml,
-core.toml and dacref.toml. Verdicts: core SIGNOFF PASS, dacref SIGNOFF PASS,
-devra SIGNOFF PASS (28 of 28 rows, both of its planted faults caught); only
-the six-stage version stays on signoff/pending. "Extracted" means the core
-(four gain cells, the replica, dac5 with its seven level shifters, dacref)
-from Magic's capacitance extraction of layout/core.tcl, with the lines' RF or
-bias view around it and the undrawn sense block and comparator as schematics
-with the wire-load estimates of docs/wire-loads.md (signoff's own table marks
-these mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V; "x..y (8)"
-the eight fixed-seed mismatch samples at the corner's own rail.
+The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI10` from
+the reports of run CI10), has every row at every corner with its source, what
+the part needs from the board, the trim procedure, the model's sweeps, the
+eyes, the routed logic and the misses. Every figure here is from CI10,
+`.ci/run` on a clean clone (docs/runs.md lists the runs), against the locked
+limits in signoff/devra.limits.toml and the project's own rows in
+signoff/devra.toml, core.toml and dacref.toml. Verdicts: core SIGNOFF PASS,
+dacref SIGNOFF PASS, devra SIGNOFF PASS (34 of 34 rows, both of its planted
+faults caught); signoff/pending holds the six-stage version and the routed
+logic's density items. "Extracted" means the core (four gain cells, the
+replica, dac5 with its seven level shifters, dacref) from Magic's capacitance
+extraction of layout/core.tcl, with the lines' RF or bias view around it (the
+board's parts in both), and the undrawn sense block and comparator as
+schematics with the wire-load estimates of docs/wire-loads.md (signoff's own
+table marks these mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V;
+"x..y (8)" the eight fixed-seed mismatch samples at the corner's own rail.
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.04 | 8.77 | 11.12 | 11.72 | extracted | met |
-| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.30 | 0.96 | 0.75 | 0.47 | extracted | met |
-| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -16.0 | -15.6 | -14.8 | -15.2 | extracted | met |
-| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.2 | -15.8 | -17.0 | extracted | met |
-| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 1.089 | 1.109 | 1.109 | 1.068 | extracted | met |
-| trimmed code used by sp (sp.code_used) | = trim's code | 13 | 18 | 19 | 9 | extracted | R6 check passes |
-| group delay at 10 GHz / 1 GHz (sp.gd_mid_ps, gd_1g_ps) | printed | 31.7 / 80.9 ps | 31.9 / 82.7 | 31.0 / 81.5 | 31.5 / 79.8 | extracted | printed |
-| bias after trim (trim.bias_err_pct) | <= 4 % | 0.004 / 0.43 | 0.29 / 0.14 | 0.95 / 0.96 | 0.04 / 0.39 | extracted | met |
-| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.01..1.46 (8) | 0.28..1.14 (8) | 0.003..1.23 (8) | 0.23..1.27 (8) | extracted | met |
-| trimmed codes: rails, then the 8 samples | inside 0..31 | 13 13; 12..15 | 18 18; 16..21 | 19 18; 17..21 | 9 9; 8..11 | extracted | printed |
-| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.1 | | | | extracted, the logic's kit buffers included | met |
-| start-up settle (startup.settle_us) | <= 10 us | 0.30 / 0.16 | 0.49 / 0.32 | 0.25 / 0.09 | 0.10 / 0 | extracted | met |
+| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.48 | 9.16 | 11.53 | 12.29 | extracted | met |
+| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.34 | 0.96 | 0.84 | 0.39 | extracted | met |
+| S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -13.4 | -14.6 | -12.9 | -11.9 | extracted | met |
+| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.0 | -15.7 | -18.4 | extracted | met |
+| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 2.17 | 2.85 | 1.98 | 1.087 | extracted | met |
+| trimmed code used by sp (sp.code_used) | = trim's code | 12 | 16 | 18 | 9 | extracted | R6 check passes |
+| group delay at 10 GHz / 1 GHz (sp.gd_mid_ps, gd_1g_ps) | printed | 33.2 / 27.9 ps | 33.2 / 33.8 | 32.1 / 32.9 | 33.2 / 22.4 | extracted | printed |
+| bias after trim (trim.bias_err_pct) | <= 4 % | 0.73 / 0.30 | 0.89 / 0.45 | 0.73 / 1.17 | 0.69 / 1.12 | extracted | met |
+| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.31..1.32 (8) | 0.37..1.03 (8) | 0.15..0.97 (8) | 0.51..1.68 (8) | extracted | met |
+| trimmed codes: rails, then the 8 samples | inside 0..31 | 12 12; 10..14 | 16 16; 14..19 | 18 18; 16..20 | 9 9; 7..11 | extracted | printed |
+| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.0 | | | | extracted, the logic's kit buffers included | met |
+| start-up settle (startup.settle_us) | <= 10 us | 2.55 / 2.41 | 2.80 / 2.63 | 2.84 / 2.69 | 2.36 / 2.23 | extracted, with the board's 50 ohm source and load | met |
 | switch changes in start-up (startup.code_moves) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met |
-| Verilog-A model vs transistors at 10 GHz (model.s21_10g_err_db) | <= 0.7 dB | 0.019 | 0.005 | 0.025 | 0.027 | model against extracted | met |
+| Verilog-A model vs transistors at 10 GHz (model.s21_10g_err_db) | <= 0.7 dB | 0.019 | 0.003 | 0.023 | 0.028 | model against extracted | met |
 | logic bench around the model (logic.failures) | 0 | 0 (70 searches) | | | | RTL in d_cosim | met |
 | reset test in Icarus (logic.x_outputs) | 0 | 0 | | | | RTL | met |
 | flow: route violations, setup / hold slack, derate | 0; >= 0; >= 0; >= 5 % | 0; 48.91 / 0.058 ns; 5 % | | | | OpenROAD, slow and fast | met |
-| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.73 | | | | extracted | stretch, met |
-| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.30 | 0.9996 | 0.75 | 0.47 | extracted | stretch, met |
+| NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.45 | | | | extracted | stretch, met |
+| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.34 | 0.965 | 0.84 | 0.44 | extracted | stretch, met |
 
-NF is 5.73 dB in CI7 against 5.83 dB in CI5: the bench's load no longer adds
-its own noise (design notes). The logic's outputs now reach the analog blocks
-through kit buffers at transistor level (R17); the flops' own power, 23.9 uW
-at typical conditions and 10 MHz, is the flow's report_power figure (CI7),
-not in trim.power_mw.
+Since issue 11 the start-up takes 2 to 3.6 us where it took 0 to 0.5 us: the
+board's coupling capacitor on RFIN and vbias's decoupling charge from the
+bias DAC at power-up (design notes). NF fell from 5.73 to 5.45 dB with the
+on-die coupling capacitors' loss gone.
 
-The project's own rows (CI7):
+The project's own rows (CI10):
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.42 | 0.43 | 0.43 | 0.42 | extracted | met |
-| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.140 / 0.140 | 0.135 / 0.134 | 0.136 / 0.136 | 0.134 / 0.133 | extracted | met |
-| the same, mismatch | <= 0.15 V | 0.139..0.142 (8) | 0.126..0.139 (8) | 0.131..0.139 (8) | 0.051..0.140 (8) | extracted | met |
+| -3 dB low corner (sp.f_low_hz, issue 11) | <= 1 MHz | 0.61 MHz | 0.58 | 0.61 | 0.67 | extracted, the board's parts | met |
+| flatness 10 MHz-18 GHz (sp.flat_wide_pm_db) | <= +-1.5 dB | 0.51 | 1.13 | 0.99 | 0.39 | extracted | met |
+| S11 max 10 MHz-1 GHz (sp.s11_low_max_db) | <= -7 dB | -14.5 | -14.0 | -14.0 | -15.4 | extracted | met |
+| S22 max 10 MHz-1 GHz (sp.s22_low_max_db) | <= -7 dB | -23.8 | -19.8 | -19.7 | -31.2 | extracted | met |
+| group delay 2-18 GHz, half its peak to peak (sp.gd_var_pm_ps) | <= +-5 ps | 1.96 | 2.42 | 2.57 | 2.67 | extracted | met |
+| PRBS7 eye at 10 Gb/s through the model (model.eye10_pct) | >= 70 % | 97.2 | 96.3 | (96.6) | (97.5) | model, its cards from the extracted core | met (ss_cold and ff_cold printed only) |
+| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.43 | 0.44 | 0.44 | 0.43 | extracted | met |
+| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.140 / 0.139 | 0.121 / 0.069 | 0.134 / 0.133 | 0.131 / 0.129 | extracted | met |
+| the same, mismatch | <= 0.15 V | 0.137..0.141 (8) | 0.130..0.142 (8) | 0.132..0.142 (8) | 0.078..0.139 (8) | extracted | met |
 | clamp current at SENSE = VREF (sense.clamp_pct, R21) | <= 0.1 % of IREF | 6.5e-5 | 8.9e-5 | 1.0e-6 | 2.0e-5 | schematic (sense) | met |
 | the same, mismatch | <= 0.1 % | <= 6.6e-5 (8) | <= 9.1e-5 (8) | 1.0e-6 (8) | <= 2.1e-5 (8) | schematic (sense) | met |
-| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 0.30 / 0.16 | 0.49 / 0.32 | 0.27 / 0.12 | 0.10 / 0 | extracted | met, 0 moves |
-| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 0.30 / 0.16 | 0.48 / 0.32 | 0.24 / 0.09 | 0.10 / 0 | extracted | met, 0 moves |
-| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met, 0 moves |
-| dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.45 | 0.44 | 0.42 | schematic (dacref.toml) | met |
-| dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.3 | 89.4 | 89.4 | 89.3 | schematic (dacref.toml) | met |
+| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 3.24 / 3.11 | 3.51 / 3.36 | 3.63 / 3.51 | 3.01 / 2.88 | extracted | met, 0 moves |
+| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 2.28 / 2.14 | 2.50 / 2.33 | 2.51 / 2.36 | 2.11 / 1.99 | extracted | met, 0 moves |
+| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 2.00 / 2.00 | 2.18 / 2.18 | 2.43 / 2.43 | 1.86 / 1.85 | extracted | met, 0 moves |
+| dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.45 | 0.44 | 0.42 | schematic (dacref.toml), self-heating on | met |
+| dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.4 | 89.4 | 89.4 | 89.3 | schematic (dacref.toml) | met |
 | dacref: PTAT loop gain (dacref.ptat_lg_max) | <= 0.9 | 0.42 | 0.42 | 0.42 | 0.42 | schematic (dacref.toml) | met |
-| dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0009 | 0.0007 | schematic (dacref.toml) | met |
-| core: mirror ratio at code 16 (core_mirror.ratio) | 3.61..4.23 | 3.93 | 3.70 | 3.88 | 4.13 | extracted (core.toml) | met |
+| dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0006 | 0.0007 | schematic (dacref.toml) | met |
+| core: mirror ratio at code 16 (core_mirror.ratio) | 3.75..4.23 | 4.01 | 3.85 | 3.96 | 4.16 | extracted (core.toml) | met |
 
-The four planted faults are caught in CI7: in signoff/core.toml a missing
+The four planted faults are caught in CI10: in signoff/core.toml a missing
 emitter via (by LVS) and the replica's emitter units one length short (by the
-mirror row); in signoff/devra.toml every emitter resistor doubled (by the S21
-row: 6.33 dB at ss_hot in run FM1, while the model follows the fault within
-0.011 dB, run FM2) and the half-LSB step wrapping from 31 to 0 (by the logic
-bench: two searches end at code 0, run L7). The drawn core: zero DRC errors in
-the kit's deck, LVS match, area 76,807 um2. CI wall time 2200 s on 8 cores
-alone (CI9; CI8 2267 s; CI7 took 2906 s with `make trim-yield` beside it throughout): over the
-30-minute aim, within CI's 120 minutes.
+mirror row: 3.61 at ss_hot and 3.74 at ss_cold, under the band's 3.75); in
+signoff/devra.toml every emitter resistor doubled (by the S21 row: 6.69 dB at
+ss_hot, 8.08 at tt) and the half-LSB step wrapping from 31 to 0 (by the logic
+bench). The drawn core: zero DRC errors in the kit's deck, LVS match, area
+76,807 um2 (RS removed, run LB6). CI wall time 1135 s on 8 cores (CI10):
+install 2 s, build 49 s, tests 13 s (211 passed), then the three sign-off
+runs side by side, 1071 s (devra: spec 930 s, faults 141 s; core 70 s,
+dacref 32 s beside it). Of devra's spec 6,900 simulated seconds the 41 trim
+runs take 4,022, the eight start-up runs 1,321, the four sp runs 541, the
+model about 680, noise 117, rail 128, flow 89, logic 31, sense 10.
 
-Outside CI, on the model (docs/runs.md): over VDDH 3.0..3.6 V and -40..85 C
-at tt's trimmed code, S21 at 10 GHz 10.52 to 9.51 dB and flatness +-0.25 to
-0.27 dB (runs MS2, MS3); a seeded PRBS7 eye of 17.3 / 41.8 mV at 10 / 25 Gb/s at tt
-(25 / 55 % of the swing) and 16.3 / 36.2 mV at ss_hot, jitter 23.9 / 6.7 ps
-peak to peak at tt (runs E2, E3: the amplifier's low-frequency corner, design
-notes); the trim over 100 fixed-seed samples of the kit's global process
-statistics: 97 of 97 that ran within 4 % (worst 1.73 %), codes 10..16, two
-samples with no operating point in the bias bench and one timed out (run TY1). The corner
-crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10, D6) of
-issue 6 stand as recorded there.
+Outside CI (docs/runs.md): the seeded PRBS7 eye on the transistors (make
+eye-tr, run ET2) is 80.6 mV of 83.4 (97 %) at 10 Gb/s and 81.5 of 84.3 mV
+(97 %) at 25 Gb/s at tt, 68.2 of 71.2 (96 %) and 61.1 of 67.3 mV (91 %) at
+ss_hot, jitter 0.8 to 1.7 ps peak to peak; the model's eye of the same
+pattern on CI10's cards agrees within 1.1 mV (run E5; before issue 11, 24 %
+at 10 Gb/s, runs ET1, E4). The model over VDDH 3.0..3.6 V and -40..85 C at
+tt's trimmed code: S21 at 10 GHz 10.74 to 9.76 dB, flatness +-0.26 to 0.32
+dB (run MS4). `make trim-r4` gives code 12 both ways (R4b); `make
+check-slips` catches 18 of 18 planted slips (CS2); `make check-reset` catches
+the missing reset (BF8). The trim yield over process (TY2) is in docs/runs.md.
+The corner crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10,
+D6) of issue 6 stand as recorded there, on the design before issue 11.
 
 ## Set-up and tests
 
