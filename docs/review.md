@@ -78,22 +78,22 @@ listed again with their new state.
 | 1 the Miller double count | synth.py's miller() returns C_bc N gm K/2 (C_be already holds C_bc once); its known answer worked beside tests/test_synth.py's case (21.28 fF) | tests/test_synth.py (test_miller_known_answer, test_miller_case_design) | fixed |
 | 1 the header as built | the views' header states K = sqrt(L_G/C_G), f_cG = 1/(pi sqrt(L_G C_G)), f_cD and q of the network as written; a test rebuilds all four from the committed view's element lines | tests/test_synth.py::test_header_is_the_network_as_built (CI10) | fixed: K 50 ohm, f_cG 47.0 GHz, f_cD 54.0 GHz, q 1.15 as built |
 | 1 where q comes from | the header names the re-centring run (make synth's Q_RUN, RC1) and says eq. 9 gives 1.5513 for lumped sections; the DC-drop budget follows N; the choke's tip C and ladder come from its part's constants | tests/test_synth.py::test_q_option_and_header, test_other_stage_count; run RC1 | fixed |
-| 1 the lines re-centred | f_cG 47 GHz, q 1.15, L_TB 300 pH, from the extracted cell | run RC1; the sp rows at every corner (L13, CI10) | met (README) |
-| 2 the low corner at most 1 MHz, every corner | Cin 2.2 nF and Cout 4.7 nF off the die with ESR, ESL and mounting C; an 11 uH conical choke as a three-section ladder (tip resonance 47 GHz, |Z| >= 529 ohm from 10 MHz to 40 GHz); row low_corner (sp.f_low_hz) | sp bench at every corner (L13, CI10); tests/test_sp.py (low_figures known answers) | met: 0.58 to 0.67 MHz (L13) |
-| 2 S21 from 10 MHz to 1 GHz inside the flatness limit | row flatness_low (sp.flat_wide_pm_db, 10 MHz to 18 GHz) | L13, CI10 | met: +-1.13 dB worst (ss_hot, L13) |
-| 2 the terminations' match below 1 GHz | RTC's DC return to top (R_RET); vbias's board capacitor (1 nF + 2 ohm) and RS removed from the replica (the core redrawn, runs LB1 to LB9); rows s11_low, s22_low (10 MHz to 1 GHz, <= -7 dB) | L13, CI10; signoff/core.toml (LB6, CI10) | met: S11 -13.96 dB, S22 -19.7 dB worst (L13); below about 8 MHz a +0.8 dB shelf (RC1): design notes |
-| 2 group delay 2 to 18 GHz within +-5 ps | row gd_variation (sp.gd_var_pm_ps) | L13, CI10; tests/test_sp.py | met: +-2.67 ps worst (L13) |
-| 2 every locked row stays met | the trim with RF ports open (trim procedure), TRIM_START at 2.6 us; the start-up bench with the board's source and load, to 6 us | every row in CI10 | see README |
+| 1 the lines re-centred | f_cG 47 GHz, q 1.15, L_TB 300 pH, from the extracted cell | run RC1; the sp rows at every corner (L13, CI10) | met: flatness +-0.96 dB at ss_hot (to 20 GHz +-0.965), mu 1.087 at ff_cold (CI10) |
+| 2 the low corner at most 1 MHz, every corner | Cin 2.2 nF and Cout 4.7 nF off the die with ESR, ESL and mounting C; an 11 uH conical choke as a three-section ladder (tip resonance 47 GHz, |Z| >= 529 ohm from 10 MHz to 40 GHz); row low_corner (sp.f_low_hz) | sp bench at every corner (L13, CI10); tests/test_sp.py (low_figures known answers) | met: 0.58 to 0.67 MHz (CI10) |
+| 2 S21 from 10 MHz to 1 GHz inside the flatness limit | row flatness_low (sp.flat_wide_pm_db, 10 MHz to 18 GHz) | L13, CI10 | met: +-1.13 dB worst (ss_hot, CI10) |
+| 2 the terminations' match below 1 GHz | RTC's DC return to top (R_RET); vbias's board capacitor (1 nF + 2 ohm) and RS removed from the replica (the core redrawn, runs LB1 to LB9); rows s11_low, s22_low (10 MHz to 1 GHz, <= -7 dB) | L13, CI10; signoff/core.toml (LB6, CI10) | met: S11 -13.96 dB, S22 -19.7 dB worst (CI10); below about 8 MHz a shelf of up to +0.8 dB (RC1): design notes |
+| 2 group delay 2 to 18 GHz within +-5 ps | row gd_variation (sp.gd_var_pm_ps) | L13, CI10; tests/test_sp.py | met: +-2.67 ps worst (ff_cold, CI10) |
+| 2 every locked row stays met | the trim with RF ports open (trim procedure), TRIM_START at 2.6 us; the start-up bench with the board's source and load, to 6 us | every row in CI10 | met: 34 of 34 devra rows, core and dacref SIGNOFF PASS (CI10); bias_rail missed in L16 and mended (L17) |
 | 3 the eye on transistors at tt and ss_hot | `make eye-tr` (benches/eye/), outside CI | run ET2 | 96 / 97 % at 10 Gb/s, 91 / 97 % at 25 Gb/s (ss_hot / tt) |
-| 3 the model's eye, and its low-frequency parts from the same elements | the model carries the board's parts of lines.json and r_vbias from the replica node's resistance on the transistors (model_bias.sp); the model bench prints eye10_pct and compares f_low with the transistors'; row model_eye (>= 70 % at tt and ss_hot) | model bench (L12, CI10), `make eye` (E5) | see README |
+| 3 the model's eye, and its low-frequency parts from the same elements | the model carries the board's parts of lines.json and r_vbias from the replica node's resistance on the transistors (model_bias.sp); the model bench prints eye10_pct and compares f_low with the transistors'; row model_eye (>= 70 % at tt and ss_hot) | model bench (L12, CI10), `make eye` (E5) | met: eye10 97.2 % at tt, 96.3 % at ss_hot (CI10); within 1.1 mV of the transistors' (E5 against ET2) |
 | 3 the board's needs in the datasheet | docs/datasheet.py's section "What the part needs from the board" and the trim procedure's open RF ports | `make datasheet` (DS4) | done |
-| 4 CI within 30 minutes | stage times printed by .ci/run; the build on every core; the three configurations' signoff runs side by side | CI10 | see README and the closing note |
+| 4 CI within 30 minutes | stage times printed by .ci/run; the build on every core; the three configurations' signoff runs side by side | CI10 | met: 1135 s (devra spec 930 s, faults 141 s, the build 49 s); CI9 took 2200 s |
 | 5 start-up switch check covers swf | startup.sp saves xdac_swf; counted in code_moves and required on at the end | tests/test_startup.py; run BF1; startup rows (L14, CI10) | fixed |
 | 5 dacref's self-heating as the extracted core | selft=0 removed from dacref.sch: its own rows simulate what the extracted core does | signoff/dacref.toml (BF5, CI10) | fixed |
 | 5 core.tcl's repeated wire sequences | procedures; the same GDS and extracted netlist | run LA1 (byte-identical extraction), core.toml (CI10) | fixed |
 | 5 code bits and the R6 check written once; rail.sp reads at_code.inc | runner.code_bits, check_at_code, run_at_code, called by sp, noise, startup, model, eye and the model sweep | tests/test_runner.py; runs BF2 to BF4 | fixed |
-| 5 the planted-slip check and the reset test's catch as runs | `make check-slips` (tests/slips/, 18 slips), `make check-reset` | runs BF11, BF8 (and CS2 after the merge) | fixed |
+| 5 the planted-slip check and the reset test's catch as runs | `make check-slips` (tests/slips/, 18 slips), `make check-reset` | runs BF11, BF8, CS2 (18 of 18 caught after the merge) | fixed |
 | 5 the routed logic's density | the flow's metal fill (USE_FILL = 1): TopMetal items met; 13 global density items stay, listed with their reason (docs/flow.md) and on signoff/pending | runs BF12 to BF14 | listed (flow_density on signoff/pending) |
-| R4 settle tied to tau (again) | RS removed: vbias is the replica node (about 20 ohm); tau with Cdec and the 1 nF board capacitor about 24 ns (the first 2.2 nF gave 50 ns) | trim rows (L15, CI10); `make trim-r4` (R4b) | see README |
+| R4 settle tied to tau (again) | RS removed: vbias is the replica node (about 20 ohm); tau with Cdec and the 1 nF board capacitor about 24 ns (the first 2.2 nF gave 50 ns) | trim rows (L15, CI10); `make trim-r4` (R4b) | met: code 12 both ways (R4b); every trim row met (CI10) |
 | R8 the collector DC path | the choke's DC R 0.5 ohm stated as a board requirement; RTC's return a parallel path | the lines' header (drop 15.9 mV at 10 mA) | met |
-| R15, R24 the big capacitors and the choke | Cin, Cout and vbias's capacitor are board parts with ESR, ESL and mounting C; Cac and Cdec stay kit arrays; the choke is a ladder with its tip's C at cm | sp rows (CI10) | changed: the specification's kit-capacitor requirement holds for the on-die ones |
+| R15, R24 the big capacitors and the choke | Cin, Cout and vbias's capacitor are board parts with ESR, ESL and mounting C; Cac and Cdec stay kit arrays; the choke is a ladder with its tip's C at cm | sp rows (CI10) | changed: the kit capacitors stay the rule for the parts on the die; those on the board are stated classes |
