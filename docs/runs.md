@@ -208,3 +208,5 @@ times are wall times of one ngspice thread.
 | R4b | 2026-12-22 16:51 to 16:57 | 21d1031 | `make trim-r4` | tt, VDDH 3.3 V, RS removed, vbias's 1 nF board capacitor: code 12 with SETTLE_CYCLES = 4 (done at 5.85 us) and 12 with 16 (done at 13.05 us): PASS |
 | CS2 | 2026-12-22 16:51 to 16:56 | 21d1031 | `make check-slips` | 18 of 18 planted slips caught (the two new low-end slips by tests/test_sp.py), PASS |
 | E5 | 2026-12-22 17:01 | working tree of 21d1031 | `make eye RUN=E5 EYE_CARDS=build/signoff/lead.full/spec/model` (L16's model cards) | the model's eye: tt 81.1 mV of 83.5 (97 %) at 10 Gb/s, 81.2 of 83.4 (97 %) at 25 Gb/s; ss_hot 67.5 of 70.1 (96 %), 62.2 of 67.2 (93 %); against the transistors (ET2): within 1.1 mV; docs/eye.png |
+| CI10 | 2026-12-22 17:01 to 17:20 | 00db4d2 | `.ci/run` on a clean clone (/work/ci10), empty HOME, CI=true, alone on the machine | exit 0; 211 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, core_mirror 4.01 / 3.85 / 3.96 / 4.16, both faults caught: the replica fault at 3.61 at ss_hot and 3.74 at ss_cold); dacref SIGNOFF PASS; devra SIGNOFF PASS, 34 of 34 rows, both faults caught (emitter resistors doubled: S21 at 1 GHz 6.69 dB at ss_hot); figures in README; stage times: install 2 s, build 49 s, tests 13 s, the three sign-off runs side by side 1071 s (devra spec 930 s, faults 141 s; core 70 s; dacref 32 s); CI wall time 1135 s |
+| MS4 | 2026-12-22 17:23 | 00db4d2 | `python3 model/sweep.py <CI10's clone>/build/signoff/devra/spec/model/tt build/model/sweep MS4` | the model at tt's code 12 over VDDH 3.0/3.3/3.6 V and -40/27/85 C: S21 at 10 GHz 10.74 to 9.76 dB, flatness +-0.26 to 0.32 dB, cells 9.68 to 10.15 mA |
