@@ -966,3 +966,14 @@ runner.code_bits / check_at_code / run_at_code for sp, noise, startup, the
 model, the eyes and the model sweep; rail.sp reads at_code.inc (helper
 benchfix's notes); the planted-slip check and the reset test's catch are make
 targets with recorded runs (BF11, BF8, CS2).
+
+### The trim yield's bias bench lost more samples (run TY2)
+Seen: 8 of 100 process samples had no operating point in benches/model_bias.sp
+at its 85 C point (the temperature fit), a gain-cell HBT stalling with
+"timestep too small"; TY1, before issue 11, lost 3. Every sample that ran
+trimmed within 4 % (92 of 92, worst 1.56 %).
+Cause, not proven: the 85 C operating point starts from the 27 C solution of
+a circuit whose vbias is now the replica node itself (RS removed), with the
+HBTs' self-heating; the known trap of self-heating at a cold start. Not
+mended: the bench is outside CI and the samples are listed as not run, not
+as passes; a nodeset at the 85 C point is the next thing to try.

@@ -210,3 +210,6 @@ times are wall times of one ngspice thread.
 | E5 | 2026-12-22 17:01 | working tree of 21d1031 | `make eye RUN=E5 EYE_CARDS=build/signoff/lead.full/spec/model` (L16's model cards) | the model's eye: tt 81.1 mV of 83.5 (97 %) at 10 Gb/s, 81.2 of 83.4 (97 %) at 25 Gb/s; ss_hot 67.5 of 70.1 (96 %), 62.2 of 67.2 (93 %); against the transistors (ET2): within 1.1 mV; docs/eye.png |
 | CI10 | 2026-12-22 17:01 to 17:20 | 00db4d2 | `.ci/run` on a clean clone (/work/ci10), empty HOME, CI=true, alone on the machine | exit 0; 211 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, core_mirror 4.01 / 3.85 / 3.96 / 4.16, both faults caught: the replica fault at 3.61 at ss_hot and 3.74 at ss_cold); dacref SIGNOFF PASS; devra SIGNOFF PASS, 34 of 34 rows, both faults caught (emitter resistors doubled: S21 at 1 GHz 6.69 dB at ss_hot); figures in README; stage times: install 2 s, build 49 s, tests 13 s, the three sign-off runs side by side 1071 s (devra spec 930 s, faults 141 s; core 70 s; dacref 32 s); CI wall time 1135 s |
 | MS4 | 2026-12-22 17:23 | 00db4d2 | `python3 model/sweep.py <CI10's clone>/build/signoff/devra/spec/model/tt build/model/sweep MS4` | the model at tt's code 12 over VDDH 3.0/3.3/3.6 V and -40/27/85 C: S21 at 10 GHz 10.74 to 9.76 dB, flatness +-0.26 to 0.32 dB, cells 9.68 to 10.15 mA |
+| TY2 | 2026-12-22 17:23 to 17:55 | 00db4d2 | `python3 benches/trim_yield.py --cells <CI10's clone>/build/signoff/devra/spec/model/tt/cells.spice --samples 100 --jobs 6 --run TY2` (what `make trim-yield` runs, 6 at a time) | 92 of 92 samples that ran trim within 4 % (median 0.73 %, worst 1.56 %, seed 96), codes 10..15, no TRIM_ERR; untrimmed code 16 current 11.05 mA mean, 3.27 % sigma; 8 samples (seeds 19, 31, 57, 69, 84, 91, 93, 100) had no operating point in the bias bench's 85 C point (a gain-cell HBT's self-heating, timestep too small): the target exits 1 for them (TY1 on the design before issue 11: 3 such samples); docs/trim_yield.png |
+| GD3 | 2026-12-22 17:57 | 00db4d2 | `make group-delay GD_DIR=<CI10's clone>/build/signoff/devra GD_RUN=GD3` | at 10 GHz 33.2 / 33.2 / 32.1 / 33.2 ps, variation 2..18 GHz +-1.96 / 2.42 / 2.57 / 2.67 ps (tt / ss_hot / ss_cold / ff_cold); docs/group_delay.png |
+| DS4 | 2026-12-22 17:56 | 00db4d2 (docs/datasheet.py as committed) | `make datasheet RUN=CI10 DATASHEET_BUILD=<CI10's clone>/build/signoff` with build/ holding E5, ET2, MS4, TY2 | docs/datasheet.md and its plots from CI10's reports |
