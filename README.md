@@ -145,7 +145,10 @@ at 10 Gb/s, runs ET1, E4). The model over VDDH 3.0..3.6 V and -40..85 C at
 tt's trimmed code: S21 at 10 GHz 10.74 to 9.76 dB, flatness +-0.26 to 0.32
 dB (run MS4). `make trim-r4` gives code 12 both ways (R4b); `make
 check-slips` catches 18 of 18 planted slips (CS2); `make check-reset` catches
-the missing reset (BF8). The trim yield over process (TY2) is in docs/runs.md.
+the missing reset (BF8). The trim over 100 fixed-seed samples of the kit's
+global process statistics (run TY2): 92 of the 92 that ran within 4 % (worst
+1.56 %), codes 10..15; 8 samples had no operating point in the bias bench's
+85 C point and count as not run (design notes).
 The corner crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10,
 D6) of issue 6 stand as recorded there, on the design before issue 11.
 
