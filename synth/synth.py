@@ -1067,10 +1067,12 @@ def main(argv=None):
     ap.add_argument("--n", default="4", help="number of stages (default 4)")
     ap.add_argument("--k", default="50", help="line impedance, ohm (default 50)")
     ap.add_argument("--fcg", default="48e9",
-                    help="target base cut-off, Hz (default 48e9, the design)")
+                    help="target base cut-off, Hz (default 48e9, the design "
+                    "before issue 11; make synth passes the design's 47e9)")
     ap.add_argument("--q", default="1.2",
-                    help="f_cD/f_cG: a number (default 1.2, the design), or "
-                    "eq9 for Zolomy's eq. 9")
+                    help="f_cD/f_cG: a number (default 1.2, the design before "
+                    "issue 11; make synth passes the design's 1.15, run RC1), "
+                    "or eq9 for Zolomy's eq. 9")
     ap.add_argument("--q-run", default="", help="the run that chose q, named "
                     "in the header (docs/runs.md)")
     ap.add_argument("--rf", required=True, help="RF view output file")
