@@ -92,12 +92,18 @@ def run_tests(tree):
     return p.returncode, failed, closing[-1].strip("= ")
 
 
-def slips():
-    patches = sorted(SLIPS.glob("*.patch"))
+def patches_in(folder):
+    """The folder's patches, each with its deliberate-test-bug header; none is a failure."""
+    patches = sorted(folder.glob("*.patch"))
     if not patches:
-        raise CatchError(f"no slips in {SLIPS}")
+        raise CatchError(f"no patches in {folder}")
     for patch in patches:
         check_header(patch)
+    return patches
+
+
+def slips():
+    patches = patches_in(SLIPS)
     base = WORK / "base"
     copy_tree(base)
     rc, failed, closing = run_tests(base)
@@ -149,11 +155,7 @@ def reset_test(tree):
 
 
 def reset():
-    patches = sorted((SLIPS / "reset").glob("*.patch"))
-    if not patches:
-        raise CatchError(f"no patches in {SLIPS / 'reset'}")
-    for patch in patches:
-        check_header(patch)
+    patches = patches_in(SLIPS / "reset")
     base = WORK / "reset_base"
     copy_tree(base)
     figs = reset_test(base)

@@ -27,8 +27,8 @@ from runner import BenchError  # noqa: E402
 ROOT = runner.ROOT
 RATES = (10e9, 25e9)
 DECK = "eye/eye_tr.sp"
-# a guard against a hung simulator, not a limit of the run (at tt on the
-# present lines, run ET1: 921 s at 10 Gb/s, 315 s at 25 Gb/s)
+# a guard against a hung simulator, not a limit of the run (at tt, run ET2:
+# 530 s at 10 Gb/s, 293 s at 25 Gb/s)
 TIMEOUT_S = 3600
 
 
@@ -49,10 +49,7 @@ def eye_at(code, trim, rate):
     t0 = time.monotonic()
     figures = runner.run_deck(name, f"{head}\n.include {inc}\n{rest}", timeout=TIMEOUT_S)
     seconds = time.monotonic() - t0
-    (code_used, i_op) = runner.need(figures, "code_used", "i_cells_op_ma", where=name)
-    if int(round(code_used)) != code:
-        raise BenchError(f"{name}: code_used {code_used:g} differs from the trim's code {code} (R6)")
-    runner.check_live(i_op, trim, name)
+    i_op = runner.check_at_code(figures, code, trim, name)
     if "eye run done" not in (wd / f"{name}.log").read_text():
         raise BenchError(f"{name}: the run did not finish ({name}.log)")
     dat = wd / f"{name}.dat"
