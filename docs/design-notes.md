@@ -977,3 +977,27 @@ a circuit whose vbias is now the replica node itself (RS removed), with the
 HBTs' self-heating; the known trap of self-heating at a cold start. Not
 mended: the bench is outside CI and the samples are listed as not run, not
 as passes; a nodeset at the 85 C point is the next thing to try.
+
+### The review of issue 11's change (git diff f74d272)
+Read: the diffs of synth/synth.py, benches/sp.py, model.py, model_bias.sp,
+core_mirror.sp, trim.sp, rail.sp, startup.sp, startup.py, noise.py,
+runner.py, eye.py, eye/eye_tr.py, eye/eye_tr.sp, model/devra.va, .ci/run,
+tests/catch.py, flow/config.mk, flow/flow.mk, the texts of xschem/replica.sch,
+core.sch and dacref.sch, and the two circuit-fault patches. layout/core.tcl
+was checked by its byte-identical extraction (LA1), not line by line.
+Mended in their own commits, after CI10 (no figure of CI10 depends on them):
+- The two circuit-fault patches' texts gave figures of runs before the lines
+  changed (6.29 dB, LB5) and the mirror band's old edge (3.61): they now give
+  CI10's fault runs (6.69 dB at ss_hot; 3.608 and 3.736 against 3.75); their
+  hunks are byte-identical.
+- benches/eye/eye_tr.py carried its own copy of the R6 check: it now calls
+  runner.check_at_code (ET3: every figure as ET2's at tt).
+- tests/catch.py gathered its patches twice (the duplicates tool): one
+  function now (CR3, CS4).
+- synth.py's command-line help called its defaults (48e9, 1.2) the design:
+  it now says they are the design before issue 11 and that make synth passes
+  47e9 and 1.15. Moving the defaults themselves made test_other_stage_count
+  fail: with its case file's cell, six stages at 47 GHz and q 1.15 drop
+  30.1 mV against the 30 mV budget (a note for the six-stage issue), so the
+  defaults stay.
+Not mended: the trim yield's lost samples (above).

@@ -213,3 +213,12 @@ times are wall times of one ngspice thread.
 | TY2 | 2026-12-22 17:23 to 17:55 | 00db4d2 | `python3 benches/trim_yield.py --cells <CI10's clone>/build/signoff/devra/spec/model/tt/cells.spice --samples 100 --jobs 6 --run TY2` (what `make trim-yield` runs, 6 at a time) | 92 of 92 samples that ran trim within 4 % (median 0.73 %, worst 1.56 %, seed 96), codes 10..15, no TRIM_ERR; untrimmed code 16 current 11.05 mA mean, 3.27 % sigma; 8 samples (seeds 19, 31, 57, 69, 84, 91, 93, 100) had no operating point in the bias bench's 85 C point (a gain-cell HBT's self-heating, timestep too small): the target exits 1 for them (TY1 on the design before issue 11: 3 such samples); docs/trim_yield.png |
 | GD3 | 2026-12-22 17:57 | 00db4d2 | `make group-delay GD_DIR=<CI10's clone>/build/signoff/devra GD_RUN=GD3` | at 10 GHz 33.2 / 33.2 / 32.1 / 33.2 ps, variation 2..18 GHz +-1.96 / 2.42 / 2.57 / 2.67 ps (tt / ss_hot / ss_cold / ff_cold); docs/group_delay.png |
 | DS4 | 2026-12-22 17:56 | 00db4d2 (docs/datasheet.py as committed) | `make datasheet RUN=CI10 DATASHEET_BUILD=<CI10's clone>/build/signoff` with build/ holding E5, ET2, MS4, TY2 | docs/datasheet.md and its plots from CI10's reports |
+
+Runs of the review of issue 11's change (`git diff f74d272`, after CI10; only docs, fault-patch texts, synth.py's help text, benches/eye/eye_tr.py and tests/catch.py changed since CI10):
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| CR3 | 2026-12-22 17:59 to 18:03 | working tree of 78896fc (catch.py with patches_in(), committed in 1da3e8d) | `make check-reset` | x_outputs 6 of 36 samples with trim_en's reset removed, 0 unpatched: PASS |
+| CS3 | 2026-12-22 17:59 to 18:04 | as CR3 | `make check-slips` | 18 of 18 caught, but while it ran synth.py's command-line defaults were briefly changed (47e9, 1.15) and one copy's test_synth failed with them: not counted; rerun as CS4 |
+| CS4 | 2026-12-22 18:07 to 18:12 | working tree of 7186811 (the mends of 1da3e8d in the tree, not yet committed) | `make check-slips` | 18 of 18 planted slips caught, each by tests of its own module: PASS |
+| ET3 | 2026-12-22 17:59 to 18:14 | as CR3 (eye_tr.py through runner.check_at_code) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner tt --out build/signoff/eye_tr3/tt` | every figure as ET2's at tt (code 12, 80.59 mV, 96.58 % at 10 Gb/s; 96.64 % at 25 Gb/s) |
