@@ -13,7 +13,7 @@ DEVRA live operating point at a given code, bias view, rails up (run by benches/
 rin rfin 0 50
 rout rfout 0 50
 * no logic: one d_cosim image serves one analysis only
-xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half bias_ok devra_analog
 
 .option method=gear reltol=1e-4
 .control

@@ -14,7 +14,7 @@ vin src 0 dc 0 ac 1
 rs src rfin 50
 * noiseless load: NF counts the two-port's noise only
 rl rfout 0 50 noisy=0
-xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half bias_ok devra_analog
 
 .option method=gear reltol=1e-4
 .control

@@ -25,7 +25,7 @@ vsteph vddh_pin vddh pwl(0 {-vddh} 0.5u {3.0-vddh} 3.5u {3.0-vddh} 3.6u {3.3-vdd
 * the coupling capacitors' charge at power-up is the start-up bench's
 rin rfin 0 1e9
 rout rfout 0 1e9
-xan rfin rfout vcc_pin vddh_pin 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc_pin vddh_pin 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half bias_ok devra_analog
 
 .option method=gear reltol=1e-4
 .control

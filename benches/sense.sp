@@ -1,12 +1,13 @@
-DEVRA sense bench: the current the sense block draws from SENSE at SENSE = VREF in trim
+DEVRA sense bench: the current the sense block draws from SENSE at the comparator's threshold in a window
 vcc vcc 0 {vdd}
-* trim: header off
+* a decision's window: header off
 vten trim_en 0 {vdd}
-* top held at its own VREF: any current into it there is a clamp's or the off
-* header's, and moves the trimmed cell current one for one (R21)
-etop topd 0 vref 0 1
+* top held at the threshold, the header's source (VCC): any current into it
+* there is a clamp's, the off header's or the input pair's, and moves the
+* trimmed cell current one for one (R21)
+etop topd 0 vcc 0 1
 vam topd top 0
-xs vcc top trim_en vref 0 sense
+xs vcc top trim_en cmpp cmpn 0 sense
 
 .control
 set num_threads=1

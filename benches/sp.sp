@@ -13,7 +13,7 @@ DEVRA S-parameters at a given code, RF view (run by benches/sp.py after the trim
 .include at_code.inc
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half bias_ok devra_analog
 
 .option method=gear reltol=1e-4
 .control

@@ -4,40 +4,61 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .include ../spice/trim_cosim.sp
 .include ../spice/devra.sp
 
-.param tstop=7.6u
+* The case, as .params that rows set with `at`:
+*   rsrc, rload: the board's source on RFIN and load on RFOUT behind the
+*     off-die coupling capacitors; 1e9 (default) is the port open, 50 the
+*     board connected (R27);
+*   vf = 1: VDDH up first, VCC an unpowered rail until 3 us (R18, R26, R28);
+*   tvddh: VDDH's ramp starts here (0: with VCC; later: the bias comes up
+*     after the START, R28).
+.param rsrc=1e9
+.param rload=1e9
+.param vf=0
+.param tvddh=0
+* to 20 us after the last rail: bias_ok about 1 us after VDDH, the hold-off
+* 3 us, six decisions of 2.3 us, the bias read 1 to 1.5 us after TRIM_DONE
+.param tstop={max(vf*4.2u, tvddh) + 20u}
 .csparam tstop={tstop}
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
+.csparam vfc={vf}
 
 * from zero (uic): an operating point with VDDH up failed with dacref's self-biased
 * loop, one with VDDH at 0 for a sample of the extracted core (design notes)
-vcc  vcc  0 pwl(0 0 0.2u {vdd})
-vddh vddh 0 pwl(0 0 0.3u {vddh})
-* The circuit, its RF ports open (the trim procedure: RFOUT's coupling
-* capacitor, 4.7 nF to a load, would hold the collector line and SENSE through
-* every decision; design notes); a 10 MHz TRIM_CLK, RST_N low for the first
-* 300 ns, the fuses unused (FUSE_EN and FUSE low); TRIM_START rises at 2.6 us,
-* when vbias has charged its board capacitor (about 2 us)
+vddh vddh 0 pwl(0 0 {tvddh+1n} 0 {tvddh+0.3u} {vddh})
+* the core rail: a source behind a switch that closes at 0 (vf = 0) or 3 us (vf = 1)
+vccs vccs 0 pwl(0 0 0.2u {(1-vf)*vdd} {vf*3u+0.2u+1n} {(1-vf)*vdd} {vf*4u+0.2u+2n} {vdd})
+vcon vcon 0 pwl(0 {1-vf} {vf*3u+1n} {1-vf} {vf*3u+2n} 1)
+svcc vccs vcc vcon 0 railsw
+.model railsw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+* with vf = 1 VCC is an unpowered rail until then: the rest of the chip's core domain
+cvcc vcc 0 {100p*vf + 1f}
+rvcc vcc 0 {10k/max(vf, 1e-9)}
+* The circuit; a 10 MHz TRIM_CLK, RST_N low for 300 ns once VCC is up, the
+* fuses unused (FUSE_EN and FUSE low). TRIM_START rises inside the reset and
+* stays high: the earliest START the logic takes (R28); the logic defers it
+* until bias_ok has held for its hold-off. The tester's IREF comes on with it.
 .include tester.inc
-* the RF ports open: 1 Gohm, a DC path for the off-die capacitors' outer nodes
-rin rfin 0 1e9
-rout rfout 0 1e9
+* the RF ports: the board's source and load, or open (1 Gohm, a DC path for
+* the off-die capacitors' outer nodes)
+rin rfin 0 {rsrc}
+rout rfout 0 {rload}
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
+vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vfz fuse_en 0 0
 vf4 fuse4 0 0
 vf3 fuse3 0 0
 vf2 fuse2 0 0
 vf1 fuse1 0 0
 vf0 fuse0 0 0
-vstart start 0 pwl(0 0 2.6u 0 2.601u {vdd})
+vstart start 0 pwl(0 0 {vf*4.2u+250n} 0 {vf*4.2u+251n} {vdd})
 * IREF: 10 mA from the tester into the IREF pin (= SENSE), with compliance at
 * VCC + 0.15 V as the trim procedure states (R13, R21): the source gives its
 * full current up to about 30 mV below the compliance (knee 5 mV) and none at
-* it, so SENSE stops there when a tried code is too low. On from 2.5 us until
-* the tester sees TRIM_DONE.
+* it. On with START until the tester sees TRIM_DONE; while the header is on it
+* returns through the header to VCC (the procedure's VCC source sinks it).
 vtst tst 0 {vdd+0.15}
-vien ien 0 pwl(0 0 2.5u 0 2.501u 1)
+vien ien 0 pwl(0 0 {vf*4.2u+250n} 0 {vf*4.2u+251n} 1)
 biref tst iref i = 10m * v(ien) * (1 - v(done)/{vdd}) * (1 - exp(-max(v(tst)-v(iref), 0)/0.005))
 
 .option method=gear reltol=1e-4
@@ -46,7 +67,7 @@ set num_threads=1
 * the Icarus image of rtl/devra_trim.sv, opened by d_cosim from the run folder
 shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
 save v(vcc) v(vddh) v(iref) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(vcc) i(vddh) v(xdut.cmp_clk) v(xdut.half) v(xdut.xan.vref)
++ i(vccs) i(vddh) v(xdut.cmp_clk) v(xdut.half) v(xdut.trim_en) v(xdut.bias_ok)
 + i(v.xdut.xan.vic1) i(v.xdut.xan.vic2) i(v.xdut.xan.vic3) i(v.xdut.xan.vic4)
 + v(xdut.xan.c1x) v(xdut.xan.c2x) v(xdut.xan.c3x) v(xdut.xan.c4x)
 + v(xdut.xan.b1) v(xdut.xan.b2) v(xdut.xan.b3) v(xdut.xan.b4)
@@ -55,14 +76,23 @@ save v(vcc) v(vddh) v(iref) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v
 tran 2n $&tstop 0 10n uic
 let icells = i(v.xdut.xan.vic1) + i(v.xdut.xan.vic2) + i(v.xdut.xan.vic3) + i(v.xdut.xan.vic4)
 * the transistor-level circuit with the logic's kit output buffers (R17); the
-* flops run in d_cosim and draw none (the flow's report_power has theirs)
-let ptot = -(i(vcc)*v(vcc) + i(vddh)*v(vddh))
+* flops run in d_cosim and draw none (the flow's report_power has theirs);
+* the VCC source's current less the unpowered-rail stand-in's (vf = 1 only)
+let ptot = -(i(vccs)*v(vcc) + i(vddh)*v(vddh)) - v(vcc)*v(vcc)/(1e4/max(vfc, 1e-9))
 let dn = v(done)/v(vcc)
 let cc = v(xdut.cmp_clk)/v(vcc)
-* untrimmed: code 16, normal operation, before IREF
-meas tran i_untrim avg icells from=2.0u to=2.5u
+let hw = v(xdut.trim_en)/v(vcc)
+let bok = v(xdut.bias_ok)/v(vcc)
+* bias_ok, then the hold-off: the first window opens the search's first decision (R28)
+meas tran t_bias_ok when bok=0.5 rise=1
+meas tran t_window when hw=0.5 rise=1
+* untrimmed: code 16 (the search's first trial), normal operation, header on
+let tu1 = t_window - 0.6u
+let tu2 = t_window - 0.1u
+meas tran i_untrim avg icells from=$&tu1 to=$&tu2
 * the search must end
 meas tran t_done when dn=0.5 rise=1
+meas tran err_done find v(err) at=$&t_done
 * trimmed bias and power in normal operation (R2)
 let t1 = t_done + 1u
 let t2 = t_done + 1.5u
@@ -79,8 +109,7 @@ let code = 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt v
 * SENSE at the last compare (the half-LSB step is the sixth), and its peak (R13)
 meas tran t_last when cc=0.5 rise=6
 meas tran sense_last find v(iref) at=$&t_last
-meas tran sense_peak max v(iref) from=2.6u to=$&t_done
-meas tran vref_last find v(xdut.xan.vref) at=$&t_last
+meas tran sense_peak max v(iref) from=$&t_window to=$&t_done
 * collectors after trim, normal operation (R3, R8)
 meas tran vc1 avg v(xdut.xan.c1x) from=$&t1 to=$&t2
 meas tran vc2 avg v(xdut.xan.c2x) from=$&t1 to=$&t2
@@ -148,8 +177,12 @@ echo "sense_last_v = $&sense_last"
 echo "sense_peak_v = $&sense_peak"
 let sense_over_vcc = sense_peak - vddc
 echo "sense_over_vcc_v = $&sense_over_vcc"
-let sense_over_vref = sense_peak - vref_last
-echo "sense_over_vref_v = $&sense_over_vref"
+let trim_err = err_done gt vh
+echo "trim_err = $&trim_err"
+let bias_ok_us = t_bias_ok*1e6
+let search_start_us = t_window*1e6
+echo "bias_ok_us = $&bias_ok_us"
+echo "search_start_us = $&search_start_us"
 echo "vc_min_v = $&vcmin"
 echo "vcb_min_v = $&vcb_min_v"
 echo "switch_faults = $&nbad"
@@ -157,10 +190,10 @@ echo "trim_done_us = $&trim_done_us"
 * the search for the datasheet's plot, on the tran step's grid
 let codev = 16*(v(code4) gt vh) + 8*(v(code3) gt vh) + 4*(v(code2) gt vh) + 2*(v(code1) gt vh) + (v(code0) gt vh)
 let sense = v(iref)
-let vref = v(xdut.xan.vref)
+let hdr_off = v(xdut.trim_en)
 let donev = v(done)
-linearize icells sense vref donev codev
+linearize icells sense hdr_off donev codev
 set wr_singlescale
-wrdata trim_wave.dat icells sense vref donev codev
+wrdata trim_wave.dat icells sense hdr_off donev codev
 .endc
 .end

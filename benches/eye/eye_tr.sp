@@ -17,7 +17,7 @@ DEVRA eye on transistors: a PRBS7 pattern through the RF view at the trimmed cod
 * 50 ohm source (vsrc, the pattern) and load
 rs src rfin 50
 rl rfout 0 50
-xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_analog
+xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half bias_ok devra_analog
 
 .option method=gear reltol=1e-4
 .control
