@@ -50,9 +50,10 @@ trim: all
 	signoff sim $(CFG) trim --corner $(corner_name) --samples 0 --at vddh=$(if $(filter tt,$(corner_name)),3.3,$(if $(filter ff_cold,$(corner_name)),3.6,3.0))
 	@grep -h '^code = ' build/signoff/devra.sim.trim/spec/trim/*/run.log | tail -1 | sed 's/^code = /code to fuse: /'
 
-# R4: the trim at tt again with four times SETTLE_CYCLES (the settle16 image)
-# must give the same code; the second run is the first one's deck with the
-# image and the stop time changed.
+# R4: the trim at tt again with four times SETTLE_CYCLES (the settle64 image:
+# 64 clocks against the default 16) must give the same code; the second run is
+# the first one's deck with the image changed and the stop time moved out by
+# the 6 x 48 clocks that the longer settles add (28.8 us at 10 MHz).
 trim-r4: all
 	rm -rf build/r4 && mkdir -p build/r4
 	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3
@@ -60,17 +61,19 @@ trim-r4: all
 	cp build/signoff/devra.sim.trim/spec/trim/tt*/cells.spice build/r4/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r4/
 	grep -q 'ln -sf .*/build/rtl/devra_trim.vvp \.' build/r4/base.sp
-	grep -q '^\.param tstop=7.6u' build/r4/base.sp
-	sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle16.vvp devra_trim.vvp#' \
-	    -e 's/^\.param tstop=7.6u/.param tstop=16.6u/' build/r4/base.sp > build/r4/settle16.sp
-	cd build/r4 && ngspice -b base.sp > base.log 2>&1 && ngspice -b settle16.sp > settle16.log 2>&1
+	@t=$$(sed -n 's/^\.param tstop=\([0-9.]*\)u$$/\1/p' build/r4/base.sp); \
+	 test -n "$$t" || { echo "R4: the trim deck has no '.param tstop=<n>u' line"; exit 1; }; \
+	 t64=$$(python3 -c "print(round($$t + 6 * 48 * 0.1, 3))"); \
+	 sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle64.vvp devra_trim.vvp#' \
+	     -e "s/^\.param tstop=.*/.param tstop=$${t64}u/" build/r4/base.sp > build/r4/settle64.sp
+	cd build/r4 && ngspice -b base.sp > base.log 2>&1 && ngspice -b settle64.sp > settle64.log 2>&1
 	@a=$$(grep -h '^code = ' build/r4/base.log | tail -1 | awk '{print $$3}'); \
-	 b=$$(grep -h '^code = ' build/r4/settle16.log | tail -1 | awk '{print $$3}'); \
+	 b=$$(grep -h '^code = ' build/r4/settle64.log | tail -1 | awk '{print $$3}'); \
 	 ta=$$(grep -h '^trim_done_us = ' build/r4/base.log | awk '{print $$3}'); \
-	 tb=$$(grep -h '^trim_done_us = ' build/r4/settle16.log | awk '{print $$3}'); \
+	 tb=$$(grep -h '^trim_done_us = ' build/r4/settle64.log | awk '{print $$3}'); \
 	 test -n "$$a" -a -n "$$b" || { echo "R4: a run printed no code" | tee build/r4/result.txt; exit 1; }; \
 	 if [ "$$a" = "$$b" ]; then r=PASS; else r=FAIL; fi; \
-	 echo "R4 tt vddh=3.3: SETTLE_CYCLES=4 code $$a (done at $$ta us), SETTLE_CYCLES=16 code $$b (done at $$tb us): $$r" | tee build/r4/result.txt; \
+	 echo "R4 tt vddh=3.3: SETTLE_CYCLES=16 code $$a (done at $$ta us), SETTLE_CYCLES=64 code $$b (done at $$tb us): $$r" | tee build/r4/result.txt; \
 	 test $$r = PASS
 
 test: setup all

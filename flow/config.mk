@@ -20,10 +20,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0
 
-# 33 flops, 2,890 um2 of cells after synthesis: a die of 100 x 100 um, the core
-# 17.5 um in from its edge (the platform's CORE_MARGIN: its TopMetal rings).
-export DIE_AREA      = 0 0 100.32 100.8
-export CORE_AREA     = 17.76 17.64 82.56 83.16
+# 45 flops, 3,930 um2 of cells after synthesis (issue 15: the hold-off count,
+# the bias_ok synchroniser, the request and the measurement state; 33 flops and
+# 2,890 um2 before): a die of 112 x 112 um, the core 76.8 x 76.9 um (5,903 um2,
+# 67 % after synthesis) on the cells' grid, 17.5 um in from its edge (the
+# platform's CORE_MARGIN: its TopMetal rings). 100 x 100 um gave 103 % (GPL-0301).
+export DIE_AREA      = 0 0 112.32 112.14
+export CORE_AREA     = 17.76 17.64 94.56 94.5
 # 0.55 asked; the global placer raises it to the design's utilisation, 0.75
 # (GPL-0302 in CI8's placement log), so 0.75 is what is placed
 export PLACE_DENSITY = 0.55

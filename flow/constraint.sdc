@@ -9,9 +9,10 @@ set_clock_uncertainty 0.1 [get_clocks trim_clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Tester pins asynchronous to clk, each through a two-flop synchroniser
-# (rst_n: asserted asynchronously, released through two flops).
-set async_inputs [get_ports {rst_n start fuse_en}]
+# Tester pins and the bias detector's bias_ok, asynchronous to clk, each
+# through a two-flop synchroniser (rst_n: asserted asynchronously, released
+# through two flops).
+set async_inputs [get_ports {rst_n start bias_ok fuse_en}]
 set_false_path -from $async_inputs
 
 # cmp: the comparator's SR latch, set while cmp_clk (a flop of this clock) is

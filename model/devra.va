@@ -79,7 +79,7 @@ parameter real tc1 = 0;            // 1/K, relative, about t_meas
 parameter real tc2 = 0;            // 1/K^2
 parameter real vddh_on = 2.0;      // V, below it the DAC gives nothing (assumed)
 parameter real vcc_on = 0.6;       // V, below it likewise (assumed)
-parameter real vref_ratio = 0.88;  // VREF over VCC
+parameter real vref_ratio = 0.88;  // VREF over VCC (fitted and kept; the comparator reads SENSE against VCC)
 parameter real k_cl = 0.05;        // A/V^2, the sense block's low clamp: an NMOS diode from vcc ...
 parameter real vt_cl = 0.4;        // V, ... k_cl (vgs - vt_cl)^2, fitted at two points
 parameter real v_cls = 0.03;       // V, the square law's smooth foot
@@ -157,10 +157,11 @@ analog begin
   r_x = 1/gm_meas - `P_K*(t_meas + `P_CELSIUS0)/`P_Q/i_meas;
   gm = 1/(r_x + vt/max(i_cell, 1e-9));
 
-  // --- trim: the header opens; the cells then sink from iref, which the comparator reads
+  // --- trim: the header opens (trim_en high) before each compare; SENSE (iref)
+  // then moves in the direction of IREF - I_cells, which the comparator reads against VCC
   ten = 0.5*(1 + tanh((V(trim_en, vss) - vdd/2)/v_bit));
   I(vcc, iref) <+ V(vcc, iref)*(1 - ten)/r_hdr;
-  V(cmp, vss) <+ vdd*0.5*(1 + tanh((V(iref, vss) - vref_ratio*vdd)/v_cmp));
+  V(cmp, vss) <+ vdd*0.5*(1 + tanh((V(iref, vss) - vdd)/v_cmp));
   // the low clamp holds SENSE near vcc - vt_cl when a tried code is too high
   x_cl = (V(vcc, iref) - vt_cl)/v_cls;
   ov_cl = (x_cl > 30) ? v_cls*x_cl : v_cls*ln(1 + exp(x_cl));

@@ -9,20 +9,21 @@ module reset_tb;
     logic cmp = 1'bx;              // the comparator is unknown until clocked
     logic [4:0] fuse = 5'bxxxxx;   // unblown fuses read as unknown
     logic fuse_en = 1'b0;
+    logic bias_ok = 1'bx;          // the bias detector is unknown until VCC is up
     wire [4:0] code;
-    wire half, cmp_clk, trim_en, done, err;
+    wire half, cmp_clk, hdr_off, done, err;
     int x_outputs = 0;
     int wrong = 0;
     int samples = 0;
 
-    devra_trim dut (.clk, .rst_n, .start, .cmp, .fuse, .fuse_en,
-                    .code, .half, .cmp_clk, .trim_en, .done, .err);
+    devra_trim dut (.clk, .rst_n, .start, .cmp, .bias_ok, .fuse, .fuse_en,
+                    .code, .half, .cmp_clk, .hdr_off, .done, .err);
 
     always #50 clk = ~clk;         // 10 MHz
 
     task automatic sample(input string phase, input logic [4:0] want_code);
         logic [9:0] outs;
-        outs = {code, half, cmp_clk, trim_en, done, err};
+        outs = {code, half, cmp_clk, hdr_off, done, err};
         samples++;
         if ($isunknown(outs)) begin
             x_outputs++;
@@ -39,8 +40,8 @@ module reset_tb;
         #1 rst_n = 1'b0;
         #1 sample("in reset, before any clock edge", 5'd16);
         repeat (3) @(negedge clk) sample("in reset", 5'd16);
-        // release, then idle: no search may start by itself
-        @(negedge clk) rst_n = 1'b1;
+        // release with the bias detector low, then idle: no search may start by itself
+        @(negedge clk) begin rst_n = 1'b1; bias_ok = 1'b0; end
         repeat (10) @(negedge clk) sample("after release", 5'd16);
         // fused part: code follows the fuses at once, through reset too
         fuse = 5'd21;
@@ -50,13 +51,20 @@ module reset_tb;
         repeat (3) @(negedge clk) sample("fused, in reset", 5'd21);
         @(negedge clk) rst_n = 1'b1;
         repeat (5) @(negedge clk) sample("fused, after release", 5'd21);
-        // a reset in the middle of a search ends it
+        // a reset in the middle of a search ends it: the bias up, the
+        // hold-off out, a START, then reset while the header is off
         fuse_en = 1'b0;
+        bias_ok = 1'b1;
         cmp = 1'b1;
-        repeat (4) @(negedge clk);
+        repeat (40) @(negedge clk);
         start = 1'b1;
-        repeat (12) @(negedge clk);
-        if (trim_en !== 1'b1) begin
+        begin : wait_hdr
+            repeat (40) begin
+                @(negedge clk);
+                if (hdr_off === 1'b1) disable wait_hdr;
+            end
+        end
+        if (hdr_off !== 1'b1) begin
             wrong++;
             $display("FAIL: t=%0t no search running before the mid-search reset", $time);
         end

@@ -6,6 +6,9 @@ vcc vcc 0 {vdd}
 vddh vddh 0 {vddh}
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
+* the bias detector high after power-up; START at 1.5 us waits for the hold-off
+* (30 clocks after bias_ok's rise): the search runs from about 3.9 to 15.3 us
+vbias bias_ok 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vstart start 0 pwl(0 0 1.5u 0 1.501u {vdd} 1.8u {vdd} 1.801u 0)
 vfen fuse_en 0 0
 vf4 f4 0 0
@@ -13,9 +16,10 @@ vf3 f3 0 0
 vf2 f2 0 0
 vf1 f1 0 0
 vf0 f0 0 0
-xtrim clk rst_n start cmp f4 f3 f2 f1 f0 fuse_en
-+ code4 code3 code2 code1 code0 half cmp_clk trim_en done err vcc 0 devra_trim_a
-nmod rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0 half devra_model
+* hdr_off drives the model's header gate (trim_en: header off when high) directly
+xtrim clk rst_n start cmp bias_ok f4 f3 f2 f1 f0 fuse_en
++ code4 code3 code2 code1 code0 half cmp_clk hdr_off done err vcc 0 devra_trim_a
+nmod rfin rfout vcc vddh 0 iref hdr_off cmp_clk cmp code4 code3 code2 code1 code0 half devra_model
 * the RF ports open, as in the trim procedure (benches/trim.sp): 1 Gohm, a DC path
 rin rfin 0 1e9
 rout rfout 0 1e9
@@ -31,7 +35,7 @@ ciref iref 0 10p
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/devra_trim.vvp .
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(err) i(vcc)
-tran 5n 7u 0 10n uic
+tran 5n 18u 0 10n uic
 let dn = v(done)/vddc
 meas tran t_done when dn=0.5 rise=1
 let t1 = t_done + 1u

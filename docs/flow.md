@@ -1,6 +1,7 @@
 # The trim logic through the stock OpenROAD flow
 
-rtl/devra_trim.sv (top devra_trim, SETTLE_CYCLES at its default of 4) goes
+rtl/devra_trim.sv (top devra_trim, its parameters at their defaults:
+SETTLE_CYCLES 16, MEAS_CYCLES 2, HOLDOFF_CYCLES 30) goes
 through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform
 ihp-sg13g2) by one command:
 
@@ -24,8 +25,8 @@ tests/test_flow.py checks its report readers on known answers.
 | CORNERS | slow fast | the stock flow repairs one corner otherwise (signoff help closing, "Every kit") |
 | SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the logic supply's ends, 1.08 and 1.32 V |
 | HOLD_SLACK_MARGIN | 0.05 ns | a little over zero; 0.2 ns cost 53 hold buffers (run FL0, design notes) |
-| DIE_AREA, CORE_AREA | 100.3 x 100.8 um, core 64.8 x 65.5 um | 2,890 um2 of cells after synthesis; the platform's 17.5 um core margin holds its TopMetal rings |
-| PLACE_DENSITY | 0.55 | has no effect: the global placer raises it to the design's utilisation, 0.75 (GPL-0302 in CI8's placement log) |
+| DIE_AREA, CORE_AREA | 112.3 x 112.1 um, core 76.8 x 76.9 um | 3,930 um2 of cells after synthesis (2,890 before issue 15's hold-off, request and measurement state; the 100.3 x 100.8 um die then gave 103 % utilisation, GPL-0301); the platform's 17.5 um core margin holds its TopMetal rings |
+| PLACE_DENSITY | 0.55 | has no effect: the global placer raises it to the design's utilisation (0.75 in CI8's placement log, GPL-0302) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree's leaves, and the root needs a buffer distance (closing page, "ihp-sg13g2") |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells (closing page) |
 | USE_FILL | 1 | the platform's metal fill after routing (density_fill with its fill.json, Metal1 to TopMetal2, in the core area): meets the TopMetal1 and TopMetal2 density rules; timing, cells and route violations as without it (run BF12 against FL1) |
@@ -43,42 +44,45 @@ of kind models.
 - TRIM_CLK: clock trim_clk on clk, 100 ns (10 MHz), 0.1 ns uncertainty.
 - Derate: `set_timing_derate -early 0.95` and `-late 1.05`, on cells and
   nets, clock and data paths.
-- rst_n, start, fuse_en: asynchronous tester pins, each through a two-flop
-  synchroniser in the RTL (rst_n asserts asynchronously and is released
-  through two flops): false paths from the ports. The reset synchroniser's
+- rst_n, start, fuse_en (tester pins) and bias_ok (the bias detector):
+  asynchronous, each through a two-flop synchroniser in the RTL (rst_n
+  asserts asynchronously and is released through two flops): false paths
+  from the ports. The reset synchroniser's
   output to the other flops' resets is timed (recovery and removal, group
   asynchronous).
 - cmp: the comparator's latch, set while cmp_clk (a flop of this clock) is
   high and sampled as it falls: input delay 50 ns max, 0.5 ns min.
 - fuse[4:0]: static fuse bits, timed all the same: input delay 20 ns max,
   0 min, through the code mux to the code outputs.
-- Outputs (code, half, cmp_clk, trim_en, done, err): output delay 20 ns max,
+- Outputs (code, half, cmp_clk, hdr_off, done, err): output delay 20 ns max,
   0 min, 20 fF load. Inputs are driven by sg13g2_buf_2.
 
-## Figures (run FL1)
+## Figures (run LG5)
 
-Run BF12, with USE_FILL = 1, gave every figure of this table again.
+Run LG5 is the logic of issue 15 (decision by release, bias-good hold-off,
+deferred START) on the larger die; run FL1 (commit aa6d074) had the logic
+before it on the 100 x 100 um die: 213 cells, 3,159 um2, setup slack 48.905
+ns, hold slack 0.058 ns, 23.9 uW at typical, and BF12 (USE_FILL = 1) gave
+FL1's figures again.
 
-`signoff sim signoff/devra.toml flow --corner tt --out build/signoff/flow.flow`
-at commit aa6d074, 2026-12-22; 100 s for the flow, 102 s in all, on two
+`signoff sim signoff/devra.toml flow --corner tt`, 84 s for the flow on two
 threads (the minutes of the [[bench]] entry: 5).
 
 | figure | value | source |
 |---|---|---|
 | flow.route_violations | 0 | detailedroute__route__drc_errors of 5_2_route.json (after the last of 4 iterations), equal to the log's last "Number of violations" |
-| flow.setup_slack_ns | 48.905 | finish__timing__setup__ws of 6_report.json (both corners), equal to 6_finish.rpt's worst slack max |
-| flow.hold_slack_ns | 0.058 | finish__timing__hold__ws of 6_report.json |
+| flow.setup_slack_ns | 48.686 | finish__timing__setup__ws of 6_report.json (both corners), equal to 6_finish.rpt's worst slack max |
+| flow.hold_slack_ns | 0.060 | finish__timing__hold__ws of 6_report.json |
 | flow.derate_pct | 5.00 | set_timing_derate -early 0.9500 and -late 1.0500 in 6_1_fill.sdc (the SDC that the final report reads) and 6_final.sdc, both written by the flow's OpenSTA |
-| setup slack slow / fast | 48.90 / 49.51 ns | 6_devra_corners.rpt |
+| setup slack slow / fast | 48.69 / 49.43 ns | 6_devra_corners.rpt |
 | hold slack slow / fast | 0.28 / 0.06 ns | 6_devra_corners.rpt |
-| core area | 4,164 um2 (die 10,112 um2) | 6_report.json |
-| cells | 213, 3,159 um2 (76 % of the core), fillers not counted | 6_report.json |
-| power at typical | 23.9 uW | see below |
-| power at slow / fast | 19.1 / 29.0 uW | 6_finish.rpt, report_power of each corner |
+| core area | 5,806 um2 (die 12,596 um2) | 6_report.json |
+| cells | 257, 4,322 um2 (74 % of the core), fillers not counted | 6_report.json |
+| power at typical | 33.1 uW | see below |
+| power at slow / fast | 26.5 / 40.3 uW | 6_finish.rpt, report_power of each corner |
 
-Of the 213 cells: 33 flops (all sg13g2_dfrbpq_1), 9 clock buffers and 7
-clock inverters, 37 buffers of the flow's repairs (the port buffers of
-global placement, repair_design's, and 4 hold buffers after the tree).
+Of the 257 cells: 45 flops (all sg13g2_dfrbpq_1), the rest the logic and
+the flow's clock tree, repair and hold buffers.
 
 **Power.** The flow's two corners give no typical figure, so flow/power_typ.tcl
 runs OpenROAD's report_power on the flow's final database, SDC and SPEF with
@@ -86,17 +90,19 @@ the typical Liberty alone (sg13g2_stdcell_typ_1p20V_25C: 1.20 V, 25 C), the
 clock at 10 MHz and every input toggling at 0.1 of the clock rate with duty
 0.5 (OpenSTA's default, set explicitly); report in
 build/flow/reports/ihp-sg13g2/devra_trim/base/6_devra_power_typ.rpt. Of the
-23.9 uW, 76 % is the flops' internal power and 20 % the clock tree: the figure
-is mostly the running clock and moves little with the inputs' activity;
-with the clock stopped only the leakage stays (0.036 uW in the same report).
+23.9 uW of run FL1, 76 % was the flops' internal power and 20 % the clock
+tree: the figure is mostly the running clock and moves little with the
+inputs' activity; with the clock stopped only the leakage stays (0.036 uW in
+FL1's report). Run LG5's 33.1 uW follows the flops' count (45 against 33).
 
 ![routed trim logic](flow_layout.png)
 
-The routed block of run FL1 (the flow's final_all image, halved by
-`make flow-png`): 100 x 100 um die, TopMetal1 and TopMetal2 rings and stripes.
+The routed block of run LG5 (the flow's final_all image, halved by
+`make flow-png`): 112 x 112 um die, TopMetal1 and TopMetal2 rings and stripes.
 
 ## Density
 
+Of the 100 x 100 um block before issue 15 (not rerun on run LG5's block).
 The kit's minimal KLayout deck (the flow's `make drc`; `make flow-drc` runs
 it on the last `make flow` and prints the densities below) on the routed GDS
 gave 15 items without fill (run FL2), all global density rules. With

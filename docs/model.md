@@ -85,13 +85,16 @@ RTC are the kit rppd's R of their size, both from benches/model_bias.sp.
              (1 + tc1 dT + tc2 dT^2) up(V(vddh), vddh_on) up(V(vcc), vcc_on),
              dT = T - t_meas, up(v, v0) = (1 + tanh((v - v0)/0.05))/2
     I_cells = m_ratio idac,  i_cell = I_cells/4,  I(vddh, vss) = idac
-    cmp    = V(vcc) (1 + tanh((V(iref) - vref_ratio V(vcc))/v_cmp))/2
+    cmp    = V(vcc) (1 + tanh((V(iref) - V(vcc))/v_cmp))/2
 
 Normal operation (trim_en low): the header joins vcc to iref and the cells
 draw I_cells through the choke and line from vcc. Trim (trim_en high): the
 header opens, and the cells draw I_cells from iref (the choke top) into vss,
-with the knee near 0 V. cmp = 1 means SENSE > VREF: too little current, the
-real comparator's convention. The comparator is continuous-time: cmp_clk is a
+with the knee near 0 V. The logic opens the header only for a short window
+before each compare (decision by release, issue 15): SENSE starts at VCC and
+moves in the direction of IREF - I_cells, so cmp = 1 means SENSE > VCC: too
+little current, the real comparator's convention. vref_ratio is still fitted
+and passed, but the comparator no longer uses it. The comparator is continuous-time: cmp_clk is a
 port with only a 1 nS load, as are the other logic inputs.
 
 The temperature law (tc1, tc2) and the rail law (k_vddh) are of the cells'
