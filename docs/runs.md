@@ -222,3 +222,14 @@ Runs of the review of issue 11's change (`git diff f74d272`, after CI10; only do
 | CS3 | 2026-12-22 17:59 to 18:04 | as CR3 | `make check-slips` | 18 of 18 caught, but while it ran synth.py's command-line defaults were briefly changed (47e9, 1.15) and one copy's test_synth failed with them: not counted; rerun as CS4 |
 | CS4 | 2026-12-22 18:07 to 18:12 | working tree of 7186811 (the mends of 1da3e8d in the tree, not yet committed) | `make check-slips` | 18 of 18 planted slips caught, each by tests of its own module: PASS |
 | ET3 | 2026-12-22 17:59 to 18:14 | as CR3 (eye_tr.py through runner.check_at_code) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner tt --out build/signoff/eye_tr3/tt` | every figure as ET2's at tt (code 12, 80.59 mV, 96.58 % at 10 Gb/s; 96.64 % at 25 Gb/s) |
+
+Runs of issue 15's trim logic (decision by release, bias-good hold-off, deferred START; rtl/devra_trim.sv at its defaults SETTLE_CYCLES 16, MEAS_CYCLES 2, HOLDOFF_CYCLES 30):
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| LG1 | 2026-12-22 21:51 | 9ecad90 | `python3 -m pytest -q tests/test_rtl.py` | 10 passed (27 s): the unit bench at (SETTLE, MEAS, HOLDOFF) = (16, 2, 30), (4, 1, 5), (1, 1, 1), (4, 4, 12), 148 searches each, failures 0, x_outputs 0; START edge to DONE 117 clocks at the defaults, bias_ok's rise to DONE with a START waiting 147, RST_N's release to DONE with START held through reset 149, a START in a search: both searches 232; cosim smoke: START to DONE 11.65 us, bias_ok to DONE 14.65 us (43.45 us with the settle64 image, the same codes) |
+| LG2 | 2026-12-22 21:51 to 21:52 | 9ecad90 | `signoff sim signoff/devra.toml logic --corner tt` | failures 0 (open ports 0, the board's 50 ohm source and load 0), x_outputs 0, 1504 checks, 148 searches (74 with each port set-up), 32 codes; START to DONE 116.5 clocks from a START 50 ns before a clock edge (117 edges), bias_ok's rise to DONE 146.5; 60 s |
+| LG3 | 2026-12-22 21:52 to 21:54 | 9ecad90 with tests/faults/logic_half_step_wraps.patch, in a copy | the same | failures 4: targets 31.75 and 33.0 end at code 0 (the table's 31), with the ports open and with the board's parts: caught |
+| LG4 | 2026-12-22 21:54 | 9ecad90 | `make check-reset` | unpatched x_outputs 0 of 36; tests/slips/reset/hdr_off_not_reset.patch: x_outputs 6 of 36 (reset_wrong 5): caught, PASS |
+| LG5 | 2026-12-22 21:48 to 21:50 | working tree of 9ecad90 (its RTL and flow/) | `signoff sim signoff/devra.toml flow --corner tt` | route violations 0, setup slack 48.686 ns, hold 0.060 ns, derate 5 %; 257 cells, 45 flops, 4,322 um2 in a 5,806 um2 core (die 112.3 x 112.1 um; the 100 x 100 um die gave GPL-0301, 103 % utilisation, in the run before); 33.1 uW at typical; 84 s |
+| LG6 | 2026-12-22 21:47 | working tree of 9ecad90 | benches/logic/search.sp by hand (the trim yield's deck) with the logic bench's model card and signoff's tt header | code 13, TRIM_ERR 0, 10.029 mA, DONE at 15.15 us (START at 1.5 us deferred by the hold-off to 3.9 us) |
