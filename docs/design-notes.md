@@ -1001,3 +1001,32 @@ Mended in their own commits, after CI10 (no figure of CI10 depends on them):
   30.1 mV against the 30 mV budget (a note for the six-stage issue), so the
   defaults stay.
 Not mended: the trim yield's lost samples (above).
+
+## The trim logic of issue 15 (R27, R28)
+
+### The decision by release and the START rules
+rtl/devra_trim.sv now keeps the header on while a code settles
+(SETTLE_CYCLES 16: six of the base line's 264 ns with the board's 50 ohm
+source) and opens it (hdr_off, the header's gate net trim_en) for
+MEAS_CYCLES 2 before each compare and through it: SENSE starts each decision
+at VCC and the comparator reads its direction against VCC, so no decision
+inherits SENSE's state on Cout's 4.7 nF. A search is 6 x 19 = 114 clocks, 117
+from a START edge (11.7 us at 10 MHz; 33 clocks before). bias_ok (two flops
+reset to 0) starts a 30-clock hold-off, restarted while it is low: a START
+that comes with bias_ok's rise or before it waits 30 clocks more (147 from
+bias_ok's rise to DONE, runs LG1, LG2); one that comes 32 clocks or more
+after it waits for nothing. The START rules are in the module's header. One
+choice beyond the issue's text: a START in a running search keeps DONE low
+at that search's end, and the second search begins one clock later (232
+clocks from the first START), so a tester never reads the first result as
+the answer to its second START; and a request that waited on a search the
+bias then stopped is answered by that stop's DONE and TRIM_ERR and cleared.
+
+### The routed logic outgrew its die
+Cause: the hold-off count, the bias_ok synchroniser, the request, the
+refusal and the measurement state take the logic from 33 to 45 flops and
+2,890 to 3,930 um2 after synthesis; in the 100 x 100 um die's 4,164 um2 core
+the global placer stopped at 103 % utilisation (GPL-0301).
+Fix: a 112.3 x 112.1 um die with a 76.8 x 76.9 um core on the cells' grid
+(flow/config.mk); run LG5 routes clean with 48.7 ns setup and 0.06 ns hold
+slack.
