@@ -1014,7 +1014,7 @@ inherits SENSE's state on Cout's 4.7 nF. A search is 6 x 19 = 114 clocks, 117
 from a START edge (11.7 us at 10 MHz; 33 clocks before). bias_ok (two flops
 reset to 0) starts a 30-clock hold-off, restarted while it is low: a START
 that comes with bias_ok's rise or before it waits 30 clocks more (147 from
-bias_ok's rise to DONE, runs LG1, LG2); one that comes 32 clocks or more
+bias_ok's rise to DONE, runs LG1, LG2); one that comes 30 clocks or more
 after it waits for nothing. The START rules are in the module's header. One
 choice beyond the issue's text: a START in a running search keeps DONE low
 at that search's end, and the second search begins one clock later (232
