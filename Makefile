@@ -53,7 +53,8 @@ trim: all
 # R4: the trim at tt again with four times SETTLE_CYCLES (the settle64 image:
 # 64 clocks against the default 16) must give the same code; the second run is
 # the first one's deck with the image changed and the stop time moved out by
-# the 6 x 48 clocks that the longer settles add (28.8 us at 10 MHz).
+# the 6 x 48 clocks that the longer settles add (28.8 us at 10 MHz, the deck's
+# tadd).
 trim-r4: all
 	rm -rf build/r4 && mkdir -p build/r4
 	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3
@@ -61,11 +62,9 @@ trim-r4: all
 	cp build/signoff/devra.sim.trim/spec/trim/tt*/cells.spice build/r4/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r4/
 	grep -q 'ln -sf .*/build/rtl/devra_trim.vvp \.' build/r4/base.sp
-	@t=$$(sed -n 's/^\.param tstop=\([0-9.]*\)u$$/\1/p' build/r4/base.sp); \
-	 test -n "$$t" || { echo "R4: the trim deck has no '.param tstop=<n>u' line"; exit 1; }; \
-	 t64=$$(python3 -c "print(round($$t + 6 * 48 * 0.1, 3))"); \
-	 sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle64.vvp devra_trim.vvp#' \
-	     -e "s/^\.param tstop=.*/.param tstop=$${t64}u/" build/r4/base.sp > build/r4/settle64.sp
+	grep -q '^\.param tadd=0$$' build/r4/base.sp
+	sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle64.vvp devra_trim.vvp#' \
+	    -e 's/^\.param tadd=0$$/.param tadd=28.8u/' build/r4/base.sp > build/r4/settle64.sp
 	cd build/r4 && ngspice -b base.sp > base.log 2>&1 && ngspice -b settle64.sp > settle64.log 2>&1
 	@a=$$(grep -h '^code = ' build/r4/base.log | tail -1 | awk '{print $$3}'); \
 	 b=$$(grep -h '^code = ' build/r4/settle64.log | tail -1 | awk '{print $$3}'); \

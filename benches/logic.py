@@ -20,7 +20,7 @@ RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
 # bench (run L5: DAC 1.655 mA + 68.8 uA a code behind a mirror of 3.93, VREF
 # at 0.994 VCC, the sense block's low clamp). They are the bench's stimulus,
 # not a corner's figures: each search is judged against the model's own table.
-MODEL = {"m_ratio": 3.9344, "idac0": 1.6547e-3, "idac_lsb": 68.788e-6, "vref_ratio": 0.9943,
+MODEL = {"m_ratio": 3.9344, "idac0": 1.6547e-3, "idac_lsb": 68.788e-6,
          "k_cl": 0.05723, "vt_cl": 0.42073}
 
 

@@ -94,10 +94,10 @@ def run_bias(lines, code, temp):
     bp = dict(runner.code_bits(code), **runner.code_bits(lo, "lo"), **runner.code_bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
               pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
     bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
-    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, vref_ratio, rt, cpad, icl1, icl2,
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, rt, cpad, icl1, icl2,
      r_vbias) = runner.need(
         bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
-        "i_t27_ma", "i_t85_ma", "iout_ma", "vref_ratio", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
+        "i_t27_ma", "i_t85_ma", "iout_ma", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
         "r_vbias_ohm", where="model_bias")
     if not 1.0 < r_vbias < 1e3:
         raise BenchError(f"model_bias: the replica node's resistance {r_vbias:g} ohm is not plausible")
@@ -113,7 +113,7 @@ def run_bias(lines, code, temp):
     tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
     return {"i_code": i_code, "m_ratio": m_ratio, "idac_lsb": lsb,
             "idac0": i_code / m_ratio * 1e-3 - lsb * code, "k_vddh": (i36 - i30) / 0.6 / i_code,
-            "tc1": tc1, "tc2": tc2, "vref_ratio": vref_ratio, "rt": rt, "cpad": cpad, "r_vbias": r_vbias,
+            "tc1": tc1, "tc2": tc2, "rt": rt, "cpad": cpad, "r_vbias": r_vbias,
             "k_cl": sk * sk, "vt_cl": 0.5 - math.sqrt(icl1 * 1e-3) / sk}
 
 
@@ -134,8 +134,8 @@ def body():
     bias = run_bias(lines, code, temp)
     runner.check_live(bias["i_code"], trim, "model_bias")
     m_ratio, lsb, idac0, k_vddh, tc1, tc2 = (bias[k] for k in ("m_ratio", "idac_lsb", "idac0", "k_vddh", "tc1", "tc2"))
-    vref_ratio, rt, cpad, k_cl, vt_cl, r_vbias = (
-        bias[k] for k in ("vref_ratio", "rt", "cpad", "k_cl", "vt_cl", "r_vbias"))
+    rt, cpad, k_cl, vt_cl, r_vbias = (
+        bias[k] for k in ("rt", "cpad", "k_cl", "vt_cl", "r_vbias"))
 
     # cells
     cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
@@ -154,7 +154,7 @@ def body():
     params = {k: fit[k] for k in ("g_in", "r_in", "c_pi", "c_bc", "tau_x", "g_out", "c_out", "c_s", "r_s")}
     params.update(gm_meas=fit["gm"], i_meas=i_cell_op / 4 * 1e-3, t_meas=temp, vc_op=vc_op,
                   v_knee=0.05, idac0=idac0, idac_lsb=lsb, m_ratio=m_ratio, k_vddh=k_vddh,
-                  vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6, vref_ratio=vref_ratio,
+                  vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6,
                   v_bit=0.02, v_cmp=1e-3, r_vbias=r_vbias, cap_k=cpad / lines["pad"]["c"],
                   k_cl=k_cl, vt_cl=vt_cl, v_cls=0.03,
                   rtb=rt, rtc=rt)
@@ -210,7 +210,7 @@ def body():
         "gm_spread_pct": 100 * (max(gms) - min(gms)) / fit["gm"],
         "m_ratio": m_ratio, "idac0_ma": idac0 * 1e3, "idac_lsb_ua": lsb * 1e6,
         "k_vddh_pct_per_v": 100 * k_vddh, "tc1_ppm_per_k": 1e6 * tc1,
-        "vref_ratio": vref_ratio, "rt_ohm": rt, "cap_k": params["cap_k"],
+        "rt_ohm": rt, "cap_k": params["cap_k"],
         "k_cl_ma_per_v2": k_cl * 1e3, "vt_cl_v": vt_cl,
     }
     # the model's PRBS7 eye on this card (benches/eye.py, as `make eye` runs

@@ -56,9 +56,9 @@ iac 0 vbc dc 0 ac 1
 rpull vbc vpl 1e9
 vpl vpl 0 0
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half core
-* the sense block in trim, for VREF
+* the sense block in a window (header off), for its low clamp
 vten trim_en 0 {vdd}
-xs vdd stop trim_en vref 0 sense
+xs vdd stop trim_en cmpp cmpn 0 sense
 vstop stop 0 {vdd-0.5}    $ the low clamp at Vgs 0.5 V, then 0.65 V
 .csparam vcl2={vdd-0.65}
 * the kit's termination and pad at this corner
@@ -78,8 +78,6 @@ let x = -i(vtop)*1000
 echo "i_code_ma = $&x"
 let x = v(vbc)
 set vw = $&x
-let x = v(vref)/v(vdd)
-echo "vref_ratio = $&x"
 let x = i(vstop)*1000
 echo "icl_050_ma = $&x"
 let x = -0.1/i(vrt)

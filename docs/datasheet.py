@@ -310,7 +310,7 @@ def plot_trim(build, png):
     axes[0].axhline(10, color="0.5", lw=0.5)
     axes[0].set(ylabel="cells (mA)")
     axes[1].plot(t, d[:, 2], label="SENSE")
-    axes[1].plot(t, d[:, 3], label="VREF")
+    axes[1].plot(t, d[:, 3] * 0.1 + 1.0, label="header off (trim_en / 10 + 1 V)")
     axes[1].set(ylabel="V")
     axes[1].legend(fontsize=7)
     axes[2].step(t, d[:, 5], where="post", label="CODE")
@@ -416,21 +416,28 @@ def main():
               "## Trim procedure for a tester", "",
               "1. Power VCC and VDDH in either order; hold RST_N low for at least two",
               "   TRIM_CLK periods with the clock running (10 MHz). The code is 16, or",
-              "   FUSE while FUSE_EN is high.",
+              "   FUSE while FUSE_EN is high. VCC's source must sink up to 4.5 mA while",
+              "   IREF is on (IREF's excess returns through the header).",
               "2. Drive IREF with 10 mA from a source whose compliance is VCC + 0.15 V.",
-              "   Leave RFIN and RFOUT open (no DC-blocked load): RFOUT's coupling",
-              "   capacitor to a load would hold SENSE through every decision.",
-              "3. Raise TRIM_START (FUSE_EN low). The search takes 33 clocks (3.3 us at",
-              "   10 MHz): five bit decisions and a half-LSB step, each after 4 settling",
-              "   clocks.",
+              "   RFIN and RFOUT may be open or carry the board's 50 ohm source and load",
+              "   through the coupling capacitors (rows bias_trim_board, _rfin, _rfout).",
+              "3. Raise TRIM_START (FUSE_EN low) at any time after RST_N falls, before",
+              "   or after the rails: the logic defers it until bias_ok (vbias up) has",
+              "   held for 30 clocks, and never drops it. A START while FUSE_EN is high",
+              "   is refused with TRIM_ERR high. The search takes 117 clocks from a",
+              "   START that finds the logic ready (11.7 us at 10 MHz): five bit",
+              "   decisions and a half-LSB step, each 16 settling clocks with the header",
+              "   on and 3 with it open; from VDDH's rise allow 16 us.",
               "4. On TRIM_DONE, read CODE and TRIM_ERR and switch IREF off. TRIM_ERR",
-              "   high means IREF was missing or outside the DAC's range: do not fuse.",
-              "5. Fuse CODE; in use hold FUSE_EN high.",
+              "   high means IREF was missing or outside the DAC's range, or the bias",
+              "   rail fell during the search: do not fuse.",
+              "5. Fuse CODE; in use hold FUSE_EN high. A code fused at 27 C holds the",
+              "   rows bias_cold_from_27c and bias_hot_from_27c at -40 and 85 C.",
               "",
               "Trimmed codes at the corners' nominal rails (sp bench, run " + run + "): "
               + ", ".join(f"{c} {fmt(search[c])}" for c in CORNERS) + ".",
               "",
-              "![the search at tt: the cells' current, SENSE against VREF, the code](datasheet_trim.png)",
+              "![the search at tt: the cells' current, SENSE and the header's windows, the code](datasheet_trim.png)",
               "", "## Group delay (sp bench's Touchstone)", ""]
     if all("gd_mid_ps" in gd[c] for c in CORNERS):
         lines += ["| corner | " + " | ".join(k for k in sorted(gd["tt"]) if k.startswith("gd_")) + " |",

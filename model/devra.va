@@ -79,7 +79,6 @@ parameter real tc1 = 0;            // 1/K, relative, about t_meas
 parameter real tc2 = 0;            // 1/K^2
 parameter real vddh_on = 2.0;      // V, below it the DAC gives nothing (assumed)
 parameter real vcc_on = 0.6;       // V, below it likewise (assumed)
-parameter real vref_ratio = 0.88;  // VREF over VCC (fitted and kept; the comparator reads SENSE against VCC)
 parameter real k_cl = 0.05;        // A/V^2, the sense block's low clamp: an NMOS diode from vcc ...
 parameter real vt_cl = 0.4;        // V, ... k_cl (vgs - vt_cl)^2, fitted at two points
 parameter real v_cls = 0.03;       // V, the square law's smooth foot

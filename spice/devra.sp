@@ -7,7 +7,7 @@
 * the configuration's [spice] include).
 .subckt devra RFIN RFOUT VCC VDDH VSS TRIM_CLK TRIM_START RST_N IREF
 + FUSE4 FUSE3 FUSE2 FUSE1 FUSE0 FUSE_EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_DONE TRIM_ERR
-xan RFIN RFOUT VCC VDDH VSS IREF trim_en cmp_clk cmp CODE4 CODE3 CODE2 CODE1 CODE0 half devra_analog
+xan RFIN RFOUT VCC VDDH VSS IREF trim_en cmp_clk cmp CODE4 CODE3 CODE2 CODE1 CODE0 half bias_ok devra_analog
 xtrim TRIM_CLK RST_N TRIM_START cmp bias_ok FUSE4 FUSE3 FUSE2 FUSE1 FUSE0 FUSE_EN
 + l_code4 l_code3 l_code2 l_code1 l_code0 l_half l_cclk l_hdr TRIM_DONE TRIM_ERR VCC VSS devra_trim_a
 * code bits and half: one level shifter's input each, and the CODE pins

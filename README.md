@@ -26,23 +26,29 @@ RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- ct4 ~Cout 4.7 nF~ RFOUT (board)
    to SENSE                     |                                 |
                   ~choke 11 uH, conical ladder~ (board, 0.5 ohm DC)   |
                                 |                                 |
-VCC 1.2 V --[HEADER PMOS, off in trim]--+-- SENSE/IREF pin <-- IREF 10 mA (tester, compliance VCC + 0.15 V)
-                                        +-- low clamp
-                               [STRONGARM: SENSE vs VREF] --> cmp
+VCC 1.2 V --[HEADER PMOS, off in each decision's window]--+-- SENSE/IREF pin <-- IREF 10 mA (tester, compliance VCC + 0.15 V)
+    |                                                      +-- low clamp
+    +--RC--[STRONGARM: SENSE vs VCC at the header's source]--RC--+ --> cmp
 VDDH 3.3 V --[DAC5 59..138 %, 7 level shifters, all cells dump while VCC is down]--+
               ^ vg: [DACREF, PTAT + CTAT sink, 280 uA, rail-independent]
-                  ^ code[4:0], half
-          [TRIM SAR (rtl/devra_trim.sv)] <-- cmp
+                  ^ code[4:0], half              VBIAS --[BIASDET]--> bias_ok
+          [TRIM SAR (rtl/devra_trim.sv)] <-- cmp, bias_ok (30-clock hold-off)
      TRIM_CLK TRIM_START RST_N FUSE[4:0] FUSE_EN in; CODE[4:0] TRIM_DONE TRIM_ERR out
 ```
 
-The trim senses the four gain cells themselves: in trim the header opens, the
-tester's IREF feeds the choke top, and the comparator asks whether the cells
-sink more or less than IREF at their normal collector voltage (VREF). The
-tester's IREF source has compliance at VCC + 0.15 V (trim procedure): SENSE
-rises no further when a tried code is too low. During the trim RFIN and RFOUT
-stay open (trim procedure): RFOUT's coupling capacitor to a load would hold
-SENSE through every decision (design notes of issue 11).
+The trim senses the four gain cells themselves: the tester's IREF feeds the
+choke top (SENSE), and each decision asks whether the cells sink more or less
+than IREF at their normal collector voltage. While a tried code settles the
+header stays on, so SENSE sits at VCC and IREF's excess or shortfall flows
+through the header, whatever the board hangs on RFIN and RFOUT; the header then
+opens for a 300 ns window and the comparator reads which way SENSE moved
+against VCC, taken at the header's source (decision by release, issue 15, R27).
+The tester's IREF source has compliance at VCC + 0.15 V (trim procedure):
+SENSE rises no further when a tried code is too low. The trim gives the right
+code with the RF ports open or with the board's 50 ohm source and load on them.
+A bias detector on vbias tells the logic that the bias rail is up; a START
+before that, or in the 30-clock hold-off after it, is deferred, never dropped
+(R28).
 
 The drawn core (xschem/core.sch, layout/core.tcl in Magic) holds the four gain
 cells in a row at the lines' 100 um tap pitch with one replica HBT beside each

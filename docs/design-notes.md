@@ -1030,3 +1030,56 @@ the global placer stopped at 103 % utilisation (GPL-0301).
 Fix: a 112.3 x 112.1 um die with a 76.8 x 76.9 um core on the cells' grid
 (flow/config.mk); run LG5 routes clean with 48.7 ns setup and 0.06 ns hold
 slack.
+
+## The sense path and the rails of issue 15 (R27, R28)
+
+### SENSE integrated the decision on the board's 4.7 nF (R27)
+Seen (the review's run and L9): with the board's 50 ohm load on RFOUT the
+trim ended at code 8, -11.8 %, TRIM_ERR low; with RFIN's source alone it
+ran the other way. The header was off for the whole search, so each decision
+read SENSE's level, the integral of every earlier imbalance on Cout (4.7 nF
+behind the choke): coming back from the compliance at half an LSB takes
+about 6 us against a decision's 0.4 us.
+Fix: a decision by release. The header stays on while a tried code settles
+(SENSE at VCC, the cells at their normal Vce, IREF's excess or shortfall
+through the header) and opens for a 300 ns window before the compare; the
+comparator reads the sign of SENSE - VCC, VCC taken at the header's source.
+At the threshold (IREF equal to the cells' current) the header carries
+nothing, so SENSE starts every decision at the threshold whatever hangs on
+the ports, and nothing that conducts between SENSE and VCC (the off header,
+the low clamp) moves the threshold. The signal: with the ports open SENSE
+moves 54 mV for 44 uA of imbalance in the window (the cells' own 1.2 kohm of
+output resistance stops it there); with both ports loaded 4.9 mV (Cout takes
+the charge). Scratch decks with the header and the code driven by sources
+(runs RL1 to RL3, not kept).
+
+### What the window leaves behind, and the settle it needs
+Seen (run RL1, both ports loaded, 1.6 us settles): code 12 (44 uA too
+little) read 1.5 mV and a wrong decision after a window at code 8. The
+window pushes up to IREF's imbalance x 300 ns (0.35 nC at 1.15 mA) into
+Cout; with the header back on, the choke, Cout and the 50 ohm load ring it
+out at about 0.7 MHz, and 1.6 us later 50 uA still flowed in the load.
+Also seen: the StrongARM's kickback on SENSE (its 6 x 6 um input gates)
+against a stiff VCC on the other input read as about 3 mV of offset.
+Fix: the comparator sees SENSE and VCC through a matched pair, 2.0 kohm rppd
+and 0.5 pF cmim each (sense.sch): the kickback lands alike on both (run RL2:
+the same decision right). With 2.4 us settles every decision of RL3 was
+right, code 12 after codes 0, 8, 16 and 31 alike (4.9 mV each time); with
+1.6 us only the jump from code 0 to 12 (3.4 mA of imbalance before) read
+wrong, a jump no search makes (its largest step is 8 codes). SETTLE_CYCLES
+stays 16: the largest error left is about 35 uA (0.35 %) after a 1 mA
+window, inside the budget, and each 4 more clocks cost 2.4 us a trim run.
+
+### The logic could not see VDDH (R28)
+Fix: biasdet (xschem/biasdet.sch): an NMOS on vbias against a 0.5 uA
+pull-up, then an inverter, bias_ok high once vbias passes about 0.45 V
+(0.85 to 0.95 V when biased, 0 without VDDH); the logic's hold-off counts
+30 clocks from it. vbias passes the threshold 0.6 to 0.9 us after VDDH's
+ramp begins (run TB2: 0.58 us at ff_cold, 0.93 us at ss_hot), and the
+first window opens 4.8 to 5.0 us after it. With VDDH 10 us late or rising inside
+the search an ungated logic would have run, ss_cold trims right (TB2).
+
+### The trim deck's measurements divided by a rail that is down
+Seen: with VDDH first (vf = 1) every `let` that scaled a logic net by v(vcc)
+failed (VCC is 0 V until 3 us): no figure. Fix: scaled by the corner's
+VCC (vddc).

@@ -93,8 +93,7 @@ header opens, and the cells draw I_cells from iref (the choke top) into vss,
 with the knee near 0 V. The logic opens the header only for a short window
 before each compare (decision by release, issue 15): SENSE starts at VCC and
 moves in the direction of IREF - I_cells, so cmp = 1 means SENSE > VCC: too
-little current, the real comparator's convention. vref_ratio is still fitted
-and passed, but the comparator no longer uses it. The comparator is continuous-time: cmp_clk is a
+little current, the real comparator's convention. The comparator is continuous-time: cmp_clk is a
 port with only a 1 nS load, as are the other logic inputs.
 
 The temperature law (tc1, tc2) and the rail law (k_vddh) are of the cells'
@@ -117,7 +116,6 @@ other benches (the core extracted under `signoff sim` and `signoff run`):
 | idac0 idac_lsb m_ratio | benches/model_bias.sp: the cells' current at code-1, code, code+1 and the DAC's output current at the code (replica off, as benches/core_mirror.sp measures it); m_ratio = I_cells/iout, idac_lsb = slope/m_ratio, idac0 so that the code is exact |
 | k_vddh vddh_meas | the same deck: the code at VDDH 3.0 and 3.6 V |
 | tc1 tc2 | the same deck: the code at -40, 27 and 85 C (`option temp`), a quadratic about the corner's temperature |
-| vref_ratio | the same deck: the sense block in trim, V(vref)/V(vcc) |
 | rtb rtc cap_k | the same deck: a kit rppd of RTB's size (0.1 V across it) and a cap_cmim of the pad's size at 10 GHz |
 | every line element | build/synth/lines.json (make synth) |
 | r_vbias | benches/model_bias.sp: the replica node's resistance at the code, 1 A of AC at 1 kHz into the core's vbias pin less what flows on into the lines (issue 11; 100 ohm stated before, RS and the diode) |

@@ -233,3 +233,17 @@ Runs of issue 15's trim logic (decision by release, bias-good hold-off, deferred
 | LG4 | 2026-12-22 21:54 | 9ecad90 | `make check-reset` | unpatched x_outputs 0 of 36; tests/slips/reset/hdr_off_not_reset.patch: x_outputs 6 of 36 (reset_wrong 5): caught, PASS |
 | LG5 | 2026-12-22 21:48 to 21:50 | working tree of 9ecad90 (its RTL and flow/) | `signoff sim signoff/devra.toml flow --corner tt` | route violations 0, setup slack 48.686 ns, hold 0.060 ns, derate 5 %; 257 cells, 45 flops, 4,322 um2 in a 5,806 um2 core (die 112.3 x 112.1 um; the 100 x 100 um die gave GPL-0301, 103 % utilisation, in the run before); 33.1 uW at typical; 84 s |
 | LG6 | 2026-12-22 21:47 | working tree of 9ecad90 | benches/logic/search.sp by hand (the trim yield's deck) with the logic bench's model card and signoff's tt header | code 13, TRIM_ERR 0, 10.029 mA, DONE at 15.15 us (START at 1.5 us deferred by the hold-off to 3.9 us) |
+
+Runs of issue 15's sense path, bias detector and trim deck (decision by release; benches/trim.sp with rsrc, rload, vf and tvddh; the extracted core; `--out` folders under build/, not kept):
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| RL1 | 2026-12-22 21:41 to 21:50 | b806a7e with scratch decks (not kept) | devra_analog with the code, the header's gate and cmp_clk from sources, tt, codes 16, 8, 12, 14, 13, 12.5, 11.5, 13.5, 11 in turn, each 1.6 us with the header on, then 200 ns open and the compare; ports open and both at 50 ohm; the comparator against VCC directly | every decision right with the ports open (SENSE +54 mV at 44 uA too little, the cells' 1.2 kohm stopping it); with both ports loaded code 12 read +1.5 mV and decided wrong (the StrongARM's kickback on SENSE, about 3 mV); 50 uA still flowed in RFOUT's load 1.6 us after a window at code 8 (the choke, Cout and the load ringing out its charge) |
+| RL2 | 2026-12-22 21:52 to 21:58 | as RL1 | RL1's loaded deck with a matched 2 kohm / 0.5 pF pair on both comparator inputs, 17 steps including jumps from codes 0 and 31, 1.6 us settles | every decision right but code 12 after code 0 (3.4 mA of imbalance before it): -1.9 mV |
+| RL3 | 2026-12-22 21:52 to 22:00 | as RL1 | RL2 with 2.4 us settles | every decision right; code 12 read +4.9 mV after codes 0, 8, 16 and 31 alike |
+| TB1 | 2026-12-22 21:40 to 21:44 | working tree of b806a7e with the logic then in progress, at SETTLE_CYCLES 20 | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3` with the ports open, and with `--at rsrc=50 --at rload=50` | code 12 both ways: 0.50 % open, 0.49 % loaded (the review's run: code 8, -11.8 % loaded); the 27 C post's reads then failed (a plain deck's post has no header file: mended, it takes the header from the run's deck) |
+| TB2 | 2026-12-22 21:58 to 22:25 | working tree of 1472e4d (the merged logic, SETTLE_CYCLES 16), dacref as before | `signoff sim signoff/devra.toml trim --samples 0 --at vddh=3.0,3.6 --at rsrc=50 --at rload=50 -j 4` (every trim row's own conditions with both ports loaded) | both ports loaded: tt 0.71 / 0.33 %, ss_hot 0.87 / 0.43 %, ss_cold 0.71 / 1.23 %, ff_cold 0.67 / 1.10 % (VDDH 3.0 / 3.6 V), codes 12, 16, 18 / 17, 9: the open ports' codes of CI10; VDDH 10.3 us late and from 1.5 us at ss_cold: the same codes, bias_ok 0.9 us after VDDH's ramp begins, the first window 4.8 us after bias_ok; the 27 C reads (dacref before R29): tt -2.84 / -3.25 % at -40 C, +0.99 / +1.43 % at 85 C; ss and ff trimmed at 27 C: 1.25 to 2.66 %; VDDH first (vf = 1) gave no figure (a `let` divided by v(vcc), 0 V then: mended) |
+| TB3 | 2026-12-22 22:20 to 22:45 | working tree as TB2 | the same with `--at rsrc=50 --at rload=1e9 --at vf=0 --at tvddh=0 -j 3` (RFIN's source alone) | tt 0.71 / 0.29 %, ss_hot 0.87 / 0.43 %, ss_cold 0.72 / 1.23 %, ff_cold 0.67 / 1.10 %: the open ports' codes; worst ss_cold |
+| TB4 | 2026-12-22 22:20 to 22:45 | as TB3 | the same with `--at rsrc=1e9 --at rload=50` (RFOUT's load alone) | tt 0.73 / 0.30 %, ss_hot 0.89 / 0.45 %, ss_cold 0.73 / 1.25 %, ff_cold 0.68 / 1.11 %: the open ports' codes; worst ss_cold |
+| RT1 | 2026-12-22 22:25 to 22:38 | TB2's tt run deck (both ports, VDDH 3.6 V) by hand | ngspice with `rusage all`: as run; with 5 ns clock edges; with reltol 1e-3; with trtol 15 | 37,196 iterations and 9,854 time points as run, the same with 5 ns edges or trtol 15; 26,003 and 7,442 with reltol 1e-3, code 12 and 0.32584 % against 0.32583 %: the trim deck takes reltol 1e-3 |
+| TB6 | 2026-12-22 22:42 to 22:50 | working tree with the trim deck at reltol 1e-3 | `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at rsrc=1e9 --at rload=1e9 --at vddh=3.0,3.6 --at vf=1 --at tvddh=0 -j 2` | VDDH first, VCC closing at 3 us: code 18 / 17, 0.73 / 1.25 %, bias_ok at 4.1 us, the first window at 9.55 us |
