@@ -105,8 +105,8 @@ clone of the commit that closes the issue.
 
 | part or finding | what was done | test or run | state |
 |---|---|---|---|
-| R27 a loaded RF port turns the trim into a wrong code | decision by release: the header on while a code settles (16 clocks), open for a 300 ns window before each compare; the comparator reads SENSE against VCC at the header's source through a matched RC pair (sense.sch); rows bias_trim_board (both ports, every corner, both rails), bias_trim_rfin and bias_trim_rfout (tt and ss_cold, the worst for each, both rails) | runs RL1 to RL3 (scratch decks), TB2 to TB4; the rows in CI11; the 8 mismatch samples with both ports loaded at ss_cold: run TB5, outside CI | see CI11 in README; TB2 to TB4: every port set-up gives the open ports' code at every corner and rail, 0.29 to 1.25 % |
+| R27 a loaded RF port turns the trim into a wrong code | decision by release: the header on while a code settles (16 clocks), open for a 300 ns window before each compare; the comparator reads SENSE against VCC at the header's source through a matched RC pair (sense.sch); rows bias_trim_board (both ports, every corner, both rails), bias_trim_rfin and bias_trim_rfout (tt and ss_cold, the worst for each, both rails) | runs RL1 to RL3 (scratch decks), TB2 to TB4; the rows in CI11; the 8 mismatch samples with both ports loaded at ss_cold: run TB5, outside CI | see CI11 in README; TB2 to TB4: every port set-up gives the open ports' code at every corner and rail, 0.29 to 1.25 %; TB5: 0.13 to 0.95 % over the 8 samples |
 | R27 the logic bench with the board's parts | benches/logic.py runs its 74 searches with the ports open and with the board's 50 ohm source and load | run LG2; logic row in CI11 | failures 0 (a check of the logic only: the model's cells follow the code at once) |
 | R27 the trim procedure's open ports | the procedure no longer asks for open RF ports (docs/datasheet.py, README) | the rows above | done once the rows pass in CI11 |
-| R28 the logic cannot see the bias rail | biasdet (vbias against a 0.45 V threshold) drives bias_ok; a 30-clock hold-off restarted while it is low; a START is deferred until then, a START while FUSE_EN is high refused with TRIM_ERR, the bias falling in a search ends it with TRIM_ERR | tests/test_rtl.py (LG1: START held through reset, START in the hold-off, bias_ok falling mid-search, a START during a search, a START with FUSE_EN high); rows bias_trim_vddh_first, bias_trim_vddh_late, bias_trim_vddh_in_search at ss_cold (the corner whose bias settles slowest) | see CI11; TB2: VDDH 10 us late and VDDH rising inside an ungated search both trim right at ss_cold (0.71 / 1.23 %) |
+| R28 the logic cannot see the bias rail | biasdet (vbias against a 0.45 V threshold) drives bias_ok; a 30-clock hold-off restarted while it is low; a START is deferred until then, a START while FUSE_EN is high refused with TRIM_ERR, the bias falling in a search ends it with TRIM_ERR | tests/test_rtl.py (LG1: START held through reset, START in the hold-off, bias_ok falling mid-search, a START during a search, a START with FUSE_EN high); rows bias_trim_vddh_first, bias_trim_vddh_late, bias_trim_vddh_in_search at ss_cold (the corner whose bias settles slowest) | see CI11; TB2: VDDH 10 us late and VDDH rising inside an ungated search both trim right at ss_cold (0.71 / 1.23 %); TB6: VDDH first 0.73 / 1.25 % |
 | R28 START at the earliest clock, every corner | every trim run takes TRIM_START inside the reset; the hold-off adds 3 us and the slower decisions 8.1 us to each run (search 11.7 us against 3.3 us) | every trim row (CI11) | see CI11 |

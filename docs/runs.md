@@ -243,7 +243,9 @@ Runs of issue 15's sense path, bias detector and trim deck (decision by release;
 | RL3 | 2026-12-22 21:52 to 22:00 | as RL1 | RL2 with 2.4 us settles | every decision right; code 12 read +4.9 mV after codes 0, 8, 16 and 31 alike |
 | TB1 | 2026-12-22 21:40 to 21:44 | working tree of b806a7e with the logic then in progress, at SETTLE_CYCLES 20 | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3` with the ports open, and with `--at rsrc=50 --at rload=50` | code 12 both ways: 0.50 % open, 0.49 % loaded (the review's run: code 8, -11.8 % loaded); the 27 C post's reads then failed (a plain deck's post has no header file: mended, it takes the header from the run's deck) |
 | TB2 | 2026-12-22 21:58 to 22:25 | working tree of 1472e4d (the merged logic, SETTLE_CYCLES 16), dacref as before | `signoff sim signoff/devra.toml trim --samples 0 --at vddh=3.0,3.6 --at rsrc=50 --at rload=50 -j 4` (every trim row's own conditions with both ports loaded) | both ports loaded: tt 0.71 / 0.33 %, ss_hot 0.87 / 0.43 %, ss_cold 0.71 / 1.23 %, ff_cold 0.67 / 1.10 % (VDDH 3.0 / 3.6 V), codes 12, 16, 18 / 17, 9: the open ports' codes of CI10; VDDH 10.3 us late and from 1.5 us at ss_cold: the same codes, bias_ok 0.9 us after VDDH's ramp begins, the first window 4.8 us after bias_ok; the 27 C reads (dacref before R29): tt -2.84 / -3.25 % at -40 C, +0.99 / +1.43 % at 85 C; ss and ff trimmed at 27 C: 1.25 to 2.66 %; VDDH first (vf = 1) gave no figure (a `let` divided by v(vcc), 0 V then: mended) |
-| TB3 | 2026-12-22 22:20 to 22:45 | working tree as TB2 | the same with `--at rsrc=50 --at rload=1e9 --at vf=0 --at tvddh=0 -j 3` (RFIN's source alone) | tt 0.71 / 0.29 %, ss_hot 0.87 / 0.43 %, ss_cold 0.72 / 1.23 %, ff_cold 0.67 / 1.10 %: the open ports' codes; worst ss_cold |
-| TB4 | 2026-12-22 22:20 to 22:45 | as TB3 | the same with `--at rsrc=1e9 --at rload=50` (RFOUT's load alone) | tt 0.73 / 0.30 %, ss_hot 0.89 / 0.45 %, ss_cold 0.73 / 1.25 %, ff_cold 0.68 / 1.11 %: the open ports' codes; worst ss_cold |
-| RT1 | 2026-12-22 22:25 to 22:38 | TB2's tt run deck (both ports, VDDH 3.6 V) by hand | ngspice with `rusage all`: as run; with 5 ns clock edges; with reltol 1e-3; with trtol 15 | 37,196 iterations and 9,854 time points as run, the same with 5 ns edges or trtol 15; 26,003 and 7,442 with reltol 1e-3, code 12 and 0.32584 % against 0.32583 %: the trim deck takes reltol 1e-3 |
-| TB6 | 2026-12-22 22:42 to 22:50 | working tree with the trim deck at reltol 1e-3 | `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at rsrc=1e9 --at rload=1e9 --at vddh=3.0,3.6 --at vf=1 --at tvddh=0 -j 2` | VDDH first, VCC closing at 3 us: code 18 / 17, 0.73 / 1.25 %, bias_ok at 4.1 us, the first window at 9.55 us |
+| TB3 | 2026-12-22 22:12 to 22:35 | working tree as TB2 | the same with `--at rsrc=50 --at rload=1e9 --at vf=0 --at tvddh=0 -j 3` (RFIN's source alone) | tt 0.71 / 0.29 %, ss_hot 0.87 / 0.43 %, ss_cold 0.72 / 1.23 %, ff_cold 0.67 / 1.10 %: the open ports' codes; worst ss_cold |
+| TB4 | 2026-12-22 22:12 to 22:35 | as TB3 | the same with `--at rsrc=1e9 --at rload=50` (RFOUT's load alone) | tt 0.73 / 0.30 %, ss_hot 0.89 / 0.45 %, ss_cold 0.73 / 1.25 %, ff_cold 0.68 / 1.11 %: the open ports' codes; worst ss_cold |
+| RT1 | 2026-12-22 22:15 to 22:36 | TB2's tt run deck (both ports, VDDH 3.6 V) by hand | ngspice with `rusage all`: as run; with 5 ns clock edges; with reltol 1e-3; with trtol 15 | 37,196 iterations and 9,854 time points as run, the same with 5 ns edges or trtol 15; 26,003 and 7,442 with reltol 1e-3, code 12 and 0.32584 % against 0.32583 %: the trim deck takes reltol 1e-3 |
+| TB6 | 2026-12-22 22:36 to 22:42 | working tree with the trim deck at reltol 1e-3 | `signoff sim signoff/devra.toml trim --corner ss_cold --samples 0 --at rsrc=1e9 --at rload=1e9 --at vddh=3.0,3.6 --at vf=1 --at tvddh=0 -j 2` | VDDH first, VCC closing at 3 us: code 18 / 17, 0.73 / 1.25 %, bias_ok at 4.1 us, the first window at 9.55 us |
+| TB5 | 2026-12-22 22:36 to 22:45 | as TB6 | `signoff sim signoff/devra.toml trim --corner ss_cold --samples 8 --at rsrc=50 --at rload=50 --at vddh=3.0 --at vf=0 --at tvddh=0 -j 3`: R27's 8 mismatch samples with both ports loaded at the corner worst for them (outside CI: CI's count is over its aim) | 0.13 to 0.95 % (limit 4 %), codes 16 to 20, TRIM_ERR low in every sample; nominal 0.71 %, code 18 (CI10 with the ports open: 0.15 to 0.97 %, codes 16 to 20) |
+| MB1 | 2026-12-22 22:41 to 22:48 | a321fc3 | `signoff sim signoff/devra.toml model --corner tt --samples 0` (the model without vref_ratio, the trim of the new deck) | model_s21 0.019 dB, model eye 97.19 % |
