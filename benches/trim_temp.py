@@ -21,6 +21,7 @@ from runner import BenchError  # noqa: E402
 
 TARGET_MA = 10.0            # the tester's IREF, the cells' target
 READ_TEMPS = {"m40": -40, "85": 85}
+SETTLE_PCT = 0.2            # the read's late window against the 0.5 us before it
 
 
 def trim_figures(log_text):
@@ -75,7 +76,10 @@ def body():
     out = {"fused_code": code}
     for name, t in READ_TEMPS.items():
         figures = runner.run_deck(f"tempread_{name}", read_deck(code, t))
-        (i_ma,) = runner.need(figures, "i_cells_ma", where=f"read at {t} C")
+        i_ma, settle = runner.need(figures, "i_cells_ma", "settle_pct", where=f"read at {t} C")
+        if not settle <= SETTLE_PCT:
+            raise BenchError(f"read at {t} C: the cells' current still moved {settle:.3f} % "
+                             f"over its last 1 us (at most {SETTLE_PCT} %)")
         out[f"i_{name}_ma"] = i_ma
         out[f"bias_{name}_err_pct"] = abs(i_ma - TARGET_MA) / TARGET_MA * 100
     return out
