@@ -13,7 +13,7 @@ load core -silent
 units microns           ;# um throughout, origin at the core's lower-left corner
 snap internal
 
-# ---------------------------------------------------------------- helpers
+# ---------------------------------------------------------------- procedures
 proc um {v} { return [format %.3fum $v] }
 proc R {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -288,7 +288,8 @@ for {set k 1} {$k <= 4} {incr k} {
 }
 
 # the vbias pin at the row's right end: the vbias bus itself (no series
-# resistor since the lead's change; design notes), down on M2 to the bottom edge
+# resistor since issue 11, for the low-frequency match; design notes), down
+# on M2 to the bottom edge
 set xs [expr {$X0 + 3*$PITCH + 35.0}]
 R m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] [lindex $VBB 1]
 V via2 $xs [expr {[lindex $VBB 0]+1.0}]
@@ -848,12 +849,15 @@ tied1 $MS3C $x $YMS $r 4.19 [expr {$YMS-0.7}] g s
 
 # R2 (e to vss), R1 (e2 to vss), RD (iref to mfd): rppd 2 um wide, upright, in
 # one p+ ring; top heads up on M3 (RD's to the vg bus), bottom heads stepped
-# 1.9 um aside on M2 first
+# 1.9 um aside on M2 first. R1 23.2 um and R2 31.3 um set the reference's
+# PTAT share for a fused current flat over temperature (R29); their top heads
+# stay where the former 20 and 35.3 um bodies had them (y 38.0 and 38.15),
+# the bottom heads move.
 set XR2 [expr {$XE + 68.0}]  ;  set XR1 [expr {$XR2+5.0}]  ;  set XRD [expr {$XR2+10.0}]
 set rr [list [expr {$XR2-9.0}] 1.2 [expr {$XRD+4.5}] 40.0]
 pring {*}$rr
 tochan1 [lindex $rr 2] 20.0 vss
-foreach {nm x yc l top bot} [list R2 $XR2 20.5 35.3 e vss R1 $XR1 28.0 20.0 e2 vss RD $XRD 12.0 7.7 iref mfd] {
+foreach {nm x yc l top bot} [list R2 $XR2 22.5 31.3 e vss R1 $XR1 26.4 23.2 e2 vss RD $XRD 12.0 7.7 iref mfd] {
     set c [dev rppd w 2 l $l m 1 nx 1 guard 0 bar 0]
     place $c d$nm $x $yc
     place [extblock 2 $l] d${nm}_x $x $yc

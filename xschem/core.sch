@@ -9,7 +9,8 @@ T {XG1..XG4: one gain cell a tap, 2.77 mA each at code 16 at tt (run LB2, the co
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
 T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); one beside
 each cell, R C | C R | R C | C R, so its centroid is the cells' (R23). Its node is vbias itself
-(no series resistor, the lead's change for the low-frequency match): the DAC drives it, the
+(no series resistor since issue 11: below Cdec's corner the lines' RTB sees about 20 ohm, not
+the 120 ohm that RS and the diode made, for the low-frequency match): the DAC drives it, the
 lines' RTB returns to it; about 20 ohm, tau 1.5 ns with the lines' Cdec (76 pF) on die,
 about 24 ns with the lines' off-die 1 nF on vbias (2 ohm in series).} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -720 -60 0 1 {name=l2 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -680 -90 0 0 {name=l3 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -680 -60 0 0 {name=l4 sig_type=std_logic lab=vddh}
 T {MP1: sg13_hv_pmos 16/8 um ng=2, core mirror, QA side: I_p into QA1..QA4.
-L = 8 um for ro and matching; 21 uA at Vsg 1.2..1.45 V.} -660 -120 0 0 0.2 0.2 {}
+L = 8 um for ro and matching; 18 uA at Vsg 1.2..1.45 V.} -660 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -60 0 0 {name=MP2
 l=8u
 w=16u
@@ -103,7 +103,7 @@ T {QA1..QA4: diode-connected units at I_p/4 each. Four, not one: mismatch 10 % a
 sigma(dVbe) = Vt 0.1 sqrt(1/4 + 1/32) = 0.73 mV = 1.4 % of dVbe (2.7 % measured, MOS included).
 Every matched device is its own instance: m copies share one mismatch draw (R25).
 Self-heating on (the kit's default, selft = 1), as in the extracted core and the real device.
-At 0.7..5 uA an HBT heats by 0.05 K at most: the DAC's current moves 0.05 % against selft = 0,
+At 0.6..5 uA an HBT heats by 0.05 K at most: the DAC's current moves 0.05 % against selft = 0,
 which was set once against the whole circuit's failing operating point (design notes).} -700 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -700 440 0 0 {name=QB1
 model=npn13G2
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 720 890 0 1 {name=l160 sig_type=std_logic lab=e2}
 T {QB1..QB32: the pair's wide side, 32 units at I_p/32, emitters joined at e2, collectors at f.} -700 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R1
 w=2e-6
-l=20e-6
+l=23.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -405,8 +405,8 @@ m=1
 }
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l161 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {R1: rppd 2 x 20 um, 2.64 kohm: I_p = Vt ln 8 / R1 = 21 uA at tt.
-40 um2: 0.24 % sigma (rsh mismatch 1.5 %/um).} 1040 280 0 0 0.2 0.2 {}
+T {R1: rppd 2 x 23.2 um, 3.0 kohm: I_p = Vt ln 8 / R1 = 18 uA at tt (21 uA at 20 um before R29).
+46 um2: 0.22 % sigma (rsh mismatch 1.5 %/um). Its length and R2's set the PTAT share (R2's note).} 1040 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MC
 l=1u
 w=3u
@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 980 100 0 1 {name=l164 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l165 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {MC: sg13_hv_nmos 3/1 um, cascode on QB's collectors. Gate on c = Vbe + Vgs(MF);
-at MF's current density (40u : 280 uA vs 3u : 21 uA) its Vgs equals MF's, so f sits at Vbe,
+at about MF's current density (40u : 281 uA vs 3u : 18 uA) its Vgs is near MF's, so f sits at Vbe,
 as QA's collectors do: no Early error, and the rail reaches no HBT (1.9 % over 3.0..3.6 V without it).} 1040 60 0 0 0.2 0.2 {}
-T {PTAT output mirror 2 : 12 units (6 I_p = 126 uA at tt)} -700 1120 0 0 0.3 0.3 {}
+T {PTAT output mirror 2 : 12 units (6 I_p = 108 uA at tt)} -700 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 1240 0 0 {name=MNA1
 l=4u
 w=4u
@@ -663,7 +663,7 @@ T {MF: sg13_hv_nmos 40/1 um ng=4, 280 uA; the only device whose drain (through R
 Wide for a low Vgs: c stays 1.0 V below vddh at ss_cold, 3.0 V (MP3 in saturation).} 340 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1980 0 0 {name=R2
 w=2e-6
-l=35.3e-6
+l=31.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -672,9 +672,11 @@ m=1
 }
 C {devices/lab_pin.sym} 700 1950 0 0 {name=l245 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 700 2010 0 0 {name=l246 sig_type=std_logic lab=vss}
-T {R2: rppd 2 x 35.3 um, 4.6 kohm: Vbe/R2 = 154 uA at tt. Length set in simulation for the
-45 % PTAT share that balances ss_hot against ss_cold (the cells' own -6 % at ss_hot included).
-I_ref = 6 I_p + Vbe/R2 = 280 uA at tt: trimmed codes near 13 (tt), 18 (ss), 9 (ff_cold).} 740 1960 0 0 0.2 0.2 {}
+T {R2: rppd 2 x 31.3 um, 4.1 kohm: Vbe/R2 = 173 uA at tt. With R1 it sets the PTAT share of I_ref,
+38.5 % (45 % before R29): the PTAT part rises 0.33 %/K, Vbe/R2 falls 0.18 %/K, so I_ref tilts +0.014 %/K,
+which offsets the mirror's own -0.013 %/K (DAC, replica and cells): the cells' current at a code fused
+at 27 C holds within 1 % from -40 to 85 C at tt, ss and ff (R29, run T2; 45 % gave +0.034 %/K, -2.5 % at -40 C, T1).
+I_ref = 6 I_p + Vbe/R2 = 281 uA at tt: trimmed codes near 12 (tt), 17 (ss), 8 (ff_cold).} 740 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1980 0 0 {name=CC
 model=cap_cmim
 w=26e-6

@@ -8,15 +8,15 @@ T {DEVRA replica: diode-connected npn13G2s that mirror the DAC current into the 
 T {RE1..RE4: the gain cell's emitter unit, rsil w = 1 um, l = 4.5 um, 40 ohm, at the same current
 (four Nx = 1 against the cells' sixteen, 0.625 mA each once trimmed to 10 mA): RE*I tracks.
 One device is drawn beside each gain cell, so the centroids meet (R23).} 0 170 0 0 0.25 0.25 {}
-T {No series resistor (the lead's change): idac is vbias itself (core.sch). The lines' base
-termination RTB (50 ohm, spice/lines_*.sp) returns to vbias; below the on-die Cdec's corner
+T {No series resistor (removed in issue 11, for the low-frequency match): idac is vbias itself
+(core.sch). The lines' base termination RTB (50 ohm, spice/lines_*.sp) returns to vbias; below the on-die Cdec's corner
 (tens of MHz) RTB sees vbias's own impedance, which with the former RS (100 ohm rppd, idac to
 vbias) was RS plus this diode, about 120 ohm: the input match and the gain at low frequency
-moved (+3 dB of gain, S11 near -5 dB, the lead's figures). Without RS, vbias is this node:
+moved (+3 dB of gain, S11 near -5 dB; design notes, issue 11). Without RS, vbias is this node:
 four Nx = 1 at 0.625 mA (trimmed), each 1/gm about 41 ohm + RE 40 ohm, about 20 ohm in all.
 The DAC drives it; the cells' base current (5 to 36 uA over the corners at code 16, run LB2)
-leaves it through RTB and RB. tau = 20 ohm x Cdec 76 pF = 1.5 ns on die; with the lead's
-off-die 1 nF on vbias (2 ohm in series) about 24 ns: a trim step's 400 ns (SETTLE_CYCLES = 4
+leaves it through RTB and RB. tau = 20 ohm x Cdec 76 pF = 1.5 ns on die; with the board's
+1 nF on vbias (2 ohm in series) about 24 ns: a trim step's 400 ns (SETTLE_CYCLES = 4
 at 10 MHz) is about 17 such tau.} 900 -120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=idac}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=vss}

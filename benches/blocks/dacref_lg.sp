@@ -25,6 +25,13 @@ XL vddh vg 0 e eb g gb dacref_lg
 * side (e, g) into the high-impedance one (QC's bases, MP1's gate)
 Vinj eb e DC 0 AC 1
 Vinj2 gb g DC 0 AC 0
+* starting guesses for the operating point, the Vbe nodes (QA's and QC's)
+* only: with R1 23.2 um and R2 31.3 um (R29) gmin, source stepping and the
+* transient op all failed at ss_hot without them (run DR1); with guesses for
+* the mirror's gate and c as well, ss_cold fell to the transient op, whose
+* small signal gave another t0_db (48 against 64 dB). With these two every
+* corner converges directly (run DR3); startup_err_pct still checks the state
+.nodeset v(xl.a)=0.7 v(e)=0.7
 
 .control
 set num_threads=1
