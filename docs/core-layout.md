@@ -41,6 +41,16 @@ RS (runs LB1 to LB6 in docs/runs.md); the former ones, with RS, in brackets.
 | cells' base current out of the vbias pin, code 16 | 16.3 uA tt, 36.2 ss_hot, 12.9 ss_cold, 5.2 ff_cold | same runs (`irs_ma`) |
 | time | `make layout` 4 s; `signoff run signoff/core.toml` 44 s with its two [[fault]] entries (LB6) | `time` |
 
+dacref's R1 and R2 were redrawn at 23.2 and 31.3 um (from 20 and 35.3 um)
+for the fused current's temperature tilt (R29, design notes): their top
+heads stay where they were (y 38.0 and 38.15), the bottom heads move, no
+other shape moves. Outline, DRC (0 errors), LVS (match, 152 devices and 80
+nets) and the wiring capacitance (2438 fF in all; vg 419, xref_g 181, xref_c
+129 fF) are as above (runs LD1, LC2); the mirror row gives 4.012 tt, 3.853
+ss_hot, 3.958 ss_cold, 4.160 ff_cold, the DAC at code 16 2.774, 2.541,
+2.494 and 3.044 mA (LC2: the reference now tilts less, so the two -40 C
+corners give 2.9 % more than above, ss_hot 1.3 % less and tt 0.5 % more).
+
 The schematic gives 4.012 tt, 3.852 ss_hot, 3.959 ss_cold, 4.161 ff_cold with
 the same bench (`signoff sim signoff/core.toml core_mirror --corner X
 --schematic`, LB3): with capacitance alone extracted, the layout moves no DC

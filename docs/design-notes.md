@@ -1001,3 +1001,52 @@ Mended in their own commits, after CI10 (no figure of CI10 depends on them):
   30.1 mV against the 30 mV budget (a note for the six-stage issue), so the
   defaults stay.
 Not mended: the trim yield's lost samples (above).
+
+## Issue 15: the fused code over temperature (R29)
+
+### One trim at 27 C did not hold over -40..85 C
+Seen: the whole circuit fused at the code trimmed at 27 C, the cells' current
+read from a transient (benches/tempread.sp, run T1): tt code 12 9.697 /
+9.950 / 10.123 mA at -40 / 27 / 85 C (-2.54 / +1.74 %), ss code 17 -2.01 /
++1.22 %, ff code 8 -2.70 / +1.96 %: about +0.034 %/K, with the trim's own
+error (up to 1.68 % in CI10's samples) -40 C reached about -4.2 %.
+Cause: dacref's PTAT share (45 %, set so that ss_hot and ss_cold need about
+the same code, "The corners spread the need" above) gave I_ref +0.047 %/K
+(its PTAT part +0.33 %/K, Vbe/R2 -0.18 %/K with rppd's +170 ppm/K); the
+mirror chain (DAC, replica, cells) takes off only 0.013 %/K (operating-point
+sweeps of the schematic core, scratch, run DX1: I_ref -3.5 / +2.5 % against
+the cells' -2.5 / +1.7 %).
+Fix: a 38.5 % PTAT share, R1 20 -> 23.2 um (I_p 21 -> 18 uA) and R2 35.3 ->
+31.3 um (Vbe/R2 154 -> 173 uA): I_ref 281 uA at tt as before, +0.014 %/K.
+The PTAT mirror's count (2 : 10 instead of 2 : 12, DX1: the same figures
+within 0.1 %) would have done it too, but moves the mirror's common
+centroid; two resistor lengths move no other device. Fused at its 27 C code
+the cells now read tt -0.28 / -0.15 %, ss +0.22 / -0.61 %, ff -0.41 / +0.04 %
+(T2), and tt's 8 mismatch samples at code 12 -0.72..+0.08 % at -40 C and
+-0.48..+0.24 % at 85 C (T3). What is left is Vbe's curvature (both ends a
+little below 27 C's value at tt) and ss's smaller PTAT slope. Trimmed codes
+at each corner's own temperature: tt 12, ss_hot 17, ss_cold 17, ff_cold 8
+(TR2, TR3; CI10: 12, 16, 18, 9), ff_cold's 8 samples 6..10 with at most
+1.40 % (TR4): inside 2..29. The mirror row is unchanged (4.012 tt, 3.853
+ss_hot, 3.958 ss_cold, 4.160 ff_cold, LC2), and so are dacref's rows (DR3).
+A flat current leaves gm to fall as 1/V_T: the model's S21 at 10 GHz at tt's
+code now spans 10.80 to 9.72 dB from -40 to 85 C (MS5; 10.74 to 9.76 with
+the former share, MS4).
+
+### dacref's loop-gain deck lost its operating point at ss_hot
+Seen: with the new R1 and R2, dacref_lg.sp at ss_hot failed gmin and source
+stepping and the transient op ("timestep too small" in QA1), so the four
+dacref rows gave no value there (run DR1); tt, ss_cold and ff_cold converged.
+With starting guesses on QA's and QC's Vbe and on the mirror gate, c and vg,
+ss_hot converged and ss_cold fell to the transient op instead, whose small
+signal gave t0_db 48 against 64 dB at the same operating point (DR2).
+Cause: the self-biased loop's operating point is a continuation problem with
+a fold ("The whole circuit's operating point failed with dacref in it",
+above); which corner fails moves with every change.
+Fix: .nodeset on the Vbe nodes only (0.7 V): every corner converges directly
+with no stepping failure, and the same figures as the runs that did converge
+(DR3). startup_err_pct still compares the state with a start-up from zero.
+Still exposed: the core bench's fourth operating point (the replica off, the
+pin pulled 0.2 V lower, code 31 with half) at ff_cold now needs ngspice's
+transient fallback (LC1, LC2; directly on b806a7e, LC0); its ratio_full is
+4.1539 against 4.1548 on b806a7e, and signoff prints the note.

@@ -168,19 +168,31 @@ docs/model_s21.png: `python3 model/plot.py` on the run folders of M1 to M4
 ### Model sweep (make model-sweep)
 
 The model with the parameters and code of one model bench run at tt, over
-VDDH and temperature at VCC 1.2 V (run M5):
+VDDH and temperature at VCC 1.2 V (run MS5, `make model-sweep RUN=MS5`, on
+the design with dacref's 38.5 % PTAT share of R29; tc1 5.5 ppm/K):
 
 | VDDH (V) | T (C) | cells (mA) | S21 1 GHz (dB) | S21 10 GHz (dB) | flatness 1-18 GHz (+-dB) |
 |---|---|---|---|---|---|
-| 3.0 | -40 | 9.828 | 10.60 | 10.51 | 0.27 |
-| 3.0 | 27 | 10.007 | 9.96 | 9.96 | 0.26 |
-| 3.0 | 85 | 10.129 | 9.45 | 9.51 | 0.25 |
-| 3.3 | -40 | 9.849 | 10.60 | 10.51 | 0.27 |
-| 3.3 | 27 | 10.028 | 9.97 | 9.96 | 0.26 |
-| 3.3 | 85 | 10.150 | 9.46 | 9.52 | 0.25 |
-| 3.6 | -40 | 9.870 | 10.61 | 10.52 | 0.27 |
-| 3.6 | 27 | 10.050 | 9.97 | 9.97 | 0.26 |
-| 3.6 | 85 | 10.172 | 9.47 | 9.52 | 0.25 |
+| 3.0 | -40 | 9.960 | 11.08 | 10.79 | 0.32 |
+| 3.0 | 27 | 9.988 | 10.41 | 10.21 | 0.28 |
+| 3.0 | 85 | 9.973 | 9.85 | 9.72 | 0.26 |
+| 3.3 | -40 | 9.981 | 11.09 | 10.79 | 0.32 |
+| 3.3 | 27 | 10.009 | 10.41 | 10.21 | 0.28 |
+| 3.3 | 85 | 9.994 | 9.86 | 9.73 | 0.26 |
+| 3.6 | -40 | 10.002 | 11.09 | 10.80 | 0.32 |
+| 3.6 | 27 | 10.030 | 10.42 | 10.22 | 0.29 |
+| 3.6 | 85 | 10.015 | 9.86 | 9.74 | 0.26 |
+
+The cells' current at the fused code is -0.28 / -0.15 % at -40 / 85 C
+against 27 C, as the transistors give it (benches/tempread.sp, run T2:
+-0.28 / -0.15 %); with the former 45 % share the same sweep gave -2.5 /
++1.75 % (run MS4, 9.703 / 9.955 / 10.129 mA at 3.3 V). The tilt reaches the
+model only through tc1 and tc2, which benches/model_bias.sp measures on the
+transistors at each corner: no equation of model/devra.va changed for it.
+With the current flat, gm falls as 1/V_T, so S21 at 10 GHz spans 1.07 dB
+over temperature (0.97 dB in MS4, where the current rose with T). The
+parameter table above is of runs M1 to M4, before issue 11 and R29 (tc1 236
+ppm/K at tt there).
 
 Over temperature the model carries the bias current's law (tc1, tc2, from
 the transistors at the code) and gm's V_T term; r_x, the cells'
@@ -196,7 +208,7 @@ not a transistor figure.
 | M2 | 2026-12-22 04:02 | 54bfe26 | the same, `--corner ss_hot --out build/signoff/model.model_ss_hot` | table above; 3 min 50 s |
 | M3 | 2026-12-22 04:07 | 54bfe26 | the same, `--corner ss_cold --out build/signoff/model.model_ss_cold` (beside M4) | table above; 3 min 55 s |
 | M4 | 2026-12-22 04:07 | 54bfe26 | the same, `--corner ff_cold --out build/signoff/model.model_ff_cold` (beside M3) | table above; 4 min 26 s |
-| M5 | 2026-12-22 04:16 | b4df8fa | `make model-sweep` | its model bench run at tt gave M1's figures again (code 13, error 0.0185665 dB); the sweep table above |
+| M5 | 2026-12-22 04:16 | b4df8fa | `make model-sweep` | its model bench run at tt gave M1's figures again (code 13, error 0.0185665 dB); its sweep table is superseded by MS5's (docs/runs.md) |
 | M6 | 2026-12-22 04:14 | b4df8fa | scratch (not kept): M1's model card with one parameter changed, the model alone at tt, code 13 (model/sweep.py's deck) | S21 at 10 GHz and its error against M1's transistors: as the bench 9.961 / 0.019 dB; C_bc folded into c_pi by C_bc (1 + 4 gm 50/2) 10.365 / 0.422 (worst 1-18 GHz 0.430); no C_bc 11.426 / 1.483; tau_x = 0 10.013 / 0.070; r_vbias 10 or 1000 ohm 9.961 / 0.018 and 0.019 |
 | M7 | 2026-12-22 04:02 | 54bfe26 | `signoff sim` of the sense bench at tt with a scratch configuration (build/, not kept) that includes signoff/devra.toml and adds [spice] osdi = ["build/model/devra.osdi"] | spice/.spiceinit in its run folder ends with `osdi '/work/h_model/build/model/devra.osdi'`; the sense rows unchanged |
 | M8 | 2026-12-22 04:16 | b4df8fa | scratch deck (not kept): M1's model card, trim_en high, the trim bench's tester IREF (10 mA, compliance 1.35 V), RF ports on 50 ohm; op at codes 12 and 13, then a 2 us transient | as written under "Bias path" |

@@ -222,3 +222,26 @@ Runs of the review of issue 11's change (`git diff f74d272`, after CI10; only do
 | CS3 | 2026-12-22 17:59 to 18:04 | as CR3 | `make check-slips` | 18 of 18 caught, but while it ran synth.py's command-line defaults were briefly changed (47e9, 1.15) and one copy's test_synth failed with them: not counted; rerun as CS4 |
 | CS4 | 2026-12-22 18:07 to 18:12 | working tree of 7186811 (the mends of 1da3e8d in the tree, not yet committed) | `make check-slips` | 18 of 18 planted slips caught, each by tests of its own module: PASS |
 | ET3 | 2026-12-22 17:59 to 18:14 | as CR3 (eye_tr.py through runner.check_at_code) | `signoff sim benches/eye/eye_tr.toml eye_tr --corner tt --out build/signoff/eye_tr3/tt` | every figure as ET2's at tt (code 12, 80.59 mV, 96.58 % at 10 Gb/s; 96.64 % at 25 Gb/s) |
+
+Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design before; "ac3e872" the tree with R1 23.2 um and R2 31.3 um (its commit's content; runs before the commit were on that working tree). Each tempread run is `signoff sim signoff/devra.toml tempread --corner C --samples 0 -j 1 --at temp=T` with the code as `--at f4=.. --at f3=.. --at f2=.. --at f1=.. --at f0=..` (tt: the deck's code 12), C = tt, ss_hot (process ss, wcs, VCC 1.08 V, VDDH 3.0 V) or ff_cold (ff, bcs, 1.32 V, 3.6 V), T = -40, 27, 85; each about 50 s.
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| T0 | 2026-12-22 21:40 | b806a7e, benches/tempread.sp | T1's tt 27 C deck by hand to 20 us (build/scratch/long, not kept), the cells averaged over 0.5 us windows | 9.94883 mA at 5..5.5 us, 9.9497 at 6..6.5, 9.94988 from 7 us on: the 5.5..6 us window is within 0.002 % of the end |
+| T1 | 2026-12-22 21:33 to 21:48 | b806a7e | tempread: tt code 12, ss code 17, ff code 8 (the codes of TR1 and CI10) at -40 / 27 / 85 C | tt 9.6968 / 9.9495 / 10.123 mA (-2.54 / +1.74 %); ss 9.8317 / 10.033 / 10.156 (-2.01 / +1.22 %); ff 9.7974 / 10.069 / 10.266 (-2.70 / +1.96 %); settle_pct at most 0.09 % (tt 27 and -40 with the first draft's check window, 4.5..5 us) and 0.03 % after, every code read back |
+| TR1 | 2026-12-22 21:31 to 21:44 | b806a7e | `signoff sim signoff/devra.toml trim --corner ss_hot --samples 0 --at temp=27` (both rails, then nominal) and `... --corner ff_cold ... --at temp=27 --at vddh=3.6` | ss at 27 C code 17 (10.034 mA); ff at 27 C code 8 (10.069 mA) |
+| DX1 | 2026-12-22 21:50 to 22:00 | b806a7e's netlists | scratch (build/scratch/tc/explore.py, not kept): the schematic core at a fixed code in the lines' bias view, dacref's R1, R2 and PTAT mirror count varied, an operating point at -40, 27 and 85 C each | the former design as T1 within 0.06 %; I_ref -3.5 / +2.5 %; R1 23.2 / R2 31.3 um: tt -0.28 / -0.15 %, ss +0.23 / -0.62 %, ff -0.41 / +0.04 %; 2 : 10 PTAT units with R2 31.5 um: tt -0.12 / -0.30 %, ss +0.38 / -0.76, ff -0.25 / -0.12 |
+| LD1 | 2026-12-22 22:08 | ac3e872 (tree) | `make layout`; `signoff run signoff/core.toml --only drawn -j 2` | DRC 0 errors, LVS match (152 devices, 80 nets each side), area 76,807 um2 |
+| DR1 | 2026-12-22 22:10 | ac3e872 without the nodeset | `signoff run signoff/dacref.toml -j 2` | FAIL: dacref_lg had no operating point at ss_hot; the other corners' figures as DR3 |
+| DR2 | 2026-12-22 22:14 | nodeset on six nodes | the same | PASS; ss_cold through the transient op (t0_db 48.0 against 64.3) |
+| DR3 | 2026-12-22 22:17 | ac3e872 | the same | SIGNOFF PASS: rail 0.426 / 0.441 / 0.433 / 0.417 % (tt / ss_hot / ss_cold / ff_cold), phase margin 89.46 / 89.52 / 89.49 / 89.43 deg, PTAT loop gain 0.424 / 0.425 / 0.425 / 0.423, start-up error at most 0.0007 %; I_ref 281.1 / 258.2 / 253.5 / 307.7 uA; every operating point direct |
+| LC0 | 2026-12-22 22:20 | b806a7e | `signoff sim signoff/core.toml core_mirror --corner ff_cold` | ratio 4.1606, ratio_full 4.1548, every operating point direct |
+| LC1 | 2026-12-22 22:21 | ac3e872 (tree, before the comment edits) | `signoff run signoff/core.toml -j 2` | SIGNOFF PASS: mirror 4.012 / 3.853 / 3.958 / 4.160, DAC at code 16 2.774 / 2.541 / 2.494 / 3.044 mA; ff_cold's fourth operating point by the transient fallback; both faults caught |
+| TR2 | 2026-12-22 22:22 to 22:26 | ac3e872 (tree) | trim at 27 C: tt (`--at vddh=3.3`), ss_hot and ff_cold as TR1 | codes 12 (10.003 mA), 17 (10.093), 8 (10.120) |
+| T2 | 2026-12-22 22:25 to 22:30 | ac3e872 (tree) | tempread at TR2's codes | tt 9.9748 / 10.003 / 9.9884 mA (-0.28 / -0.15 %); ss 10.115 / 10.093 / 10.031 (+0.22 / -0.61 %); ff 10.079 / 10.120 / 10.124 (-0.41 / +0.04 %); settle_pct at most 0.033 %, codes read back |
+| TR3 | 2026-12-22 22:29 to 22:33 | ac3e872 (tree) | trim at each corner's own temperature: ss_hot, ss_cold (VDDH 3.0 V), ff_cold (3.6 V) | codes 17 (0.32 %), 17 (1.16 %), 8 (0.79 %) |
+| T3 | 2026-12-22 22:33 to 22:39 | ac3e872 (tree) | tempread at tt, code 12, `--samples 8 -j 2`, at -40 / 27 / 85 C | samples 1..8 against their own 27 C value: -40 C -0.72..+0.08 %, 85 C -0.48..+0.24 % |
+| MS5 | 2026-12-22 22:40 | ac3e872 (tree) | `make model-sweep RUN=MS5` | model bench at tt: code 12, tc1 5.5 ppm/K (T1's tilt was about 340), error 0.019 dB; the sweep: cells 9.960..10.030 mA over VDDH 3.0..3.6 V and -40..85 C, S21 at 10 GHz 10.80 to 9.72 dB, flatness +-0.26 to 0.32 dB (docs/model.md) |
+| PT1 | 2026-12-22 22:44 | ac3e872 (tree) | `python3 -m pytest -q tests` | 211 passed |
+| LC2 | 2026-12-22 22:46 | ac3e872 | `make layout`; `signoff run signoff/core.toml -j 2` (after the comment edits and the fault patches' context line) | SIGNOFF PASS, figures as LC1; DRC 0, LVS match; replica fault 3.762 / 3.610 / 3.733 / 3.908 (caught at ss_hot and ss_cold), missing via caught by LVS |
+| TR4 | 2026-12-22 22:41 to 22:50 | ac3e872 | `signoff sim signoff/devra.toml trim --corner ff_cold --samples 8 -j 2 --at vddh=3.6` | nominal code 8 (0.79 %); samples codes 6..10, bias error 0.08..1.40 % (CI10: 7..11, 0.51..1.68 %) |
