@@ -14,9 +14,14 @@ netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt/.ends; restore them so that
 # hand-run decks can .include the netlist (signoff reads either form).
+# Each call gets its own XSCHEM_TMP_DIR (default /tmp): xschem names its
+# start-up folder (xschem_web_...) from rand() seeded with the second, so calls
+# started together in `make -j` try the same names in /tmp and one gives up
+# with "create_tmpdir(): failed to create ..., aborting". --tcl runs before
+# xschem.tcl, whose default then leaves the setting alone.
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< >/dev/null
+	@mkdir -p $(@D) $(HOME)/.xschem build/xschem_tmp/$*
+	xschem -n -s -q -x --tcl 'set undo_type memory; set XSCHEM_TMP_DIR $(abspath build/xschem_tmp/$*)' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $< >/dev/null
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt' $@ || { echo "netlist $@ has no .subckt"; exit 1; }
 
