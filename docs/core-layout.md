@@ -24,7 +24,7 @@ MS2, MS3 and the three rppd below):
 
 ## Figures
 
-Since the lead's change for the low-frequency match the replica has no
+Since issue 11's change for the low-frequency match the replica has no
 series resistor RS (100 ohm rppd): the replica node is vbias itself (design
 notes, "The replica without RS"). The figures below are of the core without
 RS (runs LB1 to LB6 in docs/runs.md); the former ones, with RS, in brackets.
@@ -97,8 +97,8 @@ or not it is labelled; the labels are text only, and the core's ports are the
   bottom edge to RB, c goes from the joined collectors to the top edge, the
   replica's tied base and collector go up to the vbias bus (Metal3, y 35 to
   37) that runs to the DAC's iout bus; the vbias pin comes down from it on
-  Metal2 at x = 362, where RS stood in a p+ ring of its own before the lead's
-  change. The emitter units go down to the vss bus (Metal3).
+  Metal2 at x = 362, where RS stood in a p+ ring of its own before issue
+  11's change. The emitter units go down to the vss bus (Metal3).
 - dac5 beside the row (x from 377): its 58 unit PMOS (16u/1u, ng = 4, one by
   one), the quarter (MFQ) and the half (MH) in a 10 x 6 array of slots in a
   ring of 36 dummies (gate, source and drain on vddh), the binary cells'

@@ -478,7 +478,7 @@ Cause: self-heating from a poor start (known trap); the run is near the edge.
 Fix: both normal operating points first, the replica-off ones last; the
 pull resistor 1 Gohm while open (1 nA at most, 4e-7 of iout).
 
-## Issue 6: the lead's integration notes
+## Issue 6: integration notes
 
 Run names (X1, I1, ...) are in docs/runs.md.
 
@@ -586,7 +586,7 @@ Cause: a 100 x 100 um logic block with no fill of its own; the rules are the
 whole chip's.
 Open: fill at the chip's level, not here.
 
-## Issue 7: the model, the logic's benches and the lead's integration notes
+## Issue 7: the model, the logic's benches and integration notes
 
 ### The model without the sense block's low clamp mis-decided one search in seven
 Seen: the logic bench around the first model (run L4) got 10 of 70 searches
@@ -656,7 +656,7 @@ into further: the buffered edges of trim_en and cmp_clk are slower than the
 ideal sources' 0.5 ns, and SENSE's peak is set during those edges.
 
 ### The review of issue 7's change (git diff 6be844a)
-Read by the lead and three readers (files listed in the closing note).
+Read in four independent passes (files listed in the closing note).
 Mended in their own commits:
 - The four cells' gm spread prints 0 in every model run: not a slip. The
   extracted cells are identical to 15 digits in Y (the same geometry, no
@@ -696,7 +696,7 @@ in seconds on single runs, kept as guards against a hung simulator.
 
 ## Issue 11: the lines as their header states, and the low-frequency corner
 
-Runs RC1 (the re-centring, scratch) and the lead's runs of issue 11 in
+Runs RC1 (the re-centring, scratch) and the other runs of issue 11 in
 docs/runs.md; the figures of the whole circuit at every corner are CI10's
 (README).
 
@@ -738,7 +738,8 @@ Fix, in spice/lines_*.sp (synth.py's constants, each with its reason):
   -31 dB in RC1).
 - vbias's board capacitor, 1 nF behind 1 nH and 2 ohm (ESR and a damping
   resistor against the on-die Cdec, resonance near 0.58 GHz), and RS removed
-  from the replica (helper layout's notes): RTB returns to vbias, whose own
+  from the replica ("The drawn core in procedures; the replica without RS",
+  below): RTB returns to vbias, whose own
   impedance below Cdec's corner was RS and the replica diode, 120 ohm (S11
   near -5 dB, gain +3 dB at low frequency); now it is the replica node, about
   20 ohm, decoupled from about 8 MHz up.
@@ -785,7 +786,7 @@ then ff_cold, tt and ss_cold: f_cG 47 GHz, q 1.15, L_TB 300 pH gave +-0.97 dB
 at ss_hot (+-0.98 to 20 GHz), mu 1.087 at ff_cold, S11 -11.9 dB at ff_cold;
 400 pH took ff_cold's mu to 1.03 and S11 to -9.9 dB.
 
-## The drawn core in procedures; the replica without RS (helper layout)
+## The drawn core in procedures; the replica without RS
 
 ### layout/core.tcl repeated its wire sequences (review repair)
 Seen: the same sequences of rectangles and vias stood in many places: an M3
@@ -801,8 +802,8 @@ after, and the two logs hold the same 7,549 calls (76 of them, by diff, in anoth
 order); the GDS is the same byte for byte but for its date stamps, and
 build/extracted/core.spice the same byte for byte (run LA1).
 
-### The replica's series resistor moved the low-frequency match (the lead's change)
-Seen (the lead's figures): +3 dB of gain and S11 near -5 dB at low frequency.
+### The replica's series resistor moved the low-frequency match (issue 11)
+Seen (issue 11's integration sweeps, not a recorded run): +3 dB of gain and S11 near -5 dB at low frequency.
 Cause: the base line's termination RTB (50 ohm, spice/lines_*.sp) returns to
 vbias; below the on-die Cdec's corner (tens of MHz) RTB sees vbias's own
 impedance, RS (100 ohm rppd between the replica's diode node idac and vbias)
@@ -811,7 +812,7 @@ Fix: RS removed from xschem/replica.sch and the drawn core. The replica's
 ports are idac and vss; core.sch joins its idac, the DAC's iout and the vbias
 pin in one net, vbias. vbias is now the replica node: four Nx = 1 HBTs at
 0.625 mA with their 40 ohm emitter units, about 20 ohm; tau with Cdec (76 pF)
-1.5 ns on die, about 45 ns with the lead's off-die 2.2 nF, about a ninth of a
+1.5 ns on die, about 45 ns with the off-die 2.2 nF then planned for vbias, about a ninth of a
 trim step's 400 ns (the lines now carry 1 nF: about 24 ns). In the layout the vbias pin comes down on Metal2 from the
 former idac bus at RS's place (x = 362); the DAC stays where it was, so the
 outline (76,807 um2) and every pin's place are unchanged, and the replica's
@@ -835,10 +836,11 @@ by 0.002; with RS it gave 3.47.
 Cause: without RS the ratio rose by 4.2 % at ss_hot, and the fault takes
 6.3 % off it; the band was set from the ratios with RS.
 Fix: none here (the band is signoff/core.toml's, and the design is not to be
-weakened for a fault); the lead's call whether to set the band again from
-the schematic's spread without RS (3.85 to 4.16).
+weakened for a fault); whether to set the band again from the schematic's
+spread without RS (3.85 to 4.16) was left to issue 11's integration, which
+set it to 3.75 to 4.23.
 
-## Repairs after the review (helper benchfix)
+## Repairs after the review (benches)
 
 ### The start-up bench did not watch the fixed cell's switch (R26)
 Seen: startup.sp saved dac5's switch inputs sw4..sw0 and swh only; swf, the
@@ -881,7 +883,7 @@ the die, with Metal1 full between the rows' rails; the kit's filler fills
 inside a chip's seal ring only (run BF14).
 Open: the chip's fill; docs/flow.md lists each item with its density.
 
-## The eye on transistors and the model's eye figures (helper eye)
+## The eye on transistors and the model's eye figures
 
 `make eye-tr RUN=name` (benches/eye/eye.mk, outside CI) runs the command bench
 eye_tr of benches/eye/eye_tr.toml (signoff/devra.toml and one bench) at tt and
@@ -905,7 +907,7 @@ the sources' values at t = 0; the PWL began at the first bit's level, -25 mV or
 +25 mV open circuit, while the pattern's mean is +0.2 mV (64 ones, 63 zeros).
 The couplings were charged to that level and let it go through the judged
 passes with their own time constant: about 1.5 ns today against 5.08 ns a
-pass at 25 Gb/s. With the lead's off-die coupling (up to 0.5 us) it would
+pass at 25 Gb/s. With the off-die coupling then planned (up to 0.5 us) it would
 hardly decay within the run: a drift of about 0.6 mV at the input over the
 two judged passes at 10 Gb/s (12.5 mV falling with 0.5 us from 12.8 to 38.2
 ns), some 1.6 mV or 2 % of the output swing (arithmetic, not a run).
@@ -928,8 +930,8 @@ took about 1,350 time points a ns (50,869 in 38.2 ns, 21,635 in 15.3 ns): the
 circuit sets a step near 0.75 ps, finer than the bit grid's 2.5 and 1 ps, so
 the time goes with the simulated time, and fewer steps a bit would not
 shorten it.
-Not run: ss_hot on transistors, and any run on the lead's new lines (the
-lead's rerun).
+Not run here: ss_hot on transistors, and any run on issue 11's new lines
+(both in run ET2, after the line change).
 
 ### The model's eye in the model bench
 Added: after its S21 comparison, benches/model.py runs eye.run_model() at 10
@@ -937,8 +939,8 @@ and 25 Gb/s on the card it has just written, with the corner's VCC, VDDH and
 temperature from signoff's variables as deck lines (the model needs none of
 the kit's models). A failed run raises eye.EyeError, a BenchError: the bench
 exits 1 and prints no figure. Cost: 1.0 s of a 150 to 170 s model run at tt
-(run EM1). The row itself (model.eye10_pct >= 70 at tt and ss_hot) is the
-lead's to add to signoff/devra.toml; at today's figures (25.4 % at tt, 27.6 %
+(run EM1). The row itself (model.eye10_pct >= 70 at tt and ss_hot) was left
+to add to signoff/devra.toml with the line change (row model_eye since); at today's figures (25.4 % at tt, 27.6 %
 at ss_hot, runs EM1, EM2) it would fail until the line change lands.
 
 ### The rail bench read the cells before vbias had charged (run L16)
@@ -963,8 +965,8 @@ transistors' and its shelf between 1 and 30 MHz within 0.8 dB.
 ### Mended since issue 7's review
 synth.py's Miller count (above); the code bits and the R6 check, now
 runner.code_bits / check_at_code / run_at_code for sp, noise, startup, the
-model, the eyes and the model sweep; rail.sp reads at_code.inc (helper
-benchfix's notes); the planted-slip check and the reset test's catch are make
+model, the eyes and the model sweep; rail.sp reads at_code.inc ("Repairs
+after the review (benches)", above); the planted-slip check and the reset test's catch are make
 targets with recorded runs (BF11, BF8, CS2).
 
 ### The trim yield's bias bench lost more samples (run TY2)

@@ -117,7 +117,7 @@ fill together, run BF13):
 | M1Fil.h/k to M5Fil.h/k (5 items) | Metal1 to Metal5 with filler 25 to 75 % in any 800 x 800 um window | as the .j/k rows | a window 64 times the block's area; the chip's fill |
 
 These rules hold for the whole chip: the block is filled with the chip,
-inside its seal ring, by the kit's filler. The list is for the lead's
+inside its seal ring, by the kit's filler. These items are on
 signoff/pending.
 
 ## Open

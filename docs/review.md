@@ -68,7 +68,7 @@ capacitance extraction of layout/core.tcl, as signoff/devra.toml lists it.
 
 ## Issue 11: the lines as built, the low corner, the eye, CI time, the review's repairs
 
-Runs are in docs/runs.md (the lead's runs of issue 11, helper tables LA/LB,
+Runs are in docs/runs.md (issue 11's runs, the tables of runs LA/LB,
 BF, ET/EM); CI10 is the whole CI on a clean clone of the commit that closes
 the issue. The findings of the earlier reviews whose parts changed here are
 listed again with their new state.

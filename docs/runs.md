@@ -67,7 +67,7 @@ build/ are not committed (they are remade by the command given).
 | GT1 | 2026-12-22 03:54 to 03:57 | 4bae716 with sp.py's group delay (a0b42e8 less its empty-file check) | `signoff sim signoff/devra.toml sp --corner tt --out build/signoff/tests.sp` (extracted core; with `--schematic` the trim deck stops: no vector v(xdut.xan.xcore.xdac_sw4), a name of the flat extracted core) | every figure as CI6's at tt (code 13, S21 10.0409 dB, flatness 0.296127, S11 -15.9897, S22 -17.9349, mu 1.08891); gd_1g_ps 80.89, gd_mid_ps (10 GHz) 31.70, gd_min_ps 30.49, gd_max_ps 80.89, gd_ripple_ps 50.40; 3 min 8 s |
 | GD1 | 2026-12-22 03:55 | after a0b42e8 | `make group-delay GD_DIR=<CI6's clone>/build/signoff/devra GD_RUN=...` on CI6's four devra.s2p (extracted core) | build/gd/gd.md and docs/group_delay.png; at 10 GHz 31.70 / 31.92 / 31.02 / 31.46 ps, at 1 GHz 80.89 / 82.66 / 81.51 / 79.76 ps, ripple over 1-18 GHz 50.40 / 51.75 / 51.84 / 49.96 ps (tt / ss_hot / ss_cold / ff_cold) |
 
-## Issue 7: the lead's runs
+## Issue 7: integration runs
 
 | run | when | commit | what was run | result |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ spec checks for 41 trim, 8 start-up, 4 sp, 1 noise, 36 sense and 4 rail runs on
 8 cores, signoff/core.toml about 3.5 min with its two faults, dacref.toml
 about 40 s.
 
-## The trim logic's flow (helper flow)
+## The trim logic's flow
 
 | run | date (UTC) | commit | command | what it gave |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ about 40 s.
 | FL2 | 2026-12-22 04:28 | aa6d074, on FL1's build/flow | `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow NUM_CORES=2 drc` | 15 items of the kit's minimal KLayout deck, all global density rules (Metal1 to Metal5, Activ, GatPoly, TopMetal1 and 2) |
 | FL3 | 2026-12-22 04:30 | aa6d074, scratch WORK_HOME (removed) | as FL2 with `USE_FILL=1 all drc` into build/flow_fill | 13 items: the TopMetal density items gone, Metal1 to Metal5, Activ and GatPoly density stay |
 
-## The drawn core's procedures and the replica without RS (helper layout)
+## The drawn core's procedures and the replica without RS
 
 | run | date (UTC) | commit | command | what it gave |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ about 40 s.
 | LB8 | 2026-12-22 16:17 | a clean copy of the working tree as LB6 | `git apply --check` of the three fault patches; then emitter_resistors_doubled.patch applied and `make -B build/netlist/gaincell.spice build/netlist/replica.spice build/netlist/core.spice build/layout/core.gds` | all three apply, each opening "Deliberate test bug"; the build exits 0 |
 | LB9 | 2026-12-22 16:13 | working tree as LB6 | `make layout-png` | docs/core_layout.png redrawn without RS; core_dac.png and core_dacref.png come out 434 and 198 pixels apart from the committed ones with nothing moved in their windows (committed as made) |
 
-## Repairs after the review (helper benchfix)
+## Repairs after the review (benches)
 
 | run | date (UTC) | commit | command | what it gave |
 |---|---|---|---|---|
@@ -175,10 +175,10 @@ about 40 s.
 | BF13 | 2026-12-22 16:16 | dd7689e, on BF12's build/flow | `make flow-drc` | 13 kit deck items, every one a density rule (AFil.g/g1, AFil.g2/g3, GFil.g, M1..M5.j/k, M1..M5Fil.h/k), TopMetal items met; densities Activ 14.9, GatPoly 7.0, Metal1..5 16.3 / 5.9 / 6.7 / 15.5 / 18.7, TopMetal1 / 2 34.4 / 34.6 % (docs/flow.md); the same deck by hand at 16:11 gave the same |
 | BF14 | 2026-12-22 16:11 | on BF12's 6_final.gds | as BF10, into build/flow_kitfill | not one shape added (densities as BF13) |
 
-## The eye on transistors and the model's eye (helper eye)
+## The eye on transistors and the model's eye
 
 Runs of `make eye-tr`, the model bench with its eye figures, and `make eye`
-again. Each ran beside other sessions' simulations on the same 8 cores; the
+again. Each ran beside other simulations on the same 8 cores; the
 times are wall times of one ngspice thread.
 
 | run | date (UTC) | commit | command | what it gave |
@@ -189,7 +189,7 @@ times are wall times of one ngspice thread.
 | EM2 | 2026-12-22 16:04 to 16:07 | 8514144 | `signoff sim signoff/devra.toml model --corner ss_hot --out build/signoff/eye.model_sshot` | eye10_pct 27.64, eye10_mv 16.27, eye25_pct 58.75; model_s21 0.00528 dB, code 18 (as L8); 150 s wall |
 | E4 | 2026-12-22 16:09 | 8514144 | `make eye RUN=E4 EYE_CARDS=build/eye_cards` (links to the tt folder of EM1 and the ss_hot folder of EM2) | tt 17.3 / 43.3 mV at 10 / 25 Gb/s (25 / 57 % of the swing), ss_hot 16.3 / 37.6 mV (28 / 59 %); jitter 23.9 / 6.4 ps at tt, 25.7 / 6.6 at ss_hot: the model bench's own figures of EM1 and EM2; against E3 the 25 Gb/s eyes opened by 1.5 and 1.4 mV (the source's start at the pattern's mean, design notes); docs/eye.png |
 
-## Issue 11: the lead's runs
+## Issue 11: the lines, the low corner and the replica without RS
 
 | run | when (UTC) | commit | what was run | result |
 |---|---|---|---|---|
