@@ -13,6 +13,7 @@ UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 GD_BAND = (1e9, 18e9)   # group-delay figures over this band
 GD_MID = 10e9           # gd_mid_ps: the group delay at this one frequency
 GD_VAR_BAND = (2e9, 18e9)   # gd_var_pm_ps: half the group delay's peak to peak here
+# gd_var1_pm_ps: the same over GD_BAND (1 to 18 GHz), printed beside the 2 to 18 GHz row
 F_REF = 1e9             # f_low_hz: 3 dB under |S21| at this frequency
 LF_BAND = (10e6, 1e9)   # the low band: S21 in the flatness window, S11 and S22
 
@@ -195,8 +196,9 @@ def group_delay(freq, s21):
 
 def group_delay_figures(freq, s):
     """gd_1g_ps, gd_mid_ps (at 10 GHz), the least, the most and their
-    difference (gd_ripple_ps, peak to peak) over 1..18 GHz, and
-    gd_var_pm_ps, half the peak to peak over 2..18 GHz."""
+    difference (gd_ripple_ps, peak to peak) over 1..18 GHz,
+    gd_var_pm_ps, half the peak to peak over 2..18 GHz, and gd_var1_pm_ps,
+    half the peak to peak over 1..18 GHz."""
     lo, hi = GD_BAND
     band = (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
     vlo, vhi = GD_VAR_BAND
@@ -212,6 +214,7 @@ def group_delay_figures(freq, s):
         "gd_max_ps": float(gd[band].max()),
         "gd_ripple_ps": float(gd[band].max() - gd[band].min()),
         "gd_var_pm_ps": float((gd[vband].max() - gd[vband].min()) / 2),
+        "gd_var1_pm_ps": float((gd[band].max() - gd[band].min()) / 2),
     }
 
 

@@ -292,6 +292,26 @@ def test_group_delay_variation_2_to_18_ghz_both_orders():
         assert g["gd_ripple_ps"] > 2 * g["gd_var_pm_ps"] + 1
 
 
+def test_group_delay_variation_1_to_18_ghz_both_orders():
+    # the same straight line: gd_var1_pm_ps is half its span over 1..18 GHz,
+    # 2 |b| 2 pi 17 GHz / 2 (5.34 ps at |b| = 0.5e-22 s2), beside gd_var_pm_ps's
+    # 16 GHz; a bump at 1.5 GHz (inside 1..18 GHz) counts in it and not in
+    # gd_var_pm_ps, and bumps at 0.5 and 19 GHz (outside) count in neither
+    tau0 = 40e-12
+    for b in (0.5e-22, -0.5e-22):
+        line = -(W * tau0 + b * W ** 2)
+        for f0 in (0.5e9, 19e9):
+            line = line + 0.3 * np.exp(-(((F - f0) / 0.05e9) ** 2))
+        g = sp.group_delay_figures(F, two_port(0.1, 3.0 * np.exp(1j * line), 0.0, 0.1))
+        assert g["gd_var1_pm_ps"] == pytest.approx(abs(b) * 2 * np.pi * 17e9 * 1e12, rel=1e-9)
+        assert g["gd_var_pm_ps"] == pytest.approx(abs(b) * 2 * np.pi * 16e9 * 1e12, rel=1e-9)
+        bump = line + 0.3 * np.exp(-(((F - 1.5e9) / 0.05e9) ** 2))
+        h = sp.group_delay_figures(F, two_port(0.1, 3.0 * np.exp(1j * bump), 0.0, 0.1))
+        assert h["gd_var1_pm_ps"] == pytest.approx(h["gd_ripple_ps"] / 2, rel=1e-12)
+        assert h["gd_var1_pm_ps"] > g["gd_var1_pm_ps"] + 1
+        assert h["gd_var_pm_ps"] == pytest.approx(g["gd_var_pm_ps"], rel=1e-9)
+
+
 # the low band: 20 points a decade from 10 kHz below the bench's 0.1..60 GHz
 FL = np.concatenate([10 ** np.arange(4, 8, 0.05), F])
 
