@@ -38,7 +38,8 @@ vf2 fuse2 0 {f2*vdd}
 vf1 fuse1 0 {f1*vdd}
 vf0 fuse0 0 {f0*vdd}
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 as the trim deck (run RT1: the same code and current to five digits)
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 * the Icarus image of rtl/devra_trim.sv, opened by d_cosim from the run folder

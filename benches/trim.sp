@@ -15,6 +15,9 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .param rload=1e9
 .param vf=0
 .param tvddh=0
+* tread = 1: after a 27 C run, the post (benches/trim_temp.py) reads the bias
+* at -40 and 85 C at the code found (R29); rows that judge no read set 0
+.param tread=1
 * to 17.5 us after the last rail: bias_ok about 1 us after VDDH, the hold-off
 * 3 us, six decisions of 1.9 us, the bias read 1 to 1.5 us after TRIM_DONE;
 * tadd: more for a longer search (make trim-r4)

@@ -58,12 +58,27 @@ def read_deck(code, temp_c):
     return "\n".join(lines) + "\n"
 
 
+def deck_param(run_sp, name):
+    """The value of `.param NAME=...` that holds in the run's deck: the last
+    one (signoff appends a row's parameters after the deck's own)."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", run_sp, re.M | re.I)
+    if not found:
+        raise BenchError(f"the trim run's deck has no .param {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BenchError(f"the trim run's .param {name} = {found[-1]!r} is not a number") from None
+
+
 def body():
     temp = float(runner.env("SIGNOFF_TEMP"))
     if abs(temp - 27.0) > 0.01:
         print(f"trim_temp: run at {temp:g} C, not 27 C: no reads", file=sys.stderr)
         return {}
     wd = runner.workdir()
+    if deck_param((wd / "run.sp").read_text(), "tread") == 0:
+        print("trim_temp: tread = 0 (a row that judges no read): no reads", file=sys.stderr)
+        return {}
     log = wd / "run.log"
     if not log.is_file():
         raise BenchError(f"no trim log {log}")

@@ -17,7 +17,7 @@ def test_header_from_run_takes_models_temp_and_trailing_params():
     assert head[0].startswith(".lib ")
     assert ".temp 27" in head
     # the corner's and the row's parameters that follow the deck's .endc
-    assert head[-3:] == [".param vdd=1.2", ".param vddh=3.3", ".param rsrc=50"]
+    assert head[-4:] == [".param vdd=1.2", ".param vddh=3.3", ".param rsrc=50", ".param tread=0"]
     # neither the title, nor the cells, nor the deck's own body
     assert not any(l.startswith("*") for l in head)
     assert not any("cells.spice" in l or l.startswith(".subckt") or l.startswith("vcc") for l in head)
@@ -54,3 +54,14 @@ def test_read_deck_sets_the_temperature_after_the_header(monkeypatch, tmp_path):
     assert text[3] == ".temp -40"
     bits = {l.split("=")[0]: l.split("=")[1] for l in text if l.startswith(".param f")}
     assert bits == {".param f4": "0", ".param f3": "1", ".param f2": "0", ".param f1": "0", ".param f0": "1"}
+
+
+def test_deck_param_takes_the_last_definition():
+    text = CASE.read_text()
+    assert trim_temp.deck_param(text, "tread") == 0      # the row's, after the deck's own 1
+    assert trim_temp.deck_param(text.replace(".param tread=0\n", ""), "tread") == 1
+    assert trim_temp.deck_param(text, "vddh") == 3.3
+    with pytest.raises(BenchError):
+        trim_temp.deck_param(text, "nothere")
+    with pytest.raises(BenchError):
+        trim_temp.deck_param(text.replace(".param tread=0", ".param tread=x"), "tread")

@@ -7,6 +7,7 @@
 .subckt lines a b
 r1 a b 1
 .ends lines
+.param tread=1
 vcc vcc 0 {vdd}
 .control
 tran 1n 1u
@@ -14,4 +15,5 @@ tran 1n 1u
 .param vdd=1.2
 .param vddh=3.3
 .param rsrc=50
+.param tread=0
 .end
