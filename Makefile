@@ -49,10 +49,14 @@ sp: setup all
 	cp build/signoff/devra.sim.sp/spec/sp/$(corner_name)/devra.s2p build/devra_$(corner_name).s2p
 	@echo "Touchstone: build/devra_$(corner_name).s2p"
 
-# The production trim at a corner (its nominal rails, no mismatch): the code to fuse.
+# The production trim at a corner (its nominal rails, no mismatch): the code to
+# fuse. TRIM_CASE pins the trim deck's case parameters, which the rows of
+# signoff/devra.toml otherwise sweep: the board's source and load on the RF
+# ports (R27), the rails in order, no reads at -40 and 85 C.
+TRIM_CASE ?= --at rsrc=50 --at rload=50 --at vf=0 --at tvddh=0 --at tread=0
 trim: all
 	$(need_corner)
-	signoff sim $(CFG) trim --corner $(corner_name) --samples 0 --at vddh=$(if $(filter tt,$(corner_name)),3.3,$(if $(filter ff_cold,$(corner_name)),3.6,3.0))
+	signoff sim $(CFG) trim --corner $(corner_name) --samples 0 --at vddh=$(if $(filter tt,$(corner_name)),3.3,$(if $(filter ff_cold,$(corner_name)),3.6,3.0)) $(TRIM_CASE)
 	@grep -h '^code = ' build/signoff/devra.sim.trim/spec/trim/*/run.log | tail -1 | sed 's/^code = /code to fuse: /'
 
 # R4: the trim at tt again with four times SETTLE_CYCLES (the settle64 image:
@@ -62,7 +66,7 @@ trim: all
 # tadd).
 trim-r4: all
 	rm -rf build/r4 && mkdir -p build/r4
-	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3
+	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3 $(TRIM_CASE)
 	cp build/signoff/devra.sim.trim/spec/trim/tt*/run.sp build/r4/base.sp
 	cp build/signoff/devra.sim.trim/spec/trim/tt*/cells.spice build/r4/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r4/
