@@ -27,6 +27,7 @@ DEVRA trim bench: the whole circuit on the bias view, the SAR through d_cosim
 .csparam vddc={vdd}
 .csparam vddhc={vddh}
 .csparam vfc={vf}
+.csparam treadc={tread}
 
 * from zero (uic): an operating point with VDDH up failed with dacref's self-biased
 * loop, one with VDDH at 0 for a sample of the extracted core (design notes)
@@ -186,6 +187,7 @@ let sense_over_vcc = sense_peak - vddc
 echo "sense_over_vcc_v = $&sense_over_vcc"
 let trim_err = err_done gt vh
 echo "trim_err = $&trim_err"
+echo "tread = $&treadc"
 let bias_ok_us = t_bias_ok*1e6
 let search_start_us = t_window*1e6
 echo "bias_ok_us = $&bias_ok_us"

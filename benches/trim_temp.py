@@ -25,10 +25,10 @@ SETTLE_PCT = 0.2            # the read's late window against the 0.5 us before i
 
 
 def trim_figures(log_text):
-    """code and trim_err of the trim run's log (its `name = number` lines)."""
+    """code, trim_err and tread of the trim run's log (its `name = number` lines)."""
     figures = runner.parse_figures(log_text)
-    code, err = runner.need(figures, "code", "trim_err", where="trim run.log")
-    return int(round(code)), int(round(err))
+    code, err, tread = runner.need(figures, "code", "trim_err", "tread", where="trim run.log")
+    return int(round(code)), int(round(err)), int(round(tread))
 
 
 def header_from_run(run_sp):
@@ -58,31 +58,19 @@ def read_deck(code, temp_c):
     return "\n".join(lines) + "\n"
 
 
-def deck_param(run_sp, name):
-    """The value of `.param NAME=...` that holds in the run's deck: the last
-    one (signoff appends a row's parameters after the deck's own)."""
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", run_sp, re.M | re.I)
-    if not found:
-        raise BenchError(f"the trim run's deck has no .param {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"the trim run's .param {name} = {found[-1]!r} is not a number") from None
-
-
 def body():
     temp = float(runner.env("SIGNOFF_TEMP"))
     if abs(temp - 27.0) > 0.01:
         print(f"trim_temp: run at {temp:g} C, not 27 C: no reads", file=sys.stderr)
         return {}
     wd = runner.workdir()
-    if deck_param((wd / "run.sp").read_text(), "tread") == 0:
-        print("trim_temp: tread = 0 (a row that judges no read): no reads", file=sys.stderr)
-        return {}
     log = wd / "run.log"
     if not log.is_file():
         raise BenchError(f"no trim log {log}")
-    code, err = trim_figures(log.read_text())
+    code, err, tread = trim_figures(log.read_text())
+    if tread == 0:
+        print("trim_temp: tread = 0 (a row that judges no read): no reads", file=sys.stderr)
+        return {}
     header = wd / "header_post.spice"
     header.write_text(header_from_run((wd / "run.sp").read_text()))
     os.environ["SIGNOFF_HEADER"] = str(header)

@@ -35,11 +35,12 @@ def test_header_from_run_refuses_a_deck_without_temp_or_params():
 
 
 def test_trim_figures_reads_code_and_err():
-    assert trim_temp.trim_figures("code = 12\ntrim_err = 0\nbias_err_pct = 0.5\n") == (12, 0)
-    assert trim_temp.trim_figures("code = 31\ntrim_err = 1\n") == (31, 1)
+    assert trim_temp.trim_figures("code = 12\ntrim_err = 0\ntread = 1\nbias_err_pct = 0.5\n") == (12, 0, 1)
+    assert trim_temp.trim_figures("code = 31\ntrim_err = 1\ntread = 0\n") == (31, 1, 0)
 
 
-@pytest.mark.parametrize("log", ["code = 12\n", "trim_err = 0\n", "code = nan\ntrim_err = 0\n", ""])
+@pytest.mark.parametrize("log", ["code = 12\ntread = 1\n", "trim_err = 0\ntread = 1\n",
+                                 "code = nan\ntrim_err = 0\ntread = 1\n", "code = 12\ntrim_err = 0\n", ""])
 def test_trim_figures_refuses_a_log_without_them(log):
     with pytest.raises(BenchError):
         trim_temp.trim_figures(log)
@@ -55,13 +56,3 @@ def test_read_deck_sets_the_temperature_after_the_header(monkeypatch, tmp_path):
     bits = {l.split("=")[0]: l.split("=")[1] for l in text if l.startswith(".param f")}
     assert bits == {".param f4": "0", ".param f3": "1", ".param f2": "0", ".param f1": "0", ".param f0": "1"}
 
-
-def test_deck_param_takes_the_last_definition():
-    text = CASE.read_text()
-    assert trim_temp.deck_param(text, "tread") == 0      # the row's, after the deck's own 1
-    assert trim_temp.deck_param(text.replace(".param tread=0\n", ""), "tread") == 1
-    assert trim_temp.deck_param(text, "vddh") == 3.3
-    with pytest.raises(BenchError):
-        trim_temp.deck_param(text, "nothere")
-    with pytest.raises(BenchError):
-        trim_temp.deck_param(text.replace(".param tread=0", ".param tread=x"), "tread")
