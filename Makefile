@@ -52,12 +52,20 @@ sp: setup all
 # The production trim at a corner (its nominal rails, no mismatch): the code to
 # fuse. TRIM_CASE pins the trim deck's case parameters, which the rows of
 # signoff/devra.toml otherwise sweep: the board's source and load on the RF
-# ports (R27), the rails in order, no reads at -40 and 85 C.
+# ports (R27), the rails in order, no reads at -40 and 85 C. signoff sim's
+# status also counts the rows that the pinned case leaves unmeasured, so these
+# targets judge the run's own lines instead: a code, and TRIM_ERR low.
 TRIM_CASE ?= --at rsrc=50 --at rload=50 --at vf=0 --at tvddh=0 --at tread=0
+TRIM_OUT = build/trim/$(corner_name)
+# the run folder of the pinned case at the corner's own temperature
+trim_dir = $$(ls -d $(1)/spec/trim/$(2)_* | grep -v '_temp_' | head -1)
 trim: all
 	$(need_corner)
-	signoff sim $(CFG) trim --corner $(corner_name) --samples 0 --at vddh=$(if $(filter tt,$(corner_name)),3.3,$(if $(filter ff_cold,$(corner_name)),3.6,3.0)) $(TRIM_CASE)
-	@grep -h '^code = ' build/signoff/devra.sim.trim/spec/trim/*/run.log | tail -1 | sed 's/^code = /code to fuse: /'
+	-signoff sim $(CFG) trim --corner $(corner_name) --samples 0 --at vddh=$(if $(filter tt,$(corner_name)),3.3,$(if $(filter ff_cold,$(corner_name)),3.6,3.0)) $(TRIM_CASE) --out $(TRIM_OUT)
+	@d=$(call trim_dir,$(TRIM_OUT),$(corner_name)); test -n "$$d" || { echo "trim: no run folder"; exit 1; }; \
+	 c=$$(sed -n 's/^code = //p' $$d/run.log | tail -1); e=$$(sed -n 's/^trim_err = //p' $$d/run.log | tail -1); \
+	 test -n "$$c" -a "$$e" = 0 || { echo "trim: the run printed no code, or TRIM_ERR is high ($$d/run.log)"; exit 1; }; \
+	 echo "code to fuse: $$c ($$d)"
 
 # R4: the trim at tt again with four times SETTLE_CYCLES (the settle64 image:
 # 64 clocks against the default 16) must give the same code; the second run is
@@ -66,22 +74,22 @@ trim: all
 # tadd).
 trim-r4: all
 	rm -rf build/r4 && mkdir -p build/r4
-	signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3 $(TRIM_CASE)
-	cp build/signoff/devra.sim.trim/spec/trim/tt*/run.sp build/r4/base.sp
-	cp build/signoff/devra.sim.trim/spec/trim/tt*/cells.spice build/r4/
+	-signoff sim $(CFG) trim --corner tt --samples 0 --at vddh=3.3 $(TRIM_CASE) --out build/r4/sim
+	@d=$(call trim_dir,build/r4/sim,tt); test -n "$$d" || { echo "R4: no run folder"; exit 1; }; \
+	 cp $$d/run.sp build/r4/base.sp && cp $$d/run.log build/r4/base.log && cp $$d/cells.spice build/r4/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r4/
 	grep -q 'ln -sf .*/build/rtl/devra_trim.vvp \.' build/r4/base.sp
 	grep -q '^\.param tadd=0$$' build/r4/base.sp
 	sed -e 's#ln -sf \(.*\)/build/rtl/devra_trim.vvp \.#ln -sf \1/build/rtl/devra_trim_settle64.vvp devra_trim.vvp#' \
 	    -e 's/^\.param tadd=0$$/.param tadd=28.8u/' build/r4/base.sp > build/r4/settle64.sp
-	cd build/r4 && ngspice -b base.sp > base.log 2>&1 && ngspice -b settle64.sp > settle64.log 2>&1
+	cd build/r4 && ngspice -b settle64.sp > settle64.log 2>&1
 	@a=$$(grep -h '^code = ' build/r4/base.log | tail -1 | awk '{print $$3}'); \
 	 b=$$(grep -h '^code = ' build/r4/settle64.log | tail -1 | awk '{print $$3}'); \
 	 ta=$$(grep -h '^trim_done_us = ' build/r4/base.log | awk '{print $$3}'); \
 	 tb=$$(grep -h '^trim_done_us = ' build/r4/settle64.log | awk '{print $$3}'); \
 	 test -n "$$a" -a -n "$$b" || { echo "R4: a run printed no code" | tee build/r4/result.txt; exit 1; }; \
 	 if [ "$$a" = "$$b" ]; then r=PASS; else r=FAIL; fi; \
-	 echo "R4 tt vddh=3.3: SETTLE_CYCLES=16 code $$a (done at $$ta us), SETTLE_CYCLES=64 code $$b (done at $$tb us): $$r" | tee build/r4/result.txt; \
+	 echo "R4 tt vddh=3.3, the board's ports: SETTLE_CYCLES=16 code $$a (done at $$ta us), SETTLE_CYCLES=64 code $$b (done at $$tb us): $$r" | tee build/r4/result.txt; \
 	 test $$r = PASS
 
 test: setup all
