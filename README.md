@@ -182,8 +182,8 @@ Other targets:
 | `make` | netlists (xschem), Icarus images of the trim logic, the lines, compared with the committed copies |
 | `make synth N=4 K=50 [FCG=47e9] [Q=1.15] [Q_RUN=name]` | C_be, C_ce, C_bc, gm from synth/cellcaps.sp at tt, then spice/lines_rf.sp and spice/lines_bias.sp (kit cap_rfcmim arrays, tap feeds, the board's coupling capacitors, choke ladder and vbias capacitor; the header states K, f_cG, f_cD and q as built, and the run that chose q; Q=eq9 takes Zolomy's eq. 9) |
 | `make sp CORNER=ss TEMP=85` | trim, then S-parameters at that corner; Touchstone in build/ |
-| `make trim CORNER=tt` | the production trim at a corner; prints the code to fuse |
-| `make trim-r4` | R4: the trim at tt again with four times SETTLE_CYCLES; same code or fail |
+| `make trim CORNER=tt` | the production trim at a corner, the board's source and load on the RF ports (TRIM_CASE); prints the code to fuse |
+| `make trim-r4` | R4: the trim at tt again with four times SETTLE_CYCLES (64), the board's ports; same code or fail |
 | `make lshv-corners` | the level shifter over mos_sf/mos_fs, -40/85 C, both rails (R10) |
 | `make blocks` | the block benches of lshv, dac5 and comparator at tt |
 | `make dacref-corners` | the DAC's reference alone and with dac5 at four corners and three rails, its loop gains and start-up (R12) |
