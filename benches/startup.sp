@@ -30,7 +30,10 @@ rvcc vcc 0 10k
 * the circuit, the board's 50 ohm source and load, the tester's pins
 .include tester.inc
 .include board.inc
-vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* TRIM_CLK, 10 MHz: a full-swing sine. The logic takes its edges at VCC/2,
+* 50 ns + k x 100 ns as a pulse's; a sine sets no breakpoint, so the solver
+* takes half the time points a pulse's four corners a period cost (run RT2)
+vclk clk 0 sin({vdd/2} {vdd/2} 10Meg 0 0 -180)
 * RST_N low to 0.3 us (vf = 0), or to 0.3 us after VCC is up (vf = 1), TRIM_CLK running
 * from the start: in Icarus a
 * reset low from t = 0 is no edge, and flops that see no clock edge in it stay unknown

@@ -28,7 +28,10 @@ vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})
 xdut rfin rfout vcc vddh 0 clk start rst_n iref fuse4 fuse3 fuse2 fuse1 fuse0 fuse_en
 + code4 code3 code2 code1 code0 done err devra
 .include board.inc
-vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* TRIM_CLK, 10 MHz: a full-swing sine. The logic takes its edges at VCC/2,
+* 50 ns + k x 100 ns as a pulse's; a sine sets no breakpoint, so the solver
+* takes half the time points a pulse's four corners a period cost (run RT2)
+vclk clk 0 sin({vdd/2} {vdd/2} 10Meg 0 0 -180)
 vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
 vstart start 0 0
 vfen fuse_en 0 {vdd}

@@ -49,7 +49,10 @@ rvcc vcc 0 {10k/max(vf, 1e-9)}
 * the off-die capacitors' outer nodes)
 rin rfin 0 {rsrc}
 rout rfout 0 {rload}
-vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* TRIM_CLK, 10 MHz: a full-swing sine. The logic takes its edges at VCC/2,
+* 50 ns + k x 100 ns as a pulse's; a sine sets no breakpoint, so the solver
+* takes half the time points a pulse's four corners a period cost (run RT2)
+vclk clk 0 sin({vdd/2} {vdd/2} 10Meg 0 0 -180)
 vrst rst_n 0 pwl(0 0 {vf*4.2u+300n} 0 {vf*4.2u+301n} {vdd})
 vfz fuse_en 0 0
 vf4 fuse4 0 0

@@ -251,7 +251,9 @@ Runs of issue 15's sense path, bias detector and trim deck (decision by release;
 | MB1 | 2026-12-22 22:41 to 22:48 | a321fc3 | `signoff sim signoff/devra.toml model --corner tt --samples 0` (the model without vref_ratio, the trim of the new deck) | model_s21 0.019 dB, model eye 97.19 % |
 | RR1 | 2026-12-22 23:12 to 23:18 | 1b543a1 (R29's dacref merged) | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3 --at rsrc=1e9 --at rload=1e9 --at vf=0 --at tvddh=0`, and `--corner ss_hot,ff_cold --at temp=27` with the same case | tt code 12, 0.033 %; the code read at -40 C 0.25 %, at 85 C 0.12 % (before R29: 2.84 to 3.25 % at -40 C, TB2); ss (ss_hot's rails, trimmed at 27 C) and ff (ff_cold's) at -40 and 85 C: 0.31 to 1.24 % |
 | R4c | 2026-12-22 23:43 to 23:52 | 6ef9109 | `make trim-r4` (the board's source and load on the ports) | tt, VDDH 3.3 V: code 12 with SETTLE_CYCLES = 16 (done at 15.35 us) and 12 with 64 (done at 44.15 us): PASS |
-| CS5 | 2026-12-22 23:52 to 2026-12-23 00:01 | 5df1c3e | `make check-slips` | 18 of 18 planted slips caught (the group-delay slip by both the 2-18 and the new 1-18 GHz test): PASS |
+| CS5 | 2026-12-22 23:52 to 2026-12-23 00:01 | working tree of 6ef9109 (docs only beyond it) | `make check-slips` | 18 of 18 planted slips caught (the group-delay slip by both the 2-18 and the new 1-18 GHz test): PASS |
+| RT2 | 2026-12-23 00:21 to 00:25 | R4c's base deck (tt, the board's ports, VDDH 3.3 V) by hand, beside CI11 | `rusage all`; TRIM_CLK a full-swing 10 MHz sine (edges at VCC/2 at 50 ns + k x 100 ns) in place of the pulse | 16,238 iterations and 3,781 time points against 26,003 and 7,442 with the pulse (RT1 at reltol 1e-3): 80 s of CPU; code 12, 0.0108 % (as R4c), DONE at 15.3517 us against 15.3524 |
+| SU2 | 2026-12-23 00:27 to 00:31 | working tree of 5b6a6ef with the sine TRIM_CLK in trim.sp, startup.sp, tempread.sp | `signoff sim signoff/devra.toml startup --corner tt --samples 0 -j 2` | every start-up row as with the pulse: settle 2.41 / 2.55 us, fused 0 3.09 / 3.23 us, fused 31 2.13 / 2.27 us, VDDH first 1.99 us, no code moves |
 
 Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design before; "ac3e872" the tree with R1 23.2 um and R2 31.3 um (its commit's content; runs before the commit were on that working tree). Each tempread run is `signoff sim signoff/devra.toml tempread --corner C --samples 0 -j 1 --at temp=T` with the code as `--at f4=.. --at f3=.. --at f2=.. --at f1=.. --at f0=..` (tt: the deck's code 12), C = tt, ss_hot (process ss, wcs, VCC 1.08 V, VDDH 3.0 V) or ff_cold (ff, bcs, 1.32 V, 3.6 V), T = -40, 27, 85; each about 50 s.
 
