@@ -1134,3 +1134,14 @@ Still exposed: the core bench's fourth operating point (the replica off, the
 pin pulled 0.2 V lower, code 31 with half) at ff_cold now needs ngspice's
 transient fallback (LC1, LC2; directly on b806a7e, LC0); its ratio_full is
 4.1539 against 4.1548 on b806a7e, and signoff prints the note.
+
+### The clamp row had nothing left for mismatch to act on (run CI11)
+Seen: sense_clamp_mismatch gave 6.0e-6 % in all 8 samples at tt, and
+signoff refused the row (nothing showed that mismatch acts): at the new
+threshold, SENSE = VCC, the off header and the low clamp have no voltage
+across them and carry nothing; what was left was a junction's leakage.
+Fix: benches/sense.sp reads the block's current 10 mV either side of the
+threshold, the window's signal range with the board's load (run RL3: about
+5 mV at a tenth of an LSB), and takes the larger: 0.0002 % of IREF at
+worst, with a spread over the samples (run SN1). A current there takes from
+the imbalance that the window reads, not from the threshold.
