@@ -49,7 +49,7 @@ def run_sample(seed, cells, out, lines):
     os.environ.update(env, PDK="ihp-sg13g2")      # one sample a process at a time
     b = model.run_bias(lines, CODE_AT, 27.0)
     pars = {"m_ratio": b["m_ratio"], "idac0": b["idac0"], "idac_lsb": b["idac_lsb"],
-            "vref_ratio": b["vref_ratio"], "k_cl": b["k_cl"], "vt_cl": b["vt_cl"]}
+            "k_cl": b["k_cl"], "vt_cl": b["vt_cl"]}
     (wd / "model.inc").write_text(".model devra_model devra "
                                   + " ".join(f"{k}={v:.8g}" for k, v in pars.items()) + "\n")
     figs = runner.run_deck("search", logic.deck("search.sp"))

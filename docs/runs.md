@@ -255,7 +255,7 @@ Runs of issue 15's sense path, bias detector and trim deck (decision by release;
 | RT2 | 2026-12-23 00:21 to 00:25 | R4c's base deck (tt, the board's ports, VDDH 3.3 V) by hand, beside CI11 | `rusage all`; TRIM_CLK a full-swing 10 MHz sine (edges at VCC/2 at 50 ns + k x 100 ns) in place of the pulse | 16,238 iterations and 3,781 time points against 26,003 and 7,442 with the pulse (RT1 at reltol 1e-3): 80 s of CPU; code 12, 0.0108 % (as R4c), DONE at 15.3517 us against 15.3524 |
 | SU2 | 2026-12-23 00:27 to 00:31 | working tree of 5b6a6ef with the sine TRIM_CLK in trim.sp, startup.sp, tempread.sp | `signoff sim signoff/devra.toml startup --corner tt --samples 0 -j 2` | every start-up row as with the pulse: settle 2.41 / 2.55 us, fused 0 3.09 / 3.23 us, fused 31 2.13 / 2.27 us, VDDH first 1.99 us, no code moves |
 | CI11 | 2026-12-23 00:03 to 00:40 | 5b6a6ef | `.ci/run` on a clean clone (/work/ci11), empty HOME, CI=true, beside RT2, SU2 and a trim yield run of 2 ngspice at a time | exit 1: 222 passed (pytest); core SIGNOFF PASS (167 s), dacref SIGNOFF PASS (35 s); devra SIGNOFF FAIL: 45 of 46 spec items passed, sense_clamp_mismatch refused (every sample the same, design notes); both faults caught (123 s); devra 2116 s, CI wall time 2197 s; no create_tmpdir message in the build |
-| SN1 | 2026-12-23 00:49 | working tree of 5b6a6ef with benches/sense.sp reading 10 mV either side of the threshold | `signoff sim signoff/devra.toml sense --corner tt,ss_hot,ff_cold` (with the 8 samples) | 0.000045 to 0.000192 % of IREF nominal, 0.000043 to 0.000197 % over the samples, sigma 1.4e-6 to 2.9e-6 % |
+| SN1 | 2026-12-23 00:43 | working tree of 5b6a6ef with benches/sense.sp reading 10 mV either side of the threshold | `signoff sim signoff/devra.toml sense --corner tt,ss_hot,ff_cold` (with the 8 samples) | 0.000045 to 0.000192 % of IREF nominal, 0.000043 to 0.000197 % over the samples, sigma 1.4e-6 to 2.9e-6 % |
 
 Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design before; "ac3e872" the tree with R1 23.2 um and R2 31.3 um (its commit's content; runs before the commit were on that working tree). Each tempread run is `signoff sim signoff/devra.toml tempread --corner C --samples 0 -j 1 --at temp=T` with the code as `--at f4=.. --at f3=.. --at f2=.. --at f1=.. --at f0=..` (tt: the deck's code 12), C = tt, ss_hot (process ss, wcs, VCC 1.08 V, VDDH 3.0 V) or ff_cold (ff, bcs, 1.32 V, 3.6 V), T = -40, 27, 85; each about 50 s.
 
