@@ -61,100 +61,109 @@ CI5 and LB6; the replica's series RS is gone since issue 11). Everything else
 
 ## Results
 
-The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI10` from
-the reports of run CI10), has every row at every corner with its source, what
+The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI12` from
+the reports of run CI12), has every row at every corner with its source, what
 the part needs from the board, the trim procedure, the model's sweeps, the
-eyes, the routed logic and the misses. Every figure here is from CI10,
-`.ci/run` on a clean clone (docs/runs.md lists the runs), against the locked
-limits in signoff/devra.limits.toml and the project's own rows in
+eyes, the routed logic and the misses. Every figure here is from CI12,
+`.ci/run` on a clean clone of d0284a7 (docs/runs.md lists the runs), against
+the locked limits in signoff/devra.limits.toml and the project's own rows in
 signoff/devra.toml, core.toml and dacref.toml. Verdicts: core SIGNOFF PASS,
-dacref SIGNOFF PASS, devra SIGNOFF PASS (34 of 34 rows, both of its planted
+dacref SIGNOFF PASS, devra SIGNOFF PASS (46 of 46 rows, both of its planted
 faults caught); signoff/pending holds the six-stage version and the routed
 logic's density items. "Extracted" means the core (four gain cells, the
 replica, dac5 with its seven level shifters, dacref) from Magic's capacitance
 extraction of layout/core.tcl, with the lines' RF or bias view around it (the
-board's parts in both), and the undrawn sense block and comparator as
-schematics with the wire-load estimates of docs/wire-loads.md (signoff's own
-table marks these mixed netlists "schematic"). "a / b" is VDDH 3.0 / 3.6 V;
-"x..y (8)" the eight fixed-seed mismatch samples at the corner's own rail.
+board's parts in both), and the undrawn sense block, comparator and bias
+detector as schematics with the wire-load estimates of docs/wire-loads.md
+(signoff's own table marks these mixed netlists "schematic"). "a / b" is
+VDDH 3.0 / 3.6 V; "x..y (8)" the eight fixed-seed mismatch samples at the
+corner's own rail. Every trim takes TRIM_START inside the reset (the earliest
+the logic accepts) and, unless a row says otherwise, the RF ports open.
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.48 | 9.16 | 11.53 | 12.29 | extracted | met |
-| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.34 | 0.96 | 0.84 | 0.39 | extracted | met |
+| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.50 | 9.20 | 11.54 | 12.28 | extracted | met |
+| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.34 | 0.97 | 0.84 | 0.39 | extracted | met |
 | S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -13.4 | -14.6 | -12.9 | -11.9 | extracted | met |
-| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.9 | -17.0 | -15.7 | -18.4 | extracted | met |
-| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 2.17 | 2.85 | 1.98 | 1.087 | extracted | met |
-| trimmed code used by sp (sp.code_used) | = trim's code | 12 | 16 | 18 | 9 | extracted | R6 check passes |
-| group delay at 10 GHz / 1 GHz (sp.gd_mid_ps, gd_1g_ps) | printed | 33.2 / 27.9 ps | 33.2 / 33.8 | 32.1 / 32.9 | 33.2 / 22.4 | extracted | printed |
-| bias after trim (trim.bias_err_pct) | <= 4 % | 0.73 / 0.30 | 0.89 / 0.45 | 0.73 / 1.17 | 0.69 / 1.12 | extracted | met |
-| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.31..1.32 (8) | 0.37..1.03 (8) | 0.15..0.97 (8) | 0.51..1.68 (8) | extracted | met |
-| trimmed codes: rails, then the 8 samples | inside 0..31 | 12 12; 10..14 | 16 16; 14..19 | 18 18; 16..20 | 9 9; 7..11 | extracted | printed |
+| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.8 | -16.9 | -15.7 | -18.4 | extracted | met |
+| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 2.17 | 2.85 | 1.98 | 1.088 | extracted | met |
+| bias after trim (trim.bias_err_pct) | <= 4 % | 0.19 / 0.23 | 0.31 / 0.74 | 1.16 / 0.89 | 0.36 / 0.78 | extracted | met |
+| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.007..1.47 (8) | 0.06..1.02 (8) | 0.07..1.10 (8) | 0.08..1.40 (8) | extracted | met |
+| trimmed codes: rails, then the 8 samples | inside 0..31 | 12 12; 10..14 | 17 17; 15..19 | 17 16; 15..19 | 8 8; 6..10 | extracted | printed |
 | power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.0 | | | | extracted, the logic's kit buffers included | met |
-| start-up settle (startup.settle_us) | <= 10 us | 2.55 / 2.41 | 2.80 / 2.63 | 2.84 / 2.69 | 2.36 / 2.23 | extracted, with the board's 50 ohm source and load | met |
+| start-up settle (startup.settle_us) | <= 10 us | 2.55 / 2.41 | 2.81 / 2.64 | 2.81 / 2.66 | 2.33 / 2.21 | extracted, with the board's 50 ohm source and load | met |
 | switch changes in start-up (startup.code_moves) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met |
 | Verilog-A model vs transistors at 10 GHz (model.s21_10g_err_db) | <= 0.7 dB | 0.019 | 0.003 | 0.023 | 0.028 | model against extracted | met |
-| logic bench around the model (logic.failures) | 0 | 0 (70 searches) | | | | RTL in d_cosim | met |
+| logic bench around the model (logic.failures) | 0 | 0 (148 searches, ports open and loaded) | | | | RTL in d_cosim | met |
 | reset test in Icarus (logic.x_outputs) | 0 | 0 | | | | RTL | met |
-| flow: route violations, setup / hold slack, derate | 0; >= 0; >= 0; >= 5 % | 0; 48.91 / 0.058 ns; 5 % | | | | OpenROAD, slow and fast | met |
+| flow: route violations, setup / hold slack, derate | 0; >= 0; >= 0; >= 5 % | 0; 48.69 / 0.060 ns; 5 % | | | | OpenROAD, slow and fast | met |
 | NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.45 | | | | extracted | stretch, met |
-| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.34 | 0.965 | 0.84 | 0.44 | extracted | stretch, met |
+| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.34 | 0.968 | 0.84 | 0.44 | extracted | stretch, met |
 
-Since issue 11 the start-up takes 2 to 3.6 us where it took 0 to 0.5 us: the
-board's coupling capacitor on RFIN and vbias's decoupling charge from the
-bias DAC at power-up (design notes). NF fell from 5.73 to 5.45 dB with the
-on-die coupling capacitors' loss gone.
-
-The project's own rows (CI10):
+The project's own rows (CI12):
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
+| trim with the board's source and load (bias_trim_board, R27) | <= 4 % | 0.21 / 0.21 | 0.29 / 0.72 | 1.14 / 0.88 | 0.38 / 0.77 | extracted | met |
+| trim with RFIN's source alone (bias_trim_rfin, R27) | <= 4 % | 0.17 / 0.21 | | 1.14 / 0.88 | | extracted | met |
+| trim with RFOUT's load alone (bias_trim_rfout, R27) | <= 4 % | 0.20 / 0.23 | | 1.16 / 0.90 | | extracted | met |
+| VDDH first, VCC unpowered to 3 us (bias_trim_vddh_first, R28) | <= 4 % | | | 1.16 | | extracted | met |
+| VDDH rising 10 us after RST_N (bias_trim_vddh_late, R28) | <= 4 % | | | 1.16 | | extracted | met |
+| VDDH rising 1.2 us after START (bias_trim_vddh_in_search, R28) | <= 4 % | | | 1.16 | | extracted | met |
+| code fused at 27 C, read at -40 C (trim.bias_m40_err_pct, R29) | <= 4 % | 0.25; 0.24..1.84 (8) | 1.16 (ss) | | 0.79 (ff) | extracted | met |
+| code fused at 27 C, read at 85 C (trim.bias_85_err_pct, R29) | <= 4 % | 0.12; 0.02..1.64 (8) | 0.31 (ss) | | 1.24 (ff) | extracted | met |
 | -3 dB low corner (sp.f_low_hz, issue 11) | <= 1 MHz | 0.61 MHz | 0.58 | 0.61 | 0.67 | extracted, the board's parts | met |
 | flatness 10 MHz-18 GHz (sp.flat_wide_pm_db) | <= +-1.5 dB | 0.51 | 1.13 | 0.99 | 0.39 | extracted | met |
 | S11 max 10 MHz-1 GHz (sp.s11_low_max_db) | <= -7 dB | -14.5 | -14.0 | -14.0 | -15.4 | extracted | met |
 | S22 max 10 MHz-1 GHz (sp.s22_low_max_db) | <= -7 dB | -23.8 | -19.8 | -19.7 | -31.2 | extracted | met |
-| group delay 2-18 GHz, half its peak to peak (sp.gd_var_pm_ps) | <= +-5 ps | 1.96 | 2.42 | 2.57 | 2.67 | extracted | met |
-| PRBS7 eye at 10 Gb/s through the model (model.eye10_pct) | >= 70 % | 97.2 | 96.3 | (96.6) | (97.5) | model, its cards from the extracted core | met (ss_cold and ff_cold printed only) |
-| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.43 | 0.44 | 0.44 | 0.43 | extracted | met |
-| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.140 / 0.139 | 0.121 / 0.069 | 0.134 / 0.133 | 0.131 / 0.129 | extracted | met |
-| the same, mismatch | <= 0.15 V | 0.137..0.141 (8) | 0.130..0.142 (8) | 0.132..0.142 (8) | 0.078..0.139 (8) | extracted | met |
-| clamp current at SENSE = VREF (sense.clamp_pct, R21) | <= 0.1 % of IREF | 6.5e-5 | 8.9e-5 | 1.0e-6 | 2.0e-5 | schematic (sense) | met |
-| the same, mismatch | <= 0.1 % | <= 6.6e-5 (8) | <= 9.1e-5 (8) | 1.0e-6 (8) | <= 2.1e-5 (8) | schematic (sense) | met |
-| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 3.24 / 3.11 | 3.51 / 3.36 | 3.63 / 3.51 | 3.01 / 2.88 | extracted | met, 0 moves |
-| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 2.28 / 2.14 | 2.50 / 2.33 | 2.51 / 2.36 | 2.11 / 1.99 | extracted | met, 0 moves |
-| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 2.00 / 2.00 | 2.18 / 2.18 | 2.43 / 2.43 | 1.86 / 1.85 | extracted | met, 0 moves |
-| dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.45 | 0.44 | 0.42 | schematic (dacref.toml), self-heating on | met |
-| dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.4 | 89.4 | 89.4 | 89.3 | schematic (dacref.toml) | met |
+| group delay 2-18 GHz, half its peak to peak (sp.gd_var_pm_ps) | <= +-5 ps | 1.96 | 2.43 | 2.58 | 2.67 | extracted | met |
+| PRBS7 eye at 10 Gb/s through the model (model.eye10_pct) | >= 70 % | 97.2 | 96.3 | | | model, its cards from the extracted core | met |
+| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.42 | 0.43 | 0.43 | 0.42 | extracted | met |
+| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.139 / 0.139 | 0.129 / 0.127 | 0.122 / 0.102 | 0.139 / 0.139 | extracted | met |
+| the same, mismatch | <= 0.15 V | 0.136..0.141 (8) | 0.107..0.141 (8) | 0.124..0.142 (8) | 0.022..0.139 (8) | extracted | met |
+| sense block's current 10 mV about the threshold (sense.clamp_pct, R21) | <= 0.1 % of IREF | 1.3e-4 | 1.9e-4 | 5.5e-6 | 4.5e-5 | schematic (sense) | met |
+| the same, mismatch | <= 0.1 % | <= 1.4e-4 (8) | <= 2.0e-4 (8) | 5.5e-6 (8) | <= 4.7e-5 (8) | schematic (sense) | met |
+| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 3.23 / 3.10 | 3.53 / 3.38 | 3.59 / 3.45 | 2.96 / 2.83 | extracted | met, 0 moves |
+| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 2.27 / 2.13 | 2.51 / 2.34 | 2.48 / 2.33 | 2.10 / 1.97 | extracted | met, 0 moves |
+| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 1.99 / 1.99 | 2.19 / 2.19 | 2.40 / 2.41 | 1.83 / 1.82 | extracted | met, 0 moves |
+| dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.44 | 0.43 | 0.42 | schematic (dacref.toml), self-heating on | met |
+| dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.5 | 89.5 | 89.5 | 89.4 | schematic (dacref.toml) | met |
 | dacref: PTAT loop gain (dacref.ptat_lg_max) | <= 0.9 | 0.42 | 0.42 | 0.42 | 0.42 | schematic (dacref.toml) | met |
 | dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0006 | 0.0007 | schematic (dacref.toml) | met |
 | core: mirror ratio at code 16 (core_mirror.ratio) | 3.75..4.23 | 4.01 | 3.85 | 3.96 | 4.16 | extracted (core.toml) | met |
 
-The four planted faults are caught in CI10: in signoff/core.toml a missing
-emitter via (by LVS) and the replica's emitter units one length short (by the
-mirror row: 3.61 at ss_hot and 3.74 at ss_cold, under the band's 3.75); in
-signoff/devra.toml every emitter resistor doubled (by the S21 row: 6.69 dB at
-ss_hot, 8.08 at tt) and the half-LSB step wrapping from 31 to 0 (by the logic
-bench). The drawn core: zero DRC errors in the kit's deck, LVS match, area
-76,807 um2 (RS removed, run LB6). CI wall time 1135 s on 8 cores (CI10):
-install 2 s, build 49 s, tests 13 s (211 passed), then the three sign-off
-runs side by side, 1071 s (devra: spec 930 s, faults 141 s; core 70 s,
-dacref 32 s beside it). Of devra's spec 6,900 simulated seconds the 41 trim
-runs take 4,022, the eight start-up runs 1,321, the four sp runs 541, the
-model about 680, noise 117, rail 128, flow 89, logic 31, sense 10.
+The R29 rows at ss and ff are trimmed at 27 C on ss_hot's and ff_cold's
+rails and process; the -40 and 85 C reads are against the 10 mA target, so
+they hold the trim's own error too (the tilt alone: -0.61 to +0.22 % over the
+three processes, runs FT2, FT3). With the board's ports the trim gives the
+open ports' code at every corner and rail (runs TB2 to TB4); the 8 mismatch
+samples with both ports loaded at ss_cold, outside CI (run TB5): 0.13 to
+0.95 %.
 
-Outside CI (docs/runs.md): the seeded PRBS7 eye on the transistors (make
-eye-tr, run ET2) is 80.6 mV of 83.4 (97 %) at 10 Gb/s and 81.5 of 84.3 mV
-(97 %) at 25 Gb/s at tt, 68.2 of 71.2 (96 %) and 61.1 of 67.3 mV (91 %) at
-ss_hot, jitter 0.8 to 1.7 ps peak to peak; the model's eye of the same
-pattern on CI10's cards agrees within 1.1 mV (run E5; before issue 11, 24 %
-at 10 Gb/s, runs ET1, E4). The model over VDDH 3.0..3.6 V and -40..85 C at
-tt's trimmed code: S21 at 10 GHz 10.74 to 9.76 dB, flatness +-0.26 to 0.32
-dB (run MS4). `make trim-r4` gives code 12 both ways (R4b); `make
-check-slips` catches 18 of 18 planted slips (CS2); `make check-reset` catches
-the missing reset (BF8). The trim over 100 fixed-seed samples of the kit's
-global process statistics (run TY2): 92 of the 92 that ran within 4 % (worst
-1.56 %), codes 10..15; 8 samples had no operating point in the bias bench's
-85 C point and count as not run (design notes).
+The four planted faults are caught in CI12: in signoff/core.toml a missing
+emitter via (by LVS) and the replica's emitter units one length short (by the
+mirror row: 3.61 at ss_hot, under the band's 3.75); in signoff/devra.toml
+every emitter resistor doubled (by the S21 row: 6.71 dB at ss_hot) and the
+half-LSB step wrapping from 31 to 0 (by the logic bench, 4 failures). The
+drawn core: zero DRC errors in the kit's deck, LVS match, area 76,807 um2
+(dacref's R1 and R2 redrawn for R29, run LD1). CI wall time 1556 s on 8
+cores (CI12, beside a trim-yield run of two ngspice processes): install 2 s,
+build 40 s, tests 26 s (222 passed), then the three sign-off runs side by
+side, 1488 s (devra: spec 1398 s, faults 89 s; core 153 s, dacref 34 s
+beside it). The trim runs, from the run folders' times (one core each): 62
+runs, 6,810 s, and their 13 reads at -40 and 85 C, 594 s (docs/design-notes.md
+gives each row's part).
+
+Outside CI (docs/runs.md): `make trim-r4` with the board's ports gives code
+12 both ways (R4c); `make check-slips` catches 18 of 18 planted slips (CS5);
+the model at tt's code 12 over -40..85 C (run MS5): the cells -0.28 / -0.15 %
+at -40 / 85 C, S21 at 10 GHz 10.80 to 9.72 dB. The seeded PRBS7 eye on the
+transistors (make eye-tr, run ET2, before issue 15) is 80.6 mV of 83.4 (97 %)
+at 10 Gb/s and 81.5 of 84.3 mV (97 %) at 25 Gb/s at tt, 68.2 of 71.2 (96 %)
+and 61.1 of 67.3 mV (91 %) at ss_hot; the model's eye agrees within 1.1 mV
+(run E5). The trim yield over 100 fixed-seed samples of the kit's global
+process statistics is run TY2's (before issue 15, 92 of 92 within 4 %, 8
+samples without an operating point at the bias bench's 85 C point).
 The corner crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10,
 D6) of issue 6 stand as recorded there, on the design before issue 11.
 

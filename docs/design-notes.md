@@ -1145,3 +1145,28 @@ threshold, the window's signal range with the board's load (run RL3: about
 5 mV at a tenth of an LSB), and takes the larger: 0.0002 % of IREF at
 worst, with a spread over the samples (run SN1). A current there takes from
 the imbalance that the window reads, not from the threshold.
+
+### What issue 15's rows cost in CI (run CI12)
+The trim runs, from their run folders' times in CI12 (each on one core):
+
+| runs | count | CPU s | a run |
+|---|---|---|---|
+| locked trim rows: nominal and rail ends (with sense_rise, power) | 9 | 1,072 | 119 s |
+| locked mismatch samples (with sense_rise_mismatch, and R29's tt samples) | 32 | 3,410 | 107 s |
+| R27: both ports loaded, every corner, both rails | 8 | 901 | 113 s |
+| R27: RFIN alone, tt and ss_cold, both rails | 4 | 447 | 112 s |
+| R27: RFOUT alone, tt and ss_cold, both rails | 4 | 418 | 105 s |
+| R28: VDDH first, 10 us late, inside the search (ss_cold) | 3 | 358 | 119 s |
+| R29: ss and ff trimmed at 27 C | 2 | 204 | 102 s |
+| R29: the reads at -40 and 85 C after the 13 runs at 27 C | 13 | 594 | 46 s |
+
+A trim run now simulates about 17.5 us (the hold-off 3 us after bias_ok, six
+decisions of 1.9 us, the read after DONE) against 7.6 us before: the longer
+search costs every run about 8 us and the hold-off adds 3 us (from bias_ok;
+the old bench began its search at 2.6 us). Two changes keep CI under its
+aim: the trim deck's reltol 1e-3 (30 % fewer Newton iterations, run RT1) and
+a sine TRIM_CLK (half the time points, run RT2). The new rows add 21 trim
+runs and 13 reads, about 2,900 CPU s, a little over 6 minutes on 8 cores;
+CI12 took 1556 s in all against CI11's 2197 s with the pulse clock and
+CI10's 1135 s. R27's 8 mismatch samples with both ports loaded stay outside
+CI (run TB5): about 900 CPU s more.

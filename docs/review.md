@@ -100,20 +100,21 @@ listed again with their new state.
 
 ## Issue 15: a trim no tester set-up turns into a wrong code, and a fused code over temperature
 
-Runs are in docs/runs.md (issue 15's tables); CI11 is the whole CI on a clean
-clone of the commit that closes the issue.
+Runs are in docs/runs.md (issue 15's tables); CI12 is the whole CI on a clean
+clone of the commit that closes the issue (CI11, before it, refused the clamp
+mismatch row: design notes).
 
 | part or finding | what was done | test or run | state |
 |---|---|---|---|
-| R27 a loaded RF port turns the trim into a wrong code | decision by release: the header on while a code settles (16 clocks), open for a 300 ns window before each compare; the comparator reads SENSE against VCC at the header's source through a matched RC pair (sense.sch); rows bias_trim_board (both ports, every corner, both rails), bias_trim_rfin and bias_trim_rfout (tt and ss_cold, the worst for each, both rails) | runs RL1 to RL3 (scratch decks), TB2 to TB4; the rows in CI11; the 8 mismatch samples with both ports loaded at ss_cold: run TB5, outside CI | see CI11 in README; TB2 to TB4: every port set-up gives the open ports' code at every corner and rail, 0.29 to 1.25 %; TB5: 0.13 to 0.95 % over the 8 samples |
-| R27 the logic bench with the board's parts | benches/logic.py runs its 74 searches with the ports open and with the board's 50 ohm source and load | run LG2; logic row in CI11 | failures 0 (a check of the logic only: the model's cells follow the code at once) |
-| R27 the trim procedure's open ports | the procedure no longer asks for open RF ports (docs/datasheet.py, README) | the rows above | done once the rows pass in CI11 |
-| R28 the logic cannot see the bias rail | biasdet (vbias against a 0.45 V threshold) drives bias_ok; a 30-clock hold-off restarted while it is low; a START is deferred until then, a START while FUSE_EN is high refused with TRIM_ERR, the bias falling in a search ends it with TRIM_ERR | tests/test_rtl.py (LG1: START held through reset, START in the hold-off, bias_ok falling mid-search, a START during a search, a START with FUSE_EN high); rows bias_trim_vddh_first, bias_trim_vddh_late, bias_trim_vddh_in_search at ss_cold (the corner whose bias settles slowest) | see CI11; TB2: VDDH 10 us late and VDDH rising inside an ungated search both trim right at ss_cold (0.71 / 1.23 %); TB6: VDDH first 0.73 / 1.25 % |
-| R28 START at the earliest clock, every corner | every trim run takes TRIM_START inside the reset; the hold-off adds 3 us and the slower decisions 8.1 us to each run (search 11.7 us against 3.3 us) | every trim row (CI11) | see CI11 |
-| R29 one trim at 27 C over -40..85 C | dacref's PTAT share from 45 to 38.5 % (R1 20 -> 23.2 um, R2 35.3 -> 31.3 um; I_ref still 281 uA at tt): its +0.014 %/K offsets the mirror's -0.013 %/K, where +0.047 %/K left the fused current at +0.034 %/K; the core redrawn by the same script; the trim bench's post (benches/trim_temp.py) reads the cells at -40 and 85 C at the code of every 27 C run, from a short fused transient (benches/tempread.sp); rows bias_cold_from_27c and bias_hot_from_27c at tt (nominal and 8 samples) and with ss and ff process | runs FT1 to FT3, TR1 to TR4, DR3, LC2 (design), RR1; the rows in CI11 | see CI11; RR1: tt 0.25 % at -40 C and 0.12 % at 85 C (before: 2.84 to 3.25 % at -40 C, TB2); FT3: tt's 8 samples -0.72..+0.08 % and -0.48..+0.24 % against their own 27 C value |
+| R27 a loaded RF port turns the trim into a wrong code | decision by release: the header on while a code settles (16 clocks), open for a 300 ns window before each compare; the comparator reads SENSE against VCC at the header's source through a matched RC pair (sense.sch); rows bias_trim_board (both ports, every corner, both rails), bias_trim_rfin and bias_trim_rfout (tt and ss_cold, the worst for each, both rails) | runs RL1 to RL3 (scratch decks), TB2 to TB4; the rows in CI11; the 8 mismatch samples with both ports loaded at ss_cold: run TB5, outside CI | met in CI12: both ports 0.21 to 1.14 % at every corner and rail, RFIN alone 0.17 to 1.14 %, RFOUT alone 0.20 to 1.16 % (tt and ss_cold); TB2 to TB4: every port set-up gives the open ports' code at every corner and rail, 0.29 to 1.25 %; TB5: 0.13 to 0.95 % over the 8 samples |
+| R27 the logic bench with the board's parts | benches/logic.py runs its 74 searches with the ports open and with the board's 50 ohm source and load | run LG2; logic row in CI12 | failures 0 (a check of the logic only: the model's cells follow the code at once) |
+| R27 the trim procedure's open ports | the procedure no longer asks for open RF ports (docs/datasheet.py, README) | the rows above | done: the rows pass in CI12 |
+| R28 the logic cannot see the bias rail | biasdet (vbias against a 0.45 V threshold) drives bias_ok; a 30-clock hold-off restarted while it is low; a START is deferred until then, a START while FUSE_EN is high refused with TRIM_ERR, the bias falling in a search ends it with TRIM_ERR | tests/test_rtl.py (LG1: START held through reset, START in the hold-off, bias_ok falling mid-search, a START during a search, a START with FUSE_EN high); rows bias_trim_vddh_first, bias_trim_vddh_late, bias_trim_vddh_in_search at ss_cold (the corner whose bias settles slowest) | met in CI12: 1.16 % in each of the three cases at ss_cold; TB2: VDDH 10 us late and VDDH rising inside an ungated search both trim right at ss_cold (0.71 / 1.23 %); TB6: VDDH first 0.73 / 1.25 % |
+| R28 START at the earliest clock, every corner | every trim run takes TRIM_START inside the reset; the hold-off adds 3 us and the slower decisions 8.1 us to each run (search 11.7 us against 3.3 us) | every trim row (CI12) | met: every trim row of CI12 |
+| R29 one trim at 27 C over -40..85 C | dacref's PTAT share from 45 to 38.5 % (R1 20 -> 23.2 um, R2 35.3 -> 31.3 um; I_ref still 281 uA at tt): its +0.014 %/K offsets the mirror's -0.013 %/K, where +0.047 %/K left the fused current at +0.034 %/K; the core redrawn by the same script; the trim bench's post (benches/trim_temp.py) reads the cells at -40 and 85 C at the code of every 27 C run, from a short fused transient (benches/tempread.sp); rows bias_cold_from_27c and bias_hot_from_27c at tt (nominal and 8 samples) and with ss and ff process | runs FT1 to FT3, TR1 to TR4, DR3, LC2 (design), RR1; the rows in CI12 | met in CI12: tt 0.25 % at -40 C and 0.12 % at 85 C, its samples 0.24..1.84 % and 0.02..1.64 % (the trim's own error included), ss 1.16 / 0.31 %, ff 0.79 / 1.24 %; RR1: tt 0.25 % at -40 C and 0.12 % at 85 C (before: 2.84 to 3.25 % at -40 C, TB2); FT3: tt's 8 samples -0.72..+0.08 % and -0.48..+0.24 % against their own 27 C value |
 | R29 the model's temperature terms | no equation changed: tc1 and tc2 come from model_bias.sp's reads on the transistors at each corner | MS5 (model sweep at tt's code) | the model gives -0.28 / -0.15 % at -40 / 85 C, as the transistors (FT2) |
 | R4 the settle with the board's ports | SETTLE_CYCLES 16 (1.6 us: the choke, Cout and the load ring out a window's charge; the base line's 264 ns with RFIN's source); `make trim-r4` with the board's source and load | run R4c | met: code 12 with 16 and with 64 settle clocks |
 | repair: the trim yield's lost samples | (see the trim yield's run below) | | |
-| repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | five clean-clone builds with make -j8 (runs XR1 in docs/runs.md); CI11's build log | fixed |
-| repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5; CI11's sp runs | done |
+| repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | CI11's and CI12's clean-clone builds (make -j8) | fixed |
+| repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5; CI12's sp runs | done |
 | repair: files that spoke of who worked | design notes, runs, review, flow, core layout, the xschem and layout comments and the fault patches' texts say what changed and why | `git grep` of the finishing list's words: none | done |
