@@ -103,10 +103,12 @@ let tu2 = t_window - 0.1u
 meas tran i_untrim avg icells from=$&tu1 to=$&tu2
 * the search must end
 meas tran t_done when dn=0.5 rise=1
-meas tran err_done find v(err) at=$&t_done
 * trimmed bias and power in normal operation (R2)
 let t1 = t_done + 1u
 let t2 = t_done + 1.5u
+* TRIM_ERR as the tester reads it with the code, 1 us after DONE (it moves
+* on DONE's own clock edge)
+meas tran err_done find v(err) at=$&t1
 meas tran i_trim avg icells from=$&t1 to=$&t2
 meas tran p_trim avg ptot from=$&t1 to=$&t2
 * the code held for fusing

@@ -257,6 +257,7 @@ Runs of issue 15's sense path, bias detector and trim deck (decision by release;
 | CI11 | 2026-12-23 00:03 to 00:40 | 5b6a6ef | `.ci/run` on a clean clone (/work/ci11), empty HOME, CI=true, beside RT2, SU2 and a trim yield run of 2 ngspice at a time | exit 1: 222 passed (pytest); core SIGNOFF PASS (167 s), dacref SIGNOFF PASS (35 s); devra SIGNOFF FAIL: 45 of 46 spec items passed, sense_clamp_mismatch refused (every sample the same, design notes); both faults caught (123 s); devra 2116 s, CI wall time 2197 s; no create_tmpdir message in the build |
 | SN1 | 2026-12-23 00:43 | working tree of 5b6a6ef with benches/sense.sp reading 10 mV either side of the threshold | `signoff sim signoff/devra.toml sense --corner tt,ss_hot,ff_cold` (with the 8 samples) | 0.000045 to 0.000192 % of IREF nominal, 0.000043 to 0.000197 % over the samples, sigma 1.4e-6 to 2.9e-6 % |
 | CI12 | 2026-12-23 00:45 to 01:11 | d0284a7 | `.ci/run` on a clean clone (/work/ci12), empty HOME, CI=true, beside a trim yield run of 2 ngspice at a time | exit 0: 222 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, mirror 4.01 / 3.85 / 3.96 / 4.16, both faults caught: the replica fault 3.61 at ss_hot), dacref SIGNOFF PASS, devra SIGNOFF PASS, 46 of 46 rows, both faults caught (emitter resistors doubled: S21 6.71 dB at ss_hot; the half step wrapping: 4 logic failures); figures in README; stage times: install 2 s, build 40 s, tests 26 s, the sign-off runs side by side 1488 s (devra spec 1398 s, faults 89 s; core 153 s; dacref 34 s); CI wall time 1556 s; no create_tmpdir message |
+| TF1 | 2026-12-23 01:19 to 01:23 | working tree of the README commit after CI12, with TRIM_ERR read 1 us after DONE instead of at DONE's crossing | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3 --at rsrc=1e9 --at rload=1e9 --at vf=0 --at tvddh=0 --at tread=1 -j 2` | code 12, 0.033 %, TRIM_ERR 0; the reads 0.25 % at -40 C and 0.12 % at 85 C: as CI12 |
 
 Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design before; "ac3e872" the tree with R1 23.2 um and R2 31.3 um (its commit's content; runs before the commit were on that working tree). Each tempread run is `signoff sim signoff/devra.toml tempread --corner C --samples 0 -j 1 --at temp=T` with the code as `--at f4=.. --at f3=.. --at f2=.. --at f1=.. --at f0=..` (tt: the deck's code 12), C = tt, ss_hot (process ss, wcs, VCC 1.08 V, VDDH 3.0 V) or ff_cold (ff, bcs, 1.32 V, 3.6 V), T = -40, 27, 85; each about 50 s.
 
