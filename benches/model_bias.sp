@@ -1,5 +1,8 @@
 DEVRA model bench: the bias path at and beside a code, operating points (run by benches/model.py)
-* The core as signoff gives it, in the lines' bias view, the code as DC sources.
+* The core as signoff gives it, in the lines' bias view. One node, sw, walks
+* the code's five bits and VDDH together through the points beside the code
+* in a DC sweep: sw 0 the code, 1 the code below, 2 the code above, 3 the
+* code again, 4 VDDH 3.0 V, 5 VDDH 3.6 V, 6 the bench's own point again.
 .include ../spice/lines_bias.sp
 .param c4=1
 .param c3=0
@@ -22,32 +25,17 @@ DEVRA model bench: the bias path at and beside a code, operating points (run by 
 .param pad_l=6.465u
 .param tcorner=27
 .csparam tc0={tcorner}
-.csparam k4={c4*vdd}
-.csparam k3={c3*vdd}
-.csparam k2={c2*vdd}
-.csparam k1={c1*vdd}
-.csparam k0={c0*vdd}
-.csparam l4={lo4*vdd}
-.csparam l3={lo3*vdd}
-.csparam l2={lo2*vdd}
-.csparam l1={lo1*vdd}
-.csparam l0={lo0*vdd}
-.csparam h4={hi4*vdd}
-.csparam h3={hi3*vdd}
-.csparam h2={hi2*vdd}
-.csparam h1={hi1*vdd}
-.csparam h0={hi0*vdd}
-.csparam vddh0={vddh}
 
 vtop top 0 {vdd}
-vddh vddh 0 {vddh}
+bvddh vddh 0 v=({vddh})+({3.0-vddh})*min(max(v(sw)-3,0),1)+0.6*min(max(v(sw)-4,0),1)+({vddh-3.6})*min(max(v(sw)-5,0),1)
 vdd vdd 0 {vdd}
-vb4 code4 0 {c4*vdd}
-vb3 code3 0 {c3*vdd}
-vb2 code2 0 {c2*vdd}
-vb1 code1 0 {c1*vdd}
-vb0 code0 0 {c0*vdd}
+bb4 code4 0 v=({c4*vdd})+({(lo4-c4)*vdd})*min(max(v(sw),0),1)+({(hi4-lo4)*vdd})*min(max(v(sw)-1,0),1)+({(c4-hi4)*vdd})*min(max(v(sw)-2,0),1)
+bb3 code3 0 v=({c3*vdd})+({(lo3-c3)*vdd})*min(max(v(sw),0),1)+({(hi3-lo3)*vdd})*min(max(v(sw)-1,0),1)+({(c3-hi3)*vdd})*min(max(v(sw)-2,0),1)
+bb2 code2 0 v=({c2*vdd})+({(lo2-c2)*vdd})*min(max(v(sw),0),1)+({(hi2-lo2)*vdd})*min(max(v(sw)-1,0),1)+({(c2-hi2)*vdd})*min(max(v(sw)-2,0),1)
+bb1 code1 0 v=({c1*vdd})+({(lo1-c1)*vdd})*min(max(v(sw),0),1)+({(hi1-lo1)*vdd})*min(max(v(sw)-1,0),1)+({(c1-hi1)*vdd})*min(max(v(sw)-2,0),1)
+bb0 code0 0 v=({c0*vdd})+({(lo0-c0)*vdd})*min(max(v(sw),0),1)+({(hi0-lo0)*vdd})*min(max(v(sw)-1,0),1)+({(c0-hi0)*vdd})*min(max(v(sw)-2,0),1)
 vhf half 0 0
+vsw sw 0 0
 rin rfin 0 50
 rout rfout 0 50
 xl rfin rfout b1 b2 b3 b4 c1 c2 c3 c4 vbias top 0 lines
@@ -60,6 +48,7 @@ xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half 
 vten trim_en 0 {vdd}
 xs vdd stop trim_en cmpp cmpn 0 sense
 vstop stop 0 {vdd-0.5}    $ the low clamp at Vgs 0.5 V, then 0.65 V
+.csparam vcl1={vdd-0.5}
 .csparam vcl2={vdd-0.65}
 * the kit's termination and pad at this corner
 vrt rtp 0 0.1
@@ -71,11 +60,20 @@ xpad cpp 0 cap_cmim w={pad_w} l={pad_l} m=1
 
 .control
 set num_threads=1
-* each op is a plot of its own: values carried between them as variables;
-* normal operating points first, the replica-off ones last (design notes)
+* Each analysis is a plot of its own: values carried between them as
+* variables. Only the bench's own point (its code, VDDH and temperature) is
+* taken by op, from zero and the nodesets (the first op, and after `reset`) or
+* from its own solution; every other point is the end of a DC sweep that
+* walks there from it, each step a Newton solve started from the last, and
+* is read only when the sweep is seen to have got there. An op at the other
+* point itself (a fresh Newton start, from zero or from a solution beside it)
+* lost its operating point to the HBTs' self-heating in some process samples:
+* at code 15, at VDDH 3.0 V, at 85 C even from a solution at 77 C, with the
+* replica off (design notes, run TY3).
 op
 let x = -i(vtop)*1000
 echo "i_code_ma = $&x"
+set icode = $&x
 let x = v(vbc)
 set vw = $&x
 let x = i(vstop)*1000
@@ -90,70 +88,99 @@ echo "vc_bias_v = $&x"
 ac lin 1 1k 1k
 let x = real(v(vbc)/(1 - i(vrs)))
 echo "r_vbias_ohm = $&x"
-alter vb4 dc = $&l4
-alter vb3 dc = $&l3
-alter vb2 dc = $&l2
-alter vb1 dc = $&l1
-alter vb0 dc = $&l0
-op
-let x = -i(vtop)*1000
-echo "i_lo_ma = $&x"
-alter vb4 dc = $&h4
-alter vb3 dc = $&h3
-alter vb2 dc = $&h2
-alter vb1 dc = $&h1
-alter vb0 dc = $&h0
-op
-let x = -i(vtop)*1000
-echo "i_hi_ma = $&x"
-alter vb4 dc = $&k4
-alter vb3 dc = $&k3
-alter vb2 dc = $&k2
-alter vb1 dc = $&k1
-alter vb0 dc = $&k0
-alter vddh dc = 3.0
-op
-let x = -i(vtop)*1000
-echo "i_vddh30_ma = $&x"
-alter vddh dc = 3.6
-op
-let x = -i(vtop)*1000
-echo "i_vddh36_ma = $&x"
-alter vddh dc = $&vddh0
-option temp=-40
-op
-let x = -i(vtop)*1000
-echo "i_tm40_ma = $&x"
-option temp=27
-op
-let x = -i(vtop)*1000
-echo "i_t27_ma = $&x"
-option temp=85
-op
-let x = -i(vtop)*1000
-echo "i_t85_ma = $&x"
-option temp=$&tc0
-* the replica off: iout at two V(vbias) points, the line through them at the
-* working V(vbias), as in the core mirror bench
-alter rpull = 1e-3
-op
-let ia = i(vrs) + i(vpl)
-let va = v(vbc)
-set ia = $&ia
-set va = $&va
-alter vpl dc = -0.2
-op
-let ib = i(vrs) + i(vpl)
-let vb = v(vbc)
-let iout = $ia + (ib - $ia)*($vw - $va)/(vb - $va)
-let x = iout*1000
-echo "iout_ma = $&x"
-alter vstop dc = $&vcl2
-op
-let x = i(vstop)*1000
-echo "icl_065_ma = $&x"
+* the low clamp at Vgs 0.65 V (the sense block alone moves) and the pad's
+* capacitance
+dc vstop $&vcl1 $&vcl2 -0.015
+let k = length(v(vdd)) - 1
+if abs(v(stop)[k] - vcl2) < 1e-6
+  let x = i(vstop)[k]*1000
+  echo "icl_065_ma = $&x"
+end
 ac lin 1 10G 10G
 let x = imag(-i(vpad))/(2*pi*10e9)
 echo "cpad_f = $&x"
+* the codes beside it and VDDH's ends, sw 0 to 6 in steps of 0.1. Where the
+* five level shifters flip, a step takes more Newton iterations than a sweep
+* step's 50, after which ngspice falls back to a fresh op at that step, which
+* lost some process samples (run TY3): itl2 is raised for this sweep only (it
+* also bounds each gmin step of an op, which it would slow)
+option itl2=1000
+dc vsw 0 6 0.1
+option itl2=50
+let k = length(v(vdd)) - 1
+if abs(v(sw)[10] - 1) < 1e-6 & abs(v(sw)[20] - 2) < 1e-6 & abs(v(sw)[40] - 4) < 1e-6 & abs(v(sw)[50] - 5) < 1e-6 & abs(v(sw)[k] - 6) < 1e-6
+  let x = -i(vtop)[10]*1000
+  echo "i_lo_ma = $&x"
+  let x = -i(vtop)[20]*1000
+  echo "i_hi_ma = $&x"
+  let x = -i(vtop)[40]*1000
+  echo "i_vddh30_ma = $&x"
+  let x = -i(vtop)[50]*1000
+  echo "i_vddh36_ma = $&x"
+end
+* the replica off: iout at two V(vbias) points, the line through them at the
+* working V(vbias), as in the core mirror bench. vbias is pinned through rpull
+* and walked down from the 0.05 V step under its working value (the sweep's
+* first point an op from the bench's own solution) to 0 and -0.2 V
+alter rpull = 1e-3
+let x = floor($vw*20)/20
+set vs = $&x
+dc vpl $vs -0.2 -0.05
+let n = length(v(vpl))
+let ka = n - 5
+let kb = n - 1
+if abs(v(vpl)[ka]) < 1e-6 & abs(v(vpl)[kb] + 0.2) < 1e-6
+  let ia = i(vrs)[ka] + i(vpl)[ka]
+  let va = v(vbc)[ka]
+  let ib = i(vrs)[kb] + i(vpl)[kb]
+  let vb = v(vbc)[kb]
+  let iout = ia + (ib - ia)*($vw - va)/(vb - va)
+  let x = iout*1000
+  echo "iout_ma = $&x"
+end
+* the temperature fit's points, each walked from the bench's own temperature
+* after `reset` (ten steps; the bench's own temperature is the op above)
+let b = -40
+if tc0 = b
+  echo "i_tm40_ma = $icode"
+else
+  reset
+  set to = $&b
+  let st = (b - tc0)/10
+  dc temp $&tc0 $&b $&st
+  let k = length(v(vdd)) - 1
+  if abs("temp-sweep"[k] - $to) < 1e-6
+    let x = -i(vtop)[k]*1000
+    echo "i_tm40_ma = $&x"
+  end
+end
+let b = 27
+if tc0 = b
+  echo "i_t27_ma = $icode"
+else
+  reset
+  set to = $&b
+  let st = (b - tc0)/10
+  dc temp $&tc0 $&b $&st
+  let k = length(v(vdd)) - 1
+  if abs("temp-sweep"[k] - $to) < 1e-6
+    let x = -i(vtop)[k]*1000
+    echo "i_t27_ma = $&x"
+  end
+end
+let b = 85
+if tc0 = b
+  echo "i_t85_ma = $icode"
+else
+  reset
+  set to = $&b
+  let st = (b - tc0)/10
+  dc temp $&tc0 $&b $&st
+  let k = length(v(vdd)) - 1
+  if abs("temp-sweep"[k] - $to) < 1e-6
+    let x = -i(vtop)[k]*1000
+    echo "i_t85_ma = $&x"
+  end
+end
 .endc
 .end

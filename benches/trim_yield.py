@@ -37,6 +37,21 @@ HEADER = """* process sample {seed}
 """
 
 
+class SampleFailed(Exception):
+    """A sample whose bias bench or search gave no result: the stage, the last
+    figure its log printed (the point after it is where the run stopped) and
+    ngspice's cause."""
+
+    def __init__(self, stage, exc, log):
+        last = "none"
+        if log.is_file():
+            figs = [l.split("=")[0].strip() for l in log.read_text().split("--- stderr ---")[0].splitlines()
+                    if runner.FIGURE.match(l) and l.split("=", 1)[1].strip()]
+            last = figs[-1] if figs else "none"
+        super().__init__(f"{stage}, stopped after figure {last}: {exc}")
+        self.stage = stage
+
+
 def run_sample(seed, cells, out, lines):
     wd = out / f"sample_{seed}"
     if wd.exists():
@@ -47,13 +62,19 @@ def run_sample(seed, cells, out, lines):
     env = {"SIGNOFF_HEADER": str(wd / "header.spice"), "SIGNOFF_NETLIST": str(cells),
            "SIGNOFF_DIR": str(wd)}
     os.environ.update(env, PDK="ihp-sg13g2")      # one sample a process at a time
-    b = model.run_bias(lines, CODE_AT, 27.0)
+    try:
+        b = model.run_bias(lines, CODE_AT, 27.0)
+    except BenchError as exc:
+        raise SampleFailed("bias bench (benches/model_bias.sp)", exc, wd / "model_bias.log") from exc
     pars = {"m_ratio": b["m_ratio"], "idac0": b["idac0"], "idac_lsb": b["idac_lsb"],
             "k_cl": b["k_cl"], "vt_cl": b["vt_cl"]}
     (wd / "model.inc").write_text(".model devra_model devra "
                                   + " ".join(f"{k}={v:.8g}" for k, v in pars.items()) + "\n")
-    figs = runner.run_deck("search", logic.deck("search.sp"))
-    code, err, i_ma = runner.need(figs, "code", "err", "i_cells_ma", where="search")
+    try:
+        figs = runner.run_deck("search", logic.deck("search.sp"))
+        code, err, i_ma = runner.need(figs, "code", "err", "i_cells_ma", where="search")
+    except BenchError as exc:
+        raise SampleFailed("search (benches/logic/search.sp)", exc, wd / "search.log") from exc
     rec = {"seed": seed, "code": int(round(code)), "err": int(round(err)), "i_ma": i_ma,
            "err_pct": abs(i_ma - 10.0) / 10.0 * 100, "i16_ma": b["i_code"], **pars}
     (wd / "sample.json").write_text(json.dumps(rec, indent=1) + "\n")
@@ -61,11 +82,14 @@ def run_sample(seed, cells, out, lines):
 
 
 def one(args):
+    """One sample's record: its figures, or the stage that failed and why (never dropped)."""
     seed, cells, out, lines = args
     try:
         return run_sample(seed, Path(cells), Path(out), lines)
-    except BenchError as exc:
-        return {"seed": seed, "failed": str(exc)}
+    except SampleFailed as exc:
+        return {"seed": seed, "failed": str(exc), "stage": exc.stage}
+    except Exception as exc:      # anything else still gives the sample a stated state
+        return {"seed": seed, "failed": f"{type(exc).__name__}: {exc}", "stage": "trim_yield.py"}
 
 
 def main():
@@ -109,8 +133,10 @@ def main():
                 f"against the tester's 10 mA; a sample passes when the model's trimmed current is within",
                 f"{LIMIT_PCT:g} % of 10 mA and TRIM_ERR is low. Mismatch is not drawn here (the trim row's",
                 f"mismatch samples cover it); the model's DAC is linear about code {CODE_AT}. Run {args.run}.", "",
-                f"- samples run: {len(done)} of {args.samples}; failed runs: {len(failed)}",
-                f"- within {LIMIT_PCT:g} %: {len(ok)} of {len(done)} ({100 * len(ok) / max(len(done), 1):.1f} %)"]
+                f"- samples run: {len(done)} of {args.samples}; failed runs: {len(failed)}"
+                + (" (each listed below with its stage and cause; none counted as passed)" if failed else ""),
+                f"- within {LIMIT_PCT:g} %: {len(ok)} of {len(done)} run ({100 * len(ok) / max(len(done), 1):.1f} %); "
+                f"{len(ok)} of all {args.samples} samples"]
     if done:
         e = np.array([r["err_pct"] for r in done])
         i16 = np.array([r["i16_ma"] for r in done])
@@ -122,7 +148,7 @@ def main():
                      "", "| code | " + " | ".join(str(c) for c in range(32) if hist[c]) + " |",
                      "|---|" + "---|" * int((hist > 0).sum()),
                      "| samples | " + " | ".join(str(hist[c]) for c in range(32) if hist[c]) + " |"]
-    lines_md += [f"\nFailed run, seed {r['seed']}: {r['failed']}" for r in failed]
+    lines_md += [f"\nFailed run, seed {r['seed']}, in the {r.get('stage', '?')}: {r['failed']}" for r in failed]
     (out / "yield.md").write_text("\n".join(lines_md) + "\n")
     (out / "samples.json").write_text(json.dumps(recs, indent=1) + "\n")
     print("\n".join(lines_md))

@@ -162,8 +162,10 @@ transistors (make eye-tr, run ET2, before issue 15) is 80.6 mV of 83.4 (97 %)
 at 10 Gb/s and 81.5 of 84.3 mV (97 %) at 25 Gb/s at tt, 68.2 of 71.2 (96 %)
 and 61.1 of 67.3 mV (91 %) at ss_hot; the model's eye agrees within 1.1 mV
 (run E5). The trim yield over 100 fixed-seed samples of the kit's global
-process statistics is run TY2's (before issue 15, 92 of 92 within 4 %, 8
-samples without an operating point at the bias bench's 85 C point).
+process statistics (`make trim-yield`, run TY3, on the design before issue
+15's sense path, logic and dacref): 100 of 100 samples ran (the bias bench
+walks to each point by DC sweeps from its own op: design notes), 100 within
+4 %, median 0.80 %, worst 1.56 %, codes 10..15 (TY2 had lost 8 samples).
 The corner crossings (runs XC1, XC2) and the mismatch studies (runs I8, I10,
 D6) of issue 6 stand as recorded there, on the design before issue 11.
 

@@ -1170,3 +1170,44 @@ runs and 13 reads, about 2,900 CPU s, a little over 6 minutes on 8 cores;
 CI12 took 1556 s in all against CI11's 2197 s with the pulse clock and
 CI10's 1135 s. R27's 8 mismatch samples with both ports loaded stay outside
 CI (run TB5): about 900 CPU s more.
+
+Not mended: the trim yield's lost samples (above; mended in issue 15, run TY3).
+
+## Issue 15: repairs from the review
+
+### The trim yield's lost samples: ops after a step, not the 85 C point (runs TYD1, TY3)
+Seen: TY2 lost 8 of 100 process samples in benches/model_bias.sp, put at its
+85 C point. Rerun one by one with that deck (TYD1), most stopped elsewhere:
+seed 19 at the first replica-off point (its 85 C point had run), seed 57 at
+VDDH 3.0 V, seed 31 at 85 C, seed 91 at code 15; each lost point left NaN in
+the HBTs' temperature limiting, and every op after it failed too. Seed 19's
+replica-off op converged when taken straight after the first op, not after
+the VDDH and temperature points; seed 31's op at 85 C failed from a solution
+at 77 C and, in a sweep's first point, from one at 85 C itself; seed 91's op
+at code 15 failed from zero and the nodesets as well. TY2's note named a
+nodeset at 85 C: the bases' and vbias's nodesets were there already, and at
+the replica-off points they pull against the pin.
+Cause: an op is a fresh Newton start (the junctions set to their critical
+voltages), remembering of the point before only its node voltages, the
+self-heating nodes among them; for some process samples the gain cells'
+Nx = 1 HBTs (self-heating on) find no way from there to the solution: the
+known trap of self-heating at a poor start. Which point is lost moves with
+the sample and with the order of the points.
+Fix: only the bench's own point (code, VDDH, temperature) is an op; every
+other point is the end of a DC sweep from it, each step a Newton solve from
+the last, printed only when the sweep is seen to have reached it. One node
+moves the code's five bits and VDDH together (behavioural sources): the code
+below, the code above, the code again, 3.0 V, 3.6 V, and back; the replica-off
+pin walks from the 0.05 V step under the working vbias to 0 and -0.2 V; each
+temperature point is walked in ten steps from the bench's own, after
+`reset` (from zero and the nodesets, as the first op). The first cut lost
+seeds 41 and 53, which TY2 had run, at the step where the five level
+shifters flip: that step needs more than a sweep step's 50 Newton
+iterations, and ngspice's fallback, a fresh op there, failed; itl2 = 1000
+for that sweep only (raised for the whole deck it slowed each op's gmin
+stepping, 84 s against 34 s for seed 1). The printed figures are those of
+the old deck where both ran (seed 1: every figure to its last digit but
+i_vddh36_ma 10.3389 for 10.339 and iout_ma 2.57908 for 2.57906).
+trim_yield.py now names the failed stage and the last figure printed before
+the stop, and any exception leaves the sample listed as failed with its
+cause, never dropped.

@@ -114,7 +114,7 @@ mismatch row: design notes).
 | R29 one trim at 27 C over -40..85 C | dacref's PTAT share from 45 to 38.5 % (R1 20 -> 23.2 um, R2 35.3 -> 31.3 um; I_ref still 281 uA at tt): its +0.014 %/K offsets the mirror's -0.013 %/K, where +0.047 %/K left the fused current at +0.034 %/K; the core redrawn by the same script; the trim bench's post (benches/trim_temp.py) reads the cells at -40 and 85 C at the code of every 27 C run, from a short fused transient (benches/tempread.sp); rows bias_cold_from_27c and bias_hot_from_27c at tt (nominal and 8 samples) and with ss and ff process | runs FT1 to FT3, TR1 to TR4, DR3, LC2 (design), RR1; the rows in CI12 | met in CI12: tt 0.25 % at -40 C and 0.12 % at 85 C, its samples 0.24..1.84 % and 0.02..1.64 % (the trim's own error included), ss 1.16 / 0.31 %, ff 0.79 / 1.24 %; RR1: tt 0.25 % at -40 C and 0.12 % at 85 C (before: 2.84 to 3.25 % at -40 C, TB2); FT3: tt's 8 samples -0.72..+0.08 % and -0.48..+0.24 % against their own 27 C value |
 | R29 the model's temperature terms | no equation changed: tc1 and tc2 come from model_bias.sp's reads on the transistors at each corner | MS5 (model sweep at tt's code) | the model gives -0.28 / -0.15 % at -40 / 85 C, as the transistors (FT2) |
 | R4 the settle with the board's ports | SETTLE_CYCLES 16 (1.6 us: the choke, Cout and the load ring out a window's charge; the base line's 264 ns with RFIN's source); `make trim-r4` with the board's source and load | run R4c | met: code 12 with 16 and with 64 settle clocks |
-| repair: the trim yield's lost samples | (see the trim yield's run below) | | |
+| repair: the trim yield's lost samples | benches/model_bias.sp takes an op only at its own point and reaches every other (codes, VDDH, temperature, replica off) by DC sweeps from it, itl2 raised for the level shifters' step; trim_yield.py lists every sample as run or failed with its stage and cause | runs TYD1, TY3a, TY3 (on the design before issue 15's sense path, logic and dacref); the model bench at every corner on the merged design (run MB2) | fixed: 100 of 100 samples run, 100 within 4 % (TY3; TY2 lost 8) |
 | repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | CI11's and CI12's clean-clone builds (make -j8) | fixed |
 | repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5; CI12's sp runs | done |
 | repair: files that spoke of who worked | design notes, runs, review, flow, core layout, the xschem and layout comments and the fault patches' texts say what changed and why | `git grep` of the finishing list's words: none | done |

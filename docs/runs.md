@@ -258,6 +258,7 @@ Runs of issue 15's sense path, bias detector and trim deck (decision by release;
 | SN1 | 2026-12-23 00:43 | working tree of 5b6a6ef with benches/sense.sp reading 10 mV either side of the threshold | `signoff sim signoff/devra.toml sense --corner tt,ss_hot,ff_cold` (with the 8 samples) | 0.000045 to 0.000192 % of IREF nominal, 0.000043 to 0.000197 % over the samples, sigma 1.4e-6 to 2.9e-6 % |
 | CI12 | 2026-12-23 00:45 to 01:11 | d0284a7 | `.ci/run` on a clean clone (/work/ci12), empty HOME, CI=true, beside a trim yield run of 2 ngspice at a time | exit 0: 222 passed (pytest); core SIGNOFF PASS (DRC 0, LVS match, mirror 4.01 / 3.85 / 3.96 / 4.16, both faults caught: the replica fault 3.61 at ss_hot), dacref SIGNOFF PASS, devra SIGNOFF PASS, 46 of 46 rows, both faults caught (emitter resistors doubled: S21 6.71 dB at ss_hot; the half step wrapping: 4 logic failures); figures in README; stage times: install 2 s, build 40 s, tests 26 s, the sign-off runs side by side 1488 s (devra spec 1398 s, faults 89 s; core 153 s; dacref 34 s); CI wall time 1556 s; no create_tmpdir message |
 | TF1 | 2026-12-23 01:19 to 01:23 | working tree of the README commit after CI12, with TRIM_ERR read 1 us after DONE instead of at DONE's crossing | `signoff sim signoff/devra.toml trim --corner tt --samples 0 --at vddh=3.3 --at rsrc=1e9 --at rload=1e9 --at vf=0 --at tvddh=0 --at tread=1 -j 2` | code 12, 0.033 %, TRIM_ERR 0; the reads 0.25 % at -40 C and 0.12 % at 85 C: as CI12 |
+| MB2 | 2026-12-23 01:41 to 01:44 | working tree after TF1 with the trim yield repair's benches/model_bias.sp merged | `signoff sim signoff/devra.toml model --samples 0 -j 4` (every corner) | model_s21 0.003 / 0.019 / 0.023 / 0.028 dB (ss_hot / tt / ss_cold / ff_cold), eye 97.19 % at tt and 96.33 % at ss_hot: CI12's figures |
 
 Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design before; "ac3e872" the tree with R1 23.2 um and R2 31.3 um (its commit's content; runs before the commit were on that working tree). Each tempread run is `signoff sim signoff/devra.toml tempread --corner C --samples 0 -j 1 --at temp=T` with the code as `--at f4=.. --at f3=.. --at f2=.. --at f1=.. --at f0=..` (tt: the deck's code 12), C = tt, ss_hot (process ss, wcs, VCC 1.08 V, VDDH 3.0 V) or ff_cold (ff, bcs, 1.32 V, 3.6 V), T = -40, 27, 85; each about 50 s.
 
@@ -281,3 +282,17 @@ Runs of R29, the fused code over temperature (issue 15). "b806a7e" is the design
 | PT1 | 2026-12-22 22:44 | ac3e872 (tree) | `python3 -m pytest -q tests` | 211 passed |
 | LC2 | 2026-12-22 22:46 | ac3e872 | `make layout`; `signoff run signoff/core.toml -j 2` (after the comment edits and the fault patches' context line) | SIGNOFF PASS, figures as LC1; DRC 0, LVS match; replica fault 3.762 / 3.610 / 3.733 / 3.908 (caught at ss_hot and ss_cold), missing via caught by LVS |
 | TR4 | 2026-12-22 22:41 to 22:50 | ac3e872 | `signoff sim signoff/devra.toml trim --corner ff_cold --samples 8 -j 2 --at vddh=3.6` | nominal code 8 (0.79 %); samples codes 6..10, bias error 0.08..1.40 % (CI10: 7..11, 0.51..1.68 %) |
+
+## Issue 15: repairs from the review
+
+Runs of the repairs of issue 15's part 4 (the trim yield's lost samples, the
+parallel build's xschem message, the group delay from 1 GHz, the project
+files' wording), on a machine shared with other simulations (load 8 to 12 on
+8 cores): the times are wall times.
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| MB0 | 2026-12-22 21:33 to 21:36 | b806a7e | `signoff sim signoff/devra.toml model --corner tt --samples 0` (its cells.spice, the extracted core, is the trim yield's netlist below) | every figure as CI10's at tt: code 12, model_s21 0.0190 dB, m_ratio 4.0165, tc1 336.65 ppm/K, eye10 97.19 %; 174 s |
+| TYD1 | 2026-12-22 21:38 to 2026-12-23 00:40 | b806a7e's benches/model_bias.sp, then working-tree drafts of it | scratch (/tmp, not committed): benches/model_bias.sp for one process sample by hand (trim_yield.py's header and cells), and that deck cut down to some of its points | the old deck: seed 19 lost at the first replica-off op (its 85 C point ran), 57 at VDDH 3.0 V, 31 at 85 C, 91 at code 15; seed 19's replica-off op converged straight after the first op; seed 31's op at 85 C failed after a sweep to 77 C and as a sweep's first point at 85 C; seed 91's op at code 15 failed from zero and the nodesets, with itl1 1000 and 100 gmin and source steps too; a ganged DC sweep of the five bits reached code 15 (10.9698 mA). A draft with separate sweeps and a `reset` before each lost seeds 41 and 53 at the step where the level shifters flip; itl2 1000 mended them but, for the whole deck, took seed 1 from 34 to 84 s; the draft run of all 100 was stopped |
+| TY3a | 2026-12-23 00:39 to 00:43 | working tree of 5586584 (the deck as committed with TY3) | scratch (/tmp): trim_yield.one() for seeds 19, 31, 41, 53, 57 and 69, two at a time | all six ran and trimmed within 4 % (codes 12, 10, 13, 14, 13, 12; 0.72 to 1.25 %); 235 s |
+| TY3 | 2026-12-23 00:43 to 01:35 | as TY3a | `python3 benches/trim_yield.py --cells build/signoff/devra.sim.model/spec/model/tt/cells.spice --samples 100 --jobs 2 --run TY3` (what `make trim-yield` runs, two at a time; the cells of MB0) | 100 of 100 samples ran, no failed run; 100 within 4 % (median 0.80 %, worst 1.56 %, seed 96, as TY2's), codes 10..15 (8, 14, 45, 19, 11, 3: TY2's 92 and the 8 it lost, 1 at 10, 1 at 11, 5 at 12, 1 at 13), no TRIM_ERR; untrimmed code 16 current 11.061 mA mean, 3.21 % sigma; docs/trim_yield.png; 3082 s (about 31 s a sample a process) |
