@@ -1211,3 +1211,19 @@ i_vddh36_ma 10.3389 for 10.339 and iout_ma 2.57908 for 2.57906).
 trim_yield.py now names the failed stage and the last figure printed before
 the stop, and any exception leaves the sample listed as failed with its
 cause, never dropped.
+
+### The parallel build's xschem message (runs XB0, XS1, XB1, XB2)
+Seen: "create_tmpdir(): failed to create /tmp/xschem_web_..., aborting" in
+CI10's build and in 2 of 6 clean clones built with `make -j8 all` and an
+empty HOME (XB0). The netlists came out right (xschem goes on without that
+folder), but the build raced.
+Cause: xschem 3.4.7 makes a start-up folder XSCHEM_TMP_DIR/xschem_web_ plus
+ten letters drawn by rand() seeded with the second (only seven letters ever
+come up); calls started in the same second try the same names in /tmp and
+one gives up after five.
+Fix: each netlist rule gives its xschem call its own XSCHEM_TMP_DIR,
+build/xschem_tmp/<cell>, through --tcl (run before xschem.tcl sets its
+default of /tmp). Eight calls started together, ten rounds: 30 messages with
+the shared /tmp, none with their own folders (XS1); five clean clones with
+`make -j8 all`: none, at the change and again at the last commit of these
+repairs (XB1, XB2).

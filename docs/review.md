@@ -115,6 +115,6 @@ mismatch row: design notes).
 | R29 the model's temperature terms | no equation changed: tc1 and tc2 come from model_bias.sp's reads on the transistors at each corner | MS5 (model sweep at tt's code) | the model gives -0.28 / -0.15 % at -40 / 85 C, as the transistors (FT2) |
 | R4 the settle with the board's ports | SETTLE_CYCLES 16 (1.6 us: the choke, Cout and the load ring out a window's charge; the base line's 264 ns with RFIN's source); `make trim-r4` with the board's source and load | run R4c | met: code 12 with 16 and with 64 settle clocks |
 | repair: the trim yield's lost samples | benches/model_bias.sp takes an op only at its own point and reaches every other (codes, VDDH, temperature, replica off) by DC sweeps from it, itl2 raised for the level shifters' step; trim_yield.py lists every sample as run or failed with its stage and cause | runs TYD1, TY3a, TY3 (on the design before issue 15's sense path, logic and dacref); the model bench at every corner on the merged design (run MB2) | fixed: 100 of 100 samples run, 100 within 4 % (TY3; TY2 lost 8) |
-| repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | CI11's and CI12's clean-clone builds (make -j8) | fixed |
-| repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5; CI12's sp runs | done |
+| repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | runs XB0 (2 of 6 builds with the message), XS1, XB1, XB2 (0 of 5 each); CI11's and CI12's clean-clone builds | fixed |
+| repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5, CS6; SPG1 (tt: 2.89 ps beside the row's 1.96 ps); CI12's sp runs | done |
 | repair: files that spoke of who worked | design notes, runs, review, flow, core layout, the xschem and layout comments and the fault patches' texts say what changed and why | `git grep` of the finishing list's words: none | done |

@@ -296,3 +296,9 @@ files' wording), on a machine shared with other simulations (load 8 to 12 on
 | TYD1 | 2026-12-22 21:38 to 2026-12-23 00:40 | b806a7e's benches/model_bias.sp, then working-tree drafts of it | scratch (/tmp, not committed): benches/model_bias.sp for one process sample by hand (trim_yield.py's header and cells), and that deck cut down to some of its points | the old deck: seed 19 lost at the first replica-off op (its 85 C point ran), 57 at VDDH 3.0 V, 31 at 85 C, 91 at code 15; seed 19's replica-off op converged straight after the first op; seed 31's op at 85 C failed after a sweep to 77 C and as a sweep's first point at 85 C; seed 91's op at code 15 failed from zero and the nodesets, with itl1 1000 and 100 gmin and source steps too; a ganged DC sweep of the five bits reached code 15 (10.9698 mA). A draft with separate sweeps and a `reset` before each lost seeds 41 and 53 at the step where the level shifters flip; itl2 1000 mended them but, for the whole deck, took seed 1 from 34 to 84 s; the draft run of all 100 was stopped |
 | TY3a | 2026-12-23 00:39 to 00:43 | working tree of 5586584 (the deck as committed with TY3) | scratch (/tmp): trim_yield.one() for seeds 19, 31, 41, 53, 57 and 69, two at a time | all six ran and trimmed within 4 % (codes 12, 10, 13, 14, 13, 12; 0.72 to 1.25 %); 235 s |
 | TY3 | 2026-12-23 00:43 to 01:35 | as TY3a | `python3 benches/trim_yield.py --cells build/signoff/devra.sim.model/spec/model/tt/cells.spice --samples 100 --jobs 2 --run TY3` (what `make trim-yield` runs, two at a time; the cells of MB0) | 100 of 100 samples ran, no failed run; 100 within 4 % (median 0.80 %, worst 1.56 %, seed 96, as TY2's), codes 10..15 (8, 14, 45, 19, 11, 3: TY2's 92 and the 8 it lost, 1 at 10, 1 at 11, 5 at 12, 1 at 13), no TRIM_ERR; untrimmed code 16 current 11.061 mA mean, 3.21 % sigma; docs/trim_yield.png; 3082 s (about 31 s a sample a process) |
+| SPG1 | 2026-12-23 01:47 to 01:49 | 0432f6e (sp.py of 5586584) | `signoff sim -j 1 signoff/devra.toml sp --corner tt` | the new printed figure gd_var1_pm_ps 2.89 ps (half the group delay's 5.78 ps peak to peak over 1 to 18 GHz: 27.93 ps at 1 GHz to 33.71 ps) beside the row's gd_var_pm_ps 1.96 ps (2 to 18 GHz, as CI10's); code 12, S21 at 1 GHz 10.48 dB, flatness +-0.34 dB: every sp row met; 106 s |
+| CS6 | 2026-12-23 01:47 to 01:51 | 0432f6e | `make check-slips` (beside SPG1) | unpatched copy 212 passed; 18 of 18 planted slips caught, PASS; sp_gd_var_from_1ghz.patch (its hunk at sp.py's new line numbers) by test_group_delay_variation_2_to_18_ghz_both_orders and the new test_group_delay_variation_1_to_18_ghz_both_orders; 236 s |
+| XB0 | 2026-12-22 21:36 to 21:53 | b806a7e | six clean clones (`git clone`, HOME an empty folder with .xschem, `make -j8 all`), one after another | each exit 0; "create_tmpdir(): failed to create /tmp/xschem_web_..., aborting" (and xinit's "problems creating" after it) in 2 of the 6 logs (the first clone, and the third of the next five) |
+| XB1 | 2026-12-22 21:38 to 21:43 | 8f987c5 (each xschem call its own XSCHEM_TMP_DIR) | as XB0, five clones | each exit 0, 8 xschem calls each, the message in none of the five logs; 47 to 84 s a build |
+| XS1 | 2026-12-22 21:55 to 21:57 | 8f987c5's setting, by a scratch script (/tmp, not committed) | the eight netlist calls (seven cells and core) started together with stdin a pipe, as under `make -j`, an empty HOME; ten rounds with xschem's default XSCHEM_TMP_DIR (/tmp), ten with a folder for each call | 30 messages in the ten rounds with /tmp (3 a round in most), none with a folder each |
+| XB2 | 2026-12-23 01:55 to 01:58 | 032b30e | as XB1, five clones | each exit 0, the message in none of the five logs; 39 to 41 s a build |
