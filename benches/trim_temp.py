@@ -82,7 +82,7 @@ def body():
         i_ma, settle = runner.need(figures, "i_cells_ma", "settle_pct", where=f"read at {t} C")
         if not settle <= SETTLE_PCT:
             raise BenchError(f"read at {t} C: the cells' current still moved {settle:.3f} % "
-                             f"over its last 1 us (at most {SETTLE_PCT} %)")
+                             f"between its last two 0.5 us windows (at most {SETTLE_PCT} %)")
         out[f"i_{name}_ma"] = i_ma
         out[f"bias_{name}_err_pct"] = abs(i_ma - TARGET_MA) / TARGET_MA * 100
     return out
