@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gaincell replica sense lshv dac5 dacref comparator biasdet
+CELLS := gaincell replica sense lshv dac5 dacref comparator biasdet vbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean sp trim trim-r4 test setup

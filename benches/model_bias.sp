@@ -41,9 +41,9 @@ rout rfout 0 50
 xl rfin rfout b1 b2 b3 b4 c1 c2 c3 c4 vbias top 0 lines
 vrs vbc vbias 0
 iac 0 vbc dc 0 ac 1
-rpull vbc vpl 1e9
-vpl vpl 0 0
-xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half core
+* the DAC's output current at the code: a zero-volt ammeter from idac to rep
+vidac idac rep 0
+xcore b1 b2 b3 b4 c1 c2 c3 c4 vbc vddh vdd 0 code4 code3 code2 code1 code0 half idac rep core
 * the sense block in a window (header off), for its low clamp
 vten trim_en 0 {vdd}
 xs vdd stop trim_en cmpp cmpn 0 sense
@@ -82,6 +82,10 @@ let x = -0.1/i(vrt)
 echo "rt_ohm = $&x"
 let x = v(c1)
 echo "vc_bias_v = $&x"
+* the DAC's output current, read at idac in normal operation (R31: the replica's
+* collectors are the buffer's input, no longer the vbias pin)
+let x = i(vidac)*1000
+echo "iout_ma = $&x"
 * the replica node's resistance at the code (the model's r_vbias, which sets
 * the base line's termination below the board capacitor's corner): 1 A of AC
 * at 1 kHz into vbc, less what flows on through vrs into the lines
@@ -117,26 +121,6 @@ if abs(v(sw)[10] - 1) < 1e-6 & abs(v(sw)[20] - 2) < 1e-6 & abs(v(sw)[40] - 4) < 
   echo "i_vddh30_ma = $&x"
   let x = -i(vtop)[50]*1000
   echo "i_vddh36_ma = $&x"
-end
-* the replica off: iout at two V(vbias) points, the line through them at the
-* working V(vbias), as in the core mirror bench. vbias is pinned through rpull
-* and walked down from the 0.05 V step under its working value (the sweep's
-* first point an op from the bench's own solution) to 0 and -0.2 V
-alter rpull = 1e-3
-let x = floor($vw*20)/20
-set vs = $&x
-dc vpl $vs -0.2 -0.05
-let n = length(v(vpl))
-let ka = n - 5
-let kb = n - 1
-if abs(v(vpl)[ka]) < 1e-6 & abs(v(vpl)[kb] + 0.2) < 1e-6
-  let ia = i(vrs)[ka] + i(vpl)[ka]
-  let va = v(vbc)[ka]
-  let ib = i(vrs)[kb] + i(vpl)[kb]
-  let vb = v(vbc)[kb]
-  let iout = ia + (ib - ia)*($vw - va)/(vb - va)
-  let x = iout*1000
-  echo "iout_ma = $&x"
 end
 * the temperature fit's points, each walked from the bench's own temperature
 * after `reset` (ten steps; the bench's own temperature is the op above)

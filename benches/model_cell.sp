@@ -43,7 +43,8 @@ vp5 pc1 0 dc 0 ac 0 portnum 5 z0 50
 vp6 pc2 0 dc 0 ac 0 portnum 6 z0 50
 vp7 pc3 0 dc 0 ac 0 portnum 7 z0 50
 vp8 pc4 0 dc 0 ac 0 portnum 8 z0 50
-xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vcc 0 code4 code3 code2 code1 code0 half core
+vidac idac rep 0
+xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vcc 0 code4 code3 code2 code1 code0 half idac rep core
 * starting guesses: the HBTs' self-heating from a zero start (design notes)
 .nodeset v(vbias)=0.9 v(b1)=0.9 v(b2)=0.9 v(b3)=0.9 v(b4)=0.9
 

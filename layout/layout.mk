@@ -2,7 +2,7 @@
 # The core schematic places its children through symbols made by xschem's own
 # make_sym.awk (pins in port order).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CHILDREN := gaincell replica dac5 dacref
+CORE_CHILDREN := gaincell replica dac5 dacref vbuf
 
 build/xschem/%.sym: xschem/%.sch
 	@mkdir -p $(@D)

@@ -8,7 +8,10 @@ vic1 c1 c1x 0
 vic2 c2 c2x 0
 vic3 c3 c3x 0
 vic4 c4 c4x 0
-xcore b1 b2 b3 b4 c1x c2x c3x c4x vbias vddh vcc vss code4 code3 code2 code1 code0 half core
+* the DAC's output (idac) into the replica's collectors (rep) through a zero-volt
+* ammeter: the core's two pins are this one net (R31; benches read the DAC here)
+vidac idac rep 0
+xcore b1 b2 b3 b4 c1x c2x c3x c4x vbias vddh vcc vss code4 code3 code2 code1 code0 half idac rep core
 * iref is SENSE: the choke top and the tester's pin. trim_en high opens the
 * header (each decision's window, R27); cmpp and cmpn are SENSE and the
 * header's source (VCC) behind the matched input pair

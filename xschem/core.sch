@@ -7,12 +7,13 @@ E {}
 T {DEVRA core: the drawn part of the amplifier, as layout/core.tcl holds it.} -400 -500 0 0 0.3 0.3 {}
 T {XG1..XG4: one gain cell a tap, 2.77 mA each at code 16 at tt (run LB2, the core bench: 11.07 mA in all), 2.5 mA once trimmed to IREF; 100 um apart,
 b on the bottom edge and c on the top edge at each cell's x.} -400 -330 0 0 0.2 0.2 {}
-T {XREP: four diode-connected npn13G2 against the cells' sixteen (mirror ratio 4); one beside
-each cell, R C | C R | R C | C R, so its centroid is the cells' (R23). Its node is vbias itself
-(no series resistor since issue 11: below Cdec's corner the lines' RTB sees about 20 ohm, not
-the 120 ohm that RS and the diode made, for the low-frequency match): the DAC drives it, the
-lines' RTB returns to it; about 20 ohm, tau 1.5 ns with the lines' Cdec (76 pF) on die,
-about 24 ns with the lines' off-die 1 nF on vbias (2 ohm in series).} 400 -330 0 0 0.2 0.2 {}
+T {XREP: four npn13G2 against the cells' sixteen (mirror ratio 4); one beside each cell,
+R C | C R | R C | C R, so its centroid is the cells' (R23). Collectors on repc, behind XBUF's RCR from rep, the DAC's
+output; bases on vbias, which XBUF's follower drives from rep (R31: the replica inside the
+buffer's loop). The lines' RTB returns to vbias: below Cdec's corner it sees the loop's
+0.1 to 1.3 ohm (runs VB1), where the diode node was 25 to 39 ohm (run L16).
+idac and rep are separate pins joined by devra_analog.sp's ammeter, so that a bench reads the
+DAC's output current in normal operation (the mirror row, benches/core_mirror.sp).} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
 C {devices/iopin.sym} -700 -270 0 0 {name=p2 lab=b2}
 C {devices/iopin.sym} -700 -240 0 0 {name=p3 lab=b3}
@@ -31,6 +32,8 @@ C {devices/iopin.sym} -700 120 0 0 {name=p15 lab=code2}
 C {devices/iopin.sym} -700 150 0 0 {name=p16 lab=code1}
 C {devices/iopin.sym} -700 180 0 0 {name=p17 lab=code0}
 C {devices/iopin.sym} -700 210 0 0 {name=p18 lab=half}
+C {devices/iopin.sym} -700 240 0 0 {name=p19 lab=idac}
+C {devices/iopin.sym} -700 270 0 0 {name=p20 lab=rep}
 C {build/xschem/gaincell.sym} -400 -200 0 0 {name=XG1}
 C {devices/lab_pin.sym} -250 -220 0 1 {name=l1 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} -250 -200 0 1 {name=l2 sig_type=std_logic lab=c1}
@@ -48,9 +51,10 @@ C {devices/lab_pin.sym} -250 230 0 1 {name=l10 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} -250 250 0 1 {name=l11 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} -250 270 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {build/xschem/replica.sym} 400 -200 0 0 {name=XREP}
-C {devices/lab_pin.sym} 550 -210 0 1 {name=l13 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 550 -190 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {XDAC: 5-bit sg13_hv PMOS DAC, 2.76 mA into vbias (the replica and the cells' base current) at code 16 at tt (run LB2); beside the row, its unit
+C {devices/lab_pin.sym} 550 -220 0 1 {name=l13 sig_type=std_logic lab=repc}
+C {devices/lab_pin.sym} 550 -200 0 1 {name=l14 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 550 -180 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {XDAC: 5-bit sg13_hv PMOS DAC, 2.76 mA out of idac into rep (the replica's collectors) at code 16 at tt (run LB2); beside the row, its unit
 PMOS common-centroid with dummies; the seventh lshv (R26) holds the fixed cell at dump until VCC is up.} 400 -30 0 0 0.2 0.2 {}
 C {build/xschem/dac5.sym} 400 100 0 0 {name=XDAC}
 C {devices/lab_pin.sym} 550 0 0 1 {name=l16 sig_type=std_logic lab=vddh}
@@ -62,7 +66,7 @@ C {devices/lab_pin.sym} 550 100 0 1 {name=l21 sig_type=std_logic lab=code2}
 C {devices/lab_pin.sym} 550 120 0 1 {name=l22 sig_type=std_logic lab=code1}
 C {devices/lab_pin.sym} 550 140 0 1 {name=l23 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 550 160 0 1 {name=l24 sig_type=std_logic lab=half}
-C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 550 180 0 1 {name=l25 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l26 sig_type=std_logic lab=vg}
 T {XREF: the DAC's reference (R12): sinks 280 uA at tt from vg, inside the core, whatever vddh
 (PTAT + CTAT); right of the DAC, its 4 : 32 Delta-Vbe pair common-centroid with dummies.} 400 260 0 0 0.2 0.2 {}
@@ -70,3 +74,11 @@ C {build/xschem/dacref.sym} 400 350 0 0 {name=XREF}
 C {devices/lab_pin.sym} 550 330 0 1 {name=l27 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 350 0 1 {name=l28 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 550 370 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {XBUF: the vbias buffer (R31, xschem/vbuf.sch): an emitter follower from rep to vbias with its
+standing current, about 1 mA from VDDH; beside the row's vbias end.} 400 480 0 0 0.2 0.2 {}
+C {build/xschem/vbuf.sym} 400 600 0 0 {name=XBUF}
+C {devices/lab_pin.sym} 550 560 0 1 {name=l30 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 550 580 0 1 {name=l31 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} 550 600 0 1 {name=l34 sig_type=std_logic lab=repc}
+C {devices/lab_pin.sym} 550 620 0 1 {name=l32 sig_type=std_logic lab=vbias}
+C {devices/lab_pin.sym} 550 640 0 1 {name=l33 sig_type=std_logic lab=vss}
