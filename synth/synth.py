@@ -11,6 +11,9 @@ import sys
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # scalar work: one core
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import coupling  # noqa: E402
+
 # ---------------------------------------------------------------------------
 # Stated design constants (first cut; the reason beside each).
 # ---------------------------------------------------------------------------
@@ -60,13 +63,20 @@ FEED_W = 5e-6
 # the locked start-up row (10 us), not by the corner; 100 nF would take
 # about 55 us (design notes). At 2.2 nF the input loop (source 50 ohm, RTB
 # and vbias about 70 ohm at low frequency) has its pole near 0.6 MHz.
-OFF_C_IN = 2.2e-9     # F, RFIN coupling (X7R class, 0402)
+# The class whose figures are modelled: a broadband (ultra-wideband, UWB)
+# multilayer capacitor, mounted series on the board's 50 ohm line on its own
+# pads, ESL 100 pH on 20 fF pads (a 50 ohm pi). synth/coupling.py gives the
+# insertion and return loss to 40 GHz that a part must meet, written in the
+# views' header. A general-purpose chip capacitor (X7R, 0402: ESL near
+# 0.4 nH, a 100 ohm section of 0.45 rad at 18 GHz) is not of this class
+# (R30); `make board-esl` and `make board-pads` give the rows' tolerance.
+OFF_C_IN = 2.2e-9     # F, RFIN coupling (the broadband class above)
 OFF_C_OUT = 4.7e-9    # F, RFOUT coupling: charges from VCC through the
                       #   choke and RTC's return; pole near 0.34 MHz with
                       #   the load and RTC (100 ohm)
 OFF_ESR = 0.1         # ohm, each coupling capacitor's ESR
-OFF_ESL = 100e-12     # H, each coupling capacitor's ESL (a broadband
-                      #   multilayer part on its mounting pads), written as
+OFF_ESL = 100e-12     # H, each coupling capacitor's ESL (the broadband
+                      #   class, on its mounting pads), written as
                       #   a 50 ohm pi with the pads: C_mount = ESL/(2 K^2)
                       #   at each end (cut-off 1/(pi sqrt(2 ESL C_mount)))
 # vbias's off-die decoupling: the base line's termination RTB returns to
@@ -568,6 +578,8 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0,
     # impedance over the band, the low-frequency poles they set
     d["c_mount"] = OFF_ESL / (2 * k * k)
     d["off_fc"] = 1.0 / (math.pi * math.sqrt(OFF_ESL * 2 * d["c_mount"]))
+    d["cpl_fig"] = {name: coupling.figures(c, OFF_ESR, OFF_ESL, d["c_mount"])
+                    for name, c in (("Cin", OFF_C_IN), ("Cout", OFF_C_OUT))}
     d["choke"] = choke_figures()
     d["f_in"] = 1.0 / (2 * math.pi * OFF_C_IN * (k + d["rt"] + 20.0))
     d["f_out"] = 1.0 / (2 * math.pi * OFF_C_OUT * (k + d["rt"]))
@@ -812,12 +824,28 @@ def record(d, view):
         % (fmt(d["ch_dl"]), choke_node(n)),
         "*   lumped L of %s H" % fmt(d["ch_l"]),
     ]
+    cf = d["cpl_fig"]
     r["offdie"] = [
         "* off-die coupling capacitors (board): rfin and rfout are their board side",
+        "*   class: broadband (UWB) multilayer capacitor, mounted series on the",
+        "*   board's %s ohm line on its own pads (a general-purpose chip capacitor,"
+        % fmt(coupling.Z_REF),
+        "*   ESL near 0.4 nH, is not of this class: R30)",
         "*   Cin %s F, Cout %s F, each ESR %s ohm and ESL %s H on mounting pads"
         % (fmt(OFF_C_IN), fmt(OFF_C_OUT), fmt(OFF_ESR), fmt(OFF_ESL)),
         "*   of C_mount = ESL/(2 K^2) = %s F at each end: a %s ohm pi, cut-off %s Hz"
         % (fmt(d["c_mount"]), fmt(d["k"]), fmt(d["off_fc"])),
+        "*   a part must meet, as modelled (synth/coupling.py, series in %s ohm),"
+        % fmt(coupling.Z_REF),
+        "*   insertion loss (IL) at most and return loss (RL) at least:",
+    ] + [
+        "*     %-4s IL %.3f dB, RL %.1f dB from %s to %s Hz"
+        % ((name,) + cf[name]["band"] + (fmt(coupling.F_LO), fmt(coupling.F_HI)))
+        for name in ("Cin", "Cout")
+    ] + [
+        "*     both IL %.3f dB, RL %.1f dB from %s Hz (the ESL and pads alone)"
+        % (max(cf[n]["hf"][0] for n in cf), min(cf[n]["hf"][1] for n in cf),
+           fmt(coupling.F_HF)),
         "*   poles: Cin with source, RTB and vbias (about %s ohm) %s Hz;"
         % (fmt(d["k"] + d["rt"] + 20.0), fmt(d["f_in"])),
         "*   Cout with load and RTC %s Hz; sizes bounded by the start-up row"

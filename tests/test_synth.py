@@ -420,3 +420,80 @@ def test_make_synth_views_match_committed():
         built = open(os.path.join(ROOT, "build", "synth", view), "rb").read()
         committed = open(os.path.join(ROOT, "spice", view), "rb").read()
         assert built == committed, view + " differs from spice/: rerun make synth"
+
+
+# ---------------------------------------------------------------- the board
+def test_coupling_known_answer():
+    import coupling
+    # a bare series C (no ESR, ESL or pads) of 100 ohm reactance between two
+    # 50 ohm ports: S21 = 100/(100 - j100), IL = 10 lg 2 = 3.0103 dB;
+    # S11 = -j100/(100 - j100), RL = 3.0103 dB as well
+    f = 1e9
+    c = 1 / (2 * math.pi * f * 100.0)
+    s21, s11 = coupling.s_params([f], c, 0.0, 0.0, 0.0)
+    assert -20 * math.log10(abs(s21[0])) == pytest.approx(10 * math.log10(2))
+    assert -20 * math.log10(abs(s11[0])) == pytest.approx(10 * math.log10(2))
+    # lossless: |S11|^2 + |S21|^2 = 1 with pads and ESL too
+    s21, s11 = coupling.s_params([1e7, 1e9, 4e10], 2.2e-9, 0.0, 100e-12, 20e-15)
+    assert abs(s21) ** 2 + abs(s11) ** 2 == pytest.approx([1, 1, 1])
+    # stated figures meet the model: IL rounded up, RL rounded down
+    assert coupling.stated({"il_db": 0.0313, "rl_db": 22.84}) == \
+        pytest.approx((0.032, 22.8))
+
+
+def _pi_s(f, c, esr, esl, cpad, z0=50.0):
+    """The part on its pads by voltage division (not by ABCD, as
+    synth/coupling.py does): source 1 V behind z0, load z0."""
+    w = 2 * math.pi * f
+    yp = 1j * w * cpad
+    z = esr + 1j * w * esl + 1 / (1j * w * c)
+    zl = 1 / (1 / z0 + yp)                 # the load side's pad || load
+    zin = 1 / (yp + 1 / (z + zl))
+    v1 = zin / (zin + z0)
+    v2 = v1 * zl / (z + zl)
+    return 2 * v2, (zin - z0) / (zin + z0)
+
+
+def test_coupling_figures_follow_from_elements():
+    """The IL and RL that the committed RF view's header states for Cin and
+    Cout, rebuilt from its element lines (CM..a, L.., R.., C.., CM..b) on a
+    log grid of its own: the worst from 10 MHz to 40 GHz, and from 1 GHz."""
+    t = open(os.path.join(ROOT, "spice", "lines_rf.sp")).read()
+    assert "class: broadband (UWB) multilayer capacitor" in t
+    assert "X7R" not in t and "0402" not in t
+
+    def worst(name, lo):
+        cpa = float(_element(t, "CM%sa" % name)[2])
+        cpb = float(_element(t, "CM%sb" % name)[2])
+        assert cpa == cpb
+        esl = float(_element(t, "L%s" % name)[2])
+        esr = float(_element(t, "R%s" % name)[2])
+        c = float(_element(t, "C%s" % name)[2])
+        il, rl = 0.0, 1e9
+        n = 3000
+        for i in range(n + 1):
+            f = lo * (40e9 / lo) ** (i / n)
+            s21, s11 = _pi_s(f, c, esr, esl, cpa)
+            il = max(il, -20 * math.log10(abs(s21)))
+            rl = min(rl, -20 * math.log10(abs(s11)))
+        return il, rl
+
+    num = r"([0-9.]+)"
+    hf = []
+    for name, tag in (("IN", "Cin "), ("OUT", "Cout")):
+        m = re.search(r"^\*\s+%s IL %s dB, RL %s dB from 1e\+07 to 4e\+10 Hz$"
+                      % (tag, num, num), t, re.M)
+        assert m, tag
+        il_s, rl_s = float(m.group(1)), float(m.group(2))
+        il, rl = worst(name, 10e6)
+        # the model meets the stated figures, which are it rounded
+        assert il <= il_s + 1e-6 and il_s - il < 1e-3 + 1e-6, (tag, il, il_s)
+        assert rl >= rl_s - 1e-6 and rl - rl_s < 0.1 + 1e-6, (tag, rl, rl_s)
+        hf.append(worst(name, 1e9))
+    m = re.search(r"^\*\s+both IL %s dB, RL %s dB from 1e\+09 Hz" % (num, num),
+                  t, re.M)
+    assert m
+    il_s, rl_s = float(m.group(1)), float(m.group(2))
+    il, rl = max(x[0] for x in hf), min(x[1] for x in hf)
+    assert il <= il_s + 1e-6 and il_s - il < 1e-3 + 1e-6
+    assert rl >= rl_s - 1e-6 and rl - rl_s < 0.1 + 1e-6
