@@ -132,5 +132,6 @@ clean:
 -include layout/layout.mk
 -include benches/crossings/crossings.mk
 -include benches/gd.mk
+-include benches/board.mk
 -include tests/checks.mk
 -include benches/eye/eye.mk
