@@ -115,11 +115,14 @@ trim-yield: setup all
 
 # docs/datasheet.md and its plots from the last `signoff run` of every
 # configuration; RUN is that run's name in the list of runs.
+# The board section takes the tolerance runs' tables (make board-esl,
+# board-pads) from DATASHEET_BOARD, and says "not run yet" for a missing one.
 DATASHEET_BUILD ?= build/signoff
+DATASHEET_BOARD ?= build/board
 .PHONY: datasheet
 datasheet: setup
 	@test -n "$(RUN)" || { echo "make datasheet RUN=<the run's name in the list of runs>"; exit 1; }
-	python3 docs/datasheet.py --run $(RUN) --build $(DATASHEET_BUILD)
+	python3 docs/datasheet.py --run $(RUN) --build $(DATASHEET_BUILD) --board $(DATASHEET_BOARD)
 
 -include rtl/rtl.mk
 -include flow/flow.mk

@@ -190,7 +190,7 @@ def part_figures(p):
             raise BoardError(f"C{t}'s pads differ: {e['pad_a']} and {e['pad_b']}")
         fig = coupling.figures(e["c"], e["esr"], e["esl"], e["pad_a"])
         out["C" + t.lower()] = {"band": fig["band"], "hf": fig["hf"],
-                                "esl": e["esl"], "pad": e["pad_a"], "c": e["c"],
+                                "esl": e["esl"], "esr": e["esr"], "pad": e["pad_a"], "c": e["c"],
                                 "z_pi": math.sqrt(e["esl"] / (2 * e["pad_a"]))}
     return out
 
@@ -326,7 +326,7 @@ def table_md(res):
                 verdict.append(c)
         judged = [c for c in corners if r["cells"][c]["holds"] is not None]
         state = ("misses at " + ", ".join(verdict)) if verdict else (
-            "holds at " + ("every corner run" if len(judged) == len(corners) else ", ".join(judged) or "none"))
+            "holds at " + ("every corner" if len(judged) == len(CORNERS) else ", ".join(judged) or "none"))
         if r["stretch"]:
             state += " (stretch)"
         L.append(f"| {r['name']} | {r['figure']} | {r['limit']} | " + " | ".join(cells) + f" | {state} |")

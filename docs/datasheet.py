@@ -50,12 +50,43 @@ PINS = [
 ]
 
 
-# the board's parts: the lines' netlists hold them (synth/synth.py)
+# the board's tolerance runs (benches/board.py): folder under --board, title
+BOARD_RUNS = [("esl", "make board-esl"), ("pads", "make board-pads")]
+CPL_CLASS = "broadband (ultra-wideband) multilayer capacitor"
+
+
+def coupling_parts():
+    """Cin's and Cout's elements in the committed RF view, with the insertion
+    and return loss they give (synth/coupling.py, benches/board.py)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import board  # noqa: E402
+    return board.part_figures(board.part((ROOT / "spice" / "lines_rf.sp").read_text()))
+
+
+def part_text(p):
+    return (f"{p['c'] * 1e9:g} nF, ESR {p['esr']:g} ohm, ESL {p['esl'] * 1e9:g} nH on pads of "
+            f"{p['pad'] * 1e15:g} fF at each end")
+
+
+def board_parts():
+    """The board's parts: the lines' netlists hold them (synth/synth.py)."""
+    cp = coupling_parts()
+    cin, cout = cp["Cin"], cp["Cout"]
+    return [
+        ("coupling capacitor", "RFIN",
+         f"{part_text(cin)}: a {CPL_CLASS}, series on the board's 50 ohm line; insertion loss at most "
+         f"{cin['band'][0]:.3f} dB, return loss at least {cin['band'][1]:.1f} dB from 10 MHz to 40 GHz",
+         "the low corner (below 1 MHz); at most about 2.2 nF, since it charges at power-up from the bias DAC "
+         "(the start-up rows)"),
+        ("coupling capacitor", "RFOUT",
+         f"{part_text(cout)}: the same class; insertion loss at most {cout['band'][0]:.3f} dB, return loss "
+         f"at least {cout['band'][1]:.1f} dB from 10 MHz to 40 GHz",
+         "the low corner; charges from VCC through the choke"),
+    ] + BOARD
+
+
+# the board's other parts: the lines' netlists hold them (synth/synth.py)
 BOARD = [
-    ("coupling capacitor", "RFIN", "2.2 nF, ESR 0.1 ohm, ESL 0.1 nH on its pads (broadband multilayer)",
-     "the low corner (below 1 MHz); at most about 2.2 nF, since it charges at power-up from the bias DAC "
-     "(the start-up rows)"),
-    ("coupling capacitor", "RFOUT", "4.7 nF, as RFIN's", "the low corner; charges from VCC through the choke"),
     ("choke", "CM to IREF/SENSE", "about 11 uH broadband conical choke, self-resonance of its tip above 40 GHz, "
      "DC resistance at most 0.5 ohm, |Z| at least 500 ohm from 10 MHz to 40 GHz",
      "the collectors' DC and the low corner (0.36 MHz against 25 ohm)"),
@@ -291,6 +322,112 @@ def plot_sparams(build, png):
     plt.close(fig)
 
 
+def plot_lowend(build, png, run):
+    """S21, S11 and S22 from 10 kHz to 60 GHz on a log axis at every corner,
+    from the sp bench's Touchstone files (its low sweep and the band's)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 3, figsize=(10, 3.0))
+    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    for i, corner in enumerate(CORNERS):
+        path = build / "devra" / "spec" / "sp" / corner / "devra.s2p"
+        if not path.is_file():
+            raise Missing(f"no {path}")
+        f, s = read_touchstone(path)
+        if f[0] > 10e3 * 1.001 or f[-1] < 60e9 * 0.999:
+            raise Missing(f"{path} does not cover 10 kHz to 60 GHz ({f[0]:g} to {f[-1]:g} Hz)")
+        axes[0].plot(f, db(s[:, 1, 0]), color=f"C{i}", lw=1, label=corner)
+        axes[1].plot(f, db(s[:, 0, 0]), color=f"C{i}", lw=1, label=corner)
+        axes[2].plot(f, db(s[:, 1, 1]), color=f"C{i}", lw=1, label=corner)
+    for ax, name, lim in zip(axes, ("S21", "S11", "S22"), ((-10, 15), (-40, 0), (-40, 0))):
+        ax.set_xscale("log")
+        ax.set(xlabel="Hz", ylabel=f"{name} (dB)", xlim=(10e3, 60e9), ylim=lim)
+        ax.axvspan(10e6, 1e9, color="0.96")        # the low rows' band
+        ax.axvspan(1e9, 18e9, color="0.90")        # the band
+        ax.grid(True, which="major", lw=0.3)
+    for ax in axes[1:]:
+        ax.axhline(-7, color="0.4", lw=0.6, ls=":")
+    axes[0].legend(fontsize=7, loc="lower right")
+    fig.suptitle(f"DEVRA, the low end at the four corners (run {run}; shaded: 10 MHz-1 GHz, 1-18 GHz)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+
+
+def board_run(folder):
+    """The result of a board tolerance run (benches/board.py), or None."""
+    path = folder / "result.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+def board_section(board_dir):
+    """The coupling capacitors' class and the tolerance that the board runs give."""
+    cp = coupling_parts()
+    L = ["### The coupling capacitors' class and the board's tolerance", "",
+         f"Each coupling capacitor is a {CPL_CLASS}, mounted series on the board's",
+         "50 ohm line on its own pads; a general-purpose chip capacitor (ESL near",
+         "0.4 nH, a 0.45 rad section of 100 ohm at 18 GHz) is not of this class. As",
+         "the lines' netlists model it (synth/coupling.py from their element lines, in",
+         "a 50 ohm system), a part must meet (insertion loss at most, return loss at",
+         "least):", "",
+         "| part | as modelled | 10 MHz to 40 GHz | 1 to 40 GHz |", "|---|---|---|---|"]
+    for name in ("Cin", "Cout"):
+        p = cp[name]
+        L.append(f"| {name} | {part_text(p)} | {p['band'][0]:.3f} dB, {p['band'][1]:.1f} dB | "
+                 f"{p['hf'][0]:.3f} dB, {p['hf'][1]:.1f} dB |")
+    L += ["", "The rows' tolerance to the part: the sp bench at every corner in a copy of",
+          "the tree with one change (outside CI, benches/board.py; the copy's parts as",
+          "changed give the figures in each run's heading).", ""]
+    sys.path.insert(0, str(ROOT / "benches"))
+    import board  # noqa: E402
+    for variant, target in BOARD_RUNS:
+        res = board_run(board_dir / variant)
+        if res is None:
+            where = board_dir / variant / "result.json"
+            where = where.relative_to(ROOT) if where.is_relative_to(ROOT) else where
+            L += [f"#### {board.VARIANTS[variant]['title'].capitalize()}: not run yet", "",
+                  f"Not run yet: `{target} RUN=<name>` writes {where}, from which",
+                  "this table is filled; no figure stands here without it.", ""]
+            continue
+        a = res["part_after"]
+        worst_il = max(a[n]["band"][0] for n in a)
+        worst_rl = min(a[n]["band"][1] for n in a)
+        misses = [(r["name"], c) for r in res["rows"] for c in res["corners"]
+                  if r["cells"][c]["holds"] is False]
+        hard = [(n, c) for n, c in misses if not next(r for r in res["rows"] if r["name"] == n)["stretch"]]
+        not_run = [c for c in CORNERS if c not in res["corners"]]
+        L += [f"#### {res['title'].capitalize()} (run {res['run']}, `{target}`)", "",
+              f"{res['what']}. The parts so changed: insertion loss at most {worst_il:.3f} dB,",
+              f"return loss at least {worst_rl:.1f} dB from 10 MHz to 40 GHz (Cin "
+              f"{a['Cin']['z_pi']:.0f} ohm pi).", ""]
+        if res.get("missing"):
+            L += ["The run did not judge every row: " + "; ".join(res["missing"]) + ".", ""]
+        verdict = ("every sp row holds at the corners run" if not misses else
+                   "misses: " + ", ".join(f"{n} at {c}" for n, c in misses)
+                   + ("" if hard else " (stretch rows only)"))
+        L += [f"Corners run: {', '.join(res['corners'])}; {verdict}."
+              + (f" Not run yet at {', '.join(not_run)}: no figure there." if not_run else ""), "",
+              "| row | figure | limit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+        for r in res["rows"]:
+            cells = []
+            for c in CORNERS:
+                x = r["cells"].get(c)
+                if x is None:
+                    cells.append("not run yet")
+                elif x["value"] is None:
+                    cells.append(x["note"])
+                else:
+                    cells.append(fmt(x["value"]) + ("" if x["holds"] else " (misses)"))
+            label = r["name"] + (" (stretch)" if r["stretch"] else "")
+            L.append(f"| {label} | {r['figure']} | {r['limit']} | " + " | ".join(cells) + " |")
+        L.append("")
+    return L
+
+
 def trim_wave_dir(build):
     base = build / "devra" / "spec" / "trim"
     for name in ("tt", "tt_vddh_3.3", "tt_vddh_3.0"):
@@ -346,12 +483,15 @@ def main():
     ap.add_argument("--run", required=True, help="the run's name, as the list of runs gives it")
     ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    ap.add_argument("--board", default=str(ROOT / "build" / "board"),
+                    help="the board tolerance runs' folder (make board-esl, board-pads)")
     args = ap.parse_args()
     build = Path(args.build)
     run = args.run
     reports = {c: report_of(build, c) for c in CONFIGS}
     table, misses = row_table(build)
     plot_sparams(build, ROOT / "docs" / "datasheet_sparams.png")
+    plot_lowend(build, ROOT / "docs" / "datasheet_lowend.png", run)
     plot_trim(build, ROOT / "docs" / "datasheet_trim.png")
 
     search = {c: command_figures(build, "sp", c).get("code_used") for c in CORNERS}
@@ -402,17 +542,22 @@ def main():
     lines += table
     lines += ["", "Verdicts of the run: " + ", ".join(f"{c} {reports[c]['verdict']}" for c in CONFIGS) + ".", ""]
     lines += ["![S21, S11 and S22 at the four corners](datasheet_sparams.png)", "",
+              "The low end on a log axis, 10 kHz to 60 GHz, from the same Touchstone files",
+              f"(run {run}): the low rows judge 10 MHz to 1 GHz; below vbias's board",
+              "capacitor's corner the base line's termination sees the replica node (Known",
+              "limits).", "",
+              f"![S21, S11 and S22 from 10 kHz to 60 GHz at the four corners (run {run})](datasheet_lowend.png)", "",
               "## What the part needs from the board", "",
               "The lines' netlists (spice/lines_rf.sp, lines_bias.sp) hold these parts, each",
               "as its datasheet class with its parasitics; every row above is with them.",
               "",
               "| part | where | value and class | why |",
               "|---|---|---|---|",
-              ] + [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in BOARD] + [
+              ] + [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in board_parts()] + [
               "",
               "VCC needs the board's and the chip's decoupling: RTC returns through the",
               "header to VCC below about 0.1 GHz (the benches take VCC as a stiff source).",
-              "",
+              ""] + board_section(Path(args.board)) + [
               "## Trim procedure for a tester", "",
               "1. Power VCC and VDDH in either order; hold RST_N low for at least two",
               "   TRIM_CLK periods with the clock running (10 MHz). The code is 16, or",

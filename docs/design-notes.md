@@ -1227,3 +1227,30 @@ default of /tmp). Eight calls started together, ten rounds: 30 messages with
 the shared /tmp, none with their own folders (XS1); five clean clones with
 `make -j8 all`: none, at the change and again at the last commit of these
 repairs (XB1, XB2).
+
+## The board's coupling capacitors (R30)
+
+### Their stated class did not match their model (runs BT0, BT1, BT2)
+Seen: synth.py named Cin (2.2 nF) and Cout (4.7 nF) "X7R class, 0402" but
+wrote ESL 100 pH on 20 fF pads, a 50 ohm pi to 159 GHz. A chip capacitor of
+that class has an ESL near 0.4 nH: a 0.45 rad section of 100 ohm at 18 GHz,
+|Gamma| about 0.31 each, against S11 -11.9 dB at ff_cold (CI12).
+Cause: the class was named by value and case size, not from the figures that
+the model holds.
+Fix: the parts are named as the class that is modelled, a broadband
+(ultra-wideband) multilayer capacitor mounted series on the board's 50 ohm
+line, with the insertion and return loss to 40 GHz that its elements give
+(synth/coupling.py, written in the lines' headers by `make synth`; a test
+rebuilds them from the element lines): Cin IL <= 0.032 dB, RL >= 22.8 dB from
+10 MHz to 40 GHz, both parts IL <= 0.011 dB, RL >= 35.9 dB from 1 GHz. The
+element values are unchanged. The rows' tolerance to the part is two runs of
+the sp bench in a copy of the tree with one change (`make board-esl`,
+`make board-pads`); at tt only so far, against the unchanged circuit (BT0,
+equal to CI12 at tt to the last digit): ESL doubled to 200 pH, pads kept at
+20 fF (IL <= 0.344 dB, RL >= 11.3 dB to 40 GHz; BT1): S11 -13.36 to
+-10.48 dB, S22 -17.84 to -13.16 dB, mu 2.17 to 1.59, flatness +-0.34 to
++-0.49 dB; pads doubled to 40 fF (IL <= 0.162 dB, RL >= 14.6 dB; BT2): S11
+-16.53 dB, mu 2.05, flatness +-0.28 dB. Every sp row holds at tt in both.
+Open: the other corners. mu fell by 0.59 at tt with the ESL doubled, and
+ff_cold's mu is 1.088 as built (CI12): the full runs on the final circuit
+decide whether a part twice as inductive is still allowed.
