@@ -389,7 +389,7 @@ def board_section(board_dir):
         if res is None:
             where = board_dir / variant / "result.json"
             where = where.relative_to(ROOT) if where.is_relative_to(ROOT) else where
-            L += [f"#### {board.VARIANTS[variant]['title'].capitalize()}: not run yet", "",
+            L += [f"#### {board.VARIANTS[variant]['title'][0].upper() + board.VARIANTS[variant]['title'][1:]}: not run yet", "",
                   f"Not run yet: `{target} RUN=<name>` writes {where}, from which",
                   "this table is filled; no figure stands here without it.", ""]
             continue
@@ -400,7 +400,7 @@ def board_section(board_dir):
                   if r["cells"][c]["holds"] is False]
         hard = [(n, c) for n, c in misses if not next(r for r in res["rows"] if r["name"] == n)["stretch"]]
         not_run = [c for c in CORNERS if c not in res["corners"]]
-        L += [f"#### {res['title'].capitalize()} (run {res['run']}, `{target}`)", "",
+        L += [f"#### {res['title'][0].upper() + res['title'][1:]} (run {res['run']}, `{target}`)", "",
               f"{res['what']}. The parts so changed: insertion loss at most {worst_il:.3f} dB,",
               f"return loss at least {worst_rl:.1f} dB from 10 MHz to 40 GHz (Cin "
               f"{a['Cin']['z_pi']:.0f} ohm pi).", ""]
