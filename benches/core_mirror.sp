@@ -21,11 +21,15 @@ vidac idac rep 0
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vdd 0 code4 code3 code2 code1 code0 half idac rep core
 * starting guesses: without them the HBTs' self-heating sends the operating
 * point to NaN at ss_hot and gmin and source stepping fail (design notes)
-* (no starting guesses: see below)
+* no starting guesses: with the buffered replica (R31) nodesets on vbias and
+* the bases sent the first Newton step to NaN (the HBTs' self-heating) where a
+* plain start converged (run VB7)
 
 .control
 set num_threads=1
-* each op makes a plot of its own: values carried between them as variables
+* an operating point that gmin and source stepping miss is sought by a
+* transient with the supplies ramped over 10 us (ngspice's transient op)
+optran 1 1 1 10n 20u 10u
 op
 let ic = -i(vtop)
 let iout = i(vidac)
@@ -40,18 +44,26 @@ echo "iout_ma = $&iout_ma"
 echo "vbias_v = $&vbias_v"
 * rep, the DAC's output node: one Vbe over vbias (the DAC's compliance)
 echo "vrep_v = $&vrep_v"
-* code 31 with half: the mirror at the DAC's full scale
+* code 31 with half: the mirror at the DAC's full scale (printed, no row). A
+* DC sweep of the bits from the code-16 solution lost it (all zero, run VB7);
+* a second op is kept only if the DAC gives more than at code 16
 let vv = v(vdd)
 set vv = $&vv
+set iout16 = $&iout
 alter vb3 dc = $vv
 alter vb2 dc = $vv
 alter vb1 dc = $vv
 alter vb0 dc = $vv
 alter vhf dc = $vv
 op
-let ratio_full = -i(vtop)/i(vidac)
-let vrep_full_v = v(rep)
-echo "ratio_full = $&ratio_full"
-echo "vrep_full_v = $&vrep_full_v"
+let iful = i(vidac)
+if iful > 1.2*$iout16
+  let x = -i(vtop)/iful
+  echo "ratio_full = $&x"
+  let x = v(rep)
+  echo "vrep_full_v = $&x"
+else
+  echo "note: the full-scale operating point was not found (DAC $&iful A)"
+end
 .endc
 .end

@@ -16,6 +16,10 @@ GD_VAR_BAND = (2e9, 18e9)   # gd_var_pm_ps: half the group delay's peak to peak 
 # gd_var1_pm_ps: the same over GD_BAND (1 to 18 GHz), printed beside the 2 to 18 GHz row
 F_REF = 1e9             # f_low_hz: 3 dB under |S21| at this frequency
 LF_BAND = (10e6, 1e9)   # the low band: S21 in the flatness window, S11 and S22
+# R31, the low end for long runs: the shelf (S21's largest value over SHELF_BAND
+# against its F_REF value) and the match and flatness carried down to LONG_LO
+SHELF_BAND = (1e6, 100e6)
+LONG_LO = 2e6
 
 
 def _options(line, path):
@@ -183,6 +187,37 @@ def low_figures(freq, s):
     }
 
 
+def _band_db(freq, y_db, lo, hi):
+    """y_db over lo..hi: the sweep's points inside, and the two ends
+    themselves, interpolated in dB against log f (2 MHz, for one, falls
+    between the low sweep's points 20 a decade). Fails unless the sweep
+    reaches both ends."""
+    if freq[0] > lo * (1 + 1e-9) or freq[-1] < hi * (1 - 1e-9):
+        raise BenchError(f"the sweep does not cover {lo:g} to {hi:g} Hz")
+    inside = (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
+    lf = np.log10(freq)
+    ends = np.interp(np.log10([lo, hi]), lf, y_db)
+    return np.concatenate([y_db[inside], ends])
+
+
+def long_run_figures(freq, s):
+    """The low end for long runs (R31): shelf_db, S21's largest value from 1
+    to 100 MHz less its 1 GHz value; s11_2m_max_db and s22_2m_max_db, the
+    worst return loss from 2 MHz to 1 GHz; flat_2m_pm_db, half the peak to
+    peak of |S21| in dB from 2 MHz to 18 GHz."""
+    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    g = db(s[:, 1, 0])
+    ref = float(np.interp(F_REF, freq, g))
+    shelf = _band_db(freq, g, *SHELF_BAND)
+    wide = _band_db(freq, g, LONG_LO, 18e9)
+    return {
+        "shelf_db": float(shelf.max() - ref),
+        "s11_2m_max_db": float(_band_db(freq, db(s[:, 0, 0]), LONG_LO, 1e9).max()),
+        "s22_2m_max_db": float(_band_db(freq, db(s[:, 1, 1]), LONG_LO, 1e9).max()),
+        "flat_2m_pm_db": float((wide.max() - wide.min()) / 2),
+    }
+
+
 def group_delay(freq, s21):
     """-d(phase of S21)/d(omega) in s at every sweep point, the phase unwrapped
     over the whole sweep (right while the delay stays under 1/(2 df), 5 ns at
@@ -239,6 +274,7 @@ def body():
     out.update(figures_from(freq, s))
     out.update(group_delay_figures(freq, s))
     out.update(low_figures(freq, s))
+    out.update(long_run_figures(freq, s))
     return out
 
 

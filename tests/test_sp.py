@@ -353,6 +353,40 @@ def test_low_figures_fail_without_the_corner_or_the_band():
         sp.low_figures(F, two_port(0.1, 3.0, 0.0, 0.1))
 
 
+def test_long_run_figures_of_a_known_shelf_in_both_orders():
+    # a shelf of +-0.5 dB below 5 MHz on a first-order high pass at 0.2 MHz:
+    # the shelf figure is the largest S21 from 1 to 100 MHz against 1 GHz
+    # (its largest where the shelf ends, at the last point under 5 MHz), and
+    # the 2 MHz figures start at 2 MHz itself, between the sweep's points
+    hp = (1j * FL / 0.2e6) / (1 + 1j * FL / 0.2e6)
+    hp_db = lambda f: -10 * np.log10(1 + (0.2e6 / f) ** 2)  # noqa: E731
+    for sign in (1, -1):
+        gdb = np.where(FL < 5e6, sign * 0.5, 0.0)
+        s11 = 0.5 * 2e6 / FL  # a power law: straight in dB against log f, so exact at 2 MHz
+        lo = sp.long_run_figures(FL, two_port(s11, db_to_mag(gdb) * hp, 0.0, 0.1, freq=FL))
+        if sign > 0:
+            assert lo["shelf_db"] == pytest.approx(0.5 + hp_db(4.4668e6), abs=1e-3)
+        else:
+            assert lo["shelf_db"] == pytest.approx(hp_db(100e6), abs=1e-6)
+        assert lo["s11_2m_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-9)
+        assert lo["s22_2m_max_db"] == pytest.approx(-20.0, abs=1e-9)
+        # 2 MHz itself, interpolated in log f between 1.995 and 2.512 MHz,
+        # with every sweep point from there to 18 GHz
+        g = 20 * np.log10(abs(db_to_mag(gdb) * hp))
+        g2 = np.interp(np.log10(2e6), np.log10(FL), g)
+        pts = np.append(g[(FL >= 2e6) & (FL <= 18e9)], g2)
+        assert lo["flat_2m_pm_db"] == pytest.approx((pts.max() - pts.min()) / 2, abs=1e-9)
+        # the shelf's top (0.49 dB) against the 5 MHz point (-0.007 dB), or
+        # 2 MHz's -0.54 dB against the top of the band
+        want = (0.5 + hp_db(4.4668e6) - hp_db(5.0119e6)) / 2 if sign > 0 else (0.0 - (-0.5 + hp_db(2e6))) / 2
+        assert lo["flat_2m_pm_db"] == pytest.approx(want, abs=2e-3)
+
+
+def test_long_run_figures_need_the_band():
+    with pytest.raises(BenchError):  # the sweep starts at 0.1 GHz
+        sp.long_run_figures(F, two_port(0.1, 3.0, 0.0, 0.1))
+
+
 def test_wrdata_with_a_low_band_file(tmp_path):
     # the low sweep's points below the main sweep's first are put in front
     lf = 10 ** np.arange(4, 8.05, 0.05)
