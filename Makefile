@@ -103,6 +103,17 @@ eye: setup all
 	@test -n "$(RUN)" || { echo "make eye RUN=<the run's name in the list of runs>"; exit 1; }
 	python3 benches/eye.py --cards $(EYE_CARDS) --run $(RUN)
 
+# The long-run (CID) eye that the model bench runs at every corner
+# (benches/eye.py, R31): docs/eye_cid.png and build/eye/eye_cid.md from the
+# bench's run folders (one a corner, cid10/ and cid25/ in each) under
+# CID_RUNS, by docs/datasheet.py; no simulation. CID_RUNS may list several
+# folders (`signoff sim` writes one a corner).
+CID_RUNS ?= build/signoff/devra/spec/model
+.PHONY: eye-cid
+eye-cid: setup
+	@test -n "$(RUN)" || { echo "make eye-cid RUN=<the run's name in the list of runs>"; exit 1; }
+	python3 docs/datasheet.py --run "$(RUN)" --eye-cid $(CID_RUNS)
+
 # The trim yield over process through d_cosim around the model: 100 fixed-seed
 # samples of the kit's global statistics at tt (outside CI), on the cells'
 # netlist of the last model bench run at tt.

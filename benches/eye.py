@@ -1,6 +1,8 @@
-"""The eye of a seeded PRBS7 pattern through the Verilog-A model."""
+"""The eye of a seeded PRBS7 pattern through the Verilog-A model, and its long-run
+(consecutive-identical-digit, CID) eye after a held level (R31)."""
 import argparse
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -75,6 +77,8 @@ def pattern_lines(rate, conditions):
     lines = list(conditions) + [
         f".param tstep={ui / STEPS_UI:.6e}", f".param tstop={(LEAD_UI + len(bits)) * ui:.6e}",
         ".csparam tstep={tstep}", ".csparam tstop={tstop}",
+        # eye.sp's tran: kept from 0, no step longer than tstep
+        ".param tstart=0", ".param tmax={tstep}", ".csparam tstart={tstart}", ".csparam tmax={tmax}",
         f"vsrc src 0 pwl({source_pwl(bits, ui)})"]
     return bits, lines
 
@@ -100,10 +104,9 @@ def measure_dat(dat, bits, ui):
     return measure(d[k0:, 0], d[k0:, 1], d[k0:, 2], bits, ui)
 
 
-def run_model(card, code, rate, wd, conditions):
-    """The model card's eye at `rate` in folder wd (emptied first): eye.sp
-    with the card, the pattern and the code's bits; `conditions` are the
-    corner's deck lines (signoff's header, or .param vdd, vddh and .temp)."""
+def run_deck(card, code, wd, inc, what):
+    """eye.sp with the card, the pattern lines `inc` (pattern.inc) and the
+    code's bits in folder wd (emptied first); fails unless the run ended."""
     for p in (card, OSDI):
         if not Path(p).is_file():
             raise EyeError(f"no {p}")
@@ -112,8 +115,7 @@ def run_model(card, code, rate, wd, conditions):
         shutil.rmtree(wd)
     wd.mkdir(parents=True)
     shutil.copy(card, wd / "devra_model.inc")
-    bits, inc = pattern_lines(rate, conditions)
-    inc += [f".param {k}={v}" for k, v in runner.code_bits(code).items()]
+    inc = list(inc) + [f".param {k}={v}" for k, v in runner.code_bits(code).items()]
     (wd / "pattern.inc").write_text("\n".join(inc) + "\n")
     text = DECK.read_text().replace("$ROOT", str(ROOT)).replace(
         ".include ../at_code.inc", f".include {ROOT / 'benches' / 'at_code.inc'}")
@@ -124,12 +126,21 @@ def run_model(card, code, rate, wd, conditions):
         raise EyeError(f"{wd}: ngspice timed out") from None
     (wd / "eye.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     try:
-        runner.judge_run(f"eye {rate / 1e9:g} Gb/s", p.returncode, p.stdout, p.stderr, wd / "eye.log")
+        runner.judge_run(what, p.returncode, p.stdout, p.stderr, wd / "eye.log")
     except runner.BenchError as exc:
         raise EyeError(str(exc)) from None
     if "eye run done" not in p.stdout:
         raise EyeError(f"{wd}: the eye run did not finish (eye.log)")
-    return measure_dat(wd / "eye.dat", bits, 1.0 / rate) | {"code": code}
+    return wd / "eye.dat"
+
+
+def run_model(card, code, rate, wd, conditions):
+    """The model card's eye at `rate` in folder wd (emptied first): eye.sp
+    with the card, the pattern and the code's bits; `conditions` are the
+    corner's deck lines (signoff's header, or .param vdd, vddh and .temp)."""
+    bits, inc = pattern_lines(rate, conditions)
+    dat = run_deck(card, code, wd, inc, f"eye {rate / 1e9:g} Gb/s")
+    return measure_dat(dat, bits, 1.0 / rate) | {"code": code}
 
 
 def corner_of(name):
@@ -192,6 +203,245 @@ def measure(t, vin, vout, bits, ui):
             "eye_pct": float(height[best] / (level1 - level0) * 100), "jitter_pp_ps": float(np.ptp(rel) * 1e12),
             "delay_ps": float(delay * dt * 1e12), "crossings": int(len(tc)), "inverting": sign < 0,
             "eye": (np.concatenate([ones, zeros]), dt, best)}
+
+
+# ---------------------------------------------------------------- the long-run eye
+# The consecutive-identical-digit (CID) test of R31: below vbias's board
+# capacitor's corner a long run of equal bits sees the base line's
+# termination RTB plus the replica node's impedance, and the couplings droop.
+# The source rests at 0 V for the operating point, holds the low level for
+# HOLD_S, then repeats a period of PRBS7 from CID_SEEDS[0], CID_RUN ones,
+# PRBS7 from CID_SEEDS[1], CID_RUN zeros. Only the periods after N_TAU of the
+# slowest coupling's time constants (slow_tau(), from the card) are judged.
+CID_RUN = 72             # bits in each run of ones and of zeros
+# the blocks' LFSR start states: the block before the run of ones starts with
+# a one and ends with a zero, the one before the run of zeros the other way
+# round, so that every run is exactly CID_RUN bits between opposite bits
+CID_SEEDS = (0x5D, 0x5A)
+HOLD_S = 2e-6            # s, the low level held after the operating point
+N_TAU = 5                # judged after this many of the slowest time constants
+JUDGE_PERIODS = 3        # judged periods: three runs of ones, three of zeros
+SETTLE_UI = 4            # a run's first level: its bit SETTLE_UI (0 is its first)
+# the time step, at most 1/CID_STEPS_UI bit over the whole run, and the judged
+# window's grid: against 40 points a bit, 10 moved the wander by 0.02 % and
+# the eye by 0.1 % of the swing at tt, 10 Gb/s (run CE1, where 0.25 bit steps
+# outside a finer window gave 0.1 % of noise from period to period)
+CID_STEPS_UI = 10
+TAIL_UI = 20             # bits of the next period after the judged ones (the output's delay)
+R_PORT = 50.0            # ohm, eye.sp's source and load
+MIN_SWING = 0.01 * SWING  # V: an output with less swing than this holds no eye (the model gives 84 mV)
+
+
+def cid_period(seeds=CID_SEEDS, run=CID_RUN):
+    """One period of the CID pattern, and its two runs as (first bit, length,
+    level): PRBS7 from seeds[0], `run` ones, PRBS7 from seeds[1], `run` zeros.
+    Fails unless each run has the opposite bit on both sides (the period
+    repeats after its last bit)."""
+    a, b = prbs7(seeds[0]), prbs7(seeds[1])
+    bits = a + [1] * run + b + [0] * run
+    runs = [(len(a), run, 1), (len(a) + run + len(b), run, 0)]
+    for first, n, level in runs:
+        if bits[first - 1] == level or bits[(first + n) % len(bits)] == level:
+            raise EyeError(f"the PRBS7 blocks of start states {seeds} do not border the run of "
+                           f"{'ones' if level else 'zeros'} with the opposite bit")
+    return bits, runs
+
+
+def slow_tau(p, r_port=R_PORT):
+    """The slowest time constant (s) of the couplings, from a model card's
+    parameters p: the network below the band (Cin with the source, the base
+    line's R, RTB and vbias's r_vbias + s l_vbias, Cdec and C_VB; the
+    collectors' RTC with its DC return and Cac, the choke's L and DC R, the
+    header, Cout with the load; the cells as their g_in and g_out) by
+    modified nodal analysis: 1 / the least |Re| of its natural frequencies."""
+    try:
+        res = [("rfin", "0", r_port), ("rfin", "inc", p["off_esr"]),
+               ("bl0", "btm", 8 * p["rlg2"] + p["r_tb"]), ("bl0", "0", 1 / (4 * p["g_in"])),
+               ("btm", "vb", p["rtb"]), ("vz", "0", p["r_vbias"]), ("vbl", "vbc", p["r_vb"]),
+               ("c", "rtcm", p["rtc"]), ("rtcm", "iref", p["r_ret"]), ("iref", "0", p["r_hdr"]),
+               ("ch", "iref", p["ch_rdc"]), ("c", "outc", p["off_esr"]), ("rfout", "0", r_port),
+               ("c", "0", 1 / (4 * p["g_out"]))]
+        caps = [("inc", "bl0", p["off_cin"]), ("vb", "0", p["dec_n"] * p["dec_cmim"] * p["cap_k"]),
+                ("vbc", "0", p["c_vb"]), ("rtcm", "0", p["cac_n"] * p["cac_cmim"] * p["cap_k"]),
+                ("outc", "rfout", p["off_cout"])]
+        inds = [("vb", "vz", p["l_vbias"]), ("vb", "vbl", p["l_vb"]),
+                ("c", "ch", p["ch1_l"] + p["ch2_l"] + p["ch3_l"])]
+    except (KeyError, TypeError, ZeroDivisionError) as exc:
+        raise EyeError(f"slow_tau: the card lacks a part or has a zero g_in or g_out ({exc})") from None
+    vals = [e[2] for e in res + caps + inds]
+    if not all(math.isfinite(v) for v in vals) or min(e[2] for e in res) <= 0 or min(vals) < 0:
+        raise EyeError("slow_tau: a card value is not a positive number")
+    nodes = sorted({n for e in res + caps + inds for n in e[:2]} - {"0"})
+    ix = {n: k for k, n in enumerate(nodes)}
+    size = len(nodes) + len(inds)
+    g, c = np.zeros((size, size)), np.zeros((size, size))
+
+    def stamp(m, a, b, y):
+        for x, sx in ((a, 1), (b, -1)):
+            for z, sz in ((a, 1), (b, -1)):
+                if x != "0" and z != "0":
+                    m[ix[x], ix[z]] += sx * sz * y
+    for a, b, r in res:
+        stamp(g, a, b, 1 / r)
+    for a, b, cap in caps:
+        stamp(c, a, b, cap)
+    for k, (a, b, ind) in enumerate(inds):       # branch current j: V(a) - V(b) = s L j
+        j = len(nodes) + k
+        for x, sx in ((a, 1), (b, -1)):
+            if x != "0":
+                g[ix[x], j] += sx
+                g[j, ix[x]] += sx
+        c[j, j] -= ind
+    # (G + s C) x = 0: G^-1 C x = -x/s; the zero eigenvalues are no natural frequency
+    mu = np.linalg.eigvals(np.linalg.solve(g, c))
+    mu = mu[np.abs(mu) > 1e-6 * np.abs(mu).max()]
+    re = np.real(-1 / mu)
+    if not len(re) or np.any(re >= 0):
+        raise EyeError("slow_tau: the couplings' network has no decaying natural frequency")
+    return float(1 / np.min(-re))
+
+
+def cid_plan(rate, tau):
+    """The CID pattern at `rate` after the slowest time constant `tau`:
+    the hold (whole bits), the pattern's bits (settle periods, JUDGE_PERIODS
+    judged periods, TAIL_UI bits), the judged window's first bit j0 and
+    length, and the judged runs as (first bit, length, level)."""
+    if not (isinstance(tau, float) and math.isfinite(tau) and tau > 0):
+        raise EyeError(f"the couplings' time constant {tau!r} is not a positive number")
+    ui = 1.0 / rate
+    period, runs = cid_period()
+    n = len(period)
+    settle = math.ceil(N_TAU * tau / (n * ui))
+    j0 = settle * n
+    return {"ui": ui, "tau": tau, "hold_ui": math.ceil(HOLD_S * rate - 1e-6),
+            "settle_periods": settle, "period_ui": n,
+            "bits": period * (settle + JUDGE_PERIODS) + period[:TAIL_UI],
+            "j0": j0, "judged_ui": JUDGE_PERIODS * n,
+            "runs": [(j0 + k * n + first, length, level)
+                     for k in range(JUDGE_PERIODS) for first, length, level in runs]}
+
+
+def cid_source_points(plan):
+    """The CID source as (time, volt) corners: 0 V at 0 (the operating point),
+    an edge of EDGE_UI to the low level, held for hold_ui bits, then the
+    pattern's bits of +-SWING/2 with linear edges of EDGE_UI, bit k from
+    (hold_ui + k) ui."""
+    ui, bits = plan["ui"], plan["bits"]
+    level = lambda b: SWING / 2 if b else -SWING / 2  # noqa: E731
+    t0 = plan["hold_ui"] * ui
+    pts = [(0.0, 0.0), (EDGE_UI * ui, level(0))]
+    prev = 0
+    for k, b in enumerate(bits):
+        if b != prev:
+            t = t0 + k * ui
+            pts += [(t, level(prev)), (t + EDGE_UI * ui, level(b))]
+            prev = b
+    pts.append((t0 + len(bits) * ui, level(prev)))
+    return pts
+
+
+def cid_lines(plan, conditions):
+    """The deck lines of a CID run: the corner's `conditions`, the judged
+    window's grid (tstep, also the longest time step, tmax), its start
+    (tstart: nothing before it is kept), the run's end (tstop), and vsrc."""
+    ui = plan["ui"]
+    t0 = plan["hold_ui"] * ui
+    pwl = " ".join(f"{t:.9e} {v:.6e}" for t, v in cid_source_points(plan))
+    return list(conditions) + [
+        f".param tstep={ui / CID_STEPS_UI:.6e}", f".param tstart={t0 + plan['j0'] * ui:.9e}",
+        f".param tstop={t0 + len(plan['bits']) * ui:.9e}", ".param tmax={tstep}",
+        ".csparam tstep={tstep}", ".csparam tstop={tstop}", ".csparam tstart={tstart}",
+        ".csparam tmax={tmax}", f"vsrc src 0 pwl({pwl})"]
+
+
+def measure_cid(t, vin, vout, plan):
+    """The long-run eye of t, vin, vout (a grid of whole fractions of a bit
+    from the judged window's first bit): the output's delay and sign from
+    its correlation with vin, then at the eye's best phase the eye height
+    and the swing (mean ones less mean zeros) as measure() takes them, and
+    the baseline wander: for each judged run its level at its last bit
+    against its level at bit SETTLE_UI, the largest |difference| in % of
+    the swing."""
+    ui = plan["ui"]
+    if len(t) < 2:
+        raise EyeError("the waveform has fewer than two points")
+    dt = t[1] - t[0]
+    n_ui = int(round(ui / dt))
+    if n_ui < 2 or abs(n_ui * dt - ui) > 1e-3 * ui or np.max(np.abs(np.diff(t) - dt)) > 1e-3 * dt:
+        raise EyeError("the waveform's grid is not a whole fraction of a bit")
+    nj = plan["judged_ui"]
+    need = (nj + TAIL_UI) * n_ui
+    if len(t) < need:
+        raise EyeError(f"the waveform has {len(t)} points, the judged window and its tail need {need}")
+    if not (np.all(np.isfinite(vin[:need])) and np.all(np.isfinite(vout[:need]))):
+        raise EyeError("a value of the waveform is not finite")
+    a = vout[:need] - vout[:nj * n_ui].mean()
+    b = vin[:nj * n_ui] - vin[:nj * n_ui].mean()
+    lags = np.arange(0, TAIL_UI * n_ui)
+    corr = np.array([np.dot(a[lag:lag + nj * n_ui], b) for lag in lags])
+    delay = int(lags[int(np.argmax(np.abs(corr)))])
+    if delay == lags[-1] or corr[delay] == 0:
+        raise EyeError(f"the output's delay is not inside {TAIL_UI} bits")
+    sign = 1.0 if corr[delay] > 0 else -1.0        # the amplifier inverts
+    v = sign * vout
+    segs = v[delay: delay + nj * n_ui].reshape(nj, n_ui)
+    jb = np.array(plan["bits"][plan["j0"]: plan["j0"] + nj])
+    ones, zeros = segs[jb == 1], segs[jb == 0]
+    height = ones.min(axis=0) - zeros.max(axis=0)
+    best = int(np.argmax(height))
+    level1, level0 = ones[:, best].mean(), zeros[:, best].mean()
+    swing = level1 - level0
+    if not swing > MIN_SWING:
+        raise EyeError(f"no swing at the eye's best phase ({swing:g} V, at least {MIN_SWING:g} V)")
+    runs = []
+    for first, length, level in plan["runs"]:
+        k = first - plan["j0"]
+        if not (0 <= k and k + length <= nj and length > SETTLE_UI):
+            raise EyeError(f"run at bit {first} is not inside the judged window")
+        start, end = segs[k + SETTLE_UI, best], segs[k + length - 1, best]
+        runs.append({"first_ui": first, "level": level, "start_mv": float(start * 1e3),
+                     "end_mv": float(end * 1e3), "shift_pct": float((end - start) / swing * 100)})
+    return {"eye_height_mv": float(height[best] * 1e3), "swing_mv": float(swing * 1e3),
+            "eye_pct": float(height[best] / swing * 100),
+            "wander_pct": max(abs(r["shift_pct"]) for r in runs), "runs": runs,
+            "delay_ps": float(delay * dt * 1e12), "inverting": sign < 0, "tau_us": plan["tau"] * 1e6,
+            "eye": (segs, dt, best)}
+
+
+def measure_cid_dat(dat, plan):
+    """measure_cid() of a CID run's wrdata (time, v(src), v(rfout)): a grid
+    of CID_STEPS_UI points a bit from the judged window's first bit."""
+    try:
+        if not Path(dat).read_text().strip():
+            raise EyeError(f"{dat} is empty")
+        d = np.loadtxt(dat, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise EyeError(f"{dat}: {exc}") from None
+    ui = plan["ui"]
+    need = (plan["judged_ui"] + TAIL_UI) * CID_STEPS_UI
+    if d.ndim != 2 or d.shape[1] != 3 or len(d) < need:
+        raise EyeError(f"{dat}: shape {d.shape}, expected 3 columns and at least {need} rows")
+    t_start = (plan["hold_ui"] + plan["j0"]) * ui
+    dt = ui / CID_STEPS_UI
+    if abs(d[0, 0] - t_start) > 1e-3 * dt or abs((d[1, 0] - d[0, 0]) - dt) > 1e-3 * dt:
+        raise EyeError(f"{dat}: not a grid of {CID_STEPS_UI} points a bit from the judged window's "
+                       f"start {t_start:.6e} s")
+    return measure_cid(d[:, 0] - d[0, 0], d[:, 1], d[:, 2], plan)
+
+
+def run_cid(card, params, code, rate, wd, conditions):
+    """The model card's long-run eye at `rate` in folder wd (emptied first),
+    judged after N_TAU of slow_tau(params), params the card's parameters."""
+    plan = cid_plan(rate, slow_tau(params))
+    dat = run_deck(card, code, wd, cid_lines(plan, conditions), f"CID eye {rate / 1e9:g} Gb/s")
+    r = measure_cid_dat(dat, plan)
+    segs, dt, best = r["eye"]
+    np.savez_compressed(Path(wd) / "cid_eye.npz", segs=segs, dt=dt, best=best)
+    (Path(wd) / "cid.json").write_text(json.dumps(
+        {k: v for k, v in r.items() if k != "eye"} | {
+            "code": code, "rate": rate, "hold_ui": plan["hold_ui"], "settle_periods": plan["settle_periods"],
+            "period_ui": plan["period_ui"], "judged_ui": plan["judged_ui"]}, indent=1) + "\n")
+    return r | {"code": code, "plan": plan}
 
 
 def plot(results, png, title="PRBS7 through the model (make eye)"):

@@ -1,9 +1,10 @@
 """The model bench: the Verilog-A model against the transistors on S21 at 10 GHz, at one corner,
-and the model's PRBS7 eye at 10 and 25 Gb/s (benches/eye.py) on its card."""
+and the model's PRBS7 eye and long-run (CID) eye at 10 and 25 Gb/s (benches/eye.py) on its card."""
 import json
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -88,19 +89,66 @@ def s21_db(path):
     return f, 20 * np.log10(np.abs(s[:, 1, 0])), s
 
 
+# The replica node's own impedance (model/devra.va's r_vbias + s l_vbias), from
+# benches/model_bias.sp's points: R at 100 kHz, L on 20 and 200 MHz.
+ZVB_POINTS = (("100k", 1e5), ("20m", 20e6), ("200m", 200e6))
+R_VBIAS_MAX = 1e3        # ohm: no replica node is this high (the diode replica 20..39 ohm)
+L_VBIAS_MAX = 1e-6       # H: no on-die node is this inductive (the board's C_VB is behind 1 nH)
+X_CAP_MAX = 0.1          # a node that fits a negative L may be capacitive by this share of its R
+
+
+def vbias_fit(z):
+    """r_vbias and l_vbias from the node's impedance z = {"100k": Z, "20m": Z,
+    "200m": Z} (complex, ohm): R = Re Z(100 kHz), L the least-squares fit of
+    Im Z = w L at 20 and 200 MHz. A negative fitted L (the node a little
+    capacitive there, as the diode replica is, its R falling 32 to 30 ohm
+    from 1 to 100 MHz at tt) is no series inductance: the node is taken as
+    resistive (L = 0) while its reactance stays within X_CAP_MAX of its R
+    at every point, and fails the bench beyond. Fails on an R that is not in
+    (0, R_VBIAS_MAX] or an L above L_VBIAS_MAX; a missing or not finite
+    point fails too. Returns r, l, l_fit (the unconstrained L) and err_ohm,
+    the largest |R + j w L - Z| over the points."""
+    try:
+        pts = [(2 * math.pi * f, complex(z[k])) for k, f in ZVB_POINTS]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BenchError(f"vbias fit: no impedance point {exc}") from None
+    if not all(math.isfinite(v.real) and math.isfinite(v.imag) for _, v in pts):
+        raise BenchError(f"vbias fit: an impedance point is not finite: {z}")
+    r = pts[0][1].real
+    if not 0 < r <= R_VBIAS_MAX:
+        raise BenchError(f"vbias fit: the replica node's resistance {r:g} ohm is not plausible "
+                         f"(0 .. {R_VBIAS_MAX:g} ohm)")
+    hi = pts[1:]
+    l_fit = sum(w * v.imag for w, v in hi) / sum(w * w for w, _ in hi)
+    l = l_fit
+    if l_fit < 0:
+        worst = max(abs(v.imag) / v.real if v.real > 0 else math.inf for _, v in pts)
+        if worst > X_CAP_MAX:
+            raise BenchError(f"vbias fit: the replica node is capacitive (X/R up to {worst:.3g}), "
+                             f"not R + sL: {z}")
+        l = 0.0
+    if not l <= L_VBIAS_MAX:
+        raise BenchError(f"vbias fit: the replica node's series inductance {l:g} H is not plausible "
+                         f"(at most {L_VBIAS_MAX:g} H)")
+    err = max(abs(complex(r, w * l) - v) for w, v in pts)
+    return {"r": r, "l": l, "l_fit": l_fit, "err_ohm": err}
+
+
 def run_bias(lines, code, temp):
     """benches/model_bias.sp at a code and beside it; the bias path's parameters."""
     lo, hi = (code - 1, code + 1) if 0 < code < 31 else ((1, 2) if code == 0 else (29, 30))
     bp = dict(runner.code_bits(code), **runner.code_bits(lo, "lo"), **runner.code_bits(hi, "hi"), rt_w=lines["rt"]["w"], rt_l=lines["rt"]["l"],
               pad_w=lines["pad"]["w"], pad_l=lines["pad"]["l"], tcorner=temp)
     bias = runner.run_deck("model_bias", runner.deck_text("model_bias.sp", bp))
-    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, rt, cpad, icl1, icl2,
-     r_vbias) = runner.need(
+    (i_code, i_lo, i_hi, i30, i36, itm40, it27, it85, iout, rt, cpad, icl1, icl2) = runner.need(
         bias, "i_code_ma", "i_lo_ma", "i_hi_ma", "i_vddh30_ma", "i_vddh36_ma", "i_tm40_ma",
         "i_t27_ma", "i_t85_ma", "iout_ma", "rt_ohm", "cpad_f", "icl_050_ma", "icl_065_ma",
-        "r_vbias_ohm", where="model_bias")
-    if not 1.0 < r_vbias < 1e3:
-        raise BenchError(f"model_bias: the replica node's resistance {r_vbias:g} ohm is not plausible")
+        where="model_bias")
+    zvb = {}
+    for k, _ in ZVB_POINTS:
+        re, im = runner.need(bias, f"zvb_{k}_re_ohm", f"zvb_{k}_im_ohm", where="model_bias")
+        zvb[k] = complex(re, im)
+    vb = vbias_fit(zvb)
     # the low clamp's square law through its two points (Vgs 0.5 and 0.65 V)
     if not 0 < icl1 < icl2:
         raise BenchError(f"model_bias: the low clamp's current {icl1:g}, {icl2:g} mA does not rise with Vgs")
@@ -113,7 +161,8 @@ def run_bias(lines, code, temp):
     tc1, tc2 = np.linalg.lstsq(np.column_stack([dts, dts * dts]), rel, rcond=None)[0]
     return {"i_code": i_code, "m_ratio": m_ratio, "idac_lsb": lsb,
             "idac0": i_code / m_ratio * 1e-3 - lsb * code, "k_vddh": (i36 - i30) / 0.6 / i_code,
-            "tc1": tc1, "tc2": tc2, "rt": rt, "cpad": cpad, "r_vbias": r_vbias,
+            "tc1": tc1, "tc2": tc2, "rt": rt, "cpad": cpad, "r_vbias": vb["r"], "l_vbias": vb["l"],
+            "vbias_fit": vb, "zvb": {k: [v.real, v.imag] for k, v in zvb.items()},
             "k_cl": sk * sk, "vt_cl": 0.5 - math.sqrt(icl1 * 1e-3) / sk}
 
 
@@ -134,8 +183,8 @@ def body():
     bias = run_bias(lines, code, temp)
     runner.check_live(bias["i_code"], trim, "model_bias")
     m_ratio, lsb, idac0, k_vddh, tc1, tc2 = (bias[k] for k in ("m_ratio", "idac_lsb", "idac0", "k_vddh", "tc1", "tc2"))
-    rt, cpad, k_cl, vt_cl, r_vbias = (
-        bias[k] for k in ("rt", "cpad", "k_cl", "vt_cl", "r_vbias"))
+    rt, cpad, k_cl, vt_cl, r_vbias, l_vbias = (
+        bias[k] for k in ("rt", "cpad", "k_cl", "vt_cl", "r_vbias", "l_vbias"))
 
     # cells
     cell = runner.run_deck("model_cell", runner.deck_text("model_cell.sp", dict(
@@ -155,13 +204,14 @@ def body():
     params.update(gm_meas=fit["gm"], i_meas=i_cell_op / 4 * 1e-3, t_meas=temp, vc_op=vc_op,
                   v_knee=0.05, idac0=idac0, idac_lsb=lsb, m_ratio=m_ratio, k_vddh=k_vddh,
                   vddh_meas=vddh, tc1=tc1, tc2=tc2, vddh_on=2.0, vcc_on=0.6,
-                  v_bit=0.02, v_cmp=1e-3, r_vbias=r_vbias, cap_k=cpad / lines["pad"]["c"],
+                  v_bit=0.02, v_cmp=1e-3, r_vbias=r_vbias, l_vbias=l_vbias, cap_k=cpad / lines["pad"]["c"],
                   k_cl=k_cl, vt_cl=vt_cl, v_cls=0.03,
                   rtb=rt, rtc=rt)
     params.update(line_params(lines))
     (wd / "params.json").write_text(json.dumps(
         {"corner": corner, "code": code, "params": params,
-         "fit_rel_err": fit_err, "gm_cells": gms}, indent=1, sort_keys=True) + "\n")
+         "fit_rel_err": fit_err, "gm_cells": gms, "vbias_fit": bias["vbias_fit"],
+         "zvb_ohm": bias["zvb"]}, indent=1, sort_keys=True) + "\n")
     card = wd / "devra_model.inc"
     card.write_text(model_card(params))
 
@@ -188,14 +238,15 @@ def body():
     t10 = float(np.interp(10e9, ft, gt_db))
     fmod = spbench.figures_from(fm, sm)
     # the low end: the model's off-die parts are the sp bench's elements and
-    # its r_vbias the replica node's resistance on the transistors
+    # its r_vbias + s l_vbias the replica node's impedance on the transistors
     lom, lot = spbench.low_figures(fm, sm), spbench.low_figures(ft, st)
     shelf = (ft >= 1e6 * (1 - 1e-9)) & (ft <= 30e6 * (1 + 1e-9))
     out = {
         "f_low_model_hz": lom["f_low_hz"], "f_low_transistors_hz": lot["f_low_hz"],
         "f_low_err_pct": 100 * abs(lom["f_low_hz"] / lot["f_low_hz"] - 1),
         "ds21_low_max_db": float(np.max(np.abs(gm_db[shelf] - gt_db[shelf]))),
-        "r_vbias_ohm": r_vbias,
+        "r_vbias_ohm": r_vbias, "l_vbias_nh": l_vbias * 1e9, "l_vbias_fit_nh": bias["vbias_fit"]["l_fit"] * 1e9,
+        "zvb_fit_err_ohm": bias["vbias_fit"]["err_ohm"],
         "s21_10g_err_db": abs(m10 - t10),
         "s21_10g_model_db": m10,
         "s21_10g_transistors_db": t10,
@@ -220,6 +271,22 @@ def body():
     e10 = eye.run_model(card, code, 10e9, wd / "eye10", cond)
     e25 = eye.run_model(card, code, 25e9, wd / "eye25", cond)
     out.update(eye10_pct=e10["eye_pct"], eye10_mv=e10["eye_height_mv"], eye25_pct=e25["eye_pct"])
+    # the long-run (CID) eye on the same card (R31): the source held low for
+    # 2 us after the operating point, then PRBS7 blocks between 72-bit runs,
+    # judged after five of the couplings' slowest time constants, which
+    # eye.slow_tau() takes from this card
+    out["cid_tau_us"] = eye.slow_tau(params) * 1e6
+    times = []
+    for rate in (10e9, 25e9):
+        tag = f"cid{rate / 1e9:g}"
+        t0 = time.monotonic()
+        c = eye.run_cid(card, params, code, rate, wd / tag, cond)
+        times.append(f"{rate / 1e9:g} Gb/s {time.monotonic() - t0:.0f} s")
+        out.update({f"{tag}_wander_pct": c["wander_pct"], f"{tag}_eye_pct": c["eye_pct"],
+                    f"{tag}_swing_mv": c["swing_mv"],
+                    f"{tag}_judged_from_us": (c["plan"]["settle_periods"] * c["plan"]["period_ui"]
+                                              * c["plan"]["ui"] * 1e6)})
+    print("CID runs: " + ", ".join(times), file=sys.stderr)
     for k, v in out.items():
         if not math.isfinite(v):
             raise BenchError(f"figure {k} is {v}")

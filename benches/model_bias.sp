@@ -82,12 +82,29 @@ let x = -0.1/i(vrt)
 echo "rt_ohm = $&x"
 let x = v(c1)
 echo "vc_bias_v = $&x"
-* the replica node's resistance at the code (the model's r_vbias, which sets
-* the base line's termination below the board capacitor's corner): 1 A of AC
-* at 1 kHz into vbc, less what flows on through vrs into the lines
-ac lin 1 1k 1k
-let x = real(v(vbc)/(1 - i(vrs)))
-echo "r_vbias_ohm = $&x"
+* the replica node's own impedance at the code (the model's r_vbias + s
+* l_vbias, which with Cdec and C_VB terminates the base line below the board
+* capacitor's corner): 1 A of AC into vbc, less what flows on through vrs into
+* the lines (Cdec, C_VB, RTB), at 100 kHz (R), 20 and 200 MHz (L, and the
+* fit's check); benches/model.py fits R + sL to these
+ac lin 1 100k 100k
+let z = v(vbc)/(1 - i(vrs))
+let x = real(z)
+echo "zvb_100k_re_ohm = $&x"
+let x = imag(z)
+echo "zvb_100k_im_ohm = $&x"
+ac lin 1 20meg 20meg
+let z = v(vbc)/(1 - i(vrs))
+let x = real(z)
+echo "zvb_20m_re_ohm = $&x"
+let x = imag(z)
+echo "zvb_20m_im_ohm = $&x"
+ac lin 1 200meg 200meg
+let z = v(vbc)/(1 - i(vrs))
+let x = real(z)
+echo "zvb_200m_re_ohm = $&x"
+let x = imag(z)
+echo "zvb_200m_im_ohm = $&x"
 * the low clamp at Vgs 0.65 V (the sense block alone moves) and the pad's
 * capacitance
 dc vstop $&vcl1 $&vcl2 -0.015

@@ -324,6 +324,94 @@ def plot_trim(build, png):
     plt.close(fig)
 
 
+def cid_runs(dirs):
+    """{corner: {rate tag: (the run's cid.json, its folded eye)}} of the model
+    bench's long-run eyes (cid10/, cid25/ in each corner's run folder) under
+    the folders `dirs`, in CORNERS' order; Missing if none is there."""
+    out = {}
+    for corner in CORNERS:
+        for d in dirs:
+            rates = {}
+            for tag in ("10", "25"):
+                f = Path(d) / corner / f"cid{tag}"
+                if (f / "cid.json").is_file() and (f / "cid_eye.npz").is_file():
+                    rates[tag] = (json.loads((f / "cid.json").read_text()), np.load(f / "cid_eye.npz"))
+            if len(rates) == 2:
+                out[corner] = rates
+                break
+    if not out:
+        raise Missing(f"no long-run eye (cid10/, cid25/ of a model bench run) under {', '.join(map(str, dirs))}")
+    return out
+
+
+def plot_cid_eye(dirs, png, run):
+    """docs/eye_cid.png: the long-run (CID) eyes of the model bench's runs
+    under `dirs`, 10 Gb/s above 25 Gb/s, a column a corner, and below them
+    each judged run's level at the eye's best phase, bit by bit, against its
+    level at bit 4 (the wander) in % of the swing; and the table of their
+    figures (markdown lines)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    runs = cid_runs(dirs)
+    fig, axes = plt.subplots(3, len(runs), figsize=(2.6 * len(runs) + 0.4, 6.6), squeeze=False)
+    rows = ["| corner, rate | code | slowest coupling (us) | judged from (us after the hold) | swing (mV) "
+            "| eye height | wander (largest of 3 + 3 runs) |", "|---|---|---|---|---|---|---|"]
+    for j, (corner, rates) in enumerate(runs.items()):
+        for i, tag in enumerate(("10", "25")):
+            rec, eye = rates[tag]
+            segs, dt, best = eye["segs"], float(eye["dt"]), int(eye["best"])
+            x = np.arange(segs.shape[1]) * dt * 1e12
+            ax = axes[i][j]
+            for seg in segs[::8]:
+                ax.plot(x, seg * 1e3, color="C0", lw=0.4)
+            ax.axvline(x[best], color="0.5", lw=0.5)
+            ax.set_title(f"{corner} {tag} Gb/s: eye {rec['eye_pct']:.1f} %, wander {rec['wander_pct']:.2f} %",
+                         fontsize=7)
+            ax.set_xlabel("ps", fontsize=7)
+            ax.set_ylabel("mV", fontsize=7)
+            ax.tick_params(labelsize=6)
+            judged = rec["settle_periods"] * rec["period_ui"] / (float(tag) * 1e9) * 1e6
+            ax = axes[2][j]
+            for n, r in enumerate(rec["runs"]):
+                k = r["first_ui"] - rec["settle_periods"] * rec["period_ui"]
+                lv = segs[k:k + 72, best]
+                ax.plot(np.arange(72), (lv - lv[4]) / rec["swing_mv"] * 1e5,
+                        color=f"C{i}", ls="-" if r["level"] else "--", lw=0.7,
+                        label=f"{tag} Gb/s" if n == 0 else None)
+            rows.append(f"| {corner} {tag} Gb/s | {rec['code']} | {rec['tau_us']:.3f} | {judged:.2f} | "
+                        f"{rec['swing_mv']:.1f} | {rec['eye_pct']:.1f} % | {rec['wander_pct']:.2f} % |")
+    for ax in axes[2]:
+        ax.axhspan(-5, 5, color="0.93")
+        ax.axvline(4, color="0.5", lw=0.5)
+        ax.set_xlabel("bit of the run (ones solid, zeros dashed)", fontsize=7)
+        ax.set_ylabel("level - level at bit 4 (% of swing)", fontsize=6)
+        ax.tick_params(labelsize=6)
+        ax.legend(fontsize=6)
+    fig.suptitle(f"Long runs (72 bits) between PRBS7 blocks through the model, run {run}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=70)
+    plt.close(fig)
+    from PIL import Image   # matplotlib's own dependency: a 64-colour palette keeps the file small
+    Image.open(png).convert("RGB").quantize(64).save(png, optimize=True)
+    return rows
+
+
+# the long-run eye's pattern and figures (benches/eye.py, the model bench at every corner)
+CID_TEXT = [
+    "The model bench's long-run (consecutive-identical-digit) eye, on each corner's",
+    "card: the source (50 mV open-circuit steps from 50 ohm) rests at 0 V for the",
+    "operating point, holds its low level for 2 us, then repeats PRBS7 (start state",
+    "0x5D), 72 ones, PRBS7 (0x5A), 72 zeros. Three such periods are judged, from the",
+    "first whole period five of the couplings' slowest time constants (from the",
+    "card's Cin, Cout, choke, RTB, RTC and vbias) after the pattern's start. The",
+    "wander is the largest shift of a run's level from its bit 4 to its last bit,",
+    "the eye height the eye's opening at its best phase, both in % of the swing",
+    "(the mean one less the mean zero there), as the rows cid_wander_10g,",
+    "cid_eye_10g, cid_wander_25g and cid_eye_25g judge them.",
+]
+
+
 def readme_diagram():
     text = (ROOT / "README.md").read_text()
     m = re.search(r"## Block diagram\s+```\n(.*?)```", text, re.S)
@@ -346,9 +434,20 @@ def main():
     ap.add_argument("--run", required=True, help="the run's name, as the list of runs gives it")
     ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    ap.add_argument("--eye-cid", nargs="+", metavar="DIR",
+                    help="only docs/eye_cid.png and build/eye/eye_cid.md, from the model bench's run "
+                         "folders (one a corner) under these folders (make eye-cid)")
     args = ap.parse_args()
     build = Path(args.build)
     run = args.run
+    if args.eye_cid:
+        rows = plot_cid_eye(args.eye_cid, ROOT / "docs" / "eye_cid.png", run)
+        out = ROOT / "build" / "eye" / "eye_cid.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join([f"<!-- Generated by `make eye-cid` (docs/datasheet.py), run {run}. -->"] + CID_TEXT
+                                 + [""] + rows) + "\n")
+        print(f"wrote docs/eye_cid.png and {out.relative_to(ROOT)}")
+        return
     reports = {c: report_of(build, c) for c in CONFIGS}
     table, misses = row_table(build)
     plot_sparams(build, ROOT / "docs" / "datasheet_sparams.png")
@@ -459,6 +558,12 @@ def main():
     lines += extra("build/yield/yield.md", "the trim yield over process (`make trim-yield`)", "trim_yield.png")
     lines += extra("build/eye/eye.md", "the PRBS7 eye at 10 and 25 Gb/s (`make eye`)", "eye.png")
     lines += extra("build/eye_tr/eye_tr.md", "the PRBS7 eye on the transistors (`make eye-tr`)", "eye_tr.png")
+    lines += ["### The long-run eye (R31)", ""]
+    try:
+        rows = plot_cid_eye([build / "devra" / "spec" / "model"], ROOT / "docs" / "eye_cid.png", run)
+        lines += CID_TEXT + [""] + rows + ["", f"![the long-run eye through the model, run {run}](eye_cid.png)", ""]
+    except Missing as exc:
+        lines += [f"Not in this run: {exc}.", ""]
     lines += ["## The trim logic's layout", ""]
     if flow:
         lines += ["| figure | value |", "|---|---|"] + [f"| flow.{k} | {fmt(v)} |" for k, v in flow.items()] + [""]

@@ -58,8 +58,8 @@ the committed spice/ copies (model/model.mk checks this):
   (off_esl, off_esr) and its mounting C (c_mount) at both ends,
   eight L_G/2 with their Q as series R (lg2, rlg2), the pads c_pad at each
   base node, the feeds (C_f/2, L_f + R_f, C_f/2), L_TB (l_tb, r_tb), RTB,
-  then vbias with Cdec, the board's C_VB behind l_vb and r_vb, and r_vbias
-  (the replica node's resistance, RS removed) to vss;
+  then vbias with Cdec, the board's C_VB behind l_vb and r_vb, and the
+  replica node's own impedance to vss (below);
 - collector line: the feeds, L_C with its R, RTC with Cac at the input end;
   the line sections (LTRA in the RF view) as lumped pi sections of the same
   L', C', R' per metre (tl_lp, tl_cp, tl_rp), so the same Z0 and delay: one pi
@@ -72,6 +72,31 @@ the committed spice/ copies (model/model.mk checks this):
   subcircuit draws one plate (Lskin || Rskin, Lmim + Rmim, Cmim, Lfeed, and
   Cox to Csub || Rsub), n plates in parallel;
 - the header: r_hdr from vcc to iref while trim_en is low.
+
+### The vbias node (R31)
+
+Below vbias's board capacitor's corner the base line's termination is RTB
+plus the replica node's own impedance, which the model holds as a
+resistance with a series inductance, a branch from vb to vss:
+
+    V(vb) = r_vbias I + l_vbias dI/dt           (DC: 0 V, as every base)
+
+benches/model_bias.sp drives 1 A of AC into the core's vbias pin, in the
+lines' bias view with the board's parts (Cdec, C_VB, RTB, Cin) in place, and
+takes off what flows on into the lines, so Z is the core's alone, at 100 kHz,
+20 MHz and 200 MHz. benches/model.py (vbias_fit()) takes r_vbias = Re Z(100
+kHz) and l_vbias as the least-squares fit of Im Z = wL at 20 and 200 MHz. A
+diode replica is a little capacitive there (at tt, run CE2: 32.15 ohm at 100
+kHz, 30.71 - 1.04j at 20 MHz, 30.01 - 0.48j at 200 MHz; its self-heating or
+its loop lowers R above about 10 MHz); a negative fitted L is no series
+inductance, so a node whose reactance stays within 10 % of its R at every
+point is taken as resistive (l_vbias = 0), and a more capacitive one fails the
+bench (R + sL cannot hold it). An emitter-follower (buffered) replica fits as
+written: its output impedance rises as its loop's gain falls. The bench fails
+on r_vbias not in (0, 1 kohm], on l_vbias above 1 uH, and on any missing or
+not finite point; it prints r_vbias_ohm, l_vbias_nh, l_vbias_fit_nh (the fit
+before that limit) and zvb_fit_err_ohm, the largest |R + jwL - Z| over the
+three points (2.2 ohm at tt in CE2: the diode's fall from 32 to 30 ohm).
 
 At the corner, the MIM capacitances (pads and the plates' Cmim) are scaled
 by cap_k = C(cap_cmim pad, this corner, 10 GHz) / C(pad, cap_typ) and RTB and
@@ -118,7 +143,7 @@ other benches (the core extracted under `signoff sim` and `signoff run`):
 | tc1 tc2 | the same deck: the code at -40, 27 and 85 C (`option temp`), a quadratic about the corner's temperature |
 | rtb rtc cap_k | the same deck: a kit rppd of RTB's size (0.1 V across it) and a cap_cmim of the pad's size at 10 GHz |
 | every line element | build/synth/lines.json (make synth) |
-| r_vbias | benches/model_bias.sp: the replica node's resistance at the code, 1 A of AC at 1 kHz into the core's vbias pin less what flows on into the lines (issue 11; 100 ohm stated before, RS and the diode) |
+| r_vbias l_vbias | benches/model_bias.sp: the replica node's own impedance at the code, 1 A of AC into the core's vbias pin less what flows on into the lines, at 100 kHz, 20 and 200 MHz; R at 100 kHz, L fitted on 20 and 200 MHz ("The vbias node" above; before R31 a resistance at 1 kHz, and 100 ohm stated before issue 11) |
 | v_knee v_bit v_cmp vddh_on vcc_on | stated in benches/model.py, not fitted |
 
 Each run folder holds params.json (all parameters, the fit's worst relative
@@ -131,6 +156,33 @@ The bench prints model.s21_10g_err_db = |S21(10 GHz) model - transistors|
 non-zero when a run fails, a figure is missing, the code read back differs
 from the trim's, or an operating point's cell current is more than 2 % from
 the trim's (runner.check_live).
+
+On its own card it then runs benches/eye.py's eyes: the PRBS7 eye at 10 and
+25 Gb/s (eye10_pct, row model_eye) and the long-run (consecutive-identical-
+digit) eye of R31 at 10 and 25 Gb/s. The long-run source (50 mV steps from
+50 ohm) rests at 0 V for the operating point, holds its low level for 2 us
+(whole bits), then repeats a period of PRBS7 from start state 0x5D, 72 ones,
+PRBS7 from 0x5A, 72 zeros (398 bits; each run has the opposite bit on both
+sides). eye.slow_tau() takes the couplings' slowest time constant from the
+card (the network below the band: Cin with the source, the base line's R,
+RTB and vbias's R + sL, Cdec and C_VB; RTC with its return and Cac, the choke,
+the header, Cout with the load; 1/the least |Re| of its natural frequencies:
+0.450 us at tt, the Cout-choke pair; Cin's own 0.30 us), and the pattern is
+judged over three periods from the first whole period five time constants
+after its start, with the run's points kept only from there, on a grid of 10
+points a bit that is also the longest time step (run CE1: 40 points moved
+the wander by 0.02 % and the eye by 0.1 % of the swing). At the eye's best
+phase: cid10_eye_pct and cid25_eye_pct, the eye height in % of the swing
+(mean one less mean zero, as the PRBS7 eye), and cid10_wander_pct and
+cid25_wander_pct, the largest |shift| of a run's level from its bit 4 to its
+last bit over the six judged runs, in % of the swing; also cid_tau_us, the
+swing (cid10_swing_mv) and where judging starts (cid10_judged_from_us after
+the pattern's start). Rows cid_wander_10g and cid_wander_25g (at most 5 %)
+and cid_eye_10g and cid_eye_25g (at least 90 %) judge them at every corner.
+Each run folder (cid10/, cid25/) keeps cid.json (every run's levels) and the
+folded eye cid_eye.npz, from which `make eye-cid RUN=name` (docs/datasheet.py)
+draws docs/eye_cid.png. The two runs add about 1 minute a corner (CE2 at
+tt: 17 s and 49 s; the whole bench 3 min 29 s against 2 min 30 s in CE0).
 
 ## Loading the .osdi under signoff
 
@@ -200,6 +252,37 @@ the transistors at the code) and gm's V_T term; r_x, the cells'
 capacitances and poles, the lines and the terminations stay at their values
 at the fitted corner, so the sweep's temperature columns are the model's,
 not a transistor figure.
+
+### The long-run eye (R31)
+
+The model bench at each corner on the design before R31's buffered replica
+(the diode replica node), one `signoff sim signoff/devra.toml model --corner
+C` a corner: runs CE4 (tt), CE3 (ss_hot), CE6 (ss_cold), CE7 (ff_cold).
+The couplings' slowest time constant is the Cout-choke pair's, 0.449 to
+0.451 us at every corner, so judging starts 2.27 us (10 Gb/s) and 2.26 us (25
+Gb/s) after the pattern's start.
+
+| corner | code | r_vbias (ohm) | l_vbias fit (nH) | CID 10 Gb/s eye / wander | CID 25 Gb/s eye / wander | swing 10 Gb/s (mV) | run |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 32.15 | -0.46 (0 used) | 96.1 % / 1.15 % | 95.6 % / 0.80 % | 84.7 | CE4 |
+| ss_hot | 17 | 38.62 | -0.57 (0 used) | 94.4 % / 1.16 % | 91.9 % / 0.81 % | 71.2 | CE3 |
+| ss_cold | 17 | 30.74 | -0.43 (0 used) | 95.0 % / 1.18 % | 93.4 % / 0.76 % | 94.4 | CE6 |
+| ff_cold | 8 | 25.21 | -0.37 (0 used) | 96.3 % / 1.45 % | 93.4 % / 0.36 % | 104.3 | CE7 |
+
+Every CID row is met on this design. Within a 72-bit run two slow effects
+nearly cancel: the replica node's 25 to 39 ohm lifts the bases as vbias's
+capacitors charge (the shelf, +1.1 dB at 2 MHz on the model's S21 at tt,
+about 26 ns), while Cin (0.30 us) and the Cout-choke pair (two poles, 0.45
+us) droop the step by about their summed rates, 0.8 % of it a nanosecond
+(the model's step response after the 2 us hold at tt: -1.5 % at 7.2 ns, -50
+% at 99 ns, run CE5). With the node at 0.3 ohm + 1 nH in the same cards
+(a stand-in for the buffered replica, run CE5, not the transistors) the
+shelf is gone and the droop is left: wander 4.55 % (tt) and 4.31 % (ss_hot)
+at 10 Gb/s, 1.93 % and 1.49 % at 25 Gb/s, eye 92.0 / 94.6 % (tt) and 92.1 /
+91.8 % (ss_hot). docs/eye_cid.png (`make eye-cid`, runs CE3, CE4, CE6, CE7)
+shows the eyes and each run's level bit by bit.
+
+![the long-run eye through the model, runs CE3, CE4, CE6, CE7](eye_cid.png)
 
 ### Runs
 
