@@ -223,7 +223,14 @@ set X0    27.0         ;# site 1 centre (its guard ring and the vss pin reach x 
 set YQ    25.0         ;# HBT emitter centres
 set HTOP  91.5         ;# top edge (c pins), set by the DAC beside the row
 set VSSB  {3.0 9.0}    ;# vss bus (M3)
-set VBB   {35.0 37.0}  ;# vbias bus (M3): the replica node, the DAC's output
+set VBB   {35.0 37.0}  ;# vbias bus (M3): the replica's and the cells' base node, QF's emitter (R31)
+set REPCB {35.3 36.7}  ;# repc bus (M4, R31): the replica's collectors, fed through RCR,
+                       ;# over the vbias bus, which shields the c straps from it
+set VBN   0.24         ;# the vbias bus narrowed by this on each side where a c strap
+                       ;# crosses (xc +- 3 um): takes off the repc bus's fringe to the
+                       ;# strap (0.068 fF), so each tap keeps its C_ce (42.85 fF, the
+                       ;# value the lines are synthesised from, run LY2)
+set YRCJ  33.4         ;# the replica's collector steps up to M4 here, under the vbias bus
 set QP    8.0          ;# HBT pitch in a site
 set XRB   18.0         ;# base stopper, opposite the replica
 set XRR   20.0         ;# replica HBT, left (sites 1, 3) or right (2, 4)
@@ -271,14 +278,22 @@ for {set k 1} {$k <= 4} {incr k} {
     V via1 $xc [expr {$YQ+1.7}] 2
     R m2 [expr {$xc-0.5}] [expr {$YQ+1.2}] [expr {$xc+0.5}] $HTOP
     pin c$k m2 [expr {$xc-0.5}] [expr {$HTOP-1.5}] [expr {$xc+0.5}] $HTOP
-    # replica: B and C bars joined on its outer side, then up to the vbias bus
+    # replica (R31): the B bar out on its outer side and up to the vbias bus;
+    # the C bar out on its inner side, up to M4 under the vbias bus and onto
+    # the repc bus over it; no device moves, so the centroid stays the cells'
     set xo [expr {$xr + $s*2.0}]
+    set xi [expr {$xr - $s*2.0}]
     bbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
-    cbar [expr {min($xr,$xo)-0.3}] [expr {max($xr,$xo)+0.3}] $YQ
     R m1 [expr {$xo-0.3}] [expr {$YQ-1.26}] [expr {$xo+0.3}] [expr {$YQ+2.4}]
     V via1 $xo [expr {$YQ+2.0}]
     R m2 [expr {$xo-0.3}] [expr {$YQ+1.8}] [expr {$xo+0.3}] [lindex $VBB 1]
     V via2 $xo [expr {[lindex $VBB 0]+1.0}]
+    cbar [expr {min($xr,$xi)-0.3}] [expr {max($xr,$xi)+0.3}] $YQ
+    R m1 [expr {$xi-0.4}] [expr {$YQ+1.01}] [expr {$xi+0.4}] [expr {$YQ+2.6}]
+    V via1 $xi [expr {$YQ+2.0}] 2
+    R m2 [expr {$xi-0.4}] [expr {$YQ+1.6}] [expr {$xi+0.4}] [expr {$YRCJ+0.4}]
+    VS 2 3 $xi $YRCJ 2
+    R m4 [expr {$xi-0.4}] [expr {$YRCJ-0.4}] [expr {$xi+0.4}] [lindex $REPCB 1]
     # guard ring around the site, tied down to the vss bus
     pring [expr {$xc-25}] 11.0 [expr {$xc+25}] 31.0
     foreach dx {-24.5 24.5} {
@@ -295,12 +310,98 @@ R m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] [lindex $VBB 1]
 V via2 $xs [expr {[lindex $VBB 0]+1.0}]
 pin vbias m2 [expr {$xs-0.5}] 0.0 [expr {$xs+0.5}] 1.5
 
-# buses along the row, into the DAC: vss (M3) down to the DAC's vss rail and
-# up to its vss bus; vbias (M3) down to the DAC's iout bus (M4)
+# buses along the row: vss (M3) into the DAC's vss rail and up to its vss
+# bus; vbias (M3, narrowed under each c strap) to the buffer's RSK; repc (M4,
+# over vbias) to RCR. The DAC's iout bus (M4) no longer meets vbias: it is
+# the idac pin (R31).
 set XD [expr {$X0 + 3*$PITCH + 50.0}]   ;# the DAC's left edge, past the vbias pin
 R m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$XD-1.0}] [lindex $VSSB 1]
 pin vss m3 [expr {$X0-27}] [lindex $VSSB 0] [expr {$X0-25}] [lindex $VSSB 1]
-R m3 [expr {$X0-23}] [lindex $VBB 0] [expr {$XD-3.1}] [lindex $VBB 1]
+set xv [expr {$X0-23}]
+for {set k 1} {$k <= 4} {incr k} {
+    set xc [expr {$X0 + ($k-1)*$PITCH}]
+    R m3 $xv [lindex $VBB 0] [expr {$xc-3.0}] [lindex $VBB 1]
+    R m3 [expr {$xc-3.0}] [expr {[lindex $VBB 0]+$VBN}] [expr {$xc+3.0}] [expr {[lindex $VBB 1]-$VBN}]
+    set xv [expr {$xc+3.0}]
+}
+R m3 $xv [lindex $VBB 0] [expr {$XD-3.1}] [lindex $VBB 1]
+
+# ---------------------------------------------------------------- vbias buffer
+# xschem/vbuf.sch (R31), over the buses between site 4 and the DAC, in one p+
+# ring (x 334 to 375.6, y 38.3 to 56.6), left to right: RCR, RBF, QF, RC, RSK,
+# the resistors rppd, upright. QF (npn13G2 Nx = 1, no emitter unit) stands
+# just over the vbias bus: its emitter (M2, 1.85 um) straight down onto it.
+# RBF's bottom head is QF's base bar carried left, RC's bottom head its
+# collector bar carried right; RCR's and RBF's top heads meet on an M2 plate
+# (rep), carried on M3 to the rep drop; RCR's bottom head goes down on a 5.9
+# um M2 plate to the repc bus; RSK's bottom head down to the vbias bus, its
+# top head to the vss drop (which also ties the ring); RC's top head on M2 to
+# the DAC's vddh riser. rep, vbias and idac leave on M2 side by side at the
+# bottom edge (rep and idac are joined outside the core).
+set XF 350.5  ;  set YF 44.0          ;# QF's emitter centre
+set XRREP 367.0                       ;# the rep drop (M2, 2 um) to its pin
+set XIDAC [expr {$XD-6.0}]            ;# the idac drop (M2) from the iout bus to its pin
+set XBVSS 373.5                       ;# the buffer's vss drop (M2) to the vss bus
+set YREP {46.9 48.9}                  ;# the rep plate (M2) and line (M3)
+# an rppd w x l upright at x yc with its EXTBlock marker; returns the M2 strip
+# centres of its bottom and top heads (the kit generator's heads: l/2 + 0.24)
+proc rppdup {name w l x yc} {
+    set c [dev rppd w $w l $l m 1 nx 1 guard 0 bar 0]
+    place $c $name $x $yc
+    place [extblock $w $l] ${name}_x $x $yc
+    set hc [expr {$l/2.0 + 0.24}]
+    return [list [expr {$yc-$hc}] [expr {$yc+$hc}]]
+}
+# a rectangle of via cuts (painted last, as V's), the metals around it set by the caller
+proc VR {via x1 y1 x2 y2} { lappend ::VIAS [list $via $x1 $y1 $x2 $y2] }
+pring 334.0 38.3 375.6 56.6
+place $NPN xbuf_qf $XF $YF
+# QF's emitter down to the vbias bus: the cell's own M2 carried down, 1.85 um wide
+R m2 [expr {$XF-0.925}] [expr {[lindex $VBB 0]+0.15}] [expr {$XF+0.925}] [expr {$YF-0.6}]
+VR via2 [expr {$XF-0.7}] [expr {[lindex $VBB 0]+0.35}] [expr {$XF+0.7}] [expr {[lindex $VBB 1]-0.3}]
+# RBF (1 x 3.75 um, rep to bf): bottom head on QF's base bar, carried left
+set XRBF [expr {$XF-5.6}]
+lassign [rppdup xbuf_rbf 1 3.75 $XRBF [expr {$YF-1.14+2.115}]] yb yt
+bbar [expr {$XRBF-0.48}] [expr {$XF+0.975}] $YF
+# RCR (6 x 5 um, rep to repc): its top head level with RBF's
+set XRCR [expr {$XRBF-5.5}]
+lassign [rppdup xbuf_rcr 6 5 $XRCR [expr {$yt-2.74}]] yb yt
+# bottom head: an M2 plate 5.86 um wide down to just over the vbias bus, via2
+# and via3 rows onto an M3 pad there, M4 down onto the repc bus
+set yv [expr {[lindex $VBB 1]+0.3}]
+R m2 [expr {$XRCR-2.93}] $yv [expr {$XRCR+2.93}] [expr {$yb+0.185}]
+R m3 [expr {$XRCR-2.93}] $yv [expr {$XRCR+2.93}] [expr {$yv+1.4}]
+R m4 [expr {$XRCR-2.93}] [lindex $REPCB 0] [expr {$XRCR+2.93}] [expr {$yv+1.4}]
+VR via2 [expr {$XRCR-2.7}] [expr {$yv+0.2}] [expr {$XRCR+2.7}] [expr {$yv+0.6}]
+VR via3 [expr {$XRCR-2.7}] [expr {$yv+0.8}] [expr {$XRCR+2.7}] [expr {$yv+1.2}]
+# the repc bus: from site 1's replica to site 4's, past RCR's plate
+R m4 [expr {$X0-20}] [lindex $REPCB 0] [expr {$X0 + 3*$PITCH + $XRR - 2.0 + 1.0}] [lindex $REPCB 1]
+# rep: one M2 plate on RCR's and RBF's top heads, an M3 line from it to the
+# rep drop, via2 rows at both ends
+R m2 [expr {$XRCR-2.93}] [expr {$yt-0.185}] [expr {$XRBF+0.43}] [lindex $YREP 1]
+VR via2 [expr {$XRCR-2.7}] [expr {[lindex $YREP 0]+0.2}] [expr {$XRCR+2.7}] [expr {[lindex $YREP 1]-0.2}]
+R m3 [expr {$XRCR-2.93}] [lindex $YREP 0] [expr {$XRREP+1.0}] [lindex $YREP 1]
+R m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] [lindex $YREP 1]
+VR via2 [expr {$XRREP-0.8}] [expr {[lindex $YREP 0]+0.2}] [expr {$XRREP+0.8}] [expr {[lindex $YREP 1]-0.2}]
+pin rep m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] 1.5
+# RC (2 x 8.4 um, vddh to cf): bottom head on QF's collector bar (widened as
+# the cells', then the bar itself into the head); top head on M2 to the riser
+set XRC [expr {$XF+7.0}]
+lassign [rppdup xbuf_rc 2 8.4 $XRC [expr {$YF+1.13+4.44}]] yb yt
+cbar [expr {$XF-0.925}] [expr {$XRC-1.5}] $YF 2.2
+cbar [expr {$XRC-1.6}] [expr {$XRC+0.98}] $YF
+R m2 [expr {$XRC-0.93}] [expr {$yt-0.185}] [expr {$XD+1.34}] [expr {$yt+0.815}]
+V via2 [expr {$XD+1.0}] [expr {$yt+0.3}] 2
+# RSK (2 x 6.9 um, vbias to vss): bottom head down onto the vbias bus, top
+# head on M2 to the vss drop
+set XRSK 371.5
+lassign [rppdup xbuf_rsk 2 6.9 $XRSK 45.0] yb yt
+R m2 [expr {$XRSK-0.93}] [expr {[lindex $VBB 0]+0.15}] [expr {$XRSK+0.93}] [expr {$yb+0.185}]
+VR via2 [expr {$XRSK-0.7}] [expr {[lindex $VBB 0]+0.35}] [expr {$XRSK+0.7}] [expr {[lindex $VBB 1]-0.3}]
+R m2 [expr {$XRSK+0.8}] [expr {$yt-0.185}] [expr {$XBVSS+0.5}] [expr {$yt+0.3}]
+R m2 [expr {$XBVSS-0.5}] [expr {[lindex $VSSB 1]-1.0}] [expr {$XBVSS+0.5}] [expr {$yt+0.3}]
+V via2 $XBVSS [expr {[lindex $VSSB 1]-0.6}] 2
+V via1 $XBVSS 38.3
 
 # ---------------------------------------------------------------- DAC
 # dac5 beside the row (x >= XD). Bottom to top: supply rails (M2), the six
@@ -318,10 +419,13 @@ set YBUS {ckf 31.5 ck4 32.5 ck3 33.5 ck2 34.5 ck1 35.5 ck0 36.5 ckh 37.5 vg 38.5
 set YVDDH 90.3         ;# vddh line (M4) over the array and CREF
 set COLS {F 4 3 2 1 0 h}   ;# columns left to right, each as wide as it needs
 
-# the row's vss into the DAC's vss rail and vss bus; vbias into iout
+# the row's vss into the DAC's vss rail and vss bus; the iout bus down to
+# the idac pin (M2 under the vss bus), no longer into vbias (R31)
 V via2 [expr {$XD-1.5}] [expr {([lindex $YR_VSS 0]+[lindex $YR_VSS 1])/2}] 2
 m3to via3 [expr {$XD-1.5}] [lindex $VSSB 1] $YB_VSS 0.8 "" 2
-m3to via3 [expr {$XD-3.5}] [lindex $VBB 1] $YB_IOUT 0.8 "" 2
+R m2 [expr {$XIDAC-0.6}] 0.0 [expr {$XIDAC+0.6}] [expr {$YB_IOUT+0.4}]
+VS 2 3 $XIDAC $YB_IOUT 2
+pin idac m2 [expr {$XIDAC-0.6}] 0.0 [expr {$XIDAC+0.6}] 1.5
 
 # --- unit array: 16u/1u ng=4 sg13_hv_pmos units one by one (MR, MF, MU),
 # the quarter (MFQ, one finger) and the half (MH, two fingers) in the same
@@ -622,7 +726,7 @@ set XDR [expr {$x0 + 2.0}]   ;# the DAC's right edge
 # rails under the lshv row and the M4 buses, from the row's end to the DAC's right edge
 foreach r [list $YR_VDDH $YR_VDD $YR_VSS] { R m2 [expr {$XD-2.5}] [lindex $r 0] $XDR [lindex $r 1] }
 hline m4 $YB_VSS [expr {$XD-2.0}] $XDR 0.8
-hline m4 $YB_IOUT [expr {$XD-4.0}] $XDR 0.8
+hline m4 $YB_IOUT [expr {$XIDAC-0.4}] $XDR 0.8
 dict for {n y} $YBUS { hline m4 $y [expr {$XD+2.0}] $XDR 0.5 }
 # ---------------------------------------------------------------- dacref
 # xschem/dacref.sch (vddh iref vss), drawn with dac5. The Delta-Vbe array

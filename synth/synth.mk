@@ -19,13 +19,13 @@ build/extracted/core.spice: build/layout/core.gds build/netlist/core.spice signo
 	@test -s $@
 
 # the cell as drawn: the extracted core's first tap as tapcell; the other taps
-# off and AC-grounded, vbias open, the bias rails and logic at 0 V
+# off and AC-grounded, vbias open, the bias rails, logic, idac and rep at 0 V
 $(SYNTH_DIR)/cell.spice: build/extracted/core.spice
 	@mkdir -p $(@D)
 	{ echo "* written by synth/synth.mk from build/extracted/core.spice: do not edit"; \
 	  echo ".include ../extracted/core.spice"; \
 	  echo ".subckt tapcell b c vss"; \
-	  echo "xcore b vss vss vss c vss vss vss vbias vss vss vss vss vss vss vss vss vss core"; \
+	  echo "xcore b vss vss vss c vss vss vss vbias vss vss vss vss vss vss vss vss vss vss vss core"; \
 	  echo ".ends tapcell"; } > $@
 
 # C_be, C_ce, C_bc and gm of that cell at tt; a failed bench leaves no cellcaps.txt

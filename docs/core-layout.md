@@ -1,11 +1,13 @@
 # DEVRA core: the drawn block
 
 The core is the project's one drawn cell: the four gain cells, the replica,
-dac5 with its seven level shifters, and dacref, the DAC's reference. Source:
+the vbias buffer (R31), dac5 with its seven level shifters, and dacref, the
+DAC's reference. Source:
 `layout/core.tcl` (Magic, batch), schematic `xschem/core.sch` (the single
 source of the core; `build/netlist/core.spice`), sign-off `signoff/core.toml`
 (kind analog). `make layout` writes `build/layout/core.gds` in about 6 s;
-`make layout-png` draws the three plots below from it.
+`make layout-png` draws the three plots below from it (run LY6; the
+dacref plot is LB9's, nothing in its window moved).
 
 ![core](core_layout.png)
 
@@ -22,7 +24,54 @@ MS2, MS3 and the three rppd below):
 
 ![dacref](core_dacref.png)
 
-## Figures
+## The vbias buffer and the split replica (R31)
+
+xschem/vbuf.sch is drawn over the row's buses between site 4 and the DAC,
+x 334 to 375.6, y 38.3 to 56.6, in one p+ ring: RCR (rppd 6 x 5 um), RBF
+(1 x 3.75), QF (the kit's npn13G2, Nx = 1, no emitter unit), RC (2 x 8.4)
+and RSK (2 x 6.9), left to right, the resistors upright with their EXTBlock
+marker cells. QF stands just over the vbias bus: its emitter is the cell's
+own Metal2 carried 1.85 um wide about 8 um straight down onto the bus (via2
+rows). RBF's bottom head is QF's base bar carried left, RC's bottom head its
+collector bar carried right (widened as the cells'); RC's top head goes on
+Metal2 to the DAC's vddh riser; RSK's bottom head drops onto the vbias bus,
+its top head to a vss drop (Metal2, x 373.5) that also ties the ring. RCR's
+and RBF's top heads share one Metal2 plate, carried on a 2 um Metal3 line to
+the rep drop (Metal2, 2 um); RCR's bottom head goes down on a 5.9 um Metal2
+plate to a via2 and via3 row just over the vbias bus and onto the repc bus.
+Each head of RCR has the generator's 14 via1 cuts and a via2 row of the
+head's width. In each site the replica's bars are now apart, no device
+moved (R C | C R | R C | C R kept, so the centroid is still the cells'): the
+base bar leaves on its outer side up to the vbias bus (Metal3, as before),
+the collector bar on its inner side (0.8 um, two via1 cuts) up to Metal4
+under the vbias bus and onto the repc bus (Metal4, y 35.3 to 36.7, over the
+vbias bus from site 1's replica to site 4's). The DAC's iout bus (Metal4) no
+longer meets vbias: it comes down at x 371 to the idac pin; rep, vbias and
+idac leave side by side on the bottom edge (x 367, 362, 371), rep and idac
+for the ammeter that joins them outside. The outline did not grow: 839.42 x
+91.5 um, 76,807 um2 (run LY3).
+
+The repc bus over the vbias bus shields the c straps from it, all but its
+fringe past the bus's edges: 0.068 fF to each c strap, which raised the
+drawn cell's C_ce (make synth's first tap) from 42.852 to 42.906 fF, so the
+lines' views would no longer be those committed (beside the vbias bus on
+Metal3 it was 43.214 fF). Under each c strap (xc +- 3 um) the vbias bus is
+narrowed by 0.24 um on each side, which takes as much off the strap's
+coupling to vbias (0.372 to 0.311 fF): C_ce is 42.852 fF again, C_be, C_bc
+and gm unchanged, and `make synth`'s views equal the committed ones (run
+LY2; design notes, "The repc bus and the taps' C_ce").
+
+| figure | value | made by |
+|---|---|---|
+| DRC (kit's KLayout deck) | 0 errors | LY3 |
+| LVS | match, 240 devices and 20 ports; netgen 159 devices and 85 nets each side (152 and 80 before: QF, RC, RSK, RBF, RCR and the nets repc, rep, idac, xbuf_cf, xbuf_bf) | LY3 |
+| outline | 839.42 x 91.5 um, 76,807 um2, unchanged | LY3 |
+| wiring capacitance | 2534 fF in all (2438 before); vbias 88.9 fF, repc 68.9 fF (41.8 of it to vbias), idac 77.4 fF, rep 12.2 fF, c1 9.9 fF and b1 4.3 fF as before | LY3, summed from build/extracted/core.spice |
+| `core_mirror.ratio`, code 16 | 3.955 tt, 3.863 ss_hot, 3.874 ss_cold, 4.025 ff_cold (row 3.75 to 4.23: met); ratio_full 4.023, 3.896, 3.934, 4.139; DAC at code 16 2.763, 2.530, 2.480, 3.031 mA; rep 1.759, 1.695, 1.879, 1.836 V | LY4 |
+| the same, schematic | 3.955 tt, 3.863 ss_hot; ss_cold and ff_cold stop at the operating point (gmin and source stepping and the transient fallback fail) | LY4 |
+| the replica emitter fault (tests/faults/replica_emitter_unit_short.patch), extracted | 3.705 tt and 3.613 ss_hot, under the row's 3.75 (caught); 3.775 ff_cold (inside); ss_cold no value (ngspice still running at the bench's limit) | LY5 |
+
+## Figures (before R31)
 
 Since issue 11's change for the low-frequency match the replica has no
 series resistor RS (100 ohm rppd): the replica node is vbias itself (design
@@ -77,6 +126,8 @@ scratch copy with those six probes read as v(vbc), nothing else changed.
 | b1 b2 b3 b4 | Metal2 | bottom edge, x = 27, 127, 227, 327 (each cell's x) |
 | c1 c2 c3 c4 | Metal2 | top edge, x = 27, 127, 227, 327 |
 | vbias | Metal2 | bottom edge, x = 362 (the vbias bus's drop beside site 4, where RS stood) |
+| rep | Metal2 | bottom edge, x = 367, 2 um wide (RCR's and RBF's top heads, R31) |
+| idac | Metal2 | bottom edge, x = 371, 1.2 um wide (the DAC's iout bus, R31) |
 | vss | Metal3 | left edge, the vss bus (y 3 to 9) |
 | vddh, vdd | Metal3 | bottom edge, x = 378.0, 379.2 |
 | code4 code3 code2 code1 code0 half | Metal3 | bottom edge, x = 432.0, 479.7, 527.5, 575.2, 623.0, 670.8 |
@@ -89,12 +140,13 @@ vg is no port any more: dacref sinks it inside.
 |---|---|---|---|
 | the iout switches' gates (lshv outb) | Metal2 | y = 17.05, x = 380.7, 432.1, 479.8, 527.6, 575.3, 623.1, 670.9 | xdac_swf xdac_sw4 xdac_sw3 xdac_sw2 xdac_sw1 xdac_sw0 xdac_swh |
 
-A bench probes them as v(xcore.xdac_sw4). The replica node (the DAC's iout)
-is no inner net any more: it is the vbias pin, probed outside the core (the
-former label idac on its bus is gone). The extracted
+A bench probes them as v(xcore.xdac_sw4). Since R31 the DAC's output is the
+idac pin and rep (the buffer's input) a pin of its own; the replica's
+collectors are the inner net repc, the buffer's QF collector and base
+xbuf_cf and xbuf_bf. The extracted
 netlist names every inner net from the schematic (x1/n becomes x1_n) whether
 or not it is labelled; the labels are text only, and the core's ports are the
-18 above.
+20 above.
 
 ## Floorplan (R23)
 
@@ -105,10 +157,12 @@ or not it is labelled; the labels are text only, and the core's ports are the
   replica's centroid is the cells' (x = 177 both). The 80 ohm base stopper
   stands on the other side. A p+ ring surrounds each site; b comes up from the
   bottom edge to RB, c goes from the joined collectors to the top edge, the
-  replica's tied base and collector go up to the vbias bus (Metal3, y 35 to
-  37) that runs to the DAC's iout bus; the vbias pin comes down from it on
-  Metal2 at x = 362, where RS stood in a p+ ring of its own before issue
-  11's change. The emitter units go down to the vss bus (Metal3).
+  replica's base goes up to the vbias bus (Metal3, y 35 to 37) and its
+  collector to the repc bus (Metal4 over it, R31); the vbias pin comes down
+  from the vbias bus on Metal2 at x = 362, where RS stood in a p+ ring of its
+  own before issue 11's change. The emitter units go down to the vss bus
+  (Metal3).
+- the vbias buffer (R31) over the buses between site 4 and the DAC (above).
 - dac5 beside the row (x from 377): its 58 unit PMOS (16u/1u, ng = 4, one by
   one), the quarter (MFQ) and the half (MH) in a 10 x 6 array of slots in a
   ring of 36 dummies (gate, source and drain on vddh), the binary cells'
@@ -157,6 +211,9 @@ or not it is labelled; the labels are text only, and the core's ports are the
 
 ## Not covered
 
+- The vbias buffer dissipates about 5 mW (QF, RC, RSK and RCR at code 16,
+  worked from vbuf.sch's figures) 20 to 45 um from site 4's replica and
+  cells; it warms both, and its share in the mirror is not simulated.
 - Thermal coupling between devices is not simulated: the inner cell HBTs
   have two neighbours 8 um away, the replica one (the end of its row), so the
   cells run warmer than the schematic says. Dummy HBTs at the row ends would
@@ -170,7 +227,10 @@ or not it is labelled; the labels are text only, and the core's ports are the
   the vss bus (6 um Metal3) carries all of the cells' current, each cell's
   collector strap (1 um Metal2) 2.7 mA at tt, code 16 (up to about 3.75 mA at
   code 31 with half), each emitter one via2 cut of 0.68 to 0.95 mA, the iout
-  bus (0.8 um Metal4) the DAC's output (figures from the core bench, run by
+  bus (0.8 um Metal4) the DAC's output; since R31 the rep line (2 um Metal2
+  and Metal3) and RCR's heads carry the DAC's output, up to 3.9 mA, and the
+  repc bus (1.4 um Metal4) up to three replicas' share of it (about 2.9 mA)
+  between sites 3 and 4 (figures from the core bench, run by
   the review of issue 6, not from a current-density rule).
 - At ff_cold the core bench's replica-off operating point (code 31) converged
   only through ngspice's transient fallback after gmin and source stepping

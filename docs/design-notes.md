@@ -1227,3 +1227,35 @@ default of /tmp). Eight calls started together, ten rounds: 30 messages with
 the shared /tmp, none with their own folders (XS1); five clean clones with
 `make -j8 all`: none, at the change and again at the last commit of these
 repairs (XB1, XB2).
+
+## R31: the vbias buffer drawn
+
+### The repc bus and the taps' C_ce (runs LY1, LY2)
+Seen: with the replica's collectors on a repc bus of their own (Metal3, 2
+um, just under the vbias bus), make synth's drawn cell (the extracted core's
+first tap) gave C_ce 43.214 fF against the 42.852 fF that the committed
+lines are synthesised from, and `make all` stopped at synth-check (LY2). The
+first extraction had also left site 4's replica off the bus, which ended
+short of its collector (LVS: 86 nets against 85, LY1).
+Cause: every c strap crosses the new bus on its way to the top edge (site
+1's replica stands left of c1, RCR right of c4), and c sees repc as AC
+ground through RCR: 0.36 fF a tap on Metal3. On Metal4 over the vbias bus
+(Metal3) the overlap is shielded, but Magic's fringe from the bus's edges
+to the strap past the vbias bus (sidehalo 8 um) is still 0.063 fF (C_ce
+42.906 fF), and narrowing the Metal4 bus to 0.8 or 0.4 um takes off only
+0.01 fF of it.
+Fix: repc on Metal4 (y 35.3 to 36.7) over the vbias bus, and the vbias bus
+narrowed by 0.24 um on each side under each c strap (xc +- 3 um), which
+takes the strap's coupling to vbias from 0.372 to 0.311 fF; c1 now sees
+0.068 fF of repc and C_ce is 42.852 fF (42.8516 against 42.852 before),
+C_be, C_bc and gm to their last digit: the lines stand as synthesised
+(neck depths 0.15 to 0.3 um give 42.872 to 42.847 fF, LY2). The vbias bus
+carries only base current there.
+
+### make synth's tapcell named the core's 18 former ports
+Seen: after 9d1fd45, `make all` stopped at the cell bench with "too few
+nodes" on the tapcell's xcore line (LY2).
+Cause: synth/synth.mk writes the extracted core's instance by position, and
+the core has two more ports since R31 (idac, rep).
+Fix: the tapcell ties idac and rep to 0 V with the bias rails and logic
+(the DAC and the buffer are unpowered there, as before).

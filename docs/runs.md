@@ -302,3 +302,9 @@ files' wording), on a machine shared with other simulations (load 8 to 12 on
 | XB1 | 2026-12-22 21:38 to 21:43 | 8f987c5 (each xschem call its own XSCHEM_TMP_DIR) | as XB0, five clones | each exit 0, 8 xschem calls each, the message in none of the five logs; 47 to 84 s a build |
 | XS1 | 2026-12-22 21:55 to 21:57 | 8f987c5's setting, by a scratch script (/tmp, not committed) | the eight netlist calls (seven cells and core) started together with stdin a pipe, as under `make -j`, an empty HOME; ten rounds with xschem's default XSCHEM_TMP_DIR (/tmp), ten with a folder for each call | 30 messages in the ten rounds with /tmp (3 a round in most), none with a folder each |
 | XB2 | 2026-12-23 01:55 to 01:58 | 032b30e | as XB1, five clones | each exit 0, the message in none of the five logs; 39 to 41 s a build |
+| LY1 | 2026-12-23 03:17 to 03:18 | 9d1fd45 (working tree: the buffer and the split replica in layout/core.tcl, repc on Metal3 beside the vbias bus) | `make -j4 all layout` (its `signoff extract signoff/core.toml core`) | LVS: 86 nets against 85, site 4's replica collector off the repc bus (the bus ended short); with the bus carried to it, LVS match and the build stops at the cell bench: synth/synth.mk's tapcell gives the core 18 nodes for 20 ports |
+| LY2 | 2026-12-23 03:18 to 03:29 | as LY1, the tapcell with idac and rep at 0 V; a scratch copy of 77d3a9e for the former figure | `make build/synth/cellcaps.txt` for each repc bus and vbias neck tried | C_ce of the drawn cell: 42.852 fF before R31 (77d3a9e); repc Metal3 beside vbias 43.214; Metal4 over vbias 1.4 / 0.8 / 0.4 um 42.906 / 42.900 / 42.896; Metal4 1.4 um with the vbias bus narrowed under each c strap by 0.15 / 0.2 / 0.24 / 0.25 / 0.3 um a side 42.872 / 42.861 / 42.852 / 42.849 / 42.847 (0.24 kept); C_be 31.10 fF, C_bc 7.486 fF, gm 33.03 mS in every one |
+| LY3 | 2026-12-23 03:29 to 03:30 | as LY2 with the 0.24 um neck (the commit of this change) | `make -j4 all layout`; `signoff run signoff/core.toml --only drc,lvs` | make exit 0 (synth views equal the committed ones); DRC 0 (front, back, extra); LVS match, 240 devices and 20 ports (netgen 159 devices, 85 nets each side); outline 839.42 x 91.5 um, core.area_um2 76807; extracted wiring 2534 fF in all, vbias 88.9, repc 68.9, idac 77.4, rep 12.2 fF |
+| LY4 | 2026-12-23 03:32 to 03:34 | as LY3 | `signoff sim signoff/core.toml core_mirror --corner C [--schematic] --out build/signoff/ly.core_mirror[_sch].C`, two at a time | extracted: ratio 3.95545 tt, 3.86339 ss_hot, 3.87361 ss_cold, 4.02451 ff_cold (met); ratio_full 4.0227, 3.8955, 3.9344, 4.1394; iout_ma 2.7628, 2.5301, 2.4798, 3.0309; schematic: 3.9554 tt, 3.8634 ss_hot; ss_cold and ff_cold no value ("Transient op failed, timestep too small" after gmin and source stepping) |
+| LY5 | 2026-12-23 03:31 to 03:37 | as LY3, one scratch copy a patch (`git apply`, then the patch's build line) | `git apply --check` of the three refreshed core fault patches; the missing via: `signoff run signoff/core.toml --only lvs`; the replica fault: `signoff sim ... core_mirror --corner C` | all three apply and build; missing via: LVS fails (86 nets against 85, port vss lacks 1 rsil end); replica fault: 3.70451 tt, 3.61319 ss_hot (missed: caught), 3.77494 ff_cold, ss_cold no value (ngspice not finished at the bench's limit) |
+| LY6 | 2026-12-23 03:37 | as LY3 | `make layout-png` | core_layout.png and core_dac.png redrawn (the buffer; the vddh line into the riser); core_dacref.png 186 pixels apart with no shape moved in its window (not committed) |
