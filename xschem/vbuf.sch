@@ -10,8 +10,8 @@ MF follows rep down one Vgs to vbias, the replica's and the lines' base node: if
 replica carries less than the DAC gives, rep rises, and MF lifts vbias. The loop holds vbias where
 the replica carries the DAC current, at the loop gain's low impedance: rep's gain is the replica's
 transconductance (4 x 1/(1/gm + RE), about 50 mS) times rep's own resistance (the DAC's output,
-about 25 kohm), near 60 dB. vbias measures well under 1 ohm at 10 kHz and about 1 ohm to 100 MHz
-in the schematic runs VB1, where the on-die Cdec and the 1 nF board capacitor take over; the
+9 to 25 kohm near its knee), 50 to 60 dB. vbias measures 0.7 to 0.9 ohm at 10 kHz and 2.6 ohm at
+most to 100 MHz in the schematic runs VB8 (tt, ss_hot), where the on-die Cdec and the 1 nF board capacitor take over; the
 1 nF's 2 ohm damps the loop's inductive output against it. MF's gate draws nothing, so the mirror
 sees the whole DAC current, and the cells' and replica's base current come from VDDH through MF.} -420 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vddh}
@@ -19,18 +19,19 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=rep}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=repc}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=vbias}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
-T {MF: sg13_hv_nmos w = 40 um (8 fingers of 5 um), l = 0.45 um (the hv minimum), drain on VDDH: about
-1 mA, its 1/gm near 100 ohm before the loop; the loop's output inductance r_f C_rep / g_rep is about
-1 nH. A thick-oxide device, so VDDH (up to 3.6 V) may stand across it: an npn13G2 follower needs a
+T {MF: sg13_hv_nmos w = 80 um (16 fingers of 5 um), l = 0.45 um (the hv minimum), drain on VDDH: about
+1 mA near weak inversion, its 1/gm about 70 ohm before the loop. A thick-oxide device, so VDDH (up to 3.6 V) may stand across it: an npn13G2 follower needs a
 collector resistor against its 1.7 V BVceo, which saturates it while it charges vbias's 3.3 nF at
 power-up and after a code step, and its transients failed (timestep) at ss_hot and ff_cold (runs VB5,
-VB6). rep stands one Vgs over vbias: 1.98 to 2.14 V (ff_cold to ss_cold, run VB7), inside the DAC's
-compliance (its current falls 1 % by 2.2 V at VDDH 3.0 V, run VB0). W 40 um halves the Vgs overdrive
-of 20 um (rep 0.1 V lower).} -100 60 0 0 0.2 0.2 {}
+VB6). rep stands one Vgs over vbias: about 1.9 V at tt (run VB8), inside the DAC's compliance (its
+current falls 1 % by 2.2 V at VDDH 3.0 V, run VB0). The width is for rep's headroom: with 40 um rep
+stood 2.02 to 2.15 V and vbias measured 1.15 ohm at 10 kHz and 3.9 ohm at 20 MHz at ss_hot (the
+DAC near its knee); 80 um gives 0.71 and 2.2 ohm there (run VB8). A 2 mA standing current raised
+rep past the knee at ss_hot, and the loop lost its gain (510 ohm, run VB8).} -100 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MF
 l=0.45u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
