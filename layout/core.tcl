@@ -223,7 +223,7 @@ set X0    27.0         ;# site 1 centre (its guard ring and the vss pin reach x 
 set YQ    25.0         ;# HBT emitter centres
 set HTOP  91.5         ;# top edge (c pins), set by the DAC beside the row
 set VSSB  {3.0 9.0}    ;# vss bus (M3)
-set VBB   {35.0 37.0}  ;# vbias bus (M3): the replica's and the cells' base node, QF's emitter (R31)
+set VBB   {35.0 37.0}  ;# vbias bus (M3): the replica's and the cells' base node, MF's source (R31)
 set REPCB {35.3 36.7}  ;# repc bus (M4, R31): the replica's collectors, fed through RCR,
                        ;# over the vbias bus, which shields the c straps from it
 set VBN   0.24         ;# the vbias bus narrowed by this on each side where a c strap
@@ -328,17 +328,21 @@ R m3 $xv [lindex $VBB 0] [expr {$XD-3.1}] [lindex $VBB 1]
 
 # ---------------------------------------------------------------- vbias buffer
 # xschem/vbuf.sch (R31), over the buses between site 4 and the DAC, in one p+
-# ring (x 334 to 375.6, y 38.3 to 56.6), left to right: RCR, RBF, QF, RC, RSK,
-# the resistors rppd, upright. QF (npn13G2 Nx = 1, no emitter unit) stands
-# just over the vbias bus: its emitter (M2, 1.85 um) straight down onto it.
-# RBF's bottom head is QF's base bar carried left, RC's bottom head its
-# collector bar carried right; RCR's and RBF's top heads meet on an M2 plate
-# (rep), carried on M3 to the rep drop; RCR's bottom head goes down on a 5.9
-# um M2 plate to the repc bus; RSK's bottom head down to the vbias bus, its
-# top head to the vss drop (which also ties the ring); RC's top head on M2 to
-# the DAC's vddh riser. rep, vbias and idac leave on M2 side by side at the
-# bottom edge (rep and idac are joined outside the core).
-set XF 350.5  ;  set YF 44.0          ;# QF's emitter centre
+# ring (x 334 to 375.6, y 38.3 to 50.6), left to right: RCR (rppd, upright),
+# MF (sg13_hv_nmos, 16 fingers of 5 um, in an hv p+ ring of its own: the
+# thick oxide's ring), RSK (rppd, upright). MF carries about 1 mA into the
+# vbias bus's 76 pF, so it stands just over the bus: its sources (the even
+# stripes, four via1 each) on an M2 plate as wide as the device, straight down
+# onto the bus (via2 rows over 13 um); its drains (odd stripes, four via1
+# each) on an M2 strap with via2 rows to an M3 plate carried right into the
+# DAC's vddh riser; its gate bar up on M2 to the rep line (M3). RCR's top head
+# on an M2 plate to the rep line, which ends on the rep drop; RCR's bottom
+# head down on a 5.9 um M2 plate to the repc bus; RSK's bottom head down to
+# the vbias bus, its top head to the vss drop (which also ties the ring).
+# rep, vbias and idac leave on M2 side by side at the bottom edge (rep and
+# idac are joined outside the core). (The first cut was an npn13G2 follower;
+# its transients failed in simulation, xschem/vbuf.sch.)
+set XM 352.0  ;  set YM 43.3          ;# MF's centre
 set XRREP 367.0                       ;# the rep drop (M2, 2 um) to its pin
 set XIDAC [expr {$XD-6.0}]            ;# the idac drop (M2) from the iout bus to its pin
 set XBVSS 373.5                       ;# the buffer's vss drop (M2) to the vss bus
@@ -354,18 +358,38 @@ proc rppdup {name w l x yc} {
 }
 # a rectangle of via cuts (painted last, as V's), the metals around it set by the caller
 proc VR {via x1 y1 x2 y2} { lappend ::VIAS [list $via $x1 $y1 $x2 $y2] }
-pring 334.0 38.3 375.6 56.6
-place $NPN xbuf_qf $XF $YF
-# QF's emitter down to the vbias bus: the cell's own M2 carried down, 1.85 um wide
-R m2 [expr {$XF-0.925}] [expr {[lindex $VBB 0]+0.15}] [expr {$XF+0.925}] [expr {$YF-0.6}]
-VR via2 [expr {$XF-0.7}] [expr {[lindex $VBB 0]+0.35}] [expr {$XF+0.7}] [expr {[lindex $VBB 1]-0.3}]
-# RBF (1 x 3.75 um, rep to bf): bottom head on QF's base bar, carried left
-set XRBF [expr {$XF-5.6}]
-lassign [rppdup xbuf_rbf 1 3.75 $XRBF [expr {$YF-1.14+2.115}]] yb yt
-bbar [expr {$XRBF-0.48}] [expr {$XF+0.975}] $YF
-# RCR (6 x 5 um, rep to repc): its top head level with RBF's
-set XRCR [expr {$XRBF-5.5}]
-lassign [rppdup xbuf_rcr 6 5 $XRCR [expr {$yt-2.74}]] yb yt
+pring 334.0 38.3 375.6 50.6
+# MF: 16 fingers of 5/0.45 um, stripes 0.83 um apart (-6.64 to 6.64), the gate
+# bar (M1) 2.625 um over the centre; its hv ring 0.7 um round it, tied on M1
+# to the buffer's ring below it
+set MFB [mos sg13_hv_nmos 5 0.45 16]
+place $MFB xbuf_mf $XM $YM
+lassign [bb $MFB] bx1 by1 bx2 by2
+set r [list [expr {$XM+$bx1-0.7}] [expr {$YM+$by1-0.7}] [expr {$XM+$bx2+0.7}] [expr {$YM+$by2+0.7}]]
+ring hvpsc hvpsd {*}$r
+foreach dx {-6.0 6.0} { R m1 [expr {$XM+$dx-0.15}] 38.3 [expr {$XM+$dx+0.15}] [lindex $r 1] }
+foreach dy {0.5 1.0 1.5 2.0} { stripevias $XM $YM 16 0.45 $dy }
+set xl [expr {$XM-6.77}]  ;  set xh [expr {$XM+6.77}]
+# sources: the M2 plate down onto the vbias bus, via2 rows over the bus
+R m2 $xl [expr {[lindex $VBB 0]+0.15}] $xh [expr {$YM-0.3}]
+VR via2 [expr {$xl+0.2}] [expr {[lindex $VBB 0]+0.35}] [expr {$xh-0.2}] [expr {[lindex $VBB 1]-0.3}]
+# drains: the M2 strap, via2 rows to the M3 plate, which runs into the vddh riser
+R m2 $xl [expr {$YM+0.3}] $xh [expr {$YM+2.2}]
+R m3 $xl [expr {$YM+0.3}] [expr {$XD+1.3}] [expr {$YM+2.2}]
+VR via2 [expr {$xl+0.2}] [expr {$YM+0.5}] [expr {$xh-0.2}] [expr {$YM+2.0}]
+# gate: a via1 on the gate bar between every other pair of stripes, an M2
+# plate from them up to the rep line, a via2 row onto it
+set gy [expr {$YM+2.625}]
+for {set k 1} {$k < 16} {incr k 2} {
+    set xg [expr {$XM + [stripe 16 0.45 $k] + 0.415}]
+    gstub $xg $gy
+    V via1 $xg [expr {$gy+0.35}]
+}
+R m2 [expr {$XM+[stripe 16 0.45 1]+0.415-0.13}] [expr {$gy+0.17}] [expr {$XM+[stripe 16 0.45 15]+0.415+0.13}] [lindex $YREP 1]
+VR via2 [expr {$XM-5.5}] [expr {[lindex $YREP 0]+0.2}] [expr {$XM+5.5}] [expr {[lindex $YREP 1]-0.2}]
+# RCR (6 x 6.84 um, rep to repc): its top head under the rep plate
+set XRCR 339.4
+lassign [rppdup xbuf_rcr 6 6.84 $XRCR 43.43] yb yt
 # bottom head: an M2 plate 5.86 um wide down to just over the vbias bus, via2
 # and via3 rows onto an M3 pad there, M4 down onto the repc bus
 set yv [expr {[lindex $VBB 1]+0.3}]
@@ -376,22 +400,14 @@ VR via2 [expr {$XRCR-2.7}] [expr {$yv+0.2}] [expr {$XRCR+2.7}] [expr {$yv+0.6}]
 VR via3 [expr {$XRCR-2.7}] [expr {$yv+0.8}] [expr {$XRCR+2.7}] [expr {$yv+1.2}]
 # the repc bus: from site 1's replica to site 4's, past RCR's plate
 R m4 [expr {$X0-20}] [lindex $REPCB 0] [expr {$X0 + 3*$PITCH + $XRR - 2.0 + 1.0}] [lindex $REPCB 1]
-# rep: one M2 plate on RCR's and RBF's top heads, an M3 line from it to the
-# rep drop, via2 rows at both ends
-R m2 [expr {$XRCR-2.93}] [expr {$yt-0.185}] [expr {$XRBF+0.43}] [lindex $YREP 1]
+# rep: an M2 plate on RCR's top head, an M3 line from it over MF's gate plate
+# to the rep drop, via2 rows at both ends
+R m2 [expr {$XRCR-2.93}] [expr {$yt-0.185}] [expr {$XRCR+2.93}] [lindex $YREP 1]
 VR via2 [expr {$XRCR-2.7}] [expr {[lindex $YREP 0]+0.2}] [expr {$XRCR+2.7}] [expr {[lindex $YREP 1]-0.2}]
 R m3 [expr {$XRCR-2.93}] [lindex $YREP 0] [expr {$XRREP+1.0}] [lindex $YREP 1]
 R m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] [lindex $YREP 1]
 VR via2 [expr {$XRREP-0.8}] [expr {[lindex $YREP 0]+0.2}] [expr {$XRREP+0.8}] [expr {[lindex $YREP 1]-0.2}]
 pin rep m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] 1.5
-# RC (2 x 8.4 um, vddh to cf): bottom head on QF's collector bar (widened as
-# the cells', then the bar itself into the head); top head on M2 to the riser
-set XRC [expr {$XF+7.0}]
-lassign [rppdup xbuf_rc 2 8.4 $XRC [expr {$YF+1.13+4.44}]] yb yt
-cbar [expr {$XF-0.925}] [expr {$XRC-1.5}] $YF 2.2
-cbar [expr {$XRC-1.6}] [expr {$XRC+0.98}] $YF
-R m2 [expr {$XRC-0.93}] [expr {$yt-0.185}] [expr {$XD+1.34}] [expr {$yt+0.815}]
-V via2 [expr {$XD+1.0}] [expr {$yt+0.3}] 2
 # RSK (2 x 6.9 um, vbias to vss): bottom head down onto the vbias bus, top
 # head on M2 to the vss drop
 set XRSK 371.5

@@ -6,7 +6,7 @@ DAC's reference. Source:
 `layout/core.tcl` (Magic, batch), schematic `xschem/core.sch` (the single
 source of the core; `build/netlist/core.spice`), sign-off `signoff/core.toml`
 (kind analog). `make layout` writes `build/layout/core.gds` in about 6 s;
-`make layout-png` draws the three plots below from it (run LY6; the
+`make layout-png` draws the three plots below from it (run LY10; the
 dacref plot is LB9's, nothing in its window moved).
 
 ![core](core_layout.png)
@@ -27,29 +27,37 @@ MS2, MS3 and the three rppd below):
 ## The vbias buffer and the split replica (R31)
 
 xschem/vbuf.sch is drawn over the row's buses between site 4 and the DAC,
-x 334 to 375.6, y 38.3 to 56.6, in one p+ ring: RCR (rppd 6 x 5 um), RBF
-(1 x 3.75), QF (the kit's npn13G2, Nx = 1, no emitter unit), RC (2 x 8.4)
-and RSK (2 x 6.9), left to right, the resistors upright with their EXTBlock
-marker cells. QF stands just over the vbias bus: its emitter is the cell's
-own Metal2 carried 1.85 um wide about 8 um straight down onto the bus (via2
-rows). RBF's bottom head is QF's base bar carried left, RC's bottom head its
-collector bar carried right (widened as the cells'); RC's top head goes on
-Metal2 to the DAC's vddh riser; RSK's bottom head drops onto the vbias bus,
-its top head to a vss drop (Metal2, x 373.5) that also ties the ring. RCR's
-and RBF's top heads share one Metal2 plate, carried on a 2 um Metal3 line to
-the rep drop (Metal2, 2 um); RCR's bottom head goes down on a 5.9 um Metal2
-plate to a via2 and via3 row just over the vbias bus and onto the repc bus.
-Each head of RCR has the generator's 14 via1 cuts and a via2 row of the
-head's width. In each site the replica's bars are now apart, no device
-moved (R C | C R | R C | C R kept, so the centroid is still the cells'): the
-base bar leaves on its outer side up to the vbias bus (Metal3, as before),
-the collector bar on its inner side (0.8 um, two via1 cuts) up to Metal4
-under the vbias bus and onto the repc bus (Metal4, y 35.3 to 36.7, over the
-vbias bus from site 1's replica to site 4's). The DAC's iout bus (Metal4) no
-longer meets vbias: it comes down at x 371 to the idac pin; rep, vbias and
-idac leave side by side on the bottom edge (x 367, 362, 371), rep and idac
-for the ammeter that joins them outside. The outline did not grow: 839.42 x
-91.5 um, 76,807 um2 (run LY3).
+x 334 to 375.6, y 38.3 to 50.6 (41.6 x 12.3 um; the npn cut's ring reached
+y 56.6), in one p+ ring: RCR (rppd 6 x 6.84 um), MF (sg13_hv_nmos, 16
+fingers of 5/0.45 um, Magic's generator) and RSK (rppd 2 x 6.9), left to
+right, the resistors upright with their EXTBlock marker cells. MF (x 345.2
+to 358.8, centre y 43.3) stands in an hv p+ ring of its own, 0.7 um round
+the device so that its thick oxide and the ring's are one region, tied on
+Metal1 to the buffer's ring below it. It carries about 1 mA into the vbias
+bus's decoupling, so it stands just over the bus: its nine source stripes
+(four via1 each) are on one Metal2 plate as wide as the device (13.5 um),
+carried straight down onto the bus (3.7 um from the diffusion to the bus's
+edge) with via2 rows over its whole width; its eight drain stripes (four
+via1 each) on a Metal2 strap with via2 rows to a Metal3 plate (1.9 um)
+carried right into the DAC's vddh riser. Its gate bar has eight via1 onto a Metal2 plate up to
+the rep line (Metal3, 2 um, y 46.9 to 48.9), which starts on RCR's top head
+plate and ends on the rep drop (Metal2, 2 um). RCR grew downwards (its top
+head stays at y 47.1, under the rep plate): its bottom head goes down on a
+5.9 um Metal2 plate to a via2 and via3 row just over the vbias bus and onto
+the repc bus. RSK's bottom head drops onto the vbias bus, its top head to a
+vss drop (Metal2, x 373.5) that also ties the ring. Each head of RCR has the
+generator's via1 cuts and a via2 row of the head's width. In each site the
+replica's bars are apart, no device moved (R C | C R | R C | C R kept, so
+the centroid is still the cells'): the base bar leaves on its outer side up
+to the vbias bus (Metal3), the collector bar on its inner side (0.8 um, two
+via1 cuts) up to Metal4 under the vbias bus and onto the repc bus (Metal4, y
+35.3 to 36.7, over the vbias bus from site 1's replica to site 4's). The
+DAC's iout bus (Metal4) does not meet vbias: it comes down at x 371 to the
+idac pin; rep, vbias and idac leave side by side on the bottom edge (x 367,
+362, 371), rep and idac for the ammeter that joins them outside. The
+outline did not grow: 839.42 x 91.5 um, 76,807 um2 (run LY7). (The first
+cut drew an npn13G2 follower with a collector resistor, runs LY3 to LY6;
+its transients failed in simulation, xschem/vbuf.sch.)
 
 The repc bus over the vbias bus shields the c straps from it, all but its
 fringe past the bus's edges: 0.068 fF to each c strap, which raised the
@@ -63,13 +71,13 @@ LY2; design notes, "The repc bus and the taps' C_ce").
 
 | figure | value | made by |
 |---|---|---|
-| DRC (kit's KLayout deck) | 0 errors | LY3 |
-| LVS | match, 240 devices and 20 ports; netgen 159 devices and 85 nets each side (152 and 80 before: QF, RC, RSK, RBF, RCR and the nets repc, rep, idac, xbuf_cf, xbuf_bf) | LY3 |
-| outline | 839.42 x 91.5 um, 76,807 um2, unchanged | LY3 |
-| wiring capacitance | 2534 fF in all (2438 before); vbias 88.9 fF, repc 68.9 fF (41.8 of it to vbias), idac 77.4 fF, rep 12.2 fF, c1 9.9 fF and b1 4.3 fF as before | LY3, summed from build/extracted/core.spice |
-| `core_mirror.ratio`, code 16 | 3.955 tt, 3.863 ss_hot, 3.874 ss_cold, 4.025 ff_cold (row 3.75 to 4.23: met); ratio_full 4.023, 3.896, 3.934, 4.139; DAC at code 16 2.763, 2.530, 2.480, 3.031 mA; rep 1.759, 1.695, 1.879, 1.836 V | LY4 |
-| the same, schematic | 3.955 tt, 3.863 ss_hot; ss_cold and ff_cold stop at the operating point (gmin and source stepping and the transient fallback fail) | LY4 |
-| the replica emitter fault (tests/faults/replica_emitter_unit_short.patch), extracted | 3.705 tt and 3.613 ss_hot, under the row's 3.75 (caught); 3.775 ff_cold (inside); ss_cold no value (ngspice still running at the bench's limit) | LY5 |
+| DRC (kit's KLayout deck) | 0 errors | LY7 |
+| LVS | match, 238 devices and 20 ports; netgen 157 devices and 83 nets each side (159 and 85 with the npn follower: MF for QF, RC and RBF, and no nets xbuf_cf, xbuf_bf); MF extracted as 16 fingers of w 5 um, l 0.45 um, RCR as w 6 um, l 6.84 um | LY7 |
+| outline | 839.42 x 91.5 um, 76,807 um2, unchanged | LY7 |
+| wiring capacitance | 2553 fF in all (2534 with the npn follower); vbias 101.2 fF (88.9), repc 68.7 fF (41.9 of it to vbias), idac 77.4 fF, rep 25.7 fF (12.2), c1 9.9 fF and b1 4.3 fF as before | LY7, summed from build/extracted/core.spice |
+| `core_mirror.ratio`, code 16 | 3.984 tt, 3.863 ss_hot, 3.893 ss_cold, 4.115 ff_cold (row 3.75 to 4.23: met); ratio_full 4.081, 3.914, 3.982, 4.280; DAC at code 16 (iout_ma) 2.760, 2.522, 2.475, 3.030 mA; vbias 0.885, 0.852, 0.938, 0.924 V; rep 1.902, 1.938, 2.040, 1.871 V; every operating point direct (gmin stepping, no transient fallback) | LY8 |
+| the replica emitter fault (tests/faults/replica_emitter_unit_short.patch), extracted | 3.733 tt, 3.613 ss_hot, 3.668 ss_cold, under the row's 3.75 (caught); 3.864 ff_cold (inside) | LY9 |
+| the missing emitter via (tests/faults/core_missing_emitter_via.patch) | LVS fails: 84 nets against 83, port vss lacks 1 rsil end (caught) | LY9 |
 
 ## Figures (before R31)
 
@@ -126,7 +134,7 @@ scratch copy with those six probes read as v(vbc), nothing else changed.
 | b1 b2 b3 b4 | Metal2 | bottom edge, x = 27, 127, 227, 327 (each cell's x) |
 | c1 c2 c3 c4 | Metal2 | top edge, x = 27, 127, 227, 327 |
 | vbias | Metal2 | bottom edge, x = 362 (the vbias bus's drop beside site 4, where RS stood) |
-| rep | Metal2 | bottom edge, x = 367, 2 um wide (RCR's and RBF's top heads, R31) |
+| rep | Metal2 | bottom edge, x = 367, 2 um wide (RCR's top head and MF's gate, R31) |
 | idac | Metal2 | bottom edge, x = 371, 1.2 um wide (the DAC's iout bus, R31) |
 | vss | Metal3 | left edge, the vss bus (y 3 to 9) |
 | vddh, vdd | Metal3 | bottom edge, x = 378.0, 379.2 |
@@ -142,8 +150,7 @@ vg is no port any more: dacref sinks it inside.
 
 A bench probes them as v(xcore.xdac_sw4). Since R31 the DAC's output is the
 idac pin and rep (the buffer's input) a pin of its own; the replica's
-collectors are the inner net repc, the buffer's QF collector and base
-xbuf_cf and xbuf_bf. The extracted
+collectors are the inner net repc. The extracted
 netlist names every inner net from the schematic (x1/n becomes x1_n) whether
 or not it is labelled; the labels are text only, and the core's ports are the
 20 above.
@@ -211,8 +218,8 @@ or not it is labelled; the labels are text only, and the core's ports are the
 
 ## Not covered
 
-- The vbias buffer dissipates about 5 mW (QF, RC, RSK and RCR at code 16,
-  worked from vbuf.sch's figures) 20 to 45 um from site 4's replica and
+- The vbias buffer dissipates about 5.6 mW at tt, code 16 (MF 1 mA over
+  2.4 V, RSK 0.9 mW, RCR 2.3 mW, worked from LY8's vbias and DAC current) 20 to 45 um from site 4's replica and
   cells; it warms both, and its share in the mirror is not simulated.
 - Thermal coupling between devices is not simulated: the inner cell HBTs
   have two neighbours 8 um away, the replica one (the end of its row), so the

@@ -308,3 +308,7 @@ files' wording), on a machine shared with other simulations (load 8 to 12 on
 | LY4 | 2026-12-23 03:32 to 03:34 | as LY3 | `signoff sim signoff/core.toml core_mirror --corner C [--schematic] --out build/signoff/ly.core_mirror[_sch].C`, two at a time | extracted: ratio 3.95545 tt, 3.86339 ss_hot, 3.87361 ss_cold, 4.02451 ff_cold (met); ratio_full 4.0227, 3.8955, 3.9344, 4.1394; iout_ma 2.7628, 2.5301, 2.4798, 3.0309; schematic: 3.9554 tt, 3.8634 ss_hot; ss_cold and ff_cold no value ("Transient op failed, timestep too small" after gmin and source stepping) |
 | LY5 | 2026-12-23 03:31 to 03:37 | as LY3, one scratch copy a patch (`git apply`, then the patch's build line) | `git apply --check` of the three refreshed core fault patches; the missing via: `signoff run signoff/core.toml --only lvs`; the replica fault: `signoff sim ... core_mirror --corner C` | all three apply and build; missing via: LVS fails (86 nets against 85, port vss lacks 1 rsil end); replica fault: 3.70451 tt, 3.61319 ss_hot (missed: caught), 3.77494 ff_cold, ss_cold no value (ngspice not finished at the bench's limit) |
 | LY6 | 2026-12-23 03:37 | as LY3 | `make layout-png` | core_layout.png and core_dac.png redrawn (the buffer; the vddh line into the riser); core_dacref.png 186 pixels apart with no shape moved in its window (not committed) |
+| LY7 | 2026-12-23 03:55 to 03:56 | 9759a9a (working tree: MF, the thick-oxide NMOS follower, for QF, RC and RBF; RCR 6.84 um; the commit of this change) | `make -j4 all layout`; `signoff run signoff/core.toml --only drc,lvs` | make exit 0 (synth views equal the committed ones); DRC 0 (front, back, extra); LVS match, 238 devices and 20 ports (netgen 157 devices, 83 nets each side); buffer ring x 334 to 375.6, y 38.3 to 50.6; outline 839.42 x 91.5 um, core.area_um2 76807; extracted wiring 2553 fF in all, vbias 101.2, repc 68.7, idac 77.4, rep 25.7 fF |
+| LY8 | 2026-12-23 03:56 | as LY7 | `signoff sim signoff/core.toml core_mirror --corner C --out build/signoff/ly7.core_mirror.C`, two at a time | ratio 3.98392 tt, 3.86326 ss_hot, 3.89337 ss_cold, 4.11546 ff_cold (met); ratio_full 4.0811, 3.9144, 3.9822, 4.2798; iout_ma 2.7596, 2.5216, 2.4745, 3.0302; vbias_v 0.88534, 0.85233, 0.93804, 0.92401; vrep_v 1.9024, 1.9382, 2.04, 1.8706; operating points by gmin stepping, no transient fallback; 10 to 12 s each |
+| LY9 | 2026-12-23 03:57 | as LY7, one scratch copy (/tmp) a patch (`git apply`, then the patch's build line) | `git apply --check` of the three core fault patches (context unchanged); the missing via: `signoff run signoff/core.toml --only lvs`; the replica fault: `signoff sim ... core_mirror --corner C`, two at a time | all three apply and build; missing via: LVS fails (84 nets against 83, port vss lacks 1 rsil end); replica fault: 3.7327 tt, 3.61343 ss_hot, 3.66777 ss_cold (missed: caught), 3.86424 ff_cold |
+| LY10 | 2026-12-23 03:58 | as LY7 | `make layout-png` | core_layout.png and core_dac.png redrawn (the NMOS follower); core_dacref.png not committed (no shape moved in its window) |
