@@ -408,12 +408,12 @@ R m3 [expr {$XRCR-2.93}] [lindex $YREP 0] [expr {$XRREP+1.0}] [lindex $YREP 1]
 R m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] [lindex $YREP 1]
 VR via2 [expr {$XRREP-0.8}] [expr {[lindex $YREP 0]+0.2}] [expr {$XRREP+0.8}] [expr {[lindex $YREP 1]-0.2}]
 pin rep m2 [expr {$XRREP-1.0}] 0.0 [expr {$XRREP+1.0}] 1.5
-# RSK (2 x 6.9 um, vbias to vss): bottom head down onto the vbias bus, top
+# RSK (3 x 6.9 um, vbias to vss): bottom head down onto the vbias bus, top
 # head on M2 to the vss drop
-set XRSK 371.5
-lassign [rppdup xbuf_rsk 2 6.9 $XRSK 45.0] yb yt
-R m2 [expr {$XRSK-0.93}] [expr {[lindex $VBB 0]+0.15}] [expr {$XRSK+0.93}] [expr {$yb+0.185}]
-VR via2 [expr {$XRSK-0.7}] [expr {[lindex $VBB 0]+0.35}] [expr {$XRSK+0.7}] [expr {[lindex $VBB 1]-0.3}]
+set XRSK 371.0
+lassign [rppdup xbuf_rsk 3 6.9 $XRSK 45.0] yb yt
+R m2 [expr {$XRSK-1.43}] [expr {[lindex $VBB 0]+0.15}] [expr {$XRSK+1.43}] [expr {$yb+0.185}]
+VR via2 [expr {$XRSK-1.2}] [expr {[lindex $VBB 0]+0.35}] [expr {$XRSK+1.2}] [expr {[lindex $VBB 1]-0.3}]
 R m2 [expr {$XRSK+0.8}] [expr {$yt-0.185}] [expr {$XBVSS+0.5}] [expr {$yt+0.3}]
 R m2 [expr {$XBVSS-0.5}] [expr {[lindex $VSSB 1]-1.0}] [expr {$XBVSS+0.5}] [expr {$yt+0.3}]
 V via2 $XBVSS [expr {[lindex $VSSB 1]-0.6}] 2

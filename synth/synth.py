@@ -59,10 +59,13 @@ FEED_W = 5e-6
 # none is measured. The ports rfin and rfout are their board side.
 # Coupling capacitors: RFIN and RFOUT carry the lines' DC (the bases' and the
 # collectors'), so each coupling capacitor charges at power-up, RFIN's from
-# the replica's DAC current alone (1.6 mA at code 0): its size is bounded by
-# the locked start-up row (10 us), not by the corner; 100 nF would take
-# about 55 us (design notes). At 2.2 nF the input loop (source 50 ohm, RTB
-# and vbias about 70 ohm at low frequency) has its pole near 0.6 MHz.
+# the vbias buffer's follower (R31; before it, from the DAC's 1.6 mA alone at
+# code 0, which bounded Cin at 2.2 nF by the locked start-up row). With vbias
+# near 1 ohm the base line's termination at low frequency is RTB alone, so the
+# input loop's pole is Cin with 100 ohm: 3.3 nF puts it near 0.48 MHz and the
+# whole amplifier's low corner under 0.8 MHz at every corner, where 2.2 nF
+# left ff_cold at 1.02 MHz against the 1 MHz row (run VB10; with the 20 to 39
+# ohm diode node the shelf had held it lower).
 # The class whose figures are modelled: a broadband (ultra-wideband, UWB)
 # multilayer capacitor, mounted series on the board's 50 ohm line on its own
 # pads, ESL 100 pH on 20 fF pads (a 50 ohm pi). synth/coupling.py gives the
@@ -70,7 +73,7 @@ FEED_W = 5e-6
 # views' header. A general-purpose chip capacitor (X7R, 0402: ESL near
 # 0.4 nH, a 100 ohm section of 0.45 rad at 18 GHz) is not of this class
 # (R30); `make board-esl` and `make board-pads` give the rows' tolerance.
-OFF_C_IN = 2.2e-9     # F, RFIN coupling (the broadband class above)
+OFF_C_IN = 3.3e-9     # F, RFIN coupling (the broadband class above)
 OFF_C_OUT = 4.7e-9    # F, RFOUT coupling: charges from VCC through the
                       #   choke and RTC's return; pole near 0.34 MHz with
                       #   the load and RTC (100 ohm)
@@ -80,12 +83,14 @@ OFF_ESL = 100e-12     # H, each coupling capacitor's ESL (the broadband
                       #   a 50 ohm pi with the pads: C_mount = ESL/(2 K^2)
                       #   at each end (cut-off 1/(pi sqrt(2 ESL C_mount)))
 # vbias's off-die decoupling: the base line's termination RTB returns to
-# vbias, whose own impedance below the on-die Cdec's corner is the replica
-# diode (about 20 ohm, RS removed); C_VB decouples it from a few MHz up.
-# Bounded by the trim, tau = (20 ohm + R_VB) (C_VB + Cdec) under R4's 25 ns,
-# and by the start-up row: at code 0 the DAC's 1.6 mA charges C_VB with
-# Cin; 2.2 nF held the fused-0 start-up past the bench's end (run L11),
-# 1 nF gives 24 ns and decouples from about 8 MHz.
+# vbias, the vbias buffer's output (R31: a follower inside the replica's loop,
+# about 1 ohm from DC to a few MHz and a few ohm at most to 100 MHz on the
+# extracted core; the model bench measures it at every corner). C_VB and the
+# on-die Cdec take over from a few MHz; with them tau = (R_VBIAS + R_VB)
+# (C_VB + Cdec), a few ns (R4: <= 25 ns). The start-up row bounded C_VB while
+# the DAC charged it (2.2 nF held the fused-0 start-up past the bench's end,
+# run L11); 1 nF is kept.
+R_VBIAS = 1.0         # ohm, the vbias buffer's output, about (R31)
 OFF_C_VB = 1.0e-9     # F
 OFF_L_VB = 1.0e-9     # H, its ESL and bond wire
 OFF_R_VB = 2.0        # ohm, ESR and a series damping resistor on the board:
@@ -581,7 +586,7 @@ def design(n, k, fcg_target, cbe, cce, pdk_root, q=None, cbc=0.0, gm=0.0,
     d["cpl_fig"] = {name: coupling.figures(c, OFF_ESR, OFF_ESL, d["c_mount"])
                     for name, c in (("Cin", OFF_C_IN), ("Cout", OFF_C_OUT))}
     d["choke"] = choke_figures()
-    d["f_in"] = 1.0 / (2 * math.pi * OFF_C_IN * (k + d["rt"] + 20.0))
+    d["f_in"] = 1.0 / (2 * math.pi * OFF_C_IN * (k + d["rt"] + R_VBIAS))
     d["f_out"] = 1.0 / (2 * math.pi * OFF_C_OUT * (k + d["rt"]))
     d["f_ch"] = (k * d["rt"] / (k + d["rt"])) / (2 * math.pi * d["choke"]["l"])
     # collector line topology: half sections at both ends, full sections
@@ -847,7 +852,7 @@ def record(d, view):
         % (max(cf[n]["hf"][0] for n in cf), min(cf[n]["hf"][1] for n in cf),
            fmt(coupling.F_HF)),
         "*   poles: Cin with source, RTB and vbias (about %s ohm) %s Hz;"
-        % (fmt(d["k"] + d["rt"] + 20.0), fmt(d["f_in"])),
+        % (fmt(d["k"] + d["rt"] + R_VBIAS), fmt(d["f_in"])),
         "*   Cout with load and RTC %s Hz; sizes bounded by the start-up row"
         % fmt(d["f_out"]),
         "*   (each charges at power-up; design notes)",
@@ -858,12 +863,13 @@ def record(d, view):
         % (fmt(0.9 * da["c"]), fmt(1.1 * da["c"])),
         "*   C_VB, off the die (board) on vbias: %s F behind %s H (ESL and bond"
         % (fmt(OFF_C_VB), fmt(OFF_L_VB)),
-        "*     wire) and %s ohm (ESR and a damping resistor): vbias, the replica"
+        "*     wire) and %s ohm (ESR and a damping resistor): vbias, the vbias"
         % fmt(OFF_R_VB),
-        "*     node (about 20 ohm), decoupled from about %s Hz; with it"
-        % fmt(1 / (2 * math.pi * 20.0 * OFF_C_VB)),
-        "*     tau = (20 + %s ohm) x (C_VB + Cdec) = %s s (R4: <= 25 ns)"
-        % (fmt(OFF_R_VB), fmt((20.0 + OFF_R_VB) * (OFF_C_VB + da["c"]))),
+        "*     buffer's output (R31, about %s ohm to a few MHz); with it"
+        % fmt(R_VBIAS),
+        "*     tau = (%s + %s ohm) x (C_VB + Cdec) = %s s"
+        % (fmt(R_VBIAS), fmt(OFF_R_VB), fmt((R_VBIAS + OFF_R_VB) * (OFF_C_VB + da["c"]))),
+        "*     (R4: <= 25 ns; the model bench measures vbias on the extracted core)",
     ]
     return r
 

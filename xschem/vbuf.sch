@@ -20,7 +20,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=repc}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=vbias}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
 T {MF: sg13_hv_nmos w = 80 um (16 fingers of 5 um), l = 0.45 um (the hv minimum), drain on VDDH: about
-1 mA near weak inversion, its 1/gm about 70 ohm before the loop. A thick-oxide device, so VDDH (up to 3.6 V) may stand across it: an npn13G2 follower needs a
+1.5 mA near weak inversion, its 1/gm about 50 ohm before the loop. A thick-oxide device, so VDDH (up to 3.6 V) may stand across it: an npn13G2 follower needs a
 collector resistor against its 1.7 V BVceo, which saturates it while it charges vbias's 3.3 nF at
 power-up and after a code step, and its transients failed (timestep) at ss_hot and ff_cold (runs VB5,
 VB6). rep stands one Vgs over vbias: about 1.9 V at tt (run VB8), inside the DAC's compliance (its
@@ -40,11 +40,13 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=vbias}
-T {RSK: rppd w = 2 um, l = 6.9 um, about 0.9 kohm from vbias (0.85 to 0.95 V) to vss: MF's standing
-current, about 1 mA, so MF also pulls vbias down (a code step down, a base current that falls).
-2 um wide: 0.5 mA/um.} 400 60 0 0 0.2 0.2 {}
+T {RSK: rppd w = 3 um, l = 6.9 um, about 0.6 kohm from vbias (0.85 to 0.95 V) to vss: MF's standing
+current, about 1.5 mA, so MF also pulls vbias down (a code step down, a base current that falls).
+1.5 mA rather than 1 mA: MF's gm is higher and vbias's impedance peak near 50 MHz lower; the shelf
+(S21 from 1 to 100 MHz against 1 GHz) at ss_hot 0.25 dB, where 1 mA gave 0.30 dB against the row's
+0.3 dB (run VB9, the extracted core). 3 um wide: 0.5 mA/um.} 400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RSK
-w=2e-6
+w=3e-6
 l=6.9e-6
 model=rppd
 body=vss
