@@ -95,17 +95,19 @@ ZVB_POINTS = (("100k", 1e5), ("20m", 20e6), ("200m", 200e6))
 R_VBIAS_MAX = 1e3        # ohm: no replica node is this high (the diode replica 20..39 ohm)
 L_VBIAS_MAX = 1e-6       # H: no on-die node is this inductive (the board's C_VB is behind 1 nH)
 X_CAP_MAX = 0.1          # a node that fits a negative L may be capacitive by this share of its R
+R_NEG_MAX = 1.0          # ohm: the buffered node's real part at 100 kHz may fall this far below zero
 
 
 def vbias_fit(z):
     """r_vbias and l_vbias from the node's impedance z = {"100k": Z, "20m": Z,
-    "200m": Z} (complex, ohm): R = Re Z(100 kHz), L the least-squares fit of
+    "200m": Z} (complex, ohm): R = |Z(100 kHz)|, L the least-squares fit of
     Im Z = w L at 20 and 200 MHz. A negative fitted L (the node a little
     capacitive there, as the diode replica is, its R falling 32 to 30 ohm
     from 1 to 100 MHz at tt) is no series inductance: the node is taken as
     resistive (L = 0) while its reactance stays within X_CAP_MAX of its R
-    at every point, and fails the bench beyond. Fails on an R that is not in
-    (0, R_VBIAS_MAX] or an L above L_VBIAS_MAX; a missing or not finite
+    at every point, and fails the bench beyond. Fails on a real part at
+    100 kHz below -R_NEG_MAX, an |Z| not in (0, R_VBIAS_MAX] or an L above
+    L_VBIAS_MAX; a missing or not finite
     point fails too. Returns r, l, l_fit (the unconstrained L) and err_ohm,
     the largest |R + j w L - Z| over the points."""
     try:
@@ -114,10 +116,18 @@ def vbias_fit(z):
         raise BenchError(f"vbias fit: no impedance point {exc}") from None
     if not all(math.isfinite(v.real) and math.isfinite(v.imag) for _, v in pts):
         raise BenchError(f"vbias fit: an impedance point is not finite: {z}")
-    r = pts[0][1].real
-    if not 0 < r <= R_VBIAS_MAX:
-        raise BenchError(f"vbias fit: the replica node's resistance {r:g} ohm is not plausible "
-                         f"(0 .. {R_VBIAS_MAX:g} ohm)")
+    # R is |Z(100 kHz)|. The buffered node (R31) is a fraction of an ohm there,
+    # and its real part may be a little below zero (-0.133 ohm at ss_hot, run
+    # MD1: the loop's gain with the DAC's output conductance at rep); a series
+    # R < 0 against the node's capacitors would make the model unstable, and
+    # the magnitude bounds the node's effect on the base line's termination.
+    # For the diode replica (20 to 39 ohm, almost real) |Z| is its real part.
+    re0 = pts[0][1].real
+    r = abs(pts[0][1])
+    if re0 < -R_NEG_MAX or not 0 < r <= R_VBIAS_MAX:
+        raise BenchError(f"vbias fit: the replica node's resistance {re0:g} ohm (|Z| {r:g} ohm) "
+                         f"at 100 kHz is not plausible (real part -{R_NEG_MAX:g} .. "
+                         f"{R_VBIAS_MAX:g} ohm)")
     hi = pts[1:]
     l_fit = sum(w * v.imag for w, v in hi) / sum(w * w for w, _ in hi)
     l = l_fit

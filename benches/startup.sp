@@ -14,8 +14,9 @@ DEVRA start-up bench: the bias rail comes up with the search idle, bias view
 .param f1=0
 .param f0=0
 * run to 6 us (7.7 us with VDDH first): the last rail is up 4.5 us (3.5 us) before
-* the end; 6 us since the board capacitors of issue 11 (vbias 1 nF and RFIN's 2.2 nF
-* charge at power-up from the DAC, 1.6 mA at code 0: run L11)
+* the end; 6 us since the board capacitors of issue 11 (vbias 1 nF and RFIN's,
+* 2.2 nF then) charged at power-up from the DAC, 1.6 mA at code 0 (run L11); since
+* R31 the vbias buffer charges them (RFIN's 3.3 nF) and the rows settle sooner
 .csparam tstop={6u+vf*1.7u}
 
 vddh vddh 0 pwl(0 0 0.5u 0 1.5u {vddh})

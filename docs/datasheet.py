@@ -34,7 +34,7 @@ PINS = [
     ("RFIN", "in", "RF, DC at the bases (about 0.9 V)", "50 ohm input; DC-coupled on the die: the board's coupling capacitor (Board)"),
     ("RFOUT", "out", "RF, DC at the collectors (about 1.2 V)", "50 ohm output; DC-coupled on the die: the board's coupling capacitor (Board)"),
     ("CM", "board", "the collectors' DC", "the collector line's middle node: the board's choke to IREF/SENSE"),
-    ("VBIAS", "board", "about 0.9 V", "the replica node and the base line's termination: the board's decoupling capacitor"),
+    ("VBIAS", "board", "about 0.9 V", "the vbias buffer's output and the base line's termination: the board's decoupling capacitor"),
     ("VCC", "supply", "1.08..1.32 V", "core rail: gain cells through the header, comparator, logic"),
     ("VDDH", "supply", "3.0..3.6 V", "bias rail: DAC, its reference, level shifters"),
     ("VSS", "ground", "", ""),
@@ -76,8 +76,8 @@ def board_parts():
         ("coupling capacitor", "RFIN",
          f"{part_text(cin)}: a {CPL_CLASS}, series on the board's 50 ohm line; insertion loss at most "
          f"{cin['band'][0]:.3f} dB, return loss at least {cin['band'][1]:.1f} dB from 10 MHz to 40 GHz",
-         "the low corner (below 1 MHz); at most about 2.2 nF, since it charges at power-up from the bias DAC "
-         "(the start-up rows)"),
+         "the low corner (below 1 MHz); 3.3 nF since the vbias buffer (R31), which charges it at power-up "
+         "through RTB (the start-up rows)"),
         ("coupling capacitor", "RFOUT",
          f"{part_text(cout)}: the same class; insertion loss at most {cout['band'][0]:.3f} dB, return loss "
          f"at least {cout['band'][1]:.1f} dB from 10 MHz to 40 GHz",
@@ -97,11 +97,13 @@ BOARD = [
 
 # what the rows do not show, written down with the run that shows it
 LIMITS = [
-    "- The low end: below vbias's board capacitor's corner (about 8 MHz) the base",
-    "  line's termination sees the replica node's 20 ohm, so S21 carries a shelf of",
-    "  up to +0.8 dB between about 1 and 10 MHz and S11 rises to about -5 dB at",
-    "  1 MHz (run RC1; the rows start at 10 MHz); long runs (PRBS31) see it as a",
-    "  slow step of the baseline.",
+    "- The low end: vbias is the buffered replica's output (R31), 0.1 to 1 ohm at",
+    "  100 kHz and a few ohm at most to 100 MHz, so the base line is terminated from",
+    "  DC; rows from 2 MHz (shelf, S11, flatness) hold at every corner. The model",
+    "  holds vbias as R + sL fitted at 100 kHz, 20 and 200 MHz and is less damped",
+    "  there than the transistors: its 25 Gb/s long-run eye is the pessimistic one",
+    "  (run CE8). The long-run eye on transistors (a 4.3 us transient of the RF view)",
+    "  has not been run.",
     "- The off-die parts are stated parts of their datasheet classes (synth/synth.py),",
     "  not measured ones; the RF pads and their bumps are not modelled.",
     "- The sense block and the comparator are schematics with estimated wire loads;",
@@ -642,9 +644,9 @@ def main():
     lines += ["", "Verdicts of the run: " + ", ".join(f"{c} {reports[c]['verdict']}" for c in CONFIGS) + ".", ""]
     lines += ["![S21, S11 and S22 at the four corners](datasheet_sparams.png)", "",
               "The low end on a log axis, 10 kHz to 60 GHz, from the same Touchstone files",
-              f"(run {run}): the low rows judge 10 MHz to 1 GHz; below vbias's board",
-              "capacitor's corner the base line's termination sees the replica node (Known",
-              "limits).", "",
+              f"(run {run}): the low rows judge 2 MHz to 1 GHz (S11, the shelf from 1 to",
+              "100 MHz) and 2 MHz to 18 GHz (flatness); the vbias buffer (R31) terminates",
+              "the base line from DC (Known limits).", "",
               f"![S21, S11 and S22 from 10 kHz to 60 GHz at the four corners (run {run})](datasheet_lowend.png)", "",
               "## What the part needs from the board", "",
               "The lines' netlists (spice/lines_rf.sp, lines_bias.sp) hold these parts, each",

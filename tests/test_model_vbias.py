@@ -39,9 +39,10 @@ def test_points_are_the_decks():
 def test_buffered_node():
     # the buffered replica (R31): well under 1 ohm, an emitter follower's inductance
     v = model.vbias_fit(points(0.12, 1.0e-9))
-    assert v["r"] == pytest.approx(0.12)
+    # R is |Z(100 kHz)|: 0.12 ohm and 0.63 milliohm of reactance
+    assert v["r"] == pytest.approx(abs(complex(0.12, 2 * math.pi * 1e5 * 1.0e-9)))
     assert v["l"] == pytest.approx(1.0e-9) and v["l_fit"] == pytest.approx(1.0e-9)
-    assert v["err_ohm"] == pytest.approx(0.0, abs=1e-12)
+    assert v["err_ohm"] == pytest.approx(0.0, abs=1e-5)
 
 
 def test_l_is_the_least_squares_fit_of_20_and_200_mhz():
@@ -64,15 +65,32 @@ def test_diode_replica_of_the_current_design():
     assert v["err_ohm"] == pytest.approx(max(abs(v["r"] - x) for x in z.values()))
 
 
-@pytest.mark.parametrize("r", [-0.5, 0.0, 1001.0, float("nan"), float("inf")])
+@pytest.mark.parametrize("r", [-1.5, -20.0, 1001.0, float("nan"), float("inf")])
 def test_impossible_resistance_fails(r):
     with pytest.raises(BenchError):
         model.vbias_fit(points(r, 1e-9))
 
 
+def test_zero_node_fails():
+    # no resistance and no reactance at 100 kHz: nothing was measured
+    z = points(0.2, 1e-9) | {"100k": complex(0.0, 0.0)}
+    with pytest.raises(BenchError):
+        model.vbias_fit(z)
+
+
+def test_buffered_node_a_little_negative_takes_its_magnitude():
+    # the drawn core at ss_hot (run MD1): Re Z(100 kHz) -0.133 ohm; the model
+    # takes |Z(100 kHz)|, a positive series R, never a negative one
+    z = points(0.2, 1e-9) | {"100k": complex(-0.133, 0.05)}
+    v = model.vbias_fit(z)
+    assert v["r"] == pytest.approx(abs(complex(-0.133, 0.05)))
+    assert v["r"] > 0
+
+
 def test_resistance_bounds_accept():
-    for r in (1e-3, 0.1, 0.9, 20.0, 39.0, 1000.0):
-        assert model.vbias_fit(points(r, 0.5e-9))["r"] == pytest.approx(r)
+    for r in (1e-3, 0.1, 0.9, 20.0, 39.0, 999.0):
+        x = 2 * math.pi * 1e5 * 0.5e-9
+        assert model.vbias_fit(points(r, 0.5e-9))["r"] == pytest.approx(abs(complex(r, x)))
 
 
 def test_impossible_inductance_fails():

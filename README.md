@@ -18,11 +18,11 @@ and the sign-off configuration (signoff/).
 
 ```
                  base line (V-shape, K = 50 ohm, f_cG 47 GHz as built)        board: ~C_VB 1 nF + 2 ohm~
-RFIN ~Cin 2.2 nF~ bl0 -LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF on die)
+RFIN ~Cin 3.3 nF~ bl0 -LG/2-+-LG/2-LG/2-+-LG/2- ... -+- LTB RTB-+- VBIAS (Cdec 76 pF on die)
      (board)                b1 [RB-Q1]   b2 [RB-Q2]  [Q3] [Q4]       |
-                              c1-LC        c2-LC             [REPLICA: 4 x npn13G2 Nx=1, RS removed]
+                              c1-LC        c2-LC             [REPLICA 4 x npn13G2, bases on VBIAS] <-[VBUF: MF follower from rep, R31]
 RTC 50 -Cac-+--TLc--+--TLc--+--TLc--+--TLc--+-- ct4 ~Cout 4.7 nF~ RFOUT (board)
-   R_RET    collector line (TLc: f_cD 1.15 x 47 GHz)             ^ IDAC (2.8 mA at code 16)
+   R_RET    collector line (TLc: f_cD 1.15 x 47 GHz)             ^ IDAC -> rep -RCR-> collectors (2.8 mA at code 16)
    to SENSE                     |                                 |
                   ~choke 11 uH, conical ladder~ (board, 0.5 ohm DC)   |
                                 |                                 |

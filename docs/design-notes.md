@@ -1243,7 +1243,8 @@ line, with the insertion and return loss to 40 GHz that its elements give
 (synth/coupling.py, written in the lines' headers by `make synth`; a test
 rebuilds them from the element lines): Cin IL <= 0.032 dB, RL >= 22.8 dB from
 10 MHz to 40 GHz, both parts IL <= 0.011 dB, RL >= 35.9 dB from 1 GHz. The
-element values are unchanged. The rows' tolerance to the part is two runs of
+element values were unchanged then; Cin is 3.3 nF since R31 (Cin IL <= 0.019
+dB, RL >= 26.3 dB). The rows' tolerance to the part is two runs of
 the sp bench in a copy of the tree with one change (`make board-esl`,
 `make board-pads`); at tt only so far, against the unchanged circuit (BT0,
 equal to CI12 at tt to the last digit): ESL doubled to 200 pH, pads kept at
@@ -1254,6 +1255,103 @@ equal to CI12 at tt to the last digit): ESL doubled to 200 pH, pads kept at
 Open: the other corners. mu fell by 0.59 at tt with the ESL doubled, and
 ff_cold's mu is 1.088 as built (CI12): the full runs on the final circuit
 decide whether a part twice as inductive is still allowed.
+
+## Issue 16: the low end for long runs (R31)
+
+### Below the board capacitor's corner the input was not terminated
+Seen: at ss_hot S21 stood 0.83 dB above its 1 GHz value at 2.2 MHz and S11
+was -7.3 dB at 2 MHz (the review's run); no row looked below 10 MHz, and the
+eye used PRBS7 with the couplings charged to its mean.
+Cause: RTB (50 ohm) returns to vbias, which was the diode-connected replica's
+node, 25 to 39 ohm (run L16), until C_VB and Cdec short it above a few MHz:
+the base line's termination was 75 to 89 ohm at low frequency, 50 ohm above.
+Fix: the replica inside a buffer's loop (xschem/vbuf.sch): the DAC's current
+enters rep, the replica's collectors (through RCR), and a follower MF from
+rep drives vbias, the replica's and the lines' base node; the loop holds
+vbias where the replica carries the DAC's current, at the loop's low output
+impedance. On the drawn core vbias measures 0.13 ohm at 100 kHz and about
+2 ohm at 20 MHz at ss_hot (the model bench's points, run MD1), and the sp
+rows from 2 MHz hold at every corner (runs SX1, SX2, CI13).
+
+### An npn13G2 follower: transients that stopped (runs VB1, VB2, VB5, VB6)
+Seen: the first buffer, an npn13G2 follower with its collector on VDDH
+behind 1.1 kohm and a 1 kohm base resistor, measured 0.07 to 0.24 ohm at
+10 kHz on the schematic (VB1) and settled a 100 uA step without ringing
+(VB2), but the trim's transient stopped with "timestep too small" at the
+follower at ss_hot (5.68 us, the first search step, VB5; the drawn core at
+0.64 us, VB6), and the npn13G2v's at ff_cold during the power-up (VB6).
+Cause: the follower charges vbias's 1 nF and Cin at power-up and after a
+code step; with its collector resistor (needed against npn13G2's 1.7 V
+BVceo on a 3.0 to 3.6 V rail) it saturates, and the self-heating HBT model in
+saturation is where ngspice lost its step.
+Fix: MF, a thick-oxide NMOS (sg13_hv_nmos) source follower with its drain on
+VDDH: the rail may stand across it, it needs no collector resistor and never
+saturates, and its gate draws nothing (the mirror sees the whole DAC
+current). Its transients ran at every corner (VB7) and on the drawn core
+(TR5, SU3, CI13).
+
+### The replica's collectors one Vgs over vbias: the mirror fell (runs VB3, VB4)
+Seen: with the replica's collectors on rep itself the mirror (the core's row,
+3.75 to 4.23) fell to 3.66 to 3.74 (VB3).
+Cause: rep stands one Vbe (npn) or one Vgs (MF) over vbias, 1.7 to 2.1 V,
+where the cells' collectors sit near VCC (1.07 to 1.31 V): the replica's
+Early effect and self-heating at the higher Vce give it more current per
+Vbe than the cells.
+Fix: RCR, 300 ohm from rep to the replica's collectors (repc): at the trimmed
+2.5 to 2.8 mA it drops about 0.8 V, so the replica's Vce is near the cells';
+the mirror is 3.86 to 4.12 on the drawn core (LY8) and the row holds.
+
+### MF's width and current: the DAC's headroom and a peak near 50 MHz (runs VB8, VB9)
+Seen: with MF 40 um wide at 1 mA, vbias measured 1.15 ohm at 10 kHz and 3.9
+ohm at 20 MHz at ss_hot (VB8); at 2 mA the loop lost its gain at ss_hot (510
+ohm); at 80 um and 1 mA the shelf at ss_hot was 0.296 dB on the drawn core,
+against the row's 0.3 dB (VB9).
+Cause: rep stands one Vgs over vbias, close to the DAC's compliance at VDDH
+3.0 V (its current falls 1 % by 2.2 V, VB0), where the DAC's output
+resistance, the loop's gain, falls; and the loop's output inductance
+resonates with C_VB near 50 MHz, damped by the board's 2 ohm.
+Fix: 80 um (rep 0.1 V lower than with 40 um) at 1.5 mA (RSK 0.6 kohm): the
+shelf at ss_hot 0.25 dB (VB9; 0.23 dB with 160 um, not taken: the buffer's
+area). Power at tt 29.3 mW with 1 mA (VB9), about 31 mW with 1.5 mA,
+against 35 mW.
+
+### The low corner rose at ff_cold once the shelf was gone (run VB10)
+Seen: with vbias near 1 ohm the low corner at ff_cold was 1.02 MHz against
+the 1 MHz row (VB10).
+Cause: the shelf had lifted S21 where Cin's roll-off begins; without it the
+input loop's pole (Cin with source and RTB, 100 ohm) sets the corner.
+Fix: Cin 2.2 to 3.3 nF (synth.py; 2.2 nF had been bounded by the start-up
+row while the DAC alone charged it; the follower now does): the corner is
+0.68 to 0.80 MHz (SX1, SX2), S11 at 2 MHz -12.7 dB, and the start-up rows
+settle in 2.1 to 2.6 us at ss_cold (SU3). The part's stated IL and RL are
+recomputed by make synth (Cin IL <= 0.019 dB, RL >= 26.3 dB to 40 GHz).
+
+### Operating points: starting guesses sent Newton to NaN (run VB7)
+Seen: with the loop, the core mirror bench's operating point failed (NaN,
+"temperature limiting function received NaN") at tt and ss_hot with the
+nodesets on vbias and the bases that the diode replica needed, and at
+ss_cold and ff_cold with or without them; gmin and source stepping failed.
+Cause: a high-gain loop through rep, a node whose only DC paths are the DAC
+and a gate: a starting point away from the solution drives vbias and every
+HBT's self-heating far off.
+Fix: no nodesets on the core mirror bench, and every bench's operating point
+falls back to ngspice's transient op with the supplies ramped over 10 us
+(`optran 1 1 1 10n 20u 10u`), used only when gmin and source stepping fail.
+On the drawn core gmin stepping found every operating point (LY8, SX1, SX2).
+The transient op can find the DAC off (dacref's start-up state): the core
+mirror's full-scale point did at ss_hot and ff_cold on the schematic, and the
+bench prints it only when the DAC gives more than at code 16 (a printed
+figure, no row); the sp bench fails unless the cells run at the live bias.
+
+### The model's vbias: a real part below zero (run MD1)
+Seen: on the drawn core at ss_hot the vbias node measured -0.133 + j0.015
+ohm at 100 kHz, and the model bench refused it (its fit took R = Re Z).
+Cause: the loop's low-frequency gain with the DAC's output conductance at
+rep (MF's Vgs moves rep, and the DAC's current with it); a fraction of an
+ohm either side of zero.
+Fix: the model's R is |Z(100 kHz)|: a series R below zero against the
+node's capacitors would make the model unstable, and the magnitude bounds
+the node's effect on the termination; a real part below -1 ohm still fails.
 
 ## R31: the vbias buffer drawn
 

@@ -312,3 +312,37 @@ files' wording), on a machine shared with other simulations (load 8 to 12 on
 | LY8 | 2026-12-23 03:56 | as LY7 | `signoff sim signoff/core.toml core_mirror --corner C --out build/signoff/ly7.core_mirror.C`, two at a time | ratio 3.98392 tt, 3.86326 ss_hot, 3.89337 ss_cold, 4.11546 ff_cold (met); ratio_full 4.0811, 3.9144, 3.9822, 4.2798; iout_ma 2.7596, 2.5216, 2.4745, 3.0302; vbias_v 0.88534, 0.85233, 0.93804, 0.92401; vrep_v 1.9024, 1.9382, 2.04, 1.8706; operating points by gmin stepping, no transient fallback; 10 to 12 s each |
 | LY9 | 2026-12-23 03:57 | as LY7, one scratch copy (/tmp) a patch (`git apply`, then the patch's build line) | `git apply --check` of the three core fault patches (context unchanged); the missing via: `signoff run signoff/core.toml --only lvs`; the replica fault: `signoff sim ... core_mirror --corner C`, two at a time | all three apply and build; missing via: LVS fails (84 nets against 83, port vss lacks 1 rsil end); replica fault: 3.7327 tt, 3.61343 ss_hot, 3.66777 ss_cold (missed: caught), 3.86424 ff_cold |
 | LY10 | 2026-12-23 03:58 | as LY7 | `make layout-png` | core_layout.png and core_dac.png redrawn (the NMOS follower); core_dacref.png not committed (no shape moved in its window) |
+
+## Issue 16: the low end for long runs (R30, R31)
+
+Scratch decks of the buffer's design (VB runs) were written in /work/exp
+(not committed) around the committed netlists of the commit named; runs by
+the sign-off command name their configuration. Two to eight runs at a time
+on 8 cores.
+
+| run | when (UTC) | commit | what was run | result |
+|---|---|---|---|---|
+| CE0..CE7 | 2026-12-23 02:50 to 03:20 | 77d3a9e and its branch h-cid | the model bench with the long-run (CID) eye on the diode replica (docs/model.md) | every CID row met at every corner on the diode replica: 10 Gb/s wander 1.15 to 1.45 %, eyes 91.9 to 96.3 %; a stand-in of 0.3 ohm + 1 nH for the buffer gave 4.31 to 4.55 % wander at 10 Gb/s (CE5) |
+| BT0..BT2 | 2026-12-23 03:00 to 03:20 | 0b0ac21, 840f3b5 (branch h-board) | `make board-esl` / `make board-pads` at tt only, on the diode replica | every sp row held (design notes, R30) |
+| VB0 | 2026-12-23 02:55 | 77d3a9e | dac5 with dacref alone, code 31 with half, its output swept 0.8 to 2.8 V at the four corners (scratch deck) | the DAC's current falls 0.6 % (tt) to 1.1 % (ss_cold) by 2.2 V, 3.6 % at ss_hot by 2.4 V; the knee at 2.4 to 2.6 V with VDDH 3.0 V |
+| VB1 | 2026-12-23 03:00 to 03:10 | 77d3a9e, a scratch core netlist | the sp bench's RF view at code 16 and vbias's impedance (1 A AC into vbias), schematic, tt / ss_hot / ss_cold: the diode replica against an npn13G2 follower in the replica's loop (1.2 kohm collector resistor, 0.9 kohm sink) | diode: 30.8 / 38.4 ohm at 10 kHz, shelf +0.62 / +0.82 / +0.59 dB, S11 at 2.24 MHz -8.3 / -7.6 / -8.1 dB; follower: 0.24 / 0.07 / 0.17 ohm at 10 kHz, at most 1.3 ohm to 200 MHz (4.8 ohm at the Cdec resonance, 0.75 to 0.85 GHz, as before), shelf -0.07 / +0.08 / +0.02 dB, S11 -10.5 dB |
+| VB2 | 2026-12-23 03:15 | as VB1 | a 100 uA step into vbias, ss_hot and ss_cold | no ringing (0.15 mV peak, 0.076 mV after 400 ns) |
+| VB3 | 2026-12-23 03:25 | 9d1fd45's schematic, scratch copies | the core mirror bench, npn follower, the replica's collectors on rep | 3.74 tt, 3.70 ss_hot, 3.66 ss_cold: under the row's 3.75 |
+| VB4 | 2026-12-23 03:30 | as VB3 with a resistor from rep to the collectors | the core mirror bench, 220 ohm | 3.95 tt, 3.84 ss_hot, 3.85 ss_cold |
+| VB5 | 2026-12-23 03:35 | 9d1fd45 | `signoff sim signoff/devra.toml sp --corner C --schematic`, tt and ss_hot | ss_hot: the trim's transient stopped at 5.68 us ("timestep too small", the follower), at the search's first step; tt: the trim deck's probes are the extracted core's names |
+| VB6 | 2026-12-23 03:40 to 03:48 | 9d1fd45 + becdf54 (the npn follower drawn) | a code step 16 -> 24 -> 16 on the core and the lines' bias view, reltol 1e-3 (scratch); `signoff sim signoff/devra.toml sp --corner C` on the drawn npn core, ss_hot and ff_cold | scratch: an npn13G2v follower on VDDH without a resistor stopped at 0.27 us at ff_cold; drawn core: the trim stopped at 0.64 us at ss_hot (an npn), ff_cold ran |
+| VB7 | 2026-12-23 03:50 to 04:00 | 9d1fd45 with a thick-oxide NMOS follower (scratch) | the code-step deck of VB6 at ss_hot, ss_cold, ff_cold; the core mirror bench at the four corners, schematic, with and without nodesets, with `optran` | the NMOS follower's transients ran at every corner (rep 2.24 V at ss_hot with 20 um, 2.14 V at ss_cold and 1.98 V at ff_cold with 40 um); the mirror's operating points: nodesets on vbias and the bases gave NaN; without them and with the transient op every corner converged (3.83 to 4.06) |
+| VB8 | 2026-12-23 04:00 to 04:05 | cde2060 (MF 40 um) and scratch variants | vbias's impedance (VB1's deck), tt and ss_hot: 40 um at 1 mA, 80 um at 1 mA, 40 um at 2 mA | 40 um: 1.10 / 1.15 ohm at 10 kHz, 2.3 / 3.9 ohm at 20 MHz; 80 um: 0.83 / 0.71 ohm, 1.5 / 2.2 ohm; 40 um at 2 mA: 3.7 ohm at tt, 510 ohm at ss_hot (rep past the DAC's knee) |
+| VB9 | 2026-12-23 04:05 to 04:12 | 9759a9a's extraction (the npn core) with QF, RC and RBF replaced by MF in the netlist (scratch) | the trim deck at tt, ss_hot, ss_cold; the sp deck at their codes; variants at ss_hot | trims: code 13 / 17 / 17, 1.09 / 0.07 / 1.11 %, power 29.29 mW at tt; shelf at ss_hot 0.296 dB (80 um, 1 mA), 0.262 (160 um), 0.251 (80 um, 1.5 mA), 0.230 (both); ideal vbias (1 F) 0.083 dB; the board's damping resistor 1 / 3.5 ohm: 0.363 / 0.270 dB |
+| VB10 | 2026-12-23 04:12 to 04:16 | as VB9, 80 um at 1.5 mA | the sp deck at tt, ss_cold, ff_cold; Cin 3.3 and 4.7 nF at ff_cold and ss_hot | Cin 2.2 nF: the low corner at ff_cold 1.02 MHz (the row: 1 MHz); 3.3 nF: 0.795 MHz at ff_cold, 0.676 MHz at ss_hot; 4.7 nF: 0.692 MHz at ff_cold |
+| LY1..LY10 | 2026-12-23 03:17 to 03:58 | 9d1fd45, 9759a9a | the core drawn with the buffer (the issue 15 table above) | DRC 0, LVS match; mirror 3.86 to 4.12 on the drawn core with MF (LY8) |
+| LY11 | 2026-12-23 04:08 | 7939867 | `make -j4 all layout`; `signoff run signoff/core.toml --only drc,lvs` (RSK 3 um wide, moved 0.5 um left after the first DRC: M2.b against the vss drop) | DRC 0, LVS match |
+| SX1 | 2026-12-23 04:09 to 04:12 | 7939867 | `signoff sim signoff/devra.toml sp --corner ff_cold` | every sp row met: low corner 0.795 MHz, shelf 0.046 dB, S11 from 2 MHz -12.7 dB, flatness from 2 MHz +-0.96 dB, mu 1.089 |
+| SX2 | 2026-12-23 04:09 to 04:12 | 7939867 | `signoff sim signoff/devra.toml sp --corner ss_hot` | every sp row met: shelf 0.252 dB, low corner 0.676 MHz, S11 from 2 MHz -12.9 dB, flatness from 2 MHz +-1.15 dB |
+| SU3 | 2026-12-23 04:09 to 04:11 | 7939867 | `signoff sim signoff/devra.toml startup --corner ss_cold` | every start-up row met: 2.31 / 2.45 us, fused 0 2.44 / 2.60 us, fused 31 2.19 / 2.34 us, VDDH first 2.08 / 2.11 us, no switch moved |
+| TR5 | 2026-12-23 04:10 to 04:20 | 7939867 | `signoff sim -j 3 signoff/devra.toml trim --corner ss_cold --samples 0` | every trim row met at ss_cold: 0.75 / 0.89 % (codes 17, 18), the board's ports 0.72 / 0.86 %, RFIN 0.72 / 0.86 %, RFOUT 0.75 / 0.89 %, VDDH first, late and in the search 0.89 %, power 26.5 mW |
+| MD1 | 2026-12-23 04:09 to 04:13 | 7939867 | `signoff sim signoff/devra.toml model --corner ss_hot` | refused: the vbias fit's R = Re Z(100 kHz) = -0.133 ohm (design notes) |
+| MD2 | 2026-12-23 04:14 to 04:19 | 7939867 + the fit's R = |Z(100 kHz)| | as MD1 | every model row met: S21 at 10 GHz 0.003 dB, PRBS7 eye 95.6 %, CID at 10 Gb/s 3.44 % wander, 91.6 % eye; at 25 Gb/s 0.85 %, 90.03 % (r_vbias 0.134 ohm, l_vbias 5.80 nH, the fit's largest error 3.0 ohm at 200 MHz) |
+| CE8 | 2026-12-23 04:20 | MD2's card | eye.run_cid at 25 Gb/s on MD2's card with r_vbias 0.134 and 3 ohm (scratch) | eye 90.03 % and 91.43 %: the fit's R at 100 kHz leaves the model's vbias less damped at 20 to 200 MHz than the transistors (1 to 3 ohm there), and the model's 25 Gb/s long-run eye at ss_hot is the pessimistic one |
+| BT3 | 2026-12-23 04:11 to 04:19 | 7939867 | `make board-esl RUN=BT3` (every corner) | every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 dB against 1 dB); mu 1.106 at ff_cold, S11 -9.23 dB at ff_cold (build/board/esl/table.md) |
+| BT4 | 2026-12-23 04:11 to 04:19 | 7939867 | `make board-pads RUN=BT4` (every corner) | every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.032 dB); mu 1.068 at ff_cold |
