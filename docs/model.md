@@ -84,16 +84,24 @@ resistance with a series inductance, a branch from vb to vss:
 benches/model_bias.sp drives 1 A of AC into the core's vbias pin, in the
 lines' bias view with the board's parts (Cdec, C_VB, RTB, Cin) in place, and
 takes off what flows on into the lines, so Z is the core's alone, at 100 kHz,
-20 MHz and 200 MHz. benches/model.py (vbias_fit()) takes r_vbias = Re Z(100
-kHz) and l_vbias as the least-squares fit of Im Z = wL at 20 and 200 MHz. A
+20 MHz and 200 MHz. benches/model.py (vbias_fit()) takes r_vbias = |Z(100
+kHz)| and l_vbias as the least-squares fit of Im Z = wL at 20 and 200 MHz. A
 diode replica is a little capacitive there (at tt, run CE2: 32.15 ohm at 100
 kHz, 30.71 - 1.04j at 20 MHz, 30.01 - 0.48j at 200 MHz; its self-heating or
 its loop lowers R above about 10 MHz); a negative fitted L is no series
 inductance, so a node whose reactance stays within 10 % of its R at every
 point is taken as resistive (l_vbias = 0), and a more capacitive one fails the
-bench (R + sL cannot hold it). An emitter-follower (buffered) replica fits as
-written: its output impedance rises as its loop's gain falls. The bench fails
-on r_vbias not in (0, 1 kohm], on l_vbias above 1 uH, and on any missing or
+bench (R + sL cannot hold it). The buffered replica (R31, a source follower
+in the replica's loop) fits as written: its output impedance rises as its
+loop's gain falls. Its real part at 100 kHz is a fraction of an ohm and may
+fall a little below zero (-0.133 ohm at ss_hot, run MD2: the loop's gain with
+the DAC's output conductance); a series R below zero against the node's
+capacitors would make the model unstable, so R is the magnitude, which bounds
+the node's effect on the termination. Its real part at 20 and 200 MHz (1 to 3
+ohm at ss_hot) is not held: the model's vbias is less damped there than the
+transistors', which lowers the model's 25 Gb/s long-run eye (run CE8: 90.03 %
+with the fit, 91.4 % with 3 ohm). The bench fails on a real part at 100 kHz
+below -1 ohm, on |Z| not in (0, 1 kohm], on l_vbias above 1 uH, and on any missing or
 not finite point; it prints r_vbias_ohm, l_vbias_nh, l_vbias_fit_nh (the fit
 before that limit) and zvb_fit_err_ohm, the largest |R + jwL - Z| over the
 three points (2.2 ohm at tt in CE2: the diode's fall from 32 to 30 ohm).

@@ -118,3 +118,20 @@ mismatch row: design notes).
 | repair: the parallel build's xschem message | each xschem call gets its own XSCHEM_TMP_DIR under build/ (Makefile) | runs XB0 (2 of 6 builds with the message), XS1, XB1, XB2 (0 of 5 each); CI11's and CI12's clean-clone builds | fixed |
 | repair: group delay 1 to 18 GHz | sp.py prints gd_var1_pm_ps beside the 2-18 GHz row's figure (printed only); its known-answer test; the 2-18 GHz slip still caught | tests/test_sp.py; CS5, CS6; SPG1 (tt: 2.89 ps beside the row's 1.96 ps); CI12's sp runs | done |
 | repair: files that spoke of who worked | design notes, runs, review, flow, core layout, the xschem and layout comments and the fault patches' texts say what changed and why | `git grep` of the finishing list's words: none | done |
+
+## Issue 16: the low end for long runs, and the board's parts as their class
+
+Runs are in docs/runs.md (issue 16's table); CI13 is the whole CI on a clean
+clone of the commit that closes the issue.
+
+| part or finding | what was done | test or run | state |
+|---|---|---|---|
+| R31 below the board capacitor's corner the input is not terminated | the replica inside a buffer's loop (xschem/vbuf.sch): the DAC's current enters rep, MF (sg13_hv_nmos 80/0.45 um, 1.5 mA) follows rep down to vbias, the replica's collectors on repc behind RCR (300 ohm, their Vce near the cells'); the core redrawn by the same script (layout/core.tcl: MF, RSK and RCR in one ring between site 4 and the DAC, the replica's collectors on a repc bus, the replica's centroid kept; idac and rep pins joined by devra_analog.sp's ammeter); Cin 2.2 to 3.3 nF (the low corner without the shelf) | runs VB0 to VB10 (design), LY1 to LY11 (layout: DRC 0, LVS match), SX1, SX2, SU3, TR5, MD2; rows shelf, s11_from_2m, flatness_from_2m at every corner in CI13 | see CI13 below; SX1/SX2: shelf 0.046 / 0.252 dB, S11 from 2 MHz -12.7 / -12.9 dB, flatness from 2 MHz +-0.96 / +-1.15 dB (ff_cold / ss_hot) |
+| R31 the vbias impedance on the extracted core (R4's tau) | the model bench measures the core's vbias at 100 kHz, 20 and 200 MHz on the extracted core at every corner (model.r_vbias_ohm, l_vbias_nh); the lines' header states tau = (R_vbias + 2 ohm)(C_VB + Cdec) with R_vbias about 1 ohm: 3.2 ns (R4: <= 25 ns) | MD2 (ss_hot: 0.134 ohm, 5.8 nH), CI13's model bench at every corner | stated from the measured values in README and the datasheet (CI13) |
+| R31 the mirror row's band and the trim of the cells (R1) | RCR sets the replica's Vce near the cells' (the mirror fell to 3.66..3.74 with the collectors on rep, VB3); the trim still senses the cells' own current | LY8 (3.86 to 4.12), core.toml's core_mirror row in CI13 | met in LY8 |
+| R31 the start-up rows, the trim rows of issue 15, the bias over temperature from one 27 C trim | no change to the hold-off or dacref's PTAT share was needed: start-up settles in 2.1 to 2.6 us at ss_cold (SU3), every trim row of issue 15 holds at ss_cold (TR5) | SU3, TR5, CI13 | see CI13 |
+| R31 the operating points | no nodesets on the core mirror bench; every op bench falls back to ngspice's transient op with ramped supplies (only after gmin and source stepping fail) | VB7; every op in CI13 | gmin stepping found every op on the drawn core (LY8, SX1, SX2) |
+| R31 the long-run eye through the model | seeded PRBS7 blocks between 72-bit runs of ones and zeros after a 2 us hold, judged after five time constants of the slowest coupling (0.449 to 0.451 us, from the lines' card) over the rest of the pattern; the model's vbias as R + sL fitted on the transistors (R = |Z(100 kHz)|); rows cid_wander_10g/25g (<= 5 %) and cid_eye_10g/25g (>= 90 %) at every corner | tests/test_cid.py, tests/test_model_vbias.py; CE0 to CE7 (diode replica), MD2; CI13 | MD2 (ss_hot): 3.44 % / 91.6 % at 10 Gb/s, 0.85 % / 90.03 % at 25 Gb/s; the model is less damped than the transistors at 20 to 200 MHz (CE8: 91.4 % with 3 ohm) |
+| R31 the long-run eye on transistors at ss_hot | not run: the pattern needs about 4.3 us of the RF view's transient, which cost about 14 to 18 s per simulated ns in ET2 (some 17 to 21 hours) | none | open |
+| R30 the coupling capacitors' stated class contradicts their modelled ESL | named as the class that is modelled, a broadband (UWB) multilayer capacitor mounted series on 50 ohm, with the insertion and return loss to 40 GHz that its elements give (synth/coupling.py, in the lines' headers by make synth; tests/test_synth.py rebuilds them); `make board-esl` and `make board-pads` run the sp bench at every corner in a copy of the tree with one part changed; the datasheet's board table states the class and the runs' tolerance | BT0 to BT2 (tt, diode replica), BT3, BT4 (every corner, the buffered replica) | done: with the ESL doubled (IL 0.344 dB, RL 11.3 dB to 40 GHz) or the pads doubled (0.162 dB, 14.6 dB) every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 and 1.032 dB against 1 dB) |
+| the low end on a log axis in the datasheet | docs/datasheet_lowend.png (S21, S11, S22 from 10 kHz to 60 GHz at every corner, from CI13's Touchstone files) and docs/eye_cid.png (the long-run eye) | `make datasheet RUN=CI13`, `make eye-cid` | see CI13 |
