@@ -27,9 +27,12 @@ xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vdd 0 code4 code3 code2 code1 code0 hal
 
 .control
 set num_threads=1
-* an operating point that gmin and source stepping miss is sought by a
+* the operating point starts at gmin stepping, without the plain Newton
+* iteration from zero first: that iteration sent the HBTs' self-heating to NaN
+* and left gmin and source stepping nowhere to start (the buffered replica of
+* R31, runs VB7, FO1); a point that the stepping misses is sought by a
 * transient with the supplies ramped over 10 us (ngspice's transient op)
-optran 1 1 1 10n 20u 10u
+optran 0 1 1 10n 20u 10u
 op
 let ic = -i(vtop)
 let iout = i(vidac)

@@ -60,10 +60,12 @@ xpad cpp 0 cap_cmim w={pad_w} l={pad_l} m=1
 
 .control
 set num_threads=1
-* an operating point that gmin and source stepping miss is sought by a
-* transient with the supplies ramped over 10 us (ngspice's transient op;
-* the buffered replica of R31, run VB7)
-optran 1 1 1 10n 20u 10u
+* the operating point starts at gmin stepping, without the plain Newton
+* iteration from zero first: that iteration sent the HBTs' self-heating to NaN
+* and left gmin and source stepping nowhere to start (the buffered replica of
+* R31, runs VB7, FO1); a point that the stepping misses is sought by a
+* transient with the supplies ramped over 10 us (ngspice's transient op)
+optran 0 1 1 10n 20u 10u
 * Each analysis is a plot of its own: values carried between them as
 * variables. Only the bench's own point (its code, VDDH and temperature) is
 * taken by op, from zero and the nodesets (the first op, and after `reset`) or

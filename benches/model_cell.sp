@@ -50,10 +50,12 @@ xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vddh vcc 0 code4 code3 code2 code1 code0 hal
 
 .control
 set num_threads=1
-* an operating point that gmin and source stepping miss is sought by a
-* transient with the supplies ramped over 10 us (ngspice's transient op;
-* the buffered replica of R31, run VB7)
-optran 1 1 1 10n 20u 10u
+* the operating point starts at gmin stepping, without the plain Newton
+* iteration from zero first: that iteration sent the HBTs' self-heating to NaN
+* and left gmin and source stepping nowhere to start (the buffered replica of
+* R31, runs VB7, FO1); a point that the stepping misses is sought by a
+* transient with the supplies ramped over 10 us (ngspice's transient op)
+optran 0 1 1 10n 20u 10u
 op
 let icells = i(vic1) + i(vic2) + i(vic3) + i(vic4)
 let i_cells_op_ma = icells*1000

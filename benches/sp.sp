@@ -18,10 +18,12 @@ xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* an operating point that gmin and source stepping miss is sought by a
-* transient with the supplies ramped over 10 us (ngspice's transient op;
-* the buffered replica of R31, run VB7)
-optran 1 1 1 10n 20u 10u
+* the operating point starts at gmin stepping, without the plain Newton
+* iteration from zero first: that iteration sent the HBTs' self-heating to NaN
+* and left gmin and source stepping nowhere to start (the buffered replica of
+* R31, runs VB7, FO1); a point that the stepping misses is sought by a
+* transient with the supplies ramped over 10 us (ngspice's transient op)
+optran 0 1 1 10n 20u 10u
 op
 let vh = vddc/2
 * the code read back from the deck's own sources

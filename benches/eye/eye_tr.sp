@@ -22,10 +22,12 @@ xan rfin rfout vcc vddh 0 iref trim_en cmp_clk cmp code4 code3 code2 code1 code0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* an operating point that gmin and source stepping miss is sought by a
-* transient with the supplies ramped over 10 us (ngspice's transient op;
-* the buffered replica of R31, run VB7)
-optran 1 1 1 10n 20u 10u
+* the operating point starts at gmin stepping, without the plain Newton
+* iteration from zero first: that iteration sent the HBTs' self-heating to NaN
+* and left gmin and source stepping nowhere to start (the buffered replica of
+* R31, runs VB7, FO1); a point that the stepping misses is sought by a
+* transient with the supplies ramped over 10 us (ngspice's transient op)
+optran 0 1 1 10n 20u 10u
 * only what the figures need: the pattern, the output, the code, the cells' current
 save v(src) v(rfout) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v.xan.vic1#branch v.xan.vic2#branch v.xan.vic3#branch v.xan.vic4#branch

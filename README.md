@@ -207,6 +207,8 @@ Other targets:
 | `make eye RUN=name` | a seeded PRBS7 pattern through the model at 10 and 25 Gb/s, tt and ss_hot, with the last model bench's cards: eye height and peak-to-peak jitter (outside CI; the model bench prints the same eye as model.eye10_pct in CI) |
 | `make eye-tr RUN=name` | the same pattern through the transistors (the trim, then a transient on the RF view with the extracted core) at tt and ss_hot: build/eye_tr/eye_tr.md and docs/eye_tr.png (outside CI, about 25 minutes a corner) |
 | `make trim-yield RUN=name` | the SystemVerilog search around the model through d_cosim over 100 fixed-seed samples of the kit's global process statistics: the share within 4 % and the code histogram (outside CI) |
+| `make eye-cid RUN=name [CID_RUNS=folders]` | docs/eye_cid.png and build/eye/eye_cid.md: the long-run (CID) eye of the model bench's runs at every corner (no simulation; the model bench runs it, R31) |
+| `make board-esl RUN=name`, `make board-pads RUN=name` | the sp bench at every corner in a copy of the tree with the coupling capacitors' ESL, or their mounting pads, doubled: the board's tolerance (R30; build/board/*/table.md, outside CI) |
 | `make group-delay` | group delay over 1 to 18 GHz at every corner from the last sp runs' Touchstone files |
 | `make flow` | the trim logic through the kit's stock OpenROAD flow (flow/config.mk; build/flow/); `make flow-drc` runs the kit's KLayout deck on it and prints each layer's density |
 | `make check-slips` | each planted slip of tests/slips/*.patch applied to a copy of the tree must fail a test; prints which caught it (outside CI) |
