@@ -61,76 +61,85 @@ CI5 and LB6; the replica's series RS is gone since issue 11). Everything else
 
 ## Results
 
-The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI12` from
-the reports of run CI12), has every row at every corner with its source, what
-the part needs from the board, the trim procedure, the model's sweeps, the
-eyes, the routed logic and the misses. Every figure here is from CI12,
-`.ci/run` on a clean clone of d0284a7 (docs/runs.md lists the runs), against
-the locked limits in signoff/devra.limits.toml and the project's own rows in
+The datasheet, docs/datasheet.md (written by `make datasheet RUN=CI14` from
+the reports of run CI14), has every row at every corner with its source, what
+the part needs from the board (with the board's tolerance, runs BT3 and BT4),
+the trim procedure, the model's sweeps, the eyes (the long-run eye too), the
+routed logic and the misses. Every figure here is from CI14, `.ci/run` on a
+clean clone of 3287690 (docs/runs.md lists the runs), against the locked
+limits in signoff/devra.limits.toml and the project's own rows in
 signoff/devra.toml, core.toml and dacref.toml. Verdicts: core SIGNOFF PASS,
-dacref SIGNOFF PASS, devra SIGNOFF PASS (46 of 46 rows, both of its planted
+dacref SIGNOFF PASS, devra SIGNOFF PASS (53 of 53 rows, both of its planted
 faults caught); signoff/pending holds the six-stage version and the routed
 logic's density items. "Extracted" means the core (four gain cells, the
-replica, dac5 with its seven level shifters, dacref) from Magic's capacitance
-extraction of layout/core.tcl, with the lines' RF or bias view around it (the
-board's parts in both), and the undrawn sense block, comparator and bias
-detector as schematics with the wire-load estimates of docs/wire-loads.md
-(signoff's own table marks these mixed netlists "schematic"). "a / b" is
-VDDH 3.0 / 3.6 V; "x..y (8)" the eight fixed-seed mismatch samples at the
-corner's own rail. Every trim takes TRIM_START inside the reset (the earliest
-the logic accepts) and, unless a row says otherwise, the RF ports open.
+replica, the vbias buffer, dac5 with its seven level shifters, dacref) from
+Magic's capacitance extraction of layout/core.tcl, with the lines' RF or bias
+view around it (the board's parts in both), and the undrawn sense block,
+comparator and bias detector as schematics with the wire-load estimates of
+docs/wire-loads.md (signoff's own table marks these mixed netlists
+"schematic"). "a / b" is VDDH 3.0 / 3.6 V; "x..y (8)" the eight fixed-seed
+mismatch samples at the corner's own rail. Every trim takes TRIM_START inside
+the reset (the earliest the logic accepts) and, unless a row says otherwise,
+the RF ports open.
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.50 | 9.20 | 11.54 | 12.28 | extracted | met |
-| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.34 | 0.97 | 0.84 | 0.39 | extracted | met |
+| S21 at 1 GHz (sp.s21_1g_db) | >= 7 dB | 10.52 | 9.17 | 11.53 | 12.29 | extracted | met |
+| flatness 1-18 GHz (sp.flat_pm_db) | <= +-1.5 dB | 0.35 | 0.96 | 0.84 | 0.40 | extracted | met |
 | S11 max 1-18 GHz (sp.s11_max_db) | <= -7 dB | -13.4 | -14.6 | -12.9 | -11.9 | extracted | met |
-| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.8 | -16.9 | -15.7 | -18.4 | extracted | met |
-| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 2.17 | 2.85 | 1.98 | 1.088 | extracted | met |
-| bias after trim (trim.bias_err_pct) | <= 4 % | 0.19 / 0.23 | 0.31 / 0.74 | 1.16 / 0.89 | 0.36 / 0.78 | extracted | met |
-| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.007..1.47 (8) | 0.06..1.02 (8) | 0.07..1.10 (8) | 0.08..1.40 (8) | extracted | met |
-| trimmed codes: rails, then the 8 samples | inside 0..31 | 12 12; 10..14 | 17 17; 15..19 | 17 16; 15..19 | 8 8; 6..10 | extracted | printed |
-| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 26.0 | | | | extracted, the logic's kit buffers included | met |
-| start-up settle (startup.settle_us) | <= 10 us | 2.55 / 2.41 | 2.81 / 2.64 | 2.81 / 2.66 | 2.33 / 2.21 | extracted, with the board's 50 ohm source and load | met |
+| S22 max 1-18 GHz (sp.s22_max_db) | <= -7 dB | -17.8 | -17.0 | -15.7 | -18.4 | extracted | met |
+| mu min 0.1-60 GHz (sp.mu_min) | >= 1 | 2.170 | 2.854 | 1.979 | 1.089 | extracted | met |
+| bias after trim (trim.bias_err_pct) | <= 4 % | 0.02 / 0.87 | 0.73 / 0.28 | 0.89 / 0.75 | 0.80 / 0.07 | extracted | met |
+| bias after trim, mismatch (trim.bias_err_pct) | <= 4 % | 0.03..1.44 (8) | 0.17..1.26 (8) | 0.01..1.17 (8) | 0.01..1.41 (8) | extracted | met |
+| trimmed codes: rails, then the 8 samples | inside 0..31 | 13 13; 12..16 | 17 17; 16..21 | 18 17; 16..21 | 9 9; 8..12 | extracted | printed |
+| power, both rails, trimmed, VDDH 3.3 V (trim.power_mw) | <= 35 mW at tt | 30.8 |  |  |  | extracted, the logic's kit buffers included | met |
+| start-up settle (startup.settle_us) | <= 10 us | 2.27 / 2.14 | 2.46 / 2.29 | 2.45 / 2.31 | 2.18 / 2.06 | extracted, with the board's 50 ohm source and load | met |
 | switch changes in start-up (startup.code_moves) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | met |
 | Verilog-A model vs transistors at 10 GHz (model.s21_10g_err_db) | <= 0.7 dB | 0.019 | 0.003 | 0.023 | 0.028 | model against extracted | met |
 | logic bench around the model (logic.failures) | 0 | 0 (148 searches, ports open and loaded) | | | | RTL in d_cosim | met |
 | reset test in Icarus (logic.x_outputs) | 0 | 0 | | | | RTL | met |
 | flow: route violations, setup / hold slack, derate | 0; >= 0; >= 0; >= 5 % | 0; 48.69 / 0.060 ns; 5 % | | | | OpenROAD, slow and fast | met |
 | NF at 10 GHz, stretch (noise.nf_10g_db) | <= 6 dB | 5.45 | | | | extracted | stretch, met |
-| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.34 | 0.968 | 0.84 | 0.44 | extracted | stretch, met |
+| flatness 1-20 GHz, stretch (sp.flat20_pm_db) | <= +-1 dB | 0.35 | 0.966 | 0.84 | 0.44 | extracted | stretch, met |
 
-The project's own rows (CI12):
+The project's own rows (CI14):
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_cold | netlist | state |
 |---|---|---|---|---|---|---|---|
-| trim with the board's source and load (bias_trim_board, R27) | <= 4 % | 0.21 / 0.21 | 0.29 / 0.72 | 1.14 / 0.88 | 0.38 / 0.77 | extracted | met |
-| trim with RFIN's source alone (bias_trim_rfin, R27) | <= 4 % | 0.17 / 0.21 | | 1.14 / 0.88 | | extracted | met |
-| trim with RFOUT's load alone (bias_trim_rfout, R27) | <= 4 % | 0.20 / 0.23 | | 1.16 / 0.90 | | extracted | met |
-| VDDH first, VCC unpowered to 3 us (bias_trim_vddh_first, R28) | <= 4 % | | | 1.16 | | extracted | met |
-| VDDH rising 10 us after RST_N (bias_trim_vddh_late, R28) | <= 4 % | | | 1.16 | | extracted | met |
-| VDDH rising 1.2 us after START (bias_trim_vddh_in_search, R28) | <= 4 % | | | 1.16 | | extracted | met |
-| code fused at 27 C, read at -40 C (trim.bias_m40_err_pct, R29) | <= 4 % | 0.25; 0.24..1.84 (8) | 1.16 (ss) | | 0.79 (ff) | extracted | met |
-| code fused at 27 C, read at 85 C (trim.bias_85_err_pct, R29) | <= 4 % | 0.12; 0.02..1.64 (8) | 0.31 (ss) | | 1.24 (ff) | extracted | met |
-| -3 dB low corner (sp.f_low_hz, issue 11) | <= 1 MHz | 0.61 MHz | 0.58 | 0.61 | 0.67 | extracted, the board's parts | met |
-| flatness 10 MHz-18 GHz (sp.flat_wide_pm_db) | <= +-1.5 dB | 0.51 | 1.13 | 0.99 | 0.39 | extracted | met |
-| S11 max 10 MHz-1 GHz (sp.s11_low_max_db) | <= -7 dB | -14.5 | -14.0 | -14.0 | -15.4 | extracted | met |
-| S22 max 10 MHz-1 GHz (sp.s22_low_max_db) | <= -7 dB | -23.8 | -19.8 | -19.7 | -31.2 | extracted | met |
-| group delay 2-18 GHz, half its peak to peak (sp.gd_var_pm_ps) | <= +-5 ps | 1.96 | 2.43 | 2.58 | 2.67 | extracted | met |
-| PRBS7 eye at 10 Gb/s through the model (model.eye10_pct) | >= 70 % | 97.2 | 96.3 | | | model, its cards from the extracted core | met |
-| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.42 | 0.43 | 0.43 | 0.42 | extracted | met |
-| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.139 / 0.139 | 0.129 / 0.127 | 0.122 / 0.102 | 0.139 / 0.139 | extracted | met |
-| the same, mismatch | <= 0.15 V | 0.136..0.141 (8) | 0.107..0.141 (8) | 0.124..0.142 (8) | 0.022..0.139 (8) | extracted | met |
+| trim with the board's source and load (bias_trim_board, R27) | <= 4 % | 0.00 / 0.84 | 0.71 / 0.26 | 0.86 / 0.72 | 0.77 / 0.04 | extracted | met |
+| trim with RFIN's source alone (bias_trim_rfin, R27) | <= 4 % | 0.04 / 0.84 |  | 0.86 / 0.72 |  | extracted | met |
+| trim with RFOUT's load alone (bias_trim_rfout, R27) | <= 4 % | 0.02 / 0.86 |  | 0.89 / 0.75 |  | extracted | met |
+| VDDH first, VCC unpowered to 3 us (bias_trim_vddh_first, R28) | <= 4 % |  |  | 0.89 |  | extracted | met |
+| VDDH rising 10 us after RST_N (bias_trim_vddh_late, R28) | <= 4 % |  |  | 0.89 |  | extracted | met |
+| VDDH rising 1.2 us after START (bias_trim_vddh_in_search, R28) | <= 4 % |  |  | 0.89 |  | extracted | met |
+| code fused at 27 C, read at -40 C (trim.bias_m40_err_pct, R29) | <= 4 % | 0.74; 0.54..2.77 (8) | 1.69 (ss) |  | 0.07 (ff) | extracted | met |
+| code fused at 27 C, read at 85 C (trim.bias_85_err_pct, R29) | <= 4 % | 1.03; 0.29..1.34 (8) | 0.74 (ss) |  | 2.11 (ff) | extracted | met |
+| -3 dB low corner (sp.f_low_hz, issue 11) | <= 1 MHz | 0.72 | 0.68 | 0.69 | 0.79 | extracted, the board's parts | met |
+| flatness 10 MHz-18 GHz (sp.flat_wide_pm_db) | <= +-1.5 dB | 0.56 | 1.15 | 1.03 | 0.69 | extracted | met |
+| S11 max 10 MHz-1 GHz (sp.s11_low_max_db) | <= -7 dB | -20.2 | -18.4 | -17.8 | -22.5 | extracted | met |
+| S22 max 10 MHz-1 GHz (sp.s22_low_max_db) | <= -7 dB | -23.8 | -19.8 | -19.7 | -31.3 | extracted | met |
+| S21 from 1 to 100 MHz above its 1 GHz value (sp.shelf_db, R31) | <= 0.3 dB | 0.181 | 0.252 | 0.194 | 0.046 | extracted | met |
+| S11 max 2 MHz-1 GHz (sp.s11_2m_max_db, R31) | <= -7 dB | -12.9 | -12.9 | -12.8 | -12.7 | extracted | met |
+| flatness 2 MHz-18 GHz (sp.flat_2m_pm_db, R31) | <= +-1.5 dB | 0.62 | 1.15 | 1.03 | 0.96 | extracted | met |
+| group delay 2-18 GHz, half its peak to peak (sp.gd_var_pm_ps) | <= +-5 ps | 1.96 | 2.41 | 2.56 | 2.76 | extracted | met |
+| PRBS7 eye at 10 Gb/s through the model (model.eye10_pct) | >= 70 % | 96.6 | 95.6 |  |  | model, its cards from the extracted core | met |
+| long-run eye at 10 Gb/s through the model: baseline wander (model.cid10_wander_pct, R31) | <= 5 % | 3.75 | 3.44 | 3.54 | 4.56 | model, its cards from the extracted core | met |
+| the same: eye height (model.cid10_eye_pct, R31) | >= 90 % | 93.0 | 91.6 | 93.0 | 92.5 | model, its cards from the extracted core | met |
+| long-run eye at 25 Gb/s: baseline wander (model.cid25_wander_pct, R31) | <= 5 % | 1.09 | 0.85 | 0.90 | 1.28 | model, its cards from the extracted core | met |
+| the same: eye height (model.cid25_eye_pct, R31) | >= 90 % | 93.56 | 90.03 | 91.69 | 91.89 | model, its cards from the extracted core | met |
+| cells' current at code 16, VDDH 3.0 to 3.6 V (rail.rail_pct, R12) | <= 2 % | 0.90 | 1.01 | 0.94 | 0.90 | extracted | met |
+| SENSE above VCC in a search (trim.sense_over_vcc_v, R13) | <= 0.15 V | 0.140 / 0.140 | 0.132 / 0.130 | 0.134 / 0.132 | 0.133 / 0.131 | extracted | met |
+| the same, mismatch | <= 0.15 V | 0.027..0.141 (8) | 0.107..0.139 (8) | 0.117..0.140 (8) | 0.025..0.139 (8) | extracted | met |
 | sense block's current 10 mV about the threshold (sense.clamp_pct, R21) | <= 0.1 % of IREF | 1.3e-4 | 1.9e-4 | 5.5e-6 | 4.5e-5 | schematic (sense) | met |
 | the same, mismatch | <= 0.1 % | <= 1.4e-4 (8) | <= 2.0e-4 (8) | 5.5e-6 (8) | <= 4.7e-5 (8) | schematic (sense) | met |
-| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 3.23 / 3.10 | 3.53 / 3.38 | 3.59 / 3.45 | 2.96 / 2.83 | extracted | met, 0 moves |
-| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 2.27 / 2.13 | 2.51 / 2.34 | 2.48 / 2.33 | 2.10 / 1.97 | extracted | met, 0 moves |
-| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 1.99 / 1.99 | 2.19 / 2.19 | 2.40 / 2.41 | 1.83 / 1.82 | extracted | met, 0 moves |
+| start-up fused at code 0 (startup.settle_f0_us, R18) | <= 10 us, no move | 2.39 / 2.26 | 2.59 / 2.42 | 2.60 / 2.44 | 2.27 / 2.16 | extracted | met, 0 moves |
+| start-up fused at code 31 (startup.settle_f31_us, R18) | <= 10 us, no move | 2.17 / 2.03 | 2.30 / 2.13 | 2.34 / 2.19 | 2.11 / 1.98 | extracted | met, 0 moves |
+| start-up VDDH before VCC (startup.settle_vf_us, R18, R26) | <= 10 us, no move | 1.73 / 1.64 | 1.86 / 1.77 | 2.11 / 2.08 | 1.65 / 1.57 | extracted | met, 0 moves |
 | dacref: DAC at code 16, VDDH 3.0 to 3.6 V (dacref.rail_pct) | <= 2 % | 0.43 | 0.44 | 0.43 | 0.42 | schematic (dacref.toml), self-heating on | met |
 | dacref: loop phase margin (dacref.pm_deg) | >= 45 deg | 89.5 | 89.5 | 89.5 | 89.4 | schematic (dacref.toml) | met |
 | dacref: PTAT loop gain (dacref.ptat_lg_max) | <= 0.9 | 0.42 | 0.42 | 0.42 | 0.42 | schematic (dacref.toml) | met |
 | dacref: start-up from VDDH = 0 (dacref.startup_err_pct) | <= 1 % | 0.0006 | 0.0005 | 0.0006 | 0.0007 | schematic (dacref.toml) | met |
-| core: mirror ratio at code 16 (core_mirror.ratio) | 3.75..4.23 | 4.01 | 3.85 | 3.96 | 4.16 | extracted (core.toml) | met |
+| core: mirror ratio at code 16 (core_mirror.ratio) | 3.75..4.23 | 3.96 | 3.85 | 3.87 | 4.09 | extracted (core.toml) | met |
 
 The R29 rows at ss and ff are trimmed at 27 C on ss_hot's and ff_cold's
 rails and process; the -40 and 85 C reads are against the 10 mA target, so
@@ -140,19 +149,31 @@ open ports' code at every corner and rail (runs TB2 to TB4); the 8 mismatch
 samples with both ports loaded at ss_cold, outside CI (run TB5): 0.13 to
 0.95 %.
 
-The four planted faults are caught in CI12: in signoff/core.toml a missing
+The four planted faults are caught in CI14: in signoff/core.toml a missing
 emitter via (by LVS) and the replica's emitter units one length short (by the
-mirror row: 3.61 at ss_hot, under the band's 3.75); in signoff/devra.toml
-every emitter resistor doubled (by the S21 row: 6.71 dB at ss_hot) and the
+mirror row: 3.60 at ss_hot, under the band's 3.75); in signoff/devra.toml
+every emitter resistor doubled (by the S21 row: 6.69 dB at ss_hot) and the
 half-LSB step wrapping from 31 to 0 (by the logic bench, 4 failures). The
 drawn core: zero DRC errors in the kit's deck, LVS match, area 76,807 um2
-(dacref's R1 and R2 redrawn for R29, run LD1). CI wall time 1556 s on 8
-cores (CI12, beside a trim-yield run of two ngspice processes): install 2 s,
-build 40 s, tests 26 s (222 passed), then the three sign-off runs side by
-side, 1488 s (devra: spec 1398 s, faults 89 s; core 153 s, dacref 34 s
-beside it). The trim runs, from the run folders' times (one core each): 62
-runs, 6,810 s, and their 13 reads at -40 and 85 C, 594 s (docs/design-notes.md
-gives each row's part).
+(the vbias buffer drawn inside the former outline, runs LY7, LY11). CI wall
+time 1443 s on 8 cores (CI14): install 2 s, build 48 s, tests 27 s (283
+passed), then the three sign-off runs side by side, 1366 s (devra: spec 1255
+s, faults 110 s; core 43 s, dacref 22 s beside it).
+
+The low end for long runs (R31): vbias is the buffered replica's output (a
+thick-oxide NMOS follower inside the replica's loop, xschem/vbuf.sch). The
+model bench measures it on the extracted core at every corner (its R at 100
+kHz and a series L fitted at 20 and 200 MHz, the model's card): 0.62 / 0.13
+/ 0.49 / 0.51 ohm and 4.2 / 5.8 / 3.7 / 2.5 nH at tt / ss_hot / ss_cold /
+ff_cold (CI14), where the diode replica node was 25 to 39 ohm (run L16); R4's
+tau is then (R_vbias + 2 ohm) x (C_VB + Cdec), about 2.3 to 2.8 ns, under its 25
+ns. The buffer costs 1.5 mA from VDDH (power at tt 30.8 mW, 26.0 mW before).
+Cin is 3.3 nF since R31 (the low corner without the shelf, run VB10). The
+board's tolerance (R30, outside CI, runs BT3 and BT4): with both coupling
+capacitors' ESL doubled, or their mounting pads doubled, every sp row holds
+at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 and 1.032
+dB against 1 dB). The long-run eye on transistors has not been run (about 4.3
+us of the RF view's transient; docs/review.md).
 
 Outside CI (docs/runs.md): `make trim-r4` with the board's ports gives code
 12 both ways (R4c); `make check-slips` catches 18 of 18 planted slips (CS5);

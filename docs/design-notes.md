@@ -1343,6 +1343,22 @@ mirror's full-scale point did at ss_hot and ff_cold on the schematic, and the
 bench prints it only when the DAC gives more than at code 16 (a printed
 figure, no row); the sp bench fails unless the cells run at the live bias.
 
+### The first Newton iteration sent the operating point to NaN (CI13, FO1)
+Seen: CI13 stopped two things at ss_hot: the start-up bench's live operating
+point at VDDH 3.6 V (gmin and source stepping failed, the transient op found
+it, and the runner refuses a run that printed "source stepping failed"), and
+the emitter fault's sp run, whose operating point the transient op did not
+find either (timestep too small): the fault was not caught.
+Cause: ngspice's first step is a plain Newton iteration from the starting
+point; with the buffer's loop it drove the HBTs' self-heating to NaN ("the
+temperature limiting function received NaN") and left gmin stepping, and
+everything after it, no valid point to start from.
+Fix: the operating point starts at gmin stepping (`optran 0 1 1 ...`, the
+plain iteration left out): both cases converge by gmin stepping at once
+(FO1), as do the scratch sp deck at ss_cold that had failed (VB10's netlist),
+and the start-up, sp, noise, model and core mirror benches at their corners
+(CK1). The runner still refuses a run that needed the transient op.
+
 ### The model's vbias: a real part below zero (run MD1)
 Seen: on the drawn core at ss_hot the vbias node measured -0.133 + j0.015
 ohm at 100 kHz, and the model bench refused it (its fit took R = Re Z).
@@ -1352,6 +1368,14 @@ ohm either side of zero.
 Fix: the model's R is |Z(100 kHz)|: a series R below zero against the
 node's capacitors would make the model unstable, and the magnitude bounds
 the node's effect on the termination; a real part below -1 ohm still fails.
+
+### What issue 16's rows cost in CI (run CI14)
+The seven new rows add no bench runs of their own: shelf, S11 and flatness
+from 2 MHz are figures of the sp bench's existing sweep, and the four CID
+rows are two more model transients a corner (about 17 s at 10 Gb/s and 49 s
+at 25 Gb/s on one core, runs CE3 to CE7). CI14 took 1443 s (devra's spec
+1255 s, faults 110 s), against CI12's 1556 s, which ran beside a trim-yield
+run.
 
 ## R31: the vbias buffer drawn
 

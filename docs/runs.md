@@ -346,3 +346,8 @@ on 8 cores.
 | CE8 | 2026-12-23 04:20 | MD2's card | eye.run_cid at 25 Gb/s on MD2's card with r_vbias 0.134 and 3 ohm (scratch) | eye 90.03 % and 91.43 %: the fit's R at 100 kHz leaves the model's vbias less damped at 20 to 200 MHz than the transistors (1 to 3 ohm there), and the model's 25 Gb/s long-run eye at ss_hot is the pessimistic one |
 | BT3 | 2026-12-23 04:11 to 04:19 | 7939867 | `make board-esl RUN=BT3` (every corner) | every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 dB against 1 dB); mu 1.106 at ff_cold, S11 -9.23 dB at ff_cold (build/board/esl/table.md) |
 | BT4 | 2026-12-23 04:11 to 04:19 | 7939867 | `make board-pads RUN=BT4` (every corner) | every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.032 dB); mu 1.068 at ff_cold |
+| CI13 | 2026-12-23 04:36 to 05:02 | 2e8be44 | `.ci/run` on a clean clone (empty HOME, CI=true) | exit 1 in 1537 s: 283 passed; core and dacref SIGNOFF PASS; devra FAIL: 45 of 53 spec items, the eight start-up rows errored at ss_hot VDDH 3.6 V (the live op needed the transient op: the runner refuses it), and the emitter fault was not caught (its sp at ss_hot found no operating point); every other row met |
+| FO1 | 2026-12-23 05:05 to 05:08 | 2e8be44 (CI13's run folders) | the emitter fault's sp deck at ss_hot with optran 1 1 1 and 10n 20u 10u, 1n 40u 30u, 100n 100u 50u, and 0 1 1 10n 20u 10u; the live op deck at ss_hot 3.6 V and the scratch sp deck at ss_cold with 0 1 1 (scratch) | the three with the plain iteration first failed (timestep too small); without it gmin stepping converged in all three: 9.97 mA, 9.77 mA, 9.63 mA |
+| CK1 | 2026-12-23 05:08 to 05:13 | 3287690 | `signoff sim signoff/devra.toml B --corner C` for startup ss_hot, sp tt, sp ff_cold, model ff_cold, noise tt; `signoff sim signoff/core.toml core_mirror --corner C` at the four corners | every row met: start-up 8 of 8 at ss_hot, sp 14 of 14 at tt and ff_cold, model 6 of 6 at ff_cold (CID 4.56 % wander at 10 Gb/s), NF 5.45 dB; mirror 3.96 tt, 3.85 ss_hot, 3.87 ss_cold, 4.09 ff_cold |
+| CI14 | 2026-12-23 05:14 to 05:38 | 3287690 | `.ci/run` on a clean clone (empty HOME, CI=true) | exit 0 in 1443 s: 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows; the four planted faults caught: S21 6.69 dB at ss_hot with the emitter resistors doubled, mirror 3.60 at ss_hot with the replica's units short, LVS, the logic bench's 4 failures); the model's vbias 0.62 / 0.13 / 0.49 / 0.51 ohm, 4.2 / 5.8 / 3.7 / 2.5 nH (tt / ss_hot / ss_cold / ff_cold) |
+| DS14 | 2026-12-23 05:42 | 3287690 | `make eye-cid RUN=CI14 CID_RUNS=<CI14's model folders>`; `make datasheet RUN=CI14 DATASHEET_BUILD=<CI14's build/signoff>` (the board tables of BT3, BT4) | docs/eye_cid.png, docs/datasheet_lowend.png, docs/datasheet.md and its plots |
