@@ -122,8 +122,9 @@ mismatch row: design notes).
 ## Issue 16: the low end for long runs, and the board's parts as their class
 
 Runs are in docs/runs.md (issue 16's table); CI14 is the whole CI on a clean
-clone of the commit that closes the issue (CI13, before it, stopped at two
-operating points: design notes).
+clone of the circuit that closes the issue (CI13, before it, stopped at two
+operating points: design notes), and CI15 the same on the closing commit
+(01670cb: docs and signoff/pending since CI14), with every figure equal.
 
 | part or finding | what was done | test or run | state |
 |---|---|---|---|
@@ -133,6 +134,6 @@ operating points: design notes).
 | R31 the start-up rows, the trim rows of issue 15, the bias over temperature from one 27 C trim | no change to the hold-off or dacref's PTAT share was needed: start-up settles in 2.1 to 2.6 us at ss_cold (SU3), every trim row of issue 15 holds at ss_cold (TR5) | SU3, TR5, CI14 | met in CI14: start-up 2.06 to 2.46 us, fused 0 / 31 and VDDH first 1.57 to 2.60 us, no switch moved; every trim row 0.00 to 1.44 % (mismatch included); from one 27 C trim tt 0.74 / 1.03 % at -40 / 85 C, its samples to 2.77 %, ss 1.69 / 0.74 %, ff 0.07 / 2.11 % (they moved from issue 15's 0.25 / 0.12 % at tt, and stay met, so dacref's PTAT share is kept) |
 | R31 the operating points | no nodesets on the core mirror bench; every op starts at gmin stepping, without the plain Newton iteration from zero (optran 0 1 1), and falls back to ngspice's transient op with ramped supplies; the runner still refuses a run that needed the transient op | VB7, FO1, CK1; every op in CI14 | done: the op starts at gmin stepping (CI13 had stopped at two ops, design notes); every op of CI14 |
 | R31 the long-run eye through the model | seeded PRBS7 blocks between 72-bit runs of ones and zeros after a 2 us hold, judged after five time constants of the slowest coupling (0.449 to 0.451 us, from the lines' card) over the rest of the pattern; the model's vbias as R + sL fitted on the transistors (R = |Z(100 kHz)|); rows cid_wander_10g/25g (<= 5 %) and cid_eye_10g/25g (>= 90 %) at every corner | tests/test_cid.py, tests/test_model_vbias.py; CE0 to CE7 (diode replica), MD2; CI14 | met in CI14: wander 3.44 to 4.56 % at 10 Gb/s and 0.85 to 1.28 % at 25 Gb/s, eyes 91.6 to 93.0 % and 90.03 to 93.56 %; the model is less damped than the transistors at 20 to 200 MHz (CE8: 91.4 % with 3 ohm at ss_hot, 25 Gb/s) |
-| R31 the long-run eye on transistors at ss_hot | not run: the pattern needs about 4.3 us of the RF view's transient, which cost about 14 to 18 s per simulated ns in ET2 (some 17 to 21 hours) | none | open |
+| R31 the long-run eye on transistors at ss_hot | not run: the pattern needs about 4.3 us of the RF view's transient, which cost about 14 to 18 s per simulated ns in ET2 (some 17 to 21 hours) | none; signoff/pending's cid_transistors (printed by CI15) | open |
 | R30 the coupling capacitors' stated class contradicts their modelled ESL | named as the class that is modelled, a broadband (UWB) multilayer capacitor mounted series on 50 ohm, with the insertion and return loss to 40 GHz that its elements give (synth/coupling.py, in the lines' headers by make synth; tests/test_synth.py rebuilds them); `make board-esl` and `make board-pads` run the sp bench at every corner in a copy of the tree with one part changed; the datasheet's board table states the class and the runs' tolerance | BT0 to BT2 (tt, diode replica), BT3, BT4 (every corner, the buffered replica) | done: with the ESL doubled (IL 0.344 dB, RL 11.3 dB to 40 GHz) or the pads doubled (0.162 dB, 14.6 dB) every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 and 1.032 dB against 1 dB) |
 | the low end on a log axis in the datasheet | docs/datasheet_lowend.png (S21, S11, S22 from 10 kHz to 60 GHz at every corner, from CI14's Touchstone files) and docs/eye_cid.png (the long-run eye) | `make datasheet RUN=CI14`, `make eye-cid` (run DS14) | done |

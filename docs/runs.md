@@ -351,3 +351,4 @@ on 8 cores.
 | CK1 | 2026-12-23 05:08 to 05:13 | 3287690 | `signoff sim signoff/devra.toml B --corner C` for startup ss_hot, sp tt, sp ff_cold, model ff_cold, noise tt; `signoff sim signoff/core.toml core_mirror --corner C` at the four corners | every row met: start-up 8 of 8 at ss_hot, sp 14 of 14 at tt and ff_cold, model 6 of 6 at ff_cold (CID 4.56 % wander at 10 Gb/s), NF 5.45 dB; mirror 3.96 tt, 3.85 ss_hot, 3.87 ss_cold, 4.09 ff_cold |
 | CI14 | 2026-12-23 05:14 to 05:38 | 3287690 | `.ci/run` on a clean clone (empty HOME, CI=true) | exit 0 in 1443 s: 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows; the four planted faults caught: S21 6.69 dB at ss_hot with the emitter resistors doubled, mirror 3.60 at ss_hot with the replica's units short, LVS, the logic bench's 4 failures); the model's vbias 0.62 / 0.13 / 0.49 / 0.51 ohm, 4.2 / 5.8 / 3.7 / 2.5 nH (tt / ss_hot / ss_cold / ff_cold) |
 | DS14 | 2026-12-23 05:42 | 3287690 | `make eye-cid RUN=CI14 CID_RUNS=<CI14's model folders>`; `make datasheet RUN=CI14 DATASHEET_BUILD=<CI14's build/signoff>` (the board tables of BT3, BT4) | docs/eye_cid.png, docs/datasheet_lowend.png, docs/datasheet.md and its plots |
+| CI15 | 2026-12-23 05:43 to 06:08 | 01670cb | `.ci/run` on a clean clone (empty HOME, CI=true), the commit that closes the issue | exit 0 in 1471 s: 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows, both planted faults caught; core's two caught); every figure of devra's values.csv equal to CI14's; signoff/pending printed with cid_transistors |
