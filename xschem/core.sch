@@ -11,7 +11,7 @@ T {XREP: four npn13G2 against the cells' sixteen (mirror ratio 4); one beside ea
 R C | C R | R C | C R, so its centroid is the cells' (R23). Collectors on repc, behind XBUF's RCR from rep, the DAC's
 output; bases on vbias, which XBUF's follower drives from rep (R31: the replica inside the
 buffer's loop). The lines' RTB returns to vbias: below Cdec's corner it sees the loop's
-0.1 to 1.3 ohm (runs VB1), where the diode node was 25 to 39 ohm (run L16).
+0.13 to 0.62 ohm at 100 kHz (run CI14), where the diode node was 25 to 39 ohm (run L16).
 idac and rep are separate pins joined by devra_analog.sp's ammeter, so that a bench reads the
 DAC's output current in normal operation (the mirror row, benches/core_mirror.sp).} 400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -300 0 0 {name=p1 lab=b1}
@@ -74,8 +74,9 @@ C {build/xschem/dacref.sym} 400 350 0 0 {name=XREF}
 C {devices/lab_pin.sym} 550 330 0 1 {name=l27 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 350 0 1 {name=l28 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 550 370 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {XBUF: the vbias buffer (R31, xschem/vbuf.sch): an emitter follower from rep to vbias with its
-standing current, about 1 mA from VDDH; beside the row's vbias end.} 400 480 0 0 0.2 0.2 {}
+T {XBUF: the vbias buffer (R31, xschem/vbuf.sch): a thick-oxide NMOS source follower from rep to
+vbias with its standing current, about 1.5 mA from VDDH, and RCR from rep to the replica's
+collectors; beside the row's vbias end.} 400 480 0 0 0.2 0.2 {}
 C {build/xschem/vbuf.sym} 400 600 0 0 {name=XBUF}
 C {devices/lab_pin.sym} 550 560 0 1 {name=l30 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 550 580 0 1 {name=l31 sig_type=std_logic lab=rep}

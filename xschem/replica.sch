@@ -14,7 +14,7 @@ settles where the four HBTs carry the whole DAC current, and the follower, not t
 supplies the cells' and the replica's base current (5 to 36 uA over the corners at code 16,
 run LB2): the mirror no longer loses the cells' base current from the replica's share.
 Below the vbias board capacitor's corner the lines' RTB sees the loop's output impedance,
-about 0.1 to 1.3 ohm up to 200 MHz (runs VB1, VB2), where the diode node was 25 to 39 ohm
+0.13 to 0.62 ohm at 100 kHz on the extracted core (run CI14), where the diode node was 25 to 39 ohm
 (run L16), the shelf of R31.} 900 -120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=repc}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=vbias}

@@ -10,9 +10,9 @@ MF follows rep down one Vgs to vbias, the replica's and the lines' base node: if
 replica carries less than the DAC gives, rep rises, and MF lifts vbias. The loop holds vbias where
 the replica carries the DAC current, at the loop gain's low impedance: rep's gain is the replica's
 transconductance (4 x 1/(1/gm + RE), about 50 mS) times rep's own resistance (the DAC's output,
-9 to 25 kohm near its knee), 50 to 60 dB. vbias measures 0.7 to 0.9 ohm at 10 kHz and 2.6 ohm at
-most to 100 MHz in the schematic runs VB8 (tt, ss_hot), where the on-die Cdec and the 1 nF board capacitor take over; the
-1 nF's 2 ohm damps the loop's inductive output against it. MF's gate draws nothing, so the mirror
+9 to 25 kohm near its knee), 50 to 60 dB. On the extracted core vbias measures 0.13 to 0.62 ohm at
+100 kHz with 2.5 to 5.8 nH behind it (the model bench at the four corners, run CI14); the on-die
+Cdec and the 1 nF board capacitor take over above a few MHz, and the 1 nF's 2 ohm damps the loop's inductive output against it. MF's gate draws nothing, so the mirror
 sees the whole DAC current, and the cells' and replica's base current come from VDDH through MF.} -420 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vddh}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=rep}
@@ -60,8 +60,12 @@ T {RCR: rppd w = 6 um, l = 6.84 um, about 300 ohm from rep to the replica's coll
 Vgs over vbias (about 2 V) where the cells' collectors sit near VCC (1.07 to 1.31 V); at the trimmed
 2.5 to 2.8 mA RCR drops about 0.8 V, so the replica's Vce is near the cells', and their Early effect
 and self-heating match. With the replica's collectors on rep itself the mirror fell to 3.66..3.74
-(runs VB3, VB4). 6 um wide for the DAC's full scale (up to 3.9 mA). rep itself stays where the
-follower puts it: the loop holds the replica's current, not repc's voltage.} 700 60 0 0 0.2 0.2 {}
+(run VB3); 220 ohm gave 3.84..3.95 with an npn follower's lower rep (VB4); 300 ohm for MF's rep,
+one Vgs up: 3.85..4.09 (core_mirror, run CI14). At the DAC's full scale (code 31, up to 3.9 mA)
+RCR's drop brings repc to about vbias and the replica to the edge of saturation: the full-scale
+mirror is 4.25 at ff_cold (printed, no row; the trimmed codes are 8 to 21). 6 um wide for that
+current. rep itself stays where the follower puts it: the loop holds the replica's current, not
+repc's voltage.} 700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RCR
 w=6e-6
 l=6.84e-6
