@@ -39,6 +39,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "synth"))
 import coupling  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+# the tree's files as they are now (tracked and untracked, not ignored): the
+# planted-slip runs' own list, so both copy the same files
+from catch import tree_files  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 VIEWS = ["spice/lines_rf.sp", "spice/lines_bias.sp"]
@@ -81,13 +85,6 @@ def fmt(x):
 
 
 # ------------------------------------------------------------------ the copy
-def tree_files():
-    """The tree's files as they are now: tracked and untracked, not ignored."""
-    p = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                       cwd=ROOT, capture_output=True, text=True, check=True)
-    return [f for f in p.stdout.split("\0") if f and (ROOT / f).is_file()]
-
-
 def copy_tree(dst):
     if dst.exists():
         shutil.rmtree(dst)

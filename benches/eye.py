@@ -83,15 +83,21 @@ def pattern_lines(rate, conditions):
     return bits, lines
 
 
-def measure_dat(dat, bits, ui):
-    """measure() of an eye run's wrdata (time, v(src), v(rfout)) on a grid
-    of STEPS_UI points a bit, from the pattern's start (after the lead)."""
+def load_wrdata(dat):
+    """An eye run's wrdata as an array; EyeError if it is missing, empty or
+    not numbers."""
     try:
         if not Path(dat).read_text().strip():
             raise EyeError(f"{dat} is empty")
-        d = np.loadtxt(dat, ndmin=2)
+        return np.loadtxt(dat, ndmin=2)
     except (OSError, ValueError) as exc:
         raise EyeError(f"{dat}: {exc}") from None
+
+
+def measure_dat(dat, bits, ui):
+    """measure() of an eye run's wrdata (time, v(src), v(rfout)) on a grid
+    of STEPS_UI points a bit, from the pattern's start (after the lead)."""
+    d = load_wrdata(dat)
     k0 = LEAD_UI * STEPS_UI
     need = k0 + len(bits) * STEPS_UI
     if d.ndim != 2 or d.shape[1] != 3 or len(d) < need:
@@ -411,12 +417,7 @@ def measure_cid(t, vin, vout, plan):
 def measure_cid_dat(dat, plan):
     """measure_cid() of a CID run's wrdata (time, v(src), v(rfout)): a grid
     of CID_STEPS_UI points a bit from the judged window's first bit."""
-    try:
-        if not Path(dat).read_text().strip():
-            raise EyeError(f"{dat} is empty")
-        d = np.loadtxt(dat, ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise EyeError(f"{dat}: {exc}") from None
+    d = load_wrdata(dat)
     ui = plan["ui"]
     need = (plan["judged_ui"] + TAIL_UI) * CID_STEPS_UI
     if d.ndim != 2 or d.shape[1] != 3 or len(d) < need:

@@ -80,8 +80,6 @@ op
 let x = -i(vtop)*1000
 echo "i_code_ma = $&x"
 set icode = $&x
-let x = v(vbc)
-set vw = $&x
 let x = i(vstop)*1000
 echo "icl_050_ma = $&x"
 let x = -0.1/i(vrt)

@@ -97,9 +97,10 @@ BOARD = [
 
 # what the rows do not show, written down with the run that shows it
 LIMITS = [
-    "- The low end: vbias is the buffered replica's output (R31), 0.1 to 1 ohm at",
-    "  100 kHz and a few ohm at most to 100 MHz, so the base line is terminated from",
-    "  DC; rows from 2 MHz (shelf, S11, flatness) hold at every corner. The model",
+    "- The low end: vbias is the buffered replica's output (R31), 0.13 to 0.62 ohm",
+    "  at 100 kHz on the extracted core (the model bench's points, this run), so the",
+    "  base line is terminated from DC; rows from 2 MHz (shelf, S11, flatness) hold",
+    "  at every corner. The model",
     "  holds vbias as R + sL fitted at 100 kHz, 20 and 200 MHz and is less damped",
     "  there than the transistors: its 25 Gb/s long-run eye is the pessimistic one",
     "  (run CE8). The long-run eye on transistors (a 4.3 us transient of the RF view)",

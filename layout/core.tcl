@@ -330,7 +330,7 @@ R m3 $xv [lindex $VBB 0] [expr {$XD-3.1}] [lindex $VBB 1]
 # xschem/vbuf.sch (R31), over the buses between site 4 and the DAC, in one p+
 # ring (x 334 to 375.6, y 38.3 to 50.6), left to right: RCR (rppd, upright),
 # MF (sg13_hv_nmos, 16 fingers of 5 um, in an hv p+ ring of its own: the
-# thick oxide's ring), RSK (rppd, upright). MF carries about 1 mA into the
+# thick oxide's ring), RSK (rppd, upright). MF carries about 1.5 mA into the
 # vbias bus's 76 pF, so it stands just over the bus: its sources (the even
 # stripes, four via1 each) on an M2 plate as wide as the device, straight down
 # onto the bus (via2 rows over 13 um); its drains (odd stripes, four via1

@@ -167,7 +167,7 @@ kHz and a series L fitted at 20 and 200 MHz, the model's card): 0.62 / 0.13
 / 0.49 / 0.51 ohm and 4.2 / 5.8 / 3.7 / 2.5 nH at tt / ss_hot / ss_cold /
 ff_cold (CI14), where the diode replica node was 25 to 39 ohm (run L16); R4's
 tau is then (R_vbias + 2 ohm) x (C_VB + Cdec), about 2.3 to 2.8 ns, under its 25
-ns. The buffer costs 1.5 mA from VDDH (power at tt 30.8 mW, 26.0 mW before).
+ns. The buffer costs 1.5 mA from VDDH (power at tt 30.8 mW in CI14, 26.0 mW in CI12).
 Cin is 3.3 nF since R31 (the low corner without the shelf, run VB10). The
 board's tolerance (R30, outside CI, runs BT3 and BT4): with both coupling
 capacitors' ESL doubled, or their mounting pads doubled, every sp row holds

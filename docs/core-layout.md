@@ -33,7 +33,7 @@ fingers of 5/0.45 um, Magic's generator) and RSK (rppd 2 x 6.9), left to
 right, the resistors upright with their EXTBlock marker cells. MF (x 345.2
 to 358.8, centre y 43.3) stands in an hv p+ ring of its own, 0.7 um round
 the device so that its thick oxide and the ring's are one region, tied on
-Metal1 to the buffer's ring below it. It carries about 1 mA into the vbias
+Metal1 to the buffer's ring below it. It carries about 1.5 mA into the vbias
 bus's decoupling, so it stands just over the bus: its nine source stripes
 (four via1 each) are on one Metal2 plate as wide as the device (13.5 um),
 carried straight down onto the bus (3.7 um from the diffusion to the bus's
@@ -218,8 +218,9 @@ or not it is labelled; the labels are text only, and the core's ports are the
 
 ## Not covered
 
-- The vbias buffer dissipates about 5.6 mW at tt, code 16 (MF 1 mA over
-  2.4 V, RSK 0.9 mW, RCR 2.3 mW, worked from LY8's vbias and DAC current) 20 to 45 um from site 4's replica and
+- The vbias buffer dissipates about 7.2 mW at tt, code 16 (MF 1.5 mA over
+  2.4 V, RSK 1.3 mW, RCR 2.3 mW, worked by hand from LY8's vbias and DAC
+  current and RSK's 0.6 kohm since LY11) 20 to 45 um from site 4's replica and
   cells; it warms both, and its share in the mirror is not simulated.
 - Thermal coupling between devices is not simulated: the inner cell HBTs
   have two neighbours 8 um away, the replica one (the end of its row), so the

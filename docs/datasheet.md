@@ -374,9 +374,10 @@ Known limits, each with the run that shows it (docs/runs.md):
 - Flatness after extraction is +-0.96 dB at ss_hot against the plan's +-0.9 dB
   budget (the limit, +-1.5 dB, is met); the 20 GHz stretch row is met at ss_hot
   by 0.0340 dB (run CI14).
-- The low end: vbias is the buffered replica's output (R31), 0.1 to 1 ohm at
-  100 kHz and a few ohm at most to 100 MHz, so the base line is terminated from
-  DC; rows from 2 MHz (shelf, S11, flatness) hold at every corner. The model
+- The low end: vbias is the buffered replica's output (R31), 0.13 to 0.62 ohm
+  at 100 kHz on the extracted core (the model bench's points, this run), so the
+  base line is terminated from DC; rows from 2 MHz (shelf, S11, flatness) hold
+  at every corner. The model
   holds vbias as R + sL fitted at 100 kHz, 20 and 200 MHz and is less damped
   there than the transistors: its 25 Gb/s long-run eye is the pessimistic one
   (run CE8). The long-run eye on transistors (a 4.3 us transient of the RF view)
@@ -400,3 +401,4 @@ Open items (signoff/pending):
 
 - six_stage: the six-stage version with the collector line retuned up to 0.57 of the base cut-off (later work in the specification) is not built yet
 - flow_density: the routed trim logic alone breaks 13 global density items of the kit's KLayout deck (Activ 14.9 %, GatPoly 7.0 %, Metal1 to Metal5 5.9 to 18.7 % against 35 %, and their 800 um window rules) with the flow's metal fill in place (runs BF12, BF13): the flow fills routing layers in the core area only, and the kit's filler fills inside a chip's seal ring only (run BF14); these rules belong to the chip that holds the block (docs/flow.md, Density)
+- cid_transistors: the long-run (CID) eye of R31 on the transistors at ss_hot, a recorded run outside CI, is not run yet: the pattern needs about 4.3 us of the RF view's transient with the extracted core, at 14 to 18 s a simulated ns (run ET2), some 17 to 21 hours; the model's rows judge the long runs in CI (CI14)
