@@ -86,10 +86,11 @@ parameter real v_cls = 0.03;       // V, the square law's smooth foot
 parameter real v_bit = 0.02;       // V, width of a logic input's threshold
 parameter real v_cmp = 1e-3;       // V, width of the comparator's threshold
 parameter real r_hdr = 0.5;        // ohm, header on (trim_en low)
-// vbias to vss: the replica node's own impedance as R + sL, fitted at each
+// vbias to vss: the node's own impedance as R + sL (the buffered replica's
+// output since R31, the diode replica's node before), fitted at each
 // corner by benches/model.py to the core's vbias pin at the trimmed code
 // (benches/model_bias.sp: the lines' bias view with the board's parts, the
-// lines' current taken off; R at 100 kHz, L on 20 and 200 MHz)
+// lines' current taken off; R = |Z| at 100 kHz, L on 20 and 200 MHz)
 parameter real r_vbias = 20;       // ohm, the node's resistance (a diode replica 20..39 ohm, a buffered one under 1 ohm)
 parameter real l_vbias = 0;        // H, in series with it (0 where the node is resistive or a little capacitive)
 // --- lines, from make synth (lines.json); R and C at the corner by cap_k, rtb, rtc
@@ -181,7 +182,7 @@ analog begin
   I(code0, vss) <+ 1e-9*V(code0, vss);
   I(half, vss) <+ 1e-9*V(half, vss);
 
-  // --- base line: Cin (off the die) on its pads, L_G/2 into each base node, L_TB, RTB, then vbias: the replica node (R + sL), Cdec, C_VB
+  // --- base line: Cin (off the die) on its pads, L_G/2 into each base node, L_TB, RTB, then vbias: its own R + sL, Cdec, C_VB
   `CG(rfin, c_mount)
   `LR(rfin, in_c, off_esl, off_esr)
   I(in_c, bl0) <+ ddt(off_cin*V(in_c, bl0));
@@ -196,7 +197,7 @@ analog begin
   `LR(bn4, blt, lg2, rlg2)
   `LR(blt, btm, l_tb, r_tb)
   I(btm, vb) <+ V(btm, vb)/rtb;
-  // the replica node: V = (r_vbias + s l_vbias) I from vb to vss (its DC, like
+  // the vbias node: V = (r_vbias + s l_vbias) I from vb to vss (its DC, like
   // every base's, is not modelled: 0 V)
   V(zvb) <+ r_vbias*I(zvb) + ddt(l_vbias*I(zvb));
   `ARRAY(vb, vss, dec_2, dec_4, dec_5, dec_51, dec_ls, dec_rs, dec_n, dec_lskin, dec_rskin, dec_lmim, dec_rmim, dec_cmim, dec_lfeed, dec_cox, dec_csub, dec_rsub)
