@@ -124,7 +124,9 @@ mismatch row: design notes).
 Runs are in docs/runs.md (issue 16's table); CI14 is the whole CI on a clean
 clone of the circuit that closes the issue (CI13, before it, stopped at two
 operating points: design notes), and CI15 the same on the closing commit
-(01670cb: docs and signoff/pending since CI14), with every figure equal.
+(01670cb: docs and signoff/pending since CI14), with every figure equal;
+CI17 on 2c6ec50, after the review of the issue's diff (notes, one shared
+reader, a dead carry dropped), again with every figure equal.
 
 | part or finding | what was done | test or run | state |
 |---|---|---|---|

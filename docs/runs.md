@@ -352,3 +352,5 @@ on 8 cores.
 | CI14 | 2026-12-23 05:14 to 05:38 | 3287690 | `.ci/run` on a clean clone (empty HOME, CI=true) | exit 0 in 1443 s: 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows; the four planted faults caught: S21 6.69 dB at ss_hot with the emitter resistors doubled, mirror 3.60 at ss_hot with the replica's units short, LVS, the logic bench's 4 failures); the model's vbias 0.62 / 0.13 / 0.49 / 0.51 ohm, 4.2 / 5.8 / 3.7 / 2.5 nH (tt / ss_hot / ss_cold / ff_cold) |
 | DS14 | 2026-12-23 05:42 | 3287690 | `make eye-cid RUN=CI14 CID_RUNS=<CI14's model folders>`; `make datasheet RUN=CI14 DATASHEET_BUILD=<CI14's build/signoff>` (the board tables of BT3, BT4) | docs/eye_cid.png, docs/datasheet_lowend.png, docs/datasheet.md and its plots |
 | CI15 | 2026-12-23 05:43 to 06:08 | 01670cb | `.ci/run` on a clean clone (empty HOME, CI=true), the commit that closes the issue | exit 0 in 1471 s: 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows, both planted faults caught; core's two caught); every figure of devra's values.csv equal to CI14's; signoff/pending printed with cid_transistors |
+| CI16 | 2026-12-23 06:14 to 06:46 | dca1a08 | `.ci/run` on a clean clone | stopped by hand to take devra.va's comment fixes into one run (CI17); its shell was stopped at once but its sign-off runs went on beside CI17 for about 30 minutes before they were stopped too; no result |
+| CI17 | 2026-12-23 06:15 to 07:00 | 2c6ec50 | `.ci/run` on a clean clone (empty HOME, CI=true), the closing commit of the review's repairs | exit 0 in 2486 s (CI16's runs beside it for half of it: load up to 17 on 8 cores): 283 passed; core, dacref and devra SIGNOFF PASS (devra 53 of 53 rows, both planted faults caught; core's two caught); every figure of devra's values.csv equal to CI14's |
