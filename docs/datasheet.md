@@ -44,7 +44,7 @@ VDDH 3.3 V --[DAC5 59..138 %, 7 level shifters, all cells dump while VCC is down
 | VSS | ground |  |  |
 | IREF | in | VCC + 0.15 V max | SENSE, the choke's top and RTC's DC return: the tester's 10 mA in trim, open in use |
 | TRIM_CLK | in | VCC logic | 10 MHz during a trim; may stop afterwards |
-| TRIM_START | in | VCC logic | a rising edge starts a search (synchronised) |
+| TRIM_START | in | VCC logic | a rising edge starts a search (synchronised); START must still be high at the third TRIM_CLK rising edge after RST_N rises, or rise later |
 | RST_N | in | VCC logic | asynchronous reset, active low; code 16 |
 | FUSE4..FUSE0 | in | VCC logic | the fused code |
 | FUSE_EN | in | VCC logic | 1: code = FUSE, search held idle (acts at once, in reset too) |
@@ -241,12 +241,14 @@ Corners run: tt, ss_hot, ss_cold, ff_cold; misses: flatness_20g at ss_hot (stret
    RFIN and RFOUT may be open or carry the board's 50 ohm source and load
    through the coupling capacitors (rows bias_trim_board, _rfin, _rfout).
 3. Raise TRIM_START (FUSE_EN low) at any time after RST_N falls, before
-   or after the rails: the logic defers it until bias_ok (vbias up) has
-   held for 30 clocks, and never drops it. A START while FUSE_EN is high
-   is refused with TRIM_ERR high. The search takes 117 clocks from a
-   START that finds the logic ready (11.7 us at 10 MHz): five bit
-   decisions and a half-LSB step, each 16 settling clocks with the header
-   on and 3 with it open; from VDDH's rise allow 16 us.
+   or after the rails, and hold it high at least until the third TRIM_CLK
+   rising edge after RST_N rises: a pulse that ends sooner is lost, and
+   TRIM_DONE never rises. The logic defers a START that it has seen until
+   bias_ok (vbias up) has held for 30 clocks, and never drops it. A START
+   while FUSE_EN is high is refused with TRIM_ERR high. The search takes
+   117 clocks from a START that finds the logic ready (11.7 us at 10 MHz):
+   five bit decisions and a half-LSB step, each 16 settling clocks with
+   the header on and 3 with it open; from VDDH's rise allow 16 us.
 4. On TRIM_DONE, read CODE and TRIM_ERR and switch IREF off. TRIM_ERR
    high means IREF was missing or outside the DAC's range, or the bias
    rail fell during the search: do not fuse.

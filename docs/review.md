@@ -139,3 +139,9 @@ reader, a dead carry dropped), again with every figure equal.
 | R31 the long-run eye on transistors at ss_hot | not run: the pattern needs about 4.3 us of the RF view's transient, which cost about 14 to 18 s per simulated ns in ET2 (some 17 to 21 hours) | none; signoff/pending's cid_transistors (printed by CI15) | open |
 | R30 the coupling capacitors' stated class contradicts their modelled ESL | named as the class that is modelled, a broadband (UWB) multilayer capacitor mounted series on 50 ohm, with the insertion and return loss to 40 GHz that its elements give (synth/coupling.py, in the lines' headers by make synth; tests/test_synth.py rebuilds them); `make board-esl` and `make board-pads` run the sp bench at every corner in a copy of the tree with one part changed; the datasheet's board table states the class and the runs' tolerance | BT0 to BT2 (tt, diode replica), BT3, BT4 (every corner, the buffered replica) | done: with the ESL doubled (IL 0.344 dB, RL 11.3 dB to 40 GHz) or the pads doubled (0.162 dB, 14.6 dB) every sp row holds at every corner but the stretch flatness to 20 GHz at ss_hot (1.105 and 1.032 dB against 1 dB) |
 | the low end on a log axis in the datasheet | docs/datasheet_lowend.png (S21, S11, S22 from 10 kHz to 60 GHz at every corner, from CI14's Touchstone files) and docs/eye_cid.png (the long-run eye) | `make datasheet RUN=CI14`, `make eye-cid` (run DS14) | done |
+
+## Issue 24: the datasheet's TRIM_START after reset
+
+| finding | what was done | test or run | state |
+|---|---|---|---|
+| a START pulse that ends before the third TRIM_CLK rising edge after RST_N rises is lost | pin table and trim step 3 say so (docs/datasheet.py); logic unchanged | none: text only | documented |
