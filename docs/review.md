@@ -144,4 +144,4 @@ reader, a dead carry dropped), again with every figure equal.
 
 | finding | what was done | test or run | state |
 |---|---|---|---|
-| a START pulse that ends before the third TRIM_CLK rising edge after RST_N rises is lost | pin table and trim step 3 say so (docs/datasheet.py); logic unchanged | none: text only | documented |
+| a START pulse that ends before the third TRIM_CLK rising edge after RST_N rises is lost | pin table and trim step 3 say so (docs/datasheet.py); logic unchanged | generator rerun on CI's clean-clone reports: same text (commit a605ae3) | documented |
